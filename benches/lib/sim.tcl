@@ -1,0 +1,141 @@
+# ngspice runs for the benches, under signoff or from make
+namespace eval sim {
+    variable cpu 0.0
+    variable runs 0
+}
+
+proc sim::env_or {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    return $default
+}
+
+proc sim::corner {} { env_or SIGNOFF_CORNER tt }
+proc sim::header {} { env_or SIGNOFF_HEADER build/header/[corner].spice }
+proc sim::netlist {} { env_or SIGNOFF_NETLIST build/netlist/cells.spice }
+proc sim::seed {} { env_or SIGNOFF_SEED "" }
+
+proc sim::workdir {} {
+    set dir [env_or SIGNOFF_DIR build/run/[file rootname [file tail $::argv0]]/[corner]]
+    file mkdir $dir
+    return $dir
+}
+
+proc sim::vdd {} {
+    if {[info exists ::env(SIGNOFF_VDD)]} { return $::env(SIGNOFF_VDD) }
+    return [dict get [corners::get [corner]] vdd]
+}
+
+proc sim::vddl {} {
+    if {[info exists ::env(SIGNOFF_VDDL)]} { return $::env(SIGNOFF_VDDL) }
+    return [dict get [corners::get [corner]] vddl]
+}
+
+proc sim::temp {} {
+    if {[info exists ::env(SIGNOFF_TEMP)]} { return $::env(SIGNOFF_TEMP) }
+    return [dict get [corners::get [corner]] temp]
+}
+
+# write NAME.sp in the work folder and run it; the body is everything between the includes and .end
+proc sim::run {name body} {
+    variable cpu
+    variable runs
+    set dir [workdir]
+    set deck [file join $dir $name.sp]
+    set handle [open $deck w]
+    puts $handle "$name"
+    puts $handle ".include [file normalize [header]]"
+    puts $handle ".include [file normalize [netlist]]"
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+
+    set before [clock milliseconds]
+    set status [catch {exec /usr/bin/time -f "cpu_seconds %U %S" ngspice -b $deck 2>@1} log]
+    set log [string map {"\r" ""} $log]
+    set handle [open [file join $dir $name.log] w]
+    puts -nonewline $handle $log
+    close $handle
+
+    if {[regexp -line {^cpu_seconds ([0-9.]+) ([0-9.]+)$} $log -> user system]} {
+        set cpu [expr {$cpu + $user + $system}]
+    }
+    incr runs
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such command|Unable to open} $line]} {
+            error "ngspice run $name failed: [string trim $line] (see $dir/$name.log)"
+        }
+    }
+    if {$status && ![regexp -line {^cpu_seconds} $log]} {
+        error "ngspice run $name did not finish (see $dir/$name.log)"
+    }
+    return $log
+}
+
+# "name = number" lines of a log, the last value of each name
+proc sim::values {log} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value]
+                && [string is double -strict $value]} {
+            dict set found [string tolower $key] $value
+        }
+    }
+    return $found
+}
+
+proc sim::value {log name} {
+    set found [values $log]
+    if {![dict exists $found [string tolower $name]]} {
+        error "no value '$name' in the ngspice log"
+    }
+    return [dict get $found [string tolower $name]]
+}
+
+# columns of a wrdata file: {x1 y1 x2 y2 ...} a line, x repeated for each vector
+proc sim::wrdata {path {vectors 1}} {
+    if {![file readable $path]} {
+        error "waveform file $path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    for {set i 0} {$i <= $vectors} {incr i} {
+        set column($i) {}
+    }
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 * $vectors} {
+            error "$path line $number: expected [expr {2 * $vectors}] numbers, found [llength $words]"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [catch {expr {abs(double($word)) < 1e300}} finite] || !$finite} {
+                error "$path line $number: '$word' is not a number"
+            }
+        }
+        lappend column(0) [lindex $words 0]
+        for {set i 0} {$i < $vectors} {incr i} {
+            lappend column([expr {$i + 1}]) [lindex $words [expr {2 * $i + 1}]]
+        }
+    }
+    set columns {}
+    for {set i 0} {$i <= $vectors} {incr i} {
+        lappend columns $column($i)
+    }
+    if {[llength [lindex $columns 0]] < 2} {
+        error "waveform file $path holds no data"
+    }
+    return $columns
+}
+
+proc sim::report {bench} {
+    variable cpu
+    variable runs
+    puts [format "cpu_seconds = %.1f" $cpu]
+    puts "# $bench: $runs ngspice runs at corner [corner]"
+}

@@ -1,0 +1,348 @@
+package require tcltest
+namespace import tcltest::*
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root benches lib sim.tcl]
+source [file join $root benches lib measure.tcl]
+
+# expected is {value rel tolerance} or {value abs tolerance}, one triple per number
+proc near {expected actual} {
+    if {[llength $expected] != 3 * [llength $actual]} {
+        return 0
+    }
+    foreach {value kind tolerance} $expected number $actual {
+        if {![string is double -strict $number]} {
+            return 0
+        }
+        set limit [expr {$kind eq "rel" ? $tolerance * abs($value) : $tolerance}]
+        if {abs($number - $value) > $limit} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near
+
+proc sine {freq amplitude offset phase_deg count step} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        set t [expr {$i * $step}]
+        lappend times $t
+        lappend values [expr {$offset + $amplitude * sin(2 * $pi * $freq * $t - $phase_deg / 180.0 * $pi)}]
+    }
+    return [list $times $values]
+}
+
+# square wave with a sharp rising zero crossing at each listed time
+proc edges_wave {rises period} {
+    set times {}
+    set values {}
+    set slope [expr {$period / 100.0}]
+    foreach t $rises {
+        lappend times [expr {$t - $slope}] [expr {$t + $slope}]
+        lappend values -1.0 1.0
+        lappend times [expr {$t + $period / 2 - $slope}] [expr {$t + $period / 2 + $slope}]
+        lappend values 1.0 -1.0
+    }
+    return [list $times $values]
+}
+
+proc delays_wave {delays_deg period} {
+    set rises {}
+    set k 0
+    foreach delay $delays_deg {
+        lappend rises [expr {$k * $period + $delay / 360.0 * $period}]
+        incr k
+    }
+    return [edges_wave $rises $period]
+}
+
+lassign [sim::wrdata [file join $cases ramp.txt]] ramp_t ramp_v
+lassign [sim::wrdata [file join $cases sine16g.txt]] sine_t sine_v
+lassign [sim::wrdata [file join $cases iq_lag88.txt] 2] iq_t iq_i iq_q
+
+# input files
+test wrdata-1 {a waveform file is read into columns} -body {
+    list [llength $iq_t] [llength $iq_i] [llength $iq_q] [lindex $ramp_t 1] [lindex $ramp_v 1]
+} -result {1050 1050 1050 4.000000e-10 4.000000e-01}
+
+test wrdata-2 {a missing waveform file fails} -body {
+    sim::wrdata [file join $cases no_such_wave.txt]
+} -returnCodes error -match glob -result {waveform file */no_such_wave.txt is missing}
+
+test wrdata-3 {a non-numeric line fails and names the line} -body {
+    sim::wrdata [file join $cases garbled.txt]
+} -returnCodes error -match glob -result {*garbled.txt line 3: '\*\*\*' is not a number}
+
+test wrdata-4 {a short row fails} -body {
+    sim::wrdata [file join $cases short_row.txt] 2
+} -returnCodes error -match glob -result {*short_row.txt line 2: expected 4 numbers, found 3}
+
+test wrdata-5 {a nan sample fails} -setup {
+    set path [makeFile "0 0.1\n1e-12 nan\n2e-12 0.3" nan_wave.txt]
+} -body {
+    sim::wrdata $path
+} -cleanup {
+    removeFile nan_wave.txt
+} -returnCodes error -match glob -result {*line 2*}
+
+# crossings
+test crossings-1 {rising crossings of a ramp are interpolated} -body {
+    measure::crossings $ramp_t $ramp_v 0.25 rise
+} -match near -result {0.25e-9 abs 1e-15 2.25e-9 abs 1e-15}
+
+test crossings-2 {falling crossings of a ramp} -body {
+    measure::crossings $ramp_t $ramp_v 0.25 fall
+} -match near -result {1.75e-9 abs 1e-15 3.75e-9 abs 1e-15}
+
+test crossings-3 {a level the waveform never reaches gives no crossing} -body {
+    measure::crossings $ramp_t $ramp_v 1.5 rise
+} -result {}
+
+test crossings-4 {a sample exactly at the level counts once} -body {
+    measure::crossings {0 1 2 3} {0 0.5 0.5 1} 0.5 rise
+} -result {1.0}
+
+test crossings-5 {an unknown edge fails} -body {
+    measure::crossings $ramp_t $ramp_v 0.25 up
+} -returnCodes error -result {crossings: edge must be rise or fall, not 'up'}
+
+test crossings-6 {times and values of unequal length fail} -body {
+    measure::crossings {0 1 2} {0 1} 0.5 rise
+} -returnCodes error -result {crossings: 3 times but 2 values}
+
+test crossings-7 {a nan sample fails} -body {
+    measure::crossings {0 1 2} {0 nan 1} 0.5 rise
+} -returnCodes error -result {crossings values: 'nan' is not a finite number}
+
+# frequency
+test frequency-1 {16 GHz sine with uneven steps} -body {
+    measure::frequency $sine_t $sine_v 1.0
+} -match near -result {16e9 rel 1e-3}
+
+test frequency-2 {skipped crossings leave the frequency unchanged} -body {
+    measure::frequency $sine_t $sine_v 1.0 10
+} -match near -result {16e9 rel 1e-3}
+
+test frequency-3 {8 GHz sine} -body {
+    measure::frequency {*}[sine 8e9 0.4 0 0 400 2.5e-12] 0
+} -match near -result {8e9 rel 1e-3}
+
+test frequency-4 {skip drops a slow start} -body {
+    lassign [edges_wave {0 1e-9 1.125e-9 1.25e-9 1.375e-9 1.5e-9} 0.125e-9] times values
+    list [measure::frequency $times $values 0] [measure::frequency $times $values 0 1]
+} -match near -result {3.3333333e9 rel 1e-6 8e9 rel 1e-9}
+
+test frequency-5 {fewer than 3 crossings after the skip fail} -body {
+    measure::frequency $sine_t $sine_v 1.0 18
+} -returnCodes error -result {frequency: 2 rising crossings of 1.0 after skipping 18, 3 needed}
+
+test frequency-6 {a flat waveform fails} -body {
+    measure::frequency {0 1e-12 2e-12} {0.5 0.5 0.5} 0
+} -returnCodes error -match glob -result {frequency: 0 rising crossings*}
+
+# I/Q phase error
+test phase-1 {Q lagging by 88 degrees} -body {
+    measure::phase_error_deg $iq_t $iq_i $iq_t $iq_q
+} -match near -result {2.0 abs 0.02}
+
+test phase-2 {Q lagging by 95 degrees} -body {
+    lassign [sine 8e9 0.4 0 0 2000 0.5e-12] ti vi
+    lassign [sine 8e9 0.4 0 95 2000 0.5e-12] tq vq
+    measure::phase_error_deg $ti $vi $tq $vq
+} -match near -result {5.0 abs 0.02}
+
+test phase-3 {Q leading by 88 degrees is a delay of 272} -body {
+    measure::phase_error_deg $iq_t $iq_q $iq_t $iq_i
+} -match near -result {182.0 abs 0.02}
+
+test phase-4 {Q leading by 90 degrees} -body {
+    lassign [sine 8e9 0.4 0 0 2000 0.5e-12] ti vi
+    lassign [sine 8e9 0.4 0 -90 2000 0.5e-12] tq vq
+    measure::phase_error_deg $ti $vi $tq $vq
+} -match near -result {180.0 abs 0.02}
+
+test phase-5 {the worst cycle is taken when it comes first} -body {
+    set period 125e-12
+    lassign [delays_wave {0 0 0 0 0 0} $period] ti vi
+    lassign [delays_wave {97 90 91 90 90 90} $period] tq vq
+    measure::phase_error_deg $ti $vi $tq $vq
+} -match near -result {7.0 abs 1e-6}
+
+test phase-6 {the worst cycle is taken when it comes last} -body {
+    set period 125e-12
+    lassign [delays_wave {0 0 0 0 0 0} $period] ti vi
+    lassign [delays_wave {90 91 90 90 97 90} $period] tq vq
+    measure::phase_error_deg $ti $vi $tq $vq
+} -match near -result {7.0 abs 1e-6}
+
+test phase-7 {skipped cycles are not judged} -body {
+    set period 125e-12
+    lassign [delays_wave {0 0 0 0 0 0} $period] ti vi
+    lassign [delays_wave {97 90 91 90 90 90} $period] tq vq
+    measure::phase_error_deg $ti $vi $tq $vq 1
+} -match near -result {1.0 abs 1e-6}
+
+test phase-8 {nothing left after the skip fails} -body {
+    measure::phase_error_deg $iq_t $iq_i $iq_t $iq_q 100
+} -returnCodes error -match glob -result {phase_error_deg: no I cycle*}
+
+# band overlap
+test overlap-1 {the smaller pair last} -body {
+    measure::overlap_pct {14.40e9 14.58e9 14.80e9} {15.00e9 15.20e9 15.40e9}
+} -match near -result {64.516 abs 1e-3}
+
+test overlap-2 {the smaller pair first} -body {
+    measure::overlap_pct {14.40e9 14.62e9 14.80e9} {15.00e9 15.20e9 15.40e9}
+} -match near -result {63.333 abs 1e-3}
+
+test overlap-3 {a gap between bands is negative} -body {
+    measure::overlap_pct {14.4e9 15.1e9} {15.0e9 15.7e9}
+} -match near -result {-16.667 abs 1e-3}
+
+test overlap-4 {a falling low edge is not monotonic} -body {
+    measure::overlap_pct {14.4e9 14.6e9 14.5e9} {15.0e9 15.2e9 15.4e9}
+} -result -100.0
+
+test overlap-5 {a falling high edge is not monotonic} -body {
+    measure::overlap_pct {14.4e9 14.6e9 14.8e9} {15.0e9 15.3e9 15.25e9}
+} -result -100.0
+
+test overlap-6 {a single code fails} -body {
+    measure::overlap_pct {14.4e9} {15.0e9}
+} -returnCodes error -result {overlap_pct: at least 2 codes are needed}
+
+test overlap-7 {lists of unequal length fail} -body {
+    measure::overlap_pct {14.4e9 14.6e9} {15.0e9}
+} -returnCodes error -result {overlap_pct: 2 low edges but 1 high edges}
+
+test overlap-8 {a band with its edges swapped fails} -body {
+    measure::overlap_pct {15.0e9 15.2e9} {14.4e9 15.6e9}
+} -returnCodes error -match glob -result {overlap_pct: code 0 has its high edge*}
+
+# Fourier component
+test tone-1 {the carrier of the 16 GHz sine} -body {
+    set t0 [lindex $sine_t 10]
+    measure::tone $sine_t $sine_v 16e9 $t0 [expr {$t0 + 16 / 16e9}]
+} -match near -result {0.3 rel 1e-2}
+
+test tone-2 {half the carrier frequency holds nothing} -body {
+    set t0 [lindex $sine_t 10]
+    measure::tone $sine_t $sine_v 8e9 $t0 [expr {$t0 + 16 / 16e9}]
+} -match near -result {0 abs 3e-3}
+
+test tone-3 {a small third harmonic beside a large fundamental} -body {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i < 4000} {incr i} {
+        set t [expr {$i * 2e-12 + 0.6e-12 * sin($i)}]
+        lappend times $t
+        lappend values [expr {0.6 + 0.3 * sin(2 * $pi * 500e6 * $t) + 0.01 * cos(2 * $pi * 1.5e9 * $t)}]
+    }
+    list [measure::tone $times $values 1.5e9 1e-9 7e-9] [measure::tone $times $values 500e6 1e-9 7e-9]
+} -match near -result {0.01 rel 2e-2 0.3 rel 1e-2}
+
+test tone-4 {a window shorter than a period fails} -body {
+    measure::tone $sine_t $sine_v 500e6 0 1e-9
+} -returnCodes error -match glob -result {tone: window * holds less than one period of 500e6 Hz}
+
+test tone-5 {a window beyond the waveform fails} -body {
+    measure::tone $sine_t $sine_v 16e9 1e-9 2e-9
+} -returnCodes error -match glob -result {tone: window * lies outside the waveform*}
+
+# FM sideband
+test spur-1 {1 mV on 2 GHz/V at a 500 MHz reference, halved} -body {
+    measure::spur_dbc 1e-3 2e9 500e6 2
+} -match near -result {-60.0 abs 1e-9}
+
+test spur-2 {no division raises the sideband 6 dB} -body {
+    measure::spur_dbc 1e-3 2e9 500e6 1
+} -match near -result {-53.979 abs 1e-3}
+
+test spur-3 {twice the ripple raises the sideband 6 dB} -body {
+    measure::spur_dbc 2e-3 2e9 500e6 2
+} -match near -result {-53.979 abs 1e-3}
+
+test spur-4 {a negative Kvco gives the same sideband} -body {
+    measure::spur_dbc 1e-3 -2e9 500e6 2
+} -match near -result {-60.0 abs 1e-9}
+
+test spur-5 {zero ripple fails} -body {
+    measure::spur_dbc 0 2e9 500e6 2
+} -returnCodes error -match glob -result {spur_dbc: zero ripple*}
+
+test spur-6 {a zero reference fails} -body {
+    measure::spur_dbc 1e-3 2e9 0 2
+} -returnCodes error -match glob -result {spur_dbc: reference 0*}
+
+# worst of a list
+test worst-1 {smallest first} -body {
+    list [measure::worst {2.5 3.1 4.0} min] [measure::worst {2.5 3.1 4.0} max]
+} -result {2.5 4.0}
+
+test worst-2 {smallest last} -body {
+    list [measure::worst {4.0 3.1 2.5} min] [measure::worst {4.0 3.1 2.5} max]
+} -result {2.5 4.0}
+
+test worst-3 {divider range over the chosen code and its neighbours} -body {
+    set fin_min {13.2e9 12.8e9 13.4e9}
+    set fin_max {19.6e9 19.9e9 19.1e9}
+    list [measure::worst $fin_min max] [measure::worst $fin_max min] \
+        [measure::worst [lreverse $fin_min] max] [measure::worst [lreverse $fin_max] min]
+} -result {13.4e9 19.1e9 13.4e9 19.1e9}
+
+test worst-4 {negative values} -body {
+    measure::worst {-1 -3 2} min
+} -result -3
+
+test worst-5 {an empty list fails} -body {
+    measure::worst {} min
+} -returnCodes error -result {worst: no values}
+
+test worst-6 {a non-number fails} -body {
+    measure::worst {1.0 x2 3.0} max
+} -returnCodes error -result {worst: 'x2' is not a finite number}
+
+test worst-7 {an unknown mode fails} -body {
+    measure::worst {1.0 2.0} mean
+} -returnCodes error -result {worst: mode must be min or max, not 'mean'}
+
+# loop phase error, feedback less reference
+test errors-1 {feedback lagging by 100 ps is positive} -body {
+    set ref {0 2e-9 4e-9 6e-9}
+    set fb {1.0e-10 2.1e-9 4.1e-9 6.1e-9}
+    lmap error [measure::phase_errors $ref $fb] {format %.1f [expr {$error * 1e12}]}
+} -result {100.0 100.0 100.0 100.0}
+
+test errors-2 {feedback leading is negative} -body {
+    set ref {0 2e-9 4e-9}
+    set fb {-5e-11 1.95e-9 3.95e-9}
+    lmap error [measure::phase_errors $ref $fb] {format %.1f [expr {$error * 1e12}]}
+} -result {-50.0 -50.0 -50.0}
+
+test errors-3 {a missing feedback edge leaves its cycle empty} -body {
+    set ref {0 2e-9 4e-9 6e-9}
+    set fb {1e-11 4.01e-9 6.01e-9}
+    lmap error [measure::phase_errors $ref $fb] {expr {$error eq "" ? "none" : "edge"}}
+} -result {edge none edge edge}
+
+test errors-4 {extra feedback edges far from the reference are passed over} -body {
+    set ref {2e-9 4e-9 6e-9}
+    set fb {0.5e-9 2.002e-9 4.002e-9 6.002e-9}
+    lmap error [measure::phase_errors $ref $fb] {format %.1f [expr {$error * 1e12}]}
+} -result {2.0 2.0 2.0}
+
+test errors-5 {one reference edge fails} -body {
+    measure::phase_errors {1e-9} {1e-9}
+} -returnCodes error -result {phase_errors: 1 reference edges, 2 needed}
+
+test errors-6 {a non-number fails} -body {
+    measure::phase_errors {0 2e-9} {x 2e-9}
+} -returnCodes error -result {phase_errors feedback: 'x' is not a finite number}
+
+cleanupTests

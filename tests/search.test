@@ -1,0 +1,158 @@
+package require tcltest
+namespace import tcltest::*
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root benches lib search.tcl]
+
+set fref 500e6
+
+# code -> frequency table, comment lines start with #
+proc load_table {name} {
+    set handle [open [file join $::cases $name.txt]]
+    set table {}
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lassign $line code f
+        dict set table $code $f
+    }
+    close $handle
+    return $table
+}
+
+proc from_table {table code} {
+    lappend ::measured $code
+    if {![dict exists $table $code]} {
+        error "code $code is not in the table"
+    }
+    return [dict get $table $code]
+}
+
+proc linear {start step code} {
+    lappend ::measured $code
+    expr {$start + $code * $step}
+}
+
+proc search_table {kind name} {
+    set ::measured {}
+    search::$kind [list from_table [load_table $name]] $::fref
+}
+
+proc pick {result} {
+    list [dict get $result code] [dict get $result count] [dict get $result ok]
+}
+
+# windows
+test windows-1 {windows follow the logic} -body {
+    list $search::trim_step_window $search::trim_final_window \
+        $search::band_step_window $search::band_final_window
+} -result {64 128 128 256}
+
+# count
+test count-1 {16 GHz fills a 64 cycle window exactly} -body {
+    search::count 16e9 $fref 64
+} -result 64
+
+test count-2 {just below the target floors one count down} -body {
+    list [search::count 15.99e9 $fref 64] [search::count 15.99e9 $fref 128]
+} -result {63 127}
+
+test count-3 {an exact ratio is not floored low} -body {
+    list [search::count 16.25e9 $fref 64] [search::count 16.125e9 $fref 128] \
+        [search::count 16.0625e9 $fref 256]
+} -result {65 129 257}
+
+test count-4 {the count scales with the reference} -body {
+    search::count 16e9 250e6 128
+} -result 256
+
+test count-5 {a dead chain counts zero} -body {
+    search::count 0 $fref 64
+} -result 0
+
+test count-6 {a non-number fails} -body {
+    search::count fast $fref 64
+} -returnCodes error -result {count: 'fast' is not a finite number}
+
+# divider trim from tables
+test trim-1 {the final code is judged on its own count, with no neighbour measured} -body {
+    set result [search_table trim trim_neighbour]
+    list {*}[pick $result] [dict get $result steps]
+} -result {32 129 1 {32 64 48 76 40 70 36 67 34 66 33 65 32 129}}
+
+test trim-2 {target between codes keeps the binary search's code} -body {
+    set result [search_table trim trim_tie]
+    list {*}[pick $result] [dict get $result steps]
+} -result {32 129 1 {32 64 48 76 40 70 36 67 34 66 33 65 32 129}}
+
+test trim-3 {a chain failing at high codes reads as too fast} -body {
+    set result [search_table trim trim_chain_fails]
+    list {*}[pick $result] [dict get $result steps]
+} -result {32 128 1 {32 64 48 25 40 23 36 67 34 65 33 65 32 128}}
+
+test trim-4 {a DAC that ends below 15 GHz is not ok} -body {
+    set result [search_table trim trim_short]
+    list {*}[pick $result] [dict get $result steps]
+} -result {63 119 0 {32 47 48 53 56 57 60 58 62 59 63 59 63 119}}
+
+test trim-5 {every code is measured once} -body {
+    search_table trim trim_neighbour
+    list [llength $measured] [llength [lsort -unique $measured]]
+} -result {6 6}
+
+# divider trim tolerance, both sides
+test trim-6 {8 counts short is ok} -body {
+    pick [search::trim {linear 8.70e9 0.1e9} $fref]
+} -result {63 120 1}
+
+test trim-7 {9 counts short is not ok} -body {
+    pick [search::trim {linear 8.69e9 0.1e9} $fref]
+} -result {63 119 0}
+
+test trim-8 {8 counts over at code 0 is ok} -body {
+    pick [search::trim {linear 17.0e9 0.19e9} $fref]
+} -result {0 136 1}
+
+test trim-9 {9 counts over at code 0 is not ok} -body {
+    pick [search::trim {linear 17.2e9 0.19e9} $fref]
+} -result {0 137 0}
+
+test trim-10 {a dead chain never climbs and is not ok} -body {
+    set result [search::trim {linear 0 0} $fref]
+    list {*}[pick $result] [dict get $result steps]
+} -result {0 0 0 {32 0 16 0 8 0 4 0 2 0 1 0 0 0}}
+
+test trim-11 {a failing measurement stops the search} -body {
+    search::trim {error "no oscillation"} $fref
+} -returnCodes error -result {measuring code 32 failed: no oscillation}
+
+test trim-12 {a measurement that is not a number stops the search} -body {
+    search::trim {apply {code {return fast}}} $fref
+} -returnCodes error -result {measuring code 32 returned 'fast', not a frequency}
+
+# bank search from tables
+test band-1 {target between two bands keeps the neighbour} -body {
+    set result [search_table band band_neighbour]
+    list {*}[pick $result] [dict get $result steps]
+} -result {9 258 1 {8 126 12 135 10 131 9 129 8 253 9 258}}
+
+test band-2 {every band too fast is not ok} -body {
+    set result [search_table band band_high]
+    list {*}[pick $result] [dict get $result steps]
+} -result {0 265 0 {8 144 4 138 2 135 1 134 0 265}}
+
+test band-3 {4 counts short is ok} -body {
+    pick [search::band {linear 7.75e9 1.0e9} $fref]
+} -result {8 252 1}
+
+test band-4 {5 counts short is not ok} -body {
+    pick [search::band {linear 7.74e9 1.0e9} $fref]
+} -result {8 251 0}
+
+test band-5 {a missing code in the table stops the search} -body {
+    search::band [list from_table {0 14e9 1 14.2e9}] $fref
+} -returnCodes error -result {measuring code 8 failed: code 8 is not in the table}
+
+cleanupTests
