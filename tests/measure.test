@@ -212,6 +212,14 @@ test overlap-5 {a falling high edge is not monotonic} -body {
     measure::overlap_pct {14.4e9 14.6e9 14.8e9} {15.0e9 15.3e9 15.25e9}
 } -result -100.0
 
+test overlap-9 {600 MHz bands stepped 700 MHz downward fail, where the bare formula gives 217 %} -body {
+    measure::overlap_pct {16.0e9 15.3e9 14.6e9} {16.6e9 15.9e9 15.2e9}
+} -result -100.0
+
+test overlap-10 {a code 100 MHz below its lower neighbour fails, where the bare formula gives 117 %} -body {
+    measure::overlap_pct {14.4e9 14.58e9 14.48e9 14.76e9} {15.0e9 15.18e9 15.08e9 15.36e9}
+} -result -100.0
+
 test overlap-6 {a single code fails} -body {
     measure::overlap_pct {14.4e9} {15.0e9}
 } -returnCodes error -result {overlap_pct: at least 2 codes are needed}

@@ -37,6 +37,12 @@ proc sim::temp {} {
     return [dict get [corners::get [corner]] temp]
 }
 
+# the kit's standard cells; signoff's netlist carries only those its cells use, and
+# ngspice keeps the first definition of a subcircuit, so the netlist's copies stand
+proc sim::stdcells {} {
+    return ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+}
+
 # write NAME.sp in the work folder and run it; the body is everything between the includes and .end
 proc sim::run {name body} {
     variable cpu
@@ -47,6 +53,7 @@ proc sim::run {name body} {
     puts $handle "$name"
     puts $handle ".include [file normalize [header]]"
     puts $handle ".include [file normalize [netlist]]"
+    puts $handle [stdcells]
     puts $handle $body
     puts $handle ".end"
     close $handle

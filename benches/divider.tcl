@@ -1,0 +1,216 @@
+set here [file dirname [info script]]
+source $here/lib/corners.tcl
+source $here/lib/sim.tcl
+source $here/lib/measure.tcl
+source $here/lib/search.tcl
+source $here/lib/blocks.tcl
+
+set fref 500e6
+set vcc [sim::vdd]
+set input_cm [blocks::input_cm]
+set input_vpp_diff 0.3
+set source_ohm 50
+set swing_min_v 0.08
+
+# Division holds when every output period after settling is within 3 % of 2/fin and every
+# cycle swings at least swing_min_v differentially; a beat or a missed edge fails both.
+proc divides_ok {times values fin} {
+    global swing_min_v
+    set edges [measure::crossings $times $values 0.0 rise]
+    if {[llength $edges] < 4} {
+        return 0
+    }
+    set period [expr {2.0 / $fin}]
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {abs(($b - $a) - $period) > 0.03 * $period} {
+            return 0
+        }
+    }
+    set index 0
+    set count [llength $times]
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        set high -1e9
+        set low 1e9
+        while {$index < $count && [lindex $times $index] < $b} {
+            if {[lindex $times $index] >= $a} {
+                set v [lindex $values $index]
+                if {$v > $high} { set high $v }
+                if {$v < $low} { set low $v }
+            }
+            incr index
+        }
+        if {($high - $low) / 2.0 < $swing_min_v} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# DIV1 driven by a differential sine of vpp through source_ohm a side
+proc divides_at {code fin {vpp ""}} {
+    global input_cm source_ohm input_vpp_diff
+    if {$vpp eq ""} {
+        set vpp $input_vpp_diff
+    }
+    set amplitude [expr {$vpp / 4.0}]
+    set settle 12
+    set cycles 28
+    set step [expr {1.0 / (50.0 * $fin)}]
+    set stop [expr {$cycles / $fin}]
+    set name [format "sweep_%d_%.3f_%.4f" $code [expr {$fin / 1e9}] $vpp]
+    set wave [file join [sim::workdir] $name.txt]
+    set body [join [list [blocks::div1_text $code] \
+        "vsp sp 0 sin($input_cm $amplitude $fin)" \
+        "vsn sn 0 sin($input_cm [expr {-$amplitude}] $fin)" \
+        "rsp sp inp $source_ohm" \
+        "rsn sn inn $source_ohm" \
+        ".control" \
+        "tran $step $stop 0 $step" \
+        "wrdata $wave v(ip)-v(in)" \
+        ".endc"] \n]
+    sim::run $name $body
+    lassign [sim::wrdata $wave 1] times values
+    lassign [blocks::after_time $times $values [expr {$settle / $fin}]] times values
+    return [divides_ok $times $values $fin]
+}
+
+# coarse 4 GHz steps away from fso, then three halvings (0.5 GHz); the search stops at
+# search_floor and search_ceiling, which are then reported as the edge
+set search_floor 2e9
+set search_ceiling 40e9
+
+proc band_edge {code fso direction} {
+    global search_floor search_ceiling
+    set coarse 4e9
+    set pass $fso
+    if {![divides_at $code $pass]} {
+        error "DIV1 at code $code does not divide at its own fso [format %.2f [expr {$fso / 1e9}]] GHz"
+    }
+    set fail ""
+    while {$fail eq ""} {
+        set trial [expr {$pass + $direction * $coarse}]
+        set trial [expr {min(max($trial, $search_floor), $search_ceiling)}]
+        if {$trial == $pass} {
+            return $pass
+        }
+        if {[divides_at $code $trial]} {
+            set pass $trial
+        } else {
+            set fail $trial
+        }
+    }
+    for {set i 0} {$i < 3} {incr i} {
+        set trial [expr {($pass + $fail) / 2.0}]
+        if {[divides_at $code $trial]} {
+            set pass $trial
+        } else {
+            set fail $trial
+        }
+    }
+    return $pass
+}
+
+proc supply_currents {code} {
+    global input_cm source_ohm
+    set body [join [list [blocks::div1_text $code] \
+        "vcm icm 0 $input_cm" \
+        "rsp icm inp $source_ohm" \
+        "rsn icm inn $source_ohm" \
+        ".control" \
+        "op" \
+        "let idiv = -i(vccd)" \
+        "let idac = -i(vccr)" \
+        "print idiv idac" \
+        ".endc"] \n]
+    set log [sim::run currents $body]
+    set div [sim::value $log idiv]
+    set dac [sim::value $log idac]
+    return [list $div $dac]
+}
+
+# make-target mode: fso against code at every corner and the input sensitivity at the
+# trimmed code at tt, written as CSV for benches/plot_divider.py
+proc curves {folder} {
+    global fref
+    file mkdir $folder
+    set handle [open [file join $folder fso.csv] w]
+    puts $handle "corner,code,fso_ghz"
+    foreach corner {tt slow fast} {
+        set ::env(SIGNOFF_CORNER) $corner
+        foreach code {0 8 16 24 32 40 48 56 63} {
+            puts $handle [format "%s,%d,%.3f" $corner $code [expr {[blocks::fso $code] / 1e9}]]
+            flush $handle
+        }
+    }
+    close $handle
+
+    set ::env(SIGNOFF_CORNER) tt
+    set code [dict get [search::trim blocks::fso $fref] code]
+    set handle [open [file join $folder sensitivity.csv] w]
+    puts $handle "code,fin_ghz,vpp_min_v"
+    for {set fin 4e9} {$fin <= 36.1e9} {set fin [expr {$fin + 4e9}]} {
+        set high 1.2
+        if {![divides_at $code $fin $high]} {
+            continue
+        }
+        set low 0.02
+        for {set i 0} {$i < 4} {incr i} {
+            set trial [expr {sqrt($low * $high)}]
+            if {[divides_at $code $fin $trial]} {
+                set high $trial
+            } else {
+                set low $trial
+            }
+        }
+        puts $handle [format "%d,%.1f,%.4f" $code [expr {$fin / 1e9}] $high]
+        flush $handle
+    }
+    close $handle
+}
+
+if {[lindex $argv 0] eq "curves"} {
+    if {[catch {curves [lindex $argv 1]} message]} {
+        puts stderr "divider curves failed: $message"
+        exit 1
+    }
+    sim::report divider_curves
+    exit 0
+}
+
+if {[catch {
+    set trim [search::trim blocks::fso $fref]
+    set code [dict get $trim code]
+    puts "# trim steps (code count): [dict get $trim steps]"
+    if {![dict get $trim ok]} {
+        puts "# trim did not reach its tolerance"
+    }
+    set fso [blocks::fso $code]
+
+    set minima {}
+    set maxima {}
+    foreach c [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+        if {$c < 0 || $c > 63} {
+            continue
+        }
+        set f [expr {$c == $code ? $fso : [blocks::fso $c]}]
+        set low [band_edge $c $f -1]
+        set high [band_edge $c $f 1]
+        puts [format "# code %d: fso %.2f GHz, divides %.2f to %.2f GHz" $c [expr {$f / 1e9}] \
+            [expr {$low / 1e9}] [expr {$high / 1e9}]]
+        lappend minima $low
+        lappend maxima $high
+    }
+    lassign [supply_currents $code] div_current dac_current
+} message]} {
+    puts stderr "divider bench failed: $message"
+    exit 1
+}
+
+puts "trim_code = $code"
+puts "trim_ok = [dict get $trim ok]"
+puts [format "fso_ghz = %.3f" [expr {$fso / 1e9}]]
+puts [format "fin_min_ghz = %.3f" [expr {[measure::worst $minima max] / 1e9}]]
+puts [format "fin_max_ghz = %.3f" [expr {[measure::worst $maxima min] / 1e9}]]
+puts [format "current_ma = %.3f" [expr {$div_current * 1e3}]]
+puts [format "dac_current_ma = %.3f" [expr {$dac_current * 1e3}]]
+sim::report divider

@@ -1,0 +1,292 @@
+set here [file dirname [info script]]
+source $here/lib/corners.tcl
+source $here/lib/sim.tcl
+source $here/lib/measure.tcl
+
+set fref 500e6
+set period [expr {1.0 / $fref}]
+set vcc [sim::vdd]
+set vddl [sim::vddl]
+set vmid [expr {$vcc / 2.0}]
+set kvco_default 450e6
+set offsets_ps {-20 -10 -5 -2 0 2 5 10 20}
+
+set handle [open [sim::netlist]]
+set netlist_text [read $handle]
+close $handle
+
+proc has_cell {name} {
+    global netlist_text
+    return [regexp -nocase -line "^\\.subckt\\s+$name\\s" $netlist_text]
+}
+
+foreach cell {bias lvlshift lpf pfd cp} {
+    if {![has_cell $cell]} {
+        error "cell $cell is missing from [sim::netlist]"
+    }
+}
+
+# pump, shifters and bias around the output node vtune. The bias is enabled at 3.3 V directly and
+# every node has a 100 MOhm shunt (16 nA at vmid), because the operating point of the bias and
+# the shifters does not converge otherwise.
+proc pump_core {} {
+    global vcc vddl
+    return [join [list \
+        ".options rshunt=1e8" \
+        "vvcc vcc 0 $vcc" \
+        "vvcccp vcccp 0 $vcc" \
+        "vvddl vddl 0 $vddl" \
+        "ven en_h 0 $vcc" \
+        "vhold hold 0 0" \
+        "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
+        "xbias vcc 0 en_h vbn iref vmid bias" \
+        "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
+        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
+        "xcp vcccp 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp"] \n]
+}
+
+# ref and fb through 50 ohm with 30 ps edges and a kit buffer each; fb lags ref by the
+# offset of its cycle, one offset a cycle in the list
+proc clocks {offsets} {
+    global vddl period
+    set half [expr {$period / 2.0 - 30e-12}]
+    set start 200e-12
+    set points {0 0}
+    set k 0
+    foreach offset $offsets {
+        set edge [expr {$start + $k * $period + $offset}]
+        foreach {time level} [list $edge 0 [expr {$edge + 30e-12}] $vddl \
+                [expr {$edge + 30e-12 + $half}] $vddl [expr {$edge + 60e-12 + $half}] 0] {
+            lappend points [format %.6e $time] $level
+        }
+        incr k
+    }
+    return [join [list \
+        "vref refsrc 0 pulse(0 $vddl $start 30p 30p $half $period)" \
+        "vfb fbsrc 0 pwl($points)" \
+        "rref refsrc refin 50" \
+        "rfb fbsrc fbin 50" \
+        "xbufref ref refin vddl 0 sg13g2_buf_2" \
+        "xbuffb fb fbin vddl 0 sg13g2_buf_2" \
+        "xpfd vddl 0 ref fb up dn pfd"] \n]
+}
+
+# straight line through the window taken out, so a slow drift of vtune adds no tone
+proc detrend {times values} {
+    set n [llength $times]
+    set st 0.0; set sv 0.0; set stt 0.0; set stv 0.0
+    foreach t $times v $values {
+        set st [expr {$st + $t}]
+        set sv [expr {$sv + $v}]
+        set stt [expr {$stt + $t * $t}]
+        set stv [expr {$stv + $t * $v}]
+    }
+    set slope [expr {($n * $stv - $st * $sv) / ($n * $stt - $st * $st)}]
+    set offset [expr {($sv - $slope * $st) / $n}]
+    set result {}
+    foreach t $times v $values {
+        lappend result [expr {$v - $offset - $slope * $t}]
+    }
+    return $result
+}
+
+# static pump currents, shifter inputs held
+set control {}
+foreach {state up dn} [list up $vddl 0 dn 0 $vddl] {
+    foreach {where level} [list low 0.6 mid $vmid high [expr {$vcc - 0.6}]] {
+        lappend control \
+            "alter vupin $up" "alter vdnin $dn" "alter vout $level" "op" \
+            "let i${state}_$where = [expr {$state eq "up" ? "" : "-"}]i(vout) * 1e6" \
+            "print i${state}_$where"
+    }
+}
+set log [sim::run static [join [list \
+    [pump_core] \
+    "vupin up 0 0" \
+    "vdnin dn 0 0" \
+    "vout vtune 0 $vmid" \
+    ".control" {*}$control "let bias_vbn = v(vbn)" "let bias_vmid = v(vmid)" "print bias_vbn bias_vmid" \
+    ".endc"] \n]]
+set static [sim::values $log]
+foreach name {iup_low idn_low iup_mid idn_mid iup_high idn_high} {
+    if {![dict exists $static $name]} {
+        error "static: no value for $name"
+    }
+    set $name [dict get $static $name]
+}
+set icp_low [measure::worst [list $iup_low $idn_low] min]
+set icp_high [measure::worst [list $iup_high $idn_high] min]
+set icp [expr {($iup_mid + $idn_mid) / 2.0}]
+set mismatch [expr {100.0 * ($iup_mid - $idn_mid) / $icp}]
+
+# net charge per reference cycle at each ref-fb offset (seconds), vtune held at vmid; one
+# transient holds every offset for three cycles and counts the last two
+proc charges {name offsets} {
+    global period vmid
+    set cycles 3
+    set counted 2
+    set sequence {}
+    foreach offset $offsets {
+        lappend sequence {*}[lrepeat $cycles $offset]
+    }
+    set control {}
+    set index 0
+    foreach offset $offsets {
+        set end [expr {($index + 1) * $cycles * $period}]
+        lappend control \
+            "meas tran q$index integ i(vout) from=[expr {$end - $counted * $period}] to=$end" \
+            "print q$index"
+        incr index
+    }
+    set log [sim::run $name [join [list \
+        [pump_core] [clocks $sequence] \
+        "vout vtune 0 $vmid" \
+        ".options method=trap reltol=1e-4" \
+        ".tran 10p [expr {[llength $sequence] * $period}] 0 10p" \
+        ".control" "run" {*}$control ".endc"] \n]]
+    set values [sim::values $log]
+    set result {}
+    for {set i 0} {$i < [llength $offsets]} {incr i} {
+        if {![dict exists $values q$i]} {
+            error "$name: no charge for offset [lindex $offsets $i] s"
+        }
+        lappend result [expr {[dict get $values q$i] / $counted}]
+    }
+    return $result
+}
+
+# lock point first, by secant steps, since the shifters can skew UP against DN by far more
+# than the sweep spans
+set probe 20e-12
+lassign [charges secant [list 0 $probe]] q_zero q_probe
+set points [list 0 $q_zero $probe $q_probe]
+for {set step 1} {1} {incr step} {
+    lassign [lrange $points end-3 end] o_a q_a o_b q_b
+    set slope [expr {($q_b - $q_a) / ($o_b - $o_a)}]
+    if {$slope < 0.1 * $icp * 1e-6} {
+        error "secant: the net charge rises by [format %.1f [expr {$slope * 1e6}]] uA for each ps of offset (fC per ps), the pump has no gain"
+    }
+    set center [expr {$o_b - $q_b / $slope}]
+    if {abs($center) > $period / 4.0} {
+        error "secant: the lock offset [format %.1f [expr {$center * 1e12}]] ps lies beyond a quarter period"
+    }
+    if {abs($center - $o_b) < 2e-12 || $step > 4} break
+    lappend points $center [lindex [charges secant_$step [list $center]] 0]
+}
+
+# sweep about the lock point
+set offsets {}
+foreach offset $offsets_ps {
+    lappend offsets [expr {$center + $offset * 1e-12}]
+}
+set swept [charges sweep $offsets]
+
+# dead zone: largest offset whose gain across the lock point is under half of Icp
+set dead_zone 0
+foreach offset $offsets_ps charge $swept {
+    if {$offset <= 0} continue
+    set opposite [lindex $swept [lsearch $offsets_ps -$offset]]
+    set gain [expr {($charge - $opposite) / (2e-12 * $offset)}]
+    puts [format "# lock %+.1f ps %3d ps: %+.2f fC a cycle, gain %.0f uA" [expr {$center * 1e12}] $offset \
+        [expr {$charge * 1e15}] [expr {$gain * 1e6}]]
+    if {$gain < 0.5 * $icp * 1e-6 && $offset > $dead_zone} {
+        set dead_zone $offset
+    }
+}
+set gain_20 [expr {($charge - $opposite) / (2e-12 * $offset) * 1e6}]
+
+# lock point refined where the swept charge crosses zero
+set lock_offset {}
+for {set i 0} {$i < [llength $offsets] - 1} {incr i} {
+    set q0 [lindex $swept $i]
+    set q1 [lindex $swept $i+1]
+    if {$q0 <= 0 && $q1 > 0} {
+        set o0 [lindex $offsets $i]
+        set o1 [lindex $offsets $i+1]
+        set lock_offset [expr {$o0 + ($o1 - $o0) * (0 - $q0) / ($q1 - $q0)}]
+        break
+    }
+}
+if {$lock_offset eq ""} {
+    error "sweep: the net charge does not cross zero within 20 ps of [format %.1f [expr {$center * 1e12}]] ps"
+}
+
+# ripple of vtune in lock, pump into the filter
+set total 25
+set data [file join [sim::workdir] spur.dat]
+set log [sim::run spur [join [list \
+    [pump_core] [clocks [lrepeat $total $lock_offset]] \
+    "xlpf vtune 0 lpf" \
+    ".ic v(vtune)=$vmid" \
+    ".options method=trap" \
+    ".tran 10p [expr {$total * $period}] 0 10p" \
+    ".control" "run" "wrdata $data v(vtune)" \
+    "meas tran cp_supply avg i(vvcccp) from=[expr {($total - 20) * $period}] to=[expr {$total * $period}]" \
+    "print cp_supply" ".endc"] \n]]
+set cp_supply [expr {-1e6 * [sim::value $log cp_supply]}]
+lassign [sim::wrdata $data 1] times vtune
+set t1 [lindex $times end]
+set t0 [expr {$t1 - 20 * $period}]
+set first [expr {max(0, [lsearch -sorted -real -bisect $times $t0])}]
+set window_times [lrange $times $first end]
+set window_values [lrange $vtune $first end]
+set ripple [measure::tone $window_times [detrend $window_times $window_values] $fref $t0 $t1]
+set drift [expr {[lindex $window_values end] - [lindex $window_values 0]}]
+
+# Kvco on the top band, the steepest since Kvco grows as f cubed for one varactor; vbn and
+# vmid are held at the bias cell's own values from the static run, where it converges
+set coil [file normalize [file join $here .. spice coil.sp]]
+if {[has_cell vco] && [file exists $coil]} {
+    set kvco_delta 0.15
+    set t_stop 2.5e-9
+    set t_measure 1.0e-9
+    set control {}
+    foreach {index tune} [list 0 [expr {$vmid - $kvco_delta}] 1 [expr {$vmid + $kvco_delta}]] {
+        lappend control "alterparam vt = $tune" "reset" "tran 1.25p $t_stop 0 1.25p" \
+            "wrdata [file join [sim::workdir] kvco_$index.dat] v(outp)-v(outn)" "destroy all"
+    }
+    set log [sim::run kvco [join [list \
+        ".include $coil" \
+        ".options method=trap" \
+        "vvcc vcc 0 $vcc" \
+        ".param vt=$vmid" \
+        "vvtune vtune 0 {vt}" \
+        "vb0 b0 0 $vcc" "vb1 b1 0 $vcc" "vb2 b2 0 $vcc" "vb3 b3 0 $vcc" \
+        "vmute mute 0 0" \
+        "vvbn vbn 0 [dict get $static bias_vbn]" \
+        "vvmid vmid 0 [dict get $static bias_vmid]" \
+        "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
+        "xcoil tp tn vcc 0 coil" \
+        "cloadp outp 0 40f" "cloadn outn 0 40f" \
+        "ikick tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
+        ".control" {*}$control ".endc"] \n]]
+    set frequencies {}
+    foreach index {0 1} {
+        lassign [sim::wrdata [file join [sim::workdir] kvco_$index.dat] 1] times values
+        set first [lsearch -sorted -real -bisect $times $t_measure]
+        lappend frequencies [measure::frequency [lrange $times $first+1 end] [lrange $values $first+1 end] 0.0]
+    }
+    set kvco [expr {abs([lindex $frequencies 1] - [lindex $frequencies 0]) / (2.0 * $kvco_delta)}]
+    puts [format "fvco_top_ghz = %.4f" [expr {([lindex $frequencies 0] + [lindex $frequencies 1]) / 2e9}]]
+} else {
+    puts "# no oscillator cell or coil, Kvco taken as 450 MHz/V"
+    set kvco $kvco_default
+}
+set spur [measure::spur_dbc $ripple $kvco $fref 2]
+
+puts [format "spur_dbc = %.2f" $spur]
+puts [format "ripple_mv = %.4f" [expr {$ripple * 1e3}]]
+puts [format "drift_mv = %.3f" [expr {$drift * 1e3}]]
+puts [format "kvco_mhz_per_v = %.1f" [expr {$kvco / 1e6}]]
+puts [format "lock_offset_ps = %.2f" [expr {$lock_offset * 1e12}]]
+puts [format "dead_zone_ps = %g" $dead_zone]
+puts [format "charge_gain_ua = %.1f" $gain_20]
+puts [format "icp_ua = %.2f" $icp]
+puts [format "mismatch_pct = %.2f" $mismatch]
+puts [format "icp_low_ua = %.2f" $icp_low]
+puts [format "icp_high_ua = %.2f" $icp_high]
+foreach name {iup_low idn_low iup_high idn_high} {
+    puts [format "${name}_ua = %.2f" [set $name]]
+}
+puts [format "cp_supply_ua = %.1f" $cp_supply]
+sim::report pump

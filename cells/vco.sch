@@ -1,0 +1,409 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vcc}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=gnd}
+C {ipin.sym} -400 80 0 0 {name=p3 lab=vtune}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=vmid}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=b0}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=b1}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=b2}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=b3}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=mute}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=vbn}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=tp}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=tn}
+C {opin.sym} -400 480 0 0 {name=p13 lab=outp}
+C {opin.sym} -400 520 0 0 {name=p14 lab=outn}
+T {core} 0 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=tp}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bp}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=ecore}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=gnd}
+T {core: Nx=2 keeps the tail peaks near peak fT} 40 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=tn}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=bn}
+C {lab_pin.sym} 420 30 0 0 {name=l7 lab=ecore}
+C {lab_pin.sym} 420 0 0 0 {name=l8 lab=gnd}
+T {core: matches Q1} 440 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=tn}
+C {lab_pin.sym} 800 30 0 0 {name=l10 lab=bp}
+T {base coupling 84 fF: about 3x base input} 840 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C2 model=cap_cmim w=7.5e-6 l=7.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l11 lab=tp}
+C {lab_pin.sym} 1200 30 0 0 {name=l12 lab=bn}
+T {base coupling: matches C1} 1240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1 w=0.5e-6 l=8e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 0 {name=l13 lab=bp}
+C {lab_pin.sym} 1600 30 0 0 {name=l14 lab=vbb}
+T {base feed: >30x tank impedance} 1640 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R2 w=0.5e-6 l=8e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 0 {name=l15 lab=bn}
+C {lab_pin.sym} 2000 30 0 0 {name=l16 lab=vbb}
+T {base feed: matches R1} 2040 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 0 0 0 {name=R3 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2400 -30 0 0 {name=l17 lab=vcc}
+C {lab_pin.sym} 2400 30 0 0 {name=l18 lab=vbb}
+T {vbb divider: vbb at 3/4 vcc, 40 uA} 2440 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=R4 w=0.5e-6 l=120e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2800 -30 0 0 {name=l19 lab=vbb}
+C {lab_pin.sym} 2800 30 0 0 {name=l20 lab=gnd}
+T {vbb divider: 3 x top} 2840 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 0 0 0 {name=C3 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 -30 0 0 {name=l21 lab=vbb}
+C {lab_pin.sym} 3200 30 0 0 {name=l22 lab=gnd}
+T {vbb bypass 216 fF: 5x base coupling} 3240 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 300 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=12}
+C {lab_pin.sym} 20 270 0 0 {name=l23 lab=ecore}
+C {lab_pin.sym} -20 300 0 0 {name=l24 lab=vbt}
+C {lab_pin.sym} 20 330 0 0 {name=l25 lab=et}
+C {lab_pin.sym} 20 300 0 0 {name=l26 lab=gnd}
+T {12 unit tails: 3.00 mA core} 40 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R5 w=12e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 400 270 0 0 {name=l27 lab=et}
+C {lab_pin.sym} 400 330 0 0 {name=l28 lab=gnd}
+T {12 unit emitter resistors in parallel} 440 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 0 {name=l29 lab=vbn}
+C {lab_pin.sym} 820 330 0 0 {name=l30 lab=vbt}
+C {lab_pin.sym} 780 300 0 0 {name=l31 lab=muteb}
+C {lab_pin.sym} 820 300 0 0 {name=l32 lab=gnd}
+T {tail bias pass: base current only} 840 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=vbt}
+C {lab_pin.sym} 1220 330 0 0 {name=l34 lab=gnd}
+C {lab_pin.sym} 1180 300 0 0 {name=l35 lab=mute}
+C {lab_pin.sym} 1220 300 0 0 {name=l36 lab=gnd}
+T {mute pull-down: static} 1240 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 300 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 0 {name=l37 lab=vcc}
+C {lab_pin.sym} 1620 330 0 0 {name=l38 lab=muteb}
+C {lab_pin.sym} 1580 300 0 0 {name=l39 lab=mute}
+C {lab_pin.sym} 1620 300 0 0 {name=l40 lab=vcc}
+T {mute inverter: static, min length} 1640 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=M4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 0 {name=l41 lab=muteb}
+C {lab_pin.sym} 2020 330 0 0 {name=l42 lab=gnd}
+C {lab_pin.sym} 1980 300 0 0 {name=l43 lab=mute}
+C {lab_pin.sym} 2020 300 0 0 {name=l44 lab=gnd}
+T {mute inverter: static, min length} 2040 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C4 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 270 0 0 {name=l45 lab=vbt}
+C {lab_pin.sym} 2400 330 0 0 {name=l46 lab=gnd}
+T {tail base bypass 216 fF: filters pass-switch noise} 2440 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 20 570 0 0 {name=l47 lab=vcc}
+C {lab_pin.sym} -20 600 0 0 {name=l48 lab=tp}
+C {lab_pin.sym} 20 630 0 0 {name=l49 lab=outp}
+C {lab_pin.sym} 20 600 0 0 {name=l50 lab=gnd}
+T {follower: Nx=2 for twice the bias at peaks} 40 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 420 570 0 0 {name=l51 lab=vcc}
+C {lab_pin.sym} 380 600 0 0 {name=l52 lab=tn}
+C {lab_pin.sym} 420 630 0 0 {name=l53 lab=outn}
+C {lab_pin.sym} 420 600 0 0 {name=l54 lab=gnd}
+T {follower: matches Q4} 440 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 600 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=5}
+C {lab_pin.sym} 820 570 0 0 {name=l55 lab=outp}
+C {lab_pin.sym} 780 600 0 0 {name=l56 lab=vbn}
+C {lab_pin.sym} 820 630 0 0 {name=l57 lab=eop}
+C {lab_pin.sym} 820 600 0 0 {name=l58 lab=gnd}
+T {5 unit tails: slews DIV1 input at 16 GHz} 840 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R6 w=5e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 1200 570 0 0 {name=l59 lab=eop}
+C {lab_pin.sym} 1200 630 0 0 {name=l60 lab=gnd}
+T {5 unit emitter resistors} 1240 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=5}
+C {lab_pin.sym} 1620 570 0 0 {name=l61 lab=outn}
+C {lab_pin.sym} 1580 600 0 0 {name=l62 lab=vbn}
+C {lab_pin.sym} 1620 630 0 0 {name=l63 lab=eon}
+C {lab_pin.sym} 1620 600 0 0 {name=l64 lab=gnd}
+T {follower tail: matches Q6} 1640 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R7 w=5e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2000 570 0 0 {name=l65 lab=eon}
+C {lab_pin.sym} 2000 630 0 0 {name=l66 lab=gnd}
+T {matches R6} 2040 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C50 model=cap_cmim w=8.09e-6 l=8.09e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l67 lab=tp}
+C {lab_pin.sym} 0 930 0 0 {name=l68 lab=vphi}
+T {varactor coupling 98 fF: about 3x varactor max} 40 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=M50 l=1u w=6.35u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 0 {name=l69 lab=vphi}
+C {lab_pin.sym} 420 930 0 0 {name=l70 lab=vphi}
+C {lab_pin.sym} 380 900 0 0 {name=l71 lab=vtune}
+C {lab_pin.sym} 420 900 0 0 {name=l72 lab=vphi}
+T {varactor slice: Kvco 300 MHz/V at 16 GHz with its pair} 440 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=R50 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l73 lab=whi}
+C {lab_pin.sym} 800 930 0 0 {name=l74 lab=vphi}
+T {well feed: >100x coupling reactance} 840 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=C51 model=cap_cmim w=8.09e-6 l=8.09e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1020 0 0 {name=l75 lab=tn}
+C {lab_pin.sym} 0 1080 0 0 {name=l76 lab=vnhi}
+T {matches C50} 40 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1050 0 0 {name=M51 l=1u w=6.35u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1020 0 0 {name=l77 lab=vnhi}
+C {lab_pin.sym} 420 1080 0 0 {name=l78 lab=vnhi}
+C {lab_pin.sym} 380 1050 0 0 {name=l79 lab=vtune}
+C {lab_pin.sym} 420 1050 0 0 {name=l80 lab=vnhi}
+T {matches M50} 440 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1050 0 0 {name=R51 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 800 1020 0 0 {name=l81 lab=whi}
+C {lab_pin.sym} 800 1080 0 0 {name=l82 lab=vnhi}
+T {matches R50} 840 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C52 model=cap_cmim w=8.09e-6 l=8.09e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l83 lab=tp}
+C {lab_pin.sym} 0 1230 0 0 {name=l84 lab=vplo}
+T {matches C50} 40 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=M52 l=1u w=6.35u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l85 lab=vplo}
+C {lab_pin.sym} 420 1230 0 0 {name=l86 lab=vplo}
+C {lab_pin.sym} 380 1200 0 0 {name=l87 lab=vtune}
+C {lab_pin.sym} 420 1200 0 0 {name=l88 lab=vplo}
+T {matches M50} 440 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R52 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 0 {name=l89 lab=wlo}
+C {lab_pin.sym} 800 1230 0 0 {name=l90 lab=vplo}
+T {matches R50} 840 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1350 0 0 {name=C53 model=cap_cmim w=8.09e-6 l=8.09e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1320 0 0 {name=l91 lab=tn}
+C {lab_pin.sym} 0 1380 0 0 {name=l92 lab=vnlo}
+T {matches C50} 40 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1350 0 0 {name=M53 l=1u w=6.35u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1320 0 0 {name=l93 lab=vnlo}
+C {lab_pin.sym} 420 1380 0 0 {name=l94 lab=vnlo}
+C {lab_pin.sym} 380 1350 0 0 {name=l95 lab=vtune}
+C {lab_pin.sym} 420 1350 0 0 {name=l96 lab=vnlo}
+T {matches M50} 440 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1350 0 0 {name=R53 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 800 1320 0 0 {name=l97 lab=wlo}
+C {lab_pin.sym} 800 1380 0 0 {name=l98 lab=vnlo}
+T {matches R50} 840 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 0 {name=l99 lab=vfol}
+C {lab_pin.sym} 1220 930 0 0 {name=l100 lab=gnd}
+C {lab_pin.sym} 1180 900 0 0 {name=l101 lab=vmid}
+C {lab_pin.sym} 1220 900 0 0 {name=l102 lab=vfol}
+T {replica follower: vmid + |vgs| tracks the varactor threshold} 1240 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 900 0 0 {name=R10 w=0.5e-6 l=53e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 1600 870 0 0 {name=l103 lab=vcc}
+C {lab_pin.sym} 1600 930 0 0 {name=l104 lab=vfol}
+T {follower load: about 20 uA} 1640 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=R20 w=0.5e-6 l=36e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2000 870 0 0 {name=l105 lab=vfol}
+C {lab_pin.sym} 2000 930 0 0 {name=l106 lab=whi}
+T {well taps: slices 1 V apart, steps centred on vmid} 2040 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 900 0 0 {name=R21 w=0.5e-6 l=179e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2400 870 0 0 {name=l107 lab=whi}
+C {lab_pin.sym} 2400 930 0 0 {name=l108 lab=wlo}
+T {well tap spacing} 2440 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 900 0 0 {name=R22 w=0.5e-6 l=270e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2800 870 0 0 {name=l109 lab=wlo}
+C {lab_pin.sym} 2800 930 0 0 {name=l110 lab=gnd}
+T {well tap bottom} 2840 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 900 0 0 {name=C7 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 870 0 0 {name=l111 lab=whi}
+C {lab_pin.sym} 3200 930 0 0 {name=l112 lab=gnd}
+T {well bias bypass 216 fF} 3240 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 1050 0 0 {name=C8 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 1020 0 0 {name=l113 lab=wlo}
+C {lab_pin.sym} 3200 1080 0 0 {name=l114 lab=gnd}
+T {well bias bypass 216 fF} 3240 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l115 lab=vcc}
+C {lab_pin.sym} 20 1830 0 0 {name=l116 lab=b0n}
+C {lab_pin.sym} -20 1800 0 0 {name=l117 lab=b0}
+C {lab_pin.sym} 20 1800 0 0 {name=l118 lab=vcc}
+T {bit inverter: static, min length} 40 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=M11 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1770 0 0 {name=l119 lab=b0n}
+C {lab_pin.sym} 420 1830 0 0 {name=l120 lab=gnd}
+C {lab_pin.sym} 380 1800 0 0 {name=l121 lab=b0}
+C {lab_pin.sym} 420 1800 0 0 {name=l122 lab=gnd}
+T {bit inverter: static, min length} 440 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1800 0 0 {name=C10 model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1770 0 0 {name=l123 lab=tp}
+C {lab_pin.sym} 800 1830 0 0 {name=l124 lab=sa0}
+T {bit 0: 21.0 fF, binary weight} 840 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1800 0 0 {name=C11 model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 0 {name=l125 lab=tn}
+C {lab_pin.sym} 1200 1830 0 0 {name=l126 lab=sb0}
+T {bit 0: matches the tp side} 1240 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=M12 l=0.45u w=62u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 0 {name=l127 lab=sa0}
+C {lab_pin.sym} 1620 1830 0 0 {name=l128 lab=sb0}
+C {lab_pin.sym} 1580 1800 0 0 {name=l129 lab=b0n}
+C {lab_pin.sym} 1620 1800 0 0 {name=l130 lab=gnd}
+T {bank switch: Q above 40 at 16 GHz} 1640 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1800 0 0 {name=R11 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2000 1770 0 0 {name=l131 lab=sa0}
+C {lab_pin.sym} 2000 1830 0 0 {name=l132 lab=b0}
+T {switch node bias: open bit lifts it to vcc} 2040 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1800 0 0 {name=R12 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2400 1770 0 0 {name=l133 lab=sb0}
+C {lab_pin.sym} 2400 1830 0 0 {name=l134 lab=b0}
+T {bit 0: matches} 2440 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=M14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=l135 lab=vcc}
+C {lab_pin.sym} 20 2130 0 0 {name=l136 lab=b1n}
+C {lab_pin.sym} -20 2100 0 0 {name=l137 lab=b1}
+C {lab_pin.sym} 20 2100 0 0 {name=l138 lab=vcc}
+T {bit inverter: static, min length} 40 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2100 0 0 {name=M15 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 0 {name=l139 lab=b1n}
+C {lab_pin.sym} 420 2130 0 0 {name=l140 lab=gnd}
+C {lab_pin.sym} 380 2100 0 0 {name=l141 lab=b1}
+C {lab_pin.sym} 420 2100 0 0 {name=l142 lab=gnd}
+T {bit inverter: static, min length} 440 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2100 0 0 {name=C12 model=cap_cmim w=5.28e-6 l=5.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 2070 0 0 {name=l143 lab=tp}
+C {lab_pin.sym} 800 2130 0 0 {name=l144 lab=sa1}
+T {bit 1: 41.8 fF, binary weight} 840 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2100 0 0 {name=C13 model=cap_cmim w=5.28e-6 l=5.28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2070 0 0 {name=l145 lab=tn}
+C {lab_pin.sym} 1200 2130 0 0 {name=l146 lab=sb1}
+T {bit 1: matches the tp side} 1240 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2100 0 0 {name=M16 l=0.45u w=124u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2070 0 0 {name=l147 lab=sa1}
+C {lab_pin.sym} 1620 2130 0 0 {name=l148 lab=sb1}
+C {lab_pin.sym} 1580 2100 0 0 {name=l149 lab=b1n}
+C {lab_pin.sym} 1620 2100 0 0 {name=l150 lab=gnd}
+T {bank switch: Q above 40 at 16 GHz} 1640 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 2100 0 0 {name=R13 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2000 2070 0 0 {name=l151 lab=sa1}
+C {lab_pin.sym} 2000 2130 0 0 {name=l152 lab=b1}
+T {switch node bias: open bit lifts it to vcc} 2040 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 2100 0 0 {name=R14 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2400 2070 0 0 {name=l153 lab=sb1}
+C {lab_pin.sym} 2400 2130 0 0 {name=l154 lab=b1}
+T {bit 1: matches} 2440 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=M18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 0 {name=l155 lab=vcc}
+C {lab_pin.sym} 20 2430 0 0 {name=l156 lab=b2n}
+C {lab_pin.sym} -20 2400 0 0 {name=l157 lab=b2}
+C {lab_pin.sym} 20 2400 0 0 {name=l158 lab=vcc}
+T {bit inverter: static, min length} 40 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2400 0 0 {name=M19 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 0 {name=l159 lab=b2n}
+C {lab_pin.sym} 420 2430 0 0 {name=l160 lab=gnd}
+C {lab_pin.sym} 380 2400 0 0 {name=l161 lab=b2}
+C {lab_pin.sym} 420 2400 0 0 {name=l162 lab=gnd}
+T {bit inverter: static, min length} 440 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2400 0 0 {name=C14 model=cap_cmim w=7.46e-6 l=7.46e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 2370 0 0 {name=l163 lab=tp}
+C {lab_pin.sym} 800 2430 0 0 {name=l164 lab=sa2}
+T {bit 2: 83.5 fF, binary weight} 840 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2400 0 0 {name=C15 model=cap_cmim w=7.46e-6 l=7.46e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2370 0 0 {name=l165 lab=tn}
+C {lab_pin.sym} 1200 2430 0 0 {name=l166 lab=sb2}
+T {bit 2: matches the tp side} 1240 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2400 0 0 {name=M20 l=0.45u w=248u ng=50 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 0 {name=l167 lab=sa2}
+C {lab_pin.sym} 1620 2430 0 0 {name=l168 lab=sb2}
+C {lab_pin.sym} 1580 2400 0 0 {name=l169 lab=b2n}
+C {lab_pin.sym} 1620 2400 0 0 {name=l170 lab=gnd}
+T {bank switch: Q above 40 at 16 GHz} 1640 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 2400 0 0 {name=R15 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2000 2370 0 0 {name=l171 lab=sa2}
+C {lab_pin.sym} 2000 2430 0 0 {name=l172 lab=b2}
+T {switch node bias: open bit lifts it to vcc} 2040 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 2400 0 0 {name=R16 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2400 2370 0 0 {name=l173 lab=sb2}
+C {lab_pin.sym} 2400 2430 0 0 {name=l174 lab=b2}
+T {bit 2: matches} 2440 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=M22 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 0 {name=l175 lab=vcc}
+C {lab_pin.sym} 20 2730 0 0 {name=l176 lab=b3n}
+C {lab_pin.sym} -20 2700 0 0 {name=l177 lab=b3}
+C {lab_pin.sym} 20 2700 0 0 {name=l178 lab=vcc}
+T {bit inverter: static, min length} 40 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2700 0 0 {name=M23 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2670 0 0 {name=l179 lab=b3n}
+C {lab_pin.sym} 420 2730 0 0 {name=l180 lab=gnd}
+C {lab_pin.sym} 380 2700 0 0 {name=l181 lab=b3}
+C {lab_pin.sym} 420 2700 0 0 {name=l182 lab=gnd}
+T {bit inverter: static, min length} 440 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2700 0 0 {name=C16 model=cap_cmim w=10.6e-6 l=10.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 2670 0 0 {name=l183 lab=tp}
+C {lab_pin.sym} 800 2730 0 0 {name=l184 lab=sa3}
+T {bit 3: 167.3 fF, binary weight} 840 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2700 0 0 {name=C17 model=cap_cmim w=10.6e-6 l=10.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2670 0 0 {name=l185 lab=tn}
+C {lab_pin.sym} 1200 2730 0 0 {name=l186 lab=sb3}
+T {bit 3: matches the tp side} 1240 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2700 0 0 {name=M24 l=0.45u w=496u ng=99 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2670 0 0 {name=l187 lab=sa3}
+C {lab_pin.sym} 1620 2730 0 0 {name=l188 lab=sb3}
+C {lab_pin.sym} 1580 2700 0 0 {name=l189 lab=b3n}
+C {lab_pin.sym} 1620 2700 0 0 {name=l190 lab=gnd}
+T {bank switch: Q above 40 at 16 GHz} 1640 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 2700 0 0 {name=R17 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2000 2670 0 0 {name=l191 lab=sa3}
+C {lab_pin.sym} 2000 2730 0 0 {name=l192 lab=b3}
+T {switch node bias: open bit lifts it to vcc} 2040 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 2700 0 0 {name=R18 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2400 2670 0 0 {name=l193 lab=sb3}
+C {lab_pin.sym} 2400 2730 0 0 {name=l194 lab=b3}
+T {bit 3: matches} 2440 2630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 1800 0 0 {name=C20 model=cap_cmim w=10.8e-6 l=10.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 1770 0 0 {name=l195 lab=tp}
+C {lab_pin.sym} 2800 1830 0 0 {name=l196 lab=gnd}
+T {fixed tank cap: centres the bank} 2840 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 1800 0 0 {name=C21 model=cap_cmim w=10.8e-6 l=10.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 1770 0 0 {name=l197 lab=tn}
+C {lab_pin.sym} 3200 1830 0 0 {name=l198 lab=gnd}
+T {matches C20} 3240 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3300 0 0 {name=C30 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 0 3270 0 0 {name=l199 lab=tp}
+C {lab_pin.sym} 0 3330 0 0 {name=l200 lab=gnd}
+T {tank wire: coil, bank and core} 40 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 3300 0 0 {name=C31 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 400 3270 0 0 {name=l201 lab=tn}
+C {lab_pin.sym} 400 3330 0 0 {name=l202 lab=gnd}
+T {tank wire: matches tp} 440 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 3300 0 0 {name=C32 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 800 3270 0 0 {name=l203 lab=outp}
+C {lab_pin.sym} 800 3330 0 0 {name=l204 lab=gnd}
+T {output wire to DIV1} 840 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 3300 0 0 {name=C33 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 3270 0 0 {name=l205 lab=outn}
+C {lab_pin.sym} 1200 3330 0 0 {name=l206 lab=gnd}
+T {output wire to DIV1} 1240 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 3300 0 0 {name=C34 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1600 3270 0 0 {name=l207 lab=bp}
+C {lab_pin.sym} 1600 3330 0 0 {name=l208 lab=gnd}
+T {base wire} 1640 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 3300 0 0 {name=C35 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2000 3270 0 0 {name=l209 lab=bn}
+C {lab_pin.sym} 2000 3330 0 0 {name=l210 lab=gnd}
+T {base wire} 2040 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 3300 0 0 {name=C36 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2400 3270 0 0 {name=l211 lab=whi}
+C {lab_pin.sym} 2400 3330 0 0 {name=l212 lab=gnd}
+T {well bias line} 2440 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 3300 0 0 {name=C37 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2800 3270 0 0 {name=l213 lab=wlo}
+C {lab_pin.sym} 2800 3330 0 0 {name=l214 lab=gnd}
+T {well bias line} 2840 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3200 3300 0 0 {name=C38 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3200 3270 0 0 {name=l215 lab=vtune}
+C {lab_pin.sym} 3200 3330 0 0 {name=l216 lab=gnd}
+T {tune line} 3240 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3600 3300 0 0 {name=C39 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 3600 3270 0 0 {name=l217 lab=vbt}
+C {lab_pin.sym} 3600 3330 0 0 {name=l218 lab=gnd}
+T {bias line} 3640 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4000 3300 0 0 {name=C40 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 4000 3270 0 0 {name=l219 lab=vbn}
+C {lab_pin.sym} 4000 3330 0 0 {name=l220 lab=gnd}
+T {bias line} 4040 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4400 3300 0 0 {name=C41 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 4400 3270 0 0 {name=l221 lab=vfol}
+C {lab_pin.sym} 4400 3330 0 0 {name=l222 lab=gnd}
+T {bias line} 4440 3230 0 0 0.2 0.2 {}

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the
+requirements and the plan. Each entry below is a fault they showed with a concrete case, the fix taken into the
+plan, and the test or run that covers it now. The status column says whether that test exists in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1
+     - A band search at a window of 64 resolves 250 MHz, more than the band step, and ends 245 to 450 MHz off
+       target at the slow corner, beyond the tuning room.
+     - serious
+     - Windows of 128 for every step, then the chosen code and its neighbour over 256, the nearer kept.
+     - search.tcl count-table cases; row lock_window over the reference range
+     - count-table cases exist; lock_window waits for the model
+   * - DR-2
+     - A count-based lock detector accepts 250 MHz of error, so a slipping or railed loop shows lock.
+     - serious
+     - Phase-window detector on UP and DN, 64 clean cycles for lock, and a window comparator on vtune.
+     - logic bench cases with slip, railed vtune and a dead pump; lockwin bench
+     - not built
+   * - DR-3
+     - A stopped counter clock hangs the count handshake, so cal_fail is never set, and a lost reference keeps lock.
+     - serious
+     - A timeout on every window, counted in clk, and a reference watchdog in the counter clock domain.
+     - logic bench cases with a stopped counter clock and a stopped reference
+     - not built
+   * - DR-4
+     - fso at a fixed load-gate voltage moves by 1.6 to 2.9 times over the corners, so a DAC ratiometric to vcc
+       can't reach 16.4 GHz at slow and stay under 22 GHz at fast, and a chain past its speed drives the search to
+       code 63.
+     - serious
+     - A load DAC referenced to a replica PMOS servoed to rppd, and a count under 5W/8 read as too fast.
+     - divider bench fso against code at every corner; trim count-table case of a chain failing above a speed
+     - exists
+   * - DR-5
+     - Benches chose codes their own way, so the divider and iq figures could be taken two codes away from the
+       chip's, and a final count taken on another code could fail a good result.
+     - serious
+     - One Tcl search procedure, equal to the logic, used by every bench. Divider rows take the worst over the
+       chosen code and its neighbours, and each search judges the count of the code it keeps.
+     - search.tcl count-table cases; divider, iq and loop benches call it
+     - exists; the comparison against the RTL waits for the logic
+   * - DR-6
+     - A varactor between the tank and vtune has its C-V step at 2.0 to 2.6 V, moving with vcc and threshold,
+       while hold and lock sit at vcc / 2.
+     - serious
+     - AC-coupled varactor biased from vmid, hold at vmid, window 0.6 V to vcc - 0.6 V.
+     - vco bench gain at vmid over the bands (rows kvco_low, kvco_high) at every corner
+     - exists
+   * - DR-7
+     - The plan's benches cost about 250 CPU-minutes, and the loop bench repeated every block bench.
+     - serious against the 30-minute aim
+     - The loop bench measures only what its run needs, faults aim at short benches, and the transistor loop's
+       time is measured first.
+     - CPU time of each bench printed in its log and recorded in the datasheet
+     - exists
+   * - DR-8
+     - A gain spread of -30 % to +45 % with passive spread and loop delay takes the bandwidth to 2.49 MHz and the
+       margin to 52.5 degrees.
+     - serious at the edges
+     - Gain budget -25 % to +35 %.
+     - rows bw_low, bw_high, phase_margin; rows kvco_low, kvco_high
+     - gain rows exist; bandwidth rows wait for the model
+   * - DR-9
+     - The closed-loop -3 dB frequency is 5.8 MHz against a 6 MHz limit read as bandwidth.
+     - minor
+     - Bandwidth is the open-loop unity-gain frequency. The -3 dB figure is printed beside it.
+     - model bench
+     - not built
+   * - DR-10
+     - At slow only 0.435 V is left for the pump's source, cascode and switch, so band edges were credited with a
+       window the pump can't hold.
+     - minor
+     - Window 0.6 V to vcc - 0.6 V, band edges taken there.
+     - vco bench at the window ends; pump bench current at both ends (rows pump_low_end, pump_high_end)
+     - exists
+   * - DR-11
+     - A window of 256 does not fit 8-bit registers and counts reach about 304.
+     - minor
+     - 10-bit counter, window lengths as exponents.
+     - logic bench at the top band and lowest reference
+     - not built
+   * - DR-12
+     - DIV1's outputs near vcc would forward-bias DIV2's clock pair, and the converter needs two VBE of shift.
+     - minor
+     - Emitter-follower shift at the clock input of every CML divider and in the converter.
+     - chain bench at 11 GHz at every corner (row chain_ratio)
+     - exists
+   * - DR-13
+     - The level shifters shrink UP and DN pulses at slow, so a reset delay set at typical lets the dead zone back.
+     - minor
+     - Reset delay set from the shifters' shortest pulse at slow.
+     - pump bench dead_zone_ps at every corner (row dead_zone)
+     - exists
+   * - DR-14
+     - The counter clock reaches 172 MHz during the trim, faster than the flow's 125 MHz.
+     - minor
+     - The flow constrains clk at 128.1 MHz and cnt_clk at 200 MHz.
+     - rows setup_slack, hold_slack
+     - not built
+
+Second review
+-------------
+
+A second reading of the plan and the specification found the case below. It held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R2-1
+     - The overlap formula assumes frequency rises with code. With falling order, or with a gap and one band out of
+       order, it returns values above 100 % and the 30 % row passes a broken bank.
+     - serious
+     - Frequency rises with code, because a set bit disconnects its bank capacitor. The overlap figure is -100 %
+       for any pair whose lower or upper edge does not rise with the code, and a gap gives a negative overlap.
+     - tcltest cases of measure::overlap_pct with gaps and falling order; row band_overlap at every corner
+     - exists
