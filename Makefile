@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TCLSH ?= tclsh
 
-.PHONY: all netlists headers sim test clean
+.PHONY: all netlists headers sim test clean plots loop-behavioural
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -47,3 +47,14 @@ test: netlists headers build/spiceinit/.spiceinit
 # the loop on behavioural blocks, a design aid for the loop parameters
 loop-behavioural:
 	$(TCLSH) benches/loop_behavioural.tcl
+
+# plots for doc/plots, from benches run here at tt
+PLOT_ENV = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=tt
+
+plots: netlists headers build/spiceinit/.spiceinit
+	$(PLOT_ENV) $(TCLSH) benches/vco.tcl
+	python3 benches/plot_vco.py build/run/vco/tt/tuning.csv -o doc/plots/vco_tuning.png
+	$(PLOT_ENV) $(TCLSH) benches/divider.tcl curves build/run/divider/curves
+	python3 benches/plot_divider.py build/run/divider/curves doc/plots
+	$(PLOT_ENV) $(TCLSH) benches/loop.tcl
+	python3 benches/plot_loop.py build/run/loop/tt/phase_error.csv doc/plots/lock_transient.png

@@ -6,12 +6,6 @@ source [file join $here lib sim.tcl]
 set vdd [sim::vdd]
 set vddl [sim::vddl]
 
-# kit inverters drive the shifter; signoff brings its own copy of the standard cells
-set stdcells ""
-if {![info exists ::env(SIGNOFF_NETLIST)]} {
-    set stdcells ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-}
-
 proc fail {message} {
     puts stderr "bias bench: $message"
     exit 1
@@ -72,7 +66,6 @@ foreach width $widths {
 }
 set last [expr {$index - 1}]
 set log [sim::run lvlshift_tran [subst -nocommands {
-$stdcells
 $deck
 .options method=trap
 .control

@@ -14,7 +14,8 @@ set amplitude 0.2
 set common_drop 0.3
 set source_ohm 50
 
-set settle 1e-9
+# the chain takes up to 2 ns to lock onto its input at slow
+set settle 2.5e-9
 set periods 4
 set tolerance 0.005
 

@@ -76,7 +76,7 @@ proc divides_at {code fin {vpp ""}} {
 
 # coarse 4 GHz steps away from fso, then three halvings (0.5 GHz); the search stops at
 # search_floor and search_ceiling, which are then reported as the edge
-set search_floor 2e9
+set search_floor 6e9
 set search_ceiling 40e9
 
 proc band_edge {code fso direction} {

@@ -6,16 +6,18 @@ source [file join $here lib search.tcl]
 
 set fref 500e6
 set fin 16e9
+source [file join $here lib blocks.tcl]
 set input_pp 0.4
-set input_drop 1.0
+set input_drop [expr {[sim::vdd] - [blocks::input_cm]}]
 set source_ohm 50
 set sampler_cap 150f
 
-# 50 steps a cycle of the input, and of the fastest free-running output (fso 22 GHz)
+# 50 steps a cycle of the input; the trim runs take the step, length and loads of
+# blocks::fso, so this bench picks the code that the divider and loop benches pick
 set step [expr {1.0 / (50 * $fin)}]
-set trim_step [expr {1.0 / (50 * 11e9)}]
-set trim_stop 1.0e-9
-set trim_skip 0.4e-9
+set trim_step 1.5e-12
+set trim_stop 3.0e-9
+set trim_skip 1.0e-9
 set run_stop 1.5e-9
 set run_skip 0.5e-9
 
@@ -36,7 +38,7 @@ vcc vcc 0 {vdd}
 vbuf vcc vccbuf 0
 ven en 0 {vdd}
 xbias vcc 0 en vbn iref vmid bias
-viref iref 0 {vdd/2}
+viref iref 0 {vdd}
 
 * load DAC code
 vd0 d0 0 {vdd*(floor(code/1)-2*floor(code/2))}
@@ -59,6 +61,8 @@ rsn kn inn @RS@
 * DIV1 with equal loads on I and Q
 xdiv vcc 0 inp inn vg vbn ip in qp qn div2iq
 xdiv2 vcc 0 ip in vbn div2p div2n cmldiv2
+cdiv3p div2p 0 10f
+cdiv3n div2n 0 10f
 xdummy vcc 0 qp qn vbn dummyp dummyn cmldiv2
 xbufi vccbuf 0 ip in vbn oip oin iqbuf
 xbufq vccbuf 0 qp qn vbn oqp oqn iqbuf

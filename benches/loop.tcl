@@ -60,6 +60,27 @@ set vstart [expr {$vlock + 0.02}]
 puts [format "kvco_mhz_v = %.1f" [expr {$kvco / 1e6}]]
 puts [format "vlock_v = %.4f" $vlock]
 
+# delay from the reference source's edge to refb, with the buffer's real loads
+proc refbuf_delay {} {
+    global vddl level
+    set name refbuf
+    sim::run $name [join [list \
+        "vvddl vddl 0 $vddl" \
+        [ref_source 1e-9] \
+        "xrefbuf1 refn refin vddl 0 sg13g2_inv_2" \
+        "xrefbuf2 refb refn vddl 0 sg13g2_inv_4" \
+        "cw_refb refb 0 8f" \
+        "xrefdiv1 vddl 0 refb ref2 tspc2" \
+        "vfb fb 0 0" \
+        "xpfd vddl 0 refb fb up dn pfd" \
+        ".options method=trap" \
+        ".control" "tran 1p 3n 0 1p" "wrdata [sim::workdir]/$name.txt v(refb)" ".endc"] \n]
+    lassign [sim::wrdata [sim::workdir]/$name.txt 1] times values
+    return [expr {[lindex [measure::crossings $times $values $level rise] 0] - 1e-9}]
+}
+set ref_delay [refbuf_delay]
+puts [format "refbuf_delay_ps = %.1f" [expr {$ref_delay * 1e12}]]
+
 # settling run: transistor bias, level shifters, PFD, pump and filter; the oscillator and
 # the dividers are behavioural, fitted to the transistor runs above. The feedback's first
 # rising edge is at 1 ns, the reference's 100 ps before it at the PFD.
@@ -68,7 +89,7 @@ set first_fb 1e-9
 set name settle
 set log [sim::run $name [join [list \
     "vvcc vcc 0 $vcc" "vvddl vddl 0 $vddl" \
-    [ref_source [expr {$first_fb - 100e-12 - 45e-12}]] \
+    [ref_source [expr {$first_fb - 100e-12 - $ref_delay}]] \
     "ven en 0 $vddl" "vhold hold 0 0" \
     "xrefbuf1 refn refin vddl 0 sg13g2_inv_2" \
     "xrefbuf2 refb refn vddl 0 sg13g2_inv_4" \
@@ -90,8 +111,7 @@ set log [sim::run $name [join [list \
     [format ".ic v(phase)=%.6e v(vtune)=%.6f v(xlpf.nz)=%.6f" \
         [expr {32 * (acos(0) - 2 * acos(-1) * $f_mid * $first_fb / 32.0) }] $vstart $vstart] \
     ".options method=trap" \
-    ".tran 1p $stop 0 5p" \
-    ".control" "save v(refb) v(fb) v(vtune)" "run" \
+    ".control" "save v(refb) v(fb) v(vtune)" "tran 1p $stop 0 5p" \
     "wrdata [sim::workdir]/$name.txt v(refb) v(fb)" ".endc"] \n]]
 lassign [edges_of [sim::workdir]/$name.txt 2] ref_edges fb_edges
 set errors [measure::phase_errors $ref_edges $fb_edges]
@@ -114,10 +134,12 @@ foreach edge $ref_edges error $errors {
 }
 close $handle
 
-# transistor run: the whole core from the calibration's codes, ten reference cycles started
-# with the reference 100 ps ahead. A pre-run with no reference edge finds the feedback's
-# first edge; the phase detector sees no edge before it, so both runs agree up to there.
-proc core_deck {reference tran extra} {
+# transistor run: the whole core from the calibration's codes, ten reference cycles after
+# start-up with the reference 100 ps ahead. A first run with the reference at an arbitrary
+# phase gives the error at the first edge after start-up, and the second run shifts the
+# reference by the difference; the loop moves the feedback far less in that time. Both decks
+# are equal at DC, so both find the same operating point.
+proc core_deck {reference control} {
     global vcc vddl root band_code dac vlock
     return [join [list \
         ".include $root/spice/coil.sp" \
@@ -134,34 +156,54 @@ proc core_deck {reference tran extra} {
         "* the dividers' balanced start would leave the phase detector's clock at mid-rail" \
         ".nodeset v(xcore.fb)=0 v(xcore.c1g)=0" \
         ".options method=trap" \
-        $tran $extra] \n]
+        ".control" {*}$control ".endc"] \n]
 }
 
+set settled 3e-9
+set trial_delay 0.5e-9
 set name transistor_start
-sim::run $name [core_deck "vref refin 0 0" ".tran 1p 8n 0 1.25p" [join [list \
-    ".control" "save v(xcore.fb)" "run" "wrdata [sim::workdir]/$name.txt v(xcore.fb)" ".endc"] \n]]
-set first [lindex [lindex [edges_of [sim::workdir]/$name.txt 1] 0] 0]
-if {$first eq ""} {
-    puts stderr "the feedback divider gave no edge in 8 ns"
+sim::run $name [core_deck [ref_source $trial_delay] [list \
+    "save v(xcore.refb) v(xcore.fb)" "tran 1p 8n 0 1.25p" \
+    "wrdata [sim::workdir]/$name.txt v(xcore.refb) v(xcore.fb)"]]
+lassign [edges_of [sim::workdir]/$name.txt 2] ref_edges fb_edges
+set ref_edges [lmap edge $ref_edges {expr {$edge > $settled ? $edge : [continue]}}]
+set start_error [lindex [measure::phase_errors $ref_edges $fb_edges] 0]
+if {$start_error eq ""} {
+    puts stderr "the feedback divider gave no edge near the reference edge after 3 ns"
     exit 1
 }
+set first [lindex $ref_edges 0]
+set delay [expr {$trial_delay + $start_error - 100e-12}]
+set delay [expr {$delay - floor($delay / $period) * $period}]
+set first [expr {$first + $start_error - 100e-12}]
 
 set cycles 10
 set stop [expr {$first + ($cycles + 0.5) * $period}]
 set name transistor
-set log [sim::run $name [core_deck [ref_source [expr {$first - 100e-12 - 45e-12}]] \
-    ".tran 1p $stop 0 1.25p" [join [list \
-    ".meas tran icc avg i(vvcc) from=[expr {$stop - 4 * $period}] to=$stop" \
-    ".meas tran iddl avg i(vvddl) from=[expr {$stop - 4 * $period}] to=$stop" \
-    ".meas tran vtune_start find v(xcore.vtune) at=$first" \
-    ".meas tran vtune_end find v(xcore.vtune) at=$stop" \
-    ".control" "save v(xcore.refb) v(xcore.fb) v(xcore.vcop) v(xcore.vcon) v(xcore.vtune) vvcc#branch vvddl#branch" "run" \
-    "wrdata [sim::workdir]/$name.txt v(xcore.refb) v(xcore.fb) v(xcore.vcop)-v(xcore.vcon)+$level" ".endc"] \n]]]
-lassign [edges_of [sim::workdir]/$name.txt 3] ref_edges fb_edges vco_edges
+set log [sim::run $name [core_deck [ref_source $delay] [list \
+    "save v(xcore.refb) v(xcore.fb) v(xcore.vcop) v(xcore.vcon) v(xcore.vtune) vvcc#branch vvddl#branch" \
+    "tran 1p $stop 0 1.25p" \
+    "meas tran icc avg i(vvcc) from=[expr {$stop - 4 * $period}] to=$stop" \
+    "meas tran iddl avg i(vvddl) from=[expr {$stop - 4 * $period}] to=$stop" \
+    "print icc iddl" \
+    "wrdata [sim::workdir]/$name.txt v(xcore.refb) v(xcore.fb) v(xcore.vcop)-v(xcore.vcon)+$level v(xcore.vtune)"]]]
+set columns [sim::wrdata [sim::workdir]/$name.txt 4]
+lassign $columns times ref fb vco vtune
+set ref_edges [measure::crossings $times $ref $level rise]
+set fb_edges [measure::crossings $times $fb $level rise]
+set vco_edges [measure::crossings $times $vco $level rise]
+set ref_edges [lmap edge $ref_edges {expr {$edge > $first - $period / 2.0 ? $edge : [continue]}}]
+set fb_edges [lmap edge $fb_edges {expr {$edge > $first - $period / 2.0 ? $edge : [continue]}}]
 set errors [measure::phase_errors $ref_edges $fb_edges]
 if {[llength $errors] < $cycles || "" in $errors} {
     puts stderr "transistor run: a reference cycle has no feedback edge ([llength $errors] cycles)"
     exit 1
+}
+
+# vtune between pump pulses, 0.3 ns before a reference edge
+proc value_at {times values when} {
+    set index [lsearch -sorted -real -bisect $times $when]
+    return [lindex $values $index]
 }
 
 # oscillator cycles between feedback edges
@@ -180,8 +222,9 @@ puts "transistor_count_max = [measure::worst $counts max]"
 puts [format "transistor_initial_error_ps = %.1f" [expr {[lindex $errors 0] * 1e12}]]
 puts [format "transistor_final_error_ps = %.1f" [expr {[lindex $errors end] * 1e12}]]
 
-# the reference leads, so the pump must raise vtune
-set correction [expr {[sim::value $log vtune_end] - [sim::value $log vtune_start]}]
+# the reference leads, so over the first three cycles the pump must raise vtune
+set correction [expr {[value_at $times $vtune [expr {[lindex $ref_edges 3] - 0.3e-9}]] \
+    - [value_at $times $vtune [expr {[lindex $ref_edges 0] - 0.3e-9}]]}]
 puts [format "transistor_correction_mv = %.2f" [expr {$correction * 1e3}]]
 set power [expr {-([sim::value $log icc] * $vcc + [sim::value $log iddl] * $vddl)}]
 puts [format "icc_ma = %.3f" [expr {-[sim::value $log icc] * 1e3}]]

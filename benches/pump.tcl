@@ -8,7 +8,6 @@ set period [expr {1.0 / $fref}]
 set vcc [sim::vdd]
 set vddl [sim::vddl]
 set vmid [expr {$vcc / 2.0}]
-set kvco_default 450e6
 set offsets_ps {-20 -10 -5 -2 0 2 5 10 20}
 
 set handle [open [sim::netlist]]
@@ -236,42 +235,40 @@ set drift [expr {[lindex $window_values end] - [lindex $window_values 0]}]
 # Kvco on the top band, the steepest since Kvco grows as f cubed for one varactor; vbn and
 # vmid are held at the bias cell's own values from the static run, where it converges
 set coil [file normalize [file join $here .. spice coil.sp]]
-if {[has_cell vco] && [file exists $coil]} {
-    set kvco_delta 0.15
-    set t_stop 2.5e-9
-    set t_measure 1.0e-9
-    set control {}
-    foreach {index tune} [list 0 [expr {$vmid - $kvco_delta}] 1 [expr {$vmid + $kvco_delta}]] {
-        lappend control "alterparam vt = $tune" "reset" "tran 1.25p $t_stop 0 1.25p" \
-            "wrdata [file join [sim::workdir] kvco_$index.dat] v(outp)-v(outn)" "destroy all"
-    }
-    set log [sim::run kvco [join [list \
-        ".include $coil" \
-        ".options method=trap" \
-        "vvcc vcc 0 $vcc" \
-        ".param vt=$vmid" \
-        "vvtune vtune 0 {vt}" \
-        "vb0 b0 0 $vcc" "vb1 b1 0 $vcc" "vb2 b2 0 $vcc" "vb3 b3 0 $vcc" \
-        "vmute mute 0 0" \
-        "vvbn vbn 0 [dict get $static bias_vbn]" \
-        "vvmid vmid 0 [dict get $static bias_vmid]" \
-        "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
-        "xcoil tp tn vcc 0 coil" \
-        "cloadp outp 0 40f" "cloadn outn 0 40f" \
-        "ikick tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
-        ".control" {*}$control ".endc"] \n]]
-    set frequencies {}
-    foreach index {0 1} {
-        lassign [sim::wrdata [file join [sim::workdir] kvco_$index.dat] 1] times values
-        set first [lsearch -sorted -real -bisect $times $t_measure]
-        lappend frequencies [measure::frequency [lrange $times $first+1 end] [lrange $values $first+1 end] 0.0]
-    }
-    set kvco [expr {abs([lindex $frequencies 1] - [lindex $frequencies 0]) / (2.0 * $kvco_delta)}]
-    puts [format "fvco_top_ghz = %.4f" [expr {([lindex $frequencies 0] + [lindex $frequencies 1]) / 2e9}]]
-} else {
-    puts "# no oscillator cell or coil, Kvco taken as 450 MHz/V"
-    set kvco $kvco_default
+if {![has_cell vco] || ![file exists $coil]} {
+    error "the oscillator cell or the coil model is missing, so Kvco can not be measured"
 }
+set kvco_delta 0.15
+set t_stop 2.5e-9
+set t_measure 1.0e-9
+set control {}
+foreach {index tune} [list 0 [expr {$vmid - $kvco_delta}] 1 [expr {$vmid + $kvco_delta}]] {
+    lappend control "alterparam vt = $tune" "reset" "tran 1.25p $t_stop 0 1.25p" \
+        "wrdata [file join [sim::workdir] kvco_$index.dat] v(outp)-v(outn)" "destroy all"
+}
+set log [sim::run kvco [join [list \
+    ".include $coil" \
+    ".options method=trap" \
+    "vvcc vcc 0 $vcc" \
+    ".param vt=$vmid" \
+    "vvtune vtune 0 {vt}" \
+    "vb0 b0 0 $vcc" "vb1 b1 0 $vcc" "vb2 b2 0 $vcc" "vb3 b3 0 $vcc" \
+    "vmute mute 0 0" \
+    "vvbn vbn 0 [dict get $static bias_vbn]" \
+    "vvmid vmid 0 [dict get $static bias_vmid]" \
+    "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
+    "xcoil tp tn vcc 0 coil" \
+    "cloadp outp 0 40f" "cloadn outn 0 40f" \
+    "ikick tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
+    ".control" {*}$control ".endc"] \n]]
+set frequencies {}
+foreach index {0 1} {
+    lassign [sim::wrdata [file join [sim::workdir] kvco_$index.dat] 1] times values
+    set first [lsearch -sorted -real -bisect $times $t_measure]
+    lappend frequencies [measure::frequency [lrange $times $first+1 end] [lrange $values $first+1 end] 0.0]
+}
+set kvco [expr {abs([lindex $frequencies 1] - [lindex $frequencies 0]) / (2.0 * $kvco_delta)}]
+puts [format "fvco_top_ghz = %.4f" [expr {([lindex $frequencies 0] + [lindex $frequencies 1]) / 2e9}]]
 set spur [measure::spur_dbc $ripple $kvco $fref 2]
 
 puts [format "spur_dbc = %.2f" $spur]
@@ -285,6 +282,7 @@ puts [format "icp_ua = %.2f" $icp]
 puts [format "mismatch_pct = %.2f" $mismatch]
 puts [format "icp_low_ua = %.2f" $icp_low]
 puts [format "icp_high_ua = %.2f" $icp_high]
+puts [format "icp_end_ratio = %.4f" [expr {min($icp_low, $icp_high) / $icp}]]
 foreach name {iup_low idn_low iup_high idn_high} {
     puts [format "${name}_ua = %.2f" [set $name]]
 }

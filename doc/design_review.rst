@@ -82,7 +82,7 @@ plan, and the test or run that covers it now. The status column says whether tha
        window the pump can't hold.
      - minor
      - Window 0.6 V to vcc - 0.6 V, band edges taken there.
-     - vco bench at the window ends; pump bench current at both ends (rows pump_low_end, pump_high_end)
+     - vco bench at the window ends; pump bench current at both ends (row pump_window_ends)
      - exists
    * - DR-11
      - A window of 256 does not fit 8-bit registers and counts reach about 304.
