@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TCLSH ?= tclsh
 
-.PHONY: all netlists headers sim test clean plots loop-behavioural
+.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -58,3 +58,8 @@ plots: netlists headers build/spiceinit/.spiceinit
 	python3 benches/plot_divider.py build/run/divider/curves doc/plots
 	$(PLOT_ENV) $(TCLSH) benches/loop.tcl
 	python3 benches/plot_loop.py build/run/loop/tt/phase_error.csv doc/plots/lock_transient.png
+
+# the whole loop on transistors over 0.6 us at one corner, about 2.5 CPU-hours at tt
+loop-full: netlists headers build/spiceinit/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
+		$(TCLSH) benches/loop.tcl full

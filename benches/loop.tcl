@@ -177,7 +177,9 @@ set delay [expr {$trial_delay + $start_error - 100e-12}]
 set delay [expr {$delay - floor($delay / $period) * $period}]
 set first [expr {$first + $start_error - 100e-12}]
 
-set cycles 10
+# "full" runs the whole transistor loop for 0.6 us in place of ten cycles
+set full [expr {[lindex $argv 0] eq "full"}]
+set cycles [expr {$full ? 300 : 10}]
 set stop [expr {$first + ($cycles + 0.5) * $period}]
 set name transistor
 set log [sim::run $name [core_deck [ref_source $delay] [list \
@@ -204,6 +206,12 @@ if {[llength $errors] < $cycles || "" in $errors} {
 proc value_at {times values when} {
     set index [lsearch -sorted -real -bisect $times $when]
     return [lindex $values $index]
+}
+
+if {$full} {
+    set last [lrange $errors end-19 end]
+    puts [format "full_lock_ps = %.3f" [expr {[measure::worst [lmap error $last {expr {abs($error)}}] max] * 1e12}]]
+    puts [format "full_settle_ps = %.3f" [expr {([measure::worst $last max] - [measure::worst $last min]) * 1e12}]]
 }
 
 # oscillator cycles between feedback edges

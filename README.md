@@ -22,7 +22,46 @@ window comparator (vtwin), the phase-domain model and the drawn first divider ar
 
 ## Results
 
-RESULTS_TABLE
+The table below is `spec/table.md` of the sign-off run (`signoff run signoff/pll.toml`) that `.ci/run` made on a clean clone of this release before its last pending-list and documentation changes. Every measured figure comes from the schematics. Rows marked not measured wait for the model and the logic. The loop rows come from the two-run method, described in the datasheet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| lowest frequency of the bank over the tuning window | at most 15.6 | 15.201 | GHz | fast | 13.866 | 15.201 | met on the schematic |
+| highest frequency of the bank over the tuning window | at least 16.4 | 17.136 | GHz | slow | 17.136 | 18.672 | met on the schematic |
+| smallest overlap of adjacent band codes | at least 30 | 54.17 | % | slow | 54.17 | 68.66 | met on the schematic |
+| lowest input frequency divided at the trimmed code | at most 13 | 6 | GHz | tt | 6 | 6 | met on the schematic |
+| highest input frequency divided at the trimmed code | at least 19 | 25.818 | GHz | slow | 25.818 | 40 | met on the schematic |
+| highest input frequency divided, stretch | at least 21 | 25.818 | GHz | slow | 25.818 | 40 | met on the schematic (stretch) |
+| I/Q phase error at 8 GHz under mismatch | at most 2 | 8.4477 | deg | tt sample 7 | 0.284 | 8.4477 | missed on the schematic |
+| I/Q phase error at 8 GHz at every corner | at most 2 | 0.0323 | deg | tt | 0.0179 | 0.0323 | met on the schematic |
+| smallest loop bandwidth over the bands in use | at least 2.5 |  | MHz |  |  |  | not measured |
+| largest loop bandwidth over the bands in use | at most 6 |  | MHz |  |  |  | not measured |
+| smallest phase margin over the bands in use | at least 50 |  | deg |  |  |  | not measured |
+| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 |  | ps |  |  |  | not measured |
+| random jitter at the I/Q output, stretch | at most 1 |  | ps |  |  |  | not measured (stretch) |
+| distance of every lock point from the ends of the tuning window, over the reference range | at least 0.1 |  | V |  |  |  | not measured |
+| enable to lock flag, both calibrations included | at most 20 |  | us |  |  |  | not measured |
+| reference spur at the I/Q output | at most -45 | -62.65 | dBc | slow | -64.88 | -62.65 | met on the schematic |
+| largest phase error over the last 20 reference cycles, typical | at most 50 | 34.399 | ps | tt | 34.399 | 34.399 | met on the schematic |
+| peak-to-peak phase error over the last 20 reference cycles, typical | at most 5 | 0.138 | ps | tt | 0.138 | 0.138 | met on the schematic |
+| largest phase error over the last 20 reference cycles | at most 50 | 34.399 | ps | tt | 29.226 | 34.399 | met on the schematic |
+| peak-to-peak phase error over the last 20 reference cycles | at most 5 | 0.212 | ps | slow | 0.051 | 0.212 | met on the schematic |
+| largest model error on the phase step, share of the step | at most 20 |  | % |  |  |  | not measured |
+| power from both supplies | at most 120 | 96.64 | mW | tt | 96.64 | 96.64 | met on the schematic |
+| failed checks of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
+| unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| quality factor of the coil model at 16 GHz | at least 10, at most 12 | 11.05 |  | tt | 11.05 | 11.05 | met on the schematic |
+| smallest oscillator gain at vmid over the bands the search can select, 25 % under the 300 MHz/V plan | at least 225 | 265.8 | MHz/V | fast | 265.8 | 274.2 | met on the schematic |
+| largest oscillator gain at vmid over the bands the search can select, 35 % over the 300 MHz/V plan | at most 405 | 323 | MHz/V | tt | 319.1 | 323 | met on the schematic |
+| feedback chain divides by 16 at 11 GHz, the fastest DIV2 input of the trim | at least 0.995, at most 1.005 | 1 |  | slow | 1 | 1 | met on the schematic |
+| phase offset under which the pump's charge gain falls below half | at most 2 | 0 | ps | tt | 0 | 0 | met on the schematic |
+| smaller of the UP and DN currents at vtune 0.6 V and vcc - 0.6 V, as a share of the current at vmid | at least 0.9 | 0.9822 |  | slow | 0.9822 | 0.9868 | met on the schematic |
+| fewest oscillator cycles in a feedback cycle over ten reference cycles on transistors | at least 32 | 32 |  | tt | 32 | 32 | met on the schematic |
+| most oscillator cycles in a feedback cycle over ten reference cycles on transistors | at most 32 | 32 |  | tt | 32 | 32 | met on the schematic |
+| rise of vtune over ten reference cycles on transistors with the reference 100 ps ahead | at least 1 | 16.3 | mV | tt | 16.3 | 349.32 | met on the schematic |
 
 ## Sign-off
 
