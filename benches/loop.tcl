@@ -20,15 +20,6 @@ proc ref_source {delay} {
     return "vref refsrc 0 pulse(0 $vddl $delay 30p 30p $half $period)\nrref refsrc refin 50"
 }
 
-proc bit_levels {prefix value width} {
-    global vddl
-    set lines {}
-    for {set bit 0} {$bit < $width} {incr bit} {
-        lappend lines "v$prefix$bit $prefix$bit 0 [expr {($value >> $bit) & 1 ? $vddl : 0}]"
-    }
-    return [join $lines \n]
-}
-
 proc edges_of {path vectors} {
     global level
     set columns [sim::wrdata $path $vectors]
@@ -115,15 +106,13 @@ set log [sim::run $name [join [list \
     "wrdata [sim::workdir]/$name.txt v(refb) v(fb)" ".endc"] \n]]
 lassign [edges_of [sim::workdir]/$name.txt 2] ref_edges fb_edges
 set errors [measure::phase_errors $ref_edges $fb_edges]
-set last [lrange $errors end-19 end]
-if {[llength $errors] < 250 || "" in $last} {
+if {[llength $errors] < 250 || [catch {measure::lock_settle $errors 20} figures]} {
     puts stderr "settling run: [llength $errors] reference cycles, some with no feedback edge at the end"
     exit 1
 }
-set magnitudes [lmap error $last {expr {abs($error)}}]
 puts [format "initial_error_ps = %.1f" [expr {[lindex $errors 0] * 1e12}]]
-puts [format "lock_ps = %.3f" [expr {[measure::worst $magnitudes max] * 1e12}]]
-puts [format "settle_ps = %.3f" [expr {([measure::worst $last max] - [measure::worst $last min]) * 1e12}]]
+puts [format "lock_ps = %.3f" [expr {[dict get $figures lock] * 1e12}]]
+puts [format "settle_ps = %.3f" [expr {[dict get $figures settle] * 1e12}]]
 
 set handle [open [file join [sim::workdir] phase_error.csv] w]
 puts $handle "time_ns,error_ps"
@@ -146,7 +135,7 @@ proc core_deck {reference control} {
         ".include $root/spice/pll_core.sp" \
         "vvcc vcc 0 $vcc" "vvddl vddl 0 $vddl" \
         $reference \
-        [bit_levels band $band_code 4] [bit_levels dac $dac 6] \
+        [blocks::bit_sources band $band_code 4 $vddl] [blocks::bit_sources dac $dac 6 $vddl] \
         "vmute mute 0 0" "vhold hold 0 0" "ven en 0 $vddl" \
         "xcore vcc vddl 0 refin ip in qp qn clk125 cntclk band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 mute hold en pll_core" \
         "cip ip 0 150f" "cin in 0 150f" "cqp qp 0 150f" "cqn qn 0 150f" \
@@ -209,9 +198,9 @@ proc value_at {times values when} {
 }
 
 if {$full} {
-    set last [lrange $errors end-19 end]
-    puts [format "full_lock_ps = %.3f" [expr {[measure::worst [lmap error $last {expr {abs($error)}}] max] * 1e12}]]
-    puts [format "full_settle_ps = %.3f" [expr {([measure::worst $last max] - [measure::worst $last min]) * 1e12}]]
+    set figures [measure::lock_settle $errors 20]
+    puts [format "full_lock_ps = %.3f" [expr {[dict get $figures lock] * 1e12}]]
+    puts [format "full_settle_ps = %.3f" [expr {[dict get $figures settle] * 1e12}]]
 }
 
 # oscillator cycles between feedback edges

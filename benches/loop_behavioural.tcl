@@ -10,7 +10,7 @@ if {[catch {exec ngspice -b $here/loop_behavioural.sp 2>@1} log]} {
 }
 lassign [sim::wrdata build/run/loop_behavioural/loop.dat 3] times ref fb vtune
 set errors [measure::phase_errors [measure::crossings $times $ref 0.6 rise] [measure::crossings $times $fb 0.6 rise]]
-set last [lrange $errors end-19 end]
+set figures [measure::lock_settle $errors 20]
 puts [format "initial_error_ps = %.1f" [expr {[lindex $errors 0] * 1e12}]]
-puts [format "lock_ps = %.3f" [expr {[measure::worst [lmap error $last {expr {abs($error)}}] max] * 1e12}]]
-puts [format "settle_ps = %.3f" [expr {([measure::worst $last max] - [measure::worst $last min]) * 1e12}]]
+puts [format "lock_ps = %.3f" [expr {[dict get $figures lock] * 1e12}]]
+puts [format "settle_ps = %.3f" [expr {[dict get $figures settle] * 1e12}]]

@@ -345,6 +345,24 @@ test errors-4 {extra feedback edges far from the reference are passed over} -bod
     lmap error [measure::phase_errors $ref $fb] {format %.1f [expr {$error * 1e12}]}
 } -result {2.0 2.0 2.0}
 
+test lock-1 {the largest magnitude is taken when it is negative and last} -body {
+    set result [measure::lock_settle {90e-12 1e-12 3e-12 -4e-12} 3]
+    list [format %.1f [expr {[dict get $result lock] * 1e12}]] [format %.1f [expr {[dict get $result settle] * 1e12}]]
+} -result {4.0 7.0}
+
+test lock-2 {the largest magnitude is taken when it is positive and first} -body {
+    set result [measure::lock_settle {-90e-12 5e-12 -3e-12 1e-12} 3]
+    list [format %.1f [expr {[dict get $result lock] * 1e12}]] [format %.1f [expr {[dict get $result settle] * 1e12}]]
+} -result {5.0 8.0}
+
+test lock-3 {a late cycle with no feedback edge fails} -body {
+    measure::lock_settle {1e-12 {} 2e-12} 2
+} -returnCodes error -result {lock_settle: the last 2 cycles do not all have a phase error}
+
+test lock-4 {too few cycles fail} -body {
+    measure::lock_settle {1e-12 2e-12} 3
+} -returnCodes error -result {lock_settle: the last 3 cycles do not all have a phase error}
+
 test errors-5 {one reference edge fails} -body {
     measure::phase_errors {1e-9} {1e-9}
 } -returnCodes error -result {phase_errors: 1 reference edges, 2 needed}

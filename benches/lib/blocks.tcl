@@ -9,11 +9,11 @@ proc blocks::input_cm {} {
     return [expr {[sim::vdd] - 0.85}]
 }
 
-# control bits at 3.3 V levels, as the level shifters give them
-proc blocks::bit_sources {prefix value width} {
+# control bits, by default at 3.3 V levels as the level shifters give them
+proc blocks::bit_sources {prefix value width {high "{vdd}"}} {
     set lines {}
     for {set bit 0} {$bit < $width} {incr bit} {
-        set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
+        set level [expr {($value >> $bit) & 1 ? $high : "0"}]
         lappend lines "v$prefix$bit $prefix$bit 0 $level"
     }
     return [join $lines \n]
@@ -85,7 +85,6 @@ proc blocks::fso {code} {
 # oscillator with its coil, bias and DIV1 load; vtune is tied to vmid as the hold switch
 # does, unless a voltage is given
 proc blocks::fvco {band dac {vtune ""}} {
-    variable kick
     set name [format "vco_%d_%s" $band [expr {$vtune eq "" ? "vmid" : [format %.3f $vtune]}]]
     set wave [file join [sim::workdir] $name.txt]
     if {$vtune eq ""} {

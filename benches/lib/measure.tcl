@@ -193,6 +193,17 @@ proc measure::worst {values mode} {
     return [tcl::mathfunc::$mode {*}$values]
 }
 
+# largest magnitude and peak-to-peak of the last count phase errors, as a dict lock settle
+proc measure::lock_settle {errors count} {
+    set last [lrange $errors end-[expr {$count - 1}] end]
+    if {[llength $last] < $count || "" in $last} {
+        error "lock_settle: the last $count cycles do not all have a phase error"
+    }
+    numbers lock_settle $last
+    set magnitudes [lmap error $last {expr {abs($error)}}]
+    return [dict create lock [worst $magnitudes max] settle [expr {[worst $last max] - [worst $last min]}]]
+}
+
 # feedback edge time less reference edge time, one entry a reference edge, empty where no
 # feedback edge lies within half a reference period
 proc measure::phase_errors {ref_edges fb_edges} {
