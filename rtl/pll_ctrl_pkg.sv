@@ -14,7 +14,6 @@ package pll_ctrl_pkg;
   localparam int START_SETTLE = 64;
   localparam int TRIM_SETTLE = 8;
   localparam int BAND_SETTLE = 16;
-  localparam int ACQUIRE = 188;
 
   // lock after this many reference cycles with no late flag
   localparam int LOCK_REF_CYCLES = 64;
