@@ -87,10 +87,12 @@ test trim-2 {target between codes keeps the binary search's code} -body {
     list {*}[pick $result] [dict get $result steps]
 } -result {32 129 1 {32 64 48 76 40 70 36 67 34 66 33 65 32 129}}
 
-test trim-3 {a chain failing at high codes reads as too fast} -body {
+# a chain that fails above a speed reads as a slow divider, so the trim climbs and is not ok;
+# the chain margin row keeps every fso the DAC reaches inside the chain's range
+test trim-3 {a chain failing at high codes climbs to the top and is not ok} -body {
     set result [search_table trim trim_chain_fails]
     list {*}[pick $result] [dict get $result steps]
-} -result {32 128 1 {32 64 48 25 40 23 36 67 34 65 33 65 32 128}}
+} -result {63 58 0 {32 64 48 25 56 27 60 28 62 29 63 29 63 58}}
 
 test trim-4 {a DAC that ends below 15 GHz is not ok} -body {
     set result [search_table trim trim_short]
@@ -119,10 +121,10 @@ test trim-9 {9 counts over at code 0 is not ok} -body {
     pick [search::trim {linear 17.2e9 0.19e9} $fref]
 } -result {0 137 0}
 
-test trim-10 {a dead chain never climbs and is not ok} -body {
+test trim-10 {a dead chain climbs to the top and is not ok} -body {
     set result [search::trim {linear 0 0} $fref]
     list {*}[pick $result] [dict get $result steps]
-} -result {0 0 0 {32 0 16 0 8 0 4 0 2 0 1 0 0 0}}
+} -result {63 0 0 {32 0 48 0 56 0 60 0 62 0 63 0 63 0}}
 
 test trim-11 {a failing measurement stops the search} -body {
     search::trim {error "no oscillation"} $fref

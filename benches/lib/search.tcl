@@ -29,10 +29,11 @@ proc search::count {f fref window} {
     return [expr {int(floor($window * $f / (32.0 * $fref)))}]
 }
 
-# The count of a chain that has stopped dividing properly falls below 5W/8, which no working
-# code can give, so the trim reads it as too fast.
+# Only a count above the window is too fast. Under mismatch a working divider can count far
+# below W at mid codes, and the feedback chain divides every fso the DAC reaches, so a low
+# count always means a slow divider.
 proc search::trim_too_fast {count window} {
-    expr {$count > $window || 8 * $count < 5 * $window}
+    expr {$count > $window}
 }
 
 proc search::band_too_fast {count window} {
@@ -102,12 +103,8 @@ proc search::trim {measure_cmd fref} {
     variable trim_step_window
     variable trim_final_window
     variable trim_tolerance
-    set result [run $measure_cmd $fref $trim_bits $trim_step_window $trim_final_window \
+    return [run $measure_cmd $fref $trim_bits $trim_step_window $trim_final_window \
         $trim_tolerance search::trim_too_fast 0]
-    if {8 * [dict get $result count] < 5 * $trim_final_window} {
-        dict set result ok 0
-    }
-    return $result
 }
 
 proc search::band {measure_cmd fref} {
