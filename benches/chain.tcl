@@ -3,6 +3,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib corners.tcl]
 source [file join $here lib sim.tcl]
 source [file join $here lib measure.tcl]
+source [file join $here lib blocks.tcl]
 
 # DIV2's fastest input is 11 GHz, met while DIV1 free-runs during the trim
 set fin_nominal 11e9
@@ -163,5 +164,13 @@ if {[divides $nominal]} {
     set fin_max $low
 }
 puts [format "fin_max_ghz = %.2f" [expr {$fin_max / 1e9}]]
+
+# the trim drives DIV2 at half of DIV1's fso, highest at code 63
+set div1_top [expr {[blocks::fso 63] / 2.0}]
+if {$div1_top <= 0} {
+    error "DIV1 does not free-run at code 63"
+}
+puts [format "div1_top_ghz = %.2f" [expr {$div1_top / 1e9}]]
+puts [format "top_margin = %.3f" [expr {$fin_max / $div1_top}]]
 
 sim::report chain
