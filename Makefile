@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TCLSH ?= tclsh
 
-.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full
+.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full crossings
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -63,3 +63,17 @@ plots: netlists headers build/spiceinit/.spiceinit
 loop-full: netlists headers build/spiceinit/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
 		$(TCLSH) benches/loop.tcl full
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI
+CROSSINGS := slow_cold fast_hot_low fast_wcs_cold slow_bcs_hot
+CROSSING_BENCHES := bias chain divider iq pump vco
+
+crossings: netlists build/spiceinit/.spiceinit $(CROSSINGS:%=build/header/%.spice)
+	@mkdir -p build/crossings
+	$(MAKE) -k $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),build/crossings/$(b).$(c).log)); \
+	for f in build/crossings/*.log; do echo "== $$f"; grep -E '^[a-z_0-9]+ = ' $$f || echo "no figures (failed)"; done \
+		| tee build/crossings/summary.txt
+
+build/crossings/%.log:
+	-SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(word 2,$(subst ., ,$*)) \
+		SIGNOFF_DIR=build/crossings/$* $(TCLSH) benches/$(word 1,$(subst ., ,$*)).tcl >$@ 2>&1

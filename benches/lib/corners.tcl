@@ -4,6 +4,10 @@ namespace eval corners {
         tt   {process tt vdd 3.3   vddl 1.2  temp 27  res typ cap typ hbt typ}
         slow {process ss vdd 3.135 vddl 1.14 temp 105 res wcs cap wcs hbt wcs}
         fast {process ff vdd 3.465 vddl 1.26 temp -40 res bcs cap bcs hbt bcs}
+        slow_cold     {process ss vdd 3.135 vddl 1.14 temp -40 res wcs cap wcs hbt wcs}
+        fast_hot_low  {process ff vdd 3.135 vddl 1.14 temp 105 res bcs cap bcs hbt bcs}
+        fast_wcs_cold {process ff vdd 3.465 vddl 1.26 temp -40 res wcs cap wcs hbt wcs}
+        slow_bcs_hot  {process ss vdd 3.135 vddl 1.14 temp 105 res bcs cap bcs hbt bcs}
     }
 }
 
