@@ -130,6 +130,12 @@ test trim-11 {a failing measurement stops the search} -body {
     search::trim {error "no oscillation"} $fref
 } -returnCodes error -result {measuring code 32 failed: no oscillation}
 
+# mismatch sample 7 at tt: code 32 gives 9.7 GHz, far below 16 GHz, and only a count above W is too fast
+test trim-12 {a mismatch sample slow at mid codes trims near code 60} -body {
+    set result [search_table trim trim_sample7]
+    list {*}[pick $result] [dict get $result steps]
+} -result {60 129 1 {32 38 48 53 56 61 60 64 62 66 61 65 60 129}}
+
 test trim-12 {a measurement that is not a number stops the search} -body {
     search::trim {apply {code {return fast}}} $fref
 } -returnCodes error -result {measuring code 32 returned 'fast', not a frequency}
