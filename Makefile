@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TCLSH ?= tclsh
 
-.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full
+.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full logic tables
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -41,8 +41,35 @@ build/spiceinit/.spiceinit:
 clean:
 	rm -rf build spec
 
-test: netlists headers build/spiceinit/.spiceinit
+LOGIC_RTL := $(addprefix rtl/,pll_ctrl_pkg.sv regs.sv sequencer.sv freqcount.sv lockdet.sv refwatch.sv pll_ctrl.sv)
+
+test: netlists headers build/spiceinit/.spiceinit build/logic/search/Vsequencer build/logic/bench/Vpll_ctrl \
+		build/logic/reset/reset_tb
 	$(TCLSH) tests/all.tcl
+
+# the sequencer alone, answering its counts from a table, for the search test
+build/logic/search/Vsequencer: rtl/pll_ctrl_pkg.sv rtl/sequencer.sv tb/search_tb.cpp
+	@mkdir -p build/logic/search
+	verilator --cc --exe --build -j 2 -Wall -Wno-UNUSEDPARAM --top-module sequencer \
+		-Mdir build/logic/search $^ -o Vsequencer
+
+# the logic bench and reset test, built for their own tests
+build/logic/bench/Vpll_ctrl: $(LOGIC_RTL) tb/logic_tb.cpp
+	@mkdir -p build/logic/bench
+	verilator --cc --exe --build -j 2 -Wall -Wno-UNUSEDPARAM --top-module pll_ctrl \
+		-Mdir build/logic/bench $^ -o Vpll_ctrl -CFLAGS -std=c++17
+
+build/logic/reset/reset_tb: $(LOGIC_RTL) tb/reset_tb.sv
+	@mkdir -p build/logic/reset
+	iverilog -g2012 -o $@ $^
+
+# the control logic's self-checking bench and its reset test
+logic:
+	$(TCLSH) benches/logic.tcl
+
+# the analog part as the logic bench sees it, from the vco and divider benches at every corner
+tables: netlists headers build/spiceinit/.spiceinit
+	$(TCLSH) tb/tables.tcl
 
 # the loop on behavioural blocks, a design aid for the loop parameters
 loop-behavioural:

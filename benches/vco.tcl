@@ -203,7 +203,7 @@ echo q_coil = \$&q
 set q_log [sim::run vco_coil $q_body]
 set q_coil [sim::value $q_log q_coil]
 
-run_parallel $decks
+run_parallel $decks [sim::env_or VCO_JOBS 4]
 
 # frequencies, swing and current from every point
 set table [open [file join $dir tuning.csv] w]

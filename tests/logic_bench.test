@@ -1,0 +1,76 @@
+package require tcltest
+namespace import tcltest::*
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set bench [file join $root build logic bench Vpll_ctrl]
+set reset [file join $root build logic reset reset_tb]
+set scratch [file join $root build logic tests]
+file mkdir $scratch
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\d+)$" $output -> value]} {
+        error "no $name in the output"
+    }
+    return $value
+}
+
+# a copy of the committed tables with one corner replaced
+proc tables_with {corner text} {
+    set folder [file join $::scratch tables]
+    file delete -force $folder
+    file copy [file join $::root tb tables] $folder
+    set handle [open [file join $folder $corner.txt] w]
+    puts -nonewline $handle $text
+    close $handle
+    return $folder
+}
+
+# reset test
+test reset-1 {outputs are known after reset} -body {
+    figure [exec vvp -n $reset] reset_unknowns
+} -result 0
+
+test reset-2 {with no reset every output bit is unknown} -body {
+    figure [exec vvp -n $reset +skip_reset] reset_unknowns
+} -result 23
+
+# logic bench
+test bench-1 {the committed tables give no failure} -body {
+    figure [exec $bench [file join $root tb tables]] failures
+} -result 0
+
+test bench-2 {a missing table fails} -body {
+    exec $bench [file join $scratch nowhere]
+} -returnCodes error -match glob -result {*cannot read*nowhere/tt.txt*}
+
+test bench-3 {a garbled table fails} -body {
+    exec $bench [tables_with slow "vcc 3.135\nwindow_ps wide\n"]
+} -returnCodes error -match glob -result {*unreadable line 'window_ps wide'*}
+
+test bench-4 {a table short of bands fails} -body {
+    exec $bench [tables_with fast "vcc 3.465\nwindow_ps 250\nvlow_v 0.6\nvhigh_v 2.865\nfso 0 13\nfso 63 28\nvco 0 0.6 15\nvco 0 2.9 16\n"]
+} -returnCodes error -match glob -result {*fast.txt is incomplete*}
+
+test bench-5 {an oscillator that never reaches the target counts failures} -body {
+    set handle [open [file join $root tb tables tt.txt]]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq "vco"} {
+            lset line 3 [expr {[lindex $line 3] * 0.9}]
+        }
+        lappend lines $line
+    }
+    expr {[figure [exec $bench [tables_with tt [join $lines \n]]] failures] > 0}
+} -result 1
+
+# bench script
+test script-1 {a missing tool fails the bench} -body {
+    set empty [file join $scratch empty]
+    file mkdir $empty
+    exec env PATH=$empty [info nameofexecutable] [file join $root benches logic.tcl]
+} -returnCodes error -match glob -result {*verilator is not installed*}
+
+cleanupTests
