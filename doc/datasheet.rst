@@ -188,7 +188,7 @@ Block currents
      - 5
 
 The four cmldiv2 instances are one cell at 2 mA, so DIV3 and DIV4 draw 1 mA more than planned. The logic's
-power is not included, because the logic is not built.
+power is not included, because it comes from the logic's flow, which has not been run.
 
 CPU time
 --------

@@ -113,3 +113,21 @@ Bench windows
   phase detector's stuck DN pulse moved vtune, so the run started 53 ps off instead of 100 ps. The first run
   now has a reference at a trial phase, and the second shifts it by the error seen at the first edge after
   start-up.
+
+Control logic
+-------------
+
+Icarus Verilog rejected a failure code assigned from a conditional expression of two enum values, since the
+result needs an explicit cast there. The assignment is now an if and else. Yosys (read_slang) warned of a
+missing asynchronous load value for a variable declared inside the clocked block with its asynchronous reset,
+so the step's next code is now a continuous assignment outside the block.
+
+The first sequencer started a count whenever its settle wait ended. When en was deasserted or a recalibration
+was requested during a long window, the new trim started its first window while the counter was still running
+the old one, took the old window's count as its own, and trimmed to code 31 instead of 38 at tt (logic bench,
+en cut during the band search's final window). The sequencer now waits until the counter is idle before it
+starts a window.
+
+In the railed-vtune case the loss comes from two late reads before vtune crosses vcc - 0.6 V, because the
+phase error outgrows the window while vtune is still rising. The bench therefore checks that high is asserted
+within 5 us of the loss rather than at the loss.

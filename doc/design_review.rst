@@ -20,20 +20,21 @@ plan, and the test or run that covers it now. The status column says whether tha
        target at the slow corner, beyond the tuning room.
      - serious
      - Windows of 128 for every step, then the chosen code and its neighbour over 256, the nearer kept.
-     - search.tcl count-table cases; row lock_window over the reference range
-     - count-table cases exist; lock_window waits for the model
+     - search.tcl count-table cases; logic bench sweep of the reference at every corner; row lock_window over
+       the reference range
+     - count-table cases and the logic bench sweep exist; lock_window waits for the model
    * - DR-2
      - A count-based lock detector accepts 250 MHz of error, so a slipping or railed loop shows lock.
      - serious
      - Phase-window detector on UP and DN, 64 clean cycles for lock, and a window comparator on vtune.
      - logic bench cases with slip, railed vtune and a dead pump; lockwin bench
-     - not built
+     - logic bench cases exist; the lockwin cell and its bench are not built
    * - DR-3
      - A stopped counter clock hangs the count handshake, so cal_fail is never set, and a lost reference keeps lock.
      - serious
      - A timeout on every window, counted in clk, and a reference watchdog in the counter clock domain.
      - logic bench cases with a stopped counter clock and a stopped reference
-     - not built
+     - exists
    * - DR-4
      - fso at a fixed load-gate voltage moves by 1.6 to 2.9 times over the corners, so a DAC ratiometric to vcc
        can't reach 16.4 GHz at slow and stay under 22 GHz at fast, and a chain past its speed drives the search to
@@ -48,8 +49,9 @@ plan, and the test or run that covers it now. The status column says whether tha
      - serious
      - One Tcl search procedure, equal to the logic, used by every bench. Divider rows take the worst over the
        chosen code and its neighbours, and each search judges the count of the code it keeps.
-     - search.tcl count-table cases; divider, iq and loop benches call it
-     - exists; the comparison against the RTL waits for the logic
+     - search.tcl count-table cases; divider, iq and loop benches call it; the same tables fed to the RTL
+       sequencer (tests/logic_search.test)
+     - exists
    * - DR-6
      - A varactor between the tank and vtune has its C-V step at 2.0 to 2.6 V, moving with vcc and threshold,
        while hold and lock sit at vcc / 2.
@@ -89,7 +91,7 @@ plan, and the test or run that covers it now. The status column says whether tha
      - minor
      - 10-bit counter, window lengths as exponents.
      - logic bench at the top band and lowest reference
-     - not built
+     - exists
    * - DR-12
      - DIV1's outputs near vcc would forward-bias DIV2's clock pair, and the converter needs two VBE of shift.
      - minor

@@ -7,6 +7,7 @@ module freqcount
   input  logic                  cnt_rst_n,
   input  logic                  start,
   input  logic [3:0]            exponent,
+  output logic                  busy,
   output logic                  done,
   output logic                  timeout,
   output logic [COUNT_BITS-1:0] count
@@ -32,6 +33,8 @@ module freqcount
   logic gate_previous;
   logic counted;
   logic [COUNT_BITS-1:0] counter;
+
+  assign busy = phase != PHASE_IDLE;
 
   // clk domain: window and handshake
   always_ff @(posedge clk or negedge rst_n) begin

@@ -60,6 +60,7 @@ module pll_ctrl
 
   logic count_start;
   logic [3:0] count_exp;
+  logic count_busy;
   logic count_done;
   logic count_timeout;
   logic [COUNT_BITS-1:0] count;
@@ -123,6 +124,7 @@ module pll_ctrl
     .band_final_exp(band_final_exp),
     .count_start(count_start),
     .count_exp(count_exp),
+    .count_busy(count_busy),
     .count_done(count_done),
     .count_timeout(count_timeout),
     .count(count),
@@ -148,6 +150,7 @@ module pll_ctrl
     .cnt_rst_n(cnt_rst_n),
     .start(count_start),
     .exponent(count_exp),
+    .busy(count_busy),
     .done(count_done),
     .timeout(count_timeout),
     .count(count)

@@ -16,6 +16,7 @@ module sequencer
 
   output logic                  count_start,
   output logic [3:0]            count_exp,
+  input  logic                  count_busy,
   input  logic                  count_done,
   input  logic                  count_timeout,
   input  logic [COUNT_BITS-1:0] count,
@@ -139,6 +140,8 @@ module sequencer
         counting <= 1'b0;
       end else if (recalibrate || state == STATE_IDLE) begin
         state <= STATE_SETTLE;
+        dac <= preset_dac;
+        band <= preset_band;
         failure <= FAIL_NONE;
         cal_fail <= 1'b0;
         mute <= 1'b1;
@@ -178,7 +181,8 @@ module sequencer
             if (!counting) begin
               if (timer != '0) begin
                 timer <= timer - 1'b1;
-              end else begin
+              end else if (!count_busy) begin
+                // a window cut short by en or a recalibration must run out first
                 count_start <= 1'b1;
                 count_exp <= phase == PHASE_STEP ? step_exp : final_exp;
                 counting <= 1'b1;
@@ -255,6 +259,8 @@ module sequencer
               locked <= 1'b0;
               if (auto_recal) begin
                 state <= STATE_SETTLE;
+                dac <= preset_dac;
+                band <= preset_band;
                 mute <= 1'b1;
                 hold <= 1'b1;
                 loop_closed <= 1'b0;

@@ -55,9 +55,9 @@ void check(bool ok, const std::string &what) {
     }
 }
 
-std::string format(const char *pattern, double a, double b = 0, double c = 0) {
+std::string format(const char *pattern, double a, double b = 0, double c = 0, double d = 0) {
     char text[256];
-    std::snprintf(text, sizeof text, pattern, a, b, c);
+    std::snprintf(text, sizeof text, pattern, a, b, c, d);
     return text;
 }
 
@@ -377,8 +377,9 @@ void normal(const std::string &corner, double fref) {
                     bench.read_register(reg_failure));
         return;
     }
-    std::printf("# %s: dac %d, band %d, lock %.2f us after enable\n", case_name.c_str(), bench.dut->dac,
-                bench.dut->band, lock_time * 1e6);
+    int kept = bench.read_register(reg_band_count_low) | (bench.read_register(reg_band_count_high) << 8);
+    std::printf("# %s: dac %d, band %d counting %d of 256, lock %.2f us after enable\n", case_name.c_str(),
+                bench.dut->dac, bench.dut->band, kept, lock_time * 1e6);
     check_locked(bench, fref);
 
     // holds lock
@@ -571,6 +572,105 @@ void window_registers() {
     if (lock_time >= 0) std::printf("# %s: trim count %d in the held window of 512\n", case_name.c_str(), read_trim);
 }
 
+// references across the range, so the search lands on many bands
+void across_bank(const std::string &corner) {
+    case_name = "bank sweep " + corner;
+    const Curves &curves = corners.at(corner);
+    double worst = 0;
+    int lowest = 16, highest = -1;
+    for (int step = 0; step <= 20; step++) {
+        double fref = 487.5e6 + step * 1.25e6;
+        Bench bench(curves, fref);
+        double lock_time = calibrate_and_lock(bench);
+        check(lock_time > 0, format("no lock within 20 us at %.2f MHz", fref / 1e6));
+        if (lock_time < 0) continue;
+        int band = bench.dut->band;
+        double residual = curves.vco(band, bench.vmid) - divide_ratio * fref;
+        check(std::fabs(residual) <= (band_tolerance + 1) * divide_ratio * fref / 256,
+              format("band %.0f is %.0f MHz from the target at %.2f MHz", band, residual / 1e6, fref / 1e6));
+        worst = std::max(worst, std::fabs(residual));
+        lowest = std::min(lowest, band);
+        highest = std::max(highest, band);
+    }
+    std::printf("# %s: bands %d to %d, worst residual at vmid %.0f MHz\n", case_name.c_str(), lowest, highest,
+                worst / 1e6);
+}
+
+void enable_cycle() {
+    case_name = "enable low and high again";
+    Bench bench(corners.at("tt"), 500e6);
+    check(calibrate_and_lock(bench) > 0, "no first lock");
+    bench.dut->en = 0;
+    bench.advance(200e-9);
+    check(!bench.dut->lock && bench.dut->mute && bench.dut->hold, "enable low left the loop running");
+    check(bench.state() == state_idle, "enable low did not return to idle");
+    check(!(bench.read_register(reg_status) & 4), "enable low recorded a loss of lock");
+    check(calibrate_and_lock(bench) > 0, "no lock after enable returned");
+}
+
+void recalibrate_register() {
+    case_name = "recalibration by register";
+    Bench bench(corners.at("tt"), 500e6);
+    check(calibrate_and_lock(bench) > 0, "no first lock");
+    bench.write_register(reg_control, 4);
+    bench.advance(100e-9);
+    check(!bench.dut->lock && bench.dut->mute && bench.dut->hold, "recalibration did not open the loop");
+    check(bench.read_register(reg_control) == 0, "the recalibration bit did not clear itself");
+    double relock = bench.advance_until([&] { return bool(bench.dut->lock); }, 20e-6);
+    check(relock >= 0, "no lock within 20 us of the recalibration");
+}
+
+void clear_loss() {
+    case_name = "loss of lock cleared";
+    Bench bench(corners.at("tt"), 500e6);
+    check(calibrate_and_lock(bench) > 0, "no first lock");
+    bench.stop_reference();
+    bench.advance(2e-6);
+    bench.start_reference();
+    bench.advance_until([&] { return bool(bench.dut->lock); }, 10e-6);
+    check(bench.read_register(reg_status) & 4, "loss of lock not recorded");
+    bench.write_register(reg_status, 4);
+    check(!(bench.read_register(reg_status) & 4), "loss of lock not cleared by a write");
+    check(bench.read_register(reg_loss_events) == 1,
+          format("loss events read %.0f, not 1", bench.read_register(reg_loss_events)));
+}
+
+void wrong_presets() {
+    case_name = "manual override at a wrong band";
+    Bench bench(corners.at("tt"), 500e6);
+    bench.write_register(reg_preset_band, 0);
+    bench.write_register(reg_control, 1);
+    bench.dut->en = 1;
+    bench.advance_until([&] { return bool(bench.dut->cal_fail); }, 20e-6);
+    check(bench.dut->cal_fail && !bench.dut->lock, "no failure from a band that cannot lock");
+    check(bench.read_register(reg_failure) == fail_no_lock,
+          format("failure code %.0f, not %.0f", bench.read_register(reg_failure), fail_no_lock));
+    check(bench.dut->hold, "loop not left open");
+}
+
+// en drops in the band search's final window and returns before the window has run out
+void enable_cut() {
+    case_name = "enable cut during the band search";
+    Bench reference(corners.at("tt"), 500e6);
+    calibrate_and_lock(reference);
+
+    Bench bench(corners.at("tt"), 500e6);
+    bench.dut->en = 1;
+    bench.advance_until([&] { return bench.state() == state_band; }, 10e-6);
+    bench.advance(5.0e-6);
+    bench.dut->en = 0;
+    bench.advance(60e-9);
+    check(bench.state() == state_idle, "enable low did not return to idle");
+    double lock_time = calibrate_and_lock(bench);
+    check(lock_time > 0, "no lock after the cut");
+    if (lock_time > 0) check_locked(bench, 500e6);
+
+    // the edges fall differently after the cut, so a count may differ by one
+    check(std::abs(bench.dut->dac - reference.dut->dac) <= 1 && std::abs(bench.dut->band - reference.dut->band) <= 1,
+          format("codes %.0f and %.0f after the cut, against %.0f and %.0f from an uncut start", bench.dut->dac,
+                 bench.dut->band, reference.dut->dac, reference.dut->band));
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -587,6 +687,7 @@ int main(int argc, char **argv) {
 
     for (const char *corner : {"tt", "slow", "fast"})
         for (double fref : {487.5e6, 500e6, 512.5e6}) normal(corner, fref);
+    for (const char *corner : {"tt", "slow", "fast"}) across_bank(corner);
     top_band();
     trim_out_of_reach();
     stopped_counter(false);
@@ -599,6 +700,11 @@ int main(int argc, char **argv) {
     registers();
     manual_override();
     window_registers();
+    enable_cycle();
+    enable_cut();
+    recalibrate_register();
+    clear_loss();
+    wrong_presets();
 
     std::printf("failures = %d\n", failures);
     return 0;

@@ -72,6 +72,7 @@ int main(int argc, char **argv) {
     dut.trim_final_exp = 7;
     dut.band_step_exp = 7;
     dut.band_final_exp = 8;
+    dut.count_busy = 0;
     dut.count_done = 0;
     dut.count_timeout = 0;
     dut.count = 0;
@@ -98,6 +99,7 @@ int main(int argc, char **argv) {
             dut.count = reply_count;
         }
         if (reply_in >= 0) reply_in--;
+        dut.count_busy = reply_in >= 0;
 
         if (dut.count_start) {
             const int window = 1 << dut.count_exp;
@@ -115,6 +117,7 @@ int main(int argc, char **argv) {
             }
             reply_in = 4;
             reply_count = count;
+            dut.count_busy = 1;
         }
 
         if (band_search) {

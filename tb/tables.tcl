@@ -43,7 +43,7 @@ proc figure {name corner key} {
     set text [read $handle]
     close $handle
     foreach line [split $text \n] {
-        if {[regexp "^${key}\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
+        if {[regexp "^(?:${name}\\.)?${key}\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
             if {![string is double -strict $value]} {
                 error "$name at $corner printed $key as '$value'"
             }

@@ -79,7 +79,8 @@ The tests, as CI runs them:
 
 `make` alone netlists the cells and runs the loop bench at the typical corner. One bench at one corner, while
 designing, is `signoff sim signoff/pll.toml BENCH --corner tt`, or `make sim BENCH=NAME CORNER=tt` outside
-signoff.
+signoff. `make logic` builds and runs the logic bench and its reset test. `make tables` reruns the vco bench
+and the divider bench's curves at every corner and regenerates the tables that the logic bench reads.
 
 ## Layout of the repository
 
@@ -88,9 +89,11 @@ signoff.
 | cells | xschem leaf cells |
 | spice | the core level (`pll_core.sp`) and the coil model |
 | benches | Tcl benches, their measurement library (`benches/lib`) and plot scripts |
+| rtl | the control logic in SystemVerilog |
+| tb | the logic's Verilator bench and reset test, and the analog tables that the bench reads (`tb/tables`, made by `make tables`) |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | tcltest cases of the measurement and calibration code, with their inputs in `tests/cases` |
 | doc | datasheet, design review table, design notes and plots |
 
-The tools used are xschem, ngspice, Tcl 8.6 with tcllib, and Python 3 with NumPy, SciPy and Matplotlib for
+The tools used are xschem, ngspice, Verilator, Icarus Verilog, Tcl 8.6 with tcllib, and Python 3 with NumPy, SciPy and Matplotlib for
 the plots. `.ci/run` installs the packages.
