@@ -69,7 +69,7 @@ logic:
 
 # the analog part as the logic bench sees it, from the vco and divider benches at every corner
 tables: netlists headers build/spiceinit/.spiceinit
-	$(TCLSH) tb/tables.tcl
+	$(TCLSH) tb/tables/generate.tcl
 
 # the loop on behavioural blocks, a design aid for the loop parameters
 loop-behavioural:

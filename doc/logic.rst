@@ -292,7 +292,8 @@ Registers
      - losses of lock since reset, saturating at 255
 
 Other addresses read 0. Manual override applies the preset codes after the settle wait and closes the loop
-without either search.
+without either search. The window registers are read at every count, so they should be written while en is
+deasserted.
 
 .. list-table:: Failure codes
    :header-rows: 1
@@ -322,7 +323,7 @@ with clk at a quarter of the reference and the two edges unrelated in phase. fso
 curves and the oscillator from the vco bench's tuning points of each corner, both interpolated linearly. Once
 the loop is closed, a per-cycle loop model (300 uA pump, 9 kohm, 17.7 pF and 1.1 pF filter, N = 32) moves
 vtune, and late, low and high follow the phase error and vtune. ``make tables`` runs the vco bench at tt, slow
-and fast and the divider bench's curves, and ``tb/tables.tcl`` writes ``tb/tables/CORNER.txt`` from them. The
+and fast and the divider bench's curves, and ``tb/tables/generate.tcl`` writes ``tb/tables/CORNER.txt`` from them. The
 lockwin and vtwin cells have no bench yet, so the tables carry a phase window of 250 ps and thresholds of 0.6 V
 and vcc - 0.6 V. Once those benches exist the generator runs them and reads their figures, and fails if it
 cannot.
@@ -345,6 +346,9 @@ cannot.
      - band 15, count 257
    * - fso at most 14 GHz
      - cal_fail with code 1, dac 63, loop open
+     - passes
+   * - feedback chain dividing by three too many above 17 GHz
+     - the trim climbs to dac 63 and ends in cal_fail with code 1
      - passes
    * - cnt_clk stopped from the start, and stopped during the band search
      - cal_fail with code 2, and with code 4
@@ -374,7 +378,7 @@ cannot.
 
 The reset test reads every output bit at every falling edge of clk while reg_addr steps through all
 addresses. The same run gave reset_unknowns = 0. Both figures come from the behavioural model above, not from
-transistors. The bench, its two builds included, took 14 CPU-seconds.
+transistors. The bench, its two builds included, took 11 CPU-seconds.
 
 The search test (``tests/logic_search.test``, part of ``make test``) builds the sequencer alone with
 ``tb/search_tb.cpp``, answers its counts from the count tables in ``tests/cases/`` and compares the measured

@@ -171,6 +171,7 @@ class Bench {
     bool reference_running = true;
     bool counter_running = true;
     double fso_scale = 1.0;
+    double chain_limit = 1e12;
     double pump_scale = 1.0;
     double leak_current = 0;
 
@@ -189,9 +190,10 @@ class Bench {
     VerilatedContext context;
     std::unique_ptr<Vpll_ctrl> dut;
 
+    // a chain driven above its limit divides by three too many
     double chain_frequency() const {
-        if (dut->mute) return fso_scale * curves.fso(dut->dac);
-        return curves.vco(dut->band, vtune);
+        double frequency = dut->mute ? fso_scale * curves.fso(dut->dac) : curves.vco(dut->band, vtune);
+        return frequency > chain_limit ? frequency / 3 : frequency;
     }
 
     void advance(double duration) {
@@ -671,6 +673,19 @@ void enable_cut() {
                  bench.dut->band, reference.dut->dac, reference.dut->band));
 }
 
+// the trim reads a chain that fails above a speed as a slow divider, climbs and fails
+void chain_too_slow() {
+    case_name = "chain failing above 17 GHz";
+    Bench bench(corners.at("tt"), 500e6);
+    bench.chain_limit = 17e9;
+    bench.dut->en = 1;
+    bench.advance_until([&] { return bool(bench.dut->cal_fail); }, 20e-6);
+    check(bench.dut->cal_fail && !bench.dut->lock, "cal_fail not set");
+    check(bench.dut->dac == 63, format("trim ended at code %.0f, not 63", bench.dut->dac));
+    check(bench.read_register(reg_failure) == fail_trim_range,
+          format("failure code %.0f, not %.0f", bench.read_register(reg_failure), fail_trim_range));
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -690,6 +705,7 @@ int main(int argc, char **argv) {
     for (const char *corner : {"tt", "slow", "fast"}) across_bank(corner);
     top_band();
     trim_out_of_reach();
+    chain_too_slow();
     stopped_counter(false);
     stopped_counter(true);
     stopped_reference();
