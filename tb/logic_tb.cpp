@@ -38,7 +38,7 @@ enum Failure { fail_none, fail_trim_range, fail_trim_timeout, fail_band_range, f
 const int trim_tolerance = 8;
 const int band_tolerance = 4;
 
-// loop of the architecture
+// pump, filter and divide ratio
 const double pump_current = 300e-6;
 const double filter_r = 9e3;
 const double filter_c1 = 17.7e-12;
@@ -219,7 +219,7 @@ class Bench {
         }
     }
 
-    // run until a condition holds, at most for a time; returns the time it took or -1
+    // time until a condition holds, or -1 past the limit
     double advance_until(const std::function<bool()> &done, double limit) {
         double start = time;
         while (time - start < limit) {
@@ -338,7 +338,7 @@ int count_of(double frequency, double fref, int window) {
 
 std::map<std::string, Curves> corners;
 
-// calibration from enable to lock; returns the time to lock or -1
+// time from enable to lock, or -1
 double calibrate_and_lock(Bench &bench, double limit = 20e-6) {
     bench.dut->en = 1;
     bench.dut->eval();
