@@ -137,7 +137,8 @@ proc core_deck {reference control} {
         $reference \
         [blocks::bit_sources band $band_code 4 $vddl] [blocks::bit_sources dac $dac 6 $vddl] \
         "vmute mute 0 0" "vhold hold 0 0" "ven en 0 $vddl" \
-        "xcore vcc vddl 0 refin ip in qp qn clk125 cntclk band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 mute hold en pll_core" \
+        "xcore vcc vddl 0 refin ip in qp qn clk125 cntclk band3 band2 band1 band0 dac5 dac4 dac3 dac2 dac1 dac0 mute hold en lockclr late vlow vhigh pll_core" \
+        "rlockclr lockclr 0 1k" "clate late 0 3f" "cvlow vlow 0 3f" "cvhigh vhigh 0 3f" \
         "cip ip 0 150f" "cin in 0 150f" "cqp qp 0 150f" "cqn qn 0 150f" \
         "ikicktank xcore.tp 0 pulse(0 200u 20p 10p 10p 50p 1)" \
         "ikickdiv xcore.di_p 0 pulse(0 50u 20p 10p 10p 50p 1)" \

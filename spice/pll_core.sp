@@ -1,7 +1,7 @@
 * synthesiser core: every analog block as transistors, the coil as its pi model
 
 .subckt pll_core vcc vddl gnd ref ip in qp qn clk125 cntclk band3 band2 band1 band0
-+ dac5 dac4 dac3 dac2 dac1 dac0 mute hold en
++ dac5 dac4 dac3 dac2 dac1 dac0 mute hold en lockclr late vlow vhigh
 
 * reference buffer
 xrefbuf1 refn ref vddl gnd sg13g2_inv_2
@@ -36,6 +36,10 @@ xlsup vddl vcc gnd up up_h up_hb lvlshift
 xlsdn vddl vcc gnd dn dn_h dn_hb lvlshift
 xcp vcc gnd up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp
 xlpf vtune gnd lpf
+
+* lock window on the pump pulses, tuning window on vtune
+xlockwin vddl gnd refb up dn lockclr late lockwin
+xvtwin vcc vddl gnd vtune vmid vlow vhigh vtwin
 
 * oscillator and coil
 xvco vcc gnd vtune vmid b0_h b1_h b2_h b3_h mute_h vbn tp tn vcop vcon vco
