@@ -140,6 +140,100 @@ Blocks
 The I/Q phase error under mismatch (20 fixed seeds at tt) is 8.45 degrees at worst over 20 seeds, with 6 over 2 degrees, against the 2 degree row. DIV1's latch
 mismatch dominates it, so this row stands open in the pending list.
 
+Lock and tuning windows
+-----------------------
+
+lockwin watches the PFD's UP and DN outputs. A kit flip-flop samples their OR one window after it rises, and
+a second flip-flop, clocked by the buffered reference, holds late from the first cycle whose pulse outlasted
+the window until the logic asserts lockclr. The window is a chain of kit delay gates (two dlygate4sd3 and one
+dlygate4sd2), so it follows the PFD's reset delay over the corners.
+
+vtwin compares vtune with two taps of a ladder of 22 equal rhigh units on vcc, at 4/22 and 18/22 of vcc. A
+PMOS pair makes the low comparison and an NMOS pair the high one. Each output is brought to 1.2 V levels by a
+thick-oxide inverter on vddl and a kit inverter. The thresholds follow vcc, so they sit about 30 mV outside
+the window at the slow supply and as far inside it at the fast one.
+
+.. list-table:: Detector ports at the core
+   :header-rows: 1
+
+   * - Core port
+     - Cell port
+     - Direction
+     - Function
+   * - lockclr
+     - lockwin clr
+     - input
+     - clears late while high
+   * - late
+     - lockwin late
+     - output
+     - a pulse outlasted the window since the last clear
+   * - vlow
+     - vtwin low
+     - output
+     - vtune is below 0.6 V
+   * - vhigh
+     - vtwin high
+     - output
+     - vtune is above vcc - 0.6 V
+
+lockwin's ref input is the buffered reference and its up and dn inputs are the PFD's outputs. vtwin's vmid
+port is not connected inside the cell.
+
+.. list-table:: Detector benches (lockwin and vtwin benches run by signoff sim, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - window, shorter of UP and DN (ps)
+     - 782
+     - 1104
+     - 570
+   * - longest UP or DN pulse at the 41 ps static offset (ps)
+     - 549
+     - 763
+     - 405
+   * - window less that pulse (ps)
+     - 233
+     - 341
+     - 165
+   * - largest phase error of either sign not read as late (ps)
+     - 307
+     - 417
+     - 230
+   * - late read at the static offset
+     - never
+     - never
+     - never
+   * - lockwin supply current at 500 MHz (uA)
+     - 87
+     - 79
+     - 95
+   * - vtwin low threshold (V)
+     - 0.599
+     - 0.569
+     - 0.629
+   * - vtwin low threshold over 5 mismatch samples (V)
+     - 0.591 to 0.601
+     - 0.561 to 0.571
+     - 0.621 to 0.631
+   * - vcc less the vtwin high threshold (V)
+     - 0.600
+     - 0.570
+     - 0.631
+   * - the same over 5 mismatch samples (V)
+     - 0.594 to 0.608
+     - 0.565 to 0.577
+     - 0.624 to 0.638
+   * - vtwin current (uA)
+     - 34
+     - 31
+     - 42
+
+The lockwin bench takes 54 to 69 CPU-seconds a corner and the vtwin bench about 4 CPU-seconds a run.
+
 Block currents
 --------------
 

@@ -113,3 +113,24 @@ Bench windows
   phase detector's stuck DN pulse moved vtune, so the run started 53 ps off instead of 100 ps. The first run
   now has a reference at a trial phase, and the second shifts it by the error seen at the first edge after
   start-up.
+
+Lock and tuning windows
+-----------------------
+
+The lock window is set from the PFD's own pulse in lock. With the pump's static offset at its top value of
+41 ps, the longer of UP and DN lasts 0.40 ns at fast, 0.55 ns at tt and 0.76 ns at slow, almost all of it the
+reset delay of the kit flip-flops and inverters. The window is made of kit delay gates on the same supply, so
+it scales with that pulse over the corners and is set to about 1.4 times it. This leaves at least 160 ps
+between the in-lock pulse and the window at every corner, and a phase error of 420 ps or more of either sign
+always reads late. A slip passes through every phase, so it always reads late. The figures in this section come from the
+lockwin and vtwin benches run by signoff sim on the schematics.
+
+- Two dlygate4sd3 cells gave a window of 624 ps at tt against a 549 ps pulse in lock. The flip-flop's clock
+  path is about 100 ps slower than its D path, so the window falls that far short of the chain's delay. A
+  dlygate4sd2 was added, which gives 782 ps.
+- The first lockwin bench ramped the phase in 5 ps steps over 200 cycles with a 5 ps time step and took 586
+  CPU-seconds at tt. It now brackets the threshold in 25 ps steps, resolves it in 2.5 ps steps, and stops each
+  run once late is set, which takes 62 CPU-seconds at tt.
+- The tuning window comparator first tied its ladder centre to vmid. The bias cell's vmid moves with mismatch
+  (31 mV sigma over 5 samples at tt), which gave both thresholds a sigma of 13 to 14 mV. With the ladder on
+  vcc alone the sigma is 4 to 5 mV.

@@ -16,8 +16,8 @@ a 6-bit load DAC, and the trim centres its input-sensitivity curve on the oscill
                                    6-bit load-gate DAC
 ```
 
-The analog blocks are transistor circuits. The control logic, the lock window detector (lockwin), the vtune
-window comparator (vtwin), the phase-domain model and the drawn first divider are not built yet, and
+The analog blocks, the lock window detector (lockwin) and the vtune window comparator (vtwin) are transistor
+circuits. The control logic, the phase-domain model and the drawn first divider are not built yet, and
 `signoff/pending` lists them with every row that waits for them.
 
 ## Results
