@@ -18,6 +18,7 @@ set high_target [expr {$vcc - 0.6}]
 
 # vtune about each target in turn; the jump between them is not used
 set points {}
+set segments {}
 set t 0.0
 foreach target [list $low_target $high_target] {
     set bottom [expr {$target - $span}]
