@@ -55,12 +55,19 @@ proc phases {sign count steps} {
 }
 
 # PFD with its level shifters as the pump's switches load them, and the detector on its own
-# supply; clr is high until the first cycle, since the flops power up in no defined state. The
-# run stops once late is set, as the cycles after it tell nothing.
-proc run_phase {name phase_list} {
-    global vcc vddl period start
+# supply; clr is high until the first cycle, since the flops power up in no defined state. With
+# no clear time given, the run stops once late is set, as the cycles after it tell nothing.
+proc run_phase {name phase_list {clear_at {}}} {
+    global vcc vddl period start edge
     set stop [expr {$start + ([llength $phase_list] + 1) * $period}]
     set wave [file join [sim::workdir] $name.txt]
+    set clear [list 0 $vddl [expr {$start - 1e-9}] $vddl [expr {$start - 1e-9 + $edge}] 0]
+    set halt "stop when v(late) > [expr {$vddl / 2.0}]"
+    if {$clear_at ne ""} {
+        lappend clear $clear_at 0 [expr {$clear_at + $edge}] $vddl \
+            [expr {$clear_at + $period / 4}] $vddl [expr {$clear_at + $period / 4 + $edge}] 0
+        set halt ""
+    }
     set log [sim::run $name [join [list \
         "vvcc vcc 0 $vcc" \
         "vvddl vddl 0 $vddl" \
@@ -70,14 +77,14 @@ proc run_phase {name phase_list} {
         "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
         "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
         "cuph up_h 0 20f" "cupb up_hb 0 20f" "cdnh dn_h 0 20f" "cdnb dn_hb 0 20f" \
-        "vclr clrsrc 0 pwl(0 $vddl [expr {$start - 1e-9}] $vddl [expr {$start - 1e-9 + 30e-12}] 0)" \
+        "vclr clrsrc 0 pwl([join [lmap x $clear {format %.6e $x}]])" \
         "rclr clrsrc clrin 50" \
         "xbufclr clr clrin vddl 0 sg13g2_buf_1" \
         "xwin vddlwin 0 ref up dn clr late lockwin" \
         "xlogic lateb late vddl 0 sg13g2_inv_1" \
         ".options method=trap" \
         ".control" \
-        "stop when v(late) > [expr {$vddl / 2.0}]" \
+        $halt \
         "tran 10p $stop 0 10p" \
         "meas tran iwin avg i(vwin) from=$start" \
         "print iwin" \
@@ -132,6 +139,18 @@ foreach {side sign} {up 1 dn -1} {
     puts [format "detect_%s_ps = %.1f" $side [expr {$detect($side) * 1e12}]]
     puts [format "lock_pulse_%s_ps = %.1f" $side [expr {$lock_pulse($side) * 1e12}]]
 }
+
+# one long pulse among lock cycles must hold late until a clear, and the clear must drop it for
+# the five lock cycles after that. late follows at the first or the second ref edge after the
+# pulse began, since a sample taken near a ref edge reaches the flag only at the next one.
+set long_phase 1e-9
+set phase_list [concat [phases 1 5 {}] [list $long_phase] [phases 1 9 {}]]
+set clear_at [expr {$start + 10.25 * $period}]
+lassign [run_phase lockwin_clear $phase_list $clear_at] iwin times up dn late
+lassign [detect::extremes $times $late [expr {$start + 7.6 * $period}] [expr {$start + 10 * $period}]] held
+lassign [detect::extremes $times $late [expr {$start + 11 * $period}] [lindex $times end]] - cleared
+puts [format "held = %d" [expr {$held > $level}]]
+puts [format "cleared = %d" [expr {$cleared < $level}]]
 
 set window_min [measure::worst [list $window(up) $window(dn)] min]
 set lock_pulse_max [measure::worst [list $lock_pulse(up) $lock_pulse(dn)] max]

@@ -144,8 +144,8 @@ Lock and tuning windows
 -----------------------
 
 lockwin watches the PFD's UP and DN outputs. A kit flip-flop samples their OR one window after it rises, and
-a second flip-flop, clocked by the buffered reference, holds late from the first cycle whose pulse outlasted
-the window until the logic asserts lockclr. The window is a chain of kit delay gates (two dlygate4sd3 and one
+a second flip-flop, clocked by the buffered reference, sets late at the first or second reference edge after
+a pulse that outlasted the window. late then stays high until the logic asserts lockclr. The window is a chain of kit delay gates (two dlygate4sd3 and one
 dlygate4sd2), so it follows the PFD's reset delay over the corners.
 
 vtwin compares vtune with two taps of a ladder of 22 equal rhigh units on vcc, at 4/22 and 18/22 of vcc. A
@@ -207,6 +207,10 @@ port is not connected inside the cell.
      - never
      - never
      - never
+   * - late held after one 1 ns phase error, and low after a clear
+     - yes
+     - yes
+     - yes
    * - lockwin supply current at 500 MHz (uA)
      - 87
      - 79
@@ -232,7 +236,7 @@ port is not connected inside the cell.
      - 31
      - 42
 
-The lockwin bench takes 54 to 69 CPU-seconds a corner and the vtwin bench about 4 CPU-seconds a run.
+The lockwin bench takes 66 to 88 CPU-seconds a corner and the vtwin bench about 4 CPU-seconds a run.
 
 Block currents
 --------------

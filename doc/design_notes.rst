@@ -131,6 +131,9 @@ lockwin and vtwin benches run by signoff sim on the schematics.
 - The first lockwin bench ramped the phase in 5 ps steps over 200 cycles with a 5 ps time step and took 586
   CPU-seconds at tt. It now brackets the threshold in 25 ps steps, resolves it in 2.5 ps steps, and stops each
   run once late is set, which takes 62 CPU-seconds at tt.
+- The bench's hold check first expected late one reference edge after a 1 ns phase error, and read it as
+  not held at slow. There the pulse is sampled 1.2 ns after it rises, so the sample reaches the flag only at
+  the second reference edge. The check now starts after the second edge.
 - The tuning window comparator first tied its ladder centre to vmid. The bias cell's vmid moves with mismatch
   (31 mV sigma over 5 samples at tt), which gave both thresholds a sigma of 13 to 14 mV. With the ladder on
   vcc alone the sigma is 4 to 5 mV.

@@ -67,6 +67,18 @@ test setting-pulse-first {a flag set by the first pulse gives no lower bracket a
     detect::setting_pulse [detect::pulses $times $up $dn 0.6] 2.0e-9
 } -returnCodes error -match glob -result {*nothing below the threshold*}
 
+test extremes {late is low before 7 ns and high after} -body {
+    concat [detect::extremes $times $late 0 6.9e-9] [detect::extremes $times $late 7.1e-9 8e-9]
+} -result {0.0 0.0 1.2 1.2}
+
+test extremes-across {an interval across the rise holds both levels} -body {
+    detect::extremes $times $late 6e-9 8e-9
+} -result {0.0 1.2}
+
+test extremes-empty {an interval with no point fails} -body {
+    detect::extremes $times $late 9e-9 10e-9
+} -returnCodes error -match glob -result {*no point*}
+
 # an output falling at 0.61 V on the way up and rising at 0.59 V on the way down
 lassign [sim::wrdata [file join $cases vtwin_ramp.txt] 2] ramp_times ramp_input ramp_output
 

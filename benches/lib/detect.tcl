@@ -59,6 +59,21 @@ proc detect::setting_pulse {pulses t_set} {
     return $found
 }
 
+# least and greatest value from t0 to t1
+proc detect::extremes {times values t0 t1} {
+    measure::waveform extremes $times $values
+    set kept {}
+    foreach t $times v $values {
+        if {$t >= $t0 && $t <= $t1} {
+            lappend kept $v
+        }
+    }
+    if {[llength $kept] == 0} {
+        error "extremes: no point from $t0 to $t1"
+    }
+    return [list [tcl::mathfunc::min {*}$kept] [tcl::mathfunc::max {*}$kept]]
+}
+
 # input levels at each switch of a comparator output, as {rising falling} lists, the input
 # interpolated at the crossing time
 proc detect::switch_points {times input output level} {
