@@ -143,10 +143,11 @@ mismatch dominates it, so this row stands open in the pending list.
 Lock and tuning windows
 -----------------------
 
-lockwin watches the PFD's UP and DN outputs. A kit flip-flop samples their OR one window after it rises, and
-a second flip-flop, clocked by the buffered reference, sets late at the first or second reference edge after
-a pulse that outlasted the window. late then stays high until the logic asserts lockclr. The window is a chain of kit delay gates (two dlygate4sd3 and one
-dlygate4sd2), so it follows the PFD's reset delay over the corners.
+lockwin watches the PFD's UP and DN outputs. A kit flip-flop samples their OR one window after it rises, and a
+second flip-flop, clocked by the buffered reference, sets late at the first or second reference edge after a
+pulse that outlasted the window. late then stays high until the logic asserts lockclr. The window is a chain
+of kit delay gates (two dlygate4sd3 and one dlygate4sd2), so it follows the PFD's reset delay over the
+corners.
 
 vtwin compares vtune with two taps of a ladder of 22 equal rhigh units on vcc, at 4/22 and 18/22 of vcc. A
 PMOS pair makes the low comparison and an NMOS pair the high one. Each output is brought to 1.2 V levels by a

@@ -122,15 +122,15 @@ The lock window is set from the PFD's own pulse in lock. With the pump's static 
 reset delay of the kit flip-flops and inverters. The window is made of kit delay gates on the same supply, so
 it scales with that pulse over the corners and is set to about 1.4 times it. This leaves at least 160 ps
 between the in-lock pulse and the window at every corner, and a phase error of 420 ps or more of either sign
-always reads late. A slip passes through every phase, so it always reads late. The figures in this section come from the
-lockwin and vtwin benches run by signoff sim on the schematics.
+always reads late. A slip passes through every phase, so it always reads late. The figures in this section
+come from the lockwin and vtwin benches run by signoff sim on the schematics.
 
 - Two dlygate4sd3 cells gave a window of 624 ps at tt against a 549 ps pulse in lock. The flip-flop's clock
   path is about 100 ps slower than its D path, so the window falls that far short of the chain's delay. A
   dlygate4sd2 was added, which gives 782 ps.
 - The first lockwin bench ramped the phase in 5 ps steps over 200 cycles with a 5 ps time step and took 586
   CPU-seconds at tt. It now brackets the threshold in 25 ps steps, resolves it in 2.5 ps steps, and stops each
-  run once late is set, which takes 62 CPU-seconds at tt.
+  run once late is set. It takes 66 to 88 CPU-seconds a corner, the hold check included.
 - The bench's hold check first expected late one reference edge after a 1 ns phase error, and read it as
   not held at slow. There the pulse is sampled 1.2 ns after it rises, so the sample reaches the flag only at
   the second reference edge. The check now starts after the second edge.
