@@ -131,3 +131,27 @@ starts a window.
 In the railed-vtune case the loss comes from two late reads before vtune crosses vcc - 0.6 V, because the
 phase error outgrows the window while vtune is still rising. The bench therefore checks that high is asserted
 within 5 us of the loss rather than at the loss.
+
+Lock and tuning windows
+-----------------------
+
+The lock window is set from the PFD's own pulse in lock. With the pump's static offset at its top value of
+41 ps, the longer of UP and DN lasts 0.40 ns at fast, 0.55 ns at tt and 0.76 ns at slow, almost all of it the
+reset delay of the kit flip-flops and inverters. The window is made of kit delay gates on the same supply, so
+it scales with that pulse over the corners and is set to about 1.4 times it. This leaves at least 160 ps
+between the in-lock pulse and the window at every corner, and a phase error of 420 ps or more of either sign
+always reads late. A slip passes through every phase, so it always reads late. The figures in this section
+come from the lockwin and vtwin benches run by signoff sim on the schematics.
+
+- Two dlygate4sd3 cells gave a window of 624 ps at tt against a 549 ps pulse in lock. The flip-flop's clock
+  path is about 100 ps slower than its D path, so the window falls that far short of the chain's delay. A
+  dlygate4sd2 was added, which gives 782 ps.
+- The first lockwin bench ramped the phase in 5 ps steps over 200 cycles with a 5 ps time step and took 586
+  CPU-seconds at tt. It now brackets the threshold in 25 ps steps, resolves it in 2.5 ps steps, and stops each
+  run once late is set. It takes 66 to 88 CPU-seconds a corner, the hold check included.
+- The bench's hold check first expected late one reference edge after a 1 ns phase error, and read it as
+  not held at slow. There the pulse is sampled 1.2 ns after it rises, so the sample reaches the flag only at
+  the second reference edge. The check now starts after the second edge.
+- The tuning window comparator first tied its ladder centre to vmid. The bias cell's vmid moves with mismatch
+  (31 mV sigma over 5 samples at tt), which gave both thresholds a sigma of 13 to 14 mV. With the ladder on
+  vcc alone the sigma is 4 to 5 mV.
