@@ -371,4 +371,21 @@ test errors-6 {a non-number fails} -body {
     measure::phase_errors {0 2e-9} {x 2e-9}
 } -returnCodes error -result {phase_errors feedback: 'x' is not a finite number}
 
+# ngspice logs
+test failure-1 {an error line voids the run} -body {
+    sim::failure "Circuit: deck\nError: no such vector v(fb)\nDone"
+} -result {Error: no such vector v(fb)}
+
+test failure-2 {a step failure voids the run} -body {
+    sim::failure "doAnalyses: TRAN:  Timestep too small; time = 1e-09"
+} -result {doAnalyses: TRAN:  Timestep too small; time = 1e-09}
+
+test failure-3 {a clean log passes} -body {
+    sim::failure "Circuit: deck\nNo. of Data Rows : 2001\nErrors in the tolerance: none"
+} -result {}
+
+test failure-4 {a word that only starts with Error is not an error} -body {
+    sim::failure "ErrorTolerance = 1e-3"
+} -result {}
+
 cleanupTests

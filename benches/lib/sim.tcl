@@ -43,6 +43,16 @@ proc sim::stdcells {} {
     return ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 }
 
+# first line of an ngspice log that voids the run, or an empty string
+proc sim::failure {log} {
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|simulation\(s\) aborted|Timestep too small|no such command|Unable to open} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
 # write NAME.sp in the work folder and run it; the body is everything between the includes and .end
 proc sim::run {name body} {
     variable cpu
@@ -69,10 +79,9 @@ proc sim::run {name body} {
         set cpu [expr {$cpu + $user + $system}]
     }
     incr runs
-    foreach line [split $log \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such command|Unable to open} $line]} {
-            error "ngspice run $name failed: [string trim $line] (see $dir/$name.log)"
-        }
+    set failure [failure $log]
+    if {$failure ne ""} {
+        error "ngspice run $name failed: $failure (see $dir/$name.log)"
     }
     if {$status && ![regexp -line {^cpu_seconds} $log]} {
         error "ngspice run $name did not finish (see $dir/$name.log)"
