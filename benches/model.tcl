@@ -1,0 +1,726 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib corners.tcl]
+source [file join $here lib sim.tcl]
+source [file join $here lib measure.tcl]
+source [file join $here lib search.tcl]
+source [file join $here lib blocks.tcl]
+source [file join $here lib timing.tcl]
+
+set root [file dirname $here]
+set python [sim::env_or PYTHON python3]
+set dir [sim::workdir]
+set vcc [sim::vdd]
+set vddl [sim::vddl]
+set vmid [expr {$vcc / 2.0}]
+set level [expr {$vddl / 2.0}]
+set fref 500e6
+set period [expr {1.0 / $fref}]
+set coil [file join $root spice coil.sp]
+
+set references {}
+for {set i 0} {$i <= 10} {incr i} {
+    lappend references [expr {487.5e6 + 2.5e6 * $i}]
+}
+
+set handle [open [sim::netlist]]
+set netlist_text [read $handle]
+close $handle
+foreach cell {bias vco loaddac div2iq iqbuf cmldiv2 c2c tspc2 pfd lvlshift cp lpf} {
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $netlist_text]} {
+        error "cell $cell is missing from [sim::netlist]"
+    }
+}
+
+proc number {value} {
+    if {![string is double -strict $value]
+            || [catch {expr {abs(double($value)) < 1e300}} finite] || !$finite} {
+        error "'$value' is not a finite number"
+    }
+    return [format %.9g $value]
+}
+
+proc json_list {values} {
+    return "\[[join [lmap value $values {number $value}] {, }]\]"
+}
+
+
+
+
+# columns of a wrdata file as a dict keyed by the given names
+proc waves {path names} {
+    set columns [sim::wrdata $path [llength $names]]
+    set result [dict create time [lindex $columns 0]]
+    foreach name $names column [lrange $columns 1 end] {
+        dict set result $name $column
+    }
+    return $result
+}
+
+# calibration as the logic does it
+set trim [search::trim blocks::fso $fref]
+if {![dict get $trim ok]} {
+    error "divider trim failed at 500 MHz: $trim"
+}
+set dac [dict get $trim code]
+
+set centre {}
+proc centre_frequency {band} {
+    global dac centre
+    if {![dict exists $centre $band]} {
+        dict set centre $band [blocks::fvco $band $dac]
+    }
+    return [dict get $centre $band]
+}
+
+set chosen {}
+foreach reference $references {
+    set result [search::band centre_frequency $reference]
+    if {![dict get $result ok]} {
+        error "band search failed at [format %.2f [expr {$reference / 1e6}]] MHz: $result"
+    }
+    dict set chosen $reference [dict get $result code]
+}
+
+# tuning curve of each chosen band around its lock points
+proc targets_of {band} {
+    global chosen
+    set result {}
+    dict for {reference code} $chosen {
+        if {$code == $band} {
+            lappend result [expr {32.0 * $reference}]
+        }
+    }
+    return $result
+}
+
+proc covered {points targets} {
+    set frequencies [lmap point $points {lindex $point 1}]
+    set low [tcl::mathfunc::min {*}$frequencies]
+    set high [tcl::mathfunc::max {*}$frequencies]
+    foreach target $targets {
+        if {$target < $low} { return low }
+        if {$target > $high} { return high }
+    }
+    return ok
+}
+
+# the oscillator as blocks::fvco runs it, with vtune held for 2 ns and then ramped over 8 ns;
+# the frequency of every eight cycles is paired with vtune at their middle
+proc tuning_ramp {band start end} {
+    global dac coil dir
+    set name [format "ramp_%d_%.3f_%.3f" $band $start $end]
+    set hold 2e-9
+    set ramp 8e-9
+    sim::run $name [join [list \
+        ".include $coil" \
+        "vcc vcc 0 {vdd}" "ven en 0 {vdd}" "vmute mute 0 0" \
+        "xbias vcc 0 en vbn vcc vmid bias" \
+        [blocks::bit_sources b $band 4] \
+        [blocks::bit_sources d $dac 6] \
+        "vtune vtune 0 pwl(0 $start $hold $start [expr {$hold + $ramp}] $end)" \
+        "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn inp inn vco" \
+        "xcoil tp tn vcc 0 coil" \
+        "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
+        "xdiv vcc 0 inp inn vg vbn ip in qp qn div2iq" \
+        [blocks::div1_loads] \
+        "ikick tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
+        ".options method=trap" \
+        ".control" \
+        "tran 1.25p [expr {$hold + $ramp}] 0 1.25p" \
+        "wrdata $dir/$name.txt v(inp)-v(inn)" \
+        ".endc"] \n]
+    lassign [sim::wrdata $dir/$name.txt 1] times values
+    set edges [lmap t [measure::crossings $times $values 0.0 rise] {expr {$t >= 1.5e-9 ? $t : [continue]}}]
+    set points {}
+    for {set k 0} {$k + 8 < [llength $edges]} {incr k 4} {
+        set first [lindex $edges $k]
+        set last [lindex $edges $k+8]
+        set middle [expr {($first + $last) / 2.0}]
+        set share [expr {max(0.0, ($middle - $hold) / $ramp)}]
+        lappend points [list [expr {$start + ($end - $start) * $share}] [expr {8.0 / ($last - $first)}]]
+    }
+    if {[llength $points] < 20} {
+        error "$name: the oscillator gave [llength $edges] cycles"
+    }
+    return $points
+}
+
+set curves {}
+foreach band [lsort -integer -unique [dict values $chosen]] {
+    set f_centre [centre_frequency $band]
+
+    # the varactor's gain is near 150 MHz/V below vmid and 380 MHz/V above
+    set estimates {}
+    foreach target [targets_of $band] {
+        set gain [expr {$target < $f_centre ? 150e6 : 380e6}]
+        lappend estimates [expr {$vmid + ($target - $f_centre) / $gain}]
+    }
+    set low [expr {[tcl::mathfunc::min {*}$estimates] - 0.25}]
+    set high [expr {[tcl::mathfunc::max {*}$estimates] + 0.25}]
+    if {$high - $low < 0.8} {
+        set middle [expr {($low + $high) / 2.0}]
+        set low [expr {$middle - 0.4}]
+        set high [expr {$middle + 0.4}]
+    }
+    set low [expr {max($low, 0.3)}]
+    set high [expr {min($high, $vcc - 0.3)}]
+    set points [tuning_ramp $band $low $high]
+
+    # a second ramp where a lock point lies beyond the first
+    set side [covered $points [targets_of $band]]
+    if {$side eq "low" && $low > 0.3} {
+        set points [concat [tuning_ramp $band [expr {max($low - 0.6, 0.05)}] $low] $points]
+    } elseif {$side eq "high" && $high < $vcc - 0.3} {
+        set points [concat $points [tuning_ramp $band $high [expr {min($high + 0.6, $vcc - 0.05)}]]]
+    }
+    dict set curves $band [lsort -real -index 0 $points]
+}
+
+# lock point of the 500 MHz band, for the oscillator noise runs
+set band_nominal [dict get $chosen [lindex $references 5]]
+set points [dict get $curves $band_nominal]
+set vlock ""
+foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+    lassign $a v0 f0
+    lassign $b v1 f1
+    if {($f0 - 32 * $fref) * ($f1 - 32 * $fref) <= 0 && $f1 != $f0} {
+        set vlock [expr {$v0 + ($v1 - $v0) * (32 * $fref - $f0) / ($f1 - $f0)}]
+        break
+    }
+}
+if {$vlock eq ""} {
+    error "band $band_nominal does not reach 16 GHz over its measured points"
+}
+
+# pump with the chip's edges: the reference buffer and the feedback TSPC stage drive the PFD,
+# then the shifters and the pump into vtune held at vmid. The bias is enabled at 3.3 V and every
+# node has a 100 MOhm shunt, because the operating point of bias and shifters does not converge
+# otherwise.
+proc pump_core {} {
+    global vcc vddl
+    return [join [list \
+        ".options rshunt=1e8" \
+        "vvcc vcc 0 $vcc" \
+        "vvddl vddl 0 $vddl" \
+        "ven en_h 0 $vcc" \
+        "vhold hold 0 0" \
+        "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
+        "xbias vcc 0 en_h vbn iref vmid bias" \
+        "xlsup vddl vcc 0 up up_h_drive up_hb lvlshift" \
+        "xlsdn vddl vcc 0 dn dn_h_drive dn_hb lvlshift" \
+        "vs_up_h up_h_drive up_h 0" \
+        "vs_dn_h dn_h_drive dn_h 0" \
+        "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp"] \n]
+}
+
+# reference through 50 ohm with 30 ps edges into the kit inverters; the feedback TSPC stage is
+# clocked at 1 GHz through 50 ohm, both of its edges in cycle k shifted by the k-th offset
+proc edge_sources {align offsets} {
+    global vddl period
+    set start 1e-9
+    set half [expr {$period / 2.0 - 30e-12}]
+    set half_clock [expr {$period / 4.0 - 30e-12}]
+    set points {0 0}
+    set k 0
+    foreach offset $offsets {
+        foreach m {0 1} {
+            set edge [expr {$start + $align + $k * $period + $m * $period / 2.0 + $offset}]
+            foreach {time value} [list $edge 0 [expr {$edge + 30e-12}] $vddl \
+                    [expr {$edge + 30e-12 + $half_clock}] $vddl [expr {$edge + 60e-12 + $half_clock}] 0] {
+                lappend points [format %.6e $time] $value
+            }
+        }
+        incr k
+    }
+    return [join [list \
+        "vref refsrc 0 pulse(0 $vddl $start 30p 30p $half $period)" \
+        "rref refsrc refin 50" \
+        "xrefbuf1 refn_drive refin vddl 0 sg13g2_inv_2" \
+        "xrefbuf2 refb_drive refn vddl 0 sg13g2_inv_4" \
+        "vs_refn refn_drive refn 0" \
+        "vs_refb refb_drive refb 0" \
+        "cw_refb refb 0 8f" \
+        "xrefdiv1 vddl 0 refb ref2 tspc2" \
+        "xrefdiv2 vddl 0 ref2 clk125 tspc2" \
+        "vclock clocksrc 0 pwl($points)" \
+        "rclock clocksrc c1g 50" \
+        "xfbdiv vddl 0 c1g fb tspc2" \
+        "xcntdiv1 vddl 0 fb fb2 tspc2" \
+        "xcntdiv2 vddl 0 fb2 cntclk tspc2" \
+        "xpfd vddl 0 refb fb up_drive dn_drive pfd" \
+        "vs_up up_drive up 0" \
+        "vs_dn dn_drive dn 0"] \n]
+}
+
+# every stage output drives its load through a 0 V source, so that the current of its edge can be read
+set pump_nodes {refin refn refb c1g fb up dn up_h up_hb dn_h dn_hb}
+set pump_sensors {refn refb up dn up_h dn_h}
+
+# net charge of each reference cycle and the feedback-less-reference offset at the PFD; a cycle's
+# charge is counted from 0.4 ns before its first switch edge, so that every pulse lies whole in it
+proc pump_run {name align offsets} {
+    global period level pump_nodes pump_sensors dir vcc
+    set cycles [llength $offsets]
+    set stop [expr {1e-9 + ($cycles + 0.5) * $period}]
+    sim::run $name [join [list \
+        [pump_core] [edge_sources $align $offsets] \
+        "vout vtune 0 [expr {$vcc / 2.0}]" \
+        ".nodeset v(fb)=0 v(fb2)=0 v(ref2)=0" \
+        ".options method=trap reltol=1e-4" \
+        ".control" \
+        "tran 5p $stop 0 5p" \
+        "wrdata $dir/$name.txt [lmap node $pump_nodes {string cat v( $node )}] vout#branch [lmap node $pump_sensors {string cat vs_ $node #branch}]" \
+        ".endc"] \n]
+    set wave [waves $dir/$name.txt [concat $pump_nodes current [lmap node $pump_sensors {string cat i_ $node}]]]
+    set times [dict get $wave time]
+    set ref_edges [measure::crossings $times [dict get $wave refb] $level rise]
+    set fb_edges [measure::crossings $times [dict get $wave fb] $level rise]
+    set errors [measure::phase_errors $ref_edges $fb_edges]
+    set switch_edges [lsort -real [concat \
+        [measure::crossings $times [dict get $wave up_h] [expr {$vcc / 2.0}] rise] \
+        [measure::crossings $times [dict get $wave dn_h] [expr {$vcc / 2.0}] rise]]]
+    set charges {}
+    foreach edge [lrange $ref_edges 0 $cycles-1] {
+        set first ""
+        foreach t $switch_edges {
+            if {$t > $edge} { set first $t; break }
+        }
+        if {$first eq "" || $first + $period - 0.4e-9 > [lindex $times end]} {
+            error "$name: no whole pump cycle after the reference edge at $edge s"
+        }
+        lappend charges [timing::integral $times [dict get $wave current] [expr {$first - 0.4e-9}] [expr {$first + $period - 0.4e-9}]]
+    }
+    return [dict create wave $wave ref_edges $ref_edges errors [lrange $errors 0 $cycles-1] charges $charges]
+}
+
+
+# alignment: shift the feedback clock so that fb meets refb at the PFD
+set run [pump_run pump_align 0 {0 0}]
+set first_error [lindex [dict get $run errors] end]
+if {$first_error eq ""} {
+    error "pump_align: the TSPC stage gave no feedback edge near the last reference edge"
+}
+set align [expr {-$first_error}]
+
+# charge against offset after eight cycles of warm-up, since the pump's charge settles from its
+# operating point over about five cycles. A cycle counts once its offset has held for two cycles.
+set sequence [lrepeat 8 0.0]
+foreach offset {-20 20} {
+    lappend sequence {*}[lrepeat 4 [expr {$offset * 1e-12}]]
+}
+lappend sequence [lindex $sequence end]
+set run [pump_run pump_sweep $align $sequence]
+set wave [dict get $run wave]
+set times [dict get $wave time]
+set errors [dict get $run errors]
+set vhalf [expr {$vcc / 2.0}]
+
+
+
+set settled_errors {}
+set settled_charges {}
+set settled_widths {}
+set settled_delays {}
+set settled_edges {}
+for {set k 7} {$k < [llength $sequence]} {incr k} {
+    lassign [lrange $errors $k-2 $k] e0 e1 e2
+    if {"" in [list $e0 $e1 $e2] || abs($e2 - $e1) > 3e-12 || abs($e1 - $e0) > 3e-12} continue
+    set edge [lindex [dict get $run ref_edges] $k]
+    lassign [timing::pulse_width $times [dict get $wave up_h] $vhalf [expr {$edge - 0.2e-9}]] up_rise up_width
+    lassign [timing::pulse_width $times [dict get $wave dn_h] $vhalf [expr {$edge - 0.2e-9}]] dn_rise dn_width
+    lappend settled_errors $e2
+    lappend settled_charges [lindex [dict get $run charges] $k]
+    lappend settled_widths [expr {($up_width + $dn_width) / 2.0}]
+    lappend settled_delays [expr {$up_rise - $edge}]
+    lappend settled_edges $edge
+}
+if {[llength $settled_errors] < 4 || [measure::worst $settled_errors max] - [measure::worst $settled_errors min] < 20e-12} {
+    error "pump_sweep: too few settled cycles across the offsets ([llength $settled_errors])"
+}
+lassign [timing::line_fit $settled_errors $settled_charges] gain intercept
+if {$gain <= 0} {
+    error "pump_sweep: the net charge does not rise with the feedback's lag (gain [expr {$gain * 1e6}] uA)"
+}
+set offset_lock [expr {-$intercept / $gain}]
+lassign [timing::line_fit $settled_errors $settled_widths] width_slope width_intercept
+set on_time [expr {$width_intercept + $width_slope * $offset_lock}]
+set delay_pump [expr {[tcl::mathfunc::max {*}$settled_delays] - $offset_lock}]
+set lock_charge 0.0
+foreach error $settled_errors charge $settled_charges {
+    set lock_charge [expr {max($lock_charge, abs($charge - $intercept - $gain * $error))}]
+}
+
+# stage edges in the last settled cycle before the offsets move
+set t_ref ""
+foreach edge $settled_edges error $settled_errors {
+    if {abs($error) < 5e-12} { set t_ref $edge }
+}
+if {$t_ref eq ""} {
+    error "pump_sweep: no settled cycle at zero offset"
+}
+
+# edge of one stage: crossing time, slope, swing and every port's value at the crossing
+proc stage_edge {wave stage when direction constants} {
+    lassign $stage name group cell ports outputs
+    set times [dict get $wave time]
+    if {[llength $outputs] == 2} {
+        set values [lmap p [dict get $wave [lindex $outputs 0]] q [dict get $wave [lindex $outputs 1]] {expr {$p - $q}}]
+        set cross 0.0
+    } else {
+        set values [dict get $wave [lindex $outputs 0]]
+        set cross [expr {([measure::worst $values max] + [measure::worst $values min]) / 2.0}]
+    }
+    set found ""
+    foreach t [measure::crossings $times $values $cross $direction] {
+        if {$t >= $when} { set found $t; break }
+    }
+    if {$found eq ""} {
+        error "stage $name: no $direction crossing after $when"
+    }
+    set levels {}
+    foreach port $ports {
+        if {[dict exists $constants $port]} {
+            lappend levels [dict get $constants $port]
+        } else {
+            lappend levels [timing::value_at $times [dict get $wave $port] $found]
+        }
+    }
+    if {[llength $outputs] == 2} {
+        set drive [expr {[timing::value_at $times [dict get $wave i_[lindex $outputs 0]] $found]
+            - [timing::value_at $times [dict get $wave i_[lindex $outputs 1]] $found]}]
+    } else {
+        set drive [timing::value_at $times [dict get $wave i_[lindex $outputs 0]] $found]
+    }
+    return [dict create name $name group $group cell $cell ports $ports outputs $outputs levels $levels \
+        time $found slope [timing::slope_at $times $values $found] drive $drive \
+        swing [expr {[measure::worst $values max] - [measure::worst $values min]}]]
+}
+
+set constants [dict create vddl $vddl vcc $vcc 0 0.0]
+set edges {}
+set from [expr {$t_ref - 0.4e-9}]
+set stage_refbuf1 {refbuf1 reference sg13g2_inv_2 {refn refin vddl 0} {refn}}
+set stage_refbuf2 {refbuf2 reference sg13g2_inv_4 {refb refn vddl 0} {refb}}
+set stage_pfd_up {pfd_up pfd pfd {vddl 0 refb fb up dn} {up}}
+set stage_pfd_dn {pfd_dn pfd pfd {vddl 0 refb fb up dn} {dn}}
+set stage_shift_up {shifter_up shifters lvlshift {vddl vcc 0 up up_h up_hb} {up_h}}
+set stage_shift_dn {shifter_dn shifters lvlshift {vddl vcc 0 dn dn_h dn_hb} {dn_h}}
+lappend edges [stage_edge $wave $stage_refbuf1 $from fall $constants]
+lappend edges [stage_edge $wave $stage_refbuf2 $from rise $constants]
+lappend edges [stage_edge $wave $stage_pfd_up $from rise $constants]
+lappend edges [stage_edge $wave $stage_pfd_dn $from rise $constants]
+lappend edges [stage_edge $wave $stage_shift_up $from rise $constants]
+lappend edges [stage_edge $wave $stage_shift_dn $from rise $constants]
+
+# static currents of the pump at vmid and its noise with UP and DN both on
+set log [sim::run pump_static [join [list \
+    [pump_core] \
+    "vupin up 0 0" "vdnin dn 0 0" \
+    "vout vtune 0 $vmid ac 1" \
+    "hsense sense 0 vout 1" \
+    ".control" \
+    "alter vupin $vddl" "alter vdnin 0" "op" "let iup = i(vout)" "print iup" \
+    "alter vupin 0" "alter vdnin $vddl" "op" "let idn = -i(vout)" "print idn" \
+    "alter vupin $vddl" "alter vdnin $vddl" "op" \
+    "noise v(sense) vout dec 5 1e4 1e8" \
+    "setplot previous" \
+    "wrdata $dir/pump_noise.txt onoise_spectrum" \
+    ".endc"] \n]]
+set iup [sim::value $log iup]
+set idn [sim::value $log idn]
+set icp [expr {($iup + $idn) / 2.0}]
+lassign [sim::wrdata $dir/pump_noise.txt 1] noise_frequencies noise_density
+
+# feedback chain and I/Q path, DIV1 at the trimmed code driven at 16 GHz through 50 ohm with
+# the oscillator followers' swing and common mode
+set chain_nodes {inp inn vg vbn ip in qp qn bip bin d2p d2n d3p d3n d4p d4n c1g fb}
+set chain_sensors {ip in bip bin d2p d2n d3p d3n d4p d4n c1g fb}
+set sensor_lines [lmap node $chain_sensors {string cat "vs_$node ${node}_drive $node 0"}]
+set cm [blocks::input_cm]
+set fvco [expr {32.0 * $fref}]
+set stop 8e-9
+sim::run chain [join [list \
+    "vcc vcc 0 $vcc" "vddl vddl 0 $vddl" "ven en 0 $vcc" \
+    "xbias vcc 0 en vbn vcc vmid bias" \
+    [blocks::bit_sources d $dac 6] \
+    "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
+    "vsp sp 0 sin($cm 0.275 $fvco)" \
+    "vsn sn 0 sin($cm -0.275 $fvco)" \
+    "rsp sp inp 50" "rsn sn inn 50" \
+    "xdiv vcc 0 inp inn vg vbn ip_drive in_drive qp qn div2iq" \
+    "xbufi vcc 0 ip in vbn bip_drive bin_drive iqbuf" \
+    "xbufq vcc 0 qp qn vbn bqp bqn iqbuf" \
+    "csip bip 0 150f" "csin bin 0 150f" "csqp bqp 0 150f" "csqn bqn 0 150f" \
+    "xdummy vcc 0 qp qn vbn dummyp dummyn cmldiv2" \
+    "xdiv2 vcc 0 ip in vbn d2p_drive d2n_drive cmldiv2" \
+    "xdiv3 vcc 0 d2p d2n vbn d3p_drive d3n_drive cmldiv2" \
+    "xdiv4 vcc 0 d3p d3n vbn d4p_drive d4n_drive cmldiv2" \
+    "xc2c vcc vddl 0 d4p d4n c1g_drive c2c" \
+    "xfbdiv vddl 0 c1g fb_drive tspc2" \
+    {*}$sensor_lines \
+    "xcntdiv1 vddl 0 fb fb2 tspc2" \
+    "xpfdload vddl 0 0 fb upload dnload pfd" \
+    "ikick ip 0 pulse(0 50u 20p 10p 10p 50p 1)" \
+    ".nodeset v(fb)=0 v(c1g)=0" \
+    ".options method=trap" \
+    ".control" \
+    "tran 1.25p $stop 0 1.25p" \
+    "wrdata $dir/chain.txt [lmap node $chain_nodes {string cat v( $node )}] [lmap node $chain_sensors {string cat vs_ $node #branch}]" \
+    ".endc"] \n]
+set wave [waves $dir/chain.txt [concat $chain_nodes [lmap node $chain_sensors {string cat i_ $node}]]]
+set times [dict get $wave time]
+set fb_rises [measure::crossings $times [dict get $wave fb] $level rise]
+if {[llength $fb_rises] < 2} {
+    error "chain: the TSPC stage gave [llength $fb_rises] rising edges in $stop s"
+}
+set t_fb [lindex $fb_rises end]
+set t_c1g [timing::crossing_before $times [dict get $wave c1g] $level $t_fb]
+proc differential {wave p n} {
+    lmap a [dict get $wave $p] b [dict get $wave $n] {expr {$a - $b}}
+}
+set t_d4 [timing::crossing_before $times [differential $wave d4p d4n] 0.0 $t_c1g]
+set t_d3 [timing::crossing_before $times [differential $wave d3p d3n] 0.0 $t_d4]
+set t_d2 [timing::crossing_before $times [differential $wave d2p d2n] 0.0 $t_d3]
+set t_div1 [timing::crossing_before $times [differential $wave ip in] 0.0 $t_d2]
+set t_source [timing::crossing_before $times [differential $wave inp inn] 0.0 $t_div1]
+set delay_chain [expr {$t_fb - $t_source}]
+
+proc direction_at {times values when} {
+    expr {[timing::slope_at $times $values $when] > 0 ? "rise" : "fall"}
+}
+set chain_constants [dict create vddl $vddl vcc $vcc 0 0.0]
+set chain_stages [list \
+    [list div2 chain cmldiv2 {vcc 0 ip in vbn d2p d2n} {d2p d2n} $t_d2] \
+    [list div3 chain cmldiv2 {vcc 0 d2p d2n vbn d3p d3n} {d3p d3n} $t_d3] \
+    [list div4 chain cmldiv2 {vcc 0 d3p d3n vbn d4p d4n} {d4p d4n} $t_d4] \
+    [list c2c chain c2c {vcc vddl 0 d4p d4n c1g} {c1g} $t_c1g] \
+    [list tspc chain tspc2 {vddl 0 c1g fb} {fb} $t_fb] \
+    [list div1 output div2iq {vcc 0 inp inn vg vbn ip in qp qn} {ip in} $t_div1]]
+foreach stage $chain_stages {
+    set when [lindex $stage 5]
+    set outputs [lindex $stage 4]
+    if {[llength $outputs] == 2} {
+        set values [differential $wave {*}$outputs]
+    } else {
+        set values [dict get $wave [lindex $outputs 0]]
+    }
+    lappend edges [stage_edge $wave [lrange $stage 0 4] [expr {$when - 1e-12}] \
+        [direction_at $times $values $when] $chain_constants]
+}
+set buffer_values [differential $wave bip bin]
+set t_buffer ""
+foreach t [concat [measure::crossings $times $buffer_values 0.0 rise] [measure::crossings $times $buffer_values 0.0 fall]] {
+    if {$t > $t_div1 && ($t_buffer eq "" || $t < $t_buffer)} {
+        set t_buffer $t
+    }
+}
+if {$t_buffer eq ""} {
+    error "chain: the I buffer does not follow DIV1's last edge"
+}
+lappend edges [stage_edge $wave {iqbuf output iqbuf {vcc 0 ip in vbn bip bin} {bip bin}} \
+    [expr {$t_buffer - 1e-12}] [direction_at $times $buffer_values $t_buffer] $chain_constants]
+
+# impedance at vtune: the filter with the pump's output (off) and the muted oscillator's
+# tuning port, and the filter cell alone. A 1 MH choke holds each node's DC level.
+set vcontrol $vcc
+set log [sim::run filter [join [list \
+    ".include $coil" \
+    "vcc vcc 0 $vcc" "ven en 0 $vcc" \
+    "xbias vcc 0 en vbn iref vmid bias" \
+    "vmute mute 0 $vcc" \
+    "xvco vcc 0 vtune vmid 0 0 0 0 mute vbn tp tn outp outn vco" \
+    "xcoil tp tn vcc 0 coil" \
+    "cloadp outp 0 40f" "cloadn outn 0 40f" \
+    "vupn up_h 0 0" "vupb up_hb 0 $vcc" "vdnn dn_h 0 0" "vdnb dn_hb 0 $vcc" "vholdn hold_h 0 0" \
+    "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp" \
+    "xlpf vtune 0 lpf" \
+    "vlock lock 0 $vlock" \
+    "ltune lock vtune 1e6" \
+    "itune 0 vtune dc 0 ac 1" \
+    "xlpfcell cell 0 lpf" \
+    "lcell lock cell 1e6" \
+    "icell 0 cell dc 0 ac 1" \
+    ".control" \
+    "ac dec 10 1e4 1e9" \
+    "let tune_re = real(v(vtune))" "let tune_im = imag(v(vtune))" \
+    "let cell_re = real(v(cell))" "let cell_im = imag(v(cell))" \
+    "wrdata $dir/filter.txt tune_re tune_im cell_re cell_im" \
+    ".endc"] \n]]
+set columns [sim::wrdata $dir/filter.txt 4]
+lassign $columns filter_frequencies tune_re tune_im cell_re cell_im
+
+# oscillator impulse sensitivity: 24 differential charge kicks of 1 fC, one every five cycles
+# and a 24th of a cycle later each time, against an unkicked run of the same deck, on the
+# 500 MHz band at its lock point with DIV1 on 20 fF stand-ins
+set kicks 24
+set kick_current 1e-3
+set kick_charge [expr {$kick_current * 1e-12}]
+set oscillator_period [expr {1.0 / $fvco}]
+set kick_start 2e-9
+set kick_times {}
+for {set j 0} {$j < $kicks} {incr j} {
+    lappend kick_times [expr {$kick_start + $j * (5.0 + 1.0 / $kicks) * $oscillator_period}]
+}
+set stop [expr {[lindex $kick_times end] + 5.5 * $oscillator_period}]
+set step [expr {$oscillator_period / 200.0}]
+set sources {}
+set j 0
+foreach when $kick_times {
+    lappend sources [format "ikick%d tn tp pulse(0 {charge} %.6e 0.5p 0.5p 0.5p 1)" $j $when]
+    incr j
+}
+set oscillator_deck [join [list \
+    ".include $coil" \
+    ".param charge=0" \
+    "vcc vcc 0 $vcc" "ven en 0 $vcc" "vmute mute 0 0" \
+    "xbias vcc 0 en vbn vcc vmid bias" \
+    [blocks::bit_sources b $band_nominal 4] \
+    [blocks::bit_sources d $dac 6] \
+    "vtune vtune 0 $vlock" \
+    "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
+    "xcoil tp tn vcc 0 coil" \
+    "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
+    "xdiv vcc 0 outp outn vg vbn ip in qp qn div2iq" \
+    "cip ip 0 20f" "cin in 0 20f" "cqp qp 0 20f" "cqn qn 0 20f" \
+    "istart tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
+    {*}$sources \
+    ".options method=trap" \
+    ".control" \
+    "tran $step $stop 0 $step" \
+    "wrdata $dir/unkicked.txt v(tp)-v(tn) v(tp) v(tn)" \
+    "destroy all" \
+    "alterparam charge=$kick_current" \
+    "reset" \
+    "tran $step $stop 0 $step" \
+    "wrdata $dir/kicked.txt v(tp)-v(tn)" \
+    ".endc"] \n]
+sim::run oscillator $oscillator_deck
+set columns [sim::wrdata $dir/unkicked.txt 3]
+lassign $columns osc_times osc_diff osc_tp osc_tn
+
+# tank noise at the cycle's bias points: tp and tn held at their values at each kick, the
+# differential current into them read at 16 GHz
+set control {}
+set j 0
+foreach when $kick_times {
+    set centre_time [expr {$when + 0.75e-12}]
+    lappend control \
+        "alter vtp [format %.6f [timing::value_at $osc_times $osc_tp $centre_time]]" \
+        "alter vtn [format %.6f [timing::value_at $osc_times $osc_tn $centre_time]]" \
+        "op" \
+        "noise v(sense) vtp lin 1 $fvco $fvco" \
+        "let tank_$j = onoise_spectrum" \
+        "print tank_$j"
+    incr j
+}
+set log [sim::run oscillator_noise [join [list \
+    ".include $coil" \
+    "vcc vcc 0 $vcc" "ven en 0 $vcc" "vmute mute 0 0" \
+    "xbias vcc 0 en vbn vcc vmid bias" \
+    [blocks::bit_sources b $band_nominal 4] \
+    "vtune vtune 0 $vlock" \
+    "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
+    "xcoil tp tn vcc 0 coil" \
+    "cloadp outp 0 40f" "cloadn outn 0 40f" \
+    "vtp tp 0 $vcc ac 1" "vtn tn 0 $vcc" \
+    "hsense sense 0 poly(2) vtp vtn 0 0.5 -0.5" \
+    ".control" {*}$control ".endc"] \n]]
+set tank_noise {}
+for {set j 0} {$j < $kicks} {incr j} {
+    set density [sim::value $log tank_$j]
+    lappend tank_noise [expr {$density * $density}]
+}
+
+# edge noise of every stage: its ports held at their values at the crossing, the noise current
+# into its output read at 1 GHz, one deck a stage
+set edge_records {}
+set index 0
+foreach edge $edges {
+    set lines [list "vvcc vcc 0 $vcc" "vvddl vddl 0 $vddl"]
+    set nets {}
+    set outputs [dict get $edge outputs]
+    foreach port [dict get $edge ports] value [dict get $edge levels] {
+        if {$port in {0 vcc vddl}} {
+            lappend nets $port
+            continue
+        }
+        lappend nets $port
+        set ac [expr {$port eq [lindex $outputs 0] ? " ac 1" : ""}]
+        lappend lines [format "vh_%s %s 0 %.6f%s" $port $port $value $ac]
+    }
+    lappend lines "xstage [join $nets] [dict get $edge cell]"
+    if {[llength $outputs] == 2} {
+        lappend lines "hsense sense 0 poly(2) vh_[lindex $outputs 0] vh_[lindex $outputs 1] 0 1 -1"
+    } else {
+        lappend lines "hsense sense 0 vh_[lindex $outputs 0] 1"
+    }
+    set name edge_[dict get $edge name]
+    set log [sim::run $name [join [list {*}$lines ".options rshunt=1e9" ".control" "op" \
+        "ac lin 1 1e9 1e9" \
+        "let self_capacitance = abs(imag(i(vh_[lindex $outputs 0]))) / (2 * pi * 1e9)" \
+        "print self_capacitance" \
+        "noise v(sense) vh_[lindex $outputs 0] lin 1 1e9 1e9" \
+        "let edge_noise = onoise_spectrum" "print edge_noise" ".endc"] \n]]
+    set density [sim::value $log edge_noise]
+    set self_capacitance [sim::value $log self_capacitance]
+    set rate [expr {[dict get $edge group] eq "output" ? $fvco / 2.0 : $fref}]
+    lappend edge_records [format "{\"name\": \"%s\", \"group\": \"%s\", \"noise_a2_hz\": %s, \"load_current_a\": %s, \"self_capacitance_f\": %s, \"swing_v\": %s, \"slope_v_s\": %s, \"rate_hz\": %s}" \
+        [dict get $edge name] [dict get $edge group] [number [expr {$density * $density}]] \
+        [number [dict get $edge drive]] [number $self_capacitance] [number [dict get $edge swing]] \
+        [number [dict get $edge slope]] [number $rate]]
+    incr index
+}
+
+# block figures for the model
+set curve_text {}
+dict for {band points} $curves {
+    lappend curve_text [format "\"%d\": \[%s\]" $band [join [lmap point $points {json_list $point}] {, }]]
+}
+set figures [file join $dir figures.json]
+set handle [open $figures w]
+puts $handle "\{"
+puts $handle "  \"corner\": \"[sim::corner]\","
+puts $handle "  \"vcc_v\": [number $vcc],"
+puts $handle "  \"temperature_c\": [number [sim::temp]],"
+puts $handle "  \"divide\": 32,"
+puts $handle "  \"trim_code\": $dac,"
+puts $handle "  \"references_hz\": [json_list $references],"
+puts $handle "  \"bands\": [json_list [dict values $chosen]],"
+puts $handle "  \"curves\": \{[join $curve_text {, }]\},"
+puts $handle "  \"pump\": \{\"icp_a\": [number $icp], \"iup_a\": [number $iup], \"idn_a\": [number $idn],\
+    \"offset_s\": [number $offset_lock], \"on_time_s\": [number $on_time], \"charge_gain_a\": [number $gain],\
+    \"charge_fit_error_c\": [number $lock_charge], \"noise_hz\": [json_list $noise_frequencies],\
+    \"noise_a_rthz\": [json_list $noise_density]\},"
+puts $handle "  \"filter\": \{\"frequency_hz\": [json_list $filter_frequencies],\
+    \"tune_re\": [json_list $tune_re], \"tune_im\": [json_list $tune_im],\
+    \"cell_re\": [json_list $cell_re], \"cell_im\": [json_list $cell_im]\},"
+puts $handle "  \"delay_s\": \{\"chain\": [number $delay_chain], \"pump\": [number $delay_pump]\},"
+puts $handle "  \"oscillator\": \{\"band\": $band_nominal, \"vtune_v\": [number $vlock],\
+    \"kick_charge_c\": [number $kick_charge], \"kick_times_s\": [json_list $kick_times],\
+    \"kick_width_s\": 1.5e-12, \"tank_noise_a2_hz\": [json_list $tank_noise],\
+    \"unkicked\": \"[file normalize $dir/unkicked.txt]\", \"kicked\": \"[file normalize $dir/kicked.txt]\"\},"
+puts $handle "  \"edges\": \[[join $edge_records {, }]\]"
+puts $handle "\}"
+close $handle
+
+puts "trim_code = $dac"
+dict for {reference code} $chosen {
+    puts [format "# band %d at reference %.1f MHz" $code [expr {$reference / 1e6}]]
+}
+puts [format "icp_ua = %.2f" [expr {$icp * 1e6}]]
+puts [format "offset_ps = %.2f" [expr {$offset_lock * 1e12}]]
+puts [format "on_time_ps = %.1f" [expr {$on_time * 1e12}]]
+puts [format "delay_chain_ps = %.1f" [expr {$delay_chain * 1e12}]]
+puts [format "delay_pump_ps = %.1f" [expr {$delay_pump * 1e12}]]
+puts [format "charge_fit_error_fc = %.3f" [expr {$lock_charge * 1e15}]]
+puts [format "charge_gain_ua = %.1f" [expr {$gain * 1e6}]]
+
+# the model
+set spectrum [file join $dir phase_noise.csv]
+if {[catch {exec $python [file join $root model pll_model.py] $figures \
+        --package [file join $root rtl pll_ctrl_pkg.sv] --spectrum $spectrum 2>@1} output]} {
+    puts stderr $output
+    error "the phase-domain model failed"
+}
+puts $output
+sim::report model

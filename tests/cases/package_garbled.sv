@@ -1,0 +1,3 @@
+package pll_ctrl_pkg;
+  localparam int TRIM_STEP_EXP = six;
+endpackage

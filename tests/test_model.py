@@ -1,0 +1,376 @@
+import copy
+import json
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import pll_model  # noqa: E402
+import step  # noqa: E402
+
+ICP = 300e-6
+KVCO = 300e6
+N = 32
+R = 9e3
+C1 = 17.7e-12
+
+
+def second_order(delay=1e-15):
+    return {"icp": ICP, "kvco": KVCO, "r": R, "c1": C1, "c2": 1e-20, "n": N, "delay": delay}
+
+
+def closed_form():
+    a = ICP * KVCO / (N * C1)
+    b = R * C1
+    wu = math.sqrt((a * a * b * b + math.sqrt(a ** 4 * b ** 4 + 4 * a * a)) / 2)
+    wn = math.sqrt(a)
+    zeta = b * wn / 2
+    w3 = wn * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    return wu / (2 * math.pi), math.degrees(math.atan(wu * b)), w3 / (2 * math.pi)
+
+
+class Loop(unittest.TestCase):
+    def test_unity_gain_and_margin_of_a_second_order_loop(self):
+        bandwidth, margin, _ = closed_form()
+        loop = second_order()
+        self.assertAlmostEqual(pll_model.unity_gain_hz(loop) / bandwidth, 1.0, places=6)
+        self.assertAlmostEqual(pll_model.phase_margin_deg(loop), margin, places=3)
+
+    def test_closed_loop_3db_of_a_second_order_loop(self):
+        _, _, corner = closed_form()
+        self.assertAlmostEqual(pll_model.closed_loop_3db_hz(second_order()) / corner, 1.0, places=6)
+
+    def test_delay_takes_its_phase_at_crossover(self):
+        bandwidth, margin, _ = closed_form()
+        loop = second_order(delay=1e-9)
+        self.assertAlmostEqual(pll_model.unity_gain_hz(loop) / bandwidth, 1.0, places=6)
+        self.assertAlmostEqual(pll_model.phase_margin_deg(loop), margin - 360 * bandwidth * 1e-9, places=3)
+
+    def test_third_pole_lowers_the_margin(self):
+        loop = dict(second_order(), c2=1.1e-12)
+        self.assertLess(pll_model.phase_margin_deg(loop), closed_form()[1] - 5)
+
+
+class Noise(unittest.TestCase):
+    def test_flat_density(self):
+        f = pll_model.band_grid()
+        self.assertAlmostEqual(pll_model.integrate(f, np.full_like(f, 3e-30)) / (3e-30 * (1e8 - 1e4)), 1.0, places=9)
+
+    def test_falling_density(self):
+        f = pll_model.band_grid()
+        expected = 2e-20 * (1 / 1e4 - 1 / 1e8)
+        self.assertAlmostEqual(pll_model.integrate(f, 2e-20 / f ** 2) / expected, 1.0, places=5)
+
+    def test_phase_noise_floor_to_jitter(self):
+        # -110 dBc/Hz flat at 8 GHz over the band is 0.889 ps
+        f = pll_model.band_grid()
+        level = 10 ** (-110 / 10)
+        time_density = 2 * level / (2 * math.pi * 8e9) ** 2
+        self.assertAlmostEqual(pll_model.time_to_dbc(8e9, time_density), -110.0, places=9)
+        self.assertAlmostEqual(pll_model.rms_ps(pll_model.integrate(f, np.full_like(f, time_density))),
+                               0.88965, places=4)
+
+    def test_sampled_white_holds_the_sample_variance(self):
+        sigma = 50e-15
+        self.assertAlmostEqual(pll_model.sampled_white(sigma, 500e6) * 250e6 / sigma ** 2, 1.0, places=12)
+
+    def test_edge_jitter(self):
+        # 1e-22 A^2/Hz over a 20 ps edge, driven by 0.4 mA into the load and 10 fF at 60 V/ns:
+        # sqrt(1e-22 * 20e-12 / 2) / 1e-3 = 31.6 fs
+        sigma = pll_model.edge_jitter_s(1e-22, -0.4e-3, 10e-15, 1.2, 6e10)
+        self.assertAlmostEqual(sigma / 31.6228e-15, 1.0, places=4)
+        self.assertEqual(pll_model.edge_jitter_s(1e-22, 0.4e-3, 10e-15, 1.2, -6e10), sigma)
+        self.assertAlmostEqual(pll_model.edge_jitter_s(1e-22, 1e-3, 0.0, 1.2, 6e10) / sigma, 1.0, places=9)
+
+    def test_edge_jitter_refuses_a_dead_edge(self):
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.edge_jitter_s(1e-22, 0.0, 0.0, 1.2, 6e10)
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.edge_jitter_s(float("nan"), 1e-3, 0.0, 1.2, 6e10)
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.edge_jitter_s(1e-22, 1e-3, -1e-15, 1.2, 6e10)
+
+    def test_negative_density_fails(self):
+        f = pll_model.band_grid(points=11)
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.integrate(f, -np.ones_like(f))
+
+
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        for values in ([3.2, 1.5, 2.0], [2.0, 1.5, 3.2][::-1], [1.5, 3.2]):
+            self.assertEqual(pll_model.worst(values, "min"), 1.5)
+            self.assertEqual(pll_model.worst(values, "max"), 3.2)
+            self.assertEqual(pll_model.worst(values[::-1], "min"), 1.5)
+            self.assertEqual(pll_model.worst(values[::-1], "max"), 3.2)
+
+    def test_window_margin_takes_the_nearer_end(self):
+        self.assertAlmostEqual(pll_model.window_margin(1.0, 3.3), 0.4)
+        self.assertAlmostEqual(pll_model.window_margin(2.5, 3.3), 0.2)
+        margins = [pll_model.window_margin(v, 3.3) for v in (1.0, 2.5)]
+        self.assertAlmostEqual(pll_model.worst(margins, "min"), 0.2)
+        self.assertAlmostEqual(pll_model.worst(margins[::-1], "min"), 0.2)
+
+    def test_garbled_values(self):
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.worst([], "min")
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.worst([1.0, "2"], "max")
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.worst([1.0], "mean")
+
+
+class LockPoint(unittest.TestCase):
+    def test_straight_curve(self):
+        points = [(v, 16e9 + 300e6 * (v - 1.65)) for v in (1.2, 1.5, 1.8, 2.1)]
+        vtune, kvco = pll_model.lock_point(points, 16.03e9, "test")
+        self.assertAlmostEqual(vtune, 1.75, places=6)
+        self.assertAlmostEqual(kvco / 300e6, 1.0, places=6)
+
+    def test_slope_differs_on_each_side(self):
+        points = [(1.25, 16e9 - 80e6), (1.65, 16e9), (2.05, 16e9 + 160e6)]
+        self.assertLess(pll_model.lock_point(points, 15.96e9, "test")[1],
+                        pll_model.lock_point(points, 16.08e9, "test")[1])
+
+    def test_scattered_points_are_smoothed(self):
+        tunes = np.linspace(1.0, 2.0, 41)
+        scatter = 2e6 * np.where(np.arange(41) % 2, 1.0, -1.0)
+        points = list(zip(tunes, 16e9 + 300e6 * (tunes - 1.5) + scatter))
+        vtune, kvco = pll_model.lock_point(points, 16.0e9, "test")
+        self.assertAlmostEqual(vtune, 1.5, delta=0.01)
+        self.assertAlmostEqual(kvco / 300e6, 1.0, delta=0.05)
+
+    def test_target_outside_or_falling_curve_fails(self):
+        points = [(1.2, 15.9e9), (1.6, 16.0e9), (2.0, 16.1e9)]
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.lock_point(points, 16.2e9, "test")
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.lock_point([(1.2, 16.1e9), (1.6, 16.0e9), (2.0, 15.9e9)], 16.0e9, "test")
+
+
+class Filter(unittest.TestCase):
+    def test_fit_recovers_the_elements(self):
+        f = np.logspace(4, 9, 51)
+        z = pll_model.filter_impedance(2j * np.pi * f, 9.1e3, 17.3e-12, 1.4e-12)
+        r, c1, c2, error = pll_model.fit_filter(f, z)
+        self.assertAlmostEqual(r / 9.1e3, 1.0, places=5)
+        self.assertAlmostEqual(c1 / 17.3e-12, 1.0, places=5)
+        self.assertAlmostEqual(c2 / 1.4e-12, 1.0, places=5)
+        self.assertLess(error, 1e-6)
+
+
+class Package(unittest.TestCase):
+    def test_the_logic_package_gives_the_step_table(self):
+        package = pll_model.read_package(os.path.join(ROOT, "rtl", "pll_ctrl_pkg.sv"))
+        steps = pll_model.calibration_cycles(package)
+        self.assertEqual(steps, {"settle": 64, "trim": 568, "band": 1120, "handshakes": 65})
+
+    def test_garbled_package_fails(self):
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.read_package(os.path.join(HERE, "cases", "package_garbled.sv"))
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.calibration_cycles({"START_SETTLE": 64})
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.read_package(os.path.join(HERE, "cases", "no_such_package.sv"))
+
+
+def synthetic_kicks(directory, shift_of):
+    f0 = 16e9
+    period = 1 / f0
+    kicks = [2e-9 + j * (5 + 1 / 24) * period for j in range(24)]
+    t = np.arange(0, kicks[-1] + 6 * period, period / 200)
+    phase = np.zeros_like(t)
+    expected = []
+    for when in kicks:
+        position = ((when + 0.75e-12) * f0) % 1.0
+        shift = shift_of(position)
+        expected.append((position, shift))
+        phase[t >= when + 0.75e-12] += shift
+    free = np.sin(2 * np.pi * f0 * t)
+    kicked = np.sin(2 * np.pi * f0 * t + phase)
+    paths = []
+    for name, columns in (("unkicked", [t, free, t, free / 2, t, -free / 2]), ("kicked", [t, kicked])):
+        path = os.path.join(directory, f"{name}.txt")
+        np.savetxt(path, np.column_stack(columns))
+        paths.append(path)
+    return paths, kicks, expected
+
+
+class Sensitivity(unittest.TestCase):
+    def test_known_phase_shifts(self):
+        with tempfile.TemporaryDirectory() as directory:
+            (free, kicked), kicks, expected = synthetic_kicks(
+                directory, lambda x: 4e-3 * math.cos(2 * math.pi * x) + 1e-3)
+            f0, positions, sensitivity = pll_model.impulse_sensitivity(
+                *pll_model.load_wave(free, 3), *pll_model.load_wave(kicked, 1), kicks, 1e-15, 1.5e-12)
+        self.assertAlmostEqual(f0 / 16e9, 1.0, places=6)
+        for (position, shift), found, value in zip(expected, positions, sensitivity):
+            self.assertAlmostEqual(found, position, places=3)
+            self.assertAlmostEqual(value * 1e-15, shift, delta=4e-5)
+
+    def test_oscillator_density(self):
+        self.assertAlmostEqual(pll_model.oscillator_density([2e12, -2e12], [1e-23, 3e-23]), 8e1, places=9)
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.oscillator_density([1e12], [1e-23, 1e-23])
+
+    def test_garbled_wave_fails(self):
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.load_wave(os.path.join(HERE, "cases", "garbled.txt"), 1)
+
+
+def figures(directory):
+    (free, kicked), kicks, _ = synthetic_kicks(directory, lambda x: 4e-3 * math.sin(2 * math.pi * x))
+    f = np.logspace(4, 9, 51)
+    z = pll_model.filter_impedance(2j * np.pi * f, 9e3, 17.7e-12, 1.4e-12)
+    curve = [[v, 16e9 + 300e6 * (v - 1.65)] for v in (0.3, 1.0, 1.65, 2.3, 3.0)]
+    edge = {"noise_a2_hz": 1e-22, "load_current_a": 1e-3, "self_capacitance_f": 5e-15, "swing_v": 1.2,
+            "slope_v_s": 6e10, "rate_hz": 500e6}
+    return {
+        "corner": "tt", "vcc_v": 3.3, "temperature_c": 27, "divide": 32, "trim_code": 39,
+        "references_hz": [487.5e6, 500e6, 512.5e6], "bands": [8, 8, 8],
+        "curves": {"8": curve},
+        "pump": {"icp_a": 300e-6, "iup_a": 300e-6, "idn_a": 300e-6, "offset_s": 3e-11, "on_time_s": 4e-10,
+                 "noise_hz": [1e4, 1e8], "noise_a_rthz": [1e-11, 1e-12]},
+        "filter": {"frequency_hz": list(f), "tune_re": list(z.real), "tune_im": list(z.imag),
+                   "cell_re": list(z.real), "cell_im": list(z.imag)},
+        "delay_s": {"chain": 3e-10, "pump": 2e-10},
+        "oscillator": {"band": 8, "vtune_v": 1.65, "kick_charge_c": 1e-15, "kick_times_s": kicks,
+                       "kick_width_s": 1.5e-12, "tank_noise_a2_hz": [1e-22] * 24,
+                       "unkicked": free, "kicked": kicked},
+        "edges": [dict(edge, name=group, group=group, rate_hz=8e9 if group == "output" else 500e6)
+                  for group in ("reference", "pfd", "shifters", "chain", "output")],
+    }
+
+
+class BlockFigures(unittest.TestCase):
+    def setUp(self):
+        self.directory = tempfile.TemporaryDirectory()
+        self.figures = figures(self.directory.name)
+
+    def tearDown(self):
+        self.directory.cleanup()
+
+    def test_complete_figures_give_every_row(self):
+        model = pll_model.load_figures(self.figures)
+        model["temperature_k"] = 300.15
+        outcome = pll_model.evaluate(model, pll_model.read_package(os.path.join(ROOT, "rtl", "pll_ctrl_pkg.sv")))
+        lines = pll_model.report(model, outcome)
+        names = {line.split(" = ")[0] for line in lines if " = " in line}
+        for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "vtune_margin_v", "lock_time_us"):
+            self.assertIn(name, names)
+        margin = float([line for line in lines if line.startswith("vtune_margin_v")][0].split(" = ")[1])
+        # 512.5 MHz needs 16.4 GHz at 1.65 + 0.4 / 0.3 = 2.983 V, 0.283 V beyond vcc - 0.6
+        self.assertAlmostEqual(margin, 3.3 - 0.6 - (1.65 + 0.4e9 / 300e6), places=3)
+        lock = float([line for line in lines if line.startswith("lock_time_us")][0].split(" = ")[1])
+        self.assertGreater(lock, 1817 * 4 / 487.5e6 * 1e6)
+
+    def test_missing_figure_fails(self):
+        for path in (("pump",), ("pump", "icp_a"), ("oscillator", "tank_noise_a2_hz"), ("delay_s", "chain"), ("curves", "8")):
+            broken = copy.deepcopy(self.figures)
+            holder = broken
+            for key in path[:-1]:
+                holder = holder[key]
+            del holder[path[-1]]
+            with self.assertRaises(pll_model.ModelError, msg=str(path)):
+                pll_model.load_figures(broken)
+
+    def test_garbled_figure_fails(self):
+        for key, value in (("icp_a", "300u"), ("icp_a", float("nan")), ("icp_a", -3e-4), ("on_time_s", True)):
+            broken = copy.deepcopy(self.figures)
+            broken["pump"][key] = value
+            with self.assertRaises(pll_model.ModelError, msg=f"{key}={value!r}"):
+                pll_model.load_figures(broken)
+        broken = copy.deepcopy(self.figures)
+        broken["oscillator"]["tank_noise_a2_hz"] = [1e-22] * 23
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.load_figures(broken)
+        broken = copy.deepcopy(self.figures)
+        broken["edges"] = [e for e in broken["edges"] if e["group"] != "chain"]
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.load_figures(broken)
+
+    def test_command_fails_on_a_garbled_file(self):
+        path = os.path.join(self.directory.name, "figures.json")
+        with open(path, "w") as handle:
+            handle.write("{\"corner\": ")
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "pll_model.py"), path,
+                                 "--package", os.path.join(ROOT, "rtl", "pll_ctrl_pkg.sv")],
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn("jitter_ps", result.stdout)
+
+
+def step_params(**changes):
+    params = {"kvco_hz_per_v": 300e6, "icp_a": 300e-6, "r_ohm": 9e3, "c1_f": 17.7e-12, "c2_f": 1.1e-12,
+              "n": 32, "fref_hz": 500e6, "delay_s": 0.5e-9, "offset_s": 0.0, "phase0_s": 0.0,
+              "dv0_v": 0.0, "cycles": 4}
+    params.update(changes)
+    return params
+
+
+class Step(unittest.TestCase):
+    def test_frequency_error_alone(self):
+        # vtune 20 mV high runs 6 MHz fast, so the feedback gains 20e-3 * 300e6 * 2e-9 / 16e9 = 0.75 ps a cycle
+        errors = step.simulate(step_params(dv0_v=0.02, cycles=2))
+        self.assertEqual(errors[0], 0.0)
+        self.assertAlmostEqual(errors[1] / -0.75e-12, 1.0, places=9)
+
+    def test_one_charge_impulse(self):
+        params = step_params(phase0_s=100e-12, cycles=2)
+        errors = step.simulate(params)
+        q = 300e-6 * 100e-12
+        total = 17.7e-12 + 1.1e-12
+        tau = 9e3 * 17.7e-12 * 1.1e-12 / total
+        span = 2e-9 - 0.5e-9
+        area = q / total * span + q * (1 / 1.1e-12 - 1 / total) * tau * (1 - math.exp(-span / tau))
+        self.assertAlmostEqual(errors[1], 100e-12 - 300e6 / 16e9 * area, delta=1e-18)
+        self.assertLess(errors[1], errors[0])
+
+    def test_settles_at_the_offset(self):
+        errors = step.simulate(step_params(phase0_s=100e-12, offset_s=34e-12, cycles=2000))
+        self.assertAlmostEqual(errors[-1], 34e-12, delta=1e-15)
+        # a lagging feedback edge is pulled in first, through zero crossings of its own
+        self.assertLess(min(errors[:200]), 34e-12)
+
+    def test_refuses_bad_parameters(self):
+        for key in step.POSITIVE + step.SIGNED:
+            params = step_params()
+            del params[key]
+            with self.assertRaises(step.ParameterError, msg=key):
+                step.simulate(params)
+        for key, value in (("icp_a", "3e-4"), ("r_ohm", 0), ("c2_f", -1e-12), ("n", float("inf")),
+                           ("cycles", 2.5), ("delay_s", 3e-9), ("phase0_s", None), ("dv0_v", True)):
+            with self.assertRaises(step.ParameterError, msg=f"{key}={value!r}"):
+                step.simulate(step_params(**{key: value}))
+
+    def test_command_writes_one_row_a_cycle(self):
+        with tempfile.TemporaryDirectory() as directory:
+            params_path = os.path.join(directory, "params.json")
+            out_path = os.path.join(directory, "out.csv")
+            with open(params_path, "w") as handle:
+                json.dump(step_params(phase0_s=100e-12, cycles=5), handle)
+            subprocess.run([sys.executable, os.path.join(ROOT, "model", "step.py"), params_path, out_path], check=True)
+            with open(out_path) as handle:
+                lines = handle.read().split()
+            self.assertEqual(lines[0], "cycle,phase_error_s")
+            self.assertEqual(len(lines), 6)
+            self.assertAlmostEqual(float(lines[1].split(",")[1]), 100e-12, delta=1e-21)
+
+            with open(params_path, "w") as handle:
+                json.dump({k: v for k, v in step_params().items() if k != "icp_a"}, handle)
+            result = subprocess.run([sys.executable, os.path.join(ROOT, "model", "step.py"), params_path, out_path],
+                                    capture_output=True, text=True)
+            self.assertNotEqual(result.returncode, 0)
+            self.assertIn("icp_a", result.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()
