@@ -113,3 +113,21 @@ Bench windows
   phase detector's stuck DN pulse moved vtune, so the run started 53 ps off instead of 100 ps. The first run
   now has a reference at a trial phase, and the second shifts it by the error seen at the first edge after
   start-up.
+
+Model bench
+-----------
+
+- The pump's net charge was first integrated over fixed windows of one reference period from a quarter
+  period before each reference edge. The pulses at up_h start 0.83 ns after refb at tt and last about
+  0.67 ns, so the window cut every pulse and the charge did not rise with the feedback's lag. Each cycle's
+  charge is now taken over one period from 0.4 ns before its first switch edge.
+- The pump's charge per cycle falls from 310 fC to under 5 fC over its first six cycles after the operating
+  point, far more than the 8 fC that 20 ps of lag moves it. The sweep now runs eight cycles at zero lag before
+  the offsets move, and a cycle counts only when its lag has held for two cycles.
+- The edge current of a CML divider taken from the operating point with its ports held at the crossing was
+  5 to 50 uA, because the master latch, which is not a port, settles to its balanced point there. That put
+  1 ps of jitter on each divider. The drive current is now the current into the load, read through a 0 V
+  source in the transient, plus the stage's own output capacitance from an AC run at the held point times
+  the slope.
+- One deck holding all thirteen stages had not finished after two CPU-minutes, while each stage
+  alone takes 0.2 s, so the stages now run one deck each.

@@ -1,0 +1,288 @@
+Phase-domain model
+==================
+
+The model describes the loop as a type II, third-order charge-pump PLL in the phase domain. Its parameters
+come from block simulations that the model bench (``benches/model.tcl``) runs at each corner on the
+schematics, so every figure it gives is a model figure fed by that corner's transistors. The model itself is
+``model/pll_model.py`` (NumPy and SciPy). ``model/step.py`` predicts the phase error of a step for the loop
+bench from the same equations.
+
+Loop equations
+--------------
+
+The filter is R in series with C1, both across C2 at vtune:
+
+.. math::
+
+   Z(s) = \frac{1 + sRC_1}{s(C_1 + C_2)\,(1 + sRC_s)}, \qquad C_s = \frac{C_1 C_2}{C_1 + C_2}
+
+With Kvco in Hz/V and phases in radians, the open-loop gain is
+
+.. math::
+
+   G(s) = \frac{I_{cp} K_{vco} Z(s)\, e^{-s\tau}}{N s}
+
+where N is 32 and tau is the loop delay. The loop bandwidth is the unity-gain frequency of G, and the phase
+margin is read there as 180 degrees plus the phase of G. The closed-loop -3 dB frequency of G / (1 + G) is
+printed beside them and is never used in place of the bandwidth.
+
+The step model is sampled once a reference cycle. Each cycle the pump's net charge Icp (e - offset) lands on
+C2 as one impulse, tau after the reference edge, where e is the feedback edge less the reference edge. Between
+impulses C1 and C2 share charge through R and the oscillator runs at Kvco times the distance of vtune from its
+locked value, so e falls by Kvco / (N fref) times the integral of that distance. The propagation between
+impulses is exact (a matrix exponential), and the pump pulse's own width is neglected. The loop therefore
+settles at the pump's zero-charge offset and not at zero.
+
+Parameters
+----------
+
+.. list-table:: Sources of the model's parameters (model bench, schematic)
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Parameter
+     - Run that gives it
+   * - trim code and bands
+     - the shared trim and band search (``search::trim`` at 500 MHz, ``search::band`` at every reference from
+       487.5 to 512.5 MHz in steps of 2.5 MHz), on the oscillator loaded by DIV1 and its loads
+   * - lock points, Kvco
+     - the oscillator deck of the search on every chosen band, with vtune held for 2 ns and then ramped over
+       8 ns across the band's lock points and at least 0.4 V either side of them. Each eight cycles give one
+       point of frequency against vtune. The lock point is where a quadratic through the points within
+       0.1 V meets 32 fref, and Kvco is its slope there.
+   * - Icp
+     - mean of the UP and DN currents at vmid, from an operating point of bias, shifters and pump
+   * - offset, on-time, charge gain
+     - the pump swept at -20, 0 and 20 ps of feedback lag, clocked through the reference buffer of kit
+       inverters and the TSPC stage that drives the PFD on the chip, then the shifters and the pump into vtune
+       held at vmid. The offset is where a line through the net charge of settled cycles crosses zero, and the
+       on-time is the mean width of up_h and dn_h at that offset.
+   * - R, C1, C2
+     - a three-element fit to the AC impedance at vtune, with the filter cell, the muted oscillator's tuning
+       port and the pump's output. The cell alone is fitted as well and printed as a comment.
+   * - tau
+     - the delay from the oscillator's edge through DIV1, DIV2 to DIV4, the converter and the TSPC stage to
+       fb, plus the delay from refb to the pump's up_h
+   * - oscillator noise
+     - 24 differential kicks of 1 fC in one transient at 200 steps a cycle, each kick's phase shift measured
+       against an unkicked run of the same deck, and .noise of the tank current at the 24 bias points
+   * - pump noise
+     - .noise of the output current with UP and DN both on, from 10 kHz to 100 MHz
+   * - edge noise
+     - for every stage from the reference buffer to the shifters and from DIV2 to the TSPC stage, and for DIV1
+       and the I/Q buffer, .noise at 1 GHz of the current into its output with every port held at its value at
+       the output's crossing, and the slope, swing and drive current of that crossing in the transient
+
+Noise and jitter
+----------------
+
+Jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+It is integrated from 10 kHz to 100 MHz at the I/Q output. Output jitter in seconds is the same at 16 and
+8 GHz, so the phase noise at the I/Q output is the oscillator's divided by 4 in power.
+
+.. list-table:: Noise sources
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Source
+     - Density
+   * - oscillator
+     - The mean over the cycle of the squared sensitivity (radians a coulomb) times the tank's differential
+       noise current gives S(f) = mean(h² i²) / (2 pi f)², shaped by 1 / (1 + G). Flicker noise is left out.
+   * - pump
+     - The output noise current times the on-time's share of the period, referred to the PFD's input through
+       Icp / Tref, shaped by G / (1 + G).
+   * - filter resistor
+     - 4kTR in series with R and C1, seen at vtune across C2, through Kvco / f, shaped by 1 / (1 + G).
+   * - reference buffer, PFD, shifters, feedback chain
+     - One jitter sample a reference cycle, sigma² = i² (swing / slope) / (2 I²), where i² is the stage's
+       noise current density, swing over slope the length of its edge and I the current that drives the edge
+       (into the load, measured, plus the stage's own output capacitance times the slope). The samples are
+       white up to fref / 2 and shaped by G / (1 + G).
+   * - DIV1 and I/Q buffer
+     - The same edge jitter at 8 GHz, outside the loop and unshaped.
+
+The reference source is noiseless. The jitter that a -150 dBc/Hz floor at 500 MHz would add through
+G / (1 + G) is printed on its own line (``reference_floor_fs``) and is never part of ``jitter_ps``. The plot
+``doc/plots/phase_noise.png`` shows each source at the I/Q output at the worst lock point at tt. ``make plots``
+remakes it, and the one in this release comes from the tt run in the results below.
+
+Tuning window and lock time
+---------------------------
+
+``vtune_margin_v`` is the smallest distance of a lock point from 0.6 V and from vcc - 0.6 V over the whole
+reference range, each lock point taken on the tuning curve of the band that the search chooses at that
+reference.
+
+``lock_time_us`` is counted at the lowest reference, 487.5 MHz, with clk at a quarter of it. The calibration
+steps are read from the windows and waits in ``rtl/pll_ctrl_pkg.sv``:
+
+.. list-table:: Lock time
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Step
+     - Cycles of clk
+   * - bias and oscillator settle
+     - START_SETTLE
+   * - divider trim
+     - TRIM_BITS x (TRIM_SETTLE + 2^TRIM_STEP_EXP) + TRIM_SETTLE + 2^TRIM_FINAL_EXP
+   * - band search
+     - BAND_BITS x (BAND_SETTLE + 2^BAND_STEP_EXP) + 2 x (BAND_SETTLE + 2^BAND_FINAL_EXP)
+   * - handshakes
+     - 5 for each of the TRIM_BITS + 1 + BAND_BITS + 2 windows
+   * - lock detection
+     - LOCK_REF_CYCLES reference cycles and 2 cycles of the synchroniser
+
+The loop's acquisition is added. It starts when the hold switch lets go, with vtune at vmid and no phase
+error, and ends when the phase error stays within 100 ps of the offset. The step model runs it with each
+reference's lock point and Kvco, and the slowest is kept. The 100 ps window is taken until the lock window
+detector is designed.
+
+Results
+-------
+
+.. list-table:: Model figures (model bench of this release, ``make sim BENCH=model CORNER=...``, schematic)
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - bw_min_mhz, smallest loop bandwidth (limit 2.5)
+     - 2.085
+     - 2.193
+     - 0.838
+   * - bw_max_mhz, largest loop bandwidth (limit 6)
+     - 4.815
+     - 4.108
+     - 5.290
+   * - pm_min_deg, smallest phase margin (limit 50)
+     - 55.58
+     - 57.73
+     - 31.16
+   * - closed-loop -3 dB range (MHz)
+     - 3.18 to 7.96
+     - 3.40 to 6.87
+     - 1.29 to 8.58
+   * - jitter_ps, estimated (limit 1.5, stretch 1.0)
+     - 0.359
+     - 0.438
+     - 0.330
+   * - vtune_margin_v (limit 0.1)
+     - 0.576
+     - 0.597
+     - 0.530
+   * - lock_time_us (limit 20)
+     - 15.30
+     - 15.32
+     - 15.41
+   * - acquisition within lock_time_us (us)
+     - 0.244
+     - 0.259
+     - 0.349
+   * - Kvco over the lock points (MHz/V)
+     - 155 to 404
+     - 172 to 349
+     - 38 to 435
+   * - Icp at vmid (uA)
+     - 292.5
+     - 259.7
+     - 330.0
+   * - zero-charge offset (ps)
+     - 11.2
+     - -11.9
+     - 18.7
+   * - pump on-time in lock (ps)
+     - 668
+     - 921
+     - 508
+   * - R, C1, C2 at vtune (kOhm, pF, pF)
+     - 9.02, 17.72, 1.26
+     - 10.08, 19.50, 1.37
+     - 8.05, 15.95, 1.15
+   * - loop delay, chain and pump (ps)
+     - 1287
+     - 1851
+     - 923
+   * - free-running oscillator at 1 MHz, 16 GHz (dBc/Hz)
+     - -100.2
+     - -99.9
+     - -99.2
+   * - CPU seconds of the bench
+     - 452
+     - 531
+     - 681
+
+.. list-table:: Jitter by source at the worst lock point, fs rms (same runs, estimates)
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Source
+     - tt
+     - slow
+     - fast
+   * - oscillator
+     - 94.6
+     - 107.7
+     - 288.7
+   * - pump
+     - 324.4
+     - 391.9
+     - 152.1
+   * - filter resistor
+     - 27.4
+     - 30.9
+     - 6.7
+   * - reference buffer
+     - 14.7
+     - 22.3
+     - 5.0
+   * - PFD
+     - 77.0
+     - 111.3
+     - 24.4
+   * - level shifters
+     - 10.4
+     - 16.8
+     - 3.3
+   * - feedback chain
+     - 88.9
+     - 111.1
+     - 37.4
+   * - DIV1 and I/Q buffer
+     - 5.7
+     - 6.3
+     - 6.2
+   * - reference at -150 dBc/Hz, apart
+     - 46.0
+     - 43.1
+     - 23.6
+
+The pump leads the jitter at tt and slow, because its pulses last 0.5 to 0.9 ns in lock (the PFD's reset
+delay and the shifters' widening) and its output noise is 24 pA/rtHz white with flicker below 1 MHz at tt.
+At fast the narrow bandwidth of the slowest lock point lets the oscillator lead.
+
+Rows not met
+------------
+
+``bw_low`` is missed at every corner and ``phase_margin`` at fast. The varactor's tuning curve has a flat
+stretch just below vmid. At fast its slope falls to 40 to 60 MHz/V between about 1.35 and 1.65 V, while it is
+300 to 440 MHz/V below 1.25 V and above vmid. At tt and slow the same stretch gives 155 to 175 MHz/V. The band
+search places about half of the lock points in it, so Kvco spans 38 to 435 MHz/V at fast. A loop bandwidth of
+0.84 MHz then sits near the 1.24 MHz zero of the filter, and the margin falls to 31 degrees. At tt and slow a
+pump current 1.25 times the present one would meet both bandwidth rows (2.52 to 5.85 MHz and 56 degrees at
+tt, 2.67 to 4.99 MHz at slow, from the model with these runs' parameters). At fast no pump current can,
+because the bandwidth window of 2.5 to 6 MHz allows a Kvco spread of about 2.4 to 1. A varactor whose gain
+stays within -25 % and +35 % of 300 MHz/V across 0.6 V to vcc - 0.6 V, for example sections with staggered
+bias so that their C-V steps tile the window, would meet both rows at every corner with the present pump and
+filter.
+
+The frequencies of the ramp run lie about 10 MHz below those of the 4 ns oscillator runs of the search at the
+same vtune, from the oscillator's own drift after start-up, so each lock point carries an uncertainty of
+about 0.1 V in the flat stretch. An earlier run of this bench with three separate oscillator runs a band in
+place of the ramp gave 2.16 MHz at tt and 2.65 MHz at slow, with the same cause at fast.
+
+Each figure comes from the model, fed by the schematic block runs of the model bench at that corner
+(``make sim BENCH=model CORNER=...``, outside signoff, on this release). No sign-off run of the bench was made.
