@@ -61,7 +61,7 @@ plots: netlists headers build/spiceinit/.spiceinit
 	python3 benches/plot_loop.py build/run/loop/tt/phase_error.csv doc/plots/lock_transient.png
 	$(PLOT_ENV) $(TCLSH) benches/model.tcl
 	python3 model/plot_phase_noise.py build/run/model/tt/phase_noise.csv doc/plots/phase_noise.png \
-		"model bench at tt (make plots)"
+		"model bench at tt, make plots"
 
 # the whole loop on transistors over 0.6 us at one corner, about 2.5 CPU-hours at tt
 loop-full: netlists headers build/spiceinit/.spiceinit

@@ -285,4 +285,6 @@ about 0.1 V in the flat stretch. An earlier run of this bench with three separat
 place of the ramp gave 2.16 MHz at tt and 2.65 MHz at slow, with the same cause at fast.
 
 Each figure comes from the model, fed by the schematic block runs of the model bench at that corner
-(``make sim BENCH=model CORNER=...``, outside signoff, on this release). No sign-off run of the bench was made.
+(``make sim BENCH=model CORNER=...``, outside signoff, on this release). ``signoff sim signoff/pll.toml model
+--corner tt`` gave the same tt figures. No whole sign-off run was made, and the slow and fast figures have
+not been through signoff.

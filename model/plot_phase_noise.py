@@ -39,7 +39,7 @@ def main(table, image, run):
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("phase noise at the I/Q output (dBc/Hz)")
     axis.set_ylim(bottom=max(-200, min(columns["total_dbc_hz"]) - 60))
-    axis.set_title(f"estimated phase noise by source, {run}", fontsize=9)
+    axis.set_title(f"estimated phase noise by source\n{run}", fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
