@@ -104,20 +104,21 @@ proc covered {points targets} {
     return ok
 }
 
-# the oscillator as blocks::fvco runs it, with vtune held for 2 ns and then ramped over 8 ns;
-# the frequency of every eight cycles is paired with vtune at their middle
+# the oscillator as blocks::fvco runs it, with vtune held for 2 ns, ramped over 8 ns and held for
+# 1.5 ns; the frequency of every eight cycles is paired with vtune at their middle
 proc tuning_ramp {band start end} {
     global dac coil dir
     set name [format "ramp_%d_%.3f_%.3f" $band $start $end]
     set hold 2e-9
     set ramp 8e-9
+    set stop [expr {$hold + $ramp + 1.5e-9}]
     sim::run $name [join [list \
         ".include $coil" \
         "vcc vcc 0 {vdd}" "ven en 0 {vdd}" "vmute mute 0 0" \
         "xbias vcc 0 en vbn vcc vmid bias" \
         [blocks::bit_sources b $band 4] \
         [blocks::bit_sources d $dac 6] \
-        "vtune vtune 0 pwl(0 $start $hold $start [expr {$hold + $ramp}] $end)" \
+        "vtune vtune 0 pwl(0 $start $hold $start [expr {$hold + $ramp}] $end $stop $end)" \
         "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn inp inn vco" \
         "xcoil tp tn vcc 0 coil" \
         "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
@@ -126,15 +127,16 @@ proc tuning_ramp {band start end} {
         "ikick tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
         ".options method=trap" \
         ".control" \
-        "tran 1.25p [expr {$hold + $ramp}] 0 1.25p" \
+        "tran 1.25p $stop 0 1.25p" \
         "wrdata $dir/$name.txt v(inp)-v(inn)" \
         ".endc"] \n]
     lassign [sim::wrdata $dir/$name.txt 1] times values
-    set edges [lmap t [measure::crossings $times $values 0.0 rise] {expr {$t >= 1.5e-9 ? $t : [continue]}}]
+    set edges [measure::crossings $times $values 0.0 rise]
+    set ramp_edges [lmap t $edges {expr {$t >= 1.5e-9 && $t <= $hold + $ramp ? $t : [continue]}}]
     set points {}
-    for {set k 0} {$k + 8 < [llength $edges]} {incr k 4} {
-        set first [lindex $edges $k]
-        set last [lindex $edges $k+8]
+    for {set k 0} {$k + 8 < [llength $ramp_edges]} {incr k 4} {
+        set first [lindex $ramp_edges $k]
+        set last [lindex $ramp_edges $k+8]
         set middle [expr {($first + $last) / 2.0}]
         set share [expr {max(0.0, ($middle - $hold) / $ramp)}]
         lappend points [list [expr {$start + ($end - $start) * $share}] [expr {8.0 / ($last - $first)}]]
@@ -142,8 +144,32 @@ proc tuning_ramp {band start end} {
     if {[llength $points] < 20} {
         error "$name: the oscillator gave [llength $edges] cycles"
     }
-    return $points
+
+    # The varactor follows a ramp of vtune with a lag, which puts the ramp's frequencies below the
+    # held ones. The held end gives the lag as a shift in vtune, and every point is moved back by it.
+    set end_edges [lmap t $edges {expr {$t >= $hold + $ramp + 0.5e-9 ? $t : [continue]}}]
+    if {[llength $end_edges] < 9} {
+        error "$name: [llength $end_edges] cycles in the held end"
+    }
+    set f_end [expr {([llength $end_edges] - 1) / ([lindex $end_edges end] - [lindex $end_edges 0])}]
+    set last [lrange $points end-5 end]
+    lassign [timing::line_fit [lmap p $last {lindex $p 0}] [lmap p $last {lindex $p 1}]] slope intercept
+    if {$slope >= 50e6} {
+        set shift [expr {($f_end - $intercept - $slope * $end) / $slope}]
+        if {$shift < -0.02 || $shift > 0.25} {
+            error "$name: the held end lies [format %.3f $shift] V from the ramp, beyond a lag"
+        }
+        lappend ::ramp_shifts $shift
+    } elseif {[llength $::ramp_shifts]} {
+        set shift [lindex [lsort -real $::ramp_shifts] [expr {[llength $::ramp_shifts] / 2}]]
+        puts "# $name ends where the curve is flat, so it takes the median lag of the earlier ramps"
+    } else {
+        error "$name: the curve is too flat at its end ([format %.0f [expr {$slope / 1e6}]] MHz/V) to read the lag"
+    }
+    return [lmap p $points {list [expr {[lindex $p 0] - $shift}] [lindex $p 1]}]
 }
+
+set ramp_shifts {}
 
 set curves {}
 foreach band [lsort -integer -unique [dict values $chosen]] {
@@ -162,6 +188,9 @@ foreach band [lsort -integer -unique [dict values $chosen]] {
         set low [expr {$middle - 0.4}]
         set high [expr {$middle + 0.4}]
     }
+
+    # every ramp ends above vmid, where the curve is steep enough to read the varactor's lag
+    set high [expr {max($high, $vmid + 0.25)}]
     set low [expr {max($low, 0.3)}]
     set high [expr {min($high, $vcc - 0.3)}]
     set points [tuning_ramp $band $low $high]
@@ -169,7 +198,7 @@ foreach band [lsort -integer -unique [dict values $chosen]] {
     # a second ramp where a lock point lies beyond the first
     set side [covered $points [targets_of $band]]
     if {$side eq "low" && $low > 0.3} {
-        set points [concat [tuning_ramp $band [expr {max($low - 0.6, 0.05)}] $low] $points]
+        set points [concat [tuning_ramp $band [expr {max($low - 0.6, 0.05)}] [expr {$low + 0.2}]] $points]
     } elseif {$side eq "high" && $high < $vcc - 0.3} {
         set points [concat $points [tuning_ramp $band $high [expr {min($high + 0.6, $vcc - 0.05)}]]]
     }
@@ -549,10 +578,10 @@ set log [sim::run filter [join [list \
 set columns [sim::wrdata $dir/filter.txt 4]
 lassign $columns filter_frequencies tune_re tune_im cell_re cell_im
 
-# oscillator impulse sensitivity: 24 differential charge kicks of 1 fC, one every five cycles
-# and a 24th of a cycle later each time, against an unkicked run of the same deck, on the
+# oscillator impulse sensitivity: 16 differential charge kicks of 1 fC, one every five cycles
+# and a 16th of a cycle later each time, against an unkicked run of the same deck, on the
 # 500 MHz band at its lock point with DIV1 on 20 fF stand-ins
-set kicks 24
+set kicks 16
 set kick_current 1e-3
 set kick_charge [expr {$kick_current * 1e-12}]
 set oscillator_period [expr {1.0 / $fvco}]
@@ -712,6 +741,8 @@ puts [format "offset_ps = %.2f" [expr {$offset_lock * 1e12}]]
 puts [format "on_time_ps = %.1f" [expr {$on_time * 1e12}]]
 puts [format "delay_chain_ps = %.1f" [expr {$delay_chain * 1e12}]]
 puts [format "delay_pump_ps = %.1f" [expr {$delay_pump * 1e12}]]
+puts [format "ramp_lag_mv_max = %.1f" [expr {[measure::worst $ramp_shifts max] * 1e3}]]
+puts [format "ramp_lag_mv_min = %.1f" [expr {[measure::worst $ramp_shifts min] * 1e3}]]
 puts [format "charge_fit_error_fc = %.3f" [expr {$lock_charge * 1e15}]]
 puts [format "charge_gain_ua = %.1f" [expr {$gain * 1e6}]]
 

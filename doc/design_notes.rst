@@ -131,3 +131,9 @@ Model bench
   the slope.
 - One deck holding all thirteen stages had not finished after two CPU-minutes, while each stage
   alone takes 0.2 s, so the stages now run one deck each.
+- Tuning curves taken from a ramp of vtune at 0.13 V/ns read 9 to 25 MHz below held runs at the same vtune,
+  while a held run of 10 ns at fast showed no drift of its own (15.7343 to 15.7349 GHz from 1 ns to 9 ns). The
+  varactor lags the ramp, so each ramp now ends with vtune held, and its points are moved back by the shift
+  that the held end shows. The lag is not of first order. After a ramp stops, the frequency jumps within
+  0.25 ns and then creeps up by about 5 MHz/ns for more than a nanosecond, so the shift is only a first
+  correction.

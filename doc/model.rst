@@ -46,10 +46,11 @@ Parameters
      - the shared trim and band search (``search::trim`` at 500 MHz, ``search::band`` at every reference from
        487.5 to 512.5 MHz in steps of 2.5 MHz), on the oscillator loaded by DIV1 and its loads
    * - lock points, Kvco
-     - the oscillator deck of the search on every chosen band, with vtune held for 2 ns and then ramped over
-       8 ns across the band's lock points and at least 0.4 V either side of them. Each eight cycles give one
-       point of frequency against vtune. The lock point is where a quadratic through the points within
-       0.1 V meets 32 fref, and Kvco is its slope there.
+     - the oscillator deck of the search on every chosen band, with vtune held for 2 ns, ramped over 8 ns
+       across the band's lock points and on to at least vmid + 0.25 V, and held for 1.5 ns. Each eight cycles
+       give one point of frequency against vtune. The varactor follows the ramp with a lag, so every point is
+       moved back by the vtune shift that the held end shows (6 to 133 mV). The lock point is where a
+       quadratic through the points within 0.1 V meets 32 fref, and Kvco is its slope there.
    * - Icp
      - mean of the UP and DN currents at vmid, from an operating point of bias, shifters and pump
    * - offset, on-time, charge gain
@@ -64,8 +65,8 @@ Parameters
      - the delay from the oscillator's edge through DIV1, DIV2 to DIV4, the converter and the TSPC stage to
        fb, plus the delay from refb to the pump's up_h
    * - oscillator noise
-     - 24 differential kicks of 1 fC in one transient at 200 steps a cycle, each kick's phase shift measured
-       against an unkicked run of the same deck, and .noise of the tank current at the 24 bias points
+     - 16 differential kicks of 1 fC in one transient at 200 steps a cycle, each kick's phase shift measured
+       against an unkicked run of the same deck, and .noise of the tank current at the 16 bias points
    * - pump noise
      - .noise of the output current with UP and DN both on, from 10 kHz to 100 MHz
    * - edge noise
@@ -151,41 +152,45 @@ Results
      - slow
      - fast
    * - bw_min_mhz, smallest loop bandwidth (limit 2.5)
-     - 2.085
-     - 2.193
-     - 0.838
+     - 2.091
+     - 2.192
+     - 0.752
    * - bw_max_mhz, largest loop bandwidth (limit 6)
-     - 4.815
-     - 4.108
-     - 5.290
+     - 4.814
+     - 4.107
+     - 5.212
    * - pm_min_deg, smallest phase margin (limit 50)
-     - 55.58
-     - 57.73
-     - 31.16
+     - 55.62
+     - 57.72
+     - 28.64
    * - closed-loop -3 dB range (MHz)
-     - 3.18 to 7.96
+     - 3.19 to 7.96
      - 3.40 to 6.87
-     - 1.29 to 8.58
+     - 1.16 to 8.44
    * - jitter_ps, estimated (limit 1.5, stretch 1.0)
-     - 0.359
-     - 0.438
-     - 0.330
+     - 0.358
+     - 0.436
+     - 0.335
    * - vtune_margin_v (limit 0.1)
+     - 0.549
      - 0.576
-     - 0.597
-     - 0.530
+     - 0.413
    * - lock_time_us (limit 20)
-     - 15.30
+     - 15.31
      - 15.32
-     - 15.41
+     - 15.43
    * - acquisition within lock_time_us (us)
-     - 0.244
-     - 0.259
-     - 0.349
+     - 0.252
+     - 0.267
+     - 0.377
    * - Kvco over the lock points (MHz/V)
-     - 155 to 404
+     - 156 to 404
      - 172 to 349
-     - 38 to 435
+     - 32 to 428
+   * - ramp lag in vtune (mV)
+     - 24 to 32
+     - 6 to 25
+     - 34 to 133
    * - Icp at vmid (uA)
      - 292.5
      - 259.7
@@ -201,19 +206,19 @@ Results
    * - R, C1, C2 at vtune (kOhm, pF, pF)
      - 9.02, 17.72, 1.26
      - 10.08, 19.50, 1.37
-     - 8.05, 15.95, 1.15
+     - 8.04, 15.95, 1.15
    * - loop delay, chain and pump (ps)
      - 1287
      - 1851
      - 923
    * - free-running oscillator at 1 MHz, 16 GHz (dBc/Hz)
-     - -100.2
-     - -99.9
-     - -99.2
+     - -100.5
+     - -100.5
+     - -99.8
    * - CPU seconds of the bench
-     - 452
-     - 531
-     - 681
+     - 445
+     - 529
+     - 583
 
 .. list-table:: Jitter by source at the worst lock point, fs rms (same runs, estimates)
    :header-rows: 1
@@ -224,33 +229,33 @@ Results
      - slow
      - fast
    * - oscillator
-     - 94.6
-     - 107.7
-     - 288.7
+     - 91.5
+     - 100.4
+     - 296.1
    * - pump
      - 324.4
      - 391.9
-     - 152.1
+     - 150.3
    * - filter resistor
      - 27.4
      - 30.9
-     - 6.7
+     - 6.1
    * - reference buffer
      - 14.7
      - 22.3
-     - 5.0
+     - 4.9
    * - PFD
      - 77.0
      - 111.3
-     - 24.4
+     - 23.9
    * - level shifters
      - 10.4
      - 16.8
-     - 3.3
+     - 3.2
    * - feedback chain
      - 88.9
      - 111.1
-     - 37.4
+     - 36.5
    * - DIV1 and I/Q buffer
      - 5.7
      - 6.3
@@ -258,7 +263,7 @@ Results
    * - reference at -150 dBc/Hz, apart
      - 46.0
      - 43.1
-     - 23.6
+     - 23.1
 
 The pump leads the jitter at tt and slow, because its pulses last 0.5 to 0.9 ns in lock (the PFD's reset
 delay and the shifters' widening) and its output noise is 24 pA/rtHz white with flicker below 1 MHz at tt.
@@ -268,23 +273,25 @@ Rows not met
 ------------
 
 ``bw_low`` is missed at every corner and ``phase_margin`` at fast. The varactor's tuning curve has a flat
-stretch just below vmid. At fast its slope falls to 40 to 60 MHz/V between about 1.35 and 1.65 V, while it is
-300 to 440 MHz/V below 1.25 V and above vmid. At tt and slow the same stretch gives 155 to 175 MHz/V. The band
-search places about half of the lock points in it, so Kvco spans 38 to 435 MHz/V at fast. A loop bandwidth of
-0.84 MHz then sits near the 1.24 MHz zero of the filter, and the margin falls to 31 degrees. At tt and slow a
-pump current 1.25 times the present one would meet both bandwidth rows (2.52 to 5.85 MHz and 56 degrees at
-tt, 2.67 to 4.99 MHz at slow, from the model with these runs' parameters). At fast no pump current can,
+stretch just below vmid. At fast its slope falls to 30 to 60 MHz/V between about 1.35 and 1.6 V, while it is
+380 to 430 MHz/V below 1.1 V and above vmid. At tt and slow the same stretch gives 155 to 175 MHz/V. The band
+search places about half of the lock points in it, so Kvco spans 32 to 428 MHz/V at fast. A loop bandwidth of
+0.75 MHz then sits below the 1.24 MHz zero of the filter, and the margin falls to 29 degrees. At tt and slow
+a pump current 1.25 times the present one would meet both bandwidth rows (2.53 to 5.85 MHz with 56 degrees
+at tt, 2.67 to 4.99 MHz at slow, from the model with these runs' parameters). At fast no pump current can,
 because the bandwidth window of 2.5 to 6 MHz allows a Kvco spread of about 2.4 to 1. A varactor whose gain
 stays within -25 % and +35 % of 300 MHz/V across 0.6 V to vcc - 0.6 V, for example sections with staggered
 bias so that their C-V steps tile the window, would meet both rows at every corner with the present pump and
 filter.
 
-The frequencies of the ramp run lie about 10 MHz below those of the 4 ns oscillator runs of the search at the
-same vtune, from the oscillator's own drift after start-up, so each lock point carries an uncertainty of
-about 0.1 V in the flat stretch. An earlier run of this bench with three separate oscillator runs a band in
-place of the ramp gave 2.16 MHz at tt and 2.65 MHz at slow, with the same cause at fast.
+The ramp's points are moved back by the shift that its held end shows (6 to 133 mV of vtune, the largest at
+fast). After that the ramp agrees within 5 MHz with held runs near vmid, but near the start of a ramp it
+reads up to 40 MHz high, because the lag has not built up there (compared at fast with held runs of an earlier
+state of this bench). After a ramp stops, the frequency also creeps up by about 5 MHz/ns for more than a
+nanosecond, while a held run shows no drift. The lock points therefore carry an uncertainty of about 0.05 to
+0.1 V. An earlier state of this bench, with three held oscillator runs a band in place of the ramp, gave
+bw_min_mhz of 2.16 at tt and 2.65 at slow and found the same flat stretch at fast.
 
 Each figure comes from the model, fed by the schematic block runs of the model bench at that corner
-(``make sim BENCH=model CORNER=...``, outside signoff, on this release). ``signoff sim signoff/pll.toml model
---corner tt`` gave the same tt figures. No whole sign-off run was made, and the slow and fast figures have
-not been through signoff.
+(``make sim BENCH=model CORNER=...``, outside signoff, on this release). Each corner was run twice on the
+same code and gave the same figures. No whole sign-off run was made.
