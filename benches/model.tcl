@@ -145,8 +145,8 @@ proc tuning_ramp {band start end} {
         error "$name: the oscillator gave [llength $edges] cycles"
     }
 
-    # The varactor follows a ramp of vtune with a lag, which puts the ramp's frequencies below the
-    # held ones. The held end gives the lag as a shift in vtune, and every point is moved back by it.
+    # the varactor follows a ramp of vtune with a lag, which puts the ramp's frequencies below the
+    # held ones. the held end gives the lag as a shift in vtune, and every point is moved back by it.
     set end_edges [lmap t $edges {expr {$t >= $hold + $ramp + 0.5e-9 ? $t : [continue]}}]
     if {[llength $end_edges] < 9} {
         error "$name: [llength $end_edges] cycles in the held end"
@@ -222,7 +222,7 @@ if {$vlock eq ""} {
 }
 
 # pump with the chip's edges: the reference buffer and the feedback TSPC stage drive the PFD,
-# then the shifters and the pump into vtune held at vmid. The bias is enabled at 3.3 V and every
+# then the shifters and the pump into vtune held at vmid. the bias is enabled at 3.3 V and every
 # node has a 100 MOhm shunt, because the operating point of bias and shifters does not converge
 # otherwise.
 proc pump_core {} {
@@ -332,7 +332,7 @@ if {$first_error eq ""} {
 set align [expr {-$first_error}]
 
 # charge against offset after eight cycles of warm-up, since the pump's charge settles from its
-# operating point over about five cycles. A cycle counts once its offset has held for two cycles.
+# operating point over about five cycles. a cycle counts once its offset has held for two cycles.
 set sequence [lrepeat 8 0.0]
 foreach offset {-20 20} {
     lappend sequence {*}[lrepeat 4 [expr {$offset * 1e-12}]]
@@ -550,7 +550,7 @@ lappend edges [stage_edge $wave {iqbuf output iqbuf {vcc 0 ip in vbn bip bin} {b
     [expr {$t_buffer - 1e-12}] [direction_at $times $buffer_values $t_buffer] $chain_constants]
 
 # impedance at vtune: the filter with the pump's output (off) and the muted oscillator's
-# tuning port, and the filter cell alone. A 1 MH choke holds each node's DC level.
+# tuning port, and the filter cell alone. a 1 MH choke holds each node's DC level.
 set vcontrol $vcc
 set log [sim::run filter [join [list \
     ".include $coil" \
