@@ -294,4 +294,5 @@ bw_min_mhz of 2.16 at tt and 2.65 at slow and found the same flat stretch at fas
 
 Each figure comes from the model, fed by the schematic block runs of the model bench at that corner
 (``make sim BENCH=model CORNER=...``, outside signoff, on this release). Each corner was run twice on the
-same code and gave the same figures. No whole sign-off run was made.
+same code and gave the same figures, and ``signoff sim signoff/pll.toml model --corner tt`` gave the same tt
+figures. No whole sign-off run was made, and slow and fast have not been run through signoff.
