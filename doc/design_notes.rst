@@ -155,3 +155,27 @@ come from the lockwin and vtwin benches run by signoff sim on the schematics.
 - The tuning window comparator first tied its ladder centre to vmid. The bias cell's vmid moves with mismatch
   (31 mV sigma over 5 samples at tt), which gave both thresholds a sigma of 13 to 14 mV. With the ladder on
   vcc alone the sigma is 4 to 5 mV.
+
+Model bench
+-----------
+
+- The pump's net charge was first integrated over fixed windows of one reference period from a quarter
+  period before each reference edge. The pulses at up_h start 0.83 ns after refb at tt and last about
+  0.67 ns, so the window cut every pulse and the charge did not rise with the feedback's lag. Each cycle's
+  charge is now taken over one period from 0.4 ns before its first switch edge.
+- The pump's charge per cycle falls from 310 fC to under 5 fC over its first six cycles after the operating
+  point, far more than the 8 fC that 20 ps of lag moves it. The sweep now runs eight cycles at zero lag before
+  the offsets move, and a cycle counts only when its lag has held for two cycles.
+- The edge current of a CML divider taken from the operating point with its ports held at the crossing was
+  5 to 50 uA, because the master latch, which is not a port, settles to its balanced point there. That put
+  1 ps of jitter on each divider. The drive current is now the current into the load, read through a 0 V
+  source in the transient, plus the stage's own output capacitance from an AC run at the held point times
+  the slope.
+- One deck holding all thirteen stages had not finished after two CPU-minutes, while each stage
+  alone takes 0.2 s, so the stages now run one deck each.
+- Tuning curves taken from a ramp of vtune at 0.13 V/ns read 9 to 25 MHz below held runs at the same vtune,
+  while a held run of 10 ns at fast showed no drift of its own (15.7343 to 15.7349 GHz from 1 ns to 9 ns). The
+  varactor lags the ramp, so each ramp now ends with vtune held, and its points are moved back by the shift
+  that the held end shows. The lag is not of first order. After a ramp stops, the frequency jumps within
+  0.25 ns and then creeps up by about 5 MHz/ns for more than a nanosecond, so the shift is only a first
+  correction.
