@@ -129,92 +129,164 @@ C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R7 w=5e-6 l=4e-6 b=0 m=1 model=rppd bo
 C {lab_pin.sym} 2000 570 0 0 {name=l65 lab=eon}
 C {lab_pin.sym} 2000 630 0 0 {name=l66 lab=gnd}
 T {matches R6} 2040 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C50 model=cap_cmim w=8.09e-6 l=8.09e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l67 lab=tp}
-C {lab_pin.sym} 0 930 0 0 {name=l68 lab=vphi}
-T {varactor coupling 98 fF: about 3x varactor max} 40 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=M50 l=1u w=6.35u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 870 0 0 {name=l69 lab=vphi}
-C {lab_pin.sym} 420 930 0 0 {name=l70 lab=vphi}
-C {lab_pin.sym} 380 900 0 0 {name=l71 lab=vtune}
-C {lab_pin.sym} 420 900 0 0 {name=l72 lab=vphi}
-T {varactor slice: Kvco 300 MHz/V at 16 GHz with its pair} 440 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C50 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l223 lab=tp}
+C {lab_pin.sym} 0 930 0 0 {name=l224 lab=wellp1}
+T {varactor coupling 63 fF: about 3x varactor max} 40 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=M50 l=1u w=4.0u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 0 {name=l225 lab=wellp1}
+C {lab_pin.sym} 420 930 0 0 {name=l226 lab=wellp1}
+C {lab_pin.sym} 380 900 0 0 {name=l227 lab=vtune}
+C {lab_pin.sym} 420 900 0 0 {name=l228 lab=wellp1}
+T {outer slice: 4 um holds Kvco out to vmid +-0.6 V} 440 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=R50 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {lab_pin.sym} 800 870 0 0 {name=l73 lab=whi}
-C {lab_pin.sym} 800 930 0 0 {name=l74 lab=vphi}
+C {lab_pin.sym} 800 870 0 0 {name=l229 lab=tap1}
+C {lab_pin.sym} 800 930 0 0 {name=l230 lab=wellp1}
 T {well feed: >100x coupling reactance} 840 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=C51 model=cap_cmim w=8.09e-6 l=8.09e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1020 0 0 {name=l75 lab=tn}
-C {lab_pin.sym} 0 1080 0 0 {name=l76 lab=vnhi}
-T {matches C50} 40 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1050 0 0 {name=M51 l=1u w=6.35u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1020 0 0 {name=l77 lab=vnhi}
-C {lab_pin.sym} 420 1080 0 0 {name=l78 lab=vnhi}
-C {lab_pin.sym} 380 1050 0 0 {name=l79 lab=vtune}
-C {lab_pin.sym} 420 1050 0 0 {name=l80 lab=vnhi}
-T {matches M50} 440 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1050 0 0 {name=R51 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {lab_pin.sym} 800 1020 0 0 {name=l81 lab=whi}
-C {lab_pin.sym} 800 1080 0 0 {name=l82 lab=vnhi}
+C {sg13g2_pr/cap_cmim.sym} 2400 900 0 0 {name=C51 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 870 0 0 {name=l231 lab=tn}
+C {lab_pin.sym} 2400 930 0 0 {name=l232 lab=welln1}
+T {matches C50} 2440 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 900 0 0 {name=M51 l=1u w=4.0u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 870 0 0 {name=l233 lab=welln1}
+C {lab_pin.sym} 2820 930 0 0 {name=l234 lab=welln1}
+C {lab_pin.sym} 2780 900 0 0 {name=l235 lab=vtune}
+C {lab_pin.sym} 2820 900 0 0 {name=l236 lab=welln1}
+T {matches M50} 2840 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 900 0 0 {name=R51 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 3200 870 0 0 {name=l237 lab=tap1}
+C {lab_pin.sym} 3200 930 0 0 {name=l238 lab=welln1}
+T {matches R50} 3240 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=C52 model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1020 0 0 {name=l239 lab=tp}
+C {lab_pin.sym} 0 1080 0 0 {name=l240 lab=wellp2}
+T {varactor coupling 58 fF: about 3x varactor max} 40 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1050 0 0 {name=M52 l=1u w=3.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1020 0 0 {name=l241 lab=wellp2}
+C {lab_pin.sym} 420 1080 0 0 {name=l242 lab=wellp2}
+C {lab_pin.sym} 380 1050 0 0 {name=l243 lab=vtune}
+C {lab_pin.sym} 420 1050 0 0 {name=l244 lab=wellp2}
+T {inner slice: four a side give 300 MHz/V at 16 GHz} 440 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1050 0 0 {name=R52 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 800 1020 0 0 {name=l245 lab=tap2}
+C {lab_pin.sym} 800 1080 0 0 {name=l246 lab=wellp2}
 T {matches R50} 840 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C52 model=cap_cmim w=8.09e-6 l=8.09e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l83 lab=tp}
-C {lab_pin.sym} 0 1230 0 0 {name=l84 lab=vplo}
-T {matches C50} 40 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=M52 l=1u w=6.35u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1170 0 0 {name=l85 lab=vplo}
-C {lab_pin.sym} 420 1230 0 0 {name=l86 lab=vplo}
-C {lab_pin.sym} 380 1200 0 0 {name=l87 lab=vtune}
-C {lab_pin.sym} 420 1200 0 0 {name=l88 lab=vplo}
-T {matches M50} 440 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R52 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 0 {name=l89 lab=wlo}
-C {lab_pin.sym} 800 1230 0 0 {name=l90 lab=vplo}
+C {sg13g2_pr/cap_cmim.sym} 2400 1050 0 0 {name=C53 model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1020 0 0 {name=l247 lab=tn}
+C {lab_pin.sym} 2400 1080 0 0 {name=l248 lab=welln2}
+T {matches C52} 2440 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1050 0 0 {name=M53 l=1u w=3.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1020 0 0 {name=l249 lab=welln2}
+C {lab_pin.sym} 2820 1080 0 0 {name=l250 lab=welln2}
+C {lab_pin.sym} 2780 1050 0 0 {name=l251 lab=vtune}
+C {lab_pin.sym} 2820 1050 0 0 {name=l252 lab=welln2}
+T {matches M52} 2840 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 1050 0 0 {name=R53 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 3200 1020 0 0 {name=l253 lab=tap2}
+C {lab_pin.sym} 3200 1080 0 0 {name=l254 lab=welln2}
+T {matches R50} 3240 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C54 model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l255 lab=tp}
+C {lab_pin.sym} 0 1230 0 0 {name=l256 lab=wellp3}
+T {matches C52} 40 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=M54 l=1u w=3.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 0 {name=l257 lab=wellp3}
+C {lab_pin.sym} 420 1230 0 0 {name=l258 lab=wellp3}
+C {lab_pin.sym} 380 1200 0 0 {name=l259 lab=vtune}
+C {lab_pin.sym} 420 1200 0 0 {name=l260 lab=wellp3}
+T {matches M52} 440 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1200 0 0 {name=R54 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 0 {name=l261 lab=tap3}
+C {lab_pin.sym} 800 1230 0 0 {name=l262 lab=wellp3}
 T {matches R50} 840 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1350 0 0 {name=C53 model=cap_cmim w=8.09e-6 l=8.09e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1320 0 0 {name=l91 lab=tn}
-C {lab_pin.sym} 0 1380 0 0 {name=l92 lab=vnlo}
+C {sg13g2_pr/cap_cmim.sym} 2400 1200 0 0 {name=C55 model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1170 0 0 {name=l263 lab=tn}
+C {lab_pin.sym} 2400 1230 0 0 {name=l264 lab=welln3}
+T {matches C52} 2440 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1200 0 0 {name=M55 l=1u w=3.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1170 0 0 {name=l265 lab=welln3}
+C {lab_pin.sym} 2820 1230 0 0 {name=l266 lab=welln3}
+C {lab_pin.sym} 2780 1200 0 0 {name=l267 lab=vtune}
+C {lab_pin.sym} 2820 1200 0 0 {name=l268 lab=welln3}
+T {matches M52} 2840 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 1200 0 0 {name=R55 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 3200 1170 0 0 {name=l269 lab=tap3}
+C {lab_pin.sym} 3200 1230 0 0 {name=l270 lab=welln3}
+T {matches R50} 3240 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1350 0 0 {name=C56 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1320 0 0 {name=l271 lab=tp}
+C {lab_pin.sym} 0 1380 0 0 {name=l272 lab=wellp4}
 T {matches C50} 40 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1350 0 0 {name=M53 l=1u w=6.35u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1320 0 0 {name=l93 lab=vnlo}
-C {lab_pin.sym} 420 1380 0 0 {name=l94 lab=vnlo}
-C {lab_pin.sym} 380 1350 0 0 {name=l95 lab=vtune}
-C {lab_pin.sym} 420 1350 0 0 {name=l96 lab=vnlo}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1350 0 0 {name=M56 l=1u w=4.0u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1320 0 0 {name=l273 lab=wellp4}
+C {lab_pin.sym} 420 1380 0 0 {name=l274 lab=wellp4}
+C {lab_pin.sym} 380 1350 0 0 {name=l275 lab=vtune}
+C {lab_pin.sym} 420 1350 0 0 {name=l276 lab=wellp4}
 T {matches M50} 440 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 1350 0 0 {name=R53 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {lab_pin.sym} 800 1320 0 0 {name=l97 lab=wlo}
-C {lab_pin.sym} 800 1380 0 0 {name=l98 lab=vnlo}
+C {sg13g2_pr/rppd.sym} 800 1350 0 0 {name=R56 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 800 1320 0 0 {name=l277 lab=tap4}
+C {lab_pin.sym} 800 1380 0 0 {name=l278 lab=wellp4}
 T {matches R50} 840 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 0 {name=l99 lab=vfol}
-C {lab_pin.sym} 1220 930 0 0 {name=l100 lab=gnd}
-C {lab_pin.sym} 1180 900 0 0 {name=l101 lab=vmid}
-C {lab_pin.sym} 1220 900 0 0 {name=l102 lab=vfol}
-T {replica follower: vmid + |vgs| tracks the varactor threshold} 1240 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 900 0 0 {name=R10 w=0.5e-6 l=53e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {lab_pin.sym} 1600 870 0 0 {name=l103 lab=vcc}
-C {lab_pin.sym} 1600 930 0 0 {name=l104 lab=vfol}
-T {follower load: about 20 uA} 1640 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 900 0 0 {name=R20 w=0.5e-6 l=36e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {lab_pin.sym} 2000 870 0 0 {name=l105 lab=vfol}
-C {lab_pin.sym} 2000 930 0 0 {name=l106 lab=whi}
-T {well taps: slices 1 V apart, steps centred on vmid} 2040 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 900 0 0 {name=R21 w=0.5e-6 l=179e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {lab_pin.sym} 2400 870 0 0 {name=l107 lab=whi}
-C {lab_pin.sym} 2400 930 0 0 {name=l108 lab=wlo}
-T {well tap spacing} 2440 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 900 0 0 {name=R22 w=0.5e-6 l=270e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {lab_pin.sym} 2800 870 0 0 {name=l109 lab=wlo}
-C {lab_pin.sym} 2800 930 0 0 {name=l110 lab=gnd}
-T {well tap bottom} 2840 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 900 0 0 {name=C7 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 870 0 0 {name=l111 lab=whi}
-C {lab_pin.sym} 3200 930 0 0 {name=l112 lab=gnd}
-T {well bias bypass 216 fF} 3240 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 1050 0 0 {name=C8 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 1020 0 0 {name=l113 lab=wlo}
-C {lab_pin.sym} 3200 1080 0 0 {name=l114 lab=gnd}
-T {well bias bypass 216 fF} 3240 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 1350 0 0 {name=C57 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1320 0 0 {name=l279 lab=tn}
+C {lab_pin.sym} 2400 1380 0 0 {name=l280 lab=welln4}
+T {matches C50} 2440 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1350 0 0 {name=M57 l=1u w=4.0u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1320 0 0 {name=l281 lab=welln4}
+C {lab_pin.sym} 2820 1380 0 0 {name=l282 lab=welln4}
+C {lab_pin.sym} 2780 1350 0 0 {name=l283 lab=vtune}
+C {lab_pin.sym} 2820 1350 0 0 {name=l284 lab=welln4}
+T {matches M50} 2840 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 1350 0 0 {name=R57 w=0.5e-6 l=40e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 3200 1320 0 0 {name=l285 lab=tap4}
+C {lab_pin.sym} 3200 1380 0 0 {name=l286 lab=welln4}
+T {matches R50} 3240 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=M7 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l287 lab=vfol}
+C {lab_pin.sym} 20 1530 0 0 {name=l288 lab=gnd}
+C {lab_pin.sym} -20 1500 0 0 {name=l289 lab=vmid}
+C {lab_pin.sym} 20 1500 0 0 {name=l290 lab=vfol}
+T {replica follower: tracks the varactor threshold, l=2u lifts vfol 0.3 V for the top tap} 40 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1500 0 0 {name=R10 w=0.5e-6 l=24e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 400 1470 0 0 {name=l291 lab=vcc}
+C {lab_pin.sym} 400 1530 0 0 {name=l292 lab=vfol}
+T {follower load: 22 uA at tt} 440 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1500 0 0 {name=R20 w=0.5e-6 l=45e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 800 1470 0 0 {name=l293 lab=vfol}
+C {lab_pin.sym} 800 1530 0 0 {name=l294 lab=tap1}
+T {well taps 0.42 V apart about vmid + 0.6 V: steps spread evenly over vmid +-0.6 V} 840 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1500 0 0 {name=R21 w=0.5e-6 l=125e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 1200 1470 0 0 {name=l295 lab=tap1}
+C {lab_pin.sym} 1200 1530 0 0 {name=l296 lab=tap2}
+T {well tap spacing} 1240 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=R22 w=0.5e-6 l=125e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 1600 1470 0 0 {name=l297 lab=tap2}
+C {lab_pin.sym} 1600 1530 0 0 {name=l298 lab=tap3}
+T {well tap spacing} 1640 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1500 0 0 {name=R23 w=0.5e-6 l=125e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2000 1470 0 0 {name=l299 lab=tap3}
+C {lab_pin.sym} 2000 1530 0 0 {name=l300 lab=tap4}
+T {well tap spacing} 2040 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1500 0 0 {name=R24 w=0.5e-6 l=481e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2400 1470 0 0 {name=l301 lab=tap4}
+C {lab_pin.sym} 2400 1530 0 0 {name=l302 lab=gnd}
+T {well tap bottom: 6.6 uA ladder} 2440 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 1500 0 0 {name=C5 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 1470 0 0 {name=l303 lab=tap1}
+C {lab_pin.sym} 2800 1530 0 0 {name=l304 lab=gnd}
+T {well bias bypass 216 fF} 2840 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 1500 0 0 {name=C6 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 1470 0 0 {name=l305 lab=tap2}
+C {lab_pin.sym} 3200 1530 0 0 {name=l306 lab=gnd}
+T {well bias bypass 216 fF} 3240 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 1500 0 0 {name=C7 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 1470 0 0 {name=l307 lab=tap3}
+C {lab_pin.sym} 3600 1530 0 0 {name=l308 lab=gnd}
+T {well bias bypass 216 fF} 3640 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 1500 0 0 {name=C8 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 4000 1470 0 0 {name=l309 lab=tap4}
+C {lab_pin.sym} 4000 1530 0 0 {name=l310 lab=gnd}
+T {well bias bypass 216 fF} 4040 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l115 lab=vcc}
 C {lab_pin.sym} 20 1830 0 0 {name=l116 lab=b0n}
@@ -383,14 +455,6 @@ C {sg13g2_pr/cap_cpara.sym} 2000 3300 0 0 {name=C35 model=cparasitic C=3f spicep
 C {lab_pin.sym} 2000 3270 0 0 {name=l209 lab=bn}
 C {lab_pin.sym} 2000 3330 0 0 {name=l210 lab=gnd}
 T {base wire} 2040 3230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 3300 0 0 {name=C36 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2400 3270 0 0 {name=l211 lab=whi}
-C {lab_pin.sym} 2400 3330 0 0 {name=l212 lab=gnd}
-T {well bias line} 2440 3230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 3300 0 0 {name=C37 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2800 3270 0 0 {name=l213 lab=wlo}
-C {lab_pin.sym} 2800 3330 0 0 {name=l214 lab=gnd}
-T {well bias line} 2840 3230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3200 3300 0 0 {name=C38 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 3200 3270 0 0 {name=l215 lab=vtune}
 C {lab_pin.sym} 3200 3330 0 0 {name=l216 lab=gnd}
@@ -407,3 +471,19 @@ C {sg13g2_pr/cap_cpara.sym} 4400 3300 0 0 {name=C41 model=cparasitic C=3f spicep
 C {lab_pin.sym} 4400 3270 0 0 {name=l221 lab=vfol}
 C {lab_pin.sym} 4400 3330 0 0 {name=l222 lab=gnd}
 T {bias line} 4440 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 4800 3300 0 0 {name=C36 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 4800 3270 0 0 {name=l311 lab=tap1}
+C {lab_pin.sym} 4800 3330 0 0 {name=l312 lab=gnd}
+T {well bias line} 4840 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5200 3300 0 0 {name=C37 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5200 3270 0 0 {name=l313 lab=tap2}
+C {lab_pin.sym} 5200 3330 0 0 {name=l314 lab=gnd}
+T {well bias line} 5240 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 5600 3300 0 0 {name=C42 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 5600 3270 0 0 {name=l315 lab=tap3}
+C {lab_pin.sym} 5600 3330 0 0 {name=l316 lab=gnd}
+T {well bias line} 5640 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6000 3300 0 0 {name=C43 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 6000 3270 0 0 {name=l317 lab=tap4}
+C {lab_pin.sym} 6000 3330 0 0 {name=l318 lab=gnd}
+T {well bias line} 6040 3230 0 0 0.2 0.2 {}
