@@ -63,6 +63,47 @@ Oscillator
   stopped. Twelve unit tails, a 4.3 kOhm feed and 84 fF coupling fixed it.
 - The first cut ran at 23 GHz, and wider bank switches were needed to keep the swing at code 0.
 
+Varactor
+--------
+
+The first varactor network had two slices a side with their wells fed 1 V apart, so its summed C-V had a flat
+stretch just below vmid. Lock points lie within about 0.5 V of vmid, so many of them fell on that stretch,
+where the oscillator gain dropped far below the 300 MHz/V plan. The network now has four smaller slices a side
+on well taps 0.42 V apart, from 0.03 V below to 1.23 V above vmid at tt, which spreads their steps evenly over
+vmid +-0.6 V. The outer slices are 4 um wide and the inner ones 3.6 um, which lifts the gain near vmid +-0.6
+V. The top tap lies 1.23 V above vmid, so the replica follower is 2 um long to lift vfol by 0.3 V. Its load
+resistor is shorter and the ladder longer (6.6 uA at tt), which leaves 11 uA in the follower at slow.
+
+The gain is taken as the local slope of the frequency over vtune in 0.1 V steps. It was measured in scratch
+transient decks of the oscillator with its coil and 40 fF loads, with vbn and vmid taken from the bias cell's
+operating point. At the band the search chose, the first network gave 118 to 427 MHz/V at tt (band 8), 204 to
+366 MHz/V at slow (band 11) and 58 to 507 MHz/V at fast (band 4) over vmid +-0.6 V. The present network was
+measured at every band whose frequency at vmid lies within 135 MHz of 15.6 to 16.4 GHz.
+
+.. list-table:: Oscillator gain of the present network (MHz/V, schematic, scratch transient decks)
+   :header-rows: 1
+
+   * - Corner
+     - Bands
+     - vmid +-0.5 V
+     - vmid +-0.6 V
+   * - tt
+     - 6 to 11
+     - 271 to 383
+     - 271 to 383
+   * - slow
+     - 10 to 14
+     - 286 to 360
+     - 249 to 360
+   * - fast
+     - 2 to 7
+     - 278 to 383
+     - 278 to 383
+
+The vco bench gives 297 to 359 MHz/V at tt, 301 to 356 MHz/V at slow and 301 to 352 MHz/V at fast over the
+bands it counts as selectable, with the band edges and overlap still met (runs of the vco bench by signoff
+sim on the schematic).
+
 First divider and its load DAC
 ------------------------------
 
