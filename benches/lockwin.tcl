@@ -104,7 +104,13 @@ proc scan {name phase_list} {
         error "$name: [llength $pulses] pulses in $cycles cycles"
     }
     set t_set [detect::first_rise $times $late $level [expr {$start - 0.5e-9}]]
-    return [list [detect::widths $pulses] [detect::setting_pulse $pulses $t_set] [expr {-1e6 * $iwin}]]
+    set widths [detect::widths $pulses]
+
+    # late set by the first pulse, at the lock offset: the window lies below the in-lock pulse
+    if {[lindex $pulses 0 1] < $t_set && ([llength $pulses] < 2 || [lindex $pulses 1 1] >= $t_set)} {
+        return [list $widths 0 [expr {-1e6 * $iwin}]]
+    }
+    return [list $widths [detect::setting_pulse $pulses $t_set] [expr {-1e6 * $iwin}]]
 }
 
 # a coarse scan brackets the threshold and a fine one resolves it, each from lock cycles
@@ -115,25 +121,34 @@ foreach {side sign} {up 1 dn -1} {
     }
     set phase_list [phases $sign $lock_cycles $steps]
     lassign [scan lockwin_${side}_coarse $phase_list] widths k current_coarse
-    set late_in_lock($side) [expr {$k < $lock_cycles}]
-    set lock_pulse($side) [measure::worst [lrange $widths 1 $lock_cycles-1] max]
-
-    set low [expr {abs([lindex $phase_list $k-1])}]
-    set steps {}
-    set high [expr {$low + $coarse_step + 2 * $fine_step}]
-    for {set phase $low} {$phase <= $high + $fine_step / 2} {set phase [expr {$phase + $fine_step}]} {
-        lappend steps $phase
-    }
-    set fine_lock 4
-    set phase_list [phases $sign $fine_lock $steps]
-    lassign [scan lockwin_${side}_fine $phase_list] widths k current_fine
-    if {$k < $fine_lock} {
+    if {$k == 0} {
+        # the first pulse's width bounds the window from above
         set late_in_lock($side) 1
-        set k $fine_lock
+        set lock_pulse($side) [lindex $widths 0]
+        set window($side) [lindex $widths 0]
+        set detect($side) 0.0
+        set current($side) $current_coarse
+    } else {
+        set late_in_lock($side) [expr {$k < $lock_cycles}]
+        set lock_pulse($side) [measure::worst [lrange $widths 1 $lock_cycles-1] max]
+
+        set low [expr {abs([lindex $phase_list $k-1])}]
+        set steps {}
+        set high [expr {$low + $coarse_step + 2 * $fine_step}]
+        for {set phase $low} {$phase <= $high + $fine_step / 2} {set phase [expr {$phase + $fine_step}]} {
+            lappend steps $phase
+        }
+        set fine_lock 4
+        set phase_list [phases $sign $fine_lock $steps]
+        lassign [scan lockwin_${side}_fine $phase_list] widths k current_fine
+        if {$k < $fine_lock} {
+            set late_in_lock($side) 1
+            set k $fine_lock
+        }
+        set window($side) [expr {([lindex $widths $k-1] + [lindex $widths $k]) / 2.0}]
+        set detect($side) [expr {abs([lindex $phase_list $k-1] + [lindex $phase_list $k]) / 2.0}]
+        set current($side) [expr {max($current_coarse, $current_fine)}]
     }
-    set window($side) [expr {([lindex $widths $k-1] + [lindex $widths $k]) / 2.0}]
-    set detect($side) [expr {abs([lindex $phase_list $k-1] + [lindex $phase_list $k]) / 2.0}]
-    set current($side) [expr {max($current_coarse, $current_fine)}]
 
     puts [format "window_%s_ps = %.1f" $side [expr {$window($side) * 1e12}]]
     puts [format "detect_%s_ps = %.1f" $side [expr {$detect($side) * 1e12}]]
