@@ -2,6 +2,7 @@
 namespace eval blocks {
     variable source_ohm 50
     variable kick "pulse(0 1m 10p 10p 10p 50p)"
+    variable bit_ohm 1k
 }
 
 # DIV1 input common mode, the oscillator's emitter followers
@@ -20,14 +21,52 @@ proc blocks::bit_sources {prefix value width {high "{vdd}"}} {
 }
 
 # DIV1 loads: DIV2 and an iqbuf on I, the dummy cmldiv2 and an iqbuf on Q
-proc blocks::div1_loads {} {
+proc blocks::div1_loads {{buffer_supply vcc}} {
     return [join [list \
         "xdiv2 vcc 0 ip in vbn d2p d2n cmldiv2" \
         "cdiv3p d2p 0 10f" "cdiv3n d2n 0 10f" \
         "xdummy vcc 0 qp qn vbn dummyp dummyn cmldiv2" \
-        "xbufi vcc 0 ip in vbn bip bin iqbuf" \
-        "xbufq vcc 0 qp qn vbn bqp bqn iqbuf" \
+        "xbufi $buffer_supply 0 ip in vbn bip bin iqbuf" \
+        "xbufq $buffer_supply 0 qp qn vbn bqp bqn iqbuf" \
         "csip bip 0 150f" "csin bin 0 150f" "csqp bqp 0 150f" "csqn bqn 0 150f"] \n]
+}
+
+# control bits that follow a deck parameter, each through the driving gate's output resistance
+proc blocks::parameter_bits {prefix parameter width} {
+    variable bit_ohm
+    set lines {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        set weight [expr {1 << $bit}]
+        lappend lines "v${prefix}s$bit ${prefix}s$bit 0\
+            {vdd*(floor($parameter/$weight)-2*floor($parameter/[expr {2 * $weight}]))}"
+        lappend lines "r${prefix}$bit ${prefix}s$bit $prefix$bit $bit_ohm"
+    }
+    return [join $lines \n]
+}
+
+# Oscillator with its coil and bias driving DIV1 and its loads, as on the chip. The deck sets
+# the parameters code, band, mute (1 mutes), vco_kick and div1_kick. vtune is held at vmid
+# through the hold switch's resistance. The DIV1 kick starts the free-running divider while
+# the oscillator is muted, and the oscillator kick starts the tank.
+proc blocks::oscillator_div1_text {{buffer_supply vcc}} {
+    variable bit_ohm
+    return [join [list \
+        ".include [file join [pwd] spice coil.sp]" \
+        "vcc vcc 0 {vdd}" \
+        "ven en 0 {vdd}" \
+        "xbias vcc 0 en vbn vcc vmid bias" \
+        [parameter_bits d code 6] \
+        [parameter_bits b band 4] \
+        "vmutes mutes 0 {vdd*mute}" \
+        "rmute mutes mute $bit_ohm" \
+        "rtune vmid vtune 1k" \
+        "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn inp inn vco" \
+        "xcoil tp tn vcc 0 coil" \
+        "ivcokick tp 0 pulse(0 {vco_kick} 0 10p 10p 20p 1)" \
+        "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
+        "xdiv vcc 0 inp inn vg vbn ip in qp qn div2iq" \
+        "idivkick 0 ip pulse(0 {div1_kick} 10p 10p 10p 50p)" \
+        [div1_loads $buffer_supply]] \n]
 }
 
 # bias, load DAC and DIV1 with its loads; DIV1 and the DAC have supplies of their own so
@@ -59,8 +98,9 @@ proc blocks::after_time {times values t0} {
 }
 
 # free-running DIV1 with the oscillator muted: both inputs at the common mode through the
-# source resistance, and a 50 ps current kick to start it; fso = 2 x output frequency
-proc blocks::fso {code} {
+# source resistance, and a 50 ps current kick to start it; fso = 2 x output frequency.
+# fso_point also gives the load-gate voltage vg over the same window.
+proc blocks::fso_point {code} {
     variable source_ohm
     variable kick
     set wave [file join [sim::workdir] fso_$code.txt]
@@ -71,15 +111,21 @@ proc blocks::fso {code} {
         "ikick 0 ip $kick" \
         ".control" \
         "tran 1.5p 3n 0 1.5p" \
-        "wrdata $wave v(ip)-v(in)" \
+        "wrdata $wave v(ip)-v(in) v(vg)" \
         ".endc"] \n]
     sim::run fso_$code $body
-    lassign [sim::wrdata $wave 1] times values
+    lassign [sim::wrdata $wave 2] times values gate
+    lassign [after_time $times $gate 1e-9] - gate
+    set vg [expr {[tcl::mathop::+ {*}$gate] / [llength $gate]}]
     lassign [after_time $times $values 1e-9] times values
     if {[catch {measure::frequency $times $values 0.0} fout]} {
-        return 0.0
+        return [list 0.0 $vg]
     }
-    return [expr {2.0 * $fout}]
+    return [list [expr {2.0 * $fout}] $vg]
+}
+
+proc blocks::fso {code} {
+    return [lindex [fso_point $code] 0]
 }
 
 # oscillator with its coil, bias and DIV1 load; vtune is tied to vmid as the hold switch
@@ -116,4 +162,217 @@ proc blocks::fvco {band dac {vtune ""}} {
     lassign [sim::wrdata $wave 1] times values
     lassign [after_time $times $values 2e-9] times values
     return [measure::frequency $times $values 0.0]
+}
+
+# nutmeg lines that set RESULT to the mean frequency of the rising zero crossings of
+# EXPRESSION after SKIP, or 0 with fewer than three crossings
+proc blocks::frequency_lines {expression skip result} {
+    return [join [list \
+        "let $result = 0" \
+        "let d = $expression" \
+        "let last = length(d) - 1" \
+        "let prev = length(d) - 2" \
+        "let d0 = d\[0,\$&prev\]" \
+        "let d1 = d\[1,\$&last\]" \
+        "let t0 = time\[0,\$&prev\]" \
+        "let t1 = time\[1,\$&last\]" \
+        "let edge = (d0 lt 0) and (d1 ge 0) and (t1 gt $skip)" \
+        "let cross = t0 + (t1 - t0) * (0 - d0) / (d1 - d0 + 1 - edge)" \
+        "let edges = mean(edge) * length(edge)" \
+        "if edges ge 3" \
+        "  let $result = (edges - 1) / (vecmax(cross * edge) - vecmin(cross * edge + 1 - edge))" \
+        "end"] \n]
+}
+
+# Divider trim with the oscillator muted, then the bank search with it running at the trimmed
+# code, both in nutmeg so that they share the run's mismatch sample. They follow search::trim
+# and search::band step for step, and print every count they read (trim_step, band_step, each
+# followed by its frequency) for the bench to check against those procedures.
+namespace eval blocks {
+    variable trim_step 2.5e-12
+    variable trim_stop 3.0e-9
+    variable trim_skip 1.0e-9
+    variable band_step 1.25e-12
+    variable band_stop 2.5e-9
+    variable band_skip 1.5e-9
+}
+
+proc blocks::calibration_control {fref} {
+    variable trim_step
+    variable trim_stop
+    variable trim_skip
+    variable band_step
+    variable band_stop
+    variable band_skip
+    set trim_window $search::trim_step_window
+    set trim_final $search::trim_final_window
+    set band_window $search::band_step_window
+    set band_final $search::band_final_window
+    set trim_bits $search::trim_bits
+    set band_bits $search::band_bits
+    set band_top [expr {(1 << $band_bits) - 1}]
+
+    set lines [list \
+        "set numdgt=12" \
+        "let fref = $fref" \
+        "let fband = vector([expr {$band_top + 1}]) * 0 - 1" \
+        "let fso = 0" \
+        "let fosc = 0" \
+        "let fout = 0" \
+        "let count = 0" \
+        "let trial = 0" \
+        "let trim_count = 0" \
+        "let band = 0" \
+        "let chosen_count = 0" \
+        "let neighbour = 0" \
+        "let kept = 0" \
+        "let kept_count = 0" \
+        "let stage = 0" \
+        "" \
+        "* divider trim, top bit first, then code 0 if every bit was cleared" \
+        "alterparam mute = 1" \
+        "alterparam vco_kick = 0" \
+        "alterparam div1_kick = 1m" \
+        "let code = 0" \
+        "let code_fso = 0" \
+        "let bit = [expr {1 << ($trim_bits - 1)}]" \
+        "let pass = 0" \
+        "while pass le $trim_bits" \
+        "  let trial = code + bit" \
+        "  if pass eq $trim_bits" \
+        "    if code ne 0" \
+        "      break" \
+        "    end" \
+        "    let trial = 0" \
+        "  end" \
+        "  alterparam code = \$&trial" \
+        "  reset" \
+        "  tran $trim_step $trim_stop 0 $trim_step" \
+        [frequency_lines "v(ip) - v(in)" $trim_skip fout] \
+        "  let fso = 2 * fout" \
+        "  let count = floor($trim_window * fso / (32 * fref))" \
+        "  echo trim_step \$&trial \$&count" \
+        "  print fso" \
+        "  destroy all" \
+        "  if count le $trim_window" \
+        "    let code = trial" \
+        "    let code_fso = fso" \
+        "  end" \
+        "  let bit = floor(bit / 2)" \
+        "  let pass = pass + 1" \
+        "end" \
+        "let trim_count = floor($trim_final * code_fso / (32 * fref))" \
+        "echo trim_result \$&code \$&trim_count" \
+        "" \
+        "* bank search at the trimmed code: binary steps, the chosen band, then its neighbour" \
+        "alterparam code = \$&code" \
+        "alterparam mute = 0" \
+        "alterparam vco_kick = 200u" \
+        "alterparam div1_kick = 0" \
+        "let bit = [expr {1 << ($band_bits - 1)}]" \
+        "while stage le [expr {$band_bits + 1}]" \
+        "  let trial = band + bit" \
+        "  if stage eq $band_bits" \
+        "    let trial = band" \
+        "  end" \
+        "  if stage eq [expr {$band_bits + 1}]" \
+        "    let trial = neighbour" \
+        "  end" \
+        "  if fband\[\$&trial\] lt 0" \
+        "    alterparam band = \$&trial" \
+        "    reset" \
+        "    tran $band_step $band_stop 0 $band_step" \
+        [frequency_lines "v(inp) - v(inn)" $band_skip fosc] \
+        "    let fband\[\$&trial\] = fosc" \
+        "    destroy all" \
+        "  end" \
+        "  let fosc = fband\[\$&trial\]" \
+        "  if stage lt $band_bits" \
+        "    let count = floor($band_window * fosc / (32 * fref))" \
+        "    echo band_step \$&trial \$&count" \
+        "    print fosc" \
+        "    if count le $band_window" \
+        "      let band = trial" \
+        "    end" \
+        "    let bit = floor(bit / 2)" \
+        "  end" \
+        "  if stage eq $band_bits" \
+        "    let chosen_count = floor($band_final * fosc / (32 * fref))" \
+        "    echo band_step \$&trial \$&chosen_count" \
+        "    print fosc" \
+        "    let kept = band" \
+        "    let kept_count = chosen_count" \
+        "    let neighbour = band" \
+        "    if chosen_count gt $band_final" \
+        "      let neighbour = band - 1" \
+        "    end" \
+        "    if chosen_count lt $band_final" \
+        "      let neighbour = band + 1" \
+        "    end" \
+        "    let neighbour = neighbour * (neighbour ge 0)" \
+        "    let neighbour = neighbour - (neighbour - $band_top) * (neighbour gt $band_top)" \
+        "    if neighbour eq band" \
+        "      break" \
+        "    end" \
+        "  end" \
+        "  if stage eq [expr {$band_bits + 1}]" \
+        "    let count = floor($band_final * fosc / (32 * fref))" \
+        "    echo band_step \$&trial \$&count" \
+        "    print fosc" \
+        "    if abs(count - $band_final) lt abs(chosen_count - $band_final)" \
+        "      let kept = neighbour" \
+        "      let kept_count = count" \
+        "    end" \
+        "  end" \
+        "  let stage = stage + 1" \
+        "end" \
+        "echo band_result \$&kept \$&kept_count" \
+        "alterparam band = \$&kept"]
+    return [join $lines \n]
+}
+
+# codes and frequencies that the calibration deck printed, checked against search::trim and
+# search::band on the same counts
+proc blocks::table_frequency {table code} {
+    if {![dict exists $table $code]} {
+        error "the search asked for code $code, which the deck never measured"
+    }
+    return [dict get $table $code]
+}
+
+proc blocks::calibration_result {log fref} {
+    set tables {trim {} band {}}
+    set kind ""
+    set code ""
+    foreach line [split $log \n] {
+        if {[regexp {^(trim|band)_step\s+(\S+)\s+(\S+)\s*$} $line -> kind code count]} {
+            set code [expr {int(round($code))}]
+        } elseif {$kind ne "" && [regexp {^(fso|fosc)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "calibration: '$line' holds no frequency"
+            }
+            dict set tables $kind $code $value
+            set kind ""
+        } elseif {[regexp {^(trim|band)_result\s+(\S+)\s+(\S+)\s*$} $line -> which code count]} {
+            dict set deck $which [list [expr {int(round($code))}] [expr {int(round($count))}]]
+        }
+    }
+    foreach which {trim band} {
+        if {![info exists deck] || ![dict exists $deck $which]} {
+            error "calibration: the deck printed no $which result"
+        }
+    }
+
+    set result {}
+    foreach which {trim band} {
+        set table [dict get $tables $which]
+        set reference [search::$which [list blocks::table_frequency $table] $fref]
+        lassign [dict get $deck $which] code count
+        if {[dict get $reference code] != $code || [dict get $reference count] != $count} {
+            error "calibration: the deck kept $which code $code (count $count), search::$which\
+                keeps [dict get $reference code] (count [dict get $reference count])"
+        }
+        dict set result $which $reference
+    }
+    return $result
 }
