@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TCLSH ?= tclsh
 
-.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full
+.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full contribution
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -63,3 +63,9 @@ plots: netlists headers build/spiceinit/.spiceinit
 loop-full: netlists headers build/spiceinit/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
 		$(TCLSH) benches/loop.tcl full
+
+# I/Q skew and fso shift of DIV1 with one unit of each matched group moved by one sigma,
+# at a fixed DAC code and band: make contribution CODE=32 BAND=8 CORNER=tt
+contribution: netlists headers build/spiceinit/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
+		$(TCLSH) benches/contribution.tcl $(CODE) $(BAND)
