@@ -128,17 +128,29 @@ proc supply_currents {code} {
     return [list $div $dac]
 }
 
-# make-target mode: fso against code at every corner and the input sensitivity at the
-# trimmed code at tt, written as CSV for benches/plot_divider.py
+# make-target mode: fso and the load-gate voltage against code at every corner, and the input
+# sensitivity at the trimmed code at tt, written as CSV for benches/plot_divider.py with a
+# note of the run that made them
 proc curves {folder} {
-    global fref
+    global fref argv0 argv
     file mkdir $folder
+    set commit [exec git rev-parse --short HEAD]
+    if {[exec git status --porcelain -- cells spice benches] ne ""} {
+        append commit " with local changes"
+    }
+    set handle [open [file join $folder run.txt] w]
+    puts $handle "commit $commit"
+    puts $handle "command tclsh $argv0 [join $argv]"
+    puts $handle "schematic cells/div2iq.sch and cells/loaddac.sch"
+    close $handle
+
     set handle [open [file join $folder fso.csv] w]
-    puts $handle "corner,code,fso_ghz"
+    puts $handle "corner,code,vg_v,fso_ghz"
     foreach corner {tt slow fast} {
         set ::env(SIGNOFF_CORNER) $corner
-        foreach code {0 8 16 24 32 40 48 56 63} {
-            puts $handle [format "%s,%d,%.3f" $corner $code [expr {[blocks::fso $code] / 1e9}]]
+        foreach code {0 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60 63} {
+            lassign [blocks::fso_point $code] fso vg
+            puts $handle [format "%s,%d,%.4f,%.3f" $corner $code $vg [expr {$fso / 1e9}]]
             flush $handle
         }
     }
@@ -200,6 +212,8 @@ if {[catch {
         lappend minima $low
         lappend maxima $high
     }
+    set fso_bottom [expr {$code == 0 ? $fso : [blocks::fso 0]}]
+    set fso_top [expr {$code == 63 ? $fso : [blocks::fso 63]}]
     lassign [supply_currents $code] div_current dac_current
 } message]} {
     puts stderr "divider bench failed: $message"
@@ -209,6 +223,8 @@ if {[catch {
 puts "trim_code = $code"
 puts "trim_ok = [dict get $trim ok]"
 puts [format "fso_ghz = %.3f" [expr {$fso / 1e9}]]
+puts [format "fso_code0_ghz = %.3f" [expr {$fso_bottom / 1e9}]]
+puts [format "fso_code63_ghz = %.3f" [expr {$fso_top / 1e9}]]
 puts [format "fin_min_ghz = %.3f" [expr {[measure::worst $minima max] / 1e9}]]
 puts [format "fin_max_ghz = %.3f" [expr {[measure::worst $maxima min] / 1e9}]]
 puts [format "current_ma = %.3f" [expr {$div_current * 1e3}]]
