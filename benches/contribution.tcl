@@ -9,10 +9,12 @@ set fref 500e6
 set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
 # The kit draws one area factor a npn13G2 instance with a sigma of 10 %, so an HBT is moved by
-# a copy of the kit's subcircuit at area 1.1. A PMOS is moved by a gate source of one sigma of
-# the kit's threshold mismatch, 4.5 mV um over the root of its area.
+# a copy of the kit's subcircuit at area 1.1. A PMOS is moved either by a gate source of one
+# sigma of the kit's threshold mismatch, 4.5 mV um over the root of its area, or by its channel
+# length's sigma of 3 nm, which the kit draws once an instance whatever its fingers.
 set area_sigma 0.1
 set pmos_vth_um 0.0045
+set pmos_length_um 0.003
 
 proc kit_npn_moved {models area} {
     set handle [open [file join $models sg13g2_hbt_mod.lib]]
@@ -27,7 +29,8 @@ proc kit_npn_moved {models area} {
     return $body
 }
 
-# netlist with one instance moved: an HBT gets the moved subcircuit, a PMOS a gate source
+# netlist with one instance moved: an HBT gets the moved subcircuit, a PMOS a gate source or
+# a longer channel
 proc moved_netlist {text cell instance kind sigma} {
     set out {}
     set inside 0
@@ -42,6 +45,11 @@ proc moved_netlist {text cell instance kind sigma} {
             set found 1
             if {$kind eq "npn"} {
                 set line [regsub {\mnpn13G2\M} $line npn13G2_moved]
+            } elseif {$kind eq "length"} {
+                if {![regexp {\ml=([0-9.]+)u\M} $line -> length]} {
+                    error "$instance has no length in um"
+                }
+                set line [regsub {\ml=[0-9.]+u\M} $line "l=[expr {$length + $sigma}]u"]
             } else {
                 set gate [lindex $line 2]
                 set line [lreplace $line 2 2 ${gate}_moved]
@@ -127,9 +135,12 @@ set cases {
     div2iq XQ9A  npn  -    "slave data pair"
     div2iq XQ11A npn  -    "slave latch pair"
     div2iq XQ15A npn  -    "slave tail"
-    div2iq XM1   pmos 38.4 "I load"
-    div2iq XM3   pmos 38.4 "Q load"
-    loaddac XM1  pmos 1.6  "DAC replica"
+    div2iq XM1A  pmos 6.4  "I load, threshold"
+    div2iq XM3A  pmos 6.4  "Q load, threshold"
+    div2iq XM1A  length -  "I load, length"
+    div2iq XM3A  length -  "Q load, length"
+    loaddac XM1  pmos 1.6  "DAC replica, threshold"
+    loaddac XM1  length -  "DAC replica, length"
 }
 if {[llength $argv] != 2} {
     puts stderr "usage: contribution.tcl CODE BAND"
@@ -147,15 +158,18 @@ puts [format "nominal: fso %.3f GHz, skew %+.3f deg" [expr {$fso0 / 1e9}] $skew0
 foreach {cell instance kind area label} $cases {
     if {$kind eq "npn"} {
         set text "$moved_npn\n[moved_netlist $base $cell $instance npn 0]"
+    } elseif {$kind eq "length"} {
+        set text [moved_netlist $base $cell $instance length $pmos_length_um]
     } else {
         set sigma [expr {$pmos_vth_um / sqrt($area)}]
         set text [moved_netlist $base $cell $instance pmos $sigma]
     }
-    set netlist [file join [sim::workdir] [string tolower ${cell}_$instance].spice]
+    set name [string tolower ${cell}_${instance}_$kind]
+    set netlist [file join [sim::workdir] $name.spice]
     set handle [open $netlist w]
     puts $handle $text
     close $handle
-    lassign [case_run [string tolower ${cell}_$instance] $netlist $code $band] fso skew
+    lassign [case_run $name $netlist $code $band] fso skew
     puts [format "%-18s %-8s %-6s fso %+8.1f MHz  skew %+.3f deg" $label $cell $instance \
         [expr {($fso - $fso0) / 1e6}] [expr {$skew - $skew0}]]
 }
