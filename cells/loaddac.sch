@@ -83,10 +83,10 @@ C {lab_pin.sym} 500 480 0 0 {name=l40 lab=d0}
 C {lab_pin.sym} 540 510 0 0 {name=l41 lab=gnd}
 C {lab_pin.sym} 540 480 0 0 {name=l42 lab=gnd}
 T {bit switch: as M15} 550 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 480 0 0 {name=R2 w=1e-6 l=5.88e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 840 480 0 0 {name=R2 w=1e-6 l=6.70e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 840 450 0 0 {name=l43 lab=vcc}
 C {lab_pin.sym} 840 510 0 0 {name=l44 lab=b}
-T {reference: 1.58 k sets the loads at the top code, span 1.85 to the bottom code} 870 400 0 0 0.2 0.2 {}
+T {reference: 24 x the 75 ohm load at the top code, span 1.85 to the bottom code} 870 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1160 480 0 0 {name=R3 w=1e-6 l=122.7e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 1160 450 0 0 {name=l45 lab=b}
 C {lab_pin.sym} 1160 510 0 0 {name=l46 lab=gnd}
