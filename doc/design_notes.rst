@@ -113,3 +113,148 @@ Bench windows
   phase detector's stuck DN pulse moved vtune, so the run started 53 ps off instead of 100 ps. The first run
   now has a reference at a trial phase, and the second shifts it by the error seen at the first edge after
   start-up.
+
+DIV1 matching and trim range
+----------------------------
+
+The contribution of each matched group of DIV1 to the I/Q error and to fso is measured by the contribution
+target (`make contribution CODE=... BAND=... CORNER=tt`). One unit of a group is moved by one sigma of the
+kit's mismatch while the rest stay nominal, and DIV1 is driven by the oscillator at the given code and band.
+An npn13G2 is moved by a copy of the kit's subcircuit at area factor 1.1, since the kit draws one area factor
+for each instance with a sigma of 10 % whatever its Nx. An sg13_hv PMOS is moved either by a gate source of
+one sigma of the kit's threshold mismatch (4.5 mV um over the root of the gate area) or by 3 nm of channel
+length, which the kit draws once for each instance whatever its number of fingers. The skew is the mean
+deviation of the I-to-Q delay from 90 degrees at DIV1's outputs, and the fso shift is read at the same code
+with the oscillator muted.
+
+.. list-table:: One unit moved by one sigma at tt, schematic (first build at code 39, committed build at code 35)
+   :header-rows: 1
+
+   * - Group
+     - First build
+     - fso shift (MHz)
+     - I/Q skew (deg)
+     - Unit arrays
+     - fso shift (MHz)
+     - I/Q skew (deg)
+   * - clock pair, master and slave
+     - one Nx=2 a side
+     - +1113, +1113
+     - +0.27, -0.27
+     - four Nx=1 a side, each over 140 ohm
+     - +143, +143
+     - +0.04, -0.04
+   * - data pair, master and slave
+     - one Nx=2 a side
+     - +9, +9
+     - +0.12, -0.08
+     - two Nx=1 a side
+     - +4, +4
+     - +0.06, -0.06
+   * - latch pair, master and slave
+     - one Nx=2 a side
+     - -121, -121
+     - -0.12, +0.13
+     - two Nx=1 a side
+     - -60, -60
+     - -0.07, +0.06
+   * - tail, master and slave
+     - two Nx=6 a latch
+     - -19, -19
+     - +0.11, -0.11
+     - six Nx=2 a latch
+     - -7, -7
+     - 0.00, 0.00
+   * - PMOS load threshold, I and Q
+     - one 96 um device a side
+     - -5, -5
+     - -0.03, +0.04
+     - one 96 um device a side
+     - -6, -6
+     - -0.03, +0.03
+   * - PMOS load length, I
+     - not moved
+     -
+     -
+     - one 96 um device a side
+     -
+     - -0.35
+   * - DAC replica threshold
+     - one 4 um finger
+     - +100
+     - 0.00
+     - one 4 um finger
+     - +107
+     - 0.00
+
+Summed over every unit of both latches, the first build's HBTs give 0.67 degrees rms of skew at DIV1's
+outputs, and the clock pairs carry 65 % of that variance. The unit arrays bring the HBTs' share down to 0.29
+degrees rms. The first table moved the loads' threshold only. Their channel length, drawn once for a 96 um
+device with 24 fingers, gives 0.70 degrees rms over the four loads, 85 % of what is left. Loads split into
+units would cut that share, but the split that was tried lost the division range at slow (see below), so the
+loads stay single devices and their length is the largest open contributor. The clock pairs also set most of
+fso's spread, so they have four units a side and a 140 ohm resistor under each unit.
+
+Failures met while this was done:
+
+- Driven by the oscillator, the first build gave 3.60 degrees at worst over the 20 samples at tt, with 4
+  over 2 degrees (`signoff sim signoff/pll.toml iq --corner tt`, schematic). The pending row's 8.45 degrees
+  had the old trim rule and a 0.4 V drive.
+- With KLU, the transient's operating point failed in 10 of those 20 samples, with a time step too small at
+  the initial point in the bias cell while the oscillator was muted. The iq deck uses the default solver,
+  under which every sample starts.
+- Unit arrays alone (pairs split into Nx=1 units, no emitter resistors) raised fso at a code, so the divider
+  bench trimmed code 32 at tt, 57 at slow and 2 at fast, leaving no codes to spare at fast. In 12 samples at
+  tt their I/Q error still reached 3.33 degrees, and the trimmed code ran from 15 to 42 against 32 nominal.
+- Over 19 samples at tt with the oscillator muted, fso at code 34 had a spread of 9.9 % rms without the
+  clock units' emitter resistors and 7.2 % with them, from 0.905 to 1.16 of the nominal. One sample without
+  them did not oscillate at code 34. The resistors cut the fso shift of a 5 mV input offset from 1.4 % to
+  0.26 %, and lower fso at a code by about 6 %. A 5 mV offset at DIV1's inputs gives 0.5 degrees of skew
+  whatever the resistors.
+- With emitter resistors, the DAC's step raised from 311 to 427 ohm and single 96 um loads, the trimmed code
+  ran from 25 to 41 against 36 nominal at tt and every trim reached its tolerance, but the I/Q error reached
+  2.77 degrees (sample 11), with 5 of 20 samples over 2 degrees. In sample 11, rerun at its code with no
+  mismatch in DIV1 it gave 0.85 degrees at DIV1's outputs, and with none in DIV2, the dummy divider and the
+  buffers 2.06 degrees, against 2.19 degrees as drawn. That pointed back into DIV1 and to the loads' channel
+  length.
+- Loads split into 12 um units with three fingers each moved the trimmed code at tt from 35 to 47, since an
+  odd finger count adds drain area. Six 16 um units of four fingers a side have the drain area of the single
+  device, but still moved the code to 45, and with the DAC's reference lowered to match, the divider bench at
+  slow divided only from 13.64 GHz at code 51 (12.50 GHz with a 1.62 kohm reference), against the 13 GHz row
+  and 6 GHz with single loads. The loads were returned to single 96 um devices.
+- The committed DIV1 (unit arrays, emitter resistors, single loads, a 1.79 kohm reference and a 427 ohm step
+  for a span of 1.85) trims code 35 at tt, 51 at slow and 16 at fast in the divider bench.
+- At a span of 1.85 the latch still self-oscillates at code 0 at every corner (2.94 GHz at slow, 5.52 GHz at
+  tt, 11.48 GHz at fast, divider bench).
+
+.. list-table:: Committed DIV1, schematic (divider bench by `make sim`, iq and div1 benches by signoff)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - trimmed code (divider bench)
+     - 35
+     - 51
+     - 16
+   * - divided input range at 300 mV, worst of the code and its neighbours (GHz)
+     - 6.00 (search floor) to 29.27
+     - 6.00 (search floor) to 23.25
+     - 6.00 (search floor) to 36.64
+   * - fso at code 0 and code 63 (GHz)
+     - 5.52, 23.45
+     - 2.94, 18.52
+     - 11.48, 30.73
+   * - DIV1 supply current (mA)
+     - 6.00
+     - 6.74
+     - 5.27
+   * - I/Q error at the buffers, no mismatch (deg)
+     - 0.007
+     - 0.019
+     - 0.020
+   * - I/Q error at DIV1's outputs, div1 bench (deg)
+     - 0.028
+     - 0.032
+     - 0.030
