@@ -8,7 +8,7 @@ source [file join $here lib blocks.tcl]
 set fref 500e6
 set models $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-# The kit draws one area factor a npn13G2 instance with a sigma of 10 %, so an HBT is moved by
+# the kit draws one area factor a npn13G2 instance with a sigma of 10 %, so an HBT is moved by
 # a copy of the kit's subcircuit at area 1.1. A PMOS is moved either by a gate source of one
 # sigma of the kit's threshold mismatch, 4.5 mV um over the root of its area, or by its channel
 # length's sigma of 3 nm, which the kit draws once an instance whatever its fingers.

@@ -10,9 +10,8 @@ set step 1.25e-12
 set run_stop 3.0e-9
 set run_skip 2.0e-9
 
-# The drawn divider's configuration brings DIV1 alone, so the oscillator, bias, DAC and loads
-# come from the schematic netlists. ngspice must not see a cell twice, so only the cells that
-# the given netlist lacks are added.
+# the drawn divider's configuration brings DIV1 alone, so the other cells come from the schematic
+# netlists, each only where the given netlist lacks it, since ngspice must not see a cell twice
 proc missing_cells {netlist cells} {
     set handle [open $netlist]
     set text [read $handle]

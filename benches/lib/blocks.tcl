@@ -44,10 +44,8 @@ proc blocks::parameter_bits {prefix parameter width} {
     return [join $lines \n]
 }
 
-# Oscillator with its coil and bias driving DIV1 and its loads, as on the chip. The deck sets
-# the parameters code, band, mute (1 mutes), vco_kick and div1_kick. vtune is held at vmid
-# through the hold switch's resistance. The DIV1 kick starts the free-running divider while
-# the oscillator is muted, and the oscillator kick starts the tank.
+# oscillator with its coil and bias driving DIV1 and its loads as on the chip, set by the deck's
+# parameters code, band, mute (1 mutes), vco_kick and div1_kick
 proc blocks::oscillator_div1_text {{buffer_supply vcc}} {
     variable bit_ohm
     return [join [list \
@@ -184,10 +182,9 @@ proc blocks::frequency_lines {expression skip result} {
         "end"] \n]
 }
 
-# Divider trim with the oscillator muted, then the bank search with it running at the trimmed
-# code, both in nutmeg so that they share the run's mismatch sample. They follow search::trim
-# and search::band step for step, and print every count they read (trim_step, band_step, each
-# followed by its frequency) for the bench to check against those procedures.
+# divider trim with the oscillator muted, then the bank search at the trimmed code, in nutmeg so
+# that both keep the run's mismatch sample; every count is printed with its frequency so that the
+# bench can check the codes against search::trim and search::band
 namespace eval blocks {
     variable trim_step 2.5e-12
     variable trim_stop 3.0e-9
