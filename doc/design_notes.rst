@@ -221,7 +221,9 @@ Failures met while this was done:
   odd finger count adds drain area. Six 16 um units of four fingers a side have the drain area of the single
   device, but still moved the code to 45, and with the DAC's reference lowered to match, the divider bench at
   slow divided only from 13.64 GHz at code 51 (12.50 GHz with a 1.62 kohm reference), against the 13 GHz row
-  and 6 GHz with single loads. The loads were returned to single 96 um devices.
+  and 6 GHz with single loads. Their I/Q error over 20 samples at tt reached 2.71 degrees (sample 13), with 4
+  over 2 degrees, so the split gained little against the whole error, in which the buffers added up to 1.3
+  degrees in one sample. The loads were returned to single 96 um devices.
 - The committed DIV1 (unit arrays, emitter resistors, single loads, a 1.79 kohm reference and a 427 ohm step
   for a span of 1.85) trims code 35 at tt, 51 at slow and 16 at fast in the divider bench.
 - At a span of 1.85 the latch still self-oscillates at code 0 at every corner (2.94 GHz at slow, 5.52 GHz at
