@@ -53,8 +53,8 @@ proc divides_at {code fin {vpp ""}} {
         set vpp $input_vpp_diff
     }
     set amplitude [expr {$vpp / 4.0}]
-    set settle 12
-    set cycles 28
+    set settle 24
+    set cycles 40
     set step [expr {1.0 / (50.0 * $fin)}]
     set stop [expr {$cycles / $fin}]
     set name [format "sweep_%d_%.3f_%.4f" $code [expr {$fin / 1e9}] $vpp]

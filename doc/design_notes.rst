@@ -226,10 +226,15 @@ Failures met while this was done:
   degrees in one sample. The loads were returned to single 96 um devices.
 - The committed DIV1 (unit arrays, emitter resistors, single loads, a 1.79 kohm reference and a 427 ohm step
   for a span of 1.85) trims code 35 at tt, 51 at slow and 16 at fast in the divider bench.
+- Under `signoff sim` the divider bench read 13.50 GHz as the lowest divided input at slow (code 51), where
+  `make sim` read the 6 GHz floor with the same fso. The waveforms at 12 to 13.5 GHz show correct division
+  once locked, but DIV1 with its emitter resistors takes up to 1.6 ns from start-up to lock at slow, past
+  the 12 input cycles the sweep allowed to settle, so numerical noise decided the edge. The sweep now settles
+  for 24 input cycles and judges the next 16.
 - At a span of 1.85 the latch still self-oscillates at code 0 at every corner (2.94 GHz at slow, 5.52 GHz at
   tt, 11.48 GHz at fast, divider bench).
 
-.. list-table:: Committed DIV1, schematic (divider bench by `make sim`, iq and div1 benches by signoff)
+.. list-table:: Committed DIV1, schematic (`signoff sim` of the divider and iq benches, `signoff run` of the drawn divider's configuration for the div1 bench)
    :header-rows: 1
 
    * - Figure
@@ -242,7 +247,7 @@ Failures met while this was done:
      - 16
    * - divided input range at 300 mV, worst of the code and its neighbours (GHz)
      - 6.00 (search floor) to 29.27
-     - 6.00 (search floor) to 23.25
+     - 6.00 (search floor) to 23.75
      - 6.00 (search floor) to 36.64
    * - fso at code 0 and code 63 (GHz)
      - 5.52, 23.45
