@@ -4,7 +4,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TCLSH ?= tclsh
 
-.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full crossings logic tables
+.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -108,3 +108,9 @@ crossings: netlists build/spiceinit/.spiceinit $(CROSSINGS:%=build/header/%.spic
 build/crossings/%.log:
 	-SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(word 2,$(subst ., ,$*)) \
 		SIGNOFF_DIR=build/crossings/$* $(TCLSH) benches/$(word 1,$(subst ., ,$*)).tcl >$@ 2>&1
+
+# I/Q skew and fso shift of DIV1 with one unit of each matched group moved by one sigma,
+# at a fixed DAC code and band: make contribution CODE=32 BAND=8 CORNER=tt
+contribution: netlists headers build/spiceinit/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
+		$(TCLSH) benches/contribution.tcl $(CODE) $(BAND)
