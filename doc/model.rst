@@ -137,8 +137,9 @@ steps are read from the windows and waits in ``rtl/pll_ctrl_pkg.sv``:
 
 The loop's acquisition is added. It starts when the hold switch lets go, with vtune at vmid and no phase
 error, and ends when the phase error stays within 100 ps of the offset. The step model runs it with each
-reference's lock point and Kvco, and the slowest is kept. The 100 ps window is taken until the lock window
-detector is designed.
+reference's lock point and Kvco, and the slowest is kept. The 100 ps window is tighter than the phase error
+that sets the lock window detector's late flag (230 to 417 ps over the corners, lockwin bench), so the
+acquisition time is an upper bound.
 
 Results
 -------

@@ -29,7 +29,7 @@ CLOCK_DIVIDE = 4
 HANDSHAKE_CYCLES = 5
 SYNCHRONISER_CYCLES = 2
 
-# phase error that the lock window detector accepts, taken as 100 ps until its cell sets it
+# acquisition ends inside 100 ps, tighter than the lock window detector's threshold
 LOCK_WINDOW_S = 100e-12
 
 SOURCES = ("oscillator", "pump", "resistor", "reference", "pfd", "shifters", "chain", "output")
