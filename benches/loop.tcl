@@ -7,17 +7,39 @@ source $here/lib/blocks.tcl
 
 set fref 500e6
 set period [expr {1.0 / $fref}]
+set target [expr {32 * $fref}]
 set vcc [sim::vdd]
 set vddl [sim::vddl]
 set vmid [expr {$vcc / 2.0}]
 set level [expr {$vddl / 2.0}]
 set root [pwd]
+set lead 100e-12
 
-# reference through 50 ohm with 30 ps edges, first rising edge at delay
-proc ref_source {delay} {
+# "full" runs the whole transistor loop for 0.6 us in place of ten cycles
+set full [expr {[lindex $argv 0] eq "full"}]
+
+# reference through 50 ohm with 30 ps edges; the listed rising edges come first, then one
+# every period until stop
+proc ref_source {edges stop} {
     global vddl period
-    set half [expr {$period / 2.0 - 30e-12}]
-    return "vref refsrc 0 pulse(0 $vddl $delay 30p 30p $half $period)\nrref refsrc refin 50"
+    set edges [lsort -real $edges]
+    while {[lindex $edges end] < $stop} {
+        lappend edges [expr {[lindex $edges end] + $period}]
+    }
+    set points {0 0}
+    foreach edge $edges next [lrange $edges 1 end] {
+        set gap [expr {$next eq "" ? $period : $next - $edge}]
+        set high [expr {min($gap, $period) / 2.0 - 30e-12}]
+        foreach {time value} [list $edge 0 [expr {$edge + 30e-12}] $vddl \
+                [expr {$edge + 30e-12 + $high}] $vddl [expr {$edge + 60e-12 + $high}] 0] {
+            lappend points [format %.6e $time] $value
+        }
+    }
+    return "vref refsrc 0 pwl($points)\nrref refsrc refin 50"
+}
+
+proc quiet_reference {} {
+    return "vref refsrc 0 0\nrref refsrc refin 50"
 }
 
 proc edges_of {path vectors} {
@@ -25,6 +47,15 @@ proc edges_of {path vectors} {
     set columns [sim::wrdata $path $vectors]
     set times [lindex $columns 0]
     return [lmap column [lrange $columns 1 end] {measure::crossings $times $column $level rise}]
+}
+
+proc after_edge {edges start} {
+    return [lmap edge $edges {expr {$edge > $start ? $edge : [continue]}}]
+}
+
+proc value_at {times values when} {
+    set index [lsearch -sorted -real -bisect $times $when]
+    return [lindex $values [expr {max($index, 0)}]]
 }
 
 # calibration, as the logic does it
@@ -41,15 +72,77 @@ if {![dict get $trim ok] || ![dict get $band ok]} {
     exit 1
 }
 
-# gain of the chosen band and its locked tuning voltage
-set f_low [blocks::fvco $band_code $dac [expr {$vmid - 0.05}]]
-set f_high [blocks::fvco $band_code $dac [expr {$vmid + 0.05}]]
-set kvco [expr {($f_high - $f_low) / 0.1}]
-set f_mid [expr {($f_high + $f_low) / 2.0}]
-set vlock [expr {$vmid + (32 * $fref - $f_mid) / $kvco}]
+# tuning curve of the chosen band through the lock point
+set window_low 0.6
+set window_high [expr {$vcc - 0.6}]
+set curve [dict create]
+proc tune {voltage} {
+    global curve band_code dac
+    set voltage [format %.4f $voltage]
+    if {![dict exists $curve $voltage]} {
+        dict set curve $voltage [blocks::fvco $band_code $dac $voltage]
+    }
+    return [dict get $curve $voltage]
+}
+
+# lock point by secant steps from vmid
+set v_a $vmid
+set f_a [tune $v_a]
+set v_b [expr {min(max($vmid + ($target - $f_a) / 300e6, $window_low), $window_high)}]
+for {set step 0} {$step < 4} {incr step} {
+    set f_b [tune $v_b]
+    if {abs($f_b - $target) < 2e6 || $f_b == $f_a} break
+    set v_next [expr {$v_b + ($target - $f_b) * ($v_b - $v_a) / ($f_b - $f_a)}]
+    set v_next [expr {min(max($v_next, $window_low), $window_high)}]
+    set v_a $v_b
+    set f_a $f_b
+    set v_b $v_next
+}
+set voltages [lsort -real [dict keys $curve]]
+set vlock [measure::level_crossing $voltages [lmap v $voltages {dict get $curve $v}] $target]
+
+# the points either side set the gain at the lock point and keep the curve straight there
+set kvco_delta 0.05
+set f_below [tune [expr {$vlock - $kvco_delta}]]
+set f_above [tune [expr {$vlock + $kvco_delta}]]
+set kvco [expr {($f_above - $f_below) / (2 * $kvco_delta)}]
+set voltages [lsort -real [dict keys $curve]]
+set frequencies [lmap v $voltages {dict get $curve $v}]
+set vlock [measure::level_crossing $voltages $frequencies $target]
 set vstart [expr {$vlock + 0.02}]
 puts [format "kvco_mhz_v = %.1f" [expr {$kvco / 1e6}]]
 puts [format "vlock_v = %.4f" $vlock]
+puts "# tuning curve of band $band_code: [join [lmap v $voltages f $frequencies {format {%s V %.4f GHz} $v [expr {$f / 1e9}]}] {, }]"
+
+# pump current at the lock point; the 100 MOhm shunts let the bias and shifters converge
+set log [sim::run pump_current [join [list \
+    ".options rshunt=1e8" \
+    "vvcc vcc 0 $vcc" "vvddl vddl 0 $vddl" \
+    "ven en_h 0 $vcc" "vhold hold 0 0" \
+    "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
+    "xbias vcc 0 en_h vbn iref vmid bias" \
+    "vupin up 0 0" "vdnin dn 0 0" \
+    "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
+    "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
+    "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp" \
+    "vout vtune 0 $vlock" \
+    ".control" \
+    "alter vupin $vddl" "op" "let i_up = i(vout)" "print i_up" \
+    "alter vupin 0" "alter vdnin $vddl" "op" "let i_dn = -i(vout)" "print i_dn" ".endc"] \n]]
+set icp [expr {([sim::value $log i_up] + [sim::value $log i_dn]) / 2.0}]
+puts [format "icp_ua = %.2f" [expr {$icp * 1e6}]]
+
+# filter values from its admittance: C1 + C2 at 1 kHz, R and C2 at 1 GHz, far above the zero
+set log [sim::run filter [join [list \
+    "xlpf out 0 lpf" "iin 0 out dc 0 ac 1" \
+    ".control" \
+    "ac lin 1 1e3 1e3" "let c_total = imag(1 / v(out)) / (2 * pi * 1e3)" "print c_total" \
+    "ac lin 1 1e9 1e9" "let c_high = imag(1 / v(out)) / (2 * pi * 1e9)" \
+    "let r_high = 1 / real(1 / v(out))" "print c_high r_high" ".endc"] \n]]
+set c2 [sim::value $log c_high]
+set c1 [expr {[sim::value $log c_total] - $c2}]
+set r [sim::value $log r_high]
+puts [format "# filter: R %.0f ohm, C1 %.2f pF, C2 %.3f pF" $r [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]]
 
 # delay from the reference source's edge to refb, with the buffer's real loads
 proc refbuf_delay {} {
@@ -57,7 +150,7 @@ proc refbuf_delay {} {
     set name refbuf
     sim::run $name [join [list \
         "vvddl vddl 0 $vddl" \
-        [ref_source 1e-9] \
+        [ref_source 1e-9 1e-9] \
         "xrefbuf1 refn refin vddl 0 sg13g2_inv_2" \
         "xrefbuf2 refb refn vddl 0 sg13g2_inv_4" \
         "cw_refb refb 0 8f" \
@@ -72,64 +165,9 @@ proc refbuf_delay {} {
 set ref_delay [refbuf_delay]
 puts [format "refbuf_delay_ps = %.1f" [expr {$ref_delay * 1e12}]]
 
-# settling run: transistor bias, level shifters, PFD, pump and filter; the oscillator and
-# the dividers are behavioural, fitted to the transistor runs above. The feedback's first
-# rising edge is at 1 ns, the reference's 100 ps before it at the PFD.
-set stop 600e-9
-set first_fb 1e-9
-set name settle
-set log [sim::run $name [join [list \
-    "vvcc vcc 0 $vcc" "vvddl vddl 0 $vddl" \
-    [ref_source [expr {$first_fb - 100e-12 - $ref_delay}]] \
-    "ven en 0 $vddl" "vhold hold 0 0" \
-    "xrefbuf1 refn refin vddl 0 sg13g2_inv_2" \
-    "xrefbuf2 refb refn vddl 0 sg13g2_inv_4" \
-    "cw_refb refb 0 8f" \
-    "xlsen vddl vcc 0 en en_h en_hb lvlshift" \
-    "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
-    "xbias vcc 0 en_h vbn iref vmid bias" \
-    "xpfd vddl 0 refb fb up dn pfd" \
-    "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
-    "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
-    "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp" \
-    "xlpf vtune 0 lpf" \
-    "* oscillator phase in radians on a 1 F integrator, divided by 32" \
-    "cvaractor vtune 0 0.3p" \
-    [format "gphase 0 phase value={2*pi*(%.6e + %.6e*(v(vtune)-%.6f))}" $f_mid $kvco $vmid] \
-    "cphase phase 0 1" \
-    [format "bfb fbsrc 0 v=%.4f-%.4f*tanh(20*cos(v(phase)/32))" $level $level] \
-    "rfb fbsrc fb 1k" \
-    [format ".ic v(phase)=%.6e v(vtune)=%.6f v(xlpf.nz)=%.6f" \
-        [expr {32 * (acos(0) - 2 * acos(-1) * $f_mid * $first_fb / 32.0) }] $vstart $vstart] \
-    ".options method=trap" \
-    ".control" "save v(refb) v(fb) v(vtune)" "tran 1p $stop 0 5p" \
-    "wrdata [sim::workdir]/$name.txt v(refb) v(fb)" ".endc"] \n]]
-lassign [edges_of [sim::workdir]/$name.txt 2] ref_edges fb_edges
-set errors [measure::phase_errors $ref_edges $fb_edges]
-if {[llength $errors] < 250 || [catch {measure::lock_settle $errors 20} figures]} {
-    puts stderr "settling run: [llength $errors] reference cycles, some with no feedback edge at the end"
-    exit 1
-}
-puts [format "initial_error_ps = %.1f" [expr {[lindex $errors 0] * 1e12}]]
-puts [format "lock_ps = %.3f" [expr {[dict get $figures lock] * 1e12}]]
-puts [format "settle_ps = %.3f" [expr {[dict get $figures settle] * 1e12}]]
-
-set handle [open [file join [sim::workdir] phase_error.csv] w]
-puts $handle "time_ns,error_ps"
-foreach edge $ref_edges error $errors {
-    if {$error ne ""} {
-        puts $handle [format "%.4f,%.4f" [expr {$edge * 1e9}] [expr {$error * 1e12}]]
-    }
-}
-close $handle
-
-# transistor run: the whole core from the calibration's codes, ten reference cycles after
-# start-up with the reference 100 ps ahead. A first run with the reference at an arbitrary
-# phase gives the error at the first edge after start-up, and the second run shifts the
-# reference by the difference; the loop moves the feedback far less in that time. Both decks
-# are equal at DC, so both find the same operating point.
-proc core_deck {reference control} {
-    global vcc vddl root band_code dac vlock
+# transistor run: the whole core from the calibration's codes
+proc core_deck {reference control vtune} {
+    global vcc vddl root band_code dac
     return [join [list \
         ".include $root/spice/coil.sp" \
         ".include $root/spice/pll_core.sp" \
@@ -141,66 +179,87 @@ proc core_deck {reference control} {
         "cip ip 0 150f" "cin in 0 150f" "cqp qp 0 150f" "cqn qn 0 150f" \
         "ikicktank xcore.tp 0 pulse(0 200u 20p 10p 10p 50p 1)" \
         "ikickdiv xcore.di_p 0 pulse(0 50u 20p 10p 10p 50p 1)" \
-        [format ".ic v(xcore.vtune)=%.6f v(xcore.xlpf.nz)=%.6f" $vlock $vlock] \
-        "* the dividers' balanced start would leave the phase detector's clock at mid-rail" \
+        "* The phase detector's flip-flops power up with DN set, and the TSPC stage's storage" \
+        "* node floats with its clock low, so both are forced at the operating point. The" \
+        "* dividers' balanced start would leave the feedback clock at mid-rail." \
+        [format ".ic v(xcore.vtune)=%.6f v(xcore.xlpf.nz)=%.6f v(xcore.xpfd.rstb)=0 v(xcore.xfbdiv.q)=%.4f" \
+            $vtune $vtune $vddl] \
         ".nodeset v(xcore.fb)=0 v(xcore.c1g)=0" \
         ".options method=trap" \
         ".control" {*}$control ".endc"] \n]
 }
 
-set settled 3e-9
-set trial_delay 0.5e-9
-set name transistor_start
-sim::run $name [core_deck [ref_source $trial_delay] [list \
-    "save v(xcore.refb) v(xcore.fb)" "tran 1p 8n 0 1.25p" \
-    "wrdata [sim::workdir]/$name.txt v(xcore.refb) v(xcore.fb)"]]
-lassign [edges_of [sim::workdir]/$name.txt 2] ref_edges fb_edges
-set ref_edges [lmap edge $ref_edges {expr {$edge > $settled ? $edge : [continue]}}]
-set start_error [lindex [measure::phase_errors $ref_edges $fb_edges] 0]
-if {$start_error eq ""} {
-    puts stderr "the feedback divider gave no edge near the reference edge after 3 ns"
-    exit 1
-}
-set first [lindex $ref_edges 0]
-set delay [expr {$trial_delay + $start_error - 100e-12}]
-set delay [expr {$delay - floor($delay / $period) * $period}]
-set first [expr {$first + $start_error - 100e-12}]
+# The chain starts by self-oscillation, so its first feedback cycle is irregular. One run with a
+# quiet reference finds the first feedback edge, and a second with a reference edge on it, which
+# leaves the pump's charge near zero, finds the second. The measured run puts the reference 100 ps
+# ahead of that one.
+proc first_edges {name deck fb extra} {
+    global ref_delay period level
+    set path [file join [sim::workdir] ${name}_first.txt]
+    sim::run ${name}_first [{*}$deck [quiet_reference] [list \
+        "save v($fb)" "tran 1p 2.5n 0 1.25p" "wrdata $path v($fb)"]]
+    set first [lindex [lindex [edges_of $path 1] 0] 0]
+    if {$first eq ""} {
+        error "$name: the feedback gave no edge in 2.5 ns"
+    }
 
-# "full" runs the whole transistor loop for 0.6 us in place of ten cycles
-set full [expr {[lindex $argv 0] eq "full"}]
+    set path [file join [sim::workdir] ${name}_second.txt]
+    set vectors [concat [list v($fb)] $extra]
+    sim::run ${name}_second [{*}$deck [ref_source [expr {$first - $ref_delay}] 0] [list \
+        "save [join $vectors]" "tran 1p [expr {$first + 2.6e-9}] 0 1.25p" "wrdata $path [join $vectors]"]]
+    set columns [sim::wrdata $path [llength $vectors]]
+    set edges [measure::crossings [lindex $columns 0] [lindex $columns 1] $level rise]
+    set second [lindex [after_edge $edges [expr {$first + $period / 4}]] 0]
+    if {$second eq ""} {
+        error "$name: the feedback gave no second edge within 2.6 ns of its first"
+    }
+    return [list $first $second $columns]
+}
+
+set vtune_start [expr {$full ? $vstart : $vlock}]
+lassign [first_edges start [list apply {{reference control} {core_deck $reference $control $::vtune_start}}] \
+    xcore.fb {v(xcore.d4_p) v(xcore.d4_n)}] fb_first fb_second columns
+lassign [blocks::after_time [lindex $columns 0] [lindex $columns 2] [expr {$fb_first + 0.5e-9}]] - d4p
+set d4_high [measure::worst $d4p max]
+set d4_low [measure::worst $d4p min]
+puts [format "# first feedback edges at %.1f and %.1f ps, DIV4 output %.3f to %.3f V" \
+    [expr {$fb_first * 1e12}] [expr {$fb_second * 1e12}] $d4_low $d4_high]
+
+set first [expr {$fb_second - $lead}]
 set cycles [expr {$full ? 300 : 10}]
 set stop [expr {$first + ($cycles + 0.5) * $period}]
-set name transistor
-set log [sim::run $name [core_deck [ref_source $delay] [list \
+set reference [ref_source [list [expr {$fb_first - $ref_delay}] [expr {$first - $ref_delay}]] $stop]
+set name [expr {$full ? "transistor_full" : "transistor"}]
+set log [sim::run $name [core_deck $reference [list \
     "save v(xcore.refb) v(xcore.fb) v(xcore.vcop) v(xcore.vcon) v(xcore.vtune) vvcc#branch vvddl#branch" \
     "tran 1p $stop 0 1.25p" \
     "meas tran icc avg i(vvcc) from=[expr {$stop - 4 * $period}] to=$stop" \
     "meas tran iddl avg i(vvddl) from=[expr {$stop - 4 * $period}] to=$stop" \
     "print icc iddl" \
-    "wrdata [sim::workdir]/$name.txt v(xcore.refb) v(xcore.fb) v(xcore.vcop)-v(xcore.vcon)+$level v(xcore.vtune)"]]]
-set columns [sim::wrdata [sim::workdir]/$name.txt 4]
-lassign $columns times ref fb vco vtune
-set ref_edges [measure::crossings $times $ref $level rise]
-set fb_edges [measure::crossings $times $fb $level rise]
+    "wrdata [sim::workdir]/$name.txt v(xcore.refb) v(xcore.fb) v(xcore.vcop)-v(xcore.vcon)+$level v(xcore.vtune)"] $vtune_start]]
+lassign [sim::wrdata [sim::workdir]/$name.txt 4] times ref fb vco vtune
+set ref_edges [after_edge [measure::crossings $times $ref $level rise] [expr {$first - $period / 4}]]
+set fb_edges [after_edge [measure::crossings $times $fb $level rise] [expr {$first - $period / 2}]]
 set vco_edges [measure::crossings $times $vco $level rise]
-set ref_edges [lmap edge $ref_edges {expr {$edge > $first - $period / 2.0 ? $edge : [continue]}}]
-set fb_edges [lmap edge $fb_edges {expr {$edge > $first - $period / 2.0 ? $edge : [continue]}}]
 set errors [measure::phase_errors $ref_edges $fb_edges]
 if {[llength $errors] < $cycles || "" in $errors} {
     puts stderr "transistor run: a reference cycle has no feedback edge ([llength $errors] cycles)"
     exit 1
 }
 
-# vtune between pump pulses, 0.3 ns before a reference edge
-proc value_at {times values when} {
-    set index [lsearch -sorted -real -bisect $times $when]
-    return [lindex $values $index]
+set handle [open [file join [sim::workdir] $name.csv] w]
+puts $handle "time_ns,error_ps"
+foreach edge $ref_edges error $errors {
+    puts $handle [format "%.4f,%.4f" [expr {$edge * 1e9}] [expr {$error * 1e12}]]
 }
+close $handle
 
 if {$full} {
     set figures [measure::lock_settle $errors 20]
+    puts [format "full_initial_error_ps = %.1f" [expr {[lindex $errors 0] * 1e12}]]
     puts [format "full_lock_ps = %.3f" [expr {[dict get $figures lock] * 1e12}]]
     puts [format "full_settle_ps = %.3f" [expr {[dict get $figures settle] * 1e12}]]
+    puts [format "full_vtune_v = %.4f" [value_at $times $vtune [expr {[lindex $ref_edges end] - 0.3e-9}]]]
 }
 
 # oscillator cycles between feedback edges
@@ -219,12 +278,123 @@ puts "transistor_count_max = [measure::worst $counts max]"
 puts [format "transistor_initial_error_ps = %.1f" [expr {[lindex $errors 0] * 1e12}]]
 puts [format "transistor_final_error_ps = %.1f" [expr {[lindex $errors end] * 1e12}]]
 
-# the reference leads, so over the first three cycles the pump must raise vtune
-set correction [expr {[value_at $times $vtune [expr {[lindex $ref_edges 3] - 0.3e-9}]] \
-    - [value_at $times $vtune [expr {[lindex $ref_edges 0] - 0.3e-9}]]}]
+# vtune between pump pulses, 0.3 ns before a reference edge; the reference leads, so over the
+# first three cycles the pump must raise it
+set reads [lmap k {0 3} {expr {[lindex $ref_edges $k] - 0.3e-9}}]
+set correction [expr {[value_at $times $vtune [lindex $reads 1]] - [value_at $times $vtune [lindex $reads 0]]}]
+puts [format "transistor_start_vtune_v = %.4f" [value_at $times $vtune [lindex $reads 0]]]
 puts [format "transistor_correction_mv = %.2f" [expr {$correction * 1e3}]]
+
+# the same three charges of Icp times the measured lead into R, C1 and C2 alone
+set predicted [measure::filter_response [lrange $ref_edges 0 2] \
+    [lmap error [lrange $errors 0 2] {expr {$icp * $error}}] $r $c1 $c2 {*}$reads]
+puts [format "transistor_predicted_mv = %.2f" [expr {$predicted * 1e3}]]
+puts [format "transistor_correction_ratio = %.3f" [expr {$correction / $predicted}]]
+
 set power [expr {-([sim::value $log icc] * $vcc + [sim::value $log iddl] * $vddl)}]
 puts [format "icc_ma = %.3f" [expr {-[sim::value $log icc] * 1e3}]]
 puts [format "iddl_ma = %.3f" [expr {-[sim::value $log iddl] * 1e3}]]
 puts [format "power_mw = %.2f" [expr {$power * 1e3}]]
+
+if {$full} {
+    sim::report loop
+    exit 0
+}
+
+# Settling run: transistor bias, reference buffer, PFD, shifters, pump and filter, and the
+# converter and TSPC stage that drive the phase detector's feedback on the chip. The oscillator
+# and DIV1 to DIV4 are behavioural, along the tuning curve measured above, and DIV4's output
+# takes the levels of the transistor run.
+proc settle_deck {reference control} {
+    global vcc vddl vmid vstart voltages frequencies d4_high d4_low level
+    set table [join [lmap v $voltages f $frequencies {format "%s,%.6e" $v $f}] ,]
+    set middle [expr {($d4_high + $d4_low) / 2.0}]
+    set swing [expr {($d4_high - $d4_low) / 2.0}]
+    set f_start [measure::curve_at $voltages $frequencies $vstart]
+    return [join [list \
+        "vvcc vcc 0 $vcc" "vvddl vddl 0 $vddl" \
+        $reference \
+        "ven en 0 $vddl" "vhold hold 0 0" \
+        "xrefbuf1 refn refin vddl 0 sg13g2_inv_2" \
+        "xrefbuf2 refb refn vddl 0 sg13g2_inv_4" \
+        "cw_refb refb 0 8f" \
+        "xrefdiv1 vddl 0 refb ref2 tspc2" \
+        "xlsen vddl vcc 0 en en_h en_hb lvlshift" \
+        "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
+        "xbias vcc 0 en_h vbn iref vmid bias" \
+        "xpfd vddl 0 refb fb up dn pfd" \
+        "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
+        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
+        "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp" \
+        "xlpf vtune 0 lpf" \
+        "* oscillator's load on vtune" \
+        "cvaractor vtune 0 0.3p" \
+        "* oscillator phase in radians on a 1 F integrator" \
+        "gphase 0 phase value={2*pi*pwl(v(vtune),$table)}" \
+        "cphase phase 0 1" \
+        "* DIV4 output at 1 GHz through its load resistance" \
+        [format "bd4p d4sp 0 v=%.4f+%.4f*tanh(4*sin(v(phase)/16))" $middle $swing] \
+        [format "bd4n d4sn 0 v=%.4f-%.4f*tanh(4*sin(v(phase)/16))" $middle $swing] \
+        "rd4p d4sp d4_p 400" "rd4n d4sn d4_n 400" \
+        "xc2c vcc vddl 0 d4_p d4_n c1g c2c" \
+        "xfbdiv vddl 0 c1g fb tspc2" \
+        "xcntdiv1 vddl 0 fb fb2 tspc2" \
+        "* the first rising edge of DIV4's output at 0.4 ns" \
+        [format ".ic v(phase)=%.6e v(vtune)=%.6f v(xlpf.nz)=%.6f v(xpfd.rstb)=0 v(xfbdiv.q)=%.4f" \
+            [expr {-2 * acos(-1) * $f_start * 0.4e-9}] $vstart $vstart $vddl] \
+        ".nodeset v(fb)=0 v(c1g)=0" \
+        ".options method=trap" \
+        ".control" {*}$control ".endc"] \n]
+}
+
+lassign [first_edges settle settle_deck fb {}] settle_first settle_second
+
+set stop 600e-9
+set first [expr {$settle_second - $lead}]
+set reference [ref_source [list [expr {$settle_first - $ref_delay}] [expr {$first - $ref_delay}]] $stop]
+set name settle
+sim::run $name [settle_deck $reference [list \
+    "save v(refb) v(fb) v(vtune) v(up_h)" "tran 1p $stop 0 5p" \
+    "wrdata [sim::workdir]/$name.txt v(refb) v(fb) v(up_h)"]]
+lassign [sim::wrdata [sim::workdir]/$name.txt 3] times ref fb up_h
+set ref_edges [after_edge [measure::crossings $times $ref $level rise] [expr {$first - $period / 4}]]
+set fb_edges [after_edge [measure::crossings $times $fb $level rise] [expr {$first - $period / 2}]]
+set errors [measure::phase_errors $ref_edges $fb_edges]
+if {[llength $errors] < 250 || [catch {measure::lock_settle $errors 20} figures]} {
+    puts stderr "settling run: [llength $errors] reference cycles, some with no feedback edge at the end"
+    exit 1
+}
+puts [format "initial_error_ps = %.1f" [expr {[lindex $errors 0] * 1e12}]]
+puts [format "lock_ps = %.3f" [expr {[dict get $figures lock] * 1e12}]]
+puts [format "settle_ps = %.3f" [expr {[dict get $figures settle] * 1e12}]]
+
+set handle [open [file join [sim::workdir] phase_error.csv] w]
+puts $handle "time_ns,error_ps"
+foreach edge $ref_edges error $errors {
+    if {$error ne ""} {
+        puts $handle [format "%.4f,%.4f" [expr {$edge * 1e9}] [expr {$error * 1e12}]]
+    }
+}
+close $handle
+
+# Model of the same start. Its settled phase is the settling run's own, because the pump bench
+# finds its zero-charge offset with vtune at vmid, not at the lock point.
+set offset [expr {[tcl::mathop::+ {*}[lrange $errors end-19 end]] / 20.0}]
+set up_edge [lindex [after_edge [measure::crossings $times $up_h [expr {$vcc / 2.0}] rise] [lindex $ref_edges 0]] 0]
+set delay [expr {$up_edge - [lindex $ref_edges 0]}]
+set parameters [file join [sim::workdir] model_parameters.json]
+set prediction [file join [sim::workdir] model_prediction.csv]
+set handle [open $parameters w]
+puts $handle [format {{"kvco_hz_per_v": %.6e, "icp_a": %.6e, "r_ohm": %.6e, "c1_f": %.6e, "c2_f": %.6e, "n": 32, "fref_hz": %.6e, "delay_s": %.6e, "offset_s": %.6e, "phase0_s": %.6e, "dv0_v": %.6e, "cycles": %d}} \
+    $kvco $icp $r $c1 $c2 $fref $delay $offset [lindex $errors 0] [expr {$vstart - $vlock}] [llength $errors]]
+close $handle
+puts [format "# model parameters: delay %.1f ps, settled offset %.2f ps" [expr {$delay * 1e12}] [expr {$offset * 1e12}]]
+
+set model [file join $root model step.py]
+if {[catch {exec python3 $model $parameters $prediction 2>@1} message]} {
+    puts stderr "the model gave no prediction: $message"
+    sim::report loop
+    exit 1
+}
+puts [format "model_error_pct = %.2f" [measure::model_error_pct $errors [measure::read_prediction $prediction]]]
 sim::report loop

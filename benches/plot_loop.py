@@ -7,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 
-def main(table, image):
+def read_errors(table):
     times, errors = [], []
     with open(table) as handle:
         for row in csv.DictReader(handle):
@@ -15,19 +15,31 @@ def main(table, image):
             errors.append(float(row["error_ps"]))
     if len(times) < 2:
         sys.exit(f"{table} holds no phase error")
+    return times, errors
 
+
+def main(table, image, whole=None):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axis.plot(times, errors, marker=".", markersize=3, linewidth=0.8)
+    times, errors = read_errors(table)
+    start = times[0]
+    axis.plot([t - start for t in times], errors, marker=".", markersize=3, linewidth=0.8,
+              label="settling run")
+    if whole:
+        times, errors = read_errors(whole)
+        start = times[0]
+        axis.plot([t - start for t in times], errors, marker=".", markersize=3, linewidth=0.8,
+                  label="whole transistor run")
+        axis.legend()
     axis.axhline(0, color="grey", linewidth=0.5)
-    axis.set_xlabel("time (ns)")
+    axis.set_xlabel("time from the first reference edge (ns)")
     axis.set_ylabel("feedback - reference (ps)")
-    axis.set_title("lock transient, settling run at tt")
+    axis.set_title("lock transient at tt")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(image)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_loop.py phase_error.csv image.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_loop.py phase_error.csv image.png [transistor_full.csv]")
+    main(*sys.argv[1:])

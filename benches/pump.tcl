@@ -2,6 +2,7 @@ set here [file dirname [info script]]
 source $here/lib/corners.tcl
 source $here/lib/sim.tcl
 source $here/lib/measure.tcl
+source $here/lib/blocks.tcl
 
 set fref 500e6
 set period [expr {1.0 / $fref}]
@@ -19,7 +20,7 @@ proc has_cell {name} {
     return [regexp -nocase -line "^\\.subckt\\s+$name\\s" $netlist_text]
 }
 
-foreach cell {bias lvlshift lpf pfd cp} {
+foreach cell {bias lvlshift lpf pfd cp c2c tspc2} {
     if {![has_cell $cell]} {
         error "cell $cell is missing from [sim::netlist]"
     }
@@ -44,29 +45,48 @@ proc pump_core {} {
         "xcp vcccp 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp"] \n]
 }
 
-# ref and fb through 50 ohm with 30 ps edges and a kit buffer each; fb lags ref by the
-# offset of its cycle, one offset a cycle in the list
+# The reference passes the chip's buffer of kit inverters, and the feedback leaves DIV4's levels
+# through the converter and the TSPC stage, so both reach the PFD with the chip's edges. DIV4's
+# two rising edges in a reference cycle move together by that cycle's offset.
 proc clocks {offsets} {
-    global vddl period
+    global vcc vddl period
     set half [expr {$period / 2.0 - 30e-12}]
-    set start 200e-12
-    set points {0 0}
+    set start 800e-12
+    set edge_time 40e-12
+    set high $vcc
+    set low [expr {$vcc - 0.3}]
+    set points_p [list 0 $low]
+    set points_n [list 0 $high]
     set k 0
     foreach offset $offsets {
-        set edge [expr {$start + $k * $period + $offset}]
-        foreach {time level} [list $edge 0 [expr {$edge + 30e-12}] $vddl \
-                [expr {$edge + 30e-12 + $half}] $vddl [expr {$edge + 60e-12 + $half}] 0] {
-            lappend points [format %.6e $time] $level
+        for {set half_cycle 0} {$half_cycle < 4} {incr half_cycle} {
+            set edge [expr {$start + $k * $period + $offset + $half_cycle * $period / 4.0}]
+            set rising [expr {$half_cycle % 2 == 0}]
+            set from_p [expr {$rising ? $low : $high}]
+            set to_p [expr {$rising ? $high : $low}]
+            lappend points_p [format %.6e $edge] $from_p [format %.6e [expr {$edge + $edge_time}]] $to_p
+            lappend points_n [format %.6e $edge] $to_p [format %.6e [expr {$edge + $edge_time}]] $from_p
         }
         incr k
     }
     return [join [list \
         "vref refsrc 0 pulse(0 $vddl $start 30p 30p $half $period)" \
-        "vfb fbsrc 0 pwl($points)" \
         "rref refsrc refin 50" \
-        "rfb fbsrc fbin 50" \
-        "xbufref ref refin vddl 0 sg13g2_buf_2" \
-        "xbuffb fb fbin vddl 0 sg13g2_buf_2" \
+        "xrefbuf1 refn refin vddl 0 sg13g2_inv_2" \
+        "xrefbuf2 ref refn vddl 0 sg13g2_inv_4" \
+        "cw_ref ref 0 8f" \
+        "xrefdiv1 vddl 0 ref ref2 tspc2" \
+        "* DIV4 output through its load resistance" \
+        "vd4p d4sp 0 pwl($points_p)" \
+        "vd4n d4sn 0 pwl($points_n)" \
+        "rd4p d4sp d4_p 400" "rd4n d4sn d4_n 400" \
+        "xc2c vcc vddl 0 d4_p d4_n c1g c2c" \
+        "xfbdiv vddl 0 c1g fb tspc2" \
+        "xcntdiv1 vddl 0 fb fb2 tspc2" \
+        "* the TSPC stage's storage node floats with its clock low, and the phase detector's" \
+        "* flip-flops can power up set, so both start forced" \
+        ".ic v(xfbdiv.q)=$vddl v(xpfd.rstb)=0" \
+        ".nodeset v(fb)=0 v(c1g)=0" \
         "xpfd vddl 0 ref fb up dn pfd"] \n]
 }
 
@@ -154,11 +174,27 @@ proc charges {name offsets} {
     return $result
 }
 
-# lock point first, by secant steps, since the shifters can skew UP against DN by far more
-# than the sweep spans
+# skew of the two clock paths; the converter and TSPC stage delay the feedback by about
+# 300 ps more than the buffer delays the reference
+set timing [file join [sim::workdir] timing.dat]
+sim::run timing [join [list \
+    [pump_core] [clocks {0 0}] \
+    "vout vtune 0 $vmid" \
+    ".options method=trap" \
+    ".control" "tran 10p [expr {2 * $period}] 0 10p" "wrdata $timing v(ref) v(fb)" ".endc"] \n]
+lassign [sim::wrdata $timing 2] times ref fb
+set skew [lindex [measure::phase_errors [measure::crossings $times $ref [expr {$vddl / 2.0}] rise] \
+    [measure::crossings $times $fb [expr {$vddl / 2.0}] rise]] 0]
+if {$skew eq ""} {
+    error "timing: the feedback edge lies more than half a period from the reference edge"
+}
+
+# lock point first, by secant steps from where the two edges meet at the PFD, since the
+# shifters can skew UP against DN by far more than the sweep spans
 set probe 20e-12
-lassign [charges secant [list 0 $probe]] q_zero q_probe
-set points [list 0 $q_zero $probe $q_probe]
+set start [expr {-$skew}]
+lassign [charges secant [list $start [expr {$start + $probe}]]] q_zero q_probe
+set points [list $start $q_zero [expr {$start + $probe}] $q_probe]
 for {set step 1} {1} {incr step} {
     lassign [lrange $points end-3 end] o_a q_a o_b q_b
     set slope [expr {($q_b - $q_a) / ($o_b - $o_a)}]
@@ -166,8 +202,8 @@ for {set step 1} {1} {incr step} {
         error "secant: the net charge rises by [format %.1f [expr {$slope * 1e6}]] uA for each ps of offset (fC per ps), the pump has no gain"
     }
     set center [expr {$o_b - $q_b / $slope}]
-    if {abs($center) > $period / 4.0} {
-        error "secant: the lock offset [format %.1f [expr {$center * 1e12}]] ps lies beyond a quarter period"
+    if {abs($center - $start) > $period / 4.0} {
+        error "secant: the lock offset [format %.1f [expr {$center * 1e12}]] ps lies more than a quarter period from where the edges meet"
     }
     if {abs($center - $o_b) < 2e-12 || $step > 4} break
     lappend points $center [lindex [charges secant_$step [list $center]] 0]
@@ -219,11 +255,11 @@ set log [sim::run spur [join [list \
     ".ic v(vtune)=$vmid" \
     ".options method=trap" \
     ".tran 10p [expr {$total * $period}] 0 10p" \
-    ".control" "run" "wrdata $data v(vtune)" \
+    ".control" "run" "wrdata $data v(vtune) v(ref) v(fb) v(up_h) v(dn_h)" \
     "meas tran cp_supply avg i(vvcccp) from=[expr {($total - 20) * $period}] to=[expr {$total * $period}]" \
     "print cp_supply" ".endc"] \n]]
 set cp_supply [expr {-1e6 * [sim::value $log cp_supply]}]
-lassign [sim::wrdata $data 1] times vtune
+lassign [sim::wrdata $data 5] times vtune ref fb up_h dn_h
 set t1 [lindex $times end]
 set t0 [expr {$t1 - 20 * $period}]
 set first [expr {max(0, [lsearch -sorted -real -bisect $times $t0])}]
@@ -232,41 +268,28 @@ set window_values [lrange $vtune $first end]
 set ripple [measure::tone $window_times [detrend $window_times $window_values] $fref $t0 $t1]
 set drift [expr {[lindex $window_values end] - [lindex $window_values 0]}]
 
-# Kvco on the top band, the steepest since Kvco grows as f cubed for one varactor; vbn and
-# vmid are held at the bias cell's own values from the static run, where it converges
-set coil [file normalize [file join $here .. spice coil.sp]]
-if {![has_cell vco] || ![file exists $coil]} {
-    error "the oscillator cell or the coil model is missing, so Kvco can not be measured"
+# phase offset at the PFD's inputs and the pump's on-time, over the same 20 cycles
+lassign [blocks::after_time $times $ref $t0] edge_times ref
+lassign [blocks::after_time $times $fb $t0] - fb
+lassign [blocks::after_time $times $up_h $t0] - up_h
+lassign [blocks::after_time $times $dn_h $t0] - dn_h
+set offsets [measure::phase_errors [measure::crossings $edge_times $ref [expr {$vddl / 2.0}] rise] \
+    [measure::crossings $edge_times $fb [expr {$vddl / 2.0}] rise]]
+if {"" in $offsets} {
+    error "spur: a reference cycle in lock has no feedback edge"
 }
+set pfd_offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
+set up_widths [measure::pulse_widths $edge_times $up_h [expr {$vcc / 2.0}]]
+set dn_widths [measure::pulse_widths $edge_times $dn_h [expr {$vcc / 2.0}]]
+set up_time [expr {[tcl::mathop::+ {*}$up_widths] / [llength $up_widths]}]
+set dn_time [expr {[tcl::mathop::+ {*}$dn_widths] / [llength $dn_widths]}]
+
+# Kvco on the top band, the steepest since Kvco grows as f cubed for one varactor, with the
+# bias cell and DIV1 at its middle load code with its loads on the oscillator
 set kvco_delta 0.15
-set t_stop 2.5e-9
-set t_measure 1.0e-9
-set control {}
-foreach {index tune} [list 0 [expr {$vmid - $kvco_delta}] 1 [expr {$vmid + $kvco_delta}]] {
-    lappend control "alterparam vt = $tune" "reset" "tran 1.25p $t_stop 0 1.25p" \
-        "wrdata [file join [sim::workdir] kvco_$index.dat] v(outp)-v(outn)" "destroy all"
-}
-set log [sim::run kvco [join [list \
-    ".include $coil" \
-    ".options method=trap" \
-    "vvcc vcc 0 $vcc" \
-    ".param vt=$vmid" \
-    "vvtune vtune 0 {vt}" \
-    "vb0 b0 0 $vcc" "vb1 b1 0 $vcc" "vb2 b2 0 $vcc" "vb3 b3 0 $vcc" \
-    "vmute mute 0 0" \
-    "vvbn vbn 0 [dict get $static bias_vbn]" \
-    "vvmid vmid 0 [dict get $static bias_vmid]" \
-    "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
-    "xcoil tp tn vcc 0 coil" \
-    "cloadp outp 0 40f" "cloadn outn 0 40f" \
-    "ikick tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
-    ".control" {*}$control ".endc"] \n]]
-set frequencies {}
-foreach index {0 1} {
-    lassign [sim::wrdata [file join [sim::workdir] kvco_$index.dat] 1] times values
-    set first [lsearch -sorted -real -bisect $times $t_measure]
-    lappend frequencies [measure::frequency [lrange $times $first+1 end] [lrange $values $first+1 end] 0.0]
-}
+set frequencies [lmap tune [list [expr {$vmid - $kvco_delta}] [expr {$vmid + $kvco_delta}]] {
+    blocks::fvco 15 32 $tune
+}]
 set kvco [expr {abs([lindex $frequencies 1] - [lindex $frequencies 0]) / (2.0 * $kvco_delta)}]
 puts [format "fvco_top_ghz = %.4f" [expr {([lindex $frequencies 0] + [lindex $frequencies 1]) / 2e9}]]
 set spur [measure::spur_dbc $ripple $kvco $fref 2]
@@ -275,7 +298,11 @@ puts [format "spur_dbc = %.2f" $spur]
 puts [format "ripple_mv = %.4f" [expr {$ripple * 1e3}]]
 puts [format "drift_mv = %.3f" [expr {$drift * 1e3}]]
 puts [format "kvco_mhz_per_v = %.1f" [expr {$kvco / 1e6}]]
-puts [format "lock_offset_ps = %.2f" [expr {$lock_offset * 1e12}]]
+puts [format "source_offset_ps = %.2f" [expr {$lock_offset * 1e12}]]
+puts [format "offset_ps = %.2f" [expr {$pfd_offset * 1e12}]]
+puts [format "on_time_ps = %.1f" [expr {max($up_time, $dn_time) * 1e12}]]
+puts [format "up_time_ps = %.1f" [expr {$up_time * 1e12}]]
+puts [format "dn_time_ps = %.1f" [expr {$dn_time * 1e12}]]
 puts [format "dead_zone_ps = %g" $dead_zone]
 puts [format "charge_gain_ua = %.1f" $gain_20]
 puts [format "icp_ua = %.2f" $icp]

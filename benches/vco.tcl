@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib corners.tcl]
 source [file join $here lib sim.tcl]
 source [file join $here lib measure.tcl]
+source [file join $here lib blocks.tcl]
 
 set coil [file normalize [file join $here .. spice coil.sp]]
 set vdd [sim::vdd]
@@ -19,9 +20,10 @@ for {set i 0} {$i <= 4} {incr i} {
 set t_stop 2.0e-9
 set t_measure 0.8e-9
 
-# ngspice decks run in parallel, up to four at a time; sim::run runs one at a time, so this
-# writes and checks each deck the same way and adds its CPU time to sim's account
-proc run_parallel {decks {jobs 4}} {
+# ngspice decks run in parallel, four at a time unless BENCH_JOBS says otherwise; sim::run runs
+# one at a time, so this writes and checks each deck the same way and adds its CPU time to sim's account
+proc run_parallel {decks} {
+    set jobs [sim::env_or BENCH_JOBS 4]
     set dir [sim::workdir]
     set queue [dict keys $decks]
     set running {}
@@ -62,7 +64,7 @@ proc run_parallel {decks {jobs 4}} {
         }
         incr sim::runs
         foreach line [split $log \n] {
-            if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|no such command|Unable to open} $line]} {
+            if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|simulation\(s\) aborted|Timestep too small|no such command|Unable to open} $line]} {
                 error "ngspice run $name failed: [string trim $line] (see $dir/$name.log)"
             }
         }
@@ -78,46 +80,6 @@ proc zombie {pid} {
     close $handle
     return [regexp {\) Z } $stat]
 }
-
-# DIV1 itself as the load costs 2.6 times the CPU and moves the frequency by about 0.1 %
-# against the 40 fF stand-in, so it is used only on request (VCO_LOAD=div1)
-set divider_load [expr {[sim::env_or VCO_LOAD standin] eq "div1"}]
-if {$divider_load} {
-    set handle [open [sim::netlist]]
-    set netlist_text [read $handle]
-    close $handle
-    if {![regexp -nocase -line {^\.subckt div2iq } $netlist_text]
-            || ![regexp -nocase -line {^\.subckt loaddac } $netlist_text]} {
-        error "VCO_LOAD=div1 needs div2iq and loaddac in [sim::netlist]"
-    }
-}
-
-# bias cell operating point with the oscillator as its load; the transients take vbn and
-# vmid from it as sources, because the cell itself doubles their CPU time
-set bias_body "
-.include $coil
-vsupply vcc 0 $vdd
-ven en 0 $vdd
-xbias vcc 0 en vbn iref vmid bias
-
-* pump reference held at a pump mirror's gate level (bench stand-in)
-viref iref 0 [expr {$vdd - 0.9}]
-vtune vtune 0 $vmid
-vmute mute 0 0
-xvco vcc 0 vtune vmid 0 0 0 0 mute vbn tp tn outp outn vco
-xcoil tp tn vcc 0 coil
-cloadp outp 0 40f
-cloadn outn 0 40f
-.control
-op
-let bias_vbn = v(vbn)
-let bias_vmid = v(vmid)
-echo vbn_op = \$&bias_vbn
-echo vmid_op = \$&bias_vmid
-.endc"
-set bias_log [sim::run vco_bias $bias_body]
-set vbn [sim::value $bias_log vbn_op]
-set vmid_bias [sim::value $bias_log vmid_op]
 
 # one deck for each band code, the tuning points run in turn through alterparam and reset
 set dir [sim::workdir]
@@ -135,35 +97,24 @@ for {set code 0} {$code < 16} {incr code} {
 * supplies; the oscillator and its coil have their own source for the current figure
 vsupply vcc 0 $vdd
 voscillator vccosc 0 $vdd
+ven en 0 $vdd
 vtune vtune 0 \{vt\}
 vb0 b0 0 [lindex $bits 0]
 vb1 b1 0 [lindex $bits 1]
 vb2 b2 0 [lindex $bits 2]
 vb3 b3 0 [lindex $bits 3]
 vmute mute 0 0
-vbn vbn 0 $vbn
-vmid vmid 0 $vmid_bias
+xbias vcc 0 en vbn vcc vmid bias
 
 xvco vccosc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco
 xcoil tp tn vccosc 0 coil
-"
-    if {$divider_load} {
-        append body "
-* DIV1 at the middle load code, its outputs on 20 fF stand-ins for the buffers and DIV2
-xdac vcc 0 0 0 0 0 0 vcc vg loaddac
+
+* DIV1 at the middle load code, with its loads
+[blocks::bit_sources d 32 6 $vdd]
+xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac
 xdiv vcc 0 outp outn vg vbn ip in qp qn div2iq
-cip ip 0 20f
-cin in 0 20f
-cqp qp 0 20f
-cqn qn 0 20f
+[blocks::div1_loads]
 "
-    } else {
-        append body "
-* DIV1 clock pair stand-in
-cloadp outp 0 40f
-cloadn outn 0 40f
-"
-    }
     append body "
 * start-up kick
 ikick tp 0 pulse(0 200u 0 10p 10p 20p 1)
@@ -296,6 +247,4 @@ puts [format "cv_step_offset_v = %.3f" $worst_offset]
 puts [format "swing_min_mvpp = %.0f" [expr {[measure::worst $swings min] * 1e3}]]
 puts [format "q_coil_16g = %.2f" $q_coil]
 puts [format "current_ma = %.3f" [expr {[measure::worst $currents max] * 1e3}]]
-puts [format "# bias cell operating point: vbn %.4f V, vmid %.4f V" $vbn $vmid_bias]
-puts "# load on outp/outn: [expr {$divider_load ? {DIV1 (div2iq) at load code 32} : {40 fF stand-in a side}}]"
 sim::report vco

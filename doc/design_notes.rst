@@ -113,3 +113,30 @@ Bench windows
   phase detector's stuck DN pulse moved vtune, so the run started 53 ps off instead of 100 ps. The first run
   now has a reference at a trial phase, and the second shifts it by the error seen at the first edge after
   start-up.
+
+Loop benches
+------------
+
+- The transistor runs started with the phase detector's DN flip-flop set, since the operating point
+  leaves the kit flip-flops in either state and a nodeset does not hold them. DN pulled vtune down from
+  the first picosecond (0.25 V at tt before the first edge), so the ten-cycle run measured its recovery
+  rather than its answer to the lead. The PFD's reset node is now held low at the operating point, so
+  both flip-flops start cleared.
+- The feedback chain starts by self-oscillation, and its first cycle at tt is 1.75 ns long. A reference
+  placed 100 ps ahead of the first feedback edge is therefore 150 ps late by the second. The reference
+  now has one edge on the first feedback edge, which leaves the pump's charge near zero, and its next
+  edge 100 ps ahead of the second. Two short runs find both feedback edges.
+- The TSPC stage's storage node has no DC path with its clock low, so the operating point chose its
+  state arbitrarily and the feedback could toggle on either clock edge. Benches that drive a TSPC stage
+  now set that node by an initial condition.
+- The settling run's oscillator was linearised at vmid, where the varactor is twice as steep as below
+  it, and put the lock point at 1.43 V at tt while the whole core locks near 1.24 V. The oscillator now
+  follows a tuning curve found by secant steps to 32 fref and measured 50 mV either side of the lock
+  point, with DIV1, its DAC and its loads on the oscillator.
+- The settling run's feedback came from a tanh source behind 1 kOhm and the pump bench's clocks from
+  kit buffers, which gave a settled offset of 34 ps and a zero-charge offset of 41 ps that the chip does
+  not have. Both now pass the reference buffer and the converter and TSPC stage. The feedback takes
+  about 330 ps longer than the reference to reach the PFD, so the pump bench's search for the lock
+  point starts from a short run that measures that skew. Started from equal source phases, UP and DN
+  were 850 and 490 ps long, the net charge hardly changed with the offset there, and the search
+  failed.

@@ -371,4 +371,125 @@ test errors-6 {a non-number fails} -body {
     measure::phase_errors {0 2e-9} {x 2e-9}
 } -returnCodes error -result {phase_errors feedback: 'x' is not a finite number}
 
+# lock point on a tuning curve
+test crossing-1 {a rising curve meets its level between the second and third points} -body {
+    measure::level_crossing {1.0 1.2 1.4 1.6} {15.8e9 15.9e9 16.1e9 16.4e9} 16.0e9
+} -match near -result {1.3 abs 1e-9}
+
+test crossing-2 {a falling curve meets its level} -body {
+    measure::level_crossing {0 1 2} {10.0 6.0 2.0} 4.0
+} -match near -result {1.5 abs 1e-12}
+
+test crossing-3 {a curve that never reaches the level fails} -body {
+    measure::level_crossing {1.0 1.2} {15.0e9 15.5e9} 16.0e9
+} -returnCodes error -result {level_crossing: the curve never reaches 16.0e9}
+
+test crossing-4 {points out of order fail} -body {
+    measure::level_crossing {1.2 1.0} {15.0e9 17.0e9} 16.0e9
+} -returnCodes error -result {level_crossing: x does not rise from 1.2 to 1.0}
+
+test curve-1 {inside the curve} -body {
+    measure::curve_at {1.0 1.2 1.4} {15.8e9 15.9e9 16.1e9} 1.3
+} -match near -result {16.0e9 rel 1e-12}
+
+test curve-2 {past the upper end the last segment goes on} -body {
+    measure::curve_at {1.0 1.2 1.4} {15.8e9 15.9e9 16.1e9} 1.5
+} -match near -result {16.2e9 rel 1e-12}
+
+test curve-3 {below the lower end the first segment goes on} -body {
+    measure::curve_at {1.0 1.2 1.4} {15.8e9 15.9e9 16.1e9} 0.8
+} -match near -result {15.7e9 rel 1e-12}
+
+test curve-4 {a garbled point fails} -body {
+    measure::curve_at {1.0 x} {15.8e9 15.9e9} 1.1
+} -returnCodes error -result {curve_at times: 'x' is not a finite number}
+
+# filter of 9 kOhm, 17.7 pF and 1.1 pF
+test filter-1 {long after a charge it sits on both capacitors} -body {
+    measure::filter_response {0} {30e-15} 9e3 17.7e-12 1.1e-12 -1e-9 1e-6
+} -match near -result {1.5957e-3 rel 1e-3}
+
+test filter-2 {right after a charge it sits on C2 alone} -body {
+    measure::filter_response {0} {30e-15} 9e3 17.7e-12 1.1e-12 -1e-9 0
+} -match near -result {27.27e-3 rel 1e-3}
+
+test filter-3 {a negative charge lowers the voltage} -body {
+    measure::filter_response {0} {-30e-15} 9e3 17.7e-12 1.1e-12 -1e-9 1e-6
+} -match near -result {-1.5957e-3 rel 1e-3}
+
+test filter-4 {a charge after the window counts nothing} -body {
+    measure::filter_response {5e-9} {30e-15} 9e3 17.7e-12 1.1e-12 0 4e-9
+} -result 0.0
+
+test filter-5 {three charges, one time constant after the first} -body {
+    set tau [expr {9e3 * 17.7e-12 * 1.1e-12 / 18.8e-12}]
+    measure::filter_response [list 0 [expr {$tau / 2}] $tau] {30e-15 30e-15 30e-15} 9e3 17.7e-12 1.1e-12 -1e-9 $tau
+} -match near -result {55.48e-3 rel 1e-3}
+
+test filter-6 {times and charges of unequal length fail} -body {
+    measure::filter_response {0 1e-9} {30e-15} 9e3 17.7e-12 1.1e-12 0 1e-9
+} -returnCodes error -result {filter_response: 2 times but 1 charges}
+
+# the model's prediction of the settling run
+test prediction-1 {a table is read in cycle order} -body {
+    measure::read_prediction [file join $cases model_step.csv]
+} -result {1.0e-10 6.0e-11 3.0e-11 2.0e-11}
+
+test prediction-2 {a missing table fails} -body {
+    measure::read_prediction [file join $cases no_such_model.csv]
+} -returnCodes error -match glob -result {read_prediction: *no_such_model.csv is missing}
+
+test prediction-3 {a skipped cycle fails} -body {
+    measure::read_prediction [file join $cases model_skipped.csv]
+} -returnCodes error -match glob -result {read_prediction: *model_skipped.csv line 4 has cycle '3' where 2 comes next}
+
+test prediction-4 {a wrong header fails} -body {
+    measure::read_prediction [file join $cases ramp.txt]
+} -returnCodes error -match glob -result {read_prediction: *ramp.txt does not begin with the header cycle,phase_error_s}
+
+test prediction-5 {a garbled value fails} -body {
+    measure::read_prediction [file join $cases model_garbled.csv]
+} -returnCodes error -match glob -result {read_prediction * line 3: 'nan' is not a finite number}
+
+test agreement-1 {the largest difference is taken when it comes first} -body {
+    measure::model_error_pct {100e-12 50e-12 20e-12 30e-12} {80e-12 45e-12 25e-12 30e-12}
+} -match near -result {20.0 abs 1e-9}
+
+test agreement-2 {the largest difference is taken when it comes last} -body {
+    measure::model_error_pct {100e-12 50e-12 20e-12 30e-12} {95e-12 45e-12 25e-12 15e-12}
+} -match near -result {15.0 abs 1e-9}
+
+test agreement-3 {a negative initial error gives the same share} -body {
+    measure::model_error_pct {-100e-12 -50e-12} {-100e-12 -40e-12}
+} -match near -result {10.0 abs 1e-9}
+
+test agreement-4 {a model that swaps the sign misses by twice the step} -body {
+    measure::model_error_pct {100e-12 50e-12} {-100e-12 -50e-12}
+} -match near -result {200.0 abs 1e-9}
+
+test agreement-5 {runs of unequal length fail} -body {
+    measure::model_error_pct {100e-12 50e-12 20e-12} {100e-12 50e-12}
+} -returnCodes error -result {model_error_pct: 3 measured cycles but 2 predicted}
+
+test agreement-6 {a cycle with no measured error fails} -body {
+    measure::model_error_pct {100e-12 {} 20e-12} {100e-12 50e-12 20e-12}
+} -returnCodes error -result {model_error_pct measured: '' is not a finite number}
+
+# pump on-time
+test widths-1 {two pulses of 160 and 310 ps} -body {
+    set times {0 1e-9 1.01e-9 1.16e-9 1.17e-9 3e-9 3.01e-9 3.31e-9 3.32e-9 4e-9}
+    set values {0 0 3.3 3.3 0 0 3.3 3.3 0 0}
+    lmap width [measure::pulse_widths $times $values 1.65] {format %.1f [expr {$width * 1e12}]}
+} -result {160.0 310.0}
+
+test widths-2 {a pulse high at the start and one cut at the end count nothing} -body {
+    set times {0 0.1e-9 0.11e-9 1e-9 1.01e-9 1.21e-9 1.22e-9 2e-9 2.01e-9 2.5e-9}
+    set values {3.3 3.3 0 0 3.3 3.3 0 0 3.3 3.3}
+    lmap width [measure::pulse_widths $times $values 1.65] {format %.1f [expr {$width * 1e12}]}
+} -result {210.0}
+
+test widths-3 {a level never crossed fails} -body {
+    measure::pulse_widths {0 1e-9} {0 0.5} 1.65
+} -returnCodes error -result {pulse_widths: no pulse rises through 1.65 and falls again}
+
 cleanupTests

@@ -232,3 +232,131 @@ proc measure::phase_errors {ref_edges fb_edges} {
     }
     return $errors
 }
+
+# x where a piecewise-linear curve first reaches level, the points in rising order of x
+proc measure::level_crossing {xs ys level} {
+    waveform level_crossing $xs $ys
+    numbers "level_crossing level" [list $level]
+    foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
+        if {$x1 <= $x0} {
+            error "level_crossing: x does not rise from $x0 to $x1"
+        }
+        if {($y0 - $level) * ($y1 - $level) <= 0 && $y1 != $y0} {
+            return [expr {$x0 + ($x1 - $x0) * ($level - $y0) / double($y1 - $y0)}]
+        }
+    }
+    error "level_crossing: the curve never reaches $level"
+}
+
+# value of a piecewise-linear curve at x, straight on past either end
+proc measure::curve_at {xs ys x} {
+    waveform curve_at $xs $ys
+    numbers "curve_at x" [list $x]
+    set last [expr {[llength $xs] - 2}]
+    for {set i 0} {$i < $last && [lindex $xs $i+1] < $x} {incr i} {}
+    set x0 [lindex $xs $i]
+    set x1 [lindex $xs $i+1]
+    if {$x1 <= $x0} {
+        error "curve_at: x does not rise from $x0 to $x1"
+    }
+    set y0 [lindex $ys $i]
+    return [expr {$y0 + ([lindex $ys $i+1] - $y0) * ($x - $x0) / double($x1 - $x0)}]
+}
+
+# Voltage change from one time to another on a filter of C2 beside R in series with C1, after
+# charges dropped on it at the given times. A charge lifts C2 alone at first and shares into
+# C1 with the time constant of R and the two capacitors in series.
+proc measure::filter_response {times charges r c1 c2 from to} {
+    numbers "filter_response times" $times
+    numbers "filter_response charges" $charges
+    numbers "filter_response filter and window" [list $r $c1 $c2 $from $to]
+    if {[llength $times] != [llength $charges] || [llength $times] == 0} {
+        error "filter_response: [llength $times] times but [llength $charges] charges"
+    }
+    if {$r <= 0 || $c1 <= 0 || $c2 <= 0} {
+        error "filter_response: R $r, C1 $c1 and C2 $c2 must be positive"
+    }
+    set total [expr {$c1 + $c2}]
+    set tau [expr {$r * $c1 * $c2 / $total}]
+    set change 0.0
+    foreach t $times q $charges {
+        foreach when [list $to $from] sign {1 -1} {
+            if {$when >= $t} {
+                set change [expr {$change + $sign * $q * (1.0 / $total
+                    + (1.0 / $c2 - 1.0 / $total) * exp(-($when - $t) / $tau))}]
+            }
+        }
+    }
+    return $change
+}
+
+# phase error a reference cycle from the model's table, header cycle,phase_error_s
+proc measure::read_prediction {path} {
+    if {![file readable $path]} {
+        error "read_prediction: $path is missing"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[string trim [lindex $lines 0]] ne "cycle,phase_error_s"} {
+        error "read_prediction: $path does not begin with the header cycle,phase_error_s"
+    }
+    set errors {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split [string trim $line] ,]
+        if {[llength $fields] != 2} {
+            error "read_prediction: $path line $number holds [llength $fields] fields, 2 expected"
+        }
+        lassign $fields cycle error
+        if {![string is integer -strict $cycle] || $cycle != [llength $errors]} {
+            error "read_prediction: $path line $number has cycle '$cycle' where [llength $errors] comes next"
+        }
+        numbers "read_prediction $path line $number" [list $error]
+        lappend errors $error
+    }
+    if {[llength $errors] == 0} {
+        error "read_prediction: $path holds no cycle"
+    }
+    return $errors
+}
+
+# largest difference between the measured and predicted phase error over the run, in percent
+# of the measured initial error
+proc measure::model_error_pct {measured predicted} {
+    if {[llength $measured] != [llength $predicted]} {
+        error "model_error_pct: [llength $measured] measured cycles but [llength $predicted] predicted"
+    }
+    if {[llength $measured] < 2} {
+        error "model_error_pct: at least 2 cycles are needed"
+    }
+    numbers "model_error_pct measured" $measured
+    numbers "model_error_pct predicted" $predicted
+    set initial [expr {abs([lindex $measured 0])}]
+    if {$initial == 0} {
+        error "model_error_pct: the initial error is zero, so no share can be taken of it"
+    }
+    set differences [lmap m $measured p $predicted {expr {abs($m - $p)}}]
+    return [expr {100.0 * [worst $differences max] / $initial}]
+}
+
+# time from each rising crossing to the falling crossing after it
+proc measure::pulse_widths {times values level} {
+    set rises [crossings $times $values $level rise]
+    set falls [crossings $times $values $level fall]
+    set widths {}
+    set index 0
+    foreach rise $rises {
+        while {$index < [llength $falls] && [lindex $falls $index] <= $rise} {
+            incr index
+        }
+        if {$index < [llength $falls]} {
+            lappend widths [expr {[lindex $falls $index] - $rise}]
+        }
+    }
+    if {[llength $widths] == 0} {
+        error "pulse_widths: no pulse rises through $level and falls again"
+    }
+    return $widths
+}
