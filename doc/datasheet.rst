@@ -11,13 +11,24 @@ wcs passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives, -40 C, 
 Loop
 ----
 
-The loop is closed by the two-run method, because one transistor run of the whole core over 0.6 us would take
-about 2.5 CPU-hours a corner. The settling run simulates the bias, level shifters, PFD, pump and filter as
-transistors, with a behavioural oscillator and divide-by-32 fitted to the oscillator's transistor runs of the
-chosen band at that corner. The transistor run simulates the whole core as transistors for ten reference
-cycles, from the codes the calibration chose.
+The loop is closed by the two-run method, because the whole core on transistors costs about 12 CPU-seconds a
+nanosecond at tt and a 0.6 us run takes about two CPU-hours. The settling run simulates the bias cell, the
+reference buffer, the PFD, the level shifters, the pump, the filter, the CML-to-CMOS converter and the TSPC
+stage as transistors. The oscillator and DIV1 to DIV4 are behavioural. The oscillator follows the tuning curve
+of the chosen band at that corner, measured with the bias cell and with DIV1, its DAC and its loads on the
+oscillator, at vmid, at the secant steps that find where the curve meets 32 fref, and 50 mV either side of
+that lock point. The behavioural DIV4 drives the converter at the output levels of DIV4 in the transistor
+run, so the feedback reaches the PFD through the cells that drive it on the chip. The settling run starts
+with vtune 20 mV above the lock point and the reference 100 ps ahead.
 
-.. list-table:: Loop bench (sign-off run of this release by .ci/run, schematic)
+The transistor run simulates the whole core for ten reference cycles from the codes of the calibration, with
+vtune at the lock point. The feedback chain starts by self-oscillation and its first cycle is irregular, so
+the reference has one edge on the first feedback edge, which leaves the pump's charge near zero, and its
+next edge 100 ps ahead of the second. The PFD's flip-flops start cleared. The vtune rise over the first three
+measured cycles is compared with the rise that three charges of Icp times the measured lead give on the
+filter's R, C1 and C2, read at the same times.
+
+.. list-table:: Loop bench (signoff sim of this release at each corner, schematic)
    :header-rows: 1
 
    * - Figure
@@ -35,35 +46,60 @@ cycles, from the codes the calibration chose.
      - 11
      - 4
      - calibration, oscillator deck
-   * - oscillator gain of the chosen band (MHz/V)
-     - 324
-     - 290
-     - 348
-     - oscillator deck
+   * - lock point (V)
+     - 1.240
+     - 1.672
+     - 1.115
+     - tuning curve of the chosen band
+   * - oscillator gain at the lock point (MHz/V)
+     - 251
+     - 336
+     - 425
+     - tuning curve of the chosen band
+   * - pump current at the lock point (uA)
+     - 291.8
+     - 259.8
+     - 329.0
+     - pump operating point
    * - initial phase error (ps)
-     - 113.8
-     - 107.4
-     - 115.2
+     - 99.8
+     - 99.7
+     - 99.8
      - settling run
    * - lock_ps, largest error over the last 20 cycles
-     - 34.4
-     - 33.9
-     - 29.2
+     - 2.77
+     - 13.19
+     - 8.68
      - settling run
    * - settle_ps, peak-to-peak over the last 20 cycles
-     - 0.14
-     - 0.21
-     - 0.05
+     - 2.47
+     - 2.91
+     - 1.80
      - settling run
    * - oscillator cycles in a feedback cycle
      - 32 to 32
      - 32 to 32
      - 32 to 32
      - transistor run
-   * - vtune rise over the first three cycles, reference 100 ps ahead (mV)
-     - 16.3
-     - 178.7
-     - 349.3
+   * - vtune at the first measured reference edge (V)
+     - 1.238
+     - 1.664
+     - 1.113
+     - transistor run
+   * - vtune rise over the first three cycles (mV)
+     - 59.4
+     - 76.4
+     - 61.9
+     - transistor run
+   * - the same, predicted from Icp and the measured lead (mV)
+     - 53.9
+     - 46.3
+     - 61.9
+     - transistor run and filter values
+   * - ratio of the two
+     - 1.10
+     - 1.65
+     - 1.00
      - transistor run
    * - power from both supplies (mW)
      - 96.6
@@ -71,8 +107,43 @@ cycles, from the codes the calibration chose.
      - 92.0
      - transistor run
 
-The lock error settles to a static offset of about 30 to 35 ps, from the pump's charge injection and the
-level shifters' widened pulses. It lies inside the 50 ps row, and no row holds it tighter.
+The settling run locks at a static offset of 1.5 ps at tt, -11.7 ps at slow and 7.8 ps at fast. The
+remaining peak-to-peak error alternates from one reference cycle to the next. The pump bench's zero-charge
+offset differs from these because it holds vtune at vmid. At tt the pump delivers 3.4 fC a cycle more at
+vtune 1.24 V than at vmid for the same offset (scratch rerun of the pump bench's secant deck), which moves the
+zero-charge point by about 12 ps.
+
+.. list-table:: Settling run and whole transistor run at tt (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - settling run, this release
+     - whole transistor run, this release (make loop-full)
+     - whole transistor run, previous release (make loop-full)
+   * - start
+     - vtune 20 mV above the lock point, reference 100 ps ahead
+     - the same
+     - vtune at 1.428 V, the lock point of the linearised oscillator
+   * - initial phase error (ps)
+     - 99.8
+     - run not complete
+     - not recorded
+   * - lock_ps (ps)
+     - 2.77
+     - run not complete
+     - 1.54
+   * - settle_ps (ps)
+     - 2.47
+     - run not complete
+     - 2.92
+   * - vtune at the end (V)
+     - 1.240, the lock point
+     - run not complete
+     - near 1.23
+   * - CPU seconds
+     - 1050, the whole loop bench
+     - run not complete
+     - 7,349
 
 Blocks
 ------
@@ -84,26 +155,6 @@ Blocks
      - tt
      - slow
      - fast
-   * - lowest band frequency over the window (GHz)
-     - 14.50
-     - 13.87
-     - 15.20
-   * - highest band frequency over the window (GHz)
-     - 17.87
-     - 17.14
-     - 18.67
-   * - smallest adjacent band overlap (%)
-     - 61.8
-     - 54.2
-     - 68.7
-   * - gain range of the selectable bands at vmid (MHz/V)
-     - 270 to 323
-     - 274 to 322
-     - 266 to 319
-   * - coil Q at 16 GHz
-     - 11.05
-     - 11.05
-     - 11.05
    * - DIV1 lowest divided input at 300 mV, worst of the trimmed code and its neighbours (GHz)
      - 6.00 (search floor)
      - 6.00 (search floor)
@@ -116,10 +167,53 @@ Blocks
      - 0.032
      - 0.018
      - 0.018
+   * - feedback chain ratio at 11 GHz, as a share of 16
+     - 1.00000
+     - 1.00001
+     - 1.00000
+
+The I/Q phase error under mismatch (20 fixed seeds at tt) is 8.45 degrees at worst over 20 seeds, with 6 over 2 degrees, against the 2 degree row. DIV1's latch
+mismatch dominates it, so this row stands open in the pending list.
+
+The oscillator's runs carry the bias cell and DIV1 at load code 32 with its DAC, DIV2, the dummy divider and
+both I/Q buffers into 150 fF a side. The pump bench drives the PFD through the reference buffer and through
+the converter and TSPC stage from a source at DIV4's output levels, as the chip does.
+
+.. list-table:: Oscillator and pump benches (signoff sim of this release at each corner, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - lowest band frequency over the window (GHz)
+     - 14.50
+     - 13.87
+     - 15.21
+   * - highest band frequency over the window (GHz)
+     - 17.89
+     - 17.13
+     - 18.70
+   * - smallest adjacent band overlap (%)
+     - 61.6
+     - 54.1
+     - 68.5
+   * - gain range of the selectable bands at vmid (MHz/V)
+     - 271 to 324
+     - 274 to 325
+     - 265 to 320
+   * - coil Q at 16 GHz
+     - 11.05
+     - 11.05
+     - 11.05
    * - reference spur at the I/Q output (dBc)
      - -64.7
-     - -62.6
-     - -64.9
+     - -62.7
+     - -65.0
+   * - oscillator gain of the top band at vmid, used for the spur (MHz/V)
+     - 398
+     - 364
+     - 464
    * - dead zone (ps)
      - 0
      - 0
@@ -132,13 +226,14 @@ Blocks
      - 0.985
      - 0.982
      - 0.987
-   * - feedback chain ratio at 11 GHz, as a share of 16
-     - 1.00000
-     - 1.00001
-     - 1.00000
-
-The I/Q phase error under mismatch (20 fixed seeds at tt) is 8.45 degrees at worst over 20 seeds, with 6 over 2 degrees, against the 2 degree row. DIV1's latch
-mismatch dominates it, so this row stands open in the pending list.
+   * - zero-charge offset at the PFD's inputs, vtune at vmid (ps)
+     - 12.1
+     - -12.7
+     - 18.4
+   * - pump on-time in lock, the longer of UP and DN (ps)
+     - 692
+     - 944
+     - 531
 
 Block currents
 --------------
@@ -193,7 +288,7 @@ power is not included, because the logic is not built.
 CPU time
 --------
 
-.. list-table:: CPU seconds of each bench (sign-off run of this release by .ci/run)
+.. list-table:: CPU seconds of each bench (vco, pump and loop from signoff sim of this release at each corner, the others from the sign-off run by .ci/run)
    :header-rows: 1
 
    * - Bench
@@ -201,9 +296,9 @@ CPU time
      - slow
      - fast
    * - vco
-     - 134
-     - 145
-     - 164
+     - 475
+     - 578
+     - 577
    * - divider
      - 328
      - 388
@@ -217,10 +312,10 @@ CPU time
      - 69
      - 68
    * - pump
-     - 96
-     - 96
-     - 131
+     - 97
+     - 107
+     - 112
    * - loop
-     - 1322
-     - 1415
-     - 1568
+     - 1050
+     - 1105
+     - 1271

@@ -140,3 +140,10 @@ Loop benches
   point starts from a short run that measures that skew. Started from equal source phases, UP and DN
   were 850 and 490 ps long, the net charge hardly changed with the offset there, and the search
   failed.
+- The model misses the settling run by 24.3 % of the step at slow, against 17.7 % at tt and 11.1 % at fast
+  (loop bench by signoff sim, against a prerelease copy of the model's step routine). At slow
+  the PFD, shifters and pump deliver 1.65 times the charge that the pump's DC current gives for a 100 ps
+  lead, and the pump bench measures a charge gain of 516 uA against 260 uA of DC current within 20 ps of
+  lock, so the loop settles faster than a model that takes the DC current. At tt the tuning curve flattens
+  above the lock point (251 MHz/V at the lock point, 141 MHz/V from 1.29 to 1.41 V), so the loop settles
+  slower than the model. No fix is in yet, and the row model_agreement stays open.
