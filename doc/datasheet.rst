@@ -109,9 +109,9 @@ filter's R, C1 and C2, read at the same times.
 
 The settling run locks at a static offset of 1.5 ps at tt, -11.7 ps at slow and 7.8 ps at fast. The
 remaining peak-to-peak error alternates from one reference cycle to the next. The pump bench's zero-charge
-offset differs from these because it holds vtune at vmid. At tt the pump delivers 3.4 fC a cycle more at
+offset differs from these because it holds vtune at vmid. At tt the pump delivers 3.7 fC a cycle more at
 vtune 1.24 V than at vmid for the same offset (scratch rerun of the pump bench's secant deck), which moves the
-zero-charge point by about 12 ps.
+zero-charge point by 10 to 12 ps.
 
 .. list-table:: Settling run and whole transistor run at tt (schematic)
    :header-rows: 1
@@ -137,7 +137,7 @@ zero-charge point by about 12 ps.
      - run not complete
      - 2.92
    * - vtune at the end (V)
-     - 1.240, the lock point
+     - 1.240, the lock point of the tuning curve
      - run not complete
      - near 1.23
    * - CPU seconds
