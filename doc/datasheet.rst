@@ -126,24 +126,27 @@ zero-charge point by 10 to 12 ps.
      - vtune at 1.428 V, the lock point of the linearised oscillator
    * - initial phase error (ps)
      - 99.8
-     - run not complete
+     - 99.6
      - not recorded
    * - lock_ps (ps)
      - 2.77
-     - run not complete
+     - 2.78
      - 1.54
    * - settle_ps (ps)
      - 2.47
-     - run not complete
+     - 2.46
      - 2.92
    * - vtune at the end (V)
      - 1.240, the lock point of the tuning curve
-     - run not complete
+     - 1.234
      - near 1.23
    * - CPU seconds
      - 1050, the whole loop bench
-     - run not complete
+     - 7,190 for the 0.6 us run, 7,418 for make loop-full
      - 7,349
+
+Over the whole transient the settling run's phase error stays within 7.1 ps of the whole transistor run's,
+cycle by cycle from the first measured reference edge.
 
 Blocks
 ------
