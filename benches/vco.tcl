@@ -63,10 +63,9 @@ proc run_parallel {decks} {
             error "ngspice run $name did not finish (see $dir/$name.log)"
         }
         incr sim::runs
-        foreach line [split $log \n] {
-            if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|simulation\(s\) aborted|Timestep too small|no such command|Unable to open} $line]} {
-                error "ngspice run $name failed: [string trim $line] (see $dir/$name.log)"
-            }
+        set failure [sim::failure $log]
+        if {$failure ne ""} {
+            error "ngspice run $name failed: $failure (see $dir/$name.log)"
         }
     }
 }
