@@ -22,13 +22,13 @@ plan, and the test or run that covers it now. The status column says whether tha
      - Windows of 128 for every step, then the chosen code and its neighbour over 256, the nearer kept.
      - search.tcl count-table cases; logic bench sweep of the reference at every corner; row lock_window over
        the reference range
-     - count-table cases and the logic bench sweep exist; lock_window waits for the model
+     - exists
    * - DR-2
      - A count-based lock detector accepts 250 MHz of error, so a slipping or railed loop shows lock.
      - serious
      - Phase-window detector on UP and DN, 64 clean cycles for lock, and a window comparator on vtune.
      - logic bench cases with slip, railed vtune and a dead pump; lockwin bench
-     - logic bench cases exist; the lockwin cell and its bench are not built
+     - exists
    * - DR-3
      - A stopped counter clock hangs the count handshake, so cal_fail is never set, and a lost reference keeps lock.
      - serious
@@ -40,8 +40,10 @@ plan, and the test or run that covers it now. The status column says whether tha
        can't reach 16.4 GHz at slow and stay under 22 GHz at fast, and a chain past its speed drives the search to
        code 63.
      - serious
-     - A load DAC referenced to a replica PMOS servoed to rppd, and a count under 5W/8 read as too fast.
-     - divider bench fso against code at every corner; trim count-table case of a chain failing above a speed
+     - A load DAC referenced to a replica PMOS servoed to rppd. The rule that read a count under 5W/8 as too
+       fast was withdrawn under RL-1, and a row now keeps the chain above every fso the DAC reaches.
+     - divider bench fso against code at every corner; row chain_margin; trim count-table case of a chain
+       failing above a speed, which now ends not ok
      - exists
    * - DR-5
      - Benches chose codes their own way, so the divider and iq figures could be taken two codes away from the
@@ -72,13 +74,13 @@ plan, and the test or run that covers it now. The status column says whether tha
      - serious at the edges
      - Gain budget -25 % to +35 %.
      - rows bw_low, bw_high, phase_margin; rows kvco_low, kvco_high
-     - gain rows exist; bandwidth rows wait for the model
+     - exists
    * - DR-9
      - The closed-loop -3 dB frequency is 5.8 MHz against a 6 MHz limit read as bandwidth.
      - minor
      - Bandwidth is the open-loop unity-gain frequency. The -3 dB figure is printed beside it.
      - model bench
-     - not built
+     - exists
    * - DR-10
      - At slow only 0.435 V is left for the pump's source, cascode and switch, so band edges were credited with a
        window the pump can't hold.
@@ -133,4 +135,111 @@ A second reading of the plan and the specification found the case below. It held
      - Frequency rises with code, because a set bit disconnects its bank capacitor. The overlap figure is -100 %
        for any pair whose lower or upper edge does not rise with the code, and a gap gives a negative overlap.
      - tcltest cases of measure::overlap_pct with gaps and falling order; row band_overlap at every corner
+     - exists
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop was read as netlists and waveforms, and the iq bench was rerun on the same mismatch samples
+with one change at a time. A reviewer who had no part in the changes then read the specification and the
+revised plan. The whole core was finally run on transistors over 0.6 us at tt, which showed the fault of the
+two-run method entered as RL-12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RL-1
+     - Mismatch sample 7 at tt gives 9.7 GHz at code 32, a count of 38 in 64. Reading a count under 5W/8 as too
+       fast walks the trim down to code 0, where DIV1 stops and the trim fails.
+     - serious
+     - Only a count above W is too fast, in the search procedure, the iq deck's trim and the logic. The chain
+       divides every fso that the DAC reaches at each corner.
+     - tcltest trim-12 on the sample's count table (trims to code 60); row chain_margin; iq bench
+     - exists
+   * - RL-2
+     - The iq bench drove DIV1 with 0.4 V peak-to-peak, where the oscillator gives 1.1 V, so the clock pairs'
+       offset dominated the I/Q error.
+     - serious
+     - The iq bench drives DIV1 from the oscillator cell, muted for the trim and running near 16 GHz for the
+       measurement.
+     - iq bench; row iq_mismatch
+     - exists; iq_mismatch open at 2.77 deg after three attempts
+   * - RL-3
+     - Two samples stay over 2 deg at the real drive, a skew of the latches. The kit draws one mismatch factor
+       for each npn13G2 instance whatever its Nx.
+     - serious
+     - DIV1's matched devices are unit arrays, one instance a unit, with counts from a contribution table.
+     - contribution table in the design notes; row iq_mismatch
+     - exists; iq_mismatch open
+   * - RL-4
+     - The divider plots predated the release.
+     - minor
+     - Plots come from ``make plots`` on the release and name their run. The fso plot shows fso against the
+       load-gate voltage and the code at every corner.
+     - the plots' runs
+     - exists
+   * - RL-5
+     - The vco bench loaded the oscillator with stand-in capacitors and fed it from ideal bias sources.
+     - minor
+     - The bias cell and DIV1 with its DAC, loads and buffers are in every vco run.
+     - vco bench rows
+     - exists
+   * - RL-6
+     - The pump's on-time in lock, which sets its noise share, was not measured with the chip's edges.
+     - minor
+     - The model takes the on-time from a pump run whose clocks pass the reference buffer and the TSPC stage.
+     - model jitter by source
+     - exists
+   * - RL-7
+     - Every schematic placed devices on a grid with labels and no wires.
+     - style
+     - DIV1's schematic, which LVS compares, is drawn with wires in signal-flow order. Other cells follow as they
+       change.
+     - reading the schematic
+     - DIV1 redrawn; other cells not yet
+   * - RL-8
+     - The DAC's range did not hold mismatch at the corners. The nominal trim sat at code 59 at slow and 14 at
+       fast, and samples ran out of codes at both ends.
+     - serious
+     - fso's sensitivity to mismatch reduced, then the DAC's span and step set so that each corner's nominal
+       code plus the samples' spread stays two codes inside both ends.
+     - rows on fso at code 63 at slow and code 0 at fast; row trim_ok in every iq sample
+     - exists
+   * - RL-9
+     - The settling run settles to a static offset while a linear model settles to zero, so the model error on
+       a 100 ps step is at least 30 %.
+     - serious
+     - The model's settled phase is the pump's offset with the chip's edges at that corner. The comparison is
+       the largest difference over the whole run.
+     - row model_agreement
+     - exists
+   * - RL-10
+     - The bench CPU estimates predated the changes, and the whole run would pass 30 minutes on 8 cores.
+     - serious against the aim
+     - Each bench prints its CPU, and the datasheet records it. The whole run is held at 240 CPU-minutes.
+     - CPU table of the datasheet; wall time of ``.ci/run``
+     - exists
+   * - RL-11
+     - The ten-cycle transistor run did not start in lock. vtune fell 0.2 V at tt and 0.6 V at fast before the
+       first measured cycle, so the correction measured the recovery from that dip.
+     - serious
+     - The reference's first edge is placed 100 ps ahead of the feedback's first edge from the start. The
+       correction is checked against the charge that the lead predicts.
+     - rows cycle_count_low, cycle_count_high, correction_sign and the correction-size row
+     - exists
+   * - RL-12
+     - The settling run's oscillator was linearised at vmid, where the varactor's gain below and above differ by
+       two. Its lock point was 0.2 V off and its gain 40 % high, and its feedback source added a 34 ps offset that
+       the whole transistor core does not show (1.54 ps over 0.6 us at tt).
+     - serious
+     - The behavioural oscillator follows the transistor tuning curve through the lock point, and the feedback
+       and the pump bench's clocks reach the PFD through the reference buffer and the TSPC stage.
+     - settling run against ``make loop-full`` at tt; rows lock, settle, model_agreement
      - exists
