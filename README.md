@@ -17,8 +17,10 @@ a 6-bit load DAC, and the trim centres its input-sensitivity curve on the oscill
 ```
 
 The analog blocks, the lock window detector (lockwin) and the vtune window comparator (vtwin) are transistor
-circuits. The control logic, the phase-domain model and the drawn first divider are not built yet, and
-`signoff/pending` lists them with every row that waits for them.
+circuits, the control logic is SystemVerilog, and the loop's bandwidth, margin, jitter and lock time come from a
+phase-domain model in NumPy and SciPy that takes its parameters from block simulations at each corner. The
+drawn first divider and the OpenROAD flow of the logic are not built yet, and `signoff/pending` lists them with
+every row that waits for them.
 
 ## Results
 
@@ -71,7 +73,7 @@ signed off. Anything not met stands in `signoff/pending`, which CI prints.
 
 The main job, the whole sign-off run:
 
-    make netlists && signoff run signoff/pll.toml
+    make netlists && signoff run signoff/pll.toml && signoff run signoff/div2iq.toml
 
 The tests, as CI runs them:
 
@@ -79,8 +81,19 @@ The tests, as CI runs them:
 
 `make` alone netlists the cells and runs the loop bench at the typical corner. One bench at one corner, while
 designing, is `signoff sim signoff/pll.toml BENCH --corner tt`, or `make sim BENCH=NAME CORNER=tt` outside
-signoff. `make logic` builds and runs the logic bench and its reset test. `make tables` reruns the vco bench
-and the divider bench's curves at every corner and regenerates the tables that the logic bench reads.
+signoff. `make logic` builds and runs the logic bench and its reset test. `make tables` reruns the vco, lockwin
+and vtwin benches and the divider bench's curves at every corner and regenerates the tables that the logic
+bench reads.
+
+Longer runs outside CI, whose results the datasheet records:
+
+| Target | Runs |
+|---|---|
+| `make loop-full CORNER=tt` | the whole core on transistors over 0.6 us, about 2 CPU-hours |
+| `make crossings` | each block's shortest bench at the four crossings of process, passives, supply and temperature |
+| `make plots` | the vco, divider, loop and model benches at tt, and the plots in `doc/plots` |
+| `make contribution CODE=32 BAND=8` | DIV1's I/Q skew and fso shift with one matched unit moved by one sigma |
+| `make loop-behavioural` | the loop on behavioural blocks, a design aid |
 
 ## Layout of the repository
 
@@ -89,11 +102,12 @@ and the divider bench's curves at every corner and regenerates the tables that t
 | cells | xschem leaf cells |
 | spice | the core level (`pll_core.sp`) and the coil model |
 | benches | Tcl benches, their measurement library (`benches/lib`) and plot scripts |
+| model | the phase-domain model, its step prediction and the phase-noise plot |
 | rtl | the control logic in SystemVerilog |
 | tb | the logic's Verilator bench and reset test, and the analog tables that the bench reads (`tb/tables`, made by `make tables`) |
 | signoff | the configuration, the locked limits and the pending list |
-| tests | tcltest cases of the measurement and calibration code, with their inputs in `tests/cases` |
+| tests | tcltest and Python unittest cases of the measurement, calibration, logic and model code, their inputs in `tests/cases`, and the planted faults in `tests/faults` |
 | doc | datasheet, design review table, design notes and plots |
 
-The tools used are xschem, ngspice, Verilator, Icarus Verilog, Tcl 8.6 with tcllib, and Python 3 with NumPy, SciPy and Matplotlib for
-the plots. `.ci/run` installs the packages.
+The tools used are xschem, ngspice, Verilator, Icarus Verilog, Tcl 8.6 with tcllib, and Python 3 with NumPy and SciPy for the model and
+Matplotlib for the plots. `.ci/run` installs the packages.
