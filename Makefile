@@ -90,14 +90,14 @@ plots: netlists headers build/spiceinit/.spiceinit
 	python3 model/plot_phase_noise.py build/run/model/tt/phase_noise.csv doc/plots/phase_noise.png \
 		"model bench at tt, make plots"
 
-# the whole loop on transistors over 0.6 us at one corner, about 2.5 CPU-hours at tt
+# the whole loop on transistors over 0.6 us at one corner, about 2 CPU-hours at tt
 loop-full: netlists headers build/spiceinit/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
 		$(TCLSH) benches/loop.tcl full
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_cold fast_hot_low fast_wcs_cold slow_bcs_hot
-CROSSING_BENCHES := bias chain divider iq pump vco
+CROSSING_BENCHES := bias chain divider iq pump vco lockwin vtwin
 
 crossings: netlists build/spiceinit/.spiceinit $(CROSSINGS:%=build/header/%.spice)
 	@mkdir -p build/crossings

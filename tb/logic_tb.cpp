@@ -64,7 +64,7 @@ std::string format(const char *pattern, double a, double b = 0, double c = 0, do
 struct Curves {
     std::string corner;
     double vcc = 0;
-    double window_ps = 0;
+    double late_ps = 0;
     double vlow = 0;
     double vhigh = 0;
     std::map<int, double> fso_ghz;
@@ -107,7 +107,7 @@ bool load_curves(const std::string &path, const std::string &corner, Curves &cur
         fields >> key;
         bool ok = true;
         if (key == "vcc") ok = bool(fields >> curves.vcc);
-        else if (key == "window_ps") ok = bool(fields >> curves.window_ps);
+        else if (key == "late_ps") ok = bool(fields >> curves.late_ps);
         else if (key == "vlow_v") ok = bool(fields >> curves.vlow);
         else if (key == "vhigh_v") ok = bool(fields >> curves.vhigh);
         else if (key == "fso") {
@@ -128,7 +128,7 @@ bool load_curves(const std::string &path, const std::string &corner, Curves &cur
             return false;
         }
     }
-    bool complete = curves.vcc > 0 && curves.window_ps > 0 && curves.vlow > 0 && curves.vhigh > curves.vlow
+    bool complete = curves.vcc > 0 && curves.late_ps > 0 && curves.vlow > 0 && curves.vhigh > curves.vlow
                     && curves.fso_ghz.size() >= 2 && curves.vco_ghz.size() == 16;
     for (const auto &band : curves.vco_ghz) complete = complete && band.second.size() >= 2;
     if (!complete) std::printf("# %s is incomplete\n", path.c_str());
@@ -316,7 +316,7 @@ class Bench {
 
         // lockwin and vtwin
         if (dut->lockclr) late = false;
-        else if (std::fabs(phase_error) > curves.window_ps * 1e-12) late = true;
+        else if (std::fabs(phase_error) > curves.late_ps * 1e-12) late = true;
         dut->late = late;
         dut->low = vtune < curves.vlow;
         dut->high = vtune > curves.vhigh;
@@ -387,7 +387,7 @@ void normal(const std::string &corner, double fref) {
     // holds lock
     bench.advance(5e-6);
     check(bench.dut->lock, "lock dropped within 5 us");
-    check(std::fabs(bench.phase_error) < bench.curves.window_ps * 1e-12,
+    check(std::fabs(bench.phase_error) < bench.curves.late_ps * 1e-12,
           format("phase error %.1f ps after 5 us", bench.phase_error * 1e12));
     check(!(bench.read_register(reg_status) & 4), "loss of lock recorded in a clean lock");
 }

@@ -45,11 +45,11 @@ test bench-2 {a missing table fails} -body {
 } -returnCodes error -match glob -result {*cannot read*nowhere/tt.txt*}
 
 test bench-3 {a garbled table fails} -body {
-    exec $bench [tables_with slow "vcc 3.135\nwindow_ps wide\n"]
-} -returnCodes error -match glob -result {*unreadable line 'window_ps wide'*}
+    exec $bench [tables_with slow "vcc 3.135\nlate_ps wide\n"]
+} -returnCodes error -match glob -result {*unreadable line 'late_ps wide'*}
 
 test bench-4 {a table short of bands fails} -body {
-    exec $bench [tables_with fast "vcc 3.465\nwindow_ps 250\nvlow_v 0.6\nvhigh_v 2.865\nfso 0 13\nfso 63 28\nvco 0 0.6 15\nvco 0 2.9 16\n"]
+    exec $bench [tables_with fast "vcc 3.465\nlate_ps 250\nvlow_v 0.6\nvhigh_v 2.865\nfso 0 13\nfso 63 28\nvco 0 0.6 15\nvco 0 2.9 16\n"]
 } -returnCodes error -match glob -result {*fast.txt is incomplete*}
 
 test bench-5 {an oscillator that never reaches the target counts failures} -body {
