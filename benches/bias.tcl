@@ -45,7 +45,7 @@ foreach name {vbn_v unit_tail_ua iref_ua vmid_v icc_ma} {
 }
 
 # level shifter: pulses of growing width through two kit inverters, 20 fF pump-like load
-set widths {30 40 50 60 70 80 90 100 110 120 140 160 180 200}
+set widths {30 40 50 60 70 80 90 100 110 120 140 160 180 200 250 300 400 500 600}
 set half [expr {$vdd / 2.0}]
 set halfl [expr {$vddl / 2.0}]
 set deck "vcc vcc 0 $vdd\nvddl vddl 0 $vddl\n"
