@@ -186,7 +186,9 @@ proc core_deck {reference control vtune} {
         [format ".ic v(xcore.vtune)=%.6f v(xcore.xlpf.nz)=%.6f v(xcore.xpfd.rstb)=0 v(xcore.xfbdiv.q)=%.4f" \
             $vtune $vtune $vddl] \
         ".nodeset v(xcore.fb)=0 v(xcore.c1g)=0" \
-        ".options method=trap" \
+        "* gmin stepping from the start finds the whole core's operating point at fast, where" \
+        "* the first Newton iterations drive the oscillator's HBTs out of range" \
+        ".options method=trap noopiter" \
         ".control" {*}$control ".endc"] \n]
 }
 
