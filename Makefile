@@ -78,17 +78,20 @@ loop-behavioural:
 
 # plots for doc/plots, from benches run here at tt
 PLOT_ENV = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=tt
+PLOT_RUN = make plots at tt, commit $(shell git rev-parse --short HEAD), schematic
 
 plots: netlists headers build/spiceinit/.spiceinit
 	$(PLOT_ENV) $(TCLSH) benches/vco.tcl
-	python3 benches/plot_vco.py build/run/vco/tt/tuning.csv -o doc/plots/vco_tuning.png
+	python3 benches/plot_vco.py build/run/vco/tt/tuning.csv -o doc/plots/vco_tuning.png \
+		--title "Oscillator tuning, $(PLOT_RUN)"
 	$(PLOT_ENV) $(TCLSH) benches/divider.tcl curves build/run/divider/curves
 	python3 benches/plot_divider.py build/run/divider/curves doc/plots
 	$(PLOT_ENV) $(TCLSH) benches/loop.tcl
-	python3 benches/plot_loop.py build/run/loop/tt/phase_error.csv doc/plots/lock_transient.png
+	python3 benches/plot_loop.py build/run/loop/tt/phase_error.csv doc/plots/lock_transient.png \
+		"settling run, $(PLOT_RUN)"
 	$(PLOT_ENV) $(TCLSH) benches/model.tcl
 	python3 model/plot_phase_noise.py build/run/model/tt/phase_noise.csv doc/plots/phase_noise.png \
-		"model bench at tt, make plots"
+		"model, $(PLOT_RUN)"
 
 # the whole loop on transistors over 0.6 us at one corner, about 2 CPU-hours at tt
 loop-full: netlists headers build/spiceinit/.spiceinit

@@ -18,7 +18,7 @@ def read_errors(table):
     return times, errors
 
 
-def main(table, image, whole=None):
+def main(table, image, run, whole=None):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     times, errors = read_errors(table)
     start = times[0]
@@ -33,13 +33,13 @@ def main(table, image, whole=None):
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("time from the first reference edge (ns)")
     axis.set_ylabel("feedback - reference (ps)")
-    axis.set_title("lock transient at tt")
+    axis.set_title(f"lock transient at tt\n{run}", fontsize=9)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(image)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (3, 4):
-        sys.exit("usage: plot_loop.py phase_error.csv image.png [transistor_full.csv]")
+    if len(sys.argv) not in (4, 5):
+        sys.exit("usage: plot_loop.py phase_error.csv image.png 'run name' [transistor_full.csv]")
     main(*sys.argv[1:])
