@@ -82,7 +82,7 @@ if {!$reuse} {
     }
 }
 
-set fso_rows [read_csv $fso_csv corner,code,fso_ghz]
+set fso_rows [read_csv $fso_csv corner,code,vg_v,fso_ghz]
 
 foreach corner $corners {
     set vcc [dict get [corners::get $corner] vdd]
@@ -99,7 +99,7 @@ foreach corner $corners {
 
     set points 0
     foreach row $fso_rows {
-        lassign $row row_corner code ghz
+        lassign $row row_corner code vg ghz
         if {$row_corner ne $corner} continue
         lappend lines "fso $code $ghz"
         incr points
