@@ -144,156 +144,16 @@ acquisition time is an upper bound.
 Results
 -------
 
-.. list-table:: Model figures (model bench of this release, ``make sim BENCH=model CORNER=...``, schematic)
-   :header-rows: 1
-   :widths: 46 18 18 18
+The model's figures at tt, slow and fast, with the jitter by source, are in the datasheet, from the sign-off
+run of the release. They come from the model, fed by the schematic block runs of the model bench at each
+corner.
 
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - bw_min_mhz, smallest loop bandwidth (limit 2.5)
-     - 2.091
-     - 2.192
-     - 0.752
-   * - bw_max_mhz, largest loop bandwidth (limit 6)
-     - 4.814
-     - 4.107
-     - 5.212
-   * - pm_min_deg, smallest phase margin (limit 50)
-     - 55.62
-     - 57.72
-     - 28.64
-   * - closed-loop -3 dB range (MHz)
-     - 3.19 to 7.96
-     - 3.40 to 6.87
-     - 1.16 to 8.44
-   * - jitter_ps, estimated (limit 1.5, stretch 1.0)
-     - 0.358
-     - 0.436
-     - 0.335
-   * - vtune_margin_v (limit 0.1)
-     - 0.549
-     - 0.576
-     - 0.413
-   * - lock_time_us (limit 20)
-     - 15.31
-     - 15.32
-     - 15.43
-   * - acquisition within lock_time_us (us)
-     - 0.252
-     - 0.267
-     - 0.377
-   * - Kvco over the lock points (MHz/V)
-     - 156 to 404
-     - 172 to 349
-     - 32 to 428
-   * - ramp lag in vtune (mV)
-     - 24 to 32
-     - 6 to 25
-     - 34 to 133
-   * - Icp at vmid (uA)
-     - 292.5
-     - 259.7
-     - 330.0
-   * - zero-charge offset (ps)
-     - 11.2
-     - -11.9
-     - 18.7
-   * - pump on-time in lock (ps)
-     - 668
-     - 921
-     - 508
-   * - R, C1, C2 at vtune (kOhm, pF, pF)
-     - 9.02, 17.72, 1.26
-     - 10.08, 19.50, 1.37
-     - 8.04, 15.95, 1.15
-   * - loop delay, chain and pump (ps)
-     - 1287
-     - 1851
-     - 923
-   * - free-running oscillator at 1 MHz, 16 GHz (dBc/Hz)
-     - -100.5
-     - -100.5
-     - -99.8
-   * - CPU seconds of the bench
-     - 445
-     - 529
-     - 583
+The first runs of the model bench found a flat stretch in the oscillator's tuning curve just below vmid, where
+the gain fell to 30 to 60 MHz/V at fast and to 155 to 175 MHz/V at tt and slow. About half of the lock points
+fell in it, so the smallest bandwidth was 0.75 MHz at fast and the margin 29 degrees. The varactor was rebuilt
+as four slices a side whose C-V steps tile the window (see the design notes), after which every bandwidth and
+margin row is met at every corner.
 
-.. list-table:: Jitter by source at the worst lock point, fs rms (same runs, estimates)
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Source
-     - tt
-     - slow
-     - fast
-   * - oscillator
-     - 91.5
-     - 100.4
-     - 296.1
-   * - pump
-     - 324.4
-     - 391.9
-     - 150.3
-   * - filter resistor
-     - 27.4
-     - 30.9
-     - 6.1
-   * - reference buffer
-     - 14.7
-     - 22.3
-     - 4.9
-   * - PFD
-     - 77.0
-     - 111.3
-     - 23.9
-   * - level shifters
-     - 10.4
-     - 16.8
-     - 3.2
-   * - feedback chain
-     - 88.9
-     - 111.1
-     - 36.5
-   * - DIV1 and I/Q buffer
-     - 5.7
-     - 6.3
-     - 6.2
-   * - reference at -150 dBc/Hz, apart
-     - 46.0
-     - 43.1
-     - 23.1
-
-The pump leads the jitter at tt and slow, because its pulses last 0.5 to 0.9 ns in lock (the PFD's reset
-delay and the shifters' widening) and its output noise is 24 pA/rtHz white with flicker below 1 MHz at tt.
-At fast the narrow bandwidth of the slowest lock point lets the oscillator lead.
-
-Rows not met
-------------
-
-``bw_low`` is missed at every corner and ``phase_margin`` at fast. The varactor's tuning curve has a flat
-stretch just below vmid. At fast its slope falls to 30 to 60 MHz/V between about 1.35 and 1.6 V, while it is
-380 to 430 MHz/V below 1.1 V and above vmid. At tt and slow the same stretch gives 155 to 175 MHz/V. The band
-search places about half of the lock points in it, so Kvco spans 32 to 428 MHz/V at fast. A loop bandwidth of
-0.75 MHz then sits below the 1.24 MHz zero of the filter, and the margin falls to 29 degrees. At tt and slow
-a pump current 1.25 times the present one would meet both bandwidth rows (2.53 to 5.85 MHz with 56 degrees
-at tt, 2.67 to 4.99 MHz at slow, from the model with these runs' parameters). At fast no pump current can,
-because the bandwidth window of 2.5 to 6 MHz allows a Kvco spread of about 2.4 to 1. A varactor whose gain
-stays within -25 % and +35 % of 300 MHz/V across 0.6 V to vcc - 0.6 V, for example sections with staggered
-bias so that their C-V steps tile the window, would meet both rows at every corner with the present pump and
-filter.
-
-The ramp's points are moved back by the shift that its held end shows (6 to 133 mV of vtune, the largest at
-fast). After that the ramp agrees within 5 MHz with held runs near vmid, but near the start of a ramp it
-reads up to 40 MHz high, because the lag has not built up there (compared at fast with held runs of an earlier
-state of this bench). After a ramp stops, the frequency also creeps up by about 5 MHz/ns for more than a
-nanosecond, while a held run shows no drift. The lock points therefore carry an uncertainty of about 0.05 to
-0.1 V. An earlier state of this bench, with three held oscillator runs a band in place of the ramp, gave
-bw_min_mhz of 2.16 at tt and 2.65 at slow and found the same flat stretch at fast.
-
-Each figure comes from the model, fed by the schematic block runs of the model bench at that corner
-(``make sim BENCH=model CORNER=...``, outside signoff, on this release). Each corner was run twice on the
-same code and gave the same figures, and ``signoff sim signoff/pll.toml model --corner tt`` gave the same tt
-figures. No whole sign-off run was made, and slow and fast have not been run through signoff.
+The tuning curves are taken from an 8 ns vtune ramp a band, with the points moved back by the lag that the
+ramp's held end shows (1 to 15 mV of vtune with the rebuilt varactor). Near the start of a ramp the lag has not
+built up, so the lock points carry an uncertainty of about 0.05 V.
