@@ -293,6 +293,10 @@ set predicted [measure::filter_response [lrange $ref_edges 0 2] \
     [lmap error [lrange $errors 0 2] {expr {$icp * $error}}] $r $c1 $c2 {*}$reads]
 puts [format "transistor_predicted_mv = %.2f" [expr {$predicted * 1e3}]]
 puts [format "transistor_correction_ratio = %.3f" [expr {$correction / $predicted}]]
+# the detector gain that the model takes: the pump's charge per second of lead in this run, since
+# the shifters stretch the UP/DN width difference and the DC current understates it
+set detector_gain [expr {$icp * $correction / $predicted}]
+puts [format "detector_gain_ua = %.2f" [expr {$detector_gain * 1e6}]]
 
 set power [expr {-([sim::value $log icc] * $vcc + [sim::value $log iddl] * $vddl)}]
 puts [format "icc_ma = %.3f" [expr {-[sim::value $log icc] * 1e3}]]
@@ -389,7 +393,7 @@ set parameters [file join [sim::workdir] model_parameters.json]
 set prediction [file join [sim::workdir] model_prediction.csv]
 set handle [open $parameters w]
 puts $handle [format {{"kvco_hz_per_v": %.6e, "icp_a": %.6e, "r_ohm": %.6e, "c1_f": %.6e, "c2_f": %.6e, "n": 32, "fref_hz": %.6e, "delay_s": %.6e, "offset_s": %.6e, "phase0_s": %.6e, "dv0_v": %.6e, "cycles": %d}} \
-    $kvco $icp $r $c1 $c2 $fref $delay $offset [lindex $errors 0] [expr {$vstart - $vlock}] [llength $errors]]
+    $kvco $detector_gain $r $c1 $c2 $fref $delay $offset [lindex $errors 0] [expr {$vstart - $vlock}] [llength $errors]]
 close $handle
 puts [format "# model parameters: delay %.1f ps, settled offset %.2f ps" [expr {$delay * 1e12}] [expr {$offset * 1e12}]]
 

@@ -406,3 +406,24 @@ Loop benches
   lock, so the loop settles faster than a model that takes the DC current. At tt the tuning curve flattens
   above the lock point (251 MHz/V at the lock point, 141 MHz/V from 1.29 to 1.41 V), so the loop settles
   slower than the model. No fix is in yet, and the row model_agreement stays open.
+
+Detector gain and the shifters at slow
+--------------------------------------
+
+The model took the pump's DC current as the phase detector's gain. The model bench's pump sweep (-20, 0
+and 20 ps of lag, with the chip's edges) gives a net charge per second of lead of 363 uA at tt, 447 uA at
+slow and 400 uA at fast, against 292, 260 and 330 uA of DC current (model bench by signoff sim at each
+corner, schematic). The cause is the level shifter. In a scratch transient of the cell alone at slow (kit
+inverters driving it, 20 fF a side) its output rises 910 ps after its input, and an input pulse of 644, 744,
+844 and 1044 ps leaves it 754, 904, 1033 and 1263 ps wide: near the PFD's on-time in lock the cross-coupled
+latch has not finished switching when the pulse ends, so each picosecond of width difference at the PFD
+becomes about 1.7 ps at the pump's switches. Doubling the latch's pull-down and the following inverters in
+the same scratch deck made the stretching worse (an input of 744 ps left 1291 ps), because the larger gates
+slow the latch's rising node.
+
+Fix taken: the model and the loop bench's step prediction now take the measured charge per lead as the
+detector gain (the model bench's pump sweep, and the loop bench's own transistor run: the vtune rise over
+its first three cycles against the rise that the DC current predicts). With it the model's bandwidth at
+slow rises to 5.40 to 6.27 MHz, so bw_high is now missed at slow and stands in the pending list. The
+circuit fix, not yet made, is a shifter whose latch completes within the PFD's reset delay at slow, or a
+pump current trimmed so that the loop gain at slow stays under the bandwidth row.

@@ -51,8 +51,10 @@ Parameters
        give one point of frequency against vtune. The varactor follows the ramp with a lag, so every point is
        moved back by the vtune shift that the held end shows (6 to 133 mV). The lock point is where a
        quadratic through the points within 0.1 V meets 32 fref, and Kvco is its slope there.
-   * - Icp
-     - mean of the UP and DN currents at vmid, from an operating point of bias, shifters and pump
+   * - Icp (detector gain)
+     - the charge gain below: the pump's net charge per second of lead. The shifters stretch the UP/DN
+       width difference, so it exceeds the DC current (the mean of the UP and DN currents at vmid, from an
+       operating point of bias, shifters and pump), which is printed beside it
    * - offset, on-time, charge gain
      - the pump swept at -20, 0 and 20 ps of feedback lag, clocked through the reference buffer of kit
        inverters and the TSPC stage that drives the PFD on the chip, then the shifters and the pump into vtune

@@ -365,7 +365,10 @@ def load_figures(figures):
         "corner": str(field(figures, "corner", "the block figures")),
         "vcc": positive(field(figures, "vcc_v", "the block figures"), "vcc_v"),
         "n": positive(field(figures, "divide", "the block figures"), "divide"),
-        "icp": positive(field(pump, "icp_a", "pump"), "pump icp_a"),
+        # the detector gain is the pump's net charge per second of lead, measured with the chip's
+        # edges; the shifters stretch the UP/DN width difference, so it may exceed the DC current
+        "icp": positive(field(pump, "charge_gain_a", "pump"), "pump charge_gain_a"),
+        "icp_dc": positive(field(pump, "icp_a", "pump"), "pump icp_a"),
         "offset": finite(field(pump, "offset_s", "pump"), "pump offset_s"),
         "on_time": positive(field(pump, "on_time_s", "pump"), "pump on_time_s"),
         "delay": positive(field(delay, "chain", "delay_s"), "chain delay")
@@ -529,6 +532,8 @@ def report(model, outcome):
     lines.append(f"reference_floor_fs = {worst_jitter['floor'] * 1e3:.3f}")
     lines.append(f"kvco_min_mhz_v = {min(r['point']['kvco'] for r in results) / 1e6:.2f}")
     lines.append(f"kvco_max_mhz_v = {max(r['point']['kvco'] for r in results) / 1e6:.2f}")
+    lines.append(f"detector_gain_ua = {model['icp'] * 1e6:.2f}")
+    lines.append(f"detector_gain_ratio = {model['icp'] / model['icp_dc']:.3f}")
     lines.append(f"r_kohm = {model['r'] / 1e3:.4f}")
     lines.append(f"c1_pf = {model['c1'] * 1e12:.4f}")
     lines.append(f"c2_pf = {model['c2'] * 1e12:.4f}")

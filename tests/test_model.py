@@ -237,7 +237,7 @@ def figures(directory):
         "corner": "tt", "vcc_v": 3.3, "temperature_c": 27, "divide": 32, "trim_code": 39,
         "references_hz": [487.5e6, 500e6, 512.5e6], "bands": [8, 8, 8],
         "curves": {"8": curve},
-        "pump": {"icp_a": 300e-6, "iup_a": 300e-6, "idn_a": 300e-6, "offset_s": 3e-11, "on_time_s": 4e-10,
+        "pump": {"icp_a": 300e-6, "charge_gain_a": 300e-6, "iup_a": 300e-6, "idn_a": 300e-6, "offset_s": 3e-11, "on_time_s": 4e-10,
                  "noise_hz": [1e4, 1e8], "noise_a_rthz": [1e-11, 1e-12]},
         "filter": {"frequency_hz": list(f), "tune_re": list(z.real), "tune_im": list(z.imag),
                    "cell_re": list(z.real), "cell_im": list(z.imag)},
@@ -273,7 +273,7 @@ class BlockFigures(unittest.TestCase):
         self.assertGreater(lock, 1817 * 4 / 487.5e6 * 1e6)
 
     def test_missing_figure_fails(self):
-        for path in (("pump",), ("pump", "icp_a"), ("oscillator", "tank_noise_a2_hz"), ("delay_s", "chain"), ("curves", "8")):
+        for path in (("pump",), ("pump", "icp_a"), ("pump", "charge_gain_a"), ("oscillator", "tank_noise_a2_hz"), ("delay_s", "chain"), ("curves", "8")):
             broken = copy.deepcopy(self.figures)
             holder = broken
             for key in path[:-1]:
@@ -283,7 +283,8 @@ class BlockFigures(unittest.TestCase):
                 pll_model.load_figures(broken)
 
     def test_garbled_figure_fails(self):
-        for key, value in (("icp_a", "300u"), ("icp_a", float("nan")), ("icp_a", -3e-4), ("on_time_s", True)):
+        for key, value in (("icp_a", "300u"), ("icp_a", float("nan")), ("icp_a", -3e-4), ("charge_gain_a", 0.0),
+                           ("on_time_s", True)):
             broken = copy.deepcopy(self.figures)
             broken["pump"][key] = value
             with self.assertRaises(pll_model.ModelError, msg=f"{key}={value!r}"):
