@@ -292,10 +292,11 @@ puts [format "transistor_correction_mv = %.2f" [expr {$correction * 1e3}]]
 set predicted [measure::filter_response [lrange $ref_edges 0 2] \
     [lmap error [lrange $errors 0 2] {expr {$icp * $error}}] $r $c1 $c2 {*}$reads]
 puts [format "transistor_predicted_mv = %.2f" [expr {$predicted * 1e3}]]
-puts [format "transistor_correction_ratio = %.3f" [expr {$correction / $predicted}]]
+set correction_ratio [expr {$correction / $predicted}]
+puts [format "transistor_correction_ratio = %.3f" $correction_ratio]
 # the detector gain that the model takes: the pump's charge per second of lead in this run, since
 # the shifters stretch the UP/DN width difference and the DC current understates it
-set detector_gain [expr {$icp * $correction / $predicted}]
+set detector_gain [expr {$icp * $correction_ratio}]
 puts [format "detector_gain_ua = %.2f" [expr {$detector_gain * 1e6}]]
 
 set power [expr {-([sim::value $log icc] * $vcc + [sim::value $log iddl] * $vddl)}]

@@ -405,7 +405,7 @@ Loop benches
   lead, and the pump bench measures a charge gain of 516 uA against 260 uA of DC current within 20 ps of
   lock, so the loop settles faster than a model that takes the DC current. At tt the tuning curve flattens
   above the lock point (251 MHz/V at the lock point, 141 MHz/V from 1.29 to 1.41 V), so the loop settles
-  slower than the model. No fix is in yet, and the row model_agreement stays open.
+  slower than the model. The fix taken is in "Detector gain and the shifters at slow" below.
 
 Detector gain and the shifters at slow
 --------------------------------------
@@ -424,6 +424,10 @@ slow the latch's rising node.
 Fix taken: the model and the loop bench's step prediction now take the measured charge per lead as the
 detector gain (the model bench's pump sweep, and the loop bench's own transistor run: the vtune rise over
 its first three cycles against the rise that the DC current predicts). With it the model's bandwidth at
-slow rises to 5.40 to 6.27 MHz, so bw_high is now missed at slow and stands in the pending list. The
+slow rises to 5.40 to 6.27 MHz, so bw_high is now missed at slow and stands in the pending list, and
+model_error_pct is 7.09, 13.15 and 9.83 % at tt, slow and fast (loop bench by signoff sim at each corner,
+schematic). The two measurements of the gain disagree away from slow: the loop bench's transistor run, with
+a 100 ps lead, gives 285, 421 and 293 uA at tt, slow and fast, against the pump sweep's 363, 447 and 400 uA
+within 20 ps of lock; the cause of the difference at tt and fast is not yet found. The
 circuit fix, not yet made, is a shifter whose latch completes within the PFD's reset delay at slow, or a
 pump current trimmed so that the loop gain at slow stays under the bandwidth row.
