@@ -424,10 +424,17 @@ slow the latch's rising node.
 Fix taken: the model and the loop bench's step prediction now take the measured charge per lead as the
 detector gain (the model bench's pump sweep, and the loop bench's own transistor run: the vtune rise over
 its first three cycles against the rise that the DC current predicts). With it the model's bandwidth at
-slow rises to 5.40 to 6.27 MHz, so bw_high is now missed at slow and stands in the pending list, and
+slow rose to 5.40 to 6.27 MHz, so bw_high was missed at slow (mended below), and
 model_error_pct is 7.09, 13.15 and 9.83 % at tt, slow and fast (loop bench by signoff sim at each corner,
 schematic). The two measurements of the gain disagree away from slow: the loop bench's transistor run, with
 a 100 ps lead, gives 285, 421 and 293 uA at tt, slow and fast, against the pump sweep's 363, 447 and 400 uA
-within 20 ps of lock; the cause of the difference at tt and fast is not yet found. The
-circuit fix, not yet made, is a shifter whose latch completes within the PFD's reset delay at slow, or a
-pump current trimmed so that the loop gain at slow stays under the bandwidth row.
+within 20 ps of lock; the cause of the difference at tt and fast is not yet found.
+
+Bandwidth at slow: the pump's sources were cut from 6 to 5.33 times the reference branch (DN, MN5 32 of
+the reference's 6 fingers) and from 49 to 44 fingers of the UP diode (UP, MP5), so the pump draws 262 uA
+at tt instead of 292 uA. The shifter was left as it is, since larger gates made its stretching worse.
+With this pump the model bench gives a bandwidth of 3.51 to 4.52 MHz at tt, 4.82 to 5.62 MHz at slow and
+3.69 to 4.17 MHz at fast, phase margins of 58.5, 53.5 and 58.7 deg, and jitter of 0.304, 0.349 and 0.240 ps
+(model bench by signoff sim at each corner, schematic, model figures from block simulations). The pump bench
+at tt gives 262 uA of DC current, 324 uA of charge gain and 0.62 % UP/DN mismatch; the loop bench at tt
+locks to 8.98 ps with 2.37 ps peak to peak and a model error of 6.56 % (signoff sim, schematic).

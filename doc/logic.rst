@@ -321,7 +321,7 @@ and reset_unknowns (output bits ever unknown from the assertion of reset to 8 us
 The model feeds cnt_clk at fso / 128 while mute is asserted and at the oscillator frequency / 128 otherwise,
 with clk at a quarter of the reference and the two edges unrelated in phase. fso comes from the divider bench's
 curves and the oscillator from the vco bench's tuning points of each corner, both interpolated linearly. Once
-the loop is closed, a per-cycle loop model (300 uA pump, 9 kohm, 17.7 pF and 1.1 pF filter, N = 32) moves
+the loop is closed, a per-cycle loop model (260 uA pump, 9 kohm, 17.7 pF and 1.1 pF filter, N = 32) moves
 vtune, and late, low and high follow the phase error and vtune. ``make tables`` runs the vco bench at tt, slow
 and fast and the divider bench's curves, and ``tb/tables/generate.tcl`` writes ``tb/tables/CORNER.txt`` from them. The
 lockwin and vtwin cells have no bench yet, so the tables carry a phase window of 250 ps and thresholds of 0.6 V

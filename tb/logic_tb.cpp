@@ -39,7 +39,7 @@ const int trim_tolerance = 8;
 const int band_tolerance = 4;
 
 // pump, filter and divide ratio
-const double pump_current = 300e-6;
+const double pump_current = 260e-6;
 const double filter_r = 9e3;
 const double filter_c1 = 17.7e-12;
 const double filter_c2 = 1.1e-12;
