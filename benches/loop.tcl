@@ -186,10 +186,43 @@ proc core_deck {reference control vtune} {
         [format ".ic v(xcore.vtune)=%.6f v(xcore.xlpf.nz)=%.6f v(xcore.xpfd.rstb)=0 v(xcore.xfbdiv.q)=%.4f" \
             $vtune $vtune $vddl] \
         ".nodeset v(xcore.fb)=0 v(xcore.c1g)=0" \
-        "* gmin stepping from the start finds the whole core's operating point at fast, where" \
-        "* the first Newton iterations drive the oscillator's HBTs out of range" \
-        ".options method=trap noopiter" \
+        "* option set of the first run of the core that found its operating point (core_run)" \
+        ".options $::core_options" \
         ".control" {*}$control ".endc"] \n]
+}
+
+# The whole core's operating point (balanced CML latches, the bias cell's start-up, the
+# oscillator's HBTs) is found by gmin stepping, and whether it converges turns on small changes:
+# at fast with vtune at 1.61 V it fails while 1.65 V converges. Gmin stepping from the start
+# (noopiter) is tried first, because the first Newton iterations drive the oscillator's HBTs out
+# of range at fast. The first run of the core tries these option sets in order, and every later
+# run keeps the one that converged, so all runs start from the same operating point. rshunt=1e12
+# puts 1 Tohm from every node to ground, about 3 pA at vcc.
+set core_option_sets {
+    "method=trap noopiter"
+    "method=trap noopiter rshunt=1e12"
+    "method=trap"
+    "method=trap rshunt=1e12"
+}
+set core_options ""
+
+proc core_run {name command} {
+    global core_options core_option_sets
+    if {$core_options ne ""} {
+        return [sim::run $name [{*}$command]]
+    }
+    foreach options $core_option_sets {
+        set core_options $options
+        if {![catch {sim::run $name [{*}$command]} log]} {
+            puts "# whole-core operating point found with .options $options"
+            return $log
+        }
+        if {![regexp -nocase {transient op failed|operating point|timestep too small} $log]} {
+            error $log
+        }
+        puts "# whole-core operating point not found with .options $options: $log"
+    }
+    error "no option set found the whole core's operating point: $log"
 }
 
 # The chain starts by self-oscillation, so its first feedback cycle is irregular. One run with a
@@ -199,7 +232,7 @@ proc core_deck {reference control vtune} {
 proc first_edges {name deck fb extra} {
     global ref_delay period level
     set path [file join [sim::workdir] ${name}_first.txt]
-    sim::run ${name}_first [{*}$deck [quiet_reference] [list \
+    core_run ${name}_first [list {*}$deck [quiet_reference] [list \
         "save v($fb)" "tran 1p 2.5n 0 1.25p" "wrdata $path v($fb)"]]
     set first [lindex [lindex [edges_of $path 1] 0] 0]
     if {$first eq ""} {
@@ -208,7 +241,7 @@ proc first_edges {name deck fb extra} {
 
     set path [file join [sim::workdir] ${name}_second.txt]
     set vectors [concat [list v($fb)] $extra]
-    sim::run ${name}_second [{*}$deck [ref_source [expr {$first - $ref_delay}] 0] [list \
+    core_run ${name}_second [list {*}$deck [ref_source [expr {$first - $ref_delay}] 0] [list \
         "save [join $vectors]" "tran 1p [expr {$first + 2.6e-9}] 0 1.25p" "wrdata $path [join $vectors]"]]
     set columns [sim::wrdata $path [llength $vectors]]
     set edges [measure::crossings [lindex $columns 0] [lindex $columns 1] $level rise]
@@ -233,7 +266,7 @@ set cycles [expr {$full ? 300 : 10}]
 set stop [expr {$first + ($cycles + 0.5) * $period}]
 set reference [ref_source [list [expr {$fb_first - $ref_delay}] [expr {$first - $ref_delay}]] $stop]
 set name [expr {$full ? "transistor_full" : "transistor"}]
-set log [sim::run $name [core_deck $reference [list \
+set log [core_run $name [list core_deck $reference [list \
     "save v(xcore.refb) v(xcore.fb) v(xcore.vcop) v(xcore.vcon) v(xcore.vtune) vvcc#branch vvddl#branch" \
     "tran 1p $stop 0 1.25p" \
     "meas tran icc avg i(vvcc) from=[expr {$stop - 4 * $period}] to=$stop" \

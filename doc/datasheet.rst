@@ -1,12 +1,24 @@
 Datasheet
 =========
 
-melody-quad is a 16 GHz integer-N synthesiser on IHP SG13G2 for a two-way interleaved ADC. Every figure below
-was simulated on the schematics, with the kit's estimated wire loads (cap_cpara) and the junction areas that
-the kit's MOS models take from the device sizes. No layout is drawn yet, so no figure comes from an extracted
-netlist, and the phase-domain model is not built, so none comes from a model. The run that made each figure
-is named beside it. Corners are those of the sign-off configuration: tt (27 C, 3.3 V and 1.2 V), slow (ss with
-wcs passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives, -40 C, 3.465 V and 1.26 V).
+melody-quad is a 16 GHz integer-N synthesiser on IHP SG13G2 for a two-way interleaved ADC: a 500 MHz
+reference, N = 32, and 8 GHz I and Q clocks from a CML divide-by-2 (DIV1) whose self-oscillation frequency is
+tuned through the gate voltage of its PMOS loads by a 6-bit load DAC.
+
+Every circuit figure below was simulated on the schematics, with the kit's estimated wire loads (cap_cpara)
+and the junction areas that the kit's MOS models take from the device sizes. No layout is drawn yet, so no
+figure comes from an extracted netlist. The loop's bandwidth, phase margin, jitter and lock time come from the
+phase-domain model (``doc/model.rst``), whose parameters the model bench measures on the schematics at the
+same corner; those figures are marked "model". Corners are those of the sign-off configuration: tt (27 C,
+3.3 V and 1.2 V), slow (ss with wcs passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives,
+-40 C, 3.465 V and 1.26 V).
+
+"The sign-off run" below is ``.ci/run`` on a clean clone of commit dcc8459 (``signoff run
+signoff/pll.toml``, whole). In that run the loop bench failed at fast: the whole core's operating point was
+not found (see "Loop bench at fast: the whole core's operating point" in ``doc/design_notes.rst``). The
+loop figures at fast therefore come from ``signoff sim signoff/pll.toml loop --corner fast`` of the following
+commit, which adds the bench's retry of the operating point and changes no circuit; its runs at tt and slow
+take the first option set, as before.
 
 Loop
 ----
@@ -24,11 +36,12 @@ with vtune 20 mV above the lock point and the reference 100 ps ahead.
 The transistor run simulates the whole core for ten reference cycles from the codes of the calibration, with
 vtune at the lock point. The feedback chain starts by self-oscillation and its first cycle is irregular, so
 the reference has one edge on the first feedback edge, which leaves the pump's charge near zero, and its
-next edge 100 ps ahead of the second. The PFD's flip-flops start cleared. The vtune rise over the first three
-measured cycles is compared with the rise that three charges of Icp times the measured lead give on the
-filter's R, C1 and C2, read at the same times.
+next edge 100 ps ahead of the second. The vtune rise over the first three measured cycles is compared with
+the rise that three charges of Icp times the measured lead give on the filter's R, C1 and C2, read at the
+same times. The model's step response, with the detector gain that this run measures, is compared with the
+settling run over the whole run (model_error_pct).
 
-.. list-table:: Loop bench (signoff sim of this release at each corner, schematic)
+.. list-table:: Loop bench (tt and slow: the sign-off run; fast: signoff sim of the following commit; schematic)
    :header-rows: 1
 
    * - Figure
@@ -37,29 +50,29 @@ filter's R, C1 and C2, read at the same times.
      - fast
      - Run
    * - DIV1 trim code
-     - 39
-     - 59
-     - 14
+     - 35
+     - 51
+     - 16
      - calibration, shared trim deck
    * - band code
-     - 8
-     - 11
-     - 4
+     - 9
+     - 12
+     - 5
      - calibration, oscillator deck
    * - lock point (V)
-     - 1.240
-     - 1.672
-     - 1.115
+     - 1.618
+     - 1.810
+     - 1.612
      - tuning curve of the chosen band
    * - oscillator gain at the lock point (MHz/V)
-     - 251
-     - 336
-     - 425
+     - 349
+     - 314
+     - 317
      - tuning curve of the chosen band
    * - pump current at the lock point (uA)
-     - 291.8
-     - 259.8
-     - 329.0
+     - 262.2
+     - 233.4
+     - 295.4
      - pump operating point
    * - initial phase error (ps)
      - 99.8
@@ -67,14 +80,14 @@ filter's R, C1 and C2, read at the same times.
      - 99.8
      - settling run
    * - lock_ps, largest error over the last 20 cycles
-     - 2.77
-     - 13.19
-     - 8.68
+     - 8.98
+     - 12.87
+     - 14.13
      - settling run
    * - settle_ps, peak-to-peak over the last 20 cycles
-     - 2.47
-     - 2.91
-     - 1.80
+     - 2.37
+     - 2.97
+     - 1.74
      - settling run
    * - oscillator cycles in a feedback cycle
      - 32 to 32
@@ -82,52 +95,58 @@ filter's R, C1 and C2, read at the same times.
      - 32 to 32
      - transistor run
    * - vtune at the first measured reference edge (V)
-     - 1.238
-     - 1.664
-     - 1.113
+     - 1.616
+     - 1.799
+     - 1.609
      - transistor run
    * - vtune rise over the first three cycles (mV)
-     - 59.4
-     - 76.4
-     - 61.9
+     - 47.6
+     - 65.4
+     - 51.1
      - transistor run
    * - the same, predicted from Icp and the measured lead (mV)
-     - 53.9
-     - 46.3
-     - 61.9
+     - 47.4
+     - 40.5
+     - 55.2
      - transistor run and filter values
    * - ratio of the two
-     - 1.10
-     - 1.65
      - 1.00
+     - 1.62
+     - 0.93
      - transistor run
+   * - detector gain, charge per lead (uA)
+     - 263
+     - 377
+     - 274
+     - transistor run
+   * - model error on the phase step, share of the step (%)
+     - 6.56
+     - 12.87
+     - 9.31
+     - model against settling run
    * - power from both supplies (mW)
-     - 96.6
-     - 100.4
-     - 92.0
+     - 96.69
+     - 100.41
+     - 92.10
      - transistor run
 
-The settling run locks at a static offset of 1.5 ps at tt, -11.7 ps at slow and 7.8 ps at fast. The
-remaining peak-to-peak error alternates from one reference cycle to the next. The pump bench's zero-charge
-offset differs from these because it holds vtune at vmid. At tt the pump delivers 3.7 fC a cycle more at
-vtune 1.24 V than at vmid for the same offset (scratch rerun of the pump bench's secant deck), which moves the
-zero-charge point by 10 to 12 ps.
+The lock transient at tt is ``doc/plots/lock_transient.png`` (``make plots``, settling run, schematic).
 
-.. list-table:: Settling run and whole transistor run at tt (schematic)
+The whole core on transistors over 0.6 us (``make loop-full``) has not been run on this release, whose pump
+was cut to 262 uA after the last such run; ``signoff/pending`` lists it. The last runs on record, on an
+earlier state with the earlier varactor and DIV1 and a 292 uA pump, are below.
+
+.. list-table:: Settling run and whole transistor run at tt, earlier state (schematic)
    :header-rows: 1
 
    * - Figure
-     - settling run, this release
-     - whole transistor run, this release (make loop-full)
-     - whole transistor run, previous release (make loop-full)
+     - settling run, earlier state
+     - whole transistor run, earlier state (make loop-full)
+     - whole transistor run, before the fixes of the loop review (make loop-full)
    * - start
      - vtune 20 mV above the lock point, reference 100 ps ahead
      - the same
      - vtune at 1.428 V, the lock point of the linearised oscillator
-   * - initial phase error (ps)
-     - 99.8
-     - 99.6
-     - not recorded
    * - lock_ps (ps)
      - 2.77
      - 2.78
@@ -145,44 +164,160 @@ zero-charge point by 10 to 12 ps.
      - 7,190 for the 0.6 us run, 7,418 for make loop-full
      - 7,349
 
-Over the whole transient the settling run's phase error stays within 7.1 ps of the whole transistor run's,
+On that earlier state the settling run's phase error stayed within 7.1 ps of the whole transistor run's,
 cycle by cycle from the first measured reference edge.
 
-Blocks
-------
+Phase-domain model
+------------------
 
-.. list-table:: Block benches (sign-off run of this release by .ci/run, schematic)
+The model bench measures the pump (DC current, charge per lead over a -20 to +20 ps sweep with the chip's
+edges, on-time and offset in lock), the filter, the oscillator's gain over the bands in use and the chain's
+delays at each corner, and runs ``model/pll_model.py`` on them. The detector gain is the measured charge per
+lead, which is 1.2 to 1.7 times the DC current because the level shifters stretch the UP/DN width difference
+(``doc/design_notes.rst``, "Detector gain and the shifters at slow").
+
+.. list-table:: Model bench (the sign-off run, model with parameters from the schematic)
    :header-rows: 1
 
    * - Figure
      - tt
      - slow
      - fast
-   * - DIV1 lowest divided input at 300 mV, worst of the trimmed code and its neighbours (GHz)
+   * - loop bandwidth over the bands in use (MHz)
+     - 3.51 to 4.52
+     - 4.82 to 5.62
+     - 3.69 to 4.17
+   * - closed-loop 3 dB bandwidth (MHz)
+     - 5.58 to 7.42
+     - 8.22 to 9.71
+     - 5.75 to 6.58
+   * - smallest phase margin (deg)
+     - 58.5
+     - 53.5
+     - 58.7
+   * - random jitter at the I/Q output, 10 kHz to 100 MHz (ps)
+     - 0.304
+     - 0.349
+     - 0.240
+   * - of which the pump (fs)
+     - 261
+     - 277
+     - 197
+   * - of which the oscillator (fs)
+     - 102
+     - 95
+     - 110
+   * - of which the feedback chain (fs)
+     - 85
+     - 130
+     - 67
+   * - of which the PFD (fs)
+     - 75
+     - 132
+     - 43
+   * - of which the filter resistor, reference, shifters and output buffers (fs)
+     - 24, 14, 10, 6
+     - 24, 26, 20, 6
+     - 19, 9, 6, 5
+   * - pump DC current and charge per lead (uA)
+     - 262, 320
+     - 233, 391
+     - 296, 357
+   * - filter R (kohm), C1 and C2 (pF), fitted
+     - 9.02, 17.7, 1.27
+     - 10.08, 19.5, 1.38
+     - 8.05, 15.95, 1.16
+   * - oscillator gain over the bands in use (MHz/V)
+     - 259 to 343
+     - 279 to 334
+     - 268 to 308
+   * - distance of every lock point from the window ends (V)
+     - 0.76
+     - 0.65
+     - 0.95
+   * - enable to lock flag, both calibrations included (us)
+     - 15.22
+     - 15.19
+     - 15.15
+   * - CPU seconds
+     - 516
+     - 522
+     - 690
+
+The phase noise by source at tt is ``doc/plots/phase_noise.png`` (``make plots``, model).
+
+Divider and I/Q
+---------------
+
+.. list-table:: Divider, iq and chain benches (the sign-off run, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - DIV1 trimmed code
+     - 35
+     - 51
+     - 16
+   * - fso at the trimmed code (GHz)
+     - 16.00
+     - 16.00
+     - 16.00
+   * - fso at code 0 and at code 63 (GHz)
+     - 5.52, 23.45
+     - 2.94, 18.52
+     - 11.48, 30.73
+   * - lowest divided input at 300 mV, trimmed code and its neighbours (GHz)
      - 6.00 (search floor)
      - 6.00 (search floor)
      - 6.00 (search floor)
-   * - DIV1 highest divided input, same (GHz)
-     - 32.97
-     - 25.82
-     - 40.00 (search ceiling)
-   * - I/Q phase error at 8 GHz into 150 fF, no mismatch (deg)
-     - 0.032
-     - 0.018
-     - 0.018
+   * - highest divided input, same (GHz)
+     - 29.27
+     - 23.75
+     - 36.64
+   * - DIV1 current and load DAC current (mA)
+     - 6.00, 0.25
+     - 6.74, 0.22
+     - 5.27, 0.28
+   * - I/Q phase error at 8 GHz into 150 fF, oscillator driving DIV1, no mismatch (deg)
+     - 0.004
+     - 0.017
+     - 0.012
+   * - the same at DIV1's outputs (deg)
+     - 0.012
+     - 0.022
+     - 0.010
+   * - I/Q buffer output swing (mV) and edge (mV/ps)
+     - 543, 18.3
+     - 636, 18.7
+     - 446, 16.6
    * - feedback chain ratio at 11 GHz, as a share of 16
      - 1.00000
      - 1.00001
      - 1.00000
+   * - highest input the chain divides (GHz), and its margin over half of fso at code 63
+     - 24.5, 2.09
+     - 18.5, 2.00
+     - 33.5, 2.18
 
-The I/Q phase error under mismatch (20 fixed seeds at tt) is 8.45 degrees at worst over 20 seeds, with 6 over 2 degrees, against the 2 degree row. DIV1's latch
-mismatch dominates it, so this row stands open in the pending list.
+The fso and sensitivity curves are ``doc/plots/divider_fso.png`` (fso against the code and against the
+load-gate voltage vg at each corner) and ``doc/plots/divider_sensitivity.png`` (``make plots``, schematic).
+
+Under mismatch (the iq bench, 20 fixed-seed samples at tt, with the oscillator driving DIV1, trimmed and then
+running near 16 GHz) the trim reaches its tolerance in every sample, at codes 27 to 49. The I/Q phase error is
+0.11 to 2.70 deg; three samples are over the 2 deg row (sample 10 at 2.70, sample 2 at 2.55, sample 13 at
+2.32 deg), so iq_mismatch stands open in ``signoff/pending`` with its three recorded attempts. The
+contribution table of DIV1's matched units is in ``doc/design_notes.rst``.
+
+Oscillator and pump
+-------------------
 
 The oscillator's runs carry the bias cell and DIV1 at load code 32 with its DAC, DIV2, the dummy divider and
 both I/Q buffers into 150 fF a side. The pump bench drives the PFD through the reference buffer and through
 the converter and TSPC stage from a source at DIV4's output levels, as the chip does.
 
-.. list-table:: Oscillator and pump benches (signoff sim of this release at each corner, schematic)
+.. list-table:: Oscillator and pump benches (the sign-off run, schematic)
    :header-rows: 1
 
    * - Figure
@@ -190,53 +325,67 @@ the converter and TSPC stage from a source at DIV4's output levels, as the chip 
      - slow
      - fast
    * - lowest band frequency over the window (GHz)
-     - 14.50
-     - 13.87
-     - 15.21
+     - 14.34
+     - 13.72
+     - 15.03
    * - highest band frequency over the window (GHz)
-     - 17.89
-     - 17.13
-     - 18.70
+     - 17.60
+     - 16.86
+     - 18.39
    * - smallest adjacent band overlap (%)
-     - 61.6
-     - 54.1
-     - 68.5
-   * - gain range of the selectable bands at vmid (MHz/V)
-     - 271 to 324
-     - 274 to 325
-     - 265 to 320
+     - 62.8
+     - 55.1
+     - 69.3
+   * - gain at vmid of the bands the search can select (MHz/V)
+     - 298 to 359
+     - 302 to 357
+     - 301 to 353
+   * - gain at the lock points (MHz/V)
+     - 247 to 423
+     - 212 to 372
+     - 284 to 482
+   * - smallest differential swing (mVpp)
+     - 1049
+     - 992
+     - 1027
    * - coil Q at 16 GHz
      - 11.05
      - 11.05
      - 11.05
+   * - oscillator current (mA)
+     - 5.67
+     - 6.24
+     - 5.02
    * - reference spur at the I/Q output (dBc)
+     - -64.4
+     - -62.8
      - -64.7
-     - -62.7
-     - -65.0
-   * - oscillator gain of the top band at vmid, used for the spur (MHz/V)
-     - 398
-     - 364
-     - 464
    * - dead zone (ps)
      - 0
      - 0
      - 0
    * - pump current at vmid (uA)
-     - 292
-     - 260
-     - 330
+     - 262
+     - 233
+     - 296
+   * - UP/DN mismatch at vmid (%)
+     - 0.62
+     - 0.49
+     - 0.64
    * - pump current at the window ends, share of that at vmid
+     - 0.984
+     - 0.983
      - 0.985
-     - 0.982
-     - 0.987
    * - zero-charge offset at the PFD's inputs, vtune at vmid (ps)
-     - 12.1
-     - -12.7
-     - 18.4
+     - 9.0
+     - -12.9
+     - 14.2
    * - pump on-time in lock, the longer of UP and DN (ps)
-     - 692
+     - 689
      - 944
-     - 531
+     - 526
+
+The tuning curves are ``doc/plots/vco_tuning.png`` (``make plots``, schematic).
 
 Lock and tuning windows
 -----------------------
@@ -279,7 +428,7 @@ the window at the slow supply and as far inside it at the fast one.
 lockwin's ref input is the buffered reference and its up and dn inputs are the PFD's outputs. vtwin's vmid
 port is not connected inside the cell.
 
-.. list-table:: Detector benches (lockwin and vtwin benches run by signoff sim, schematic)
+.. list-table:: Detector benches (the sign-off run, schematic)
    :header-rows: 1
 
    * - Figure
@@ -335,12 +484,30 @@ port is not connected inside the cell.
      - 31
      - 42
 
-The lockwin bench takes 66 to 88 CPU-seconds a corner and the vtwin bench about 4 CPU-seconds a run.
+Control logic
+-------------
+
+``doc/logic.rst`` describes the logic, its registers and its bench. In the sign-off run the self-checking
+logic bench (Verilator, closing the logic's loops around the model's fitted curves of every corner at 487.5,
+500 and 512.5 MHz of reference) ends with failures = 0, and the reset test in Icarus with reset_unknowns =
+0. In that bench's per-cycle loop (260 uA pump) the lock flag rises 12.4 to 15.3 us after enable at tt, 14.6
+to 15.3 us at slow and 14.6 to 15.3 us at fast (``make sim BENCH=logic`` of commit dcc8459). The logic has
+not been taken through the OpenROAD flow yet, so its area, timing and power are not known.
+
+Corner crossings
+----------------
+
+``make crossings`` runs each block's shortest bench once at the four crossings of the specification's ranges
+(slow_cold, fast_hot_low, fast_wcs_cold, slow_bcs_hot). It was last run before the pump was cut to 262 uA, and
+its logs were not kept in the repository. The one miss on record from it stands in ``signoff/pending``
+(crossing_chain_margin): at slow_cold the feedback chain divides up to 11.38 GHz against 10.58 GHz from DIV1 at
+code 63, a margin of 1.075 against the chain_margin row's 1.1, while the chain still divides every fso that the
+DAC reaches there. The crossings are to be repeated on the drawn divider.
 
 Block currents
 --------------
 
-.. list-table:: Supply current at tt (block benches and the loop bench of the sign-off run by .ci/run, schematic)
+.. list-table:: Supply current at tt (block benches and the loop bench of the sign-off run, schematic)
    :header-rows: 1
 
    * - Block
@@ -349,11 +516,11 @@ Block currents
      - Budget (mA)
    * - oscillator with its output followers
      - vcc
-     - 5.63
+     - 5.67
      - 7
    * - DIV1 (div2iq)
      - vcc
-     - 6.01
+     - 6.00
      - 6
    * - load DAC
      - vcc
@@ -373,15 +540,15 @@ Block currents
      - 1.5
    * - charge pump
      - vcc
-     - 0.49
+     - 0.47
      - 0.8
    * - whole core in the transistor loop run
      - vcc
-     - 29.14
+     - 29.13
      - 30
    * - whole core in the transistor loop run
      - vddl
-     - 0.39
+     - 0.48
      - 5
 
 The four cmldiv2 instances are one cell at 2 mA, so DIV3 and DIV4 draw 1 mA more than planned. The logic's
@@ -390,7 +557,9 @@ power is not included, because it comes from the logic's flow, which has not bee
 CPU time
 --------
 
-.. list-table:: CPU seconds of each bench (vco, pump and loop from signoff sim of this release at each corner, the others from the sign-off run by .ci/run)
+Each bench prints its CPU seconds (user and system time of its ngspice runs).
+
+.. list-table:: CPU seconds of each bench (the sign-off run; loop at fast from signoff sim of the following commit)
    :header-rows: 1
 
    * - Bench
@@ -398,26 +567,48 @@ CPU time
      - slow
      - fast
    * - vco
-     - 475
-     - 578
-     - 577
+     - 589
+     - 655
+     - 1034
    * - divider
-     - 328
-     - 388
-     - 360
+     - 297
+     - 311
+     - 358
    * - chain
-     - 140
-     - 160
-     - 179
-   * - iq, a sample
-     - 61
-     - 69
-     - 68
+     - 83
+     - 99
+     - 101
+   * - iq, nominal
+     - 78
+     - 109
+     - 137
+   * - iq, 20 mismatch samples at tt
+     - 1619
+     -
+     -
    * - pump
-     - 97
-     - 107
-     - 112
+     - 113
+     - 111
+     - 127
+   * - lockwin
+     - 76
+     - 70
+     - 69
+   * - vtwin, nominal and 5 samples
+     - 21
+     - 23
+     - 20
+   * - model
+     - 516
+     - 522
+     - 690
    * - loop
-     - 1050
-     - 1105
-     - 1271
+     - 1039
+     - 1123
+     - 1207
+
+The benches of ``signoff/pll.toml`` took 9,992 CPU-seconds without the loop at fast. The three faults'
+reruns took 1,775 (lpf_resistor_narrow reruns the model bench at three corners, 1,715) and the div1 bench of
+``signoff/div2iq.toml`` 265, so the whole run comes to about 221 CPU-minutes against the 240 that the
+project holds it to. On this machine's 8 cores ``.ci/run`` took about 54 minutes of wall time, against the
+30-minute aim of the specification; ``signoff/pending`` lists it (ci_time).

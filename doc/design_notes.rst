@@ -438,3 +438,21 @@ With this pump the model bench gives a bandwidth of 3.51 to 4.52 MHz at tt, 4.82
 (model bench by signoff sim at each corner, schematic, model figures from block simulations). The pump bench
 at tt gives 262 uA of DC current, 324 uA of charge gain and 0.62 % UP/DN mismatch; the loop bench at tt
 locks to 8.98 ps with 2.37 ps peak to peak and a model error of 6.56 % (signoff sim, schematic).
+
+Loop bench at fast: the whole core's operating point
+----------------------------------------------------
+
+After the pump was cut to 262 uA, the loop bench failed at fast in the sign-off run of that commit: the first
+transistor run of the whole core ended "Transient op failed, timestep too small", with every node NaN after
+dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point had all failed.
+Scratch reruns of that deck showed the failure numerical, not a fault of the circuit: with the earlier pump
+sizes it converged, with vtune held at 1.65 V instead of the lock point's 1.61 V it converged, at 1.55 V it
+failed, and ``rshunt=1e12`` made it converge while ``rshunt=1e9``, ``gmin=1e-10``, larger iteration limits,
+gear integration and node sets of the bias cell's operating point did not. The balanced CML latches, the
+bias cell's start-up and the oscillator's HBTs give gmin stepping many places to fail.
+
+Fix: the loop bench's runs of the whole core try a short list of option sets in order (gmin stepping from the
+start, then the same with 1 Tohm from every node to ground, then Newton first, then that with the shunts), and
+every later run of the core keeps the first set that converged, so the runs that find the first edges and the
+measured run start from the same operating point. At fast the second set converges; at tt and slow the first
+does, as before. The bench prints the set it used.
