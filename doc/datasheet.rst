@@ -13,12 +13,11 @@ same corner; those figures are marked "model". Corners are those of the sign-off
 3.3 V and 1.2 V), slow (ss with wcs passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives,
 -40 C, 3.465 V and 1.26 V).
 
-"The sign-off run" below is ``.ci/run`` on a clean clone of commit dcc8459 (``signoff run
-signoff/pll.toml``, whole). In that run the loop bench failed at fast: the whole core's operating point was
-not found (see "Loop bench at fast: the whole core's operating point" in ``doc/design_notes.rst``). The
-loop figures at fast therefore come from ``signoff sim signoff/pll.toml loop --corner fast`` of the following
-commit, which adds the bench's retry of the operating point and changes no circuit; its runs at tt and slow
-take the first option set, as before.
+"The sign-off run" below is ``.ci/run`` on a clean clone of commit 6d374ac (``signoff run
+signoff/pll.toml``, whole), the last commit that changed a circuit, bench or model. The run of the commit
+before it, dcc8459, printed the same figures for every bench but the loop at fast, where that commit's bench
+failed to find the whole core's operating point (see "Loop bench at fast: the whole core's operating point" in
+``doc/design_notes.rst``).
 
 Loop
 ----
@@ -41,7 +40,7 @@ the rise that three charges of Icp times the measured lead give on the filter's 
 same times. The model's step response, with the detector gain that this run measures, is compared with the
 settling run over the whole run (model_error_pct).
 
-.. list-table:: Loop bench (tt and slow: the sign-off run; fast: signoff sim of the following commit; schematic)
+.. list-table:: Loop bench (the sign-off run, schematic)
    :header-rows: 1
 
    * - Figure
@@ -497,12 +496,99 @@ not been taken through the OpenROAD flow yet, so its area, timing and power are 
 Corner crossings
 ----------------
 
-``make crossings`` runs each block's shortest bench once at the four crossings of the specification's ranges
-(slow_cold, fast_hot_low, fast_wcs_cold, slow_bcs_hot). It was last run before the pump was cut to 262 uA, and
-its logs were not kept in the repository. The one miss on record from it stands in ``signoff/pending``
-(crossing_chain_margin): at slow_cold the feedback chain divides up to 11.38 GHz against 10.58 GHz from DIV1 at
-code 63, a margin of 1.075 against the chain_margin row's 1.1, while the chain still divides every fso that the
-DAC reaches there. The crossings are to be repeated on the drawn divider.
+``make crossings`` runs each block's shortest bench once at the four crossings of the specification's ranges:
+slow_cold (ss, wcs, -40 C, both supplies low), fast_hot_low (ff, bcs, 105 C, both supplies low),
+fast_wcs_cold (ff, wcs, -40 C, both supplies high) and slow_bcs_hot (ss, bcs, 105 C, both supplies
+low). The table is from ``make crossings -j3`` of
+commit 6d374ac (schematic). The model bench was run as well at slow_bcs_hot, where the pump's charge per lead
+is highest, and at fast_hot_low (``make build/crossings/model.CROSSING.log``).
+
+.. list-table:: Crossing runs (make crossings of commit 6d374ac, schematic; model rows from the model)
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - fast_wcs_cold
+     - slow_bcs_hot
+   * - band range over the window (GHz)
+     - 13.75 to 16.95
+     - 15.02 to 18.20
+     - 13.71 to 17.07
+     - 15.06 to 18.15
+   * - smallest band overlap (%)
+     - 55.8
+     - 67.9
+     - 59.7
+     - 65.9
+   * - gain at vmid of the selectable bands (MHz/V)
+     - 315 to 372
+     - 307 to 370
+     - 320 to 386
+     - 287 to 344
+   * - DIV1 trimmed code, fso at code 0 and 63 (GHz)
+     - 40, 8.09, 21.16
+     - 34, 3.35, 25.75
+     - 40, 7.37, 21.55
+     - 26, 7.35, 24.75
+   * - DIV1 divided input range at the trimmed code (GHz)
+     - 6.00 to 27.17
+     - 6.00 to 30.40
+     - 6.00 to 27.17
+     - 6.00 to 30.29
+   * - I/Q phase error at 8 GHz, no mismatch (deg)
+     - 0.014
+     - 0.018
+     - 0.018
+     - 0.005
+   * - feedback chain: highest input divided, over half of fso at code 63
+     - 11.0 GHz, 1.040
+     - 33.5 GHz, 2.60
+     - 30.5 GHz, 2.83
+     - 21.5 GHz, 1.74
+   * - reference spur (dBc)
+     - -67.1
+     - -60.8
+     - -68.1
+     - -58.4
+   * - pump current (uA) and charge per lead (uA)
+     - 241, 244
+     - 284, 417
+     - 245, 281
+     - 282, 540
+   * - pump current at the window ends, share of that at vmid
+     - 0.982
+     - 0.984
+     - 0.985
+     - 0.982
+   * - lockwin window less the lock pulse (ps), largest error not read as late (ps)
+     - 144, 217
+     - 332, 405
+     - 163, 227
+     - 346, 442
+   * - vtwin thresholds, low and vcc less high (V)
+     - 0.568, 0.571
+     - 0.569, 0.570
+     - 0.628, 0.631
+     - 0.569, 0.570
+   * - loop bandwidth (MHz) and smallest phase margin (deg), model
+     - not run
+     - the bench failed
+     - not run
+     - 4.79 to 5.36, 57.1
+   * - jitter (ps) and lock time (us), model
+     - not run
+     - the bench failed
+     - not run
+     - 0.305, 15.16
+
+Every row of the specification that these benches print is met at the four crossings but one. At slow_cold the
+feedback chain divides 11.0 GHz, the last passing step of the chain bench's bisection, against 10.58 GHz from
+DIV1 at code 63, a margin of 1.040 against the chain_margin row's 1.1 (an earlier run with the bisection taken
+to 7 steps found 11.38 GHz, 1.075). The chain still divides every fso that the DAC reaches there. It stands in
+``signoff/pending`` (crossing_chain_margin). At fast_hot_low the model bench stopped when the operating point
+of its chain run was not found (``Transient op failed``), so the loop's figures there are not known; it stands in
+``signoff/pending`` (crossing_model_fast_hot_low). The crossings are to be repeated on the drawn divider.
 
 Block currents
 --------------
@@ -557,9 +643,11 @@ power is not included, because it comes from the logic's flow, which has not bee
 CPU time
 --------
 
-Each bench prints its CPU seconds (user and system time of its ngspice runs).
+Each bench prints its CPU seconds (user and system time of its ngspice runs). The figures below come from runs
+that had the machine to themselves. The sign-off run of 6d374ac shared the cores with the crossing runs and
+``make plots``, so its benches took 14,293 CPU-seconds in all, about a quarter more.
 
-.. list-table:: CPU seconds of each bench (the sign-off run; loop at fast from signoff sim of the following commit)
+.. list-table:: CPU seconds of each bench (sign-off run of dcc8459; loop at fast from signoff sim of 6d374ac)
    :header-rows: 1
 
    * - Bench
