@@ -3,8 +3,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 TCLSH ?= tclsh
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution
+.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution layout
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -37,6 +39,17 @@ build/spiceinit/.spiceinit:
 	@mkdir -p build/spiceinit
 	{ echo 'set num_threads=1'; echo 'set ng_nomodcheck'; \
 	  for f in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f"; done; } >$@
+
+# drawn blocks: kit PCells to GDS, then Magic places and wires them
+layout: build/gds/div2iq.gds
+
+build/gds/div2iq_devices.gds: layout/div2iq_devices.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $< $@ >build/gds/div2iq_devices.log
+
+build/gds/div2iq.gds: layout/div2iq.tcl build/gds/div2iq_devices.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/gds/div2iq.log 2>&1 </dev/null
+	@grep -q "div2iq bbox" build/gds/div2iq.log || { tail -20 build/gds/div2iq.log; exit 1; }
 
 clean:
 	rm -rf build spec
