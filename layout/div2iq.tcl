@@ -42,19 +42,20 @@ set outer [expr {$inner + 7 * $pitch}]
 set busend [expr {$outer + 2.2}]
 
 set rowA 0.0
-set rowB -15.0
-set rowD1 -29.5
-set rowD2 -37.4
-set yRE -23.6
-set yRT -49.4
+set rowB -21.0
+set rowD1 -35.5
+set rowD2 -43.4
+set yRE -29.6
+set yRT -55.4
 set yP 9.0
 
 # channel tracks (M4)
 set trackO {out1 4.8 out2 6.0}
-set trackS {ms1 -4.4 ms2 -5.6 in -6.8 ip -8.0 qn -9.2 qp -10.4}
-set trackK {inp -19.0 inn -20.2}
-set trackU {vbn -41.5 me1 -42.7 me2 -43.9}
-set ymt -24.9
+set trackS {ms1 -4.4 ms2 -5.6 shield1 -6.8 in -8.0 shield2 -9.2 qn -10.4 shield3 -11.6
+    ip -12.8 shield4 -14.0 qp -15.2 shield5 -16.4}
+set trackK {inp -25.0 inn -26.2}
+set trackU {vbn -47.5 me1 -48.7 me2 -49.9}
+set ymt -30.9
 set ygnd [expr {$yRT - 1.3}]
 set yvcc [expr {$yP + 6.6}]
 set yvg [expr {$yP + 4.7}]
@@ -197,10 +198,11 @@ foreach {side names} $latches {
     }
 
     # outputs down to the base tracks, out to the top edge
+    # every strap runs down to the lowest output track, so the four are of one length
     foreach {o dx} {out1 1 out2 2} {
         set x [expr {$side * ($inner + $pitch * $dx - 3.75)}]
         set name [dict get $net $o]
-        vline metal5 $x [track $trackS $name] $ytop 0.6
+        vline metal5 $x [expr {[track $trackS qp] - 0.3}] $ytop 0.6
         via via4 $x [track $trackO $o]
         via via4 $x [track $trackS $name]
         pin $name metal5 $x [expr {$ytop - 0.3}]
@@ -208,9 +210,19 @@ foreach {side names} $latches {
 }
 
 # shared buses
-foreach name {in ip qn qp} { hline metal4 [track $trackS $name] -$busend $busend }
+foreach name {in ip qn qp shield1 shield2 shield3 shield4 shield5} {
+    hline metal4 [track $trackS $name] -$busend $busend
+}
 foreach name {inp inn} { hline metal4 [track $trackK $name] -$busend $busend }
 hline metal4 [track $trackU vbn] -$busend $busend
+
+# vcc shields between the output tracks
+foreach side {-1 1} {
+    set x [expr {$side * ($busend - 0.5)}]
+    vline metal5 $x [expr {[track $trackS shield5] - 0.3}] $yvcc 0.6
+    via via4 $x $yvcc
+    foreach name {shield1 shield2 shield3 shield4 shield5} { via via4 $x [track $trackS $name] }
+}
 hline metal2 $yvg -45.0 45.0
 hline metal4 $yvcc -$busend $busend 2.0
 hline metal1 $ygnd -$busend $busend 1.0
