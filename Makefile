@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution layout
+.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -50,6 +50,9 @@ build/gds/div2iq_devices.gds: layout/div2iq_devices.py
 build/gds/div2iq.gds: layout/div2iq.tcl build/gds/div2iq_devices.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/gds/div2iq.log 2>&1 </dev/null
 	@grep -q "div2iq bbox" build/gds/div2iq.log || { tail -20 build/gds/div2iq.log; exit 1; }
+
+layout-plot: build/gds/div2iq.gds
+	$(PYTHON_EXE) layout/div2iq_png.py $< doc/plots/div2iq_layout.png
 
 clean:
 	rm -rf build spec

@@ -373,6 +373,115 @@ Failures met while this was done:
      - 0.032
      - 0.030
 
+Layout of DIV1
+--------------
+
+DIV1 is drawn by a Magic script (``make layout``, GDS in ``build/gds/div2iq.gds``). The npn13G2 units are the
+kit's own cell from its primitive library, and the sg13_hv loads and rppd resistors are the kit's KLayout
+PCells at the schematic's sizes (96 um, 0.4 um, 24 fingers; 4 um by 1.9 um and 6 um by 4 um, no bends). Every
+cell is read into Magic as a read-only GDS cell, so its layers pass to the output unchanged.
+
+The master latch is drawn on the left and the slave latch on the right, as mirror images about the block's
+vertical centre line. Each latch has its devices in rows, from the top:
+
+.. list-table:: DIV1 rows, one latch (columns counted from the centre line)
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Arrangement
+   * - loads
+     - two sg13_hv PMOS, n-well taps beside them
+     - the load on the in or qn output nearer the centre
+   * - switching quad
+     - data and latch pairs, eight units
+     - 1 2 3 4 4 3 2 1, so each pair shares one centroid
+   * - clock pairs
+     - eight units, each over its own 140 ohm emitter resistor
+     - ABBA twice, common centroid
+   * - tails
+     - six Nx=2 tails as two rows of six units
+     - the two tails alternate by column
+   * - tail resistors
+     - two 6 um by 4 um rppd
+     - under the second and fifth tail columns
+
+The clock pairs carry most of the skew and fso spread in the contribution table above, so they are common
+centroid. The data and latch pairs are common centroid too, since that costs nothing in one row. The tails
+contribute no skew and are only interleaved. Every device stub runs straight up or down to horizontal
+Metal4 tracks between the rows, so no wire of a latch jogs. The Metal4 tracks of the four
+outputs between the quad and the clock rows serve both latches and run the full width. Each lies between two
+vcc shield tracks, so every output sees the same neighbours, and each output reaches its pin on a Metal5
+strap 0.6 um wide and 32.5 um long. The I straps (ip, in) mirror the Q straps (qp, qn). The clock tracks
+(inp, inn) run the full width with their pins at the centre line, and each clock net has its four taps of
+each latch at the same mean distance from the centre.
+
+.. list-table:: DIV1 ports on the drawn block
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - ip, in, qn, qp
+     - Metal5
+     - top edge, in this order from the left
+   * - vcc
+     - Metal4
+     - top bus, centre
+   * - vg
+     - Metal2
+     - gate line above the loads, centre
+   * - inp, inn, vbn
+     - Metal4
+     - full-width tracks, centre
+   * - gnd
+     - Metal1
+     - bottom bus over the substrate tap, centre
+
+The block measures 121.1 um by 74.2 um (8993 um2 as signoff reports it). With a scratch configuration that
+points at this GDS, ``signoff run ... --only drc,lvs`` finds no DRC violation and matches 68 devices and 10
+ports. LVS there compares against the schematic netlist with its eight cap_cpara wire loads removed, because
+signoff refuses ideal elements (XCW1 to XCW8). ``signoff extract`` gives the wiring capacitance below, summed
+over every coupling of each net.
+
+.. list-table:: DIV1 extracted wiring capacitance (fF)
+   :header-rows: 1
+
+   * - Net
+     - Drawn
+     - Schematic estimate
+   * - ip, in
+     - 53.4, 51.8
+     - 5, 5
+   * - qp, qn
+     - 54.1, 52.7
+     - 5, 5
+   * - inp, inn
+     - 21.5, 22.5
+     - 5, 5
+   * - vg
+     - 63.2
+     - 10
+   * - vbn
+     - 36.4
+     - 5
+
+Each output carries about ten times the estimated wire load, so fso at a code will drop once the block is
+simulated from its extraction. About 30 fF of each output's load is to vcc, and the shields add about 12 fF to each output.
+The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit 25cb16e.
+
+Failures met while this was done:
+
+- The first substrate tap was a 0.5 um strip of Magic's ptap contact type alone, and the kit's deck gave 704
+  Cnt.c and 704 Cnt.g2 errors. Magic draws Activ and pSD on that type's own area, so every cut sat on the
+  Activ edge. The tap now has ptap diffusion painted 0.2 um around the contact area.
+- Against the schematic netlist as written, LVS refused to run because of the cap_cpara instances, so the
+  checks used a scratch copy without them.
+- The first wiring had the four output tracks next to each other, so qn ran between in and ip while qp had
+  one output neighbour. Extracted, the outputs carried 39.5 to 41.0 fF with 3.7 to 3.8 fF of coupling
+  between I and Q outputs. The vcc shields remove that coupling and make the neighbours equal, at about
+  12 fF more on each output.
+
 Loop benches
 ------------
 
