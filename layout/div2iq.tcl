@@ -42,20 +42,20 @@ set outer [expr {$inner + 7 * $pitch}]
 set busend [expr {$outer + 2.2}]
 
 set rowQuad 0.0
-set rowClock -21.0
-set rowTail1 -35.5
-set rowTail2 -43.4
-set yEmitter -29.6
-set yTail -55.4
+set rowClock -22.6
+set rowTail1 -37.1
+set rowTail2 -45.0
+set yEmitter -31.2
+set yTail -57.0
 set yLoad 9.0
 
 # Metal4 tracks between the rows
 set loadTracks {out1 4.8 out2 6.0}
-set quadTracks {ms1 -4.4 ms2 -5.6 shield1 -6.8 in -8.0 shield2 -9.2 qn -10.4 shield3 -11.6
-    ip -12.8 shield4 -14.0 qp -15.2 shield5 -16.4}
-set clockTracks {inp -25.0 inn -26.2}
-set tailTracks {vbn -47.5 me1 -48.7 me2 -49.9}
-set ymt -30.9
+set quadTracks {ms1 -4.4 ms2 -5.6 shield1 -6.8 in -8.2 shield2 -9.6 qn -11.0 shield3 -12.4
+    ip -13.8 shield4 -15.2 qp -16.6 shield5 -18.0}
+set clockTracks {inp -26.6 inn -27.8}
+set tailTracks {vbn -49.1 me1 -50.3 me2 -51.5}
+set ymt -32.5
 set ygnd [expr {$yTail - 1.3}]
 set yvcc [expr {$yLoad + 6.6}]
 set yvg [expr {$yLoad + 4.7}]
@@ -198,7 +198,7 @@ foreach {side names} $latches {
     foreach {o dx} {out1 1 out2 2} {
         set x [expr {$side * ($inner + $pitch * $dx - 3.75)}]
         set name [dict get $net $o]
-        vline metal5 $x [expr {[track $quadTracks qp] - 0.3}] $ytop 0.6
+        vline metal5 $x [expr {[track $quadTracks qp] - 0.2}] $ytop
         via via4 $x [track $loadTracks $o]
         via via4 $x [track $quadTracks $name]
         pin $name metal5 $x [expr {$ytop - 0.3}]
@@ -206,8 +206,9 @@ foreach {side names} $latches {
 }
 
 # shared buses
-foreach name {in ip qn qp shield1 shield2 shield3 shield4 shield5} {
-    hline metal4 [track $quadTracks $name] -$busend $busend
+foreach name {in ip qn qp} { hline metal4 [track $quadTracks $name] -$busend $busend 0.4 }
+foreach name {shield1 shield2 shield3 shield4 shield5} {
+    hline metal4 [track $quadTracks $name] -$busend $busend 0.3
 }
 foreach name {inp inn} { hline metal4 [track $clockTracks $name] -$busend $busend }
 hline metal4 [track $tailTracks vbn] -$busend $busend
