@@ -412,7 +412,7 @@ contribute no skew and are only interleaved. Every device stub runs straight up 
 Metal4 tracks between the rows, so no wire of a latch jogs. The Metal4 tracks of the four
 outputs between the quad and the clock rows serve both latches and run the full width. Each lies between two
 vcc shield tracks, so every output sees the same neighbours, and each output reaches its pin on a Metal5
-strap 0.6 um wide and 32.5 um long. The I straps (ip, in) mirror the Q straps (qp, qn). The clock tracks
+strap 0.4 um wide and 33.8 um long. The I straps (ip, in) mirror the Q straps (qp, qn). The clock tracks
 (inp, inn) run the full width with their pins at the centre line, and each clock net has its four taps of
 each latch at the same mean distance from the centre.
 
@@ -438,7 +438,7 @@ each latch at the same mean distance from the centre.
      - Metal1
      - bottom bus over the substrate tap, centre
 
-The block measures 121.1 um by 74.2 um (8993 um2 as signoff reports it). With a scratch configuration that
+The block measures 121.1 um by 75.8 um (9187 um2 as signoff reports it). With a scratch configuration that
 points at this GDS, ``signoff run ... --only drc,lvs`` finds no DRC violation and matches 68 devices and 10
 ports. LVS there compares against the schematic netlist with its eight cap_cpara wire loads removed, because
 signoff refuses ideal elements (XCW1 to XCW8). ``signoff extract`` gives the wiring capacitance below, summed
@@ -451,10 +451,10 @@ over every coupling of each net.
      - Drawn
      - Schematic estimate
    * - ip, in
-     - 53.4, 51.8
+     - 44.7, 43.0
      - 5, 5
    * - qp, qn
-     - 54.1, 52.7
+     - 45.5, 43.9
      - 5, 5
    * - inp, inn
      - 21.5, 22.5
@@ -466,9 +466,10 @@ over every coupling of each net.
      - 36.4
      - 5
 
-Each output carries about ten times the estimated wire load, so fso at a code will drop once the block is
-simulated from its extraction. About 30 fF of each output's load is to vcc, and the shields add about 12 fF to each output.
-The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit 25cb16e.
+Each output carries about nine times the estimated wire load, so fso at a code will drop once the block is
+simulated from its extraction. About 21 fF of each output's load is to vcc, of which the shields add about 11 fF,
+and 6.2 fF couples the two outputs of one latch.
+The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit 1a7ffd9.
 
 Failures met while this was done:
 
@@ -479,8 +480,9 @@ Failures met while this was done:
   checks used a scratch copy without them.
 - The first wiring had the four output tracks next to each other, so qn ran between in and ip while qp had
   one output neighbour. Extracted, the outputs carried 39.5 to 41.0 fF with 3.7 to 3.8 fF of coupling
-  between I and Q outputs. The vcc shields remove that coupling and make the neighbours equal, at about
-  12 fF more on each output.
+  between I and Q outputs. Shields 0.6 um wide at 0.6 um from output tracks 0.6 um wide removed that
+  coupling and made the neighbours equal, but raised the outputs to 51.8 to 54.1 fF. With the output tracks
+  0.4 um wide and 1.05 um from the shields, the outputs carry 43.0 to 45.5 fF.
 
 Loop benches
 ------------
