@@ -395,10 +395,10 @@ vertical centre line. Each latch has its devices in rows, from the top:
      - the load on the in or qn output nearer the centre
    * - switching quad
      - data and latch pairs, eight units
-     - 1 2 3 4 4 3 2 1, so each pair shares one centroid
+     - Q1 Q3 Q4 Q2 Q2 Q4 Q3 Q1 (Q9 Q11 Q12 Q10 in the slave), so each pair shares one centroid
    * - clock pairs
      - eight units, each over its own 140 ohm emitter resistor
-     - ABBA twice, common centroid
+     - Q5 Q6 Q6 Q5 twice (Q13 and Q14 in the slave), common centroid
    * - tails
      - six Nx=2 tails as two rows of six units
      - the two tails alternate by column
@@ -409,8 +409,8 @@ vertical centre line. Each latch has its devices in rows, from the top:
 The clock pairs carry most of the skew and fso spread in the contribution table above, so they are common
 centroid. The data and latch pairs are common centroid too, since that costs nothing in one row. The tails
 contribute no skew and are only interleaved. Every device stub runs straight up or down to horizontal
-Metal4 tracks between the rows, so no wire of a latch jogs. The Metal4 tracks of the four
-outputs between the quad and the clock rows serve both latches and run the full width. Each lies between two
+Metal4 tracks between the rows, so no wire of a latch jogs. The Metal4 tracks of the four outputs between
+the quad and the clock rows serve both latches and run the full width. Each lies between two
 vcc shield tracks, so every output sees the same neighbours, and each output reaches its pin on a Metal5
 strap 0.4 um wide and 33.8 um long. The I straps (ip, in) mirror the Q straps (qp, qn). The clock tracks
 (inp, inn) run the full width with their pins at the centre line, and each clock net has its four taps of
@@ -467,9 +467,8 @@ over every coupling of each net.
      - 5
 
 Each output carries about nine times the estimated wire load, so fso at a code will drop once the block is
-simulated from its extraction. About 21 fF of each output's load is to vcc, of which the shields add about 11 fF,
-and 6.2 fF couples the two outputs of one latch.
-The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit 1a7ffd9.
+simulated from its extraction. About 21 fF of each output's load is to vcc, of which the shields add about
+11 fF, and 6.2 fF couples the two outputs of one latch. The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit 1a7ffd9.
 
 Failures met while this was done:
 
@@ -479,8 +478,8 @@ Failures met while this was done:
 - Against the schematic netlist as written, LVS refused to run because of the cap_cpara instances, so the
   checks used a scratch copy without them.
 - The first wiring had the four output tracks next to each other, so qn ran between in and ip while qp had
-  one output neighbour. Extracted, the outputs carried 39.5 to 41.0 fF with 3.7 to 3.8 fF of coupling
-  between I and Q outputs. Shields 0.6 um wide at 0.6 um from output tracks 0.6 um wide removed that
+  one output neighbour. With the tracks 1.8 um apart and no shields, the outputs carried 39.5 to 41.0 fF,
+  with 3.7 to 3.8 fF of coupling between I and Q outputs. Shields 0.6 um wide at 0.6 um from output tracks 0.6 um wide removed that
   coupling and made the neighbours equal, but raised the outputs to 51.8 to 54.1 fF. With the output tracks
   0.4 um wide and 1.05 um from the shields, the outputs carry 43.0 to 45.5 fF.
 
