@@ -128,7 +128,7 @@ foreach {side names} $latches {
         via {via1 via2} $x $head 0.5 0.36
         rect metal1 [expr {$x - 1.8}] [expr {$yEmitter - 0.3}] [expr {$x + 1.8}] [expr {$ymt + 0.3}]
     }
-    hline metal1 $ymt [column $side -0.3] [column $side 7.3]
+    hline metal1 $ymt [column $side -0.3] [column $side 7.3] 1.0
 
     # tails, two rows of six columns, each column one tail of two units
     for {set i 1} {$i < 7} {incr i} {
@@ -222,7 +222,7 @@ foreach side {-1 1} {
 }
 hline metal2 $yvg -45.0 45.0
 hline metal4 $yvcc -$busend $busend 2.0
-hline metal1 $ygnd -$busend $busend 1.0
+hline metal1 $ygnd -$busend $busend 2.0
 
 # wells and taps
 rect nwell -45.6 [expr {$yLoad - 1.0}] 45.6 [expr {$yLoad + 4.62}]

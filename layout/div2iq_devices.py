@@ -5,7 +5,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python"))
 sys.path.insert(0, os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python/pycell4klayout-api/source/python"))
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
 
 devices = {
     "div2iq_load": ("pmosHV", {"w": "96u", "l": "0.4u", "ng": "24", "ws": "4u"}),
@@ -15,7 +15,6 @@ devices = {
 
 layout = db.Layout()
 layout.dbu = 0.001
-library = db.Library.library_by_name("SG13_dev")
 for name, (pcell, params) in devices.items():
     variant = layout.create_cell(pcell, "SG13_dev", params)
     cell = layout.create_cell(name)
