@@ -438,7 +438,7 @@ each latch at the same mean distance from the centre.
      - Metal1
      - bottom bus over the substrate tap, centre
 
-The block measures 121.1 um by 75.8 um (9187 um2 as signoff reports it). With a scratch configuration that
+The block measures 121.1 um by 76.3 um (9248 um2 as signoff reports it). With a scratch configuration that
 points at this GDS, ``signoff run ... --only drc,lvs`` finds no DRC violation and matches 68 devices and 10
 ports. LVS there compares against the schematic netlist with its eight cap_cpara wire loads removed, because
 signoff refuses ideal elements (XCW1 to XCW8). ``signoff extract`` gives the wiring capacitance below, summed
@@ -468,7 +468,38 @@ over every coupling of each net.
 
 Each output carries about nine times the estimated wire load, so fso at a code will drop once the block is
 simulated from its extraction. About 21 fF of each output's load is to vcc, of which the shields add about
-11 fF, and 6.2 fF couples the two outputs of one latch. The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit 1a7ffd9.
+11 fF, and 6.2 fF couples the two outputs of one latch.
+
+The div1 bench was run on the extracted block and on the schematic at each corner (``signoff sim``, the
+scratch configuration for the extracted block). The I/Q error stays far under its 0.5 degree row, but the
+output load lowers fso at a code, so the trim moves up by 15 codes at tt and lands on the DAC's last code at
+slow. No code is left there for mismatch, which moves the trimmed code as far as the corners do.
+
+.. list-table:: div1 bench, extracted block against schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - trimmed code, extracted
+     - 51
+     - 63
+     - 31
+   * - trimmed code, schematic with its estimated wire loads
+     - 36
+     - 51
+     - 18
+   * - I/Q error at DIV1's outputs, extracted (deg)
+     - 0.048
+     - 0.053
+     - 0.056
+   * - I/Q error at DIV1's outputs, schematic (deg)
+     - 0.012
+     - 0.023
+     - 0.010
+
+The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit 486e708.
 
 Failures met while this was done:
 
