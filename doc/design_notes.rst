@@ -466,9 +466,8 @@ over every coupling of each net.
      - 36.4
      - 5
 
-Each output carries about nine times the estimated wire load, so fso at a code will drop once the block is
-simulated from its extraction. About 21 fF of each output's load is to vcc, of which the shields add about
-11 fF, and 6.2 fF couples the two outputs of one latch.
+Each output carries about nine times the estimated wire load. About 21 fF of it is to vcc, of which the
+shields add about 11 fF, and 6.2 fF couples the two outputs of one latch.
 
 The div1 bench was run on the extracted block and on the schematic at each corner (``signoff sim``, the
 scratch configuration for the extracted block). The I/Q error stays far under its 0.5 degree row, but the
