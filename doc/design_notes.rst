@@ -373,6 +373,146 @@ Failures met while this was done:
      - 0.032
      - 0.030
 
+Layout of DIV1
+--------------
+
+DIV1 is drawn by a Magic script (``make layout``, GDS in ``build/gds/div2iq.gds``). The npn13G2 units are the
+kit's own cell from its primitive library, and the sg13_hv loads and rppd resistors are the kit's KLayout
+PCells at the schematic's sizes (96 um, 0.4 um, 24 fingers; 4 um by 1.9 um and 6 um by 4 um, no bends). Every
+cell is read into Magic as a read-only GDS cell, so its layers pass to the output unchanged.
+
+The master latch is drawn on the left and the slave latch on the right, as mirror images about the block's
+vertical centre line. Each latch has its devices in rows, from the top:
+
+.. list-table:: DIV1 rows, one latch (columns counted from the centre line)
+   :header-rows: 1
+
+   * - Row
+     - Devices
+     - Arrangement
+   * - loads
+     - two sg13_hv PMOS, n-well taps beside them
+     - the load on the in or qn output nearer the centre
+   * - switching quad
+     - data and latch pairs, eight units
+     - Q1 Q3 Q4 Q2 Q2 Q4 Q3 Q1 (Q9 Q11 Q12 Q10 in the slave), so each pair shares one centroid
+   * - clock pairs
+     - eight units, each over its own 140 ohm emitter resistor
+     - Q5 Q6 Q6 Q5 twice (Q13 and Q14 in the slave), common centroid
+   * - tails
+     - six Nx=2 tails as two rows of six units
+     - the two tails alternate by column
+   * - tail resistors
+     - two 6 um by 4 um rppd
+     - under the second and fifth tail columns
+
+The clock pairs carry most of the skew and fso spread in the contribution table above, so they are common
+centroid. The data and latch pairs are common centroid too, since that costs nothing in one row. The tails
+contribute no skew and are only interleaved. Every device stub runs straight up or down to horizontal
+Metal4 tracks between the rows, so no wire of a latch jogs. The Metal4 tracks of the four outputs between
+the quad and the clock rows serve both latches and run the full width. Each lies between two
+vcc shield tracks, so every output sees the same neighbours, and each output reaches its pin on a Metal5
+strap 0.4 um wide and 33.8 um long. The I straps (ip, in) mirror the Q straps (qp, qn). The clock tracks
+(inp, inn) run the full width with their pins at the centre line, and each clock net has its four taps of
+each latch at the same mean distance from the centre.
+
+.. list-table:: DIV1 ports on the drawn block
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - ip, in, qn, qp
+     - Metal5
+     - top edge, in this order from the left
+   * - vcc
+     - Metal4
+     - top bus, centre
+   * - vg
+     - Metal2
+     - gate line above the loads, centre
+   * - inp, inn, vbn
+     - Metal4
+     - full-width tracks, centre
+   * - gnd
+     - Metal1
+     - bottom bus over the substrate tap, centre
+
+The block measures 121.1 um by 76.3 um (9248 um2 as signoff reports it). With a scratch configuration that
+points at this GDS, ``signoff run ... --only drc,lvs`` finds no DRC violation and matches 68 devices and 10
+ports. LVS there compares against the schematic netlist with its eight cap_cpara wire loads removed, because
+signoff refuses ideal elements (XCW1 to XCW8). ``signoff extract`` gives the wiring capacitance below, summed
+over every coupling of each net.
+
+.. list-table:: DIV1 extracted wiring capacitance (fF)
+   :header-rows: 1
+
+   * - Net
+     - Drawn
+     - Schematic estimate
+   * - ip, in
+     - 44.7, 43.0
+     - 5, 5
+   * - qp, qn
+     - 45.5, 43.9
+     - 5, 5
+   * - inp, inn
+     - 21.5, 22.5
+     - 5, 5
+   * - vg
+     - 63.2
+     - 10
+   * - vbn
+     - 36.4
+     - 5
+
+Each output carries about nine times the estimated wire load. About 21 fF of it is to vcc, of which the
+shields add about 11 fF, and 6.2 fF couples the two outputs of one latch.
+
+The div1 bench was run on the extracted block and on the schematic at each corner (``signoff sim``, the
+scratch configuration for the extracted block). The I/Q error stays far under its 0.5 degree row, but the
+output load lowers fso at a code, so the trim moves up by 15 codes at tt and lands on the DAC's last code at
+slow. No code is left there for mismatch, which moves the trimmed code as far as the corners do.
+
+.. list-table:: div1 bench, extracted block against schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - trimmed code, extracted
+     - 51
+     - 63
+     - 31
+   * - trimmed code, schematic with its estimated wire loads
+     - 36
+     - 51
+     - 18
+   * - I/Q error at DIV1's outputs, extracted (deg)
+     - 0.048
+     - 0.053
+     - 0.056
+   * - I/Q error at DIV1's outputs, schematic (deg)
+     - 0.012
+     - 0.023
+     - 0.010
+
+The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit 486e708.
+
+Failures met while this was done:
+
+- The first substrate tap was a 0.5 um strip of Magic's ptap contact type alone, and the kit's deck gave 704
+  Cnt.c and 704 Cnt.g2 errors. Magic draws Activ and pSD on that type's own area, so every cut sat on the
+  Activ edge. The tap now has ptap diffusion painted 0.2 um around the contact area.
+- Against the schematic netlist as written, LVS refused to run because of the cap_cpara instances, so the
+  checks used a scratch copy without them.
+- The first wiring had the four output tracks next to each other, so qn ran between in and ip while qp had
+  one output neighbour. With the tracks 1.8 um apart and no shields, the outputs carried 39.5 to 41.0 fF,
+  with 3.7 to 3.8 fF of coupling between I and Q outputs. Shields 0.6 um wide at 0.6 um from output tracks 0.6 um wide removed that
+  coupling and made the neighbours equal, but raised the outputs to 51.8 to 54.1 fF. With the output tracks
+  0.4 um wide and 1.05 um from the shields, the outputs carry 43.0 to 45.5 fF.
+
 Loop benches
 ------------
 
