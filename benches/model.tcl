@@ -468,7 +468,7 @@ set sensor_lines [lmap node $chain_sensors {string cat "vs_$node ${node}_drive $
 set cm [blocks::input_cm]
 set fvco [expr {32.0 * $fref}]
 set stop 8e-9
-sim::run chain [join [list \
+set chain_deck [join [list \
     "vcc vcc 0 $vcc" "vddl vddl 0 $vddl" "ven en 0 $vcc" \
     "xbias vcc 0 en vbn vcc vmid bias" \
     [blocks::bit_sources d $dac 6] \
@@ -491,11 +491,28 @@ sim::run chain [join [list \
     "xpfdload vddl 0 0 fb upload dnload pfd" \
     "ikick ip 0 pulse(0 50u 20p 10p 10p 50p 1)" \
     ".nodeset v(fb)=0 v(c1g)=0" \
-    ".options method=trap" \
+    ".options @options@" \
     ".control" \
     "tran 1.25p $stop 0 1.25p" \
     "wrdata $dir/chain.txt [lmap node $chain_nodes {string cat v( $node )}] [lmap node $chain_sensors {string cat vs_ $node #branch}]" \
     ".endc"] \n]
+
+# The chain's operating point is found by gmin stepping, which fails on small changes (at the
+# fast_hot_low crossing it fails while gmin stepping from the start or 1 Tohm shunts converge),
+# so the run falls back to those in turn.
+foreach options {"method=trap" "method=trap noopiter" "method=trap rshunt=1e12"} {
+    if {![catch {sim::run chain [string map [list @options@ $options] $chain_deck]} failure]} {
+        break
+    }
+    if {![regexp -nocase {transient op failed|operating point|timestep too small} $failure]} {
+        error $failure
+    }
+    puts "# chain: operating point not found with .options $options"
+    set options ""
+}
+if {$options eq ""} {
+    error "chain: no option set found the operating point"
+}
 set wave [waves $dir/chain.txt [concat $chain_nodes [lmap node $chain_sensors {string cat i_ $node}]]]
 set times [dict get $wave time]
 set fb_rises [measure::crossings $times [dict get $wave fb] $level rise]

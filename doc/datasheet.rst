@@ -590,6 +590,17 @@ to 7 steps found 11.38 GHz, 1.075). The chain still divides every fso that the D
 of its chain run was not found (``Transient op failed``), so the loop's figures there are not known; it stands in
 ``signoff/pending`` (crossing_model_fast_hot_low). The crossings are to be repeated on the drawn divider.
 
+Layout
+------
+
+DIV1 is the only block drawn. ``make layout`` builds it from the kit's npn13G2 cell and the kit's PCells for
+the sg13_hv loads and rppd resistors, and places and wires them with a Magic script. The block measures
+121.1 um by 76.3 um (9,248 um2), with the master and slave latches mirrored about its vertical centre line
+(``doc/plots/div2iq_layout.png``). ``doc/design_notes.rst`` ("Layout of DIV1") gives the floorplan, the ports
+and the extracted wiring capacitance. The drawn block is not yet the layout that the sign-off configurations
+simulate, because its output wiring (about 44 fF a net) moves the trim to code 63 at slow. Every figure above
+comes from the schematic.
+
 Block currents
 --------------
 

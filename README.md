@@ -19,8 +19,8 @@ a 6-bit load DAC, and the trim centres its input-sensitivity curve on the oscill
 The analog blocks, the lock window detector (lockwin) and the vtune window comparator (vtwin) are transistor
 circuits, the control logic is SystemVerilog, and the loop's bandwidth, margin, jitter and lock time come from a
 phase-domain model in NumPy and SciPy that takes its parameters from block simulations at each corner. The
-drawn first divider and the OpenROAD flow of the logic are not built yet, and `signoff/pending` lists them with
-every row that waits for them.
+first divider is drawn in Magic (`make layout`) but is not yet the layout that sign-off simulates, and the
+OpenROAD flow of the logic is not built yet; `signoff/pending` lists both with every row that waits for them.
 
 ## Results
 
@@ -121,6 +121,7 @@ Longer runs outside CI, whose results the datasheet records:
 | `make plots` | the vco, divider, loop and model benches at tt, and the plots in `doc/plots` |
 | `make contribution CODE=32 BAND=8` | DIV1's I/Q skew and fso shift with one matched unit moved by one sigma |
 | `make loop-behavioural` | the loop on behavioural blocks, a design aid |
+| `make layout`, `make layout-plot` | DIV1's GDS from the kit's cells and PCells and the Magic script, and its picture in `doc/plots` |
 
 ## Layout of the repository
 
@@ -130,11 +131,12 @@ Longer runs outside CI, whose results the datasheet records:
 | spice | the core level (`pll_core.sp`) and the coil model |
 | benches | Tcl benches, their measurement library (`benches/lib`) and plot scripts |
 | model | the phase-domain model, its step prediction and the phase-noise plot |
+| layout | the Magic script of the drawn DIV1 and the PCell and picture scripts it uses |
 | rtl | the control logic in SystemVerilog |
 | tb | the logic's Verilator bench and reset test, and the analog tables that the bench reads (`tb/tables`, made by `make tables`) |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | tcltest and Python unittest cases of the measurement, calibration, logic and model code, their inputs in `tests/cases`, and the planted faults in `tests/faults` |
 | doc | datasheet, design review table, design notes and plots |
 
-The tools used are xschem, ngspice, Verilator, Icarus Verilog, Tcl 8.6 with tcllib, and Python 3 with NumPy and SciPy for the model and
+The tools used are xschem, ngspice, Magic, KLayout, Verilator, Icarus Verilog, Tcl 8.6 with tcllib, and Python 3 with NumPy and SciPy for the model and
 Matplotlib for the plots. `.ci/run` installs the packages.
