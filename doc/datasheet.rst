@@ -501,7 +501,8 @@ slow_cold (ss, wcs, -40 C, both supplies low), fast_hot_low (ff, bcs, 105 C, bot
 fast_wcs_cold (ff, wcs, -40 C, both supplies high) and slow_bcs_hot (ss, bcs, 105 C, both supplies
 low). The table is from ``make crossings -j3`` of
 commit 6d374ac (schematic). The model bench was run as well at slow_bcs_hot, where the pump's charge per lead
-is highest, and at fast_hot_low (``make build/crossings/model.CROSSING.log``).
+is highest, and at fast_hot_low (``make build/crossings/model.CROSSING.log``, fast_hot_low on the following
+commit).
 
 .. list-table:: Crossing runs (make crossings of commit 6d374ac, schematic; model rows from the model)
    :header-rows: 1
@@ -573,12 +574,12 @@ is highest, and at fast_hot_low (``make build/crossings/model.CROSSING.log``).
      - 0.569, 0.570
    * - loop bandwidth (MHz) and smallest phase margin (deg), model
      - not run
-     - the bench failed
+     - 4.65 to 5.37, 58.0
      - not run
      - 4.79 to 5.36, 57.1
    * - jitter (ps) and lock time (us), model
      - not run
-     - the bench failed
+     - 0.268, 15.17
      - not run
      - 0.305, 15.16
 
@@ -586,9 +587,12 @@ Every row of the specification that these benches print is met at the four cross
 feedback chain divides 11.0 GHz, the last passing step of the chain bench's bisection, against 10.58 GHz from
 DIV1 at code 63, a margin of 1.040 against the chain_margin row's 1.1 (an earlier run with the bisection taken
 to 7 steps found 11.38 GHz, 1.075). The chain still divides every fso that the DAC reaches there. It stands in
-``signoff/pending`` (crossing_chain_margin). At fast_hot_low the model bench stopped when the operating point
-of its chain run was not found (``Transient op failed``), so the loop's figures there are not known; it stands in
-``signoff/pending`` (crossing_model_fast_hot_low). The crossings are to be repeated on the drawn divider.
+``signoff/pending`` (crossing_chain_margin). At fast_hot_low the model bench of commit 6d374ac stopped when
+the operating point of its chain run was not found (``Transient op failed``). The bench now falls back to gmin
+stepping from the start and then to 1 Tohm shunts, as the loop bench does for the whole core, and the figures in
+the table come from that rerun (the fallback took the second option set). Its figures at tt, slow and fast are
+unchanged (``signoff sim``, same figures as the sign-off run). The crossings are to be repeated on the drawn
+divider.
 
 Layout
 ------

@@ -596,3 +596,8 @@ start, then the same with 1 Tohm from every node to ground, then Newton first, t
 every later run of the core keeps the first set that converged, so the runs that find the first edges and the
 measured run start from the same operating point. At fast the second set converges; at tt and slow the first
 does, as before. The bench prints the set it used.
+
+The model bench's chain run (DIV1 to the TSPC stage with the I/Q buffers) failed the same way at the
+fast_hot_low crossing. Its deck converged with gmin stepping from the start and with the 1 Tohm shunts, so that
+run now falls back to those two in turn after the plain set. At tt, slow and fast the plain set still converges
+and the model bench prints the same figures as before (signoff sim at each corner).
