@@ -187,7 +187,7 @@ proc core_deck {reference control vtune} {
             $vtune $vtune $vddl] \
         ".nodeset v(xcore.fb)=0 v(xcore.c1g)=0" \
         "* option set of the first run of the core that found its operating point (core_run)" \
-        ".options $::core_options" \
+        ".options @options@" \
         ".control" {*}$control ".endc"] \n]
 }
 
@@ -208,21 +208,12 @@ set core_options ""
 
 proc core_run {name command} {
     global core_options core_option_sets
+    set deck [{*}$command]
     if {$core_options ne ""} {
-        return [sim::run $name [{*}$command]]
+        return [sim::run $name [string map [list @options@ $core_options] $deck]]
     }
-    foreach options $core_option_sets {
-        set core_options $options
-        if {![catch {sim::run $name [{*}$command]} log]} {
-            puts "# whole-core operating point found with .options $options"
-            return $log
-        }
-        if {![regexp -nocase {transient op failed|operating point|timestep too small} $log]} {
-            error $log
-        }
-        puts "# whole-core operating point not found with .options $options: $log"
-    }
-    error "no option set found the whole core's operating point: $log"
+    lassign [sim::run_options $name $core_option_sets $deck] core_options log
+    return $log
 }
 
 # The chain starts by self-oscillation, so its first feedback cycle is irregular. One run with a

@@ -500,19 +500,7 @@ set chain_deck [join [list \
 # The chain's operating point is found by gmin stepping, which fails on small changes (at the
 # fast_hot_low crossing it fails while gmin stepping from the start or 1 Tohm shunts converge),
 # so the run falls back to those in turn.
-foreach options {"method=trap" "method=trap noopiter" "method=trap rshunt=1e12"} {
-    if {![catch {sim::run chain [string map [list @options@ $options] $chain_deck]} failure]} {
-        break
-    }
-    if {![regexp -nocase {transient op failed|operating point|timestep too small} $failure]} {
-        error $failure
-    }
-    puts "# chain: operating point not found with .options $options"
-    set options ""
-}
-if {$options eq ""} {
-    error "chain: no option set found the operating point"
-}
+sim::run_options chain {"method=trap" "method=trap noopiter" "method=trap rshunt=1e12"} $chain_deck
 set wave [waves $dir/chain.txt [concat $chain_nodes [lmap node $chain_sensors {string cat i_ $node}]]]
 set times [dict get $wave time]
 set fb_rises [measure::crossings $times [dict get $wave fb] $level rise]

@@ -90,6 +90,41 @@ test wrdata-5 {a nan sample fails} -setup {
     removeFile nan_wave.txt
 } -returnCodes error -match glob -result {*line 2*}
 
+# operating-point fallback: sim::run stands in for ngspice, failing on the option sets listed
+proc stub_run {failing} {
+    set ::stub_failing $failing
+    rename sim::run sim::run_real
+    proc sim::run {name deck} {
+        regexp -line {^\.options (.*)$} $deck -> options
+        if {[dict exists $::stub_failing $options]} {
+            error "ngspice run $name failed: [dict get $::stub_failing $options]"
+        }
+        return "log of $options"
+    }
+}
+proc unstub_run {} {
+    rename sim::run {}
+    rename sim::run_real sim::run
+}
+
+test options-1 {the first option set that finds the operating point is used} -setup {
+    stub_run {a {transient op failed} b {Timestep too small}}
+} -body {
+    sim::run_options x {a b c d} "r1 1 0 1\n.options @options@"
+} -cleanup unstub_run -output {*} -match glob -result {c {log of c}}
+
+test options-2 {a failure other than the operating point ends the search} -setup {
+    stub_run {a {transient op failed} b {Error: unknown subckt}}
+} -body {
+    sim::run_options x {a b c} ".options @options@"
+} -cleanup unstub_run -output {*} -match glob -returnCodes error -result {*unknown subckt*}
+
+test options-3 {no option set converging fails} -setup {
+    stub_run {a {transient op failed} b {transient op failed}}
+} -body {
+    sim::run_options x {a b} ".options @options@"
+} -cleanup unstub_run -output {*} -match glob -returnCodes error -result {x: no option set found the operating point*}
+
 # crossings
 test crossings-1 {rising crossings of a ramp are interpolated} -body {
     measure::crossings $ramp_t $ramp_v 0.25 rise

@@ -89,6 +89,25 @@ proc sim::run {name body} {
     return $log
 }
 
+# Run a deck whose ".options @options@" line takes each option set in turn, until one finds the
+# operating point. Gmin stepping on a large deck fails on small changes of bias or corner, and
+# another option set (gmin stepping from the start, 1 Tohm shunts) then converges. Any other
+# failure ends the search. Returns the option set used and the log.
+proc sim::run_options {name option_sets deck} {
+    set log "no option set given"
+    foreach options $option_sets {
+        if {![catch {run $name [string map [list @options@ $options] $deck]} log]} {
+            puts "# $name: operating point found with .options $options"
+            return [list $options $log]
+        }
+        if {![regexp -nocase {transient op failed|operating point|timestep too small} $log]} {
+            error $log
+        }
+        puts "# $name: operating point not found with .options $options: $log"
+    }
+    error "$name: no option set found the operating point: $log"
+}
+
 # "name = number" lines of a log, the last value of each name
 proc sim::values {log} {
     set found {}
