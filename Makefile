@@ -6,12 +6,15 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot
+.PHONY: all netlists schematics headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
 
 netlists: build/netlist/cells.spice
+
+# each cell's schematic netlist alone, as signoff compares a layout with it
+schematics: $(NETLISTS)
 
 # xschem writes the top level as a comment; the project's decks include it as a subcircuit
 build/netlist/%.spice: cells/%.sch
@@ -21,7 +24,13 @@ build/netlist/%.spice: cells/%.sch
 	@test -s build/xschem/$*.spice || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice >$@
 
-build/netlist/cells.spice: $(NETLISTS)
+# benches run outside signoff simulate DIV1 as drawn, its netlist extracted from the layout with
+# capacitance only (signoff extract, as signoff's own runs), and every other cell from its schematic
+build/extracted/div2iq.spice: build/gds/div2iq.gds build/netlist/div2iq.spice
+	@mkdir -p build/extracted
+	signoff extract signoff/div2iq.toml div2iq >build/extracted/div2iq.log 2>&1 || { cat build/extracted/div2iq.log; exit 1; }
+
+build/netlist/cells.spice: $(filter-out build/netlist/div2iq.spice,$(NETLISTS)) build/extracted/div2iq.spice
 	cat $^ >$@
 
 headers: build/header/tt.spice build/header/slow.spice build/header/fast.spice
@@ -94,7 +103,7 @@ loop-behavioural:
 
 # plots for doc/plots, from benches run here at tt
 PLOT_ENV = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=tt
-PLOT_RUN = make plots at tt, commit $(shell git rev-parse --short HEAD), schematic
+PLOT_RUN = make plots at tt, commit $(shell git rev-parse --short HEAD), DIV1 extracted
 
 plots: netlists headers build/spiceinit/.spiceinit
 	$(PLOT_ENV) $(TCLSH) benches/vco.tcl

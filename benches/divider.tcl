@@ -135,13 +135,13 @@ proc curves {folder} {
     global fref argv0 argv
     file mkdir $folder
     set commit [exec git rev-parse --short HEAD]
-    if {[exec git status --porcelain -- cells spice benches] ne ""} {
+    if {[exec git status --porcelain -- cells spice benches layout] ne ""} {
         append commit " with local changes"
     }
     set handle [open [file join $folder run.txt] w]
     puts $handle "commit $commit"
     puts $handle "command tclsh $argv0 [join $argv]"
-    puts $handle "schematic cells/div2iq.sch and cells/loaddac.sch"
+    puts $handle "netlist DIV1 extracted from layout/div2iq.tcl, load DAC from cells/loaddac.sch"
     close $handle
 
     set handle [open [file join $folder fso.csv] w]

@@ -23,10 +23,10 @@ def run_note(path):
         lines = dict(line.split(" ", 1) for line in path.read_text().splitlines() if " " in line)
     except OSError as error:
         sys.exit(f"{path}: {error}")
-    for key in ("commit", "command", "schematic"):
+    for key in ("commit", "command", "netlist"):
         if key not in lines:
             sys.exit(f"{path} names no {key}")
-    return f"commit {lines['commit']}, {lines['command']}\n{lines['schematic']}"
+    return f"commit {lines['commit']}, {lines['command']}\n{lines['netlist']}"
 
 
 def main():
@@ -52,7 +52,7 @@ def main():
     by_gate.set_xlabel("load gate voltage vg (V)")
     by_code.set_ylabel("fso (GHz, input equivalent)")
     by_code.legend()
-    figure.suptitle("DIV1 self-oscillation, schematic", fontsize=11)
+    figure.suptitle("DIV1 self-oscillation, DIV1 extracted", fontsize=11)
     figure.text(0.01, 0.01, note, fontsize=6, family="monospace", va="bottom")
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(target / "divider_fso.png")
@@ -64,7 +64,7 @@ def main():
     axes.axhline(300, color="grey", linewidth=0.8, linestyle="--")
     axes.set_xlabel("input frequency (GHz)")
     axes.set_ylabel("minimum input (mV pp differential)")
-    axes.set_title(f"DIV1 input sensitivity at code {sensitivity[0]['code']}, tt, schematic", fontsize=10)
+    axes.set_title(f"DIV1 input sensitivity at code {sensitivity[0]['code']}, tt, DIV1 extracted", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     figure.text(0.01, 0.01, note, fontsize=6, family="monospace", va="bottom")
     figure.tight_layout(rect=(0, 0.1, 1, 1))

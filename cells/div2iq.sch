@@ -39,7 +39,6 @@ N 620 -400 620 -250 {lab=in}
 N 740 -450 740 -400 {lab=in}
 N 1140 -400 1140 -250 {lab=in}
 N 1220 -400 1220 -250 {lab=in}
-N 2120 -400 2120 -330 {lab=in}
 N 20 -400 100 -400 {lab=in}
 N 100 -400 420 -400 {lab=in}
 N 420 -400 500 -400 {lab=in}
@@ -59,7 +58,6 @@ N 1100 -440 1100 -280 {lab=qn}
 N 1500 -440 1500 -280 {lab=qn}
 N 1620 -440 1620 -250 {lab=qn}
 N 1740 -450 1740 -440 {lab=qn}
-N 2280 -440 2280 -330 {lab=qn}
 N -20 -440 60 -440 {lab=qn}
 N 60 -440 1020 -440 {lab=qn}
 N 1020 -440 1100 -440 {lab=qn}
@@ -90,7 +88,6 @@ N 660 -380 660 -280 {lab=ip}
 N 820 -450 820 -380 {lab=ip}
 N 980 -380 980 -250 {lab=ip}
 N 1060 -380 1060 -250 {lab=ip}
-N 2040 -380 2040 -330 {lab=ip}
 N 180 -380 260 -380 {lab=ip}
 N 260 -380 380 -380 {lab=ip}
 N 380 -380 460 -380 {lab=ip}
@@ -110,7 +107,6 @@ N 1260 -420 1260 -280 {lab=qp}
 N 1460 -420 1460 -250 {lab=qp}
 N 1660 -420 1660 -280 {lab=qp}
 N 1820 -450 1820 -420 {lab=qp}
-N 2200 -420 2200 -330 {lab=qp}
 N 140 -420 220 -420 {lab=qp}
 N 220 -420 1180 -420 {lab=qp}
 N 1180 -420 1260 -420 {lab=qp}
@@ -140,7 +136,6 @@ N 1380 -60 1380 100 {lab=inp}
 N 1460 -60 1460 100 {lab=inp}
 N 1540 -60 1540 100 {lab=inp}
 N 1620 -60 1620 100 {lab=inp}
-N -120 100 -120 170 {lab=inp}
 N -200 100 -120 100 {lab=inp}
 N -120 100 -20 100 {lab=inp}
 N -20 100 60 100 {lab=inp}
@@ -179,7 +174,6 @@ N 980 -60 980 120 {lab=inn}
 N 1060 -60 1060 120 {lab=inn}
 N 1140 -60 1140 120 {lab=inn}
 N 1220 -60 1220 120 {lab=inn}
-N -40 120 -40 170 {lab=inn}
 N -200 120 -40 120 {lab=inn}
 N -40 120 380 120 {lab=inn}
 N 380 120 460 120 {lab=inn}
@@ -340,10 +334,10 @@ C {sg13g2_pr/npn13G2.sym} 80 220 0 0 {name=Q7B model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 480 220 0 0 {name=Q8B model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 160 220 0 0 {name=Q7C model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 560 220 0 0 {name=Q8C model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/rppd.sym} 120 340 0 0 {name=R1 w=6e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 520 340 0 0 {name=R2 w=6e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -480 0 0 {name=M1 w=96u l=0.4u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 -480 0 0 {name=M2 w=96u l=0.4u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 120 340 0 0 {name=R1 w=6e-6 l=2.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 520 340 0 0 {name=R2 w=6e-6 l=2.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -480 0 0 {name=M1 w=120u l=0.4u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -480 0 0 {name=M2 w=120u l=0.4u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1000 -250 0 0 {name=Q9A model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1160 -250 0 0 {name=Q10A model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1400 -250 0 0 {name=Q11A model=npn13G2 spiceprefix=X Nx=1}
@@ -374,18 +368,10 @@ C {sg13g2_pr/npn13G2.sym} 1080 220 0 0 {name=Q15B model=npn13G2 spiceprefix=X Nx
 C {sg13g2_pr/npn13G2.sym} 1480 220 0 0 {name=Q16B model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 1160 220 0 0 {name=Q15C model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/npn13G2.sym} 1560 220 0 0 {name=Q16C model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/rppd.sym} 1120 340 0 0 {name=R3 w=6e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1520 340 0 0 {name=R4 w=6e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -480 0 0 {name=M3 w=96u l=0.4u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -480 0 0 {name=M4 w=96u l=0.4u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2040 -300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2120 -300 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2200 -300 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 2280 -300 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -120 200 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -40 200 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -120 -490 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} -40 310 0 0 {name=CW8 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1120 340 0 0 {name=R3 w=6e-6 l=2.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1520 340 0 0 {name=R4 w=6e-6 l=2.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -480 0 0 {name=M3 w=120u l=0.4u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1720 -480 0 0 {name=M4 w=120u l=0.4u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -250 0 0 {name=l1 lab=gnd}
 C {lab_pin.sym} 180 -250 0 0 {name=l2 lab=gnd}
 C {lab_pin.sym} 420 -250 0 0 {name=l3 lab=gnd}
@@ -434,14 +420,6 @@ C {lab_pin.sym} 1180 220 0 0 {name=l45 lab=gnd}
 C {lab_pin.sym} 1580 220 0 0 {name=l46 lab=gnd}
 C {lab_pin.sym} 1820 -480 0 0 {name=l47 lab=vcc}
 C {lab_pin.sym} 1740 -480 0 0 {name=l48 lab=vcc}
-C {lab_pin.sym} 2040 -270 0 0 {name=l49 lab=gnd}
-C {lab_pin.sym} 2120 -270 0 0 {name=l50 lab=gnd}
-C {lab_pin.sym} 2200 -270 0 0 {name=l51 lab=gnd}
-C {lab_pin.sym} 2280 -270 0 0 {name=l52 lab=gnd}
-C {lab_pin.sym} -120 230 0 0 {name=l53 lab=gnd}
-C {lab_pin.sym} -40 230 0 0 {name=l54 lab=gnd}
-C {lab_pin.sym} -120 -460 0 0 {name=l55 lab=gnd}
-C {lab_pin.sym} -40 340 0 0 {name=l56 lab=gnd}
 C {lab_pin.sym} 20 -180 0 0 {name=l57 lab=ms1}
 C {lab_pin.sym} 420 -160 0 0 {name=l58 lab=ms2}
 C {lab_pin.sym} 20 80 0 0 {name=l59 lab=mt}
@@ -452,16 +430,13 @@ C {lab_pin.sym} 1420 -160 0 0 {name=l63 lab=ss2}
 C {lab_pin.sym} 1020 80 0 0 {name=l64 lab=st}
 C {lab_pin.sym} 1020 300 0 0 {name=l65 lab=se1}
 C {lab_pin.sym} 1420 300 0 0 {name=l66 lab=se2}
-T {master data pair: 2 units a side, 0.75 mA a unit near peak ft} -20 -330 0 0 0.2 0.2 {}
+T {master data pair: 2 units a side, 1.1 mA a unit at tt} -20 -330 0 0 0.2 0.2 {}
 T {master latch pair: 2 units a side as the data pair} 380 -330 0 0 0.2 0.2 {}
 T {master clock pair: 4 units a side, each over 140 ohm, cut the offset's pull on fso} -20 -140 0 0 0.2 0.2 {}
-T {master tails: 3 units of Nx=2 a side, 0.5 mA a unit} -20 150 0 0 0.2 0.2 {}
-T {loads: 75 ohm at the top code, 4 um fingers as the DAC replica} 720 -620 0 0 0.2 0.2 {}
+T {master tails: 3 units of Nx=2 a side, 0.73 mA a unit at tt, set by R1 and R2; the drawn outputs' wiring needs this current for 18.2 GHz at slow} -20 150 0 0 0.2 0.2 {}
+T {loads: 53 ohm at the top code, 5 um fingers as the DAC replica; wide enough that vg stays off ground at the top code at slow} 720 -620 0 0 0.2 0.2 {}
 T {slave data pair: as the master} 980 -330 0 0 0.2 0.2 {}
 T {slave latch pair: as the master} 1380 -330 0 0 0.2 0.2 {}
 T {slave clock pair: as the master, clocked in antiphase} 980 -140 0 0 0.2 0.2 {}
 T {slave tails: as the master} 980 150 0 0 0.2 0.2 {}
 T {loads: equal to M1 for equal I and Q} 1720 -620 0 0 0.2 0.2 {}
-T {wire: I and Q routed alike} 2020 -220 0 0 0.2 0.2 {}
-T {wire: oscillator feed} -160 250 0 0 0.2 0.2 {}
-T {wire: load-gate line to four loads} -160 -450 0 0 0.2 0.2 {}

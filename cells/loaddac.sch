@@ -13,70 +13,70 @@ C {ipin.sym} -300 200 0 0 {name=p6 lab=d3}
 C {ipin.sym} -300 240 0 0 {name=p7 lab=d4}
 C {ipin.sym} -300 280 0 0 {name=p8 lab=d5}
 C {opin.sym} -300 320 0 0 {name=p9 lab=vg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 w=4u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 w=5u l=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=vg}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=a}
 C {lab_pin.sym} 220 0 0 0 {name=l4 lab=vcc}
-T {replica: one 4 um finger of a DIV1 load, 1/24 of it} 230 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R1 w=1e-6 l=122.7e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+T {replica: one 5 um finger of a DIV1 load, 1/24 of it} 230 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 0 0 0 {name=R1 w=1e-6 l=89.25e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 lab=a}
 C {lab_pin.sym} 520 30 0 0 {name=l6 lab=k6}
-T {fixed leg: 31.6 k puts 0.2 V on the replica} 550 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=R15 w=2e-6 l=106.081e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+T {fixed leg: 23.0 k, so the top code reaches 18.2 GHz at slow with the drawn DIV1's output wiring} 550 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=R15 w=2e-6 l=76.38e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 0 {name=l7 lab=k6}
 C {lab_pin.sym} 840 30 0 0 {name=l8 lab=k5}
-T {bit 5: 32 x 427 ohm, length corrected for the contacts} 870 -80 0 0 0.2 0.2 {}
+T {bit 5: 32 x 310 ohm, length corrected for the contacts} 870 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 0 0 0 {name=M15 w=20u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -30 0 0 {name=l9 lab=k6}
 C {lab_pin.sym} 1140 0 0 0 {name=l10 lab=d5}
 C {lab_pin.sym} 1180 30 0 0 {name=l11 lab=k5}
 C {lab_pin.sym} 1180 0 0 0 {name=l12 lab=gnd}
 T {bit switch: on-resistance well under one step} 1190 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1480 0 0 0 {name=R14 w=2e-6 l=52.904e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1480 0 0 0 {name=R14 w=2e-6 l=38.05e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 1480 -30 0 0 {name=l13 lab=k5}
 C {lab_pin.sym} 1480 30 0 0 {name=l14 lab=k4}
-T {bit 4: 16 x 427 ohm, length corrected for the contacts} 1510 -80 0 0 0.2 0.2 {}
+T {bit 4: 16 x 310 ohm, length corrected for the contacts} 1510 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=M14 w=20u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l15 lab=k5}
 C {lab_pin.sym} 1780 0 0 0 {name=l16 lab=d4}
 C {lab_pin.sym} 1820 30 0 0 {name=l17 lab=k4}
 C {lab_pin.sym} 1820 0 0 0 {name=l18 lab=gnd}
 T {bit switch: as M15} 1830 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 240 0 0 {name=R13 w=2e-6 l=26.316e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 240 0 0 {name=R13 w=2e-6 l=18.89e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 200 210 0 0 {name=l19 lab=k4}
 C {lab_pin.sym} 200 270 0 0 {name=l20 lab=k3}
-T {bit 3: 8 x 427 ohm, length corrected for the contacts} 230 160 0 0 0.2 0.2 {}
+T {bit 3: 8 x 310 ohm, length corrected for the contacts} 230 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 240 0 0 {name=M13 w=20u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 210 0 0 {name=l21 lab=k4}
 C {lab_pin.sym} 500 240 0 0 {name=l22 lab=d3}
 C {lab_pin.sym} 540 270 0 0 {name=l23 lab=k3}
 C {lab_pin.sym} 540 240 0 0 {name=l24 lab=gnd}
 T {bit switch: as M15} 550 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 840 240 0 0 {name=R12 w=2e-6 l=13.022e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 840 240 0 0 {name=R12 w=2e-6 l=9.31e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 840 210 0 0 {name=l25 lab=k3}
 C {lab_pin.sym} 840 270 0 0 {name=l26 lab=k2}
-T {bit 2: 4 x 427 ohm, length corrected for the contacts} 870 160 0 0 0.2 0.2 {}
+T {bit 2: 4 x 310 ohm, length corrected for the contacts} 870 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 240 0 0 {name=M12 w=20u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 210 0 0 {name=l27 lab=k3}
 C {lab_pin.sym} 1140 240 0 0 {name=l28 lab=d2}
 C {lab_pin.sym} 1180 270 0 0 {name=l29 lab=k2}
 C {lab_pin.sym} 1180 240 0 0 {name=l30 lab=gnd}
 T {bit switch: as M15} 1190 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1480 240 0 0 {name=R11 w=2e-6 l=6.374e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1480 240 0 0 {name=R11 w=2e-6 l=4.519e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 1480 210 0 0 {name=l31 lab=k2}
 C {lab_pin.sym} 1480 270 0 0 {name=l32 lab=k1}
-T {bit 1: 2 x 427 ohm, length corrected for the contacts} 1510 160 0 0 0.2 0.2 {}
+T {bit 1: 2 x 310 ohm, length corrected for the contacts} 1510 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 240 0 0 {name=M11 w=20u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 210 0 0 {name=l33 lab=k2}
 C {lab_pin.sym} 1780 240 0 0 {name=l34 lab=d1}
 C {lab_pin.sym} 1820 270 0 0 {name=l35 lab=k1}
 C {lab_pin.sym} 1820 240 0 0 {name=l36 lab=gnd}
 T {bit switch: as M15} 1830 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=R10 w=2e-6 l=3.051e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=R10 w=2e-6 l=2.124e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 200 450 0 0 {name=l37 lab=k1}
 C {lab_pin.sym} 200 510 0 0 {name=l38 lab=gnd}
-T {bit 0: 1 x 427 ohm, length corrected for the contacts} 230 400 0 0 0.2 0.2 {}
+T {bit 0: 1 x 310 ohm, length corrected for the contacts} 230 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 480 0 0 {name=M10 w=20u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 450 0 0 {name=l39 lab=k1}
 C {lab_pin.sym} 500 480 0 0 {name=l40 lab=d0}
@@ -86,11 +86,11 @@ T {bit switch: as M15} 550 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 840 480 0 0 {name=R2 w=1e-6 l=6.70e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 840 450 0 0 {name=l43 lab=vcc}
 C {lab_pin.sym} 840 510 0 0 {name=l44 lab=b}
-T {reference: 24 x the 75 ohm load at the top code, span 1.85 to the bottom code} 870 400 0 0 0.2 0.2 {}
+T {reference: with R3 about 0.17 V across the replica; loads 53 ohm at the top code, span 1.85 to the bottom code} 870 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1160 480 0 0 {name=R3 w=1e-6 l=122.7e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 1160 450 0 0 {name=l45 lab=b}
 C {lab_pin.sym} 1160 510 0 0 {name=l46 lab=gnd}
-T {reference leg: matches R1} 1190 400 0 0 0.2 0.2 {}
+T {reference leg: 31.6 k, the same 1 um rppd as R1 so the bridge ratio tracks} 1190 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1480 480 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1500 450 0 0 {name=l47 lab=vcc}
 C {lab_pin.sym} 1460 480 0 0 {name=l48 lab=a}

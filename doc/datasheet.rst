@@ -5,19 +5,18 @@ melody-quad is a 16 GHz integer-N synthesiser on IHP SG13G2 for a two-way interl
 reference, N = 32, and 8 GHz I and Q clocks from a CML divide-by-2 (DIV1) whose self-oscillation frequency is
 tuned through the gate voltage of its PMOS loads by a 6-bit load DAC.
 
-Every circuit figure below was simulated on the schematics, with the kit's estimated wire loads (cap_cpara)
-and the junction areas that the kit's MOS models take from the device sizes. No layout is drawn yet, so no
-figure comes from an extracted netlist. The loop's bandwidth, phase margin, jitter and lock time come from the
-phase-domain model (``doc/model.rst``), whose parameters the model bench measures on the schematics at the
-same corner; those figures are marked "model". Corners are those of the sign-off configuration: tt (27 C,
-3.3 V and 1.2 V), slow (ss with wcs passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives,
--40 C, 3.465 V and 1.26 V).
+Every circuit figure below marked "DIV1 extracted" was simulated with DIV1 as drawn: the netlist that
+signoff extracts from its layout, with capacitance only, and every other cell on its schematic with the kit's
+estimated wire loads (cap_cpara) and the junction areas that the kit's MOS models take from the device sizes.
+Figures marked "schematic" come from runs made before DIV1 was drawn, with its schematic and a 5 fF estimate
+a net. The loop's bandwidth, phase margin, jitter and lock time come from the phase-domain model
+(``doc/model.rst``), whose parameters the model bench measures at the same corner; those figures are marked
+"model". Corners are those of the sign-off configuration: tt (27 C, 3.3 V and 1.2 V), slow (ss with wcs
+passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives, -40 C, 3.465 V and 1.26 V).
 
-"The sign-off run" below is ``.ci/run`` on a clean clone of commit 6d374ac (``signoff run
-signoff/pll.toml``, whole), the last commit that changed a circuit, bench or model. The run of the commit
-before it, dcc8459, printed the same figures for every bench but the loop at fast, where that commit's bench
-failed to find the whole core's operating point (see "Loop bench at fast: the whole core's operating point" in
-``doc/design_notes.rst``).
+"The sign-off run" below is ``.ci/run`` on a clean clone of commit d9ad68b (``signoff run
+signoff/pll.toml`` and ``signoff run signoff/div2iq.toml``, whole), the last commit that changed a circuit,
+bench or model.
 
 Loop
 ----
@@ -40,7 +39,7 @@ the rise that three charges of Icp times the measured lead give on the filter's 
 same times. The model's step response, with the detector gain that this run measures, is compared with the
 settling run over the whole run (model_error_pct).
 
-.. list-table:: Loop bench (the sign-off run, schematic)
+.. list-table:: Loop bench (the sign-off run, DIV1 extracted)
    :header-rows: 1
 
    * - Figure
@@ -55,23 +54,23 @@ settling run over the whole run (model_error_pct).
      - calibration, shared trim deck
    * - band code
      - 9
-     - 12
+     - 13
      - 5
      - calibration, oscillator deck
    * - lock point (V)
-     - 1.618
-     - 1.810
-     - 1.612
+     - 1.692
+     - 1.277
+     - 1.679
      - tuning curve of the chosen band
    * - oscillator gain at the lock point (MHz/V)
-     - 349
-     - 314
-     - 317
+     - 339
+     - 341
+     - 342
      - tuning curve of the chosen band
    * - pump current at the lock point (uA)
-     - 262.2
-     - 233.4
-     - 295.4
+     - 262.3
+     - 232.9
+     - 295.5
      - pump operating point
    * - initial phase error (ps)
      - 99.8
@@ -79,13 +78,13 @@ settling run over the whole run (model_error_pct).
      - 99.8
      - settling run
    * - lock_ps, largest error over the last 20 cycles
-     - 8.98
-     - 12.87
-     - 14.13
+     - 10.12
+     - 22.07
+     - 14.65
      - settling run
    * - settle_ps, peak-to-peak over the last 20 cycles
-     - 2.37
-     - 2.97
+     - 2.39
+     - 2.95
      - 1.74
      - settling run
    * - oscillator cycles in a feedback cycle
@@ -94,45 +93,49 @@ settling run over the whole run (model_error_pct).
      - 32 to 32
      - transistor run
    * - vtune at the first measured reference edge (V)
-     - 1.616
-     - 1.799
-     - 1.609
+     - 1.689
+     - 1.278
+     - 1.675
      - transistor run
    * - vtune rise over the first three cycles (mV)
-     - 47.6
-     - 65.4
+     - 47.5
+     - 73.0
      - 51.1
      - transistor run
    * - the same, predicted from Icp and the measured lead (mV)
-     - 47.4
-     - 40.5
+     - 47.5
+     - 40.3
      - 55.2
      - transistor run and filter values
    * - ratio of the two
      - 1.00
-     - 1.62
+     - 1.81
      - 0.93
      - transistor run
    * - detector gain, charge per lead (uA)
      - 263
-     - 377
-     - 274
+     - 422
+     - 273
      - transistor run
    * - model error on the phase step, share of the step (%)
-     - 6.56
-     - 12.87
-     - 9.31
+     - 5.72
+     - 18.58
+     - 8.79
      - model against settling run
    * - power from both supplies (mW)
-     - 96.69
-     - 100.41
-     - 92.10
+     - 106.05
+     - 110.48
+     - 100.64
      - transistor run
 
-The lock transient at tt is ``doc/plots/lock_transient.png`` (``make plots``, settling run, schematic).
+The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of ``.ci/run`` on commit
+3a8638c, whose circuits and benches are those of the sign-off run, DIV1 extracted). Power at tt rose from 96.69 mW to 106.05 mW when DIV1 was drawn: its tails carry 8.8 mA instead of
+6.0 mA (``doc/design_notes.rst``, "DIV1's top code on the extracted block"). At slow the ratio of the
+measured vtune rise to the predicted one is 1.81 and the model error 18.6 %, against rows of at most 2 and
+20 %: the charge per lead at slow is 1.7 times the DC current ("Detector gain and the shifters at slow").
 
 The whole core on transistors over 0.6 us (``make loop-full``) has not been run on this release, whose pump
-was cut to 262 uA after the last such run; ``signoff/pending`` lists it. The last runs on record, on an
+was cut to 262 uA and whose DIV1 was drawn after the last such run; ``signoff/pending`` lists it. The last runs on record, on an
 earlier state with the earlier varactor and DIV1 and a 292 uA pump, are below.
 
 .. list-table:: Settling run and whole transistor run at tt, earlier state (schematic)
@@ -175,7 +178,7 @@ delays at each corner, and runs ``model/pll_model.py`` on them. The detector gai
 lead, which is 1.2 to 1.7 times the DC current because the level shifters stretch the UP/DN width difference
 (``doc/design_notes.rst``, "Detector gain and the shifters at slow").
 
-.. list-table:: Model bench (the sign-off run, model with parameters from the schematic)
+.. list-table:: Model bench (the sign-off run, model with parameters from the benches, DIV1 extracted)
    :header-rows: 1
 
    * - Figure
@@ -183,39 +186,39 @@ lead, which is 1.2 to 1.7 times the DC current because the level shifters stretc
      - slow
      - fast
    * - loop bandwidth over the bands in use (MHz)
-     - 3.51 to 4.52
-     - 4.82 to 5.62
-     - 3.69 to 4.17
+     - 3.62 to 4.47
+     - 4.69 to 5.54
+     - 3.62 to 4.33
    * - closed-loop 3 dB bandwidth (MHz)
-     - 5.58 to 7.42
-     - 8.22 to 9.71
-     - 5.75 to 6.58
+     - 5.76 to 7.32
+     - 8.00 to 9.57
+     - 5.63 to 6.86
    * - smallest phase margin (deg)
-     - 58.5
-     - 53.5
-     - 58.7
+     - 58.6
+     - 53.4
+     - 58.6
    * - random jitter at the I/Q output, 10 kHz to 100 MHz (ps)
-     - 0.304
-     - 0.349
-     - 0.240
+     - 0.303
+     - 0.341
+     - 0.244
    * - of which the pump (fs)
      - 261
-     - 277
-     - 197
+     - 275
+     - 201
    * - of which the oscillator (fs)
-     - 102
-     - 95
-     - 110
+     - 103
+     - 84
+     - 111
    * - of which the feedback chain (fs)
-     - 85
-     - 130
-     - 67
+     - 82
+     - 122
+     - 66
    * - of which the PFD (fs)
      - 75
-     - 132
-     - 43
+     - 131
+     - 44
    * - of which the filter resistor, reference, shifters and output buffers (fs)
-     - 24, 14, 10, 6
+     - 24, 14, 10, 5
      - 24, 26, 20, 6
      - 19, 9, 6, 5
    * - pump DC current and charge per lead (uA)
@@ -223,32 +226,33 @@ lead, which is 1.2 to 1.7 times the DC current because the level shifters stretc
      - 233, 391
      - 296, 357
    * - filter R (kohm), C1 and C2 (pF), fitted
-     - 9.02, 17.7, 1.27
-     - 10.08, 19.5, 1.38
+     - 9.03, 17.7, 1.27
+     - 10.07, 19.5, 1.40
      - 8.05, 15.95, 1.16
    * - oscillator gain over the bands in use (MHz/V)
-     - 259 to 343
-     - 279 to 334
-     - 268 to 308
+     - 267 to 339
+     - 272 to 330
+     - 262 to 321
    * - distance of every lock point from the window ends (V)
-     - 0.76
+     - 0.75
      - 0.65
-     - 0.95
+     - 0.83
    * - enable to lock flag, both calibrations included (us)
+     - 15.24
+     - 15.20
      - 15.22
-     - 15.19
-     - 15.15
    * - CPU seconds
-     - 516
-     - 522
-     - 690
+     - 958
+     - 947
+     - 1103
 
-The phase noise by source at tt is ``doc/plots/phase_noise.png`` (``make plots``, model).
+The phase noise by source at tt is ``doc/plots/phase_noise.png`` (the model bench at tt of ``.ci/run`` on
+commit 3a8638c, model, DIV1 extracted).
 
 Divider and I/Q
 ---------------
 
-.. list-table:: Divider, iq and chain benches (the sign-off run, schematic)
+.. list-table:: Divider, iq and chain benches (the sign-off run, DIV1 extracted)
    :header-rows: 1
 
    * - Figure
@@ -260,54 +264,60 @@ Divider and I/Q
      - 51
      - 16
    * - fso at the trimmed code (GHz)
-     - 16.00
-     - 16.00
-     - 16.00
+     - 16.18
+     - 16.22
+     - 16.10
    * - fso at code 0 and at code 63 (GHz)
-     - 5.52, 23.45
-     - 2.94, 18.52
-     - 11.48, 30.73
+     - 6.62, 22.51
+     - 3.59, 18.29
+     - 12.00, 28.13
    * - lowest divided input at 300 mV, trimmed code and its neighbours (GHz)
      - 6.00 (search floor)
-     - 6.00 (search floor)
+     - 8.14
      - 6.00 (search floor)
    * - highest divided input, same (GHz)
-     - 29.27
-     - 23.75
-     - 36.64
+     - 25.50
+     - 21.45
+     - 30.75
    * - DIV1 current and load DAC current (mA)
-     - 6.00, 0.25
-     - 6.74, 0.22
-     - 5.27, 0.28
+     - 8.80, 0.27
+     - 9.88, 0.24
+     - 7.71, 0.31
    * - I/Q phase error at 8 GHz into 150 fF, oscillator driving DIV1, no mismatch (deg)
-     - 0.004
-     - 0.017
-     - 0.012
+     - 0.109
+     - 0.170
+     - 0.099
    * - the same at DIV1's outputs (deg)
-     - 0.012
-     - 0.022
-     - 0.010
+     - 0.111
+     - 0.153
+     - 0.102
    * - I/Q buffer output swing (mV) and edge (mV/ps)
-     - 543, 18.3
-     - 636, 18.7
-     - 446, 16.6
+     - 532, 17.9
+     - 623, 18.4
+     - 437, 16.3
    * - feedback chain ratio at 11 GHz, as a share of 16
      - 1.00000
      - 1.00001
      - 1.00000
    * - highest input the chain divides (GHz), and its margin over half of fso at code 63
-     - 24.5, 2.09
-     - 18.5, 2.00
-     - 33.5, 2.18
+     - 24.5, 2.18
+     - 18.5, 2.02
+     - 33.5, 2.38
 
 The fso and sensitivity curves are ``doc/plots/divider_fso.png`` (fso against the code and against the
-load-gate voltage vg at each corner) and ``doc/plots/divider_sensitivity.png`` (``make plots``, schematic).
+load-gate voltage vg at each corner) and ``doc/plots/divider_sensitivity.png`` (the divider bench's curves at
+commit 3a8638c, DIV1 extracted). The I/Q error with no mismatch is 0.10 to 0.17 deg on the drawn block,
+against 0.004 to 0.017 deg on the schematic with its estimated wire loads; the div1 bench of the block's own
+configuration gives the same order at DIV1's outputs (see "Layout").
 
-Under mismatch (the iq bench, 20 fixed-seed samples at tt, with the oscillator driving DIV1, trimmed and then
-running near 16 GHz) the trim reaches its tolerance in every sample, at codes 27 to 49. The I/Q phase error is
-0.11 to 2.70 deg; three samples are over the 2 deg row (sample 10 at 2.70, sample 2 at 2.55, sample 13 at
-2.32 deg), so iq_mismatch stands open in ``signoff/pending`` with its three recorded attempts. The
-contribution table of DIV1's matched units is in ``doc/design_notes.rst``.
+Under mismatch (the iq bench, 20 fixed-seed samples at tt, with the oscillator driving the drawn DIV1, trimmed
+and then running near 16 GHz) the trim reaches its tolerance in every sample, at codes 25 to 45. The I/Q phase
+error is 0.06 to 4.72 deg; five samples are over the 2 deg row (sample 20 at 4.72, sample 4 at 3.25, sample 5
+at 3.18, sample 16 at 2.95, sample 15 at 2.65 deg), so iq_mismatch stands open in ``signoff/pending`` with its
+recorded attempts. On the schematic with estimated wire loads the worst was 2.70 deg with three over. The
+output wiring of the drawn block raised it; the larger tail current and wider loads that the top code needed
+lowered it again on the three worst samples (``signoff/pending`` gives the runs). The contribution table of
+DIV1's matched units is in ``doc/design_notes.rst``; it was made on the schematic.
 
 Oscillator and pump
 -------------------
@@ -316,7 +326,7 @@ The oscillator's runs carry the bias cell and DIV1 at load code 32 with its DAC,
 both I/Q buffers into 150 fF a side. The pump bench drives the PFD through the reference buffer and through
 the converter and TSPC stage from a source at DIV4's output levels, as the chip does.
 
-.. list-table:: Oscillator and pump benches (the sign-off run, schematic)
+.. list-table:: Oscillator and pump benches (the sign-off run, DIV1 extracted)
    :header-rows: 1
 
    * - Figure
@@ -324,41 +334,41 @@ the converter and TSPC stage from a source at DIV4's output levels, as the chip 
      - slow
      - fast
    * - lowest band frequency over the window (GHz)
-     - 14.34
-     - 13.72
-     - 15.03
+     - 14.32
+     - 13.70
+     - 15.02
    * - highest band frequency over the window (GHz)
-     - 17.60
-     - 16.86
-     - 18.39
+     - 17.56
+     - 16.83
+     - 18.36
    * - smallest adjacent band overlap (%)
-     - 62.8
-     - 55.1
-     - 69.3
+     - 62.7
+     - 54.7
+     - 69.2
    * - gain at vmid of the bands the search can select (MHz/V)
-     - 298 to 359
-     - 302 to 357
-     - 301 to 353
+     - 306 to 356
+     - 300 to 369
+     - 301 to 351
    * - gain at the lock points (MHz/V)
-     - 247 to 423
-     - 212 to 372
-     - 284 to 482
+     - 246 to 419
+     - 213 to 369
+     - 284 to 477
    * - smallest differential swing (mVpp)
-     - 1049
-     - 992
-     - 1027
+     - 846
+     - 861
+     - 780
    * - coil Q at 16 GHz
      - 11.05
      - 11.05
      - 11.05
    * - oscillator current (mA)
-     - 5.67
-     - 6.24
-     - 5.02
+     - 5.69
+     - 6.27
+     - 5.03
    * - reference spur at the I/Q output (dBc)
-     - -64.4
-     - -62.8
-     - -64.7
+     - -64.5
+     - -62.9
+     - -64.8
    * - dead zone (ps)
      - 0
      - 0
@@ -384,7 +394,11 @@ the converter and TSPC stage from a source at DIV4's output levels, as the chip 
      - 944
      - 526
 
-The tuning curves are ``doc/plots/vco_tuning.png`` (``make plots``, schematic).
+The tuning curves are ``doc/plots/vco_tuning.png`` (the vco bench of ``make plots`` at tt, commit 3a8638c, DIV1
+extracted). The
+oscillator's smallest swing fell from 992 to 1049 mVpp to 780 to 861 mVpp when DIV1 was drawn: the drawn
+block's clock wiring (about 22 fF a side) and its larger tail current load the tank more than the schematic
+did. No row bounds the swing; the iq and chain benches, which the oscillator drives, meet theirs.
 
 Lock and tuning windows
 -----------------------
@@ -490,7 +504,9 @@ Control logic
 logic bench (Verilator, closing the logic's loops around the model's fitted curves of every corner at 487.5,
 500 and 512.5 MHz of reference) ends with failures = 0, and the reset test in Icarus with reset_unknowns =
 0. In that bench's per-cycle loop (260 uA pump) the lock flag rises 12.4 to 15.3 us after enable at tt, 14.6
-to 15.3 us at slow and 14.6 to 15.3 us at fast (``make sim BENCH=logic`` of commit dcc8459). The logic has
+to 15.3 us at slow and 14.6 to 15.3 us at fast (``make sim BENCH=logic`` of commit dcc8459, before DIV1 was drawn). The bench's tables were regenerated
+with DIV1 extracted (``make tables``, commit 0400e33), and ``make logic`` on them ends with failures = 0 and
+reset_unknowns = 0. The logic has
 not been taken through the OpenROAD flow yet, so its area, timing and power are not known.
 
 Corner crossings
@@ -502,7 +518,8 @@ fast_wcs_cold (ff, wcs, -40 C, both supplies high) and slow_bcs_hot (ss, bcs, 10
 low). The table is from ``make crossings -j3`` of
 commit 6d374ac (schematic). The model bench was run as well at slow_bcs_hot, where the pump's charge per lead
 is highest, and at fast_hot_low (``make build/crossings/model.CROSSING.log``, fast_hot_low on the following
-commit).
+commit). These runs were made before DIV1 was drawn, on its schematic with estimated wire loads, and have not
+been repeated with DIV1 extracted.
 
 .. list-table:: Crossing runs (make crossings of commit 6d374ac, schematic; model rows from the model)
    :header-rows: 1
@@ -597,18 +614,77 @@ divider.
 Layout
 ------
 
-DIV1 is the only block drawn. ``make layout`` builds it from the kit's npn13G2 cell and the kit's PCells for
-the sg13_hv loads and rppd resistors, and places and wires them with a Magic script. The block measures
-121.1 um by 76.3 um (9,248 um2), with the master and slave latches mirrored about its vertical centre line
-(``doc/plots/div2iq_layout.png``). ``doc/design_notes.rst`` ("Layout of DIV1") gives the floorplan, the ports
-and the extracted wiring capacitance. The drawn block is not yet the layout that the sign-off configurations
-simulate, because its output wiring (about 44 fF a net) moves the trim to code 63 at slow. Every figure above
-comes from the schematic.
+DIV1 is drawn, and its layout is the one both sign-off configurations judge: DRC with the kit's KLayout deck,
+LVS against ``cells/div2iq.sch`` and extraction with capacitance only run on every sign-off run, and every
+bench that uses DIV1 simulates the extracted netlist. ``make layout`` builds the GDS from the kit's npn13G2
+cell and the kit's PCells for the sg13_hv loads and the rppd resistors, placed and wired by a Magic script
+(``layout/div2iq.tcl``).
+
+The block measures 121.1 um by 77.3 um, 9,369 um2 (``div2iq.area_um2`` of the sign-off run). The master
+latch is on the left and the slave latch on the right, mirror images about the vertical centre line, so the I
+and Q outputs see the same wiring. Each latch is drawn in rows from the top: the two loads, the switching quad
+(data and latch pairs common centroid in one row), the clock pairs over their emitter resistors (common
+centroid, since they carry most of the skew in DIV1's contribution table), the tails (interleaved) and the
+tail resistors. Every device stub runs straight to horizontal Metal4 tracks between the rows; the four output
+tracks run the full width between vcc shields, so each output has the same neighbours, and each reaches its
+pin on a Metal5 strap of one length. ``doc/plots/div2iq_layout.png`` (``make layout-plot``, commit 3a8638c)
+shows it; ``doc/design_notes.rst`` ("Layout of DIV1") gives the rows, the extracted wiring and the failures
+met.
+
+.. list-table:: DIV1 ports on the drawn block
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - ip, in, qn, qp
+     - Metal5
+     - top edge, in this order from the left
+   * - vcc
+     - Metal4
+     - top bus, centre
+   * - vg
+     - Metal2
+     - gate line above the loads, centre
+   * - inp, inn, vbn
+     - Metal4
+     - full-width tracks, centre
+   * - gnd
+     - Metal1
+     - bottom bus over the substrate tap, centre
+
+In the sign-off run of ``signoff/div2iq.toml`` the kit's DRC deck finds no violation and LVS matches 68
+devices and 10 ports. Its div1 bench drives the drawn DIV1, at its trimmed code, from the oscillator cell
+itself at that corner (the oscillator deck of the vco bench, so the same swing, edges, common mode and source
+impedance), into its real loads (DIV2, the dummy divider and both I/Q buffers into 150 fF a side), with no
+mismatch; the I/Q error at DIV1's outputs is:
+
+.. list-table:: div1 bench (the sign-off run of signoff/div2iq.toml, DIV1 extracted)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - trimmed code
+     - 35
+     - 51
+     - 17
+   * - I/Q phase error at DIV1's outputs (deg; row iq_layout, at most 0.5)
+     - 0.111
+     - 0.153
+     - 0.102
+
+The extracted outputs carry about 46 fF of wiring each, nine times the 5 fF that the schematic estimated. The
+loads' fingers (5 um instead of 4), the tail current (8.8 mA at tt instead of 6.0) and the load DAC's range
+were changed so that the top code still reaches 18.2 GHz at slow; ``doc/design_notes.rst`` gives the attempts.
+The planted layout fault (``tests/faults/layout_output_via_missing.patch``, the via from each output strap to
+its base bus left out) fails LVS in the faults check.
 
 Block currents
 --------------
 
-.. list-table:: Supply current at tt (block benches and the loop bench of the sign-off run, schematic)
+.. list-table:: Supply current at tt (block benches and the loop bench of the sign-off run, DIV1 extracted)
    :header-rows: 1
 
    * - Block
@@ -617,19 +693,19 @@ Block currents
      - Budget (mA)
    * - oscillator with its output followers
      - vcc
-     - 5.67
+     - 5.69
      - 7
    * - DIV1 (div2iq)
      - vcc
-     - 6.00
+     - 8.80
      - 6
    * - load DAC
      - vcc
-     - 0.25
+     - 0.27
      - 0.2
    * - I/Q buffers, two
      - vcc
-     - 6.12
+     - 6.13
      - 6
    * - DIV2, DIV3, DIV4, the dummy and the converter's vcc side
      - vcc
@@ -645,24 +721,26 @@ Block currents
      - 0.8
    * - whole core in the transistor loop run
      - vcc
-     - 29.13
+     - 31.96
      - 30
    * - whole core in the transistor loop run
      - vddl
      - 0.48
      - 5
 
-The four cmldiv2 instances are one cell at 2 mA, so DIV3 and DIV4 draw 1 mA more than planned. The logic's
-power is not included, because it comes from the logic's flow, which has not been run.
+The four cmldiv2 instances are one cell at 2 mA, so DIV3 and DIV4 draw 1 mA more than planned. DIV1 draws
+8.80 mA against its 6 mA budget since it was drawn: the extracted output wiring needed more tail current for
+the top code at slow (``doc/design_notes.rst``, "DIV1's top code on the extracted block"), and with it the
+whole core draws 31.96 mA from vcc against the 30 mA budget. The power row (at most 120 mW at tt) is met at
+106.05 mW. The logic's power is not included, because it comes from the logic's flow, which has not been run.
 
 CPU time
 --------
 
-Each bench prints its CPU seconds (user and system time of its ngspice runs). The figures below come from runs
-that had the machine to themselves. The sign-off run of 6d374ac shared the cores with the crossing runs and
-``make plots``, so its benches took 14,293 CPU-seconds in all, about a quarter more.
+Each bench prints its CPU seconds (user and system time of its ngspice runs). The figures below come from the
+sign-off run, which had the machine to itself.
 
-.. list-table:: CPU seconds of each bench (sign-off run of dcc8459; loop at fast from signoff sim of 6d374ac)
+.. list-table:: CPU seconds of each bench (the sign-off run, DIV1 extracted)
    :header-rows: 1
 
    * - Bench
@@ -670,48 +748,50 @@ that had the machine to themselves. The sign-off run of 6d374ac shared the cores
      - slow
      - fast
    * - vco
-     - 589
-     - 655
-     - 1034
+     - 987
+     - 1114
+     - 1208
    * - divider
-     - 297
-     - 311
-     - 358
+     - 466
+     - 664
+     - 592
    * - chain
-     - 83
-     - 99
-     - 101
+     - 81
+     - 97
+     - 97
    * - iq, nominal
-     - 78
-     - 109
-     - 137
+     - 104
+     - 132
+     - 139
    * - iq, 20 mismatch samples at tt
-     - 1619
+     - 2409
      -
      -
    * - pump
-     - 113
-     - 111
-     - 127
+     - 106
+     - 109
+     - 121
    * - lockwin
-     - 76
-     - 70
      - 69
+     - 71
+     - 72
    * - vtwin, nominal and 5 samples
-     - 21
-     - 23
-     - 20
+     - 70 at the three corners together
+     -
+     -
    * - model
-     - 516
-     - 522
-     - 690
+     - 788
+     - 780
+     - 886
    * - loop
-     - 1039
-     - 1123
-     - 1207
+     - 1181
+     - 1265
+     - 1423
 
-The benches of ``signoff/pll.toml`` took 9,992 CPU-seconds without the loop at fast. The three faults'
-reruns took 1,775 (lpf_resistor_narrow reruns the model bench at three corners, 1,715) and the div1 bench of
-``signoff/div2iq.toml`` 265, so the whole run comes to about 221 CPU-minutes against the 240 that the
-project holds it to. On this machine's 8 cores ``.ci/run`` took about 54 minutes of wall time, against the
-30-minute aim of the specification; ``signoff/pending`` lists it (ci_time).
+The benches of ``signoff/pll.toml`` took 15,030 CPU-seconds, against about 11,200 before DIV1 was drawn: every
+bench that carries DIV1 now simulates its extracted netlist, with 328 capacitors, and the vco, divider, iq,
+model and loop benches each grew by a fifth to a half. The three faults' reruns took 2,470
+(lpf_resistor_narrow reruns the model bench at three corners, 2,411) and the div1 bench of
+``signoff/div2iq.toml`` 375, so the whole run comes to about 298 CPU-minutes, over the 240 that the project
+holds it to. On this machine's 8 cores ``.ci/run`` took 72 minutes of wall time, against the 30-minute aim of
+the specification; ``signoff/pending`` lists both (ci_time).

@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a failure met while the first-cut cells were designed, with its cause and the fix taken.
-Figures come from schematic simulations with the kit's estimated wire loads, at the corner named.
+Figures come from simulations at the corner named; each note says whether on the schematics with the kit's
+estimated wire loads or with DIV1 extracted from its layout.
 
 Level shifter
 -------------
@@ -107,7 +108,8 @@ sim on the schematic).
 First divider and its load DAC
 ------------------------------
 
-- Loads of 10 to 80 um were too resistive for 22 GHz at slow. They are 96 um wide.
+- Loads of 10 to 80 um were too resistive for 22 GHz at slow. They were 96 um wide, and are 120 um since the
+  block was drawn ("DIV1's top code on the extracted block").
 - A DAC span with a ratio of 1.9 stopped the latch from self-oscillating at code 0. It is 1.6.
 - Bit resistors of equal width lost monotonicity from contact resistance. Their lengths are corrected.
 - The servo's inputs sit 0.2 V under vcc, with no headroom for an NMOS pair, so follower shifts were added.
@@ -378,7 +380,8 @@ Layout of DIV1
 
 DIV1 is drawn by a Magic script (``make layout``, GDS in ``build/gds/div2iq.gds``). The npn13G2 units are the
 kit's own cell from its primitive library, and the sg13_hv loads and rppd resistors are the kit's KLayout
-PCells at the schematic's sizes (96 um, 0.4 um, 24 fingers; 4 um by 1.9 um and 6 um by 4 um, no bends). Every
+PCells at the schematic's sizes (120 um, 0.4 um, 24 fingers of 5 um; 4 um by 1.9 um and 6 um by 2.5 um, no
+bends). Every
 cell is read into Magic as a read-only GDS cell, so its layers pass to the output unchanged.
 
 The master latch is drawn on the left and the slave latch on the right, as mirror images about the block's
@@ -403,7 +406,7 @@ vertical centre line. Each latch has its devices in rows, from the top:
      - six Nx=2 tails as two rows of six units
      - the two tails alternate by column
    * - tail resistors
-     - two 6 um by 4 um rppd
+     - two 6 um by 2.5 um rppd
      - under the second and fifth tail columns
 
 The clock pairs carry most of the skew and fso spread in the contribution table above, so they are common
@@ -438,43 +441,48 @@ each latch at the same mean distance from the centre.
      - Metal1
      - bottom bus over the substrate tap, centre
 
-The block measures 121.1 um by 76.3 um (9248 um2 as signoff reports it). With a scratch configuration that
-points at this GDS, ``signoff run ... --only drc,lvs`` finds no DRC violation and matches 68 devices and 10
-ports. LVS there compares against the schematic netlist with its eight cap_cpara wire loads removed, because
-signoff refuses ideal elements (XCW1 to XCW8). ``signoff extract`` gives the wiring capacitance below, summed
-over every coupling of each net.
+The block measures 121.1 um by 77.3 um (9,369 um2 as signoff reports it). It is the layout of DIV1 in both
+sign-off configurations (the layout key of ``signoff/div2iq.toml`` and of DIV1's cell in ``signoff/pll.toml``),
+so DRC, LVS and extraction run on every sign-off run, and every bench that uses DIV1 simulates the netlist that
+signoff extracts from it, with capacitance only. LVS compares against ``cells/div2iq.sch``, which no longer
+carries estimated wire loads: signoff refuses ideal elements, and the extraction now gives the wiring. Benches
+run outside signoff take the same extracted netlist (``make netlists`` calls ``signoff extract``). The wiring
+capacitance below is summed over every coupling of each net (``signoff extract`` on commit 3a8638c); the
+estimates are those the schematic carried before the block was drawn.
 
 .. list-table:: DIV1 extracted wiring capacitance (fF)
    :header-rows: 1
 
    * - Net
      - Drawn
-     - Schematic estimate
+     - Former schematic estimate
    * - ip, in
-     - 44.7, 43.0
+     - 46.3, 44.6
      - 5, 5
    * - qp, qn
-     - 45.5, 43.9
+     - 47.1, 45.6
      - 5, 5
    * - inp, inn
      - 21.5, 22.5
      - 5, 5
    * - vg
-     - 63.2
+     - 70.2
      - 10
    * - vbn
      - 36.4
      - 5
 
-Each output carries about nine times the estimated wire load. About 21 fF of it is to vcc, of which the
-shields add about 11 fF, and 6.2 fF couples the two outputs of one latch.
+Each output carries about nine times the estimated wire load. About 22 fF of it is to vcc, of which the
+shields add about 11 fF, and 6.2 fF couples the two outputs of one latch, along the two load tracks.
 
-The div1 bench was run on the extracted block and on the schematic at each corner (``signoff sim``, the
-scratch configuration for the extracted block). The I/Q error stays far under its 0.5 degree row, but the
-output load lowers fso at a code, so the trim moves up by 15 codes at tt and lands on the DAC's last code at
-slow. No code is left there for mismatch, which moves the trimmed code as far as the corners do.
+The first drawing (96 um loads of 4 um fingers, 6 um by 4 um tail resistors, the load DAC of the schematic)
+was run in the div1 bench on the extracted block and on the schematic at each corner (``signoff sim``, with a
+scratch configuration for the extracted block). The I/Q error stayed far under its 0.5 degree row, but the
+output load lowered fso at a code, so the trim moved up by 15 codes at tt and landed on the DAC's last code at
+slow. No code was left there for mismatch, which moves the trimmed code as far as the corners do. The next
+note gives the mend.
 
-.. list-table:: div1 bench, extracted block against schematic
+.. list-table:: div1 bench, first drawing extracted against the schematic
    :header-rows: 1
 
    * - Figure
@@ -498,7 +506,7 @@ slow. No code is left there for mismatch, which moves the trimmed code as far as
      - 0.023
      - 0.010
 
-The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit 486e708.
+The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit 3a8638c.
 
 Failures met while this was done:
 
@@ -512,6 +520,34 @@ Failures met while this was done:
   with 3.7 to 3.8 fF of coupling between I and Q outputs. Shields 0.6 um wide at 0.6 um from output tracks 0.6 um wide removed that
   coupling and made the neighbours equal, but raised the outputs to 51.8 to 54.1 fF. With the output tracks
   0.4 um wide and 1.05 um from the shields, the outputs carry 43.0 to 45.5 fF.
+
+DIV1's top code on the extracted block
+--------------------------------------
+
+Row dac_top_slow asks for fso of at least 18.2 GHz at code 63 at slow, so that the slowest mismatch sample
+still trims to 16 GHz there. On the schematic with its 5 fF estimates it gave 18.52 GHz. On the first drawing,
+extracted, it gave 15.05 GHz: each output carries about 45 fF of wiring instead of 5. The attempts, each run
+by ``signoff sim`` of the divider bench (or, where marked, ngspice on the extracted netlist with sizes edited
+in it), at slow:
+
+1. The load DAC moved up: fixed leg 25.4 k instead of 31.6 k and 440 ohm bit units instead of 427, a span of
+   2.09. Code 63 gave 16.48 GHz. The load-gate voltage vg sat at ground: the loads could go no lower in
+   resistance. A sweep of vg on the extracted netlist gave 16.48 GHz at 0 V and 13.2 GHz at 1 V, with the
+   differential swing falling to 78 mV at 0 V; the schematic block reached 20.3 GHz at 0 V.
+2. Wider load fingers alone, 5 and 6 um instead of 4 (edited netlist, the DAC replica widened to match):
+   16.20 and about 15.2 GHz. The drain capacitance grew with the width, and the swing collapsed at the lower
+   load resistance with the same tail current.
+3. Wider fingers with more tail current (edited netlist, vg swept): with 5 um fingers and the tail resistors
+   cut from 4 um to 2.5 um long, DIV1 draws 9.9 mA at slow instead of 6.7, and gives 18.73 GHz at vg = 0 and
+   18.24 GHz at 0.2 V, with 124 to 140 mV of single-ended swing. With 6 um fingers and 9.6 mA the oscillation
+   died below vg = 0.4 V. The 5 um fingers and 2.5 um tail resistors were drawn (the layout grows 1 um in
+   height), the DAC replica took a 5 um finger, and the DAC was centred again: fixed leg 23.0 k, 310 ohm bit
+   units, span 1.85, as before the layout.
+
+The third gives, on the drawn block (commit 3a8638c, ``signoff sim`` of the divider bench): trimmed codes 35,
+51 and 16 at tt, slow and fast, as on the schematic; fso at code 63 of 18.29 GHz at slow (row at least 18.2)
+and at code 0 of 12.00 GHz at fast (row at most 13.2); DIV1's current 8.8 mA at tt instead of 6.0, about
+9 mW more from the 3.3 V supply. The top code at slow has about 0.5 % over its row.
 
 Loop benches
 ------------

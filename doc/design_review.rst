@@ -176,8 +176,11 @@ two-run method entered as RL-12.
        for each npn13G2 instance whatever its Nx.
      - serious
      - DIV1's matched devices are unit arrays, one instance a unit, with counts from a contribution table.
-     - contribution table in the design notes; row iq_mismatch
-     - exists; iq_mismatch open
+       The layout draws the same units, common centroid where the table asks.
+     - contribution table in the design notes; row iq_mismatch on the extracted DIV1; row iq_layout of the
+       drawn divider's configuration
+     - exists; iq_layout met at three corners (0.10 to 0.15 deg, sign-off run of d9ad68b); iq_mismatch open
+       (4.72 deg worst, extracted)
    * - RL-4
      - The divider plots predated the release.
      - minor

@@ -47,7 +47,11 @@ set rowTail1 -37.1
 set rowTail2 -45.0
 set yEmitter -31.2
 set yTail -57.0
+# tail resistor length, as in the schematic
+set rtailLength 2.5
 set yLoad 9.0
+# load finger width, as the DAC replica's finger
+set fw 5.0
 
 # Metal4 tracks between the rows
 set loadTracks {out1 4.8 out2 6.0}
@@ -57,9 +61,9 @@ set clockTracks {inp -26.6 inn -27.8}
 set tailTracks {vbn -49.1 me1 -50.3 me2 -51.5}
 set ymt -32.5
 set ygnd [expr {$yTail - 1.3}]
-set yvcc [expr {$yLoad + 6.6}]
-set yvg [expr {$yLoad + 4.7}]
-set ytop [expr {$yLoad + 8.0}]
+set yvcc [expr {$yLoad + $fw + 2.6}]
+set yvg [expr {$yLoad + $fw + 0.7}]
+set ytop [expr {$yLoad + $fw + 4.0}]
 
 # per latch nets, master first
 set latches {
@@ -148,7 +152,7 @@ foreach {side names} $latches {
     foreach {i e} {2 me1 5 me2} {
         set x [column $side $i]
         place div2iq_rtail [expr {$x - 3.0}] $yTail
-        set head [expr {$yTail + 4.28}]
+        set head [expr {$yTail + $rtailLength + 0.28}]
         set tap [expr {$x + 1.2 * $side}]
         via {via1 via2} $tap $head 0.5 0.36
         vline metal3 $tap $head [track $tailTracks $e]
@@ -168,27 +172,27 @@ foreach {side names} $latches {
         set x0 [expr {$side > 0 ? $start : -$start - 19.02}]
         place div2iq_load $x0 $yLoad
         # the PCell leaves its 24 gates apart, so a poly bar above the fingers ties them
-        rect poly [expr {$x0 + 0.34}] [expr {$yLoad + 4.1}] [expr {$x0 + 18.68}] [expr {$yLoad + 5.1}]
-        rect metal1 [expr {$x0 + 0.34}] [expr {$yLoad + 4.45}] [expr {$x0 + 18.68}] [expr {$yLoad + 4.95}]
+        rect poly [expr {$x0 + 0.34}] [expr {$yLoad + $::fw + 0.1}] [expr {$x0 + 18.68}] [expr {$yLoad + $::fw + 1.1}]
+        rect metal1 [expr {$x0 + 0.34}] [expr {$yLoad + $::fw + 0.45}] [expr {$x0 + 18.68}] [expr {$yLoad + $::fw + 0.95}]
         rect metal2 [expr {$x0 - 0.3}] [expr {$yLoad + 0.4}] [expr {$x0 + 19.32}] [expr {$yLoad + 1.4}]
-        rect metal2 [expr {$x0 - 0.3}] [expr {$yLoad + 2.6}] [expr {$x0 + 19.32}] [expr {$yLoad + 3.6}]
+        rect metal2 [expr {$x0 - 0.3}] [expr {$yLoad + $::fw - 1.4}] [expr {$x0 + 19.32}] [expr {$yLoad + $::fw - 0.4}]
         for {set k 0} {$k < 24} {incr k 3} {
-            via pc [expr {$x0 + 0.54 + 0.78 * $k}] [expr {$yLoad + 4.7}]
+            via pc [expr {$x0 + 0.54 + 0.78 * $k}] [expr {$yLoad + $::fw + 0.7}]
         }
         for {set k 1} {$k < 24} {incr k 3} {
             via via1 [expr {$x0 + 0.54 + 0.78 * $k}] $yvg
         }
         for {set k 0} {$k < 25} {incr k} {
             set xf [expr {$x0 + 0.15 + 0.78 * $k}]
-            via via1 $xf [expr {$yLoad + ($k % 2 ? 0.9 : 3.1)}] 0.36 0.6
+            via via1 $xf [expr {$yLoad + ($k % 2 ? 0.9 : $::fw - 0.9)}] 0.36 0.6
         }
         foreach dx {2.5 9.5 16.5} {
             set xs [expr {$side > 0 ? $x0 + $dx : $x0 + 19.02 - $dx}]
             vline metal2 $xs [expr {$yLoad + 0.4}] [expr {[track $loadTracks $o] - 0.2}]
             m2tap $xs [track $loadTracks $o]
             set xv [expr {$xs + 1.5 * $side}]
-            via via2 $xv [expr {$yLoad + 3.1}]
-            vline metal3 $xv [expr {$yLoad + 3.1}] $yvcc
+            via via2 $xv [expr {$yLoad + $::fw - 0.9}]
+            vline metal3 $xv [expr {$yLoad + $::fw - 0.9}] $yvcc
             m3tap $xv $yvcc
         }
     }
@@ -225,12 +229,12 @@ hline metal4 $yvcc -$busend $busend 2.0
 hline metal1 $ygnd -$busend $busend 2.0
 
 # wells and taps
-rect nwell -45.6 [expr {$yLoad - 1.0}] 45.6 [expr {$yLoad + 4.62}]
+rect nwell -45.6 [expr {$yLoad - 1.0}] 45.6 [expr {$yLoad + $fw + 0.62}]
 foreach xt {-44.04 -22.02 0.0 22.02 44.04} {
-    rect ntapc [expr {$xt - 0.5}] [expr {$yLoad + 0.3}] [expr {$xt + 0.5}] [expr {$yLoad + 3.7}]
+    rect ntapc [expr {$xt - 0.5}] [expr {$yLoad + 0.3}] [expr {$xt + 0.5}] [expr {$yLoad + $fw - 0.3}]
 }
 foreach {xa xb} {-44.04 -42.39 -23.67 -20.37 -1.65 1.65 20.37 23.67 42.39 44.04} {
-    rect metal1 $xa [expr {$yLoad + 1.8}] $xb [expr {$yLoad + 2.2}]
+    rect metal1 $xa [expr {$yLoad + $fw / 2 - 0.2}] $xb [expr {$yLoad + $fw / 2 + 0.2}]
 }
 # Magic draws Activ on the contact type's own area, so the diffusion is painted around it
 rect ptap -$busend [expr {$ygnd - 0.45}] $busend [expr {$ygnd + 0.45}]

@@ -8,9 +8,9 @@ sys.path.insert(0, os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/kl
 import sg13g2_pycell_lib  # noqa: F401  (registers the SG13_dev library)
 
 devices = {
-    "div2iq_load": ("pmosHV", {"w": "96u", "l": "0.4u", "ng": "24", "ws": "4u"}),
+    "div2iq_load": ("pmosHV", {"w": "120u", "l": "0.4u", "ng": "24", "ws": "5u"}),
     "div2iq_remit": ("rppd", {"w": "4u", "l": "1.9u", "b": "0"}),
-    "div2iq_rtail": ("rppd", {"w": "6u", "l": "4u", "b": "0"}),
+    "div2iq_rtail": ("rppd", {"w": "6u", "l": "2.5u", "b": "0"}),
 }
 
 layout = db.Layout()

@@ -19,56 +19,58 @@ a 6-bit load DAC, and the trim centres its input-sensitivity curve on the oscill
 The analog blocks, the lock window detector (lockwin) and the vtune window comparator (vtwin) are transistor
 circuits, the control logic is SystemVerilog, and the loop's bandwidth, margin, jitter and lock time come from a
 phase-domain model in NumPy and SciPy that takes its parameters from block simulations at each corner. The
-first divider is drawn in Magic (`make layout`) but is not yet the layout that sign-off simulates, and the
-OpenROAD flow of the logic is not built yet; `signoff/pending` lists both with every row that waits for them.
+first divider is drawn in Magic (`make layout`), and every bench that uses it simulates the netlist extracted
+from that layout. The OpenROAD flow of the logic is not built yet; `signoff/pending` lists it with every row
+that waits for it.
 
 ## Results
 
 The table below is `build/signoff/pll/spec/table.md` of the sign-off run (`signoff run signoff/pll.toml`)
-that `.ci/run` made on a clean clone of commit 6d374ac, the last commit that changed a circuit, bench or model;
-the commits after it change only documentation and plots. Every measured figure comes from the schematics;
-the bandwidth, phase margin, jitter, lock window and lock time rows come from the phase-domain model with
-parameters from block simulations at the same corner. The loop rows come from the two-run method, described
-in the datasheet. Rows not measured wait for the logic's OpenROAD flow. `signoff/pending` lists every row not
-met and every part not built.
+that `.ci/run` made on a clean clone of commit d9ad68b, the last commit that changed a circuit, bench or model;
+the commits after it change only documentation, plots and one fault's patch context. In every bench that uses
+DIV1, DIV1 is the netlist extracted from its drawn layout (capacitance only) and every other cell is its
+schematic, which is why signoff's status column says "on the schematic". The bandwidth, phase margin, jitter,
+lock window and lock time rows come from the phase-domain model with parameters from block simulations at the
+same corner. The loop rows come from the two-run method, described in the datasheet. Rows not measured wait for
+the logic's OpenROAD flow. `signoff/pending` lists every row not met and every part not built.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency of the bank over the tuning window | at most 15.6 | 15.034 | GHz | fast | 13.721 | 15.034 | met on the schematic |
-| highest frequency of the bank over the tuning window | at least 16.4 | 16.858 | GHz | slow | 16.858 | 18.392 | met on the schematic |
-| smallest overlap of adjacent band codes | at least 30 | 55.07 | % | slow | 55.07 | 69.27 | met on the schematic |
-| lowest input frequency divided at the trimmed code | at most 13 | 6 | GHz | tt | 6 | 6 | met on the schematic |
-| highest input frequency divided at the trimmed code | at least 19 | 23.751 | GHz | slow | 23.751 | 36.635 | met on the schematic |
-| highest input frequency divided, stretch | at least 21 | 23.751 | GHz | slow | 23.751 | 36.635 | met on the schematic (stretch) |
-| I/Q phase error at 8 GHz under mismatch | at most 2 | 2.6956 | deg | tt sample 10 | 0.1066 | 2.6956 | missed on the schematic |
-| I/Q phase error at 8 GHz at every corner | at most 2 | 0.0172 | deg | slow | 0.0042 | 0.0172 | met on the schematic |
-| smallest loop bandwidth over the bands in use | at least 2.5 | 3.5115 | MHz | tt | 3.5115 | 4.8162 | met on the schematic |
-| largest loop bandwidth over the bands in use | at most 6 | 5.6171 | MHz | slow | 4.1694 | 5.6171 | met on the schematic |
-| smallest phase margin over the bands in use | at least 50 | 53.464 | deg | slow | 53.464 | 58.746 | met on the schematic |
-| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 | 0.34895 | ps | slow | 0.24024 | 0.34895 | met on the schematic |
-| random jitter at the I/Q output, stretch | at most 1 | 0.34895 | ps | slow | 0.24024 | 0.34895 | met on the schematic (stretch) |
-| distance of every lock point from the ends of the tuning window, over the reference range | at least 0.1 | 0.6538 | V | slow | 0.6538 | 0.9515 | met on the schematic |
-| enable to lock flag, both calibrations included | at most 20 | 15.218 | us | tt | 15.154 | 15.218 | met on the schematic |
-| reference spur at the I/Q output | at most -45 | -62.79 | dBc | slow | -64.67 | -62.79 | met on the schematic |
-| largest phase error over the last 20 reference cycles, typical | at most 50 | 8.981 | ps | tt | 8.981 | 8.981 | met on the schematic |
-| peak-to-peak phase error over the last 20 reference cycles, typical | at most 5 | 2.373 | ps | tt | 2.373 | 2.373 | met on the schematic |
-| largest phase error over the last 20 reference cycles | at most 50 | 14.133 | ps | fast | 8.981 | 14.133 | met on the schematic |
-| peak-to-peak phase error over the last 20 reference cycles | at most 5 | 2.97 | ps | slow | 1.737 | 2.97 | met on the schematic |
+| lowest frequency of the bank over the tuning window | at most 15.6 | 15.016 | GHz | fast | 13.7 | 15.016 | met on the schematic |
+| highest frequency of the bank over the tuning window | at least 16.4 | 16.829 | GHz | slow | 16.829 | 18.359 | met on the schematic |
+| smallest overlap of adjacent band codes | at least 30 | 54.71 | % | slow | 54.71 | 69.22 | met on the schematic |
+| lowest input frequency divided at the trimmed code | at most 13 | 8.141 | GHz | slow | 6 | 8.141 | met on the schematic |
+| highest input frequency divided at the trimmed code | at least 19 | 21.447 | GHz | slow | 21.447 | 30.748 | met on the schematic |
+| highest input frequency divided, stretch | at least 21 | 21.447 | GHz | slow | 21.447 | 30.748 | met on the schematic (stretch) |
+| I/Q phase error at 8 GHz under mismatch | at most 2 | 4.7154 | deg | tt sample 20 | 0.0634 | 4.7154 | missed on the schematic |
+| I/Q phase error at 8 GHz at every corner | at most 2 | 0.1695 | deg | slow | 0.0994 | 0.1695 | met on the schematic |
+| smallest loop bandwidth over the bands in use | at least 2.5 | 3.6154 | MHz | fast | 3.6154 | 4.6929 | met on the schematic |
+| largest loop bandwidth over the bands in use | at most 6 | 5.5397 | MHz | slow | 4.3292 | 5.5397 | met on the schematic |
+| smallest phase margin over the bands in use | at least 50 | 53.446 | deg | slow | 53.446 | 58.649 | met on the schematic |
+| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 | 0.3411 | ps | slow | 0.24404 | 0.3411 | met on the schematic |
+| random jitter at the I/Q output, stretch | at most 1 | 0.3411 | ps | slow | 0.24404 | 0.3411 | met on the schematic (stretch) |
+| distance of every lock point from the ends of the tuning window, over the reference range | at least 0.1 | 0.6511 | V | slow | 0.6511 | 0.8338 | met on the schematic |
+| enable to lock flag, both calibrations included | at most 20 | 15.242 | us | tt | 15.198 | 15.242 | met on the schematic |
+| reference spur at the I/Q output | at most -45 | -62.87 | dBc | slow | -64.75 | -62.87 | met on the schematic |
+| largest phase error over the last 20 reference cycles, typical | at most 50 | 10.118 | ps | tt | 10.118 | 10.118 | met on the schematic |
+| peak-to-peak phase error over the last 20 reference cycles, typical | at most 5 | 2.388 | ps | tt | 2.388 | 2.388 | met on the schematic |
+| largest phase error over the last 20 reference cycles | at most 50 | 22.07 | ps | slow | 10.118 | 22.07 | met on the schematic |
+| peak-to-peak phase error over the last 20 reference cycles | at most 5 | 2.952 | ps | slow | 1.742 | 2.952 | met on the schematic |
 | fewest oscillator cycles in a feedback cycle over ten reference cycles on transistors | at least 32 | 32 |  | tt | 32 | 32 | met on the schematic |
 | most oscillator cycles in a feedback cycle over ten reference cycles on transistors | at most 32 | 32 |  | tt | 32 | 32 | met on the schematic |
-| rise of vtune over the first three of ten reference cycles on transistors, reference 100 ps ahead | at least 1 | 47.6 | mV | tt | 47.6 | 65.43 | met on the schematic |
-| largest model error on the phase step, share of the step | at most 20 | 12.87 | % | slow | 6.56 | 12.87 | met on the schematic |
-| power from both supplies | at most 120 | 96.69 | mW | tt | 96.69 | 96.69 | met on the schematic |
+| rise of vtune over the first three of ten reference cycles on transistors, reference 100 ps ahead | at least 1 | 47.52 | mV | tt | 47.52 | 73.01 | met on the schematic |
+| largest model error on the phase step, share of the step | at most 20 | 18.58 | % | slow | 5.72 | 18.58 | met on the schematic |
+| power from both supplies | at most 120 | 106.05 | mW | tt | 106.05 | 106.05 | met on the schematic |
 | failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | quality factor of the coil model at 16 GHz | at least 10, at most 12 | 11.05 |  | tt | 11.05 | 11.05 | met on the schematic |
-| smallest oscillator gain at vmid over the bands the search can select, 25 % under the 300 MHz/V plan | at least 225 | 298 | MHz/V | tt | 298 | 301.8 | met on the schematic |
-| largest oscillator gain at vmid over the bands the search can select, 35 % over the 300 MHz/V plan | at most 405 | 359.2 | MHz/V | tt | 352.9 | 359.2 | met on the schematic |
+| smallest oscillator gain at vmid over the bands the search can select, 25 % under the 300 MHz/V plan | at least 225 | 299.5 | MHz/V | slow | 299.5 | 306.2 | met on the schematic |
+| largest oscillator gain at vmid over the bands the search can select, 35 % over the 300 MHz/V plan | at most 405 | 368.5 | MHz/V | slow | 351 | 368.5 | met on the schematic |
 | feedback chain divides by 16 at 11 GHz, the fastest DIV2 input of the trim | at least 0.995, at most 1.005 | 1 |  | slow | 1 | 1 | met on the schematic |
-| highest input the feedback chain divides, over half of DIV1's fso at code 63, the fastest the trim drives it; 10 % held for mismatch | at least 1.1 | 1.998 |  | slow | 1.998 | 2.18 | met on the schematic |
+| highest input the feedback chain divides, over half of DIV1's fso at code 63, the fastest the trim drives it; 10 % held for mismatch | at least 1.1 | 2.023 |  | slow | 2.023 | 2.382 | met on the schematic |
 | phase offset under which the pump's charge gain falls below half | at most 2 | 0 | ps | tt | 0 | 0 | met on the schematic |
 | smaller of the UP and DN currents at vtune 0.6 V and vcc - 0.6 V, as a share of the current at vmid | at least 0.9 | 0.9827 |  | slow | 0.9827 | 0.9847 | met on the schematic |
 | late set while the PFD runs at the 41 ps static offset, either sign (1 if set) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -84,13 +86,14 @@ met and every part not built.
 | high threshold under mismatch, as vcc less the threshold | at least 0.55, at most 0.65 | 0.6378 | V | fast sample 5 | 0.5645 | 0.6378 | met on the schematic |
 | tuning window comparator current from vcc and vddl | at most 100 | 41.84 | uA | fast | 30.89 | 41.84 | met on the schematic |
 | divider trim of the iq bench reaches its tolerance in every mismatch sample (1 reached, 0 not) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| fso at code 63; the slowest of 19 mismatch samples at tt runs at 0.905 of the nominal fso, so 16 GHz needs 17.7 GHz nominal, and two codes to spare at 1.2 % a code near the top at slow give 18.2 GHz | at least 18.2 | 18.516 | GHz | slow | 18.516 | 18.516 | met on the schematic |
-| fso at code 0; the fastest of 19 mismatch samples at tt runs at 1.16 of the nominal fso, so 16 GHz needs 13.8 GHz nominal, and two codes to spare at 2.1 % a code near the bottom at fast give 13.2 GHz | at most 13.2 | 11.484 | GHz | fast | 11.484 | 11.484 | met on the schematic |
-| measured rise of vtune over the first three of ten reference cycles on transistors, over the rise that three charges of Icp times each cycle's measured lead give on the filter's R, C1 and C2, read 0.3 ns before the first and fourth reference edges; Icp and the filter come from the loop bench's own runs at the lock point | at least 0.5, at most 2 | 1.617 |  | slow | 0.927 | 1.617 | met on the schematic |
+| fso at code 63; the slowest of 19 mismatch samples at tt runs at 0.905 of the nominal fso, so 16 GHz needs 17.7 GHz nominal, and two codes to spare at 1.2 % a code near the top at slow give 18.2 GHz | at least 18.2 | 18.286 | GHz | slow | 18.286 | 18.286 | met on the schematic |
+| fso at code 0; the fastest of 19 mismatch samples at tt runs at 1.16 of the nominal fso, so 16 GHz needs 13.8 GHz nominal, and two codes to spare at 2.1 % a code near the bottom at fast give 13.2 GHz | at most 13.2 | 11.997 | GHz | fast | 11.997 | 11.997 | met on the schematic |
+| measured rise of vtune over the first three of ten reference cycles on transistors, over the rise that three charges of Icp times each cycle's measured lead give on the filter's R, C1 and C2, read 0.3 ns before the first and fourth reference edges; Icp and the filter come from the loop bench's own runs at the lock point | at least 0.5, at most 2 | 1.814 |  | slow | 0.925 | 1.814 | met on the schematic |
 
 The drawn divider's own configuration, `signoff/div2iq.toml`, holds one row, the I/Q phase error at 8 GHz of
-DIV1 alone with no mismatch (at most 0.5 deg). DIV1 is not drawn yet, so the row stands open; on the schematic
-its bench gives 0.0098 to 0.0225 deg over the three corners in the same run.
+DIV1 alone with no mismatch (at most 0.5 deg), which its div1 bench meets on the extracted block at 0.10 to
+0.15 deg over the three corners; that run ended SIGNOFF PASS, with DRC clean, LVS matched and the planted
+layout fault caught.
 
 ## Sign-off
 
