@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot
+.PHONY: all netlists schematics headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot flow soa
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -89,6 +89,23 @@ build/logic/reset/reset_tb: $(LOGIC_RTL) tb/reset_tb.sv
 	@mkdir -p build/logic/reset
 	iverilog -g2012 -o $@ $^
 
+# pll_ctrl through the stock OpenROAD flow, then its power in lock at the typical corner
+FLOW_WORK ?= build/flow
+FLOW_CORES ?= 2
+FLOW_RESULTS = $(abspath $(FLOW_WORK))/results/ihp-sg13g2/pll_ctrl/base
+FLOW_PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
+
+flow:
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(abspath $(FLOW_WORK)) \
+		NUM_CORES=$(FLOW_CORES) finish
+	@mkdir -p $(FLOW_WORK)/power
+	iverilog -g2012 -o $(FLOW_WORK)/power/power_tb $(FLOW_RESULTS)/6_final.v \
+		$(FLOW_PLATFORM)/verilog/sg13g2_stdcell.v tb/power_tb.sv
+	vvp -n $(FLOW_WORK)/power/power_tb +vcd=$(FLOW_WORK)/power/locked.vcd
+	FLOW_RESULTS=$(FLOW_RESULTS) POWER_VCD=$(FLOW_WORK)/power/locked.vcd \
+		TYP_LIB=$(FLOW_PLATFORM)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+		sta -no_init -no_splash -exit flow/power.tcl > $(FLOW_WORK)/power/power.rpt
+
 # the control logic's self-checking bench and its reset test
 logic:
 	$(TCLSH) benches/logic.tcl
@@ -122,6 +139,11 @@ plots: netlists headers build/spiceinit/.spiceinit
 loop-full: netlists headers build/spiceinit/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
 		$(TCLSH) benches/loop.tcl full
+
+# the devices' voltages against the kit's model limits in the whole core, outside CI
+soa: netlists headers build/spiceinit/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
+		$(TCLSH) benches/loop.tcl soa
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI
 CROSSINGS := slow_cold fast_hot_low fast_wcs_cold slow_bcs_hot
