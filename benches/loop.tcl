@@ -15,8 +15,10 @@ set level [expr {$vddl / 2.0}]
 set root [pwd]
 set lead 100e-12
 
-# "full" runs the whole transistor loop for 0.6 us in place of ten cycles
+# "full" runs the whole transistor loop for 0.6 us in place of ten cycles; "soa" checks the
+# devices' voltages against the kit's limits and stops
 set full [expr {[lindex $argv 0] eq "full"}]
+set soa [expr {[lindex $argv 0] eq "soa"}]
 
 # reference through 50 ohm with 30 ps edges; the listed rising edges come first, then one
 # every period until stop
@@ -241,6 +243,36 @@ proc first_edges {name deck fb extra} {
         error "$name: the feedback gave no second edge within 2.6 ns of its first"
     }
     return [list $first $second $columns]
+}
+
+# Safe operating area (benches/lib/soa.tcl): the whole core at its operating point with vtune
+# at lock, and over 3 ns in which the oscillator starts and the dividers run, with a quiet
+# reference. The first run finds the option set.
+if {$soa} {
+    source $here/lib/soa.tcl
+    core_run soa_find [list core_deck [quiet_reference] {"op"} $vlock]
+    set dir [sim::workdir]
+    set deck [core_deck [quiet_reference] [soa::control $dir 3n] $vlock]
+    set out [soa::run soa [string map [list @options@ $core_options] $deck]]
+    set devices [soa::devices $out]
+    set limits [soa::kit_limits]
+    puts "# soa: [llength $devices] devices"
+    foreach run {op tran} {
+        set found [soa::worst $devices [soa::vectors [file join $dir soa_$run.txt]] $limits]
+        soa::write [file join $dir soa_$run.csv] $found
+        set over [soa::excesses $found]
+        set kinds {}
+        dict for {key value} $over {
+            dict lappend kinds "[lindex $key 1] [lindex $key 2]" [lindex $value 0]
+        }
+        foreach kind [lsort [dict keys $kinds]] {
+            set values [dict get $kinds $kind]
+            puts [format "# soa %s: %s over its limit on %d devices, worst %.3f V" $run $kind \
+                [llength $values] [tcl::mathfunc::max {*}$values]]
+        }
+        puts "soa_${run}_excesses = [dict size $over]"
+    }
+    exit 0
 }
 
 set vtune_start [expr {$full ? $vstart : $vlock}]

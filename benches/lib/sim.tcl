@@ -53,12 +53,10 @@ proc sim::failure {log} {
     return ""
 }
 
-# write NAME.sp in the work folder and run it; the body is everything between the includes and .end
-proc sim::run {name body} {
-    variable cpu
-    variable runs
-    set dir [workdir]
-    set deck [file join $dir $name.sp]
+# write NAME.sp in the work folder and return its path; the body is everything between the
+# includes and .end
+proc sim::deck {name body} {
+    set deck [file join [workdir] $name.sp]
     set handle [open $deck w]
     puts $handle "$name"
     puts $handle ".include [file normalize [header]]"
@@ -67,6 +65,15 @@ proc sim::run {name body} {
     puts $handle $body
     puts $handle ".end"
     close $handle
+    return $deck
+}
+
+# write NAME.sp in the work folder and run it
+proc sim::run {name body} {
+    variable cpu
+    variable runs
+    set dir [workdir]
+    set deck [deck $name $body]
 
     set before [clock milliseconds]
     set status [catch {exec /usr/bin/time -f "cpu_seconds %U %S" ngspice -b $deck 2>@1} log]
