@@ -250,15 +250,17 @@ proc first_edges {name deck fb extra} {
 # reference. The first run finds the option set.
 if {$soa} {
     source $here/lib/soa.tcl
-    core_run soa_find [list core_deck [quiet_reference] {"op"} $vlock]
+    core_run soa_find [list core_deck [quiet_reference] {"tran 2.5p 5p 0 1.25p"} $vlock]
     set dir [sim::workdir]
-    set deck [core_deck [quiet_reference] [soa::control $dir 3n] $vlock]
+    set waves [file join $dir soa.txt]
+    set deck [core_deck [quiet_reference] [soa::control $waves 3n] $vlock]
     set out [soa::run soa [string map [list @options@ $core_options] $deck]]
     set devices [soa::devices $out]
     set limits [soa::kit_limits]
+    set columns [soa::vectors $waves]
     puts "# soa: [llength $devices] devices"
     foreach run {op tran} {
-        set found [soa::worst $devices [soa::vectors [file join $dir soa_$run.txt]] $limits]
+        set found [soa::worst $devices [expr {$run eq "op" ? [soa::first $columns] : $columns}] $limits]
         soa::write [file join $dir soa_$run.csv] $found
         set over [soa::excesses $found]
         set kinds {}

@@ -35,6 +35,11 @@ test soa-4 {only the entries over their limit are excesses} -body {
     lsort [dict keys [soa::excesses $found]]
 } -result {{xcore.xcp.xm3 sg13_hv_pmos vdb} {xcore.xcp.xm3 sg13_hv_pmos vds} {xcore.xvco.xq1 npn13g2 vce}}
 
+test soa-11 {the operating point is the first row of every column} -body {
+    set columns [soa::first [soa::vectors [file join $cases soa_vectors.txt]]]
+    list [dict get $columns out] [dict get $columns tank]
+} -result {1.0e+00 3.3e+00}
+
 test soa-5 {a device node that was not written fails the check} -body {
     soa::worst {{x1 npn13g2 npn13g2_nx_vbic {c tank b nowhere e tail}}} \
         [soa::vectors [file join $cases soa_vectors.txt]] $limits

@@ -34,14 +34,18 @@ proc soa::kit_limits {} {
     return $limits
 }
 
-# the deck's control lines: the operating point and a transient, every vector written on a 2.5 ps
-# grid, and the expanded listing that names each device's nodes
-proc soa::control {dir stop} {
+# the deck's control lines: the expanded listing that names each device's nodes, and a transient
+# with every vector written on a 2.5 ps grid. Its first row is the operating point, found with the
+# deck's .ic lines as the loop bench's runs find it (an op analysis ignores them).
+proc soa::control {path stop} {
     return [list \
-        "set wr_vecnames" "set wr_singlescale" \
-        "op" "wrdata [file join $dir soa_op.txt] all" \
-        "listing e" \
-        "tran 2.5p $stop 0 1.25p" "linearize" "wrdata [file join $dir soa_tran.txt] all"]
+        "set wr_vecnames" "set wr_singlescale" "listing e" \
+        "tran 2.5p $stop 0 1.25p" "linearize" "wrdata $path all"]
+}
+
+# the first row of every column: the operating point of a transient
+proc soa::first {columns} {
+    return [dict map {name values} $columns {lrange $values 0 0}]
 }
 
 # devices of an expanded listing: a list of {device kind model {terminal node ...}}
