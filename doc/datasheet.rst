@@ -14,9 +14,10 @@ a net. The loop's bandwidth, phase margin, jitter and lock time come from the ph
 "model". Corners are those of the sign-off configuration: tt (27 C, 3.3 V and 1.2 V), slow (ss with wcs
 passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives, -40 C, 3.465 V and 1.26 V).
 
-"The sign-off run" below is ``.ci/run`` on a clean clone of commit d9ad68b (``signoff run
+"The sign-off run" below is ``.ci/run`` on a clean clone of commit f5050e5 (``signoff run
 signoff/pll.toml`` and ``signoff run signoff/div2iq.toml``, whole), the last commit that changed a circuit,
-bench or model.
+bench, model or the logic's flow. Its table equals, row for row, that of the ``.ci/run`` of commit eb5d03e,
+which drew DIV1 into every bench, except for the flow's three rows, which that commit did not yet measure.
 
 Loop
 ----
@@ -128,8 +129,8 @@ settling run over the whole run (model_error_pct).
      - 100.64
      - transistor run
 
-The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of ``.ci/run`` on commit
-3a8638c, whose circuits and benches are those of the sign-off run, DIV1 extracted). Power at tt rose from 96.69 mW to 106.05 mW when DIV1 was drawn: its tails carry 8.8 mA instead of
+The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of the sign-off run,
+DIV1 extracted). Power at tt rose from 96.69 mW to 106.05 mW when DIV1 was drawn: its tails carry 8.8 mA instead of
 6.0 mA (``doc/design_notes.rst``, "DIV1's top code on the extracted block"). At slow the ratio of the
 measured vtune rise to the predicted one is 1.81 and the model error 18.6 %, against rows of at most 2 and
 20 %: the charge per lead at slow is 1.7 times the DC current ("Detector gain and the shifters at slow").
@@ -246,8 +247,8 @@ lead, which is 1.2 to 1.7 times the DC current because the level shifters stretc
      - 947
      - 1103
 
-The phase noise by source at tt is ``doc/plots/phase_noise.png`` (the model bench at tt of ``.ci/run`` on
-commit 3a8638c, model, DIV1 extracted).
+The phase noise by source at tt is ``doc/plots/phase_noise.png`` (the model bench at tt of the sign-off run,
+model, DIV1 extracted).
 
 Divider and I/Q
 ---------------
@@ -305,8 +306,8 @@ Divider and I/Q
      - 33.5, 2.38
 
 The fso and sensitivity curves are ``doc/plots/divider_fso.png`` (fso against the code and against the
-load-gate voltage vg at each corner) and ``doc/plots/divider_sensitivity.png`` (the divider bench's curves at
-commit 3a8638c, DIV1 extracted). The I/Q error with no mismatch is 0.10 to 0.17 deg on the drawn block,
+load-gate voltage vg at each corner) and ``doc/plots/divider_sensitivity.png`` (the divider bench's curves,
+``benches/divider.tcl curves``, on the circuits of commit eb5d03e, DIV1 extracted). The I/Q error with no mismatch is 0.10 to 0.17 deg on the drawn block,
 against 0.004 to 0.017 deg on the schematic with its estimated wire loads; the div1 bench of the block's own
 configuration gives the same order at DIV1's outputs (see "Layout").
 
@@ -394,7 +395,7 @@ the converter and TSPC stage from a source at DIV4's output levels, as the chip 
      - 944
      - 526
 
-The tuning curves are ``doc/plots/vco_tuning.png`` (the vco bench of ``make plots`` at tt, commit 3a8638c, DIV1
+The tuning curves are ``doc/plots/vco_tuning.png`` (the vco bench at tt of the sign-off run, DIV1
 extracted). The
 oscillator's smallest swing fell from 992 to 1049 mVpp to 780 to 861 mVpp when DIV1 was drawn: the drawn
 block's clock wiring (about 22 fF a side) and its larger tail current load the tank more than the schematic
@@ -504,10 +505,62 @@ Control logic
 logic bench (Verilator, closing the logic's loops around the model's fitted curves of every corner at 487.5,
 500 and 512.5 MHz of reference) ends with failures = 0, and the reset test in Icarus with reset_unknowns =
 0. In that bench's per-cycle loop (260 uA pump) the lock flag rises 12.4 to 15.3 us after enable at tt, 14.6
-to 15.3 us at slow and 14.6 to 15.3 us at fast (``make sim BENCH=logic`` of commit dcc8459, before DIV1 was drawn). The bench's tables were regenerated
-with DIV1 extracted (``make tables``, commit 0400e33), and ``make logic`` on them ends with failures = 0 and
-reset_unknowns = 0. The logic has
-not been taken through the OpenROAD flow yet, so its area, timing and power are not known.
+to 15.3 us at slow and 14.6 to 15.3 us at fast (``make sim BENCH=logic`` of commit dcc8459, before DIV1 was
+drawn). The bench's tables were regenerated with DIV1 extracted (``make tables``, in commit eb5d03e), and
+``make logic`` on them ends with failures = 0 and reset_unknowns = 0.
+
+The logic goes through the stock OpenROAD flow scripts for ihp-sg13g2 (``make flow``, run by the command
+bench flow; settings in ``flow/config.mk``, constraints in ``flow/pll_ctrl.sdc``). Yosys reads the
+SystemVerilog through read_slang. clk is constrained at 128.1 MHz and cnt_clk at 200 MHz, the fastest each
+reaches during the trim; inputs and outputs take 20 % of the clk period; every delay is derated by 5 %, early
+and late; the crossings between the two clocks, which go through two-flop synchronisers and a handshake, are
+held to one cnt_clk period of data path with no hold relation; rst_n, released through a synchroniser in each
+domain, is not timed. The flow loads the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together and
+repairs setup and hold at both, with 50 ps of margin. The kit's closing settings are taken: clock tree leaves of
+8 and buffers 100 um apart for Liberty's fanout limit of 8, repair after the tree with the design's own
+constraints and propagated clocks (``flow/post_cts.tcl``), routing tracks on the cells' grid (0.48 um in x,
+0.42 um in y), a global-routing layer adjustment of 0.3, and fill cells without decap placed before detailed
+routing.
+
+The logic's power is taken at the typical corner (1.2 V, 25 C) from the routed netlist with the flow's
+extracted wiring and the activity of a locked loop: ``tb/power_tb.sv`` runs the routed gate netlist on the
+kit's cell models in Icarus with clk and cnt_clk at 125 MHz, closes the loop at the preset codes, waits for
+lock, and records 2,000 clk cycles in lock with late, low and high low, as in lock. OpenSTA reads that
+activity for every pin (none left unannotated) and reports the power.
+
+.. list-table:: OpenROAD flow of pll_ctrl (the flow bench of the sign-off run; ``signoff sim signoff/pll.toml flow`` on commit 93b11d6 gave the same figures)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - worst setup slack, slow and fast, 5 % derate
+     - 0.904 ns (slow corner)
+     - setup_slack, at least 0: met
+   * - worst hold slack, slow and fast, 5 % derate
+     - 0.114 ns (fast corner)
+     - hold_slack, at least 0: met
+   * - violations after detailed routing
+     - 0
+     - route_violations, at most 0: met
+   * - nets with antenna violations after detailed routing
+     - 0
+     -
+   * - standard cells (fill excluded)
+     - 1,874, of which 232 flip-flops in synthesis
+     -
+   * - standard-cell area (fill excluded)
+     - 28,786 um²
+     -
+   * - die area (core utilisation 38 %)
+     - 97,734 um²
+     -
+   * - power in lock at tt, clk and cnt_clk at 125 MHz
+     - 3.081 mW (1.643 mW in the flip-flops, 1.429 mW in the clock tree)
+     -
+
+The detailed router needs seven iterations (763 violations in the first, 0 in the last); the whole flow takes
+about 8 minutes of wall time on two threads (488 CPU-seconds in the sign-off run).
 
 Corner crossings
 ----------------
@@ -515,13 +568,14 @@ Corner crossings
 ``make crossings`` runs each block's shortest bench once at the four crossings of the specification's ranges:
 slow_cold (ss, wcs, -40 C, both supplies low), fast_hot_low (ff, bcs, 105 C, both supplies low),
 fast_wcs_cold (ff, wcs, -40 C, both supplies high) and slow_bcs_hot (ss, bcs, 105 C, both supplies
-low). The table is from ``make crossings -j3`` of
-commit 6d374ac (schematic). The model bench was run as well at slow_bcs_hot, where the pump's charge per lead
-is highest, and at fast_hot_low (``make build/crossings/model.CROSSING.log``, fast_hot_low on the following
-commit). These runs were made before DIV1 was drawn, on its schematic with estimated wire loads, and have not
-been repeated with DIV1 extracted.
+low). The table is from ``make crossings -j3`` on a copy of commit 93b11d6 with the bench library's
+deck-writing step split out as committed in 564cfee; its circuits and benches are those of the sign-off run:
+DIV1 extracted, every other cell on its schematic (32 runs, 2,460 to 2,716 CPU-s a crossing, beside a sign-off
+run). The model rows come from the model bench at two crossings on commit 6d374ac and the
+following commit, before DIV1 was drawn (``make build/crossings/model.CROSSING.log``, schematic); they were not
+repeated with DIV1 extracted.
 
-.. list-table:: Crossing runs (make crossings of commit 6d374ac, schematic; model rows from the model)
+.. list-table:: Crossing runs (make crossings, DIV1 extracted; model rows from the model, schematic)
    :header-rows: 1
 
    * - Figure
@@ -530,49 +584,54 @@ been repeated with DIV1 extracted.
      - fast_wcs_cold
      - slow_bcs_hot
    * - band range over the window (GHz)
-     - 13.75 to 16.95
-     - 15.02 to 18.20
-     - 13.71 to 17.07
-     - 15.06 to 18.15
+     - 13.73 to 16.92
+     - 14.99 to 18.16
+     - 13.69 to 17.04
+     - 15.04 to 18.11
    * - smallest band overlap (%)
-     - 55.8
-     - 67.9
-     - 59.7
-     - 65.9
+     - 55.7
+     - 67.6
+     - 59.6
+     - 65.6
    * - gain at vmid of the selectable bands (MHz/V)
-     - 315 to 372
-     - 307 to 370
-     - 320 to 386
-     - 287 to 344
+     - 312 to 369
+     - 307 to 366
+     - 318 to 383
+     - 287 to 342
+   * - smallest oscillator swing (mVpp)
+     - 570
+     - 1077
+     - 595
+     - 1087
    * - DIV1 trimmed code, fso at code 0 and 63 (GHz)
-     - 40, 8.09, 21.16
-     - 34, 3.35, 25.75
-     - 40, 7.37, 21.55
-     - 26, 7.35, 24.75
+     - 39, 9.08, 20.54
+     - 33, 3.40, 24.34
+     - 39, 8.12, 20.94
+     - 24, 9.12, 21.60
    * - DIV1 divided input range at the trimmed code (GHz)
-     - 6.00 to 27.17
-     - 6.00 to 30.40
-     - 6.00 to 27.17
-     - 6.00 to 30.29
+     - 6.00 to 24.38
+     - 6.00 to 25.92
+     - 6.00 to 24.35
+     - 6.00 to 25.59
    * - I/Q phase error at 8 GHz, no mismatch (deg)
-     - 0.014
-     - 0.018
-     - 0.018
-     - 0.005
+     - 0.110
+     - 0.149
+     - 0.122
+     - 0.146
    * - feedback chain: highest input divided, over half of fso at code 63
-     - 11.0 GHz, 1.040
-     - 33.5 GHz, 2.60
-     - 30.5 GHz, 2.83
-     - 21.5 GHz, 1.74
+     - 11.0 GHz, 1.071
+     - 33.5 GHz, 2.75
+     - 30.5 GHz, 2.91
+     - 21.5 GHz, 1.99
    * - reference spur (dBc)
      - -67.1
-     - -60.8
-     - -68.1
-     - -58.4
+     - -60.9
+     - -68.2
+     - -58.5
    * - pump current (uA) and charge per lead (uA)
      - 241, 244
      - 284, 417
-     - 245, 281
+     - 245, 280
      - 282, 540
    * - pump current at the window ends, share of that at vmid
      - 0.982
@@ -582,34 +641,36 @@ been repeated with DIV1 extracted.
    * - lockwin window less the lock pulse (ps), largest error not read as late (ps)
      - 144, 217
      - 332, 405
-     - 163, 227
+     - 162, 227
      - 346, 442
+   * - lockwin window (ps) and current (uA)
+     - 894, 77.1
+     - 832, 88.8
+     - 573, 96.2
+     - 1098, 78.3
    * - vtwin thresholds, low and vcc less high (V)
      - 0.568, 0.571
      - 0.569, 0.570
      - 0.628, 0.631
      - 0.569, 0.570
-   * - loop bandwidth (MHz) and smallest phase margin (deg), model
+   * - loop bandwidth (MHz) and smallest phase margin (deg), model, schematic
      - not run
      - 4.65 to 5.37, 58.0
      - not run
      - 4.79 to 5.36, 57.1
-   * - jitter (ps) and lock time (us), model
+   * - jitter (ps) and lock time (us), model, schematic
      - not run
      - 0.268, 15.17
      - not run
      - 0.305, 15.16
 
 Every row of the specification that these benches print is met at the four crossings but one. At slow_cold the
-feedback chain divides 11.0 GHz, the last passing step of the chain bench's bisection, against 10.58 GHz from
-DIV1 at code 63, a margin of 1.040 against the chain_margin row's 1.1 (an earlier run with the bisection taken
-to 7 steps found 11.38 GHz, 1.075). The chain still divides every fso that the DAC reaches there. It stands in
-``signoff/pending`` (crossing_chain_margin). At fast_hot_low the model bench of commit 6d374ac stopped when
-the operating point of its chain run was not found (``Transient op failed``). The bench now falls back to gmin
-stepping from the start and then to 1 Tohm shunts, as the loop bench does for the whole core, and the figures in
-the table come from that rerun (the fallback took the second option set). Its figures at tt, slow and fast are
-unchanged (``signoff sim``, same figures as the sign-off run). The crossings are to be repeated on the drawn
-divider.
+feedback chain divides 11.0 GHz, the last passing step of the chain bench's bisection, against 10.27 GHz from
+DIV1 at code 63 as drawn, a margin of 1.071 against the chain_margin row's 1.1 (1.040 on the schematic, where
+fso at code 63 was higher). The chain still divides every fso that the DAC reaches there. It stands in
+``signoff/pending`` (crossing_chain_margin). The oscillator's smallest swing falls to 570 and 595 mVpp at the
+two cold crossings (780 to 861 mVpp at the sign-off corners); no row holds it, and DIV1 still divides and trims
+there with the I/Q error under 0.13 deg.
 
 Layout
 ------
@@ -627,7 +688,7 @@ and Q outputs see the same wiring. Each latch is drawn in rows from the top: the
 centroid, since they carry most of the skew in DIV1's contribution table), the tails (interleaved) and the
 tail resistors. Every device stub runs straight to horizontal Metal4 tracks between the rows; the four output
 tracks run the full width between vcc shields, so each output has the same neighbours, and each reaches its
-pin on a Metal5 strap of one length. ``doc/plots/div2iq_layout.png`` (``make layout-plot``, commit 3a8638c)
+pin on a Metal5 strap of one length. ``doc/plots/div2iq_layout.png`` (``make layout-plot``, commit eb5d03e)
 shows it; ``doc/design_notes.rst`` ("Layout of DIV1") gives the rows, the extracted wiring and the failures
 met.
 
@@ -727,18 +788,121 @@ Block currents
      - vddl
      - 0.48
      - 5
+   * - control logic in lock (OpenROAD flow, routed netlist, not in the loop run)
+     - vddl
+     - 2.57
+     - 
 
 The four cmldiv2 instances are one cell at 2 mA, so DIV3 and DIV4 draw 1 mA more than planned. DIV1 draws
 8.80 mA against its 6 mA budget since it was drawn: the extracted output wiring needed more tail current for
 the top code at slow (``doc/design_notes.rst``, "DIV1's top code on the extracted block"), and with it the
 whole core draws 31.96 mA from vcc against the 30 mA budget. The power row (at most 120 mW at tt) is met at
-106.05 mW. The logic's power is not included, because it comes from the logic's flow, which has not been run.
+106.05 mW in the transistor loop's run, which measures every block but the logic. The logic's power comes from
+its flow's report: 3.081 mW in lock at tt (2.57 mA from vddl, "Control logic" above), so the IP as a whole
+draws 109.13 mW at tt, and vddl carries 3.05 mA against the 5 mA that the plan gives it.
+
+Safe operating area
+-------------------
+
+``make soa CORNER=...`` (``benches/loop.tcl soa``) runs the whole core as the loop bench builds it, at the
+calibration's codes with vtune at the lock point and a quiet reference: its operating point, and 3 ns in which
+the oscillator starts from the kick and the dividers run (on a 2.5 ps grid). Every node is written and ngspice's
+expanded listing gives each device's nodes, so the figures are terminal voltages of the converged solution.
+Each npn13G2 is held to the limits of the kit's model card (vbe_max 1.6 V, vbc_max 5.1 V, vce_max 1.6 V), and
+each MOS to the limits on its PSP card (sg13_hv: VGS, VGD, VGB and VDS 3.0 V, VDB and VSB 1.6 V; sg13_lv:
+1.6 V each). Not run: the DAC's end codes, vtune at the window ends, the muted oscillator and the benches'
+own decks; the figures below hold for the locked state only. Runs: ``make soa`` at tt, slow and fast on commit
+f5050e5 (schematic cells, DIV1 extracted); each writes ``soa_op.csv`` and ``soa_tran.csv`` with every device,
+quantity, worst value and limit.
+
+.. list-table:: Worst terminal voltages in the whole core (make soa, commit f5050e5)
+   :header-rows: 1
+
+   * - Quantity
+     - Limit (V)
+     - tt, operating point / 3 ns
+     - slow
+     - fast
+     - Devices over the limit, 3 ns (tt / slow / fast)
+   * - npn13G2 Vce
+     - 1.6 (vce_max)
+     - 2.205 / 2.507
+     - 2.028 / 2.345
+     - 2.381 / 2.661
+     - 23 / 20 / 48
+   * - npn13G2 Vbc
+     - 5.1 (vbc_max)
+     - 1.369 / 1.694
+     - 1.241 / 1.765
+     - 1.500 / 1.799
+     - 0
+   * - npn13G2 Vbe
+     - 1.6 (vbe_max)
+     - 0.855 / 0.966
+     - 0.811 / 0.941
+     - 0.893 / 0.978
+     - 0
+   * - sg13_hv gate to source, drain or bulk
+     - 3.0 (card)
+     - 3.300 / 3.498
+     - 3.135 / 3.369
+     - 3.465 / 3.633
+     - 205 / 206 / 203
+   * - sg13_hv drain to source
+     - 3.0 (card)
+     - 3.300 / 3.355
+     - 3.135 / 3.204
+     - 3.465 / 3.517
+     - 91 / 88 / 91
+   * - sg13_hv drain or source to bulk
+     - 1.6 (card)
+     - 3.300 / 3.482
+     - 3.135 / 3.346
+     - 3.465 / 3.624
+     - 152 / 148 / 152
+   * - sg13_lv, every pair of terminals
+     - 1.6 (card)
+     - 1.200 / 1.443
+     - 1.140 / 1.367
+     - 1.260 / 1.513
+     - 0
+
+Each excess, with its reason:
+
+- npn13G2 Vce above 1.6 V (23 devices at tt, 20 at slow, 48 at fast): the kit's vce_max is BVceo, the open-base breakdown
+  (1.4 to 1.6 V in the SG13G2 process specification, section on npn13G2), while BVcbo is 3.8 to 4.8 V. Every
+  one has its base driven from a low impedance, so its collector may go past BVceo towards BVcbo as in any
+  3.3 V CML (figures at tt over the 3 ns; at fast up to 0.2 V more, 2.66 V at most): the current sinks under the oscillator's followers (vco XQ6, XQ7, up to 2.51 V at tt while the tank
+  swings), the I/Q buffers' tails (XQ17, XQ18, 2.18 V), the followers' sinks of the four cmldiv2 (XQ3, XQ4,
+  2.13 V), the bias cell's XQ3 (1.65 V) and, at fast only, DIV1's 24 tail units (1.615 V) and the
+  oscillator's tail XQ3, all with bases on vbn or on vbn through the mute switch, which the follower XQ4 drives and XQ3
+  regulates; the converter's second followers (c2c XQ3, XQ4, 1.93 V) with bases on the first followers'
+  emitters; the bias cell's XQ2 and XQ11 (1.66 and 1.65 V) with bases on the diodes XQ1 and XQ9; the
+  oscillator's core pair (XQ1, XQ2, 1.85 V at the peaks of the swing) with bases driven from the opposite tank
+  through 84 fF of MIM (about 120 ohm at 16 GHz) and biased through about 4 kohm of rppd. Two have a base node
+  of high DC impedance, held only by the loop around
+  them: the bias cell's follower XQ4 (2.21 V at tt; base on ncr, which XQ3's collector and the 3.75 pF
+  capacitor set; 2.39 V at fast) and XQ5 (1.94 V; base on nx, 82.5 um of rppd to ground and the source of MN3). Neither has
+  been mended; a diode-connected device or a resistor in each collector would take about 0.6 V off, and is
+  the mend to make when the bias cell is next changed. No npn13G2 comes within a factor of two of BVcbo.
+- sg13_hv above the card's 3.0 V and 1.6 V: the card's limits sit below the 3.3 V supply for which the kit
+  makes its thick-oxide devices (SG13G2 process specification, introduction), so every sg13_hv device that
+  sees the whole supply, the level shifters, the enable and mute inverters and the pump's switches among them,
+  exceeds them at every corner by design of the kit. The kit rates these devices for a 3.3 V supply, a drain
+  breakdown of at least 5.3 V (NMOS, W/L 10/0.45 um) and -5.3 V (PMOS), and well junctions of 12 V. Against
+  that rating, the drain-to-source voltages (at most 3.355 V at tt and 3.517 V at fast) keep at least
+  1.5 V from breakdown and the junctions are far from 12 V. Gate voltages go up to 3.498 V at tt and
+  3.633 V at fast, in the oscillator's bank switches (vco XM12, XM24, whose drains and sources ride on
+  the tank, which swings above vcc): 10 % over the 3.3 V nominal supply and 5 % over the fast corner's
+  3.465 V, listed here and not mended.
+- sg13_lv: no device reaches its card's 1.6 V.
 
 CPU time
 --------
 
 Each bench prints its CPU seconds (user and system time of its ngspice runs). The figures below come from the
-sign-off run, which had the machine to itself.
+sign-off run, which shared the machine with the whole transistor loop runs and the crossing runs, at the
+lowest priority (nice 19).
 
 .. list-table:: CPU seconds of each bench (the sign-off run, DIV1 extracted)
    :header-rows: 1
@@ -748,50 +912,55 @@ sign-off run, which had the machine to itself.
      - slow
      - fast
    * - vco
-     - 987
-     - 1114
-     - 1208
+     - 1018
+     - 1149
+     - 1270
    * - divider
-     - 466
-     - 664
+     - 478
+     - 677
      - 592
    * - chain
      - 81
-     - 97
-     - 97
+     - 100
+     - 102
    * - iq, nominal
-     - 104
-     - 132
-     - 139
+     - 111
+     - 135
+     - 137
    * - iq, 20 mismatch samples at tt
-     - 2409
+     - 2445
      -
      -
    * - pump
-     - 106
-     - 109
-     - 121
+     - 103
+     - 105
+     - 113
    * - lockwin
-     - 69
-     - 71
-     - 72
+     - 68
+     - 63
+     - 64
    * - vtwin, nominal and 5 samples
-     - 70 at the three corners together
+     - 60 at the three corners together
      -
      -
    * - model
-     - 788
-     - 780
-     - 886
+     - 768
+     - 765
+     - 873
    * - loop
-     - 1181
-     - 1265
-     - 1423
+     - 1148
+     - 1238
+     - 1414
+   * - flow (OpenROAD, its stages' logs), run once
+     - 488
+     -
+     -
 
-The benches of ``signoff/pll.toml`` took 15,030 CPU-seconds, against about 11,200 before DIV1 was drawn: every
-bench that carries DIV1 now simulates its extracted netlist, with 328 capacitors, and the vco, divider, iq,
-model and loop benches each grew by a fifth to a half. The three faults' reruns took 2,470
-(lpf_resistor_narrow reruns the model bench at three corners, 2,411) and the div1 bench of
-``signoff/div2iq.toml`` 375, so the whole run comes to about 298 CPU-minutes, over the 240 that the project
-holds it to. On this machine's 8 cores ``.ci/run`` took 72 minutes of wall time, against the 30-minute aim of
-the specification; ``signoff/pending`` lists both (ci_time).
+The ngspice benches of ``signoff/pll.toml`` took 15,077 CPU-seconds and the flow 488. The three faults'
+reruns took 2,335 (lpf_resistor_narrow reruns the model bench at three corners, 2,283) and the div1 bench of
+``signoff/div2iq.toml`` 435, so the whole run comes to about 306 CPU-minutes, over the 240 that the project
+holds it to: every bench that carries DIV1 simulates its extracted netlist, with 328 capacitors, which made
+the vco, divider, iq, model and loop benches each a fifth to a half slower than on the schematic. On this
+machine's 8 cores ``.ci/run`` took 72 minutes of wall time, against the 30-minute aim of the specification;
+``signoff/pending`` lists both (ci_time).
+

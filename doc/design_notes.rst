@@ -447,7 +447,7 @@ so DRC, LVS and extraction run on every sign-off run, and every bench that uses 
 signoff extracts from it, with capacitance only. LVS compares against ``cells/div2iq.sch``, which no longer
 carries estimated wire loads: signoff refuses ideal elements, and the extraction now gives the wiring. Benches
 run outside signoff take the same extracted netlist (``make netlists`` calls ``signoff extract``). The wiring
-capacitance below is summed over every coupling of each net (``signoff extract`` on commit 3a8638c); the
+capacitance below is summed over every coupling of each net (``signoff extract`` on commit eb5d03e); the
 estimates are those the schematic carried before the block was drawn.
 
 .. list-table:: DIV1 extracted wiring capacitance (fF)
@@ -506,7 +506,7 @@ note gives the mend.
      - 0.023
      - 0.010
 
-The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit 3a8638c.
+The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit eb5d03e.
 
 Failures met while this was done:
 
@@ -544,7 +544,7 @@ in it), at slow:
    height), the DAC replica took a 5 um finger, and the DAC was centred again: fixed leg 23.0 k, 310 ohm bit
    units, span 1.85, as before the layout.
 
-The third gives, on the drawn block (commit 3a8638c, ``signoff sim`` of the divider bench): trimmed codes 35,
+The third gives, on the drawn block (commit eb5d03e, ``signoff sim`` of the divider bench): trimmed codes 35,
 51 and 16 at tt, slow and fast, as on the schematic; fso at code 63 of 18.29 GHz at slow (row at least 18.2)
 and at code 0 of 12.00 GHz at fast (row at most 13.2); DIV1's current 8.8 mA at tt instead of 6.0, about
 9 mW more from the 3.3 V supply. The top code at slow has about 0.5 % over its row.
@@ -637,3 +637,23 @@ The model bench's chain run (DIV1 to the TSPC stage with the I/Q buffers) failed
 fast_hot_low crossing. Its deck converged with gmin stepping from the start and with the 1 Tohm shunts, so that
 run now falls back to those two in turn after the plain set. At tt, slow and fast the plain set still converges
 and the model bench prints the same figures as before (signoff sim at each corner).
+
+Safe operating area: the models' own messages
+---------------------------------------------
+
+The first safe-operating-area check switched on the kit's own checks (``.param SWSOA=1`` for the PSP cards,
+``.option warn=1`` for the VBIC cards) and took the largest value that each device's messages printed. On the
+whole core at tt it reported an sg13_hv PMOS of the bias cell at 2e10 V: the PSP model prints its message at
+every evaluation, Newton iterates of gmin stepping included, so most of its values are of no solution. Its
+messages also come on standard output while ngspice prints its notes on standard error, and the two, joined,
+broke lines in the middle (a deck of one device showed it). Fix: the check reads no message. It writes every
+node of the converged operating point and of the transient on a 2.5 ps grid, takes each device's nodes from
+ngspice's expanded listing (standard output kept apart from standard error), and holds the terminal voltages
+to the limits that it reads from the kit's model cards (``benches/lib/soa.tcl``, tcltest cases soa-1 to
+soa-11). On the same tt deck the worst sg13_hv value became 3.50 V.
+
+The operating point was first an op analysis of the same deck. At fast it found no solution with any of the
+loop bench's four option sets, although the loop bench's transistor runs of the same core converge there: an
+op analysis ignores the deck's .ic lines, which force the phase detector's reset and the TSPC stage's storage
+node. Fix: the operating point is the first point of the transient, which keeps them, as every run of the
+loop bench does. At fast the fourth set (Newton first, 1 Tohm shunts) then converges.

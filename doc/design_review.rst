@@ -110,8 +110,8 @@ plan, and the test or run that covers it now. The status column says whether tha
      - The counter clock reaches 172 MHz during the trim, faster than the flow's 125 MHz.
      - minor
      - The flow constrains clk at 128.1 MHz and cnt_clk at 200 MHz.
-     - rows setup_slack, hold_slack
-     - not built
+     - flow bench; rows setup_slack and hold_slack at the slow and fast corners with a 5 % derate
+     - exists; met (0.904 and 0.114 ns)
 
 Second review
 -------------
@@ -170,7 +170,8 @@ two-run method entered as RL-12.
      - The iq bench drives DIV1 from the oscillator cell, muted for the trim and running near 16 GHz for the
        measurement.
      - iq bench; row iq_mismatch
-     - exists; iq_mismatch open at 2.77 deg after three attempts
+     - exists; iq_mismatch open after three attempts (2.70 deg worst on the schematic, 4.72 deg with DIV1
+       extracted)
    * - RL-3
      - Two samples stay over 2 deg at the real drive, a skew of the latches. The kit draws one mismatch factor
        for each npn13G2 instance whatever its Nx.
@@ -179,7 +180,7 @@ two-run method entered as RL-12.
        The layout draws the same units, common centroid where the table asks.
      - contribution table in the design notes; row iq_mismatch on the extracted DIV1; row iq_layout of the
        drawn divider's configuration
-     - exists; iq_layout met at three corners (0.10 to 0.15 deg, sign-off run of d9ad68b); iq_mismatch open
+     - exists; iq_layout met at three corners (0.10 to 0.15 deg, sign-off run of f5050e5); iq_mismatch open
        (4.72 deg worst, extracted)
    * - RL-4
      - The divider plots predated the release.
@@ -228,7 +229,7 @@ two-run method entered as RL-12.
      - serious against the aim
      - Each bench prints its CPU, and the datasheet records it. The whole run is held at 240 CPU-minutes.
      - CPU table of the datasheet; wall time of ``.ci/run``
-     - exists
+     - exists; not met: about 306 CPU-minutes and 72 minutes of wall time (ci_time in the pending list)
    * - RL-11
      - The ten-cycle transistor run did not start in lock. vtune fell 0.2 V at tt and 0.6 V at fast before the
        first measured cycle, so the correction measured the recovery from that dip.

@@ -20,19 +20,21 @@ The analog blocks, the lock window detector (lockwin) and the vtune window compa
 circuits, the control logic is SystemVerilog, and the loop's bandwidth, margin, jitter and lock time come from a
 phase-domain model in NumPy and SciPy that takes its parameters from block simulations at each corner. The
 first divider is drawn in Magic (`make layout`), and every bench that uses it simulates the netlist extracted
-from that layout. The OpenROAD flow of the logic is not built yet; `signoff/pending` lists it with every row
-that waits for it.
+from that layout. The logic goes through the stock OpenROAD flow scripts for the kit (`make flow`), which give
+its timing at the slow and fast corners, its routing, area and power.
 
 ## Results
 
 The table below is `build/signoff/pll/spec/table.md` of the sign-off run (`signoff run signoff/pll.toml`)
-that `.ci/run` made on a clean clone of commit d9ad68b, the last commit that changed a circuit, bench or model;
-the commits after it change only documentation, plots and one fault's patch context. In every bench that uses
-DIV1, DIV1 is the netlist extracted from its drawn layout (capacitance only) and every other cell is its
-schematic, which is why signoff's status column says "on the schematic". The bandwidth, phase margin, jitter,
-lock window and lock time rows come from the phase-domain model with parameters from block simulations at the
-same corner. The loop rows come from the two-run method, described in the datasheet. Rows not measured wait for
-the logic's OpenROAD flow. `signoff/pending` lists every row not met and every part not built.
+that `.ci/run` made on a clean clone of commit f5050e5, the last commit that changed a circuit, bench, model or the
+logic's flow; the commits after it change only documentation and `signoff/pending`'s own rows. In every bench
+that uses DIV1, DIV1 is the netlist extracted from its drawn layout (capacitance only) and every other cell is
+its schematic, which is why signoff's status column says "on the schematic". The bandwidth, phase margin,
+jitter, lock window and lock time rows come from the phase-domain model with parameters from block simulations
+at the same corner. The loop rows come from the two-run method, described in the datasheet, which also records
+the whole transistor loop run once at each corner outside CI. The slack and routing rows come from the logic's
+OpenROAD flow; signoff lists them under tt, but the slacks are the worst over the flow's slow and fast corners. `signoff/pending` lists every row not met and every part not built: one row of the
+specification, the I/Q error under mismatch, is missed after three recorded attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,9 +65,9 @@ the logic's OpenROAD flow. `signoff/pending` lists every row not met and every p
 | power from both supplies | at most 120 | 106.05 | mW | tt | 106.05 | 106.05 | met on the schematic |
 | failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.9043 | ns | tt | 0.9043 | 0.9043 | met |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1139 | ns | tt | 0.1139 | 0.1139 | met |
+| violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | quality factor of the coil model at 16 GHz | at least 10, at most 12 | 11.05 |  | tt | 11.05 | 11.05 | met on the schematic |
 | smallest oscillator gain at vmid over the bands the search can select, 25 % under the 300 MHz/V plan | at least 225 | 299.5 | MHz/V | slow | 299.5 | 306.2 | met on the schematic |
 | largest oscillator gain at vmid over the bands the search can select, 35 % over the 300 MHz/V plan | at most 405 | 368.5 | MHz/V | slow | 351 | 368.5 | met on the schematic |
@@ -93,7 +95,8 @@ the logic's OpenROAD flow. `signoff/pending` lists every row not met and every p
 The drawn divider's own configuration, `signoff/div2iq.toml`, holds one row, the I/Q phase error at 8 GHz of
 DIV1 alone with no mismatch (at most 0.5 deg), which its div1 bench meets on the extracted block at 0.10 to
 0.15 deg over the three corners; that run ended SIGNOFF PASS, with DRC clean, LVS matched and the planted
-layout fault caught.
+layout fault caught. The run of `signoff/pll.toml` ended SIGNOFF OPEN: everything that failed is on the pending
+list.
 
 ## Sign-off
 
@@ -101,13 +104,18 @@ The project needs the `signoff` command, which judges the benches, the model and
 specification at the typical, slow and fast corners. Only SIGNOFF PASS, the last line of `signoff run`, is
 signed off. Anything not met stands in `signoff/pending`, which CI prints.
 
-The main job, the whole sign-off run:
+Set up (Debian; `signoff`, the kit under `$PDK_ROOT`, the OpenROAD flow scripts under `$FLOW_HOME` and the
+EDA tools on PATH are taken as installed):
 
-    make netlists && signoff run signoff/pll.toml && signoff run signoff/div2iq.toml
+    apt-get install -y tcl tcllib time make rsync patch g++ verilator iverilog && python3 -m pip install numpy scipy matplotlib
 
-The tests, as CI runs them:
+Test, as CI runs it (the project's own tests; `.ci/run` then runs the whole sign-off on each configuration):
 
     make test
+
+The whole sign-off run, the main job:
+
+    make netlists && signoff run signoff/pll.toml && signoff run signoff/div2iq.toml
 
 `make` alone netlists the cells and runs the loop bench at the typical corner. One bench at one corner, while
 designing, is `signoff sim signoff/pll.toml BENCH --corner tt`, or `make sim BENCH=NAME CORNER=tt` outside
@@ -125,6 +133,8 @@ Longer runs outside CI, whose results the datasheet records:
 | `make contribution CODE=32 BAND=8` | DIV1's I/Q skew and fso shift with one matched unit moved by one sigma |
 | `make loop-behavioural` | the loop on behavioural blocks, a design aid |
 | `make layout`, `make layout-plot` | DIV1's GDS from the kit's cells and PCells and the Magic script, and its picture in `doc/plots` |
+| `make flow` | the logic through the OpenROAD flow, and its power in lock at tt (also the sign-off bench flow) |
+| `make soa CORNER=tt` | every npn13G2 and MOS of the whole core against the kit's model limits, at the operating point and over 3 ns |
 
 ## Layout of the repository
 
@@ -136,10 +146,12 @@ Longer runs outside CI, whose results the datasheet records:
 | model | the phase-domain model, its step prediction and the phase-noise plot |
 | layout | the Magic script of the drawn DIV1 and the PCell and picture scripts it uses |
 | rtl | the control logic in SystemVerilog |
-| tb | the logic's Verilator bench and reset test, and the analog tables that the bench reads (`tb/tables`, made by `make tables`) |
+| flow | the OpenROAD flow settings, constraints and hooks of the logic, and its power script |
+| tb | the logic's Verilator bench, reset test and gate-level activity bench, and the analog tables that the bench reads (`tb/tables`, made by `make tables`) |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | tcltest and Python unittest cases of the measurement, calibration, logic and model code, their inputs in `tests/cases`, and the planted faults in `tests/faults` |
 | doc | datasheet, design review table, design notes and plots |
 
-The tools used are xschem, ngspice, Magic, KLayout, Verilator, Icarus Verilog, Tcl 8.6 with tcllib, and Python 3 with NumPy and SciPy for the model and
-Matplotlib for the plots. `.ci/run` installs the packages.
+The tools used are xschem, ngspice, Magic, KLayout, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD
+and OpenSTA with the OpenROAD flow scripts (`$FLOW_HOME`), Tcl 8.6 with tcllib, and Python 3 with NumPy and
+SciPy for the model and Matplotlib for the plots. `.ci/run` installs the packages.
