@@ -571,11 +571,11 @@ fast_wcs_cold (ff, wcs, -40 C, both supplies high) and slow_bcs_hot (ss, bcs, 10
 low). The table is from ``make crossings -j3`` on a copy of commit 93b11d6 with the bench library's
 deck-writing step split out as committed in 564cfee; its circuits and benches are those of the sign-off run:
 DIV1 extracted, every other cell on its schematic (32 runs, 2,460 to 2,716 CPU-s a crossing, beside a sign-off
-run). The model rows come from the model bench at two crossings on commit 6d374ac and the
-following commit, before DIV1 was drawn (``make build/crossings/model.CROSSING.log``, schematic); they were not
-repeated with DIV1 extracted.
+run). The model bench was run as well at slow_bcs_hot, where the pump's charge per lead is highest, and at
+fast_hot_low (``make build/crossings/model.CROSSING.log`` on the same copy; the chain run's operating point
+converged with the first option set at both).
 
-.. list-table:: Crossing runs (make crossings, DIV1 extracted; model rows from the model, schematic)
+.. list-table:: Crossing runs (make crossings, DIV1 extracted; model rows from the model)
    :header-rows: 1
 
    * - Figure
@@ -653,16 +653,21 @@ repeated with DIV1 extracted.
      - 0.569, 0.570
      - 0.628, 0.631
      - 0.569, 0.570
-   * - loop bandwidth (MHz) and smallest phase margin (deg), model, schematic
+   * - loop bandwidth (MHz) and smallest phase margin (deg), model
      - not run
-     - 4.65 to 5.37, 58.0
+     - 4.64 to 5.46, 57.9
      - not run
-     - 4.79 to 5.36, 57.1
-   * - jitter (ps) and lock time (us), model, schematic
+     - 4.73 to 5.55, 56.7
+   * - jitter (ps) and lock time (us), model
      - not run
-     - 0.268, 15.17
+     - 0.270, 15.15
      - not run
-     - 0.305, 15.16
+     - 0.308, 15.17
+   * - distance of the lock points from the window ends (V), model
+     - not run
+     - 0.745
+     - not run
+     - 0.681
 
 Every row of the specification that these benches print is met at the four crossings but one. At slow_cold the
 feedback chain divides 11.0 GHz, the last passing step of the chain bench's bisection, against 10.27 GHz from
