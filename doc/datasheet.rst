@@ -747,55 +747,66 @@ were changed so that the top code still reaches 18.2 GHz at slow; ``doc/design_n
 The planted layout fault (``tests/faults/layout_output_via_missing.patch``, the via from each output strap to
 its base bus left out) fails LVS in the faults check.
 
-Block currents
---------------
+Block currents, power and area
+------------------------------
 
-.. list-table:: Supply current at tt (block benches and the loop bench of the sign-off run, DIV1 extracted)
+.. list-table:: Supply current and power at tt (block benches and the loop bench of the sign-off run, DIV1 extracted; the logic from its flow)
    :header-rows: 1
 
    * - Block
      - Supply
      - Current (mA)
+     - Power (mW)
      - Budget (mA)
    * - oscillator with its output followers
      - vcc
      - 5.69
+     - 18.78
      - 7
    * - DIV1 (div2iq)
      - vcc
      - 8.80
+     - 29.04
      - 6
    * - load DAC
      - vcc
      - 0.27
+     - 0.89
      - 0.2
    * - I/Q buffers, two
      - vcc
      - 6.13
+     - 20.23
      - 6
    * - DIV2, DIV3, DIV4, the dummy and the converter's vcc side
      - vcc
      - 8.68
+     - 28.64
      - 7.5
    * - converter output and TSPC stages
      - vddl
      - 0.22
+     - 0.26
      - 1.5
    * - charge pump
      - vcc
      - 0.47
+     - 1.55
      - 0.8
    * - whole core in the transistor loop run
      - vcc
      - 31.96
+     - 105.47
      - 30
    * - whole core in the transistor loop run
      - vddl
      - 0.48
+     - 0.58
      - 5
    * - control logic in lock (OpenROAD flow, routed netlist, not in the loop run)
      - vddl
      - 2.57
+     - 3.08
      - 
 
 The four cmldiv2 instances are one cell at 2 mA, so DIV3 and DIV4 draw 1 mA more than planned. DIV1 draws
@@ -805,6 +816,10 @@ whole core draws 31.96 mA from vcc against the 30 mA budget. The power row (at m
 106.05 mW in the transistor loop's run, which measures every block but the logic. The logic's power comes from
 its flow's report: 3.081 mW in lock at tt (2.57 mA from vddl, "Control logic" above), so the IP as a whole
 draws 109.13 mW at tt, and vddl carries 3.05 mA against the 5 mA that the plan gives it.
+
+Area by block: DIV1 is drawn, 121.1 by 77.3 um (9,369 um², "Layout"), and the logic has 28,786 um² of
+standard cells in a die of 97,734 um² (38 % utilisation) from its flow. The other blocks are schematics and
+have not been drawn, so they have no area yet.
 
 Safe operating area
 -------------------
