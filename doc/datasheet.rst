@@ -129,14 +129,55 @@ settling run over the whole run (model_error_pct).
      - 100.64
      - transistor run
 
-The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of the sign-off run,
+The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of the sign-off run, with the
+whole transistor run of make loop-full at tt beside it,
 DIV1 extracted). Power at tt rose from 96.69 mW to 106.05 mW when DIV1 was drawn: its tails carry 8.8 mA instead of
 6.0 mA (``doc/design_notes.rst``, "DIV1's top code on the extracted block"). At slow the ratio of the
 measured vtune rise to the predicted one is 1.81 and the model error 18.6 %, against rows of at most 2 and
 20 %: the charge per lead at slow is 1.7 times the DC current ("Detector gain and the shifters at slow").
 
-The whole core on transistors over 0.6 us (``make loop-full``) has not been run on this release, whose pump
-was cut to 262 uA and whose DIV1 was drawn after the last such run; ``signoff/pending`` lists it. The last runs on record, on an
+The whole core on transistors over 0.6 us (``make loop-full``, started from the same vtune and 100 ps lead
+as the settling run) was run once at each corner, the three in parallel outside CI, on a copy of commit
+eb5d03e (the circuits and benches of the sign-off run, DIV1 extracted), beside the sign-off runs at nice 19.
+
+.. list-table:: Whole transistor loop (make loop-full) beside the settling run of the two-run method
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - lock_ps, whole transistor run (ps)
+     - 9.669
+     - 22.023
+     - not finished: the run had 180 CPU-minutes and was still running when this release was made
+   * - settle_ps, whole transistor run (ps)
+     - 2.354
+     - 2.903
+     - not finished
+   * - lock_ps, settling run (ps)
+     - 10.12
+     - 22.07
+     - 14.65
+   * - settle_ps, settling run (ps)
+     - 2.39
+     - 2.95
+     - 1.74
+   * - vtune at the end, whole transistor run (V)
+     - 1.692
+     - 1.274
+     - not finished
+   * - power, whole transistor run (mW)
+     - 106.04
+     - 110.47
+     - not finished
+   * - CPU seconds of the whole run
+     - 9,644
+     - 10,103
+     - over 10,800
+
+At tt and slow the whole transistor run meets the lock and settle rows and agrees with the settling run
+within 0.5 ps on lock_ps and 0.05 ps on settle_ps. The last runs on record, on an
 earlier state with the earlier varactor and DIV1 and a 292 uA pump, are below.
 
 .. list-table:: Settling run and whole transistor run at tt, earlier state (schematic)
