@@ -150,11 +150,11 @@ eb5d03e (the circuits and benches of the sign-off run, DIV1 extracted), beside t
    * - lock_ps, whole transistor run (ps)
      - 9.669
      - 22.023
-     - not finished: the run had 180 CPU-minutes and was still running when this release was made
+     - 14.148
    * - settle_ps, whole transistor run (ps)
      - 2.354
      - 2.903
-     - not finished
+     - 1.738
    * - lock_ps, settling run (ps)
      - 10.12
      - 22.07
@@ -166,18 +166,19 @@ eb5d03e (the circuits and benches of the sign-off run, DIV1 extracted), beside t
    * - vtune at the end, whole transistor run (V)
      - 1.692
      - 1.274
-     - not finished
+     - 1.679
    * - power, whole transistor run (mW)
      - 106.04
      - 110.47
-     - not finished
+     - 100.65
    * - CPU seconds of the whole run
      - 9,644
      - 10,103
-     - over 10,800
+     - 12,470
 
-At tt and slow the whole transistor run meets the lock and settle rows and agrees with the settling run
-within 0.5 ps on lock_ps and 0.05 ps on settle_ps. The last runs on record, on an
+At every corner the whole transistor run meets the lock and settle rows and agrees with the settling run
+within 0.6 ps on lock_ps and 0.05 ps on settle_ps (fast finished after the commit that first recorded tt and
+slow). The last runs on record, on an
 earlier state with the earlier varactor and DIV1 and a 292 uA pump, are below.
 
 .. list-table:: Settling run and whole transistor run at tt, earlier state (schematic)

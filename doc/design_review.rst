@@ -247,4 +247,4 @@ two-run method entered as RL-12.
        and the pump bench's clocks reach the PFD through the reference buffer and the TSPC stage.
      - settling run against ``make loop-full`` at tt; rows lock, settle, model_agreement
      - exists; make loop-full with DIV1 extracted: tt 9.67 / 2.35 ps and slow 22.02 / 2.90 ps against the
-       settling run's 10.12 / 2.39 and 22.07 / 2.95; fast not finished
+       settling run's 10.12 / 2.39 and 22.07 / 2.95; fast 14.15 / 1.74 ps against 14.65 / 1.74
