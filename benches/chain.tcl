@@ -8,7 +8,8 @@ source [file join $here lib blocks.tcl]
 # DIV2's fastest input is 11 GHz, met while DIV1 free-runs during the trim
 set fin_nominal 11e9
 set fin_ceiling 35e9
-set halvings 4
+# six halvings resolve 0.375 GHz, 3 % of the 11 GHz input, under the 10 % that the margin row holds
+set halvings 6
 
 # drive like DIV1's outputs: 200 mV a side around vcc - 0.3 V through 50 Ohm
 set amplitude 0.2

@@ -1,6 +1,3 @@
-# Command bench flow: pll_ctrl through the stock OpenROAD flow (make flow), then the figures
-# that the rows setup_slack, hold_slack and route_violations judge, from the flow's own reports,
-# with the logic's area and its power in lock at the typical corner.
 package require json
 
 set root [pwd]

@@ -245,6 +245,65 @@ proc first_edges {name deck fb extra} {
     return [list $first $second $columns]
 }
 
+# Settling run: transistor bias, reference buffer, PFD, shifters, pump and filter, and the
+# converter and TSPC stage that drive the phase detector's feedback on the chip. The oscillator
+# and DIV1 to DIV4 are behavioural, along the tuning curve measured above, and DIV4's output
+# takes the levels of the core's first-edge runs.
+proc settle_deck {reference control} {
+    global vcc vddl vmid vstart voltages frequencies d4_high d4_low level
+    set table [join [lmap v $voltages f $frequencies {format "%s,%.6e" $v $f}] ,]
+    set middle [expr {($d4_high + $d4_low) / 2.0}]
+    set swing [expr {($d4_high - $d4_low) / 2.0}]
+    set f_start [measure::curve_at $voltages $frequencies $vstart]
+    return [join [list \
+        "vvcc vcc 0 $vcc" "vvddl vddl 0 $vddl" \
+        $reference \
+        "ven en 0 $vddl" "vhold hold 0 0" \
+        "xrefbuf1 refn refin vddl 0 sg13g2_inv_2" \
+        "xrefbuf2 refb refn vddl 0 sg13g2_inv_4" \
+        "cw_refb refb 0 8f" \
+        "xrefdiv1 vddl 0 refb ref2 tspc2" \
+        "xlsen vddl vcc 0 en en_h en_hb lvlshift" \
+        "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
+        "xbias vcc 0 en_h vbn iref vmid bias" \
+        "xpfd vddl 0 refb fb up dn pfd" \
+        "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
+        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
+        "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp" \
+        "xlpf vtune 0 lpf" \
+        "* oscillator's load on vtune" \
+        "cvaractor vtune 0 0.3p" \
+        "* oscillator phase in radians on a 1 F integrator" \
+        "gphase 0 phase value={2*pi*pwl(v(vtune),$table)}" \
+        "cphase phase 0 1" \
+        "* DIV4 output at 1 GHz through its load resistance" \
+        [format "bd4p d4sp 0 v=%.4f+%.4f*tanh(4*sin(v(phase)/16))" $middle $swing] \
+        [format "bd4n d4sn 0 v=%.4f-%.4f*tanh(4*sin(v(phase)/16))" $middle $swing] \
+        "rd4p d4sp d4_p 400" "rd4n d4sn d4_n 400" \
+        "xc2c vcc vddl 0 d4_p d4_n c1g c2c" \
+        "xfbdiv vddl 0 c1g fb tspc2" \
+        "xcntdiv1 vddl 0 fb fb2 tspc2" \
+        "* the first rising edge of DIV4's output at 0.4 ns" \
+        [format ".ic v(phase)=%.6e v(vtune)=%.6f v(xlpf.nz)=%.6f v(xpfd.rstb)=0 v(xfbdiv.q)=%.4f" \
+            [expr {-2 * acos(-1) * $f_start * 0.4e-9}] $vstart $vstart $vddl] \
+        ".nodeset v(fb)=0 v(c1g)=0" \
+        ".options method=trap" \
+        ".control" {*}$control ".endc"] \n]
+}
+
+# settling run's decks; returns the time from which its reference edges count
+proc settle_runs {} {
+    global lead ref_delay
+    lassign [first_edges settle settle_deck fb {}] settle_first settle_second
+    set stop 600e-9
+    set first [expr {$settle_second - $lead}]
+    set reference [ref_source [list [expr {$settle_first - $ref_delay}] [expr {$first - $ref_delay}]] $stop]
+    sim::run settle [settle_deck $reference [list \
+        "save v(refb) v(fb) v(vtune) v(up_h)" "tran 1p $stop 0 5p" \
+        "wrdata [sim::workdir]/settle.txt v(refb) v(fb) v(up_h)"]]
+    return $first
+}
+
 # Safe operating area (benches/lib/soa.tcl): the whole core at its operating point with vtune
 # at lock, and over 3 ns in which the oscillator starts and the dividers run, with a quiet
 # reference. The first run finds the option set.
@@ -291,13 +350,28 @@ set cycles [expr {$full ? 300 : 10}]
 set stop [expr {$first + ($cycles + 0.5) * $period}]
 set reference [ref_source [list [expr {$fb_first - $ref_delay}] [expr {$first - $ref_delay}]] $stop]
 set name [expr {$full ? "transistor_full" : "transistor"}]
-set log [core_run $name [list core_deck $reference [list \
+set command [list core_deck $reference [list \
     "save v(xcore.refb) v(xcore.fb) v(xcore.vcop) v(xcore.vcon) v(xcore.vtune) vvcc#branch vvddl#branch" \
     "tran 1p $stop 0 1.25p" \
     "meas tran icc avg i(vvcc) from=[expr {$stop - 4 * $period}] to=$stop" \
     "meas tran iddl avg i(vvddl) from=[expr {$stop - 4 * $period}] to=$stop" \
     "print icc iddl" \
-    "wrdata [sim::workdir]/$name.txt v(xcore.refb) v(xcore.fb) v(xcore.vcop)-v(xcore.vcon)+$level v(xcore.vtune)"] $vtune_start]]
+    "wrdata [sim::workdir]/$name.txt v(xcore.refb) v(xcore.fb) v(xcore.vcop)-v(xcore.vcon)+$level v(xcore.vtune)"] $vtune_start]
+if {$full} {
+    set log [core_run $name $command]
+} else {
+    # The settling chain takes nothing from the transistor run, so its decks run while the
+    # transistor run goes in the background. The first-edge runs have fixed core_options, so
+    # this deck needs no fallback.
+    set transistor [sim::start $name [string map [list @options@ $core_options] [{*}$command]]]
+    if {[catch settle_runs settle_start]} {
+        # kill ngspice itself; killing only the time process above it would leave it running
+        set info $::errorInfo
+        catch {exec pkill -P [lindex $transistor 1]}
+        error $settle_start $info
+    }
+    set log [sim::finish $transistor]
+}
 lassign [sim::wrdata [sim::workdir]/$name.txt 4] times ref fb vco vtune
 set ref_edges [after_edge [measure::crossings $times $ref $level rise] [expr {$first - $period / 4}]]
 set fb_edges [after_edge [measure::crossings $times $fb $level rise] [expr {$first - $period / 2}]]
@@ -367,61 +441,8 @@ if {$full} {
     exit 0
 }
 
-# Settling run: transistor bias, reference buffer, PFD, shifters, pump and filter, and the
-# converter and TSPC stage that drive the phase detector's feedback on the chip. The oscillator
-# and DIV1 to DIV4 are behavioural, along the tuning curve measured above, and DIV4's output
-# takes the levels of the transistor run.
-proc settle_deck {reference control} {
-    global vcc vddl vmid vstart voltages frequencies d4_high d4_low level
-    set table [join [lmap v $voltages f $frequencies {format "%s,%.6e" $v $f}] ,]
-    set middle [expr {($d4_high + $d4_low) / 2.0}]
-    set swing [expr {($d4_high - $d4_low) / 2.0}]
-    set f_start [measure::curve_at $voltages $frequencies $vstart]
-    return [join [list \
-        "vvcc vcc 0 $vcc" "vvddl vddl 0 $vddl" \
-        $reference \
-        "ven en 0 $vddl" "vhold hold 0 0" \
-        "xrefbuf1 refn refin vddl 0 sg13g2_inv_2" \
-        "xrefbuf2 refb refn vddl 0 sg13g2_inv_4" \
-        "cw_refb refb 0 8f" \
-        "xrefdiv1 vddl 0 refb ref2 tspc2" \
-        "xlsen vddl vcc 0 en en_h en_hb lvlshift" \
-        "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
-        "xbias vcc 0 en_h vbn iref vmid bias" \
-        "xpfd vddl 0 refb fb up dn pfd" \
-        "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
-        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
-        "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp" \
-        "xlpf vtune 0 lpf" \
-        "* oscillator's load on vtune" \
-        "cvaractor vtune 0 0.3p" \
-        "* oscillator phase in radians on a 1 F integrator" \
-        "gphase 0 phase value={2*pi*pwl(v(vtune),$table)}" \
-        "cphase phase 0 1" \
-        "* DIV4 output at 1 GHz through its load resistance" \
-        [format "bd4p d4sp 0 v=%.4f+%.4f*tanh(4*sin(v(phase)/16))" $middle $swing] \
-        [format "bd4n d4sn 0 v=%.4f-%.4f*tanh(4*sin(v(phase)/16))" $middle $swing] \
-        "rd4p d4sp d4_p 400" "rd4n d4sn d4_n 400" \
-        "xc2c vcc vddl 0 d4_p d4_n c1g c2c" \
-        "xfbdiv vddl 0 c1g fb tspc2" \
-        "xcntdiv1 vddl 0 fb fb2 tspc2" \
-        "* the first rising edge of DIV4's output at 0.4 ns" \
-        [format ".ic v(phase)=%.6e v(vtune)=%.6f v(xlpf.nz)=%.6f v(xpfd.rstb)=0 v(xfbdiv.q)=%.4f" \
-            [expr {-2 * acos(-1) * $f_start * 0.4e-9}] $vstart $vstart $vddl] \
-        ".nodeset v(fb)=0 v(c1g)=0" \
-        ".options method=trap" \
-        ".control" {*}$control ".endc"] \n]
-}
-
-lassign [first_edges settle settle_deck fb {}] settle_first settle_second
-
-set stop 600e-9
-set first [expr {$settle_second - $lead}]
-set reference [ref_source [list [expr {$settle_first - $ref_delay}] [expr {$first - $ref_delay}]] $stop]
+set first $settle_start
 set name settle
-sim::run $name [settle_deck $reference [list \
-    "save v(refb) v(fb) v(vtune) v(up_h)" "tran 1p $stop 0 5p" \
-    "wrdata [sim::workdir]/$name.txt v(refb) v(fb) v(up_h)"]]
 lassign [sim::wrdata [sim::workdir]/$name.txt 3] times ref fb up_h
 set ref_edges [after_edge [measure::crossings $times $ref $level rise] [expr {$first - $period / 4}]]
 set fb_edges [after_edge [measure::crossings $times $fb $level rise] [expr {$first - $period / 2}]]

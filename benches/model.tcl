@@ -15,6 +15,7 @@ set vmid [expr {$vcc / 2.0}]
 set level [expr {$vddl / 2.0}]
 set fref 500e6
 set period [expr {1.0 / $fref}]
+set fvco [expr {32.0 * $fref}]
 set coil [file join $root spice coil.sp]
 
 set references {}
@@ -63,18 +64,52 @@ if {![dict get $trim ok]} {
 }
 set dac [dict get $trim code]
 
+# the band searches of all references advance together: each pass takes every search as far as
+# the measured bands allow, then measures the bands they stopped at side by side. a search that
+# stops raises an error through search::band, and the flag tells it from a real failure.
 set centre {}
+set unmeasured {}
+set waiting 0
 proc centre_frequency {band} {
-    global dac centre
+    global centre unmeasured waiting
     if {![dict exists $centre $band]} {
-        dict set centre $band [blocks::fvco $band $dac]
+        if {$band ni $unmeasured} {
+            lappend unmeasured $band
+        }
+        set waiting 1
+        error "band $band is not measured yet"
     }
     return [dict get $centre $band]
 }
 
+set searches {}
+while {[dict size $searches] < [llength $references]} {
+    set unmeasured {}
+    foreach reference $references {
+        if {[dict exists $searches $reference]} continue
+        set waiting 0
+        if {[catch {search::band centre_frequency $reference} result options]} {
+            if {!$waiting} {
+                return -options $options $result
+            }
+            continue
+        }
+        dict set searches $reference $result
+    }
+
+    set decks {}
+    foreach band $unmeasured {
+        dict set decks [blocks::fvco_name $band] [blocks::fvco_deck $band $dac]
+    }
+    sim::run_parallel $decks
+    foreach band $unmeasured {
+        dict set centre $band [blocks::fvco_reading [blocks::fvco_name $band]]
+    }
+}
+
 set chosen {}
 foreach reference $references {
-    set result [search::band centre_frequency $reference]
+    set result [dict get $searches $reference]
     if {![dict get $result ok]} {
         error "band search failed at [format %.2f [expr {$reference / 1e6}]] MHz: $result"
     }
@@ -105,20 +140,25 @@ proc covered {points targets} {
 }
 
 # the oscillator as blocks::fvco runs it, with vtune held for 2 ns, ramped over 8 ns and held for
-# 1.5 ns; the frequency of every eight cycles is paired with vtune at their middle
-proc tuning_ramp {band start end} {
-    global dac coil dir
-    set name [format "ramp_%d_%.3f_%.3f" $band $start $end]
-    set hold 2e-9
-    set ramp 8e-9
-    set stop [expr {$hold + $ramp + 1.5e-9}]
-    sim::run $name [join [list \
+# 1.5 ns
+set ramp_hold 2e-9
+set ramp_length 8e-9
+set ramp_stop [expr {$ramp_hold + $ramp_length + 1.5e-9}]
+
+proc ramp_name {band start end} {
+    return [format "ramp_%d_%.3f_%.3f" $band $start $end]
+}
+
+proc ramp_deck {band start end} {
+    global dac coil dir ramp_hold ramp_length ramp_stop
+    set name [ramp_name $band $start $end]
+    return [join [list \
         ".include $coil" \
         "vcc vcc 0 {vdd}" "ven en 0 {vdd}" "vmute mute 0 0" \
         "xbias vcc 0 en vbn vcc vmid bias" \
         [blocks::bit_sources b $band 4] \
         [blocks::bit_sources d $dac 6] \
-        "vtune vtune 0 pwl(0 $start $hold $start [expr {$hold + $ramp}] $end $stop $end)" \
+        "vtune vtune 0 pwl(0 $start $ramp_hold $start [expr {$ramp_hold + $ramp_length}] $end $ramp_stop $end)" \
         "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn inp inn vco" \
         "xcoil tp tn vcc 0 coil" \
         "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
@@ -127,9 +167,17 @@ proc tuning_ramp {band start end} {
         "ikick tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
         ".options method=trap" \
         ".control" \
-        "tran 1.25p $stop 0 1.25p" \
+        "tran 1.25p $ramp_stop 0 1.25p" \
         "wrdata $dir/$name.txt v(inp)-v(inn)" \
         ".endc"] \n]
+}
+
+# the frequency of every eight cycles of a finished ramp, paired with vtune at their middle
+proc ramp_reading {band start end} {
+    global dir ramp_hold ramp_length
+    set name [ramp_name $band $start $end]
+    set hold $ramp_hold
+    set ramp $ramp_length
     lassign [sim::wrdata $dir/$name.txt 1] times values
     set edges [measure::crossings $times $values 0.0 rise]
     set ramp_edges [lmap t $edges {expr {$t >= 1.5e-9 && $t <= $hold + $ramp ? $t : [continue]}}]
@@ -154,25 +202,67 @@ proc tuning_ramp {band start end} {
     set f_end [expr {([llength $end_edges] - 1) / ([lindex $end_edges end] - [lindex $end_edges 0])}]
     set last [lrange $points end-5 end]
     lassign [timing::line_fit [lmap p $last {lindex $p 0}] [lmap p $last {lindex $p 1}]] slope intercept
+    set shift ""
     if {$slope >= 50e6} {
         set shift [expr {($f_end - $intercept - $slope * $end) / $slope}]
         if {$shift < -0.02 || $shift > 0.25} {
             error "$name: the held end lies [format %.3f $shift] V from the ramp, beyond a lag"
         }
-        lappend ::ramp_shifts $shift
-    } elseif {[llength $::ramp_shifts]} {
-        set shift [lindex [lsort -real $::ramp_shifts] [expr {[llength $::ramp_shifts] / 2}]]
-        puts "# $name ends where the curve is flat, so it takes the median lag of the earlier ramps"
-    } else {
-        error "$name: the curve is too flat at its end ([format %.0f [expr {$slope / 1e6}]] MHz/V) to read the lag"
     }
-    return [lmap p $points {list [expr {[lindex $p 0] - $shift}] [lindex $p 1]}]
+    return [dict create name $name points $points shift $shift slope $slope]
 }
 
-set ramp_shifts {}
+# lags by each ramp's place in band order, the first ramp of the k-th band at 2k and its second
+# at 2k + 1. a ramp whose curve is flat at its end takes the median lag of the ramps before it,
+# so all of those must be read first.
+set lags {}
+proc ramp_points {reading place} {
+    global lags
+    set name [dict get $reading name]
+    set shift [dict get $reading shift]
+    if {$shift ne ""} {
+        dict set lags $place $shift
+    } else {
+        set earlier {}
+        dict for {before lag} $lags {
+            if {$before < $place} {
+                lappend earlier $lag
+            }
+        }
+        if {![llength $earlier]} {
+            error "$name: the curve is too flat at its end ([format %.0f [expr {[dict get $reading slope] / 1e6}]] MHz/V) to read the lag"
+        }
+        set shift [lindex [lsort -real $earlier] [expr {[llength $earlier] / 2}]]
+        puts "# $name ends where the curve is flat, so it takes the median lag of the earlier ramps"
+    }
+    return [lmap p [dict get $reading points] {list [expr {[lindex $p 0] - $shift}] [lindex $p 1]}]
+}
 
-set curves {}
-foreach band [lsort -integer -unique [dict values $chosen]] {
+# run and read the second ramps waiting, and add them to their bands' curves
+set second_ramps {}
+proc run_second_ramps {} {
+    global second_ramps curves
+    set decks {}
+    dict for {band ramp} $second_ramps {
+        lassign $ramp place side start end
+        dict set decks [ramp_name $band $start $end] [ramp_deck $band $start $end]
+    }
+    sim::run_parallel $decks
+    dict for {band ramp} $second_ramps {
+        lassign $ramp place side start end
+        set points [ramp_points [ramp_reading $band $start $end] $place]
+        if {$side eq "low"} {
+            dict set curves $band [concat $points [dict get $curves $band]]
+        } else {
+            dict set curves $band [concat [dict get $curves $band] $points]
+        }
+    }
+    set second_ramps {}
+}
+
+set bands [lsort -integer -unique [dict values $chosen]]
+set ranges {}
+foreach band $bands {
     set f_centre [centre_frequency $band]
 
     # the varactor's gain is near 150 MHz/V below vmid and 380 MHz/V above
@@ -193,17 +283,40 @@ foreach band [lsort -integer -unique [dict values $chosen]] {
     set high [expr {max($high, $vmid + 0.25)}]
     set low [expr {max($low, 0.3)}]
     set high [expr {min($high, $vcc - 0.3)}]
-    set points [tuning_ramp $band $low $high]
+    dict set ranges $band [list $low $high]
+}
 
-    # a second ramp where a lock point lies beyond the first
+# first ramps of all bands
+set decks {}
+dict for {band range} $ranges {
+    dict set decks [ramp_name $band {*}$range] [ramp_deck $band {*}$range]
+}
+sim::run_parallel $decks
+
+# a second ramp where a lock point lies beyond the first
+set curves {}
+set place 0
+foreach band $bands {
+    lassign [dict get $ranges $band] low high
+    set reading [ramp_reading $band $low $high]
+    if {[dict get $reading shift] eq ""} {
+        run_second_ramps
+    }
+    set points [ramp_points $reading $place]
+    dict set curves $band $points
     set side [covered $points [targets_of $band]]
     if {$side eq "low" && $low > 0.3} {
-        set points [concat [tuning_ramp $band [expr {max($low - 0.6, 0.05)}] [expr {$low + 0.2}]] $points]
+        dict set second_ramps $band [list [expr {$place + 1}] low [expr {max($low - 0.6, 0.05)}] [expr {$low + 0.2}]]
     } elseif {$side eq "high" && $high < $vcc - 0.3} {
-        set points [concat $points [tuning_ramp $band $high [expr {min($high + 0.6, $vcc - 0.05)}]]]
+        dict set second_ramps $band [list [expr {$place + 1}] high $high [expr {min($high + 0.6, $vcc - 0.05)}]]
     }
+    incr place 2
+}
+run_second_ramps
+dict for {band points} $curves {
     dict set curves $band [lsort -real -index 0 $points]
 }
+set ramp_shifts [lmap place [lsort -integer [dict keys $lags]] {dict get $lags $place}]
 
 # lock point of the 500 MHz band, for the oscillator noise runs
 set band_nominal [dict get $chosen [lindex $references 5]]
@@ -220,6 +333,54 @@ foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
 if {$vlock eq ""} {
     error "band $band_nominal does not reach 16 GHz over its measured points"
 }
+
+# oscillator impulse sensitivity: 16 differential charge kicks of 1 fC, one every five cycles
+# and a 16th of a cycle later each time, against an unkicked run of the same deck, on the
+# 500 MHz band at its lock point with DIV1 on 20 fF stand-ins. the longest run of the bench, it
+# goes in the background here and the runs below take their turns beside it.
+set kicks 16
+set kick_current 1e-3
+set kick_charge [expr {$kick_current * 1e-12}]
+set oscillator_period [expr {1.0 / $fvco}]
+set kick_start 2e-9
+set kick_times {}
+for {set j 0} {$j < $kicks} {incr j} {
+    lappend kick_times [expr {$kick_start + $j * (5.0 + 1.0 / $kicks) * $oscillator_period}]
+}
+set stop [expr {[lindex $kick_times end] + 5.5 * $oscillator_period}]
+set step [expr {$oscillator_period / 200.0}]
+set sources {}
+set j 0
+foreach when $kick_times {
+    lappend sources [format "ikick%d tn tp pulse(0 {charge} %.6e 0.5p 0.5p 0.5p 1)" $j $when]
+    incr j
+}
+set oscillator_deck [join [list \
+    ".include $coil" \
+    ".param charge=0" \
+    "vcc vcc 0 $vcc" "ven en 0 $vcc" "vmute mute 0 0" \
+    "xbias vcc 0 en vbn vcc vmid bias" \
+    [blocks::bit_sources b $band_nominal 4] \
+    [blocks::bit_sources d $dac 6] \
+    "vtune vtune 0 $vlock" \
+    "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
+    "xcoil tp tn vcc 0 coil" \
+    "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
+    "xdiv vcc 0 outp outn vg vbn ip in qp qn div2iq" \
+    "cip ip 0 20f" "cin in 0 20f" "cqp qp 0 20f" "cqn qn 0 20f" \
+    "istart tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
+    {*}$sources \
+    ".options method=trap" \
+    ".control" \
+    "tran $step $stop 0 $step" \
+    "wrdata $dir/unkicked.txt v(tp)-v(tn) v(tp) v(tn)" \
+    "destroy all" \
+    "alterparam charge=$kick_current" \
+    "reset" \
+    "tran $step $stop 0 $step" \
+    "wrdata $dir/kicked.txt v(tp)-v(tn)" \
+    ".endc"] \n]
+set oscillator [sim::start oscillator $oscillator_deck]
 
 # pump with the chip's edges: the reference buffer and the feedback TSPC stage drive the PFD,
 # then the shifters and the pump into vtune held at vmid. the bias is enabled at 3.3 V and every
@@ -466,7 +627,6 @@ set chain_nodes {inp inn vg vbn ip in qp qn bip bin d2p d2n d3p d3n d4p d4n c1g 
 set chain_sensors {ip in bip bin d2p d2n d3p d3n d4p d4n c1g fb}
 set sensor_lines [lmap node $chain_sensors {string cat "vs_$node ${node}_drive $node 0"}]
 set cm [blocks::input_cm]
-set fvco [expr {32.0 * $fref}]
 set stop 8e-9
 set chain_deck [join [list \
     "vcc vcc 0 $vcc" "vddl vddl 0 $vddl" "ven en 0 $vcc" \
@@ -583,88 +743,6 @@ set log [sim::run filter [join [list \
 set columns [sim::wrdata $dir/filter.txt 4]
 lassign $columns filter_frequencies tune_re tune_im cell_re cell_im
 
-# oscillator impulse sensitivity: 16 differential charge kicks of 1 fC, one every five cycles
-# and a 16th of a cycle later each time, against an unkicked run of the same deck, on the
-# 500 MHz band at its lock point with DIV1 on 20 fF stand-ins
-set kicks 16
-set kick_current 1e-3
-set kick_charge [expr {$kick_current * 1e-12}]
-set oscillator_period [expr {1.0 / $fvco}]
-set kick_start 2e-9
-set kick_times {}
-for {set j 0} {$j < $kicks} {incr j} {
-    lappend kick_times [expr {$kick_start + $j * (5.0 + 1.0 / $kicks) * $oscillator_period}]
-}
-set stop [expr {[lindex $kick_times end] + 5.5 * $oscillator_period}]
-set step [expr {$oscillator_period / 200.0}]
-set sources {}
-set j 0
-foreach when $kick_times {
-    lappend sources [format "ikick%d tn tp pulse(0 {charge} %.6e 0.5p 0.5p 0.5p 1)" $j $when]
-    incr j
-}
-set oscillator_deck [join [list \
-    ".include $coil" \
-    ".param charge=0" \
-    "vcc vcc 0 $vcc" "ven en 0 $vcc" "vmute mute 0 0" \
-    "xbias vcc 0 en vbn vcc vmid bias" \
-    [blocks::bit_sources b $band_nominal 4] \
-    [blocks::bit_sources d $dac 6] \
-    "vtune vtune 0 $vlock" \
-    "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
-    "xcoil tp tn vcc 0 coil" \
-    "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
-    "xdiv vcc 0 outp outn vg vbn ip in qp qn div2iq" \
-    "cip ip 0 20f" "cin in 0 20f" "cqp qp 0 20f" "cqn qn 0 20f" \
-    "istart tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
-    {*}$sources \
-    ".options method=trap" \
-    ".control" \
-    "tran $step $stop 0 $step" \
-    "wrdata $dir/unkicked.txt v(tp)-v(tn) v(tp) v(tn)" \
-    "destroy all" \
-    "alterparam charge=$kick_current" \
-    "reset" \
-    "tran $step $stop 0 $step" \
-    "wrdata $dir/kicked.txt v(tp)-v(tn)" \
-    ".endc"] \n]
-sim::run oscillator $oscillator_deck
-set columns [sim::wrdata $dir/unkicked.txt 3]
-lassign $columns osc_times osc_diff osc_tp osc_tn
-
-# tank noise at the cycle's bias points: tp and tn held at their values at each kick, the
-# differential current into them read at 16 GHz
-set control {}
-set j 0
-foreach when $kick_times {
-    set centre_time [expr {$when + 0.75e-12}]
-    lappend control \
-        "alter vtp [format %.6f [timing::value_at $osc_times $osc_tp $centre_time]]" \
-        "alter vtn [format %.6f [timing::value_at $osc_times $osc_tn $centre_time]]" \
-        "op" \
-        "noise v(sense) vtp lin 1 $fvco $fvco" \
-        "let tank_$j = onoise_spectrum" \
-        "print tank_$j"
-    incr j
-}
-set log [sim::run oscillator_noise [join [list \
-    ".include $coil" \
-    "vcc vcc 0 $vcc" "ven en 0 $vcc" "vmute mute 0 0" \
-    "xbias vcc 0 en vbn vcc vmid bias" \
-    [blocks::bit_sources b $band_nominal 4] \
-    "vtune vtune 0 $vlock" \
-    "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
-    "xcoil tp tn vcc 0 coil" \
-    "cloadp outp 0 40f" "cloadn outn 0 40f" \
-    "vtp tp 0 $vcc ac 1" "vtn tn 0 $vcc" \
-    "hsense sense 0 poly(2) vtp vtn 0 0.5 -0.5" \
-    ".control" {*}$control ".endc"] \n]]
-set tank_noise {}
-for {set j 0} {$j < $kicks} {incr j} {
-    set density [sim::value $log tank_$j]
-    lappend tank_noise [expr {$density * $density}]
-}
-
 # edge noise of every stage: its ports held at their values at the crossing, the noise current
 # into its output read at 1 GHz, one deck a stage
 set edge_records {}
@@ -703,6 +781,43 @@ foreach edge $edges {
         [number [dict get $edge drive]] [number $self_capacitance] [number [dict get $edge swing]] \
         [number [dict get $edge slope]] [number $rate]]
     incr index
+}
+
+sim::finish $oscillator
+set columns [sim::wrdata $dir/unkicked.txt 3]
+lassign $columns osc_times osc_diff osc_tp osc_tn
+
+# tank noise at the cycle's bias points: tp and tn held at their values at each kick, the
+# differential current into them read at 16 GHz
+set control {}
+set j 0
+foreach when $kick_times {
+    set centre_time [expr {$when + 0.75e-12}]
+    lappend control \
+        "alter vtp [format %.6f [timing::value_at $osc_times $osc_tp $centre_time]]" \
+        "alter vtn [format %.6f [timing::value_at $osc_times $osc_tn $centre_time]]" \
+        "op" \
+        "noise v(sense) vtp lin 1 $fvco $fvco" \
+        "let tank_$j = onoise_spectrum" \
+        "print tank_$j"
+    incr j
+}
+set log [sim::run oscillator_noise [join [list \
+    ".include $coil" \
+    "vcc vcc 0 $vcc" "ven en 0 $vcc" "vmute mute 0 0" \
+    "xbias vcc 0 en vbn vcc vmid bias" \
+    [blocks::bit_sources b $band_nominal 4] \
+    "vtune vtune 0 $vlock" \
+    "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
+    "xcoil tp tn vcc 0 coil" \
+    "cloadp outp 0 40f" "cloadn outn 0 40f" \
+    "vtp tp 0 $vcc ac 1" "vtn tn 0 $vcc" \
+    "hsense sense 0 poly(2) vtp vtn 0 0.5 -0.5" \
+    ".control" {*}$control ".endc"] \n]]
+set tank_noise {}
+for {set j 0} {$j < $kicks} {incr j} {
+    set density [sim::value $log tank_$j]
+    lappend tank_noise [expr {$density * $density}]
 }
 
 # block figures for the model

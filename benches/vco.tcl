@@ -20,66 +20,6 @@ for {set i 0} {$i <= 4} {incr i} {
 set t_stop 2.0e-9
 set t_measure 0.8e-9
 
-# ngspice decks run in parallel, four at a time unless BENCH_JOBS says otherwise; sim::run runs
-# one at a time, so this writes and checks each deck the same way and adds its CPU time to sim's account
-proc run_parallel {decks} {
-    set jobs [sim::env_or BENCH_JOBS 4]
-    set dir [sim::workdir]
-    set queue [dict keys $decks]
-    set running {}
-    set logs {}
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $jobs} {
-            set queue [lassign $queue name]
-            set deck [file join $dir $name.sp]
-            set handle [open $deck w]
-            puts $handle $name
-            puts $handle ".include [file normalize [sim::header]]"
-            puts $handle ".include [file normalize [sim::netlist]]"
-            puts $handle [dict get $decks $name]
-            puts $handle ".end"
-            close $handle
-            set log [file join $dir $name.log]
-            set pid [exec /usr/bin/time -f "cpu_seconds %U %S" ngspice -b $deck >& $log &]
-            dict set running $pid $name
-        }
-        after 200
-        foreach pid [dict keys $running] {
-            if {![file isdirectory /proc/$pid] || [zombie $pid]} {
-                catch {exec kill -0 $pid}
-                dict set logs [dict get $running $pid] [file join $dir [dict get $running $pid].log]
-                dict unset running $pid
-            }
-        }
-    }
-
-    foreach name [dict keys $logs] {
-        set handle [open [dict get $logs $name]]
-        set log [string map {"\r" ""} [read $handle]]
-        close $handle
-        if {[regexp -line {^cpu_seconds ([0-9.]+) ([0-9.]+)$} $log -> user system]} {
-            set sim::cpu [expr {$sim::cpu + $user + $system}]
-        } else {
-            error "ngspice run $name did not finish (see $dir/$name.log)"
-        }
-        incr sim::runs
-        set failure [sim::failure $log]
-        if {$failure ne ""} {
-            error "ngspice run $name failed: $failure (see $dir/$name.log)"
-        }
-    }
-}
-
-# a finished child stays a zombie until reaped, which Tcl does only on its next exec
-proc zombie {pid} {
-    if {[catch {open /proc/$pid/stat} handle]} {
-        return 1
-    }
-    set stat [read $handle]
-    close $handle
-    return [regexp {\) Z } $stat]
-}
-
 # one deck for each band code, the tuning points run in turn through alterparam and reset
 set dir [sim::workdir]
 set decks {}
@@ -153,7 +93,7 @@ echo q_coil = \$&q
 set q_log [sim::run vco_coil $q_body]
 set q_coil [sim::value $q_log q_coil]
 
-run_parallel $decks
+set logs [sim::run_parallel $decks]
 
 # frequencies, swing and current from every point
 set table [open [file join $dir tuning.csv] w]
@@ -161,10 +101,7 @@ puts $table "code,vtune,f_ghz"
 set currents {}
 set swings {}
 for {set code 0} {$code < 16} {incr code} {
-    set handle [open [file join $dir vco_$code.log]]
-    set log [read $handle]
-    close $handle
-    set found [sim::values $log]
+    set found [sim::values [dict get $logs vco_$code]]
     set index 0
     foreach tune $tunes {
         lappend currents [expr {-[dict get $found current_${code}_$index]}]

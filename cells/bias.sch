@@ -141,7 +141,7 @@ C {lab_pin.sym} 1420 810 0 0 {name=l83 lab=nv}
 C {lab_pin.sym} 1420 780 0 0 {name=l84 lab=vcc}
 T {vbe bias: equal to MP1} 1430 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1700 780 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1720 750 0 0 {name=l85 lab=nv}
+C {lab_pin.sym} 1720 750 0 0 {name=l85 lab=c5}
 C {lab_pin.sym} 1680 780 0 0 {name=l86 lab=nx}
 C {lab_pin.sym} 1720 810 0 0 {name=l87 lab=gnd}
 C {lab_pin.sym} 1720 780 0 0 {name=l88 lab=gnd}
@@ -272,3 +272,9 @@ C {lab_pin.sym} 1980 1300 0 0 {name=l162 lab=vref}
 C {lab_pin.sym} 2020 1330 0 0 {name=l163 lab=irefc}
 C {lab_pin.sym} 2020 1300 0 0 {name=l164 lab=gnd}
 T {iref cascode: keeps the sink's VCE under BVceo} 2030 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2700 780 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2720 750 0 0 {name=l169 lab=nv}
+C {lab_pin.sym} 2680 780 0 0 {name=l170 lab=nv}
+C {lab_pin.sym} 2720 810 0 0 {name=l171 lab=c5}
+C {lab_pin.sym} 2720 780 0 0 {name=l172 lab=gnd}
+T {diode in Q5's collector: one VBE off its 1.9 V; nx is held only by the loop through MN3, and Q5 keeps 0.15 V across its collector-base junction} 2730 710 0 0 0.2 0.2 {}

@@ -82,22 +82,22 @@ C {lab_pin.sym} 680 -600 0 0 {name=l42 lab=gaten}
 C {lab_pin.sym} 720 -570 0 0 {name=l43 lab=source}
 C {lab_pin.sym} 720 -600 0 0 {name=l44 lab=gnd}
 T {input pair} 740 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 570 -450 0 0 {name=R7 w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 570 -450 0 0 {name=R7 w=1e-6 l=2.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 570 -480 0 0 {name=l45 lab=source}
 C {lab_pin.sym} 570 -420 0 0 {name=l46 lab=gnd}
-T {tail: 1.1 kOhm, about 140 uA} 610 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail: about 0.7 kOhm, 190 uA at tt and 70 uA at slow and -40 C, where the converter sets the chain's top input} 610 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -630 0 0 {name=l47 lab=inverted}
 C {lab_pin.sym} 980 -600 0 0 {name=l48 lab=ampout}
 C {lab_pin.sym} 1020 -570 0 0 {name=l49 lab=gnd}
 C {lab_pin.sym} 1020 -600 0 0 {name=l50 lab=gnd}
-T {threshold set for duty near 50 %} 1040 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {threshold set for duty near 50 %; twice the first width so it swings the output pair at 1.5 GHz at slow and -40 C} 1040 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -830 0 0 {name=l51 lab=vddl}
 C {lab_pin.sym} 980 -800 0 0 {name=l52 lab=ampout}
 C {lab_pin.sym} 1020 -770 0 0 {name=l53 lab=inverted}
 C {lab_pin.sym} 1020 -800 0 0 {name=l54 lab=vddl}
-T {threshold set for duty near 50 %} 1040 -850 0 0 0.2 0.2 {}
+T {threshold set for duty near 50 %, kept at twice the NMOS} 1040 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -600 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -630 0 0 {name=l55 lab=out}
 C {lab_pin.sym} 1280 -600 0 0 {name=l56 lab=inverted}

@@ -660,11 +660,11 @@ converged with the first option set at both).
      - 0.149
      - 0.122
      - 0.146
-   * - feedback chain: highest input divided, over half of fso at code 63
-     - 11.0 GHz, 1.071
-     - 33.5 GHz, 2.75
-     - 30.5 GHz, 2.91
-     - 21.5 GHz, 1.99
+   * - feedback chain: highest input divided, over half of fso at code 63 (rerun, see below)
+     - 12.12 GHz, 1.181
+     - 33.88 GHz, 2.78
+     - 30.88 GHz, 2.95
+     - 21.88 GHz, 2.03
    * - reference spur (dBc)
      - -67.1
      - -60.9
@@ -711,11 +711,15 @@ converged with the first option set at both).
      - not run
      - 0.681
 
-Every row of the specification that these benches print is met at the four crossings but one. At slow_cold the
-feedback chain divides 11.0 GHz, the last passing step of the chain bench's bisection, against 10.27 GHz from
-DIV1 at code 63 as drawn, a margin of 1.071 against the chain_margin row's 1.1 (1.040 on the schematic, where
-fso at code 63 was higher). The chain still divides every fso that the DAC reaches there. It stands in
-``signoff/pending`` (crossing_chain_margin). The oscillator's smallest swing falls to 570 and 595 mVpp at the
+The first run missed one row. At slow_cold the chain bench reported 11.0 GHz, the last passing step of a
+bisection in 1.5 GHz steps, a margin of 1.071 against the chain_margin row's 1.1. The converter was the limit
+there ("Feedback chain" in the design notes). Its tail resistor and threshold inverter were changed, the bias
+cell's XQ5 got a collector diode (see "Safe operating area"), and the chain bench now bisects in 0.375 GHz
+steps. The chain, pump and bias benches were then rerun at the four crossings on those circuits
+(``make -k build/crossings/BENCH.CROSSING.log``, 12 runs). The chain row of the table is from that rerun; the
+pump's figures moved by under 1 % (spur within 0.03 dB, pump current within 1 uA, charge per lead within 2 uA)
+and the tail bias line fell by at most 6 mV (unit tail current 2 % lower). Every row of the specification that these benches print is met at the four
+crossings. The other rows of the table were not rerun on the changed converter and bias cell. The oscillator's smallest swing falls to 570 and 595 mVpp at the
 two cold crossings (780 to 861 mVpp at the sign-off corners); no row holds it, and DIV1 still divides and trims
 there with the I/Q error under 0.13 deg.
 

@@ -124,6 +124,19 @@ Feedback chain
   second follower brings them to 0.85 V.
 - The converter's 2u PMOS mirror dropped 0.88 V at slow and put the input pair in triode. It is 4u/0.13u.
 - The TSPC stage gave a 57 % duty at slow. The third stage's PMOS is 3u.
+- At the slow_cold crossing (ss, -40 C, both supplies low) the chain stopped dividing just above 11.25 GHz,
+  a margin of 1.108 over half of DIV1's fso at code 63 where the chain_margin row asks for 1.1. The CML
+  stages still divided at 12 GHz, and the converter was the limit. Its resistor tail carried 57 uA there, since
+  the gate common mode falls with two cold VBE drops, and its 0.5u/1u threshold inverter left its output at
+  0.29 to 1.16 V, so the output inverter reached only 0.72 V on a 1.14 V supply. The tail resistor is now
+  2.5 um long (70 uA at slow_cold, 190 uA at tt) and the threshold inverter 1u/2u. The chain now divides
+  12.12 GHz at slow_cold, a margin of 1.181 (chain bench, schematic cells with DIV1 extracted), at 0.04 to
+  0.06 mA more from vddl. A larger output inverter (1.5u/3u) loaded the threshold inverter and did worse
+  (under 12.5 GHz), and with a 2 um tail resistor ngspice found no operating point for the chain deck at
+  slow_cold.
+- The chain bench's bisection took four halvings between 11 and 35 GHz, 1.5 GHz steps, so at slow_cold it
+  reported the nominal 11.0 GHz (1.071) for a chain that divided 11.25 GHz. It now takes six, 0.375 GHz
+  steps, under the 10 % the margin row holds.
 
 I/Q buffers and phase error
 ---------------------------
@@ -657,3 +670,37 @@ loop bench's four option sets, although the loop bench's transistor runs of the 
 op analysis ignores the deck's .ic lines, which force the phase detector's reset and the TSPC stage's storage
 node. Fix: the operating point is the first point of the transient, which keeps them, as every run of the
 loop bench does. At fast the fourth set (Newton first, 1 Tohm shunts) then converges.
+
+Safe operating area: the bias cell's followers
+----------------------------------------------
+
+Two npn13G2 of the bias cell sit above BVceo with a base node of high DC impedance, held only by the loop
+around them: the vbn follower XQ4 (2.21 V at tt) and the VBE source XQ5 (1.94 V). A diode-connected npn13G2
+in each collector took both under 1.6 V (XQ4 1.37 V, XQ5 1.21 V at tt, 1.50 V and 1.19 V at fast, make soa),
+and the bias bench moved by at most 6 mV on vbn. At slow, though, the whole core's operating point was then
+found with none of the loop bench's four option sets (ngspice named the bias cell's XQ1), so the loop bench
+would have failed there. With the diode in XQ5's collector alone, the same deck converges at slow with the
+first option set, XQ5 stays at 1.21 V (tt and slow) and 1.19 V (fast), and the bias bench prints the figures
+of the cell without diodes at tt, slow, fast and two crossings. Fix kept: the diode under XQ5 only. XQ4 is
+left at its 2.2 V and listed in the datasheet. A collector resistor in place of the diode has not been tried.
+
+Sign-off run time
+-----------------
+
+The sign-off run of f5050e5 took 72 minutes on this machine's 8 cores. Its job log shows where the time goes.
+signoff starts a bench's corners and samples in the order in which the specification's rows first name the
+benches (vco, divider, iq with its 20 samples, model, pump, loop, logic, flow, then the project's own rows),
+eight at a time. The loop bench, the longest at about 21 CPU-minutes a corner, therefore started 18 minutes in
+and ended the spec group 11 minutes after every other job. The fault group came after it and took 26 minutes,
+nearly all of it lpf_resistor_narrow, which reruns the model bench at the three corners on two cores, so two
+rounds of 13 minutes.
+
+Each bench ran its ngspice decks one after another, except the vco bench. Attempt 1 runs the independent
+decks of the two longest benches at once (``sim::start``, ``sim::finish`` and ``sim::run_parallel`` in the
+bench library, four decks at a time unless BENCH_JOBS says otherwise). The loop bench runs its settling chain
+while the whole core's transistor run goes, and the model bench searches the bands of all references together,
+runs the first ramps of all chosen bands at once, and runs the pump, chain, filter and edge runs beside the
+oscillator's impulse run. At tt the loop bench fell from 1,277 s to 841 s of wall time and the model bench from
+809 s to 472 s, with every printed figure, deck and waveform equal to those of the runs one at a time (both
+versions run side by side on the same netlists). The total CPU time is unchanged, so the spec group stays above
+the 32 minutes that 15,500 CPU-seconds take on 8 cores.

@@ -47,11 +47,10 @@ set rowTail1 -37.1
 set rowTail2 -45.0
 set yEmitter -31.2
 set yTail -57.0
-# tail resistor length, as in the schematic
-set rtailLength 2.5
 set yLoad 9.0
-# load finger width, as the DAC replica's finger
-set fw 5.0
+
+# load finger width (fw) and tail resistor length (rtailLength), as the device script drew them
+source $root/build/gds/div2iq_devices.tcl
 
 # Metal4 tracks between the rows
 set loadTracks {out1 4.8 out2 6.0}

@@ -23,3 +23,9 @@ for name, (pcell, params) in devices.items():
     print(name, cell.dbbox())
 
 layout.write(sys.argv[1])
+
+# sizes the Magic script draws around
+sizes = {"fw": devices["div2iq_load"][1]["ws"], "rtailLength": devices["div2iq_rtail"][1]["l"]}
+with open(os.path.splitext(sys.argv[1])[0] + ".tcl", "w") as handle:
+    for name, value in sizes.items():
+        handle.write(f"set {name} {float(value.rstrip('u'))}\n")

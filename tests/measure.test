@@ -125,6 +125,43 @@ test options-3 {no option set converging fails} -setup {
     sim::run_options x {a b} ".options @options@"
 } -cleanup unstub_run -output {*} -match glob -returnCodes error -result {x: no option set found the operating point*}
 
+# background runs on ngspice, with empty header and netlist files
+proc parallel_setup {} {
+    set ::parallel_dir [makeDirectory parallel]
+    close [open [file join $::parallel_dir header.spice] w]
+    close [open [file join $::parallel_dir cells.spice] w]
+    set ::env(SIGNOFF_HEADER) [file join $::parallel_dir header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $::parallel_dir cells.spice]
+    set ::env(SIGNOFF_DIR) $::parallel_dir
+    set ::parallel_runs $sim::runs
+}
+proc parallel_cleanup {} {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_DIR)
+    removeDirectory parallel
+}
+proc divider_deck {volts} {
+    return "v1 a 0 $volts\nr1 a b 1k\nr2 b 0 1k\n.control\nop\necho half = \$&v(b)\n.endc"
+}
+
+test parallel-1 {every deck of a parallel set returns its own log} -setup parallel_setup -body {
+    set decks {}
+    foreach volts {1 2 3 4 5 6} {
+        dict set decks divider_$volts [divider_deck $volts]
+    }
+    set logs [sim::run_parallel $decks]
+    list [lsort [dict keys $logs]] [lmap name [lsort [dict keys $logs]] {sim::value [dict get $logs $name] half}] \
+        [expr {$sim::runs - $::parallel_runs}]
+} -cleanup parallel_cleanup -result {{divider_1 divider_2 divider_3 divider_4 divider_5 divider_6} {0.5 1 1.5 2 2.5 3} 6}
+
+test parallel-2 {a failing deck of a parallel set fails it and names the run} -setup parallel_setup -body {
+    sim::run_parallel [dict create good [divider_deck 1] broken "v1 a 0 1\nxmissing a 0 nosuch\n.control\nop\n.endc"]
+} -cleanup parallel_cleanup -returnCodes error -match glob -result {ngspice run broken failed: *}
+
+test parallel-3 {a background run is collected with its log} -setup parallel_setup -body {
+    set started [sim::start background [divider_deck 8]]
+    sim::value [sim::finish $started] half
+} -cleanup parallel_cleanup -result 4
+
 # crossings
 test crossings-1 {rising crossings of a ramp are interpolated} -body {
     measure::crossings $ramp_t $ramp_v 0.25 rise

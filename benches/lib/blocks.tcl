@@ -129,14 +129,23 @@ proc blocks::fso {code} {
 # oscillator with its coil, bias and DIV1 load; vtune is tied to vmid as the hold switch
 # does, unless a voltage is given
 proc blocks::fvco {band dac {vtune ""}} {
-    set name [format "vco_%d_%s" $band [expr {$vtune eq "" ? "vmid" : [format %.3f $vtune]}]]
-    set wave [file join [sim::workdir] $name.txt]
+    set name [fvco_name $band $vtune]
+    sim::run $name [fvco_deck $band $dac $vtune]
+    return [fvco_reading $name]
+}
+
+proc blocks::fvco_name {band {vtune ""}} {
+    return [format "vco_%d_%s" $band [expr {$vtune eq "" ? "vmid" : [format %.3f $vtune]}]]
+}
+
+proc blocks::fvco_deck {band dac {vtune ""}} {
+    set wave [file join [sim::workdir] [fvco_name $band $vtune].txt]
     if {$vtune eq ""} {
         set tuning "rtune vmid vtune 1k"
     } else {
         set tuning "vtune vtune 0 $vtune"
     }
-    set body [join [list \
+    return [join [list \
         ".include [file join [pwd] spice coil.sp]" \
         "vcc vcc 0 {vdd}" \
         "ven en 0 {vdd}" \
@@ -156,8 +165,11 @@ proc blocks::fvco {band dac {vtune ""}} {
         "tran 1.25p 4n 0 1.25p" \
         "wrdata $wave v(inp)-v(inn)" \
         ".endc"] \n]
-    sim::run $name $body
-    lassign [sim::wrdata $wave 1] times values
+}
+
+# frequency of a finished fvco deck
+proc blocks::fvco_reading {name} {
+    lassign [sim::wrdata [file join [sim::workdir] $name.txt] 1] times values
     lassign [after_time $times $values 2e-9] times values
     return [measure::frequency $times $values 0.0]
 }

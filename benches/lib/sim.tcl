@@ -70,30 +70,98 @@ proc sim::deck {name body} {
 
 # write NAME.sp in the work folder and run it
 proc sim::run {name body} {
-    variable cpu
-    variable runs
     set dir [workdir]
     set deck [deck $name $body]
 
-    set before [clock milliseconds]
     set status [catch {exec /usr/bin/time -f "cpu_seconds %U %S" ngspice -b $deck 2>@1} log]
     set log [string map {"\r" ""} $log]
     set handle [open [file join $dir $name.log] w]
     puts -nonewline $handle $log
     close $handle
+    return [checked $name $log]
+}
 
-    if {[regexp -line {^cpu_seconds ([0-9.]+) ([0-9.]+)$} $log -> user system]} {
+# account a finished run's CPU time and raise its failure, if any
+proc sim::checked {name log} {
+    variable cpu
+    variable runs
+    set finished [regexp -line {^cpu_seconds ([0-9.]+) ([0-9.]+)$} $log -> user system]
+    if {$finished} {
         set cpu [expr {$cpu + $user + $system}]
     }
     incr runs
     set failure [failure $log]
     if {$failure ne ""} {
-        error "ngspice run $name failed: $failure (see $dir/$name.log)"
+        error "ngspice run $name failed: $failure (see [workdir]/$name.log)"
     }
-    if {$status && ![regexp -line {^cpu_seconds} $log]} {
-        error "ngspice run $name did not finish (see $dir/$name.log)"
+    if {!$finished} {
+        error "ngspice run $name did not finish (see [workdir]/$name.log)"
     }
     return $log
+}
+
+# write NAME.sp and start it in the background; sim::finish waits for the returned run
+proc sim::start {name body} {
+    set deck [deck $name $body]
+    set path [file join [workdir] $name.log]
+    set pid [exec /usr/bin/time -f "cpu_seconds %U %S" ngspice -b $deck >& $path &]
+    return [list $name $pid $path]
+}
+
+# a finished child stays a zombie until reaped, which Tcl does only on its next exec
+proc sim::running {started} {
+    set pid [lindex $started 1]
+    if {[catch {open /proc/$pid/stat} handle]} {
+        return 0
+    }
+    set stat [read $handle]
+    close $handle
+    if {[regexp {\) Z } $stat]} {
+        catch {exec kill -0 $pid}
+        return 0
+    }
+    return 1
+}
+
+proc sim::finish {started} {
+    lassign $started name pid path
+    while {[running $started]} {
+        after 200
+    }
+    set handle [open $path]
+    set log [string map {"\r" ""} [read $handle]]
+    close $handle
+    return [checked $name $log]
+}
+
+# independent decks, a dict of name and body, at most BENCH_JOBS (4) at a time; returns the logs
+proc sim::run_parallel {decks} {
+    set jobs [env_or BENCH_JOBS 4]
+    set queue [dict keys $decks]
+    set running {}
+    set logs {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $jobs} {
+            set queue [lassign $queue name]
+            lappend running [start $name [dict get $decks $name]]
+        }
+        after 200
+        set still {}
+        foreach started $running {
+            if {[running $started]} {
+                lappend still $started
+            } elseif {[catch {finish $started} log]} {
+                foreach other $running {
+                    catch {exec kill [lindex $other 1]}
+                }
+                error $log
+            } else {
+                dict set logs [lindex $started 0] $log
+            }
+        }
+        set running $still
+    }
+    return $logs
 }
 
 # Run a deck whose ".options @options@" line takes each option set in turn, until one finds the

@@ -1,8 +1,5 @@
-# Safe operating area: the terminal voltages of every npn13G2 and every MOS of a run against the
-# limits that the kit's model cards carry (vbe_max, vbc_max, vce_max on the HBTs; VGS_MAX, VGD_MAX,
-# VGB_MAX, VDS_MAX, VDB_MAX, VSB_MAX on the PSP cards). The voltages come from the converged
-# solution, written for every node, and the devices and their nodes from ngspice's expanded
-# listing, so a Newton iterate never counts (the models' own messages print those too).
+# voltages come from the converged solution and the devices' nodes from ngspice's expanded
+# listing, because the models' own limit messages also fire on Newton iterates
 namespace eval soa {
     variable quantities {
         mos {vgs {g s} vgd {g d} vgb {g b} vds {d s} vdb {d b} vsb {s b}}
