@@ -19,6 +19,14 @@ signoff/pll.toml`` and ``signoff run signoff/div2iq.toml``, whole), the last com
 bench, model or the logic's flow. Its table equals, row for row, that of the ``.ci/run`` of commit eb5d03e,
 which drew DIV1 into every bench, except for the flow's three rows, which that commit did not yet measure.
 
+The circuits changed once after that run: the converter's tail and threshold inverter (for the chain's top
+input at slow_cold) and a diode under the bias cell's XQ5 (commit ce7173e). ``.ci/run`` on a clean clone of
+ce7173e gave the README's table. Against the sign-off run it moved the chain margin at slow from 2.023 to 2.187,
+the model rows by under 0.3 % (bandwidth 3.618 to 5.554 MHz over the corners, phase margin 53.44 deg and jitter 0.340 ps at
+slow), the loop's lock figure at slow from 22.07 to 22.12 ps and its model error from 18.58 to 18.77 %, and the
+power from 106.05 to 106.10 mW. The I/Q error under mismatch came from a new draw (see "Divider and I/Q"). The
+figures elsewhere in this datasheet are those of the sign-off run unless a section names ce7173e.
+
 Loop
 ----
 
@@ -357,7 +365,10 @@ Under mismatch (the iq bench, 20 fixed-seed samples at tt, with the oscillator d
 and then running near 16 GHz) the trim reaches its tolerance in every sample, at codes 25 to 45. The I/Q phase
 error is 0.06 to 4.72 deg; five samples are over the 2 deg row (sample 20 at 4.72, sample 4 at 3.25, sample 5
 at 3.18, sample 16 at 2.95, sample 15 at 2.65 deg), so iq_mismatch stands open in ``signoff/pending`` with its
-recorded attempts. On the schematic with estimated wire loads the worst was 2.70 deg with three over. The
+recorded attempts. The sign-off run of ce7173e, whose bias cell has one device more, drew different
+mismatch at the same seeds (every sampled row moved, the vtwin thresholds too, while no device of DIV1, its
+DAC or the I/Q buffers changed): there the worst is 2.04 deg (sample 9) and one sample is over, so the row is
+still missed. On the schematic with estimated wire loads the worst was 2.70 deg with three over. The
 output wiring of the drawn block raised it; the larger tail current and wider loads that the top code needed
 lowered it again on the three worst samples (``signoff/pending`` gives the runs). The contribution table of
 DIV1's matched units is in ``doc/design_notes.rst``; it was made on the schematic.
@@ -662,9 +673,9 @@ converged with the first option set at both).
      - 0.146
    * - feedback chain: highest input divided, over half of fso at code 63 (rerun, see below)
      - 12.12 GHz, 1.181
-     - 33.88 GHz, 2.78
+     - 34.62 GHz, 2.85
      - 30.88 GHz, 2.95
-     - 21.88 GHz, 2.03
+     - 22.25 GHz, 2.06
    * - reference spur (dBc)
      - -67.1
      - -60.9
@@ -715,12 +726,13 @@ The first run missed one row. At slow_cold the chain bench reported 11.0 GHz, th
 bisection in 1.5 GHz steps, a margin of 1.071 against the chain_margin row's 1.1. The converter was the limit
 there ("Feedback chain" in the design notes). Its tail resistor and threshold inverter were changed, the bias
 cell's XQ5 got a collector diode (see "Safe operating area"), and the chain bench now bisects in 0.375 GHz
-steps. The chain, pump and bias benches were then rerun at the four crossings on those circuits
-(``make -k build/crossings/BENCH.CROSSING.log``, 12 runs). The chain row of the table is from that rerun; the
-pump's figures moved by under 1 % (spur within 0.03 dB, pump current within 1 uA, charge per lead within 2 uA)
-and the tail bias line fell by at most 6 mV (unit tail current 2 % lower). Every row of the specification that these benches print is met at the four
-crossings. The other rows of the table were not rerun on the changed converter and bias cell. The oscillator's smallest swing falls to 570 and 595 mVpp at the
-two cold crossings (780 to 861 mVpp at the sign-off corners); no row holds it, and DIV1 still divides and trims
+steps. The chain and pump benches were then rerun at the four crossings on the circuits of commit ce7173e
+(``make -k build/crossings/BENCH.CROSSING.log``, 8 runs), and the bias bench at slow_cold and fast_hot_low.
+The chain row of the table is from that rerun. The pump's figures moved by under 1 % (spur within 0.05 dB,
+pump current within 1 uA, charge per lead within 2 uA), and the bias bench printed the same figures as before.
+Every row of the specification that these benches print is met at the four crossings. The other rows of the
+table were not rerun on the changed converter and bias cell. The oscillator's smallest swing falls to 570 and
+595 mVpp at the two cold crossings (780 to 861 mVpp at the sign-off corners); no row holds it, and DIV1 still divides and trims
 there with the I/Q error under 0.13 deg.
 
 Layout
@@ -877,11 +889,11 @@ expanded listing gives each device's nodes, so the figures are terminal voltages
 Each npn13G2 is held to the limits of the kit's model card (vbe_max 1.6 V, vbc_max 5.1 V, vce_max 1.6 V), and
 each MOS to the limits on its PSP card (sg13_hv: VGS, VGD, VGB and VDS 3.0 V, VDB and VSB 1.6 V; sg13_lv:
 1.6 V each). Not run: the DAC's end codes, vtune at the window ends, the muted oscillator and the benches'
-own decks; the figures below hold for the locked state only. Runs: ``make soa`` at tt, slow and fast on commit
-f5050e5 (schematic cells, DIV1 extracted); each writes ``soa_op.csv`` and ``soa_tran.csv`` with every device,
+own decks; the figures below hold for the locked state only. Runs: ``make soa`` at tt, slow and fast on the
+circuits of commit ce7173e (schematic cells, DIV1 extracted); each writes ``soa_op.csv`` and ``soa_tran.csv`` with every device,
 quantity, worst value and limit.
 
-.. list-table:: Worst terminal voltages in the whole core (make soa, commit f5050e5)
+.. list-table:: Worst terminal voltages in the whole core (make soa, circuits of ce7173e)
    :header-rows: 1
 
    * - Quantity
@@ -892,10 +904,10 @@ quantity, worst value and limit.
      - Devices over the limit, 3 ns (tt / slow / fast)
    * - npn13G2 Vce
      - 1.6 (vce_max)
-     - 2.205 / 2.507
+     - 2.205 / 2.508
      - 2.028 / 2.345
      - 2.381 / 2.661
-     - 23 / 20 / 48
+     - 22 / 19 / 47
    * - npn13G2 Vbc
      - 5.1 (vbc_max)
      - 1.369 / 1.694
@@ -912,13 +924,13 @@ quantity, worst value and limit.
      - 3.0 (card)
      - 3.300 / 3.498
      - 3.135 / 3.369
-     - 3.465 / 3.633
+     - 3.465 / 3.634
      - 205 / 206 / 203
    * - sg13_hv drain to source
      - 3.0 (card)
      - 3.300 / 3.355
      - 3.135 / 3.204
-     - 3.465 / 3.517
+     - 3.465 / 3.516
      - 91 / 88 / 91
    * - sg13_hv drain or source to bulk
      - 1.6 (card)
@@ -935,7 +947,7 @@ quantity, worst value and limit.
 
 Each excess, with its reason:
 
-- npn13G2 Vce above 1.6 V (23 devices at tt, 20 at slow, 48 at fast): the kit's vce_max is BVceo, the open-base breakdown
+- npn13G2 Vce above 1.6 V (22 devices at tt, 19 at slow, 47 at fast): the kit's vce_max is BVceo, the open-base breakdown
   (1.4 to 1.6 V in the SG13G2 process specification, section on npn13G2), while BVcbo is 3.8 to 4.8 V. Every
   one has its base driven from a low impedance, so its collector may go past BVceo towards BVcbo as in any
   3.3 V CML (figures at tt over the 3 ns; at fast up to 0.2 V more, 2.66 V at most): the current sinks under the oscillator's followers (vco XQ6, XQ7, up to 2.51 V at tt while the tank
@@ -945,12 +957,12 @@ Each excess, with its reason:
   regulates; the converter's second followers (c2c XQ3, XQ4, 1.93 V) with bases on the first followers'
   emitters; the bias cell's XQ2 and XQ11 (1.66 and 1.65 V) with bases on the diodes XQ1 and XQ9; the
   oscillator's core pair (XQ1, XQ2, 1.85 V at the peaks of the swing) with bases driven from the opposite tank
-  through 84 fF of MIM (about 120 ohm at 16 GHz) and biased through about 4 kohm of rppd. Two have a base node
-  of high DC impedance, held only by the loop around
-  them: the bias cell's follower XQ4 (2.21 V at tt; base on ncr, which XQ3's collector and the 3.75 pF
-  capacitor set; 2.39 V at fast) and XQ5 (1.94 V; base on nx, 82.5 um of rppd to ground and the source of MN3). Neither has
-  been mended; a diode-connected device or a resistor in each collector would take about 0.6 V off, and is
-  the mend to make when the bias cell is next changed. No npn13G2 comes within a factor of two of BVcbo.
+  through 84 fF of MIM (about 120 ohm at 16 GHz) and biased through about 4 kohm of rppd. One has a base node of high DC impedance, held only by the loop around it:
+  the bias cell's follower XQ4 (2.21 V at tt, 2.39 V at fast; base on ncr, which XQ3's collector and the
+  3.75 pF capacitor set). A diode in its collector took it to 1.37 V, but the whole core's operating point was
+  then not found at slow ("Safe operating area: the bias cell's followers" in the design notes), so it is
+  listed and not mended. The bias cell's XQ5, whose base nx is held the same way, has a diode in its
+  collector and stays at 1.21 V or less. No npn13G2 comes within a factor of two of BVcbo.
 - sg13_hv above the card's 3.0 V and 1.6 V: the card's limits sit below the 3.3 V supply for which the kit
   makes its thick-oxide devices (SG13G2 process specification, introduction), so every sg13_hv device that
   sees the whole supply, the level shifters, the enable and mute inverters and the pump's switches among them,
@@ -1027,6 +1039,8 @@ reruns took 2,335 (lpf_resistor_narrow reruns the model bench at three corners, 
 ``signoff/div2iq.toml`` 435, so the whole run comes to about 306 CPU-minutes, over the 240 that the project
 holds it to: every bench that carries DIV1 simulates its extracted netlist, with 328 capacitors, which made
 the vco, divider, iq, model and loop benches each a fifth to a half slower than on the schematic. On this
-machine's 8 cores ``.ci/run`` took 72 minutes of wall time, against the 30-minute aim of the specification;
-``signoff/pending`` lists both (ci_time).
+machine's 8 cores ``.ci/run`` took 72 minutes of wall time, against the 30-minute aim of the specification.
+The run of ce7173e, in which the loop and model benches run their independent decks at once, took 57 minutes
+(spec group 37, faults 17.5) for about 307 CPU-minutes of ngspice benches, fault reruns and the div1 bench;
+``signoff/pending`` lists both aims (ci_time), and "Sign-off run time" in the design notes gives the analysis.
 

@@ -702,5 +702,7 @@ while the whole core's transistor run goes, and the model bench searches the ban
 runs the first ramps of all chosen bands at once, and runs the pump, chain, filter and edge runs beside the
 oscillator's impulse run. At tt the loop bench fell from 1,277 s to 841 s of wall time and the model bench from
 809 s to 472 s, with every printed figure, deck and waveform equal to those of the runs one at a time (both
-versions run side by side on the same netlists). The total CPU time is unchanged, so the spec group stays above
-the 32 minutes that 15,500 CPU-seconds take on 8 cores.
+versions run side by side on the same netlists). In the sign-off run of ce7173e, which carried this change, the spec group took 37 minutes
+(43 before) and the fault group 17.5 minutes (26 before), and ``.ci/run`` took 57 minutes in all. The total
+CPU time is unchanged, so the spec group cannot end before the 32 minutes that its 15,200 CPU-seconds take on
+8 cores, and the aim of 30 minutes needs less simulation, not more overlap.

@@ -171,7 +171,7 @@ two-run method entered as RL-12.
        measurement.
      - iq bench; row iq_mismatch
      - exists; iq_mismatch open after three attempts (2.70 deg worst on the schematic, 4.72 deg with DIV1
-       extracted)
+       extracted, 2.04 deg with one sample over on the new draw of the ce7173e run)
    * - RL-3
      - Two samples stay over 2 deg at the real drive, a skew of the latches. The kit draws one mismatch factor
        for each npn13G2 instance whatever its Nx.
@@ -181,7 +181,7 @@ two-run method entered as RL-12.
      - contribution table in the design notes; row iq_mismatch on the extracted DIV1; row iq_layout of the
        drawn divider's configuration
      - exists; iq_layout met at three corners (0.10 to 0.15 deg, sign-off run of f5050e5); iq_mismatch open
-       (4.72 deg worst, extracted)
+       (4.72 deg worst, extracted; 2.04 deg on the new draw of the ce7173e run)
    * - RL-4
      - The divider plots predated the release.
      - minor
@@ -229,7 +229,8 @@ two-run method entered as RL-12.
      - serious against the aim
      - Each bench prints its CPU, and the datasheet records it. The whole run is held at 240 CPU-minutes.
      - CPU table of the datasheet; wall time of ``.ci/run``
-     - exists; not met: about 306 CPU-minutes and 72 minutes of wall time (ci_time in the pending list)
+     - exists; not met: 72 minutes of wall time at f5050e5, 57 minutes at ce7173e after attempt 1 of 3 (the
+       loop and model benches' independent decks at once), about 307 CPU-minutes (ci_time in the pending list)
    * - RL-11
      - The ten-cycle transistor run did not start in lock. vtune fell 0.2 V at tt and 0.6 V at fast before the
        first measured cycle, so the correction measured the recovery from that dip.

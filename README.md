@@ -26,8 +26,8 @@ its timing at the slow and fast corners, its routing, area and power.
 ## Results
 
 The table below is `build/signoff/pll/spec/table.md` of the sign-off run (`signoff run signoff/pll.toml`)
-that `.ci/run` made on a clean clone of commit f5050e5, the last commit that changed a circuit, bench, model or the
-logic's flow; the commits after it change only documentation and `signoff/pending`'s own rows. In every bench
+that `.ci/run` made on a clean clone of commit ce7173e, the last commit that changed a circuit, bench, model or the
+logic's flow; the commits after it change only documentation and `signoff/pending`. In every bench
 that uses DIV1, DIV1 is the netlist extracted from its drawn layout (capacitance only) and every other cell is
 its schematic, which is why signoff's status column says "on the schematic". The bandwidth, phase margin,
 jitter, lock window and lock time rows come from the phase-domain model with parameters from block simulations
@@ -44,25 +44,25 @@ specification, the I/Q error under mismatch, is missed after three recorded atte
 | lowest input frequency divided at the trimmed code | at most 13 | 8.141 | GHz | slow | 6 | 8.141 | met on the schematic |
 | highest input frequency divided at the trimmed code | at least 19 | 21.447 | GHz | slow | 21.447 | 30.748 | met on the schematic |
 | highest input frequency divided, stretch | at least 21 | 21.447 | GHz | slow | 21.447 | 30.748 | met on the schematic (stretch) |
-| I/Q phase error at 8 GHz under mismatch | at most 2 | 4.7154 | deg | tt sample 20 | 0.0634 | 4.7154 | missed on the schematic |
+| I/Q phase error at 8 GHz under mismatch | at most 2 | 2.0376 | deg | tt sample 9 | 0.0544 | 2.0376 | missed on the schematic |
 | I/Q phase error at 8 GHz at every corner | at most 2 | 0.1695 | deg | slow | 0.0994 | 0.1695 | met on the schematic |
-| smallest loop bandwidth over the bands in use | at least 2.5 | 3.6154 | MHz | fast | 3.6154 | 4.6929 | met on the schematic |
-| largest loop bandwidth over the bands in use | at most 6 | 5.5397 | MHz | slow | 4.3292 | 5.5397 | met on the schematic |
-| smallest phase margin over the bands in use | at least 50 | 53.446 | deg | slow | 53.446 | 58.649 | met on the schematic |
-| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 | 0.3411 | ps | slow | 0.24404 | 0.3411 | met on the schematic |
-| random jitter at the I/Q output, stretch | at most 1 | 0.3411 | ps | slow | 0.24404 | 0.3411 | met on the schematic (stretch) |
+| smallest loop bandwidth over the bands in use | at least 2.5 | 3.6184 | MHz | fast | 3.6184 | 4.7057 | met on the schematic |
+| largest loop bandwidth over the bands in use | at most 6 | 5.5544 | MHz | slow | 4.3329 | 5.5544 | met on the schematic |
+| smallest phase margin over the bands in use | at least 50 | 53.442 | deg | slow | 53.442 | 58.667 | met on the schematic |
+| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 | 0.34015 | ps | slow | 0.24375 | 0.34015 | met on the schematic |
+| random jitter at the I/Q output, stretch | at most 1 | 0.34015 | ps | slow | 0.24375 | 0.34015 | met on the schematic (stretch) |
 | distance of every lock point from the ends of the tuning window, over the reference range | at least 0.1 | 0.6511 | V | slow | 0.6511 | 0.8338 | met on the schematic |
-| enable to lock flag, both calibrations included | at most 20 | 15.242 | us | tt | 15.198 | 15.242 | met on the schematic |
-| reference spur at the I/Q output | at most -45 | -62.87 | dBc | slow | -64.75 | -62.87 | met on the schematic |
-| largest phase error over the last 20 reference cycles, typical | at most 50 | 10.118 | ps | tt | 10.118 | 10.118 | met on the schematic |
+| enable to lock flag, both calibrations included | at most 20 | 15.24 | us | tt | 15.198 | 15.24 | met on the schematic |
+| reference spur at the I/Q output | at most -45 | -62.86 | dBc | slow | -64.75 | -62.86 | met on the schematic |
+| largest phase error over the last 20 reference cycles, typical | at most 50 | 10.089 | ps | tt | 10.089 | 10.089 | met on the schematic |
 | peak-to-peak phase error over the last 20 reference cycles, typical | at most 5 | 2.388 | ps | tt | 2.388 | 2.388 | met on the schematic |
-| largest phase error over the last 20 reference cycles | at most 50 | 22.07 | ps | slow | 10.118 | 22.07 | met on the schematic |
-| peak-to-peak phase error over the last 20 reference cycles | at most 5 | 2.952 | ps | slow | 1.742 | 2.952 | met on the schematic |
+| largest phase error over the last 20 reference cycles | at most 50 | 22.12 | ps | slow | 10.089 | 22.12 | met on the schematic |
+| peak-to-peak phase error over the last 20 reference cycles | at most 5 | 2.945 | ps | slow | 1.739 | 2.945 | met on the schematic |
 | fewest oscillator cycles in a feedback cycle over ten reference cycles on transistors | at least 32 | 32 |  | tt | 32 | 32 | met on the schematic |
 | most oscillator cycles in a feedback cycle over ten reference cycles on transistors | at most 32 | 32 |  | tt | 32 | 32 | met on the schematic |
-| rise of vtune over the first three of ten reference cycles on transistors, reference 100 ps ahead | at least 1 | 47.52 | mV | tt | 47.52 | 73.01 | met on the schematic |
-| largest model error on the phase step, share of the step | at most 20 | 18.58 | % | slow | 5.72 | 18.58 | met on the schematic |
-| power from both supplies | at most 120 | 106.05 | mW | tt | 106.05 | 106.05 | met on the schematic |
+| rise of vtune over the first three of ten reference cycles on transistors, reference 100 ps ahead | at least 1 | 47.39 | mV | tt | 47.39 | 73.46 | met on the schematic |
+| largest model error on the phase step, share of the step | at most 20 | 18.77 | % | slow | 5.88 | 18.77 | met on the schematic |
+| power from both supplies | at most 120 | 106.1 | mW | tt | 106.1 | 106.1 | met on the schematic |
 | failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.9043 | ns | tt | 0.9043 | 0.9043 | met |
@@ -72,7 +72,7 @@ specification, the I/Q error under mismatch, is missed after three recorded atte
 | smallest oscillator gain at vmid over the bands the search can select, 25 % under the 300 MHz/V plan | at least 225 | 299.5 | MHz/V | slow | 299.5 | 306.2 | met on the schematic |
 | largest oscillator gain at vmid over the bands the search can select, 35 % over the 300 MHz/V plan | at most 405 | 368.5 | MHz/V | slow | 351 | 368.5 | met on the schematic |
 | feedback chain divides by 16 at 11 GHz, the fastest DIV2 input of the trim | at least 0.995, at most 1.005 | 1 |  | slow | 1 | 1 | met on the schematic |
-| highest input the feedback chain divides, over half of DIV1's fso at code 63, the fastest the trim drives it; 10 % held for mismatch | at least 1.1 | 2.023 |  | slow | 2.023 | 2.382 | met on the schematic |
+| highest input the feedback chain divides, over half of DIV1's fso at code 63, the fastest the trim drives it; 10 % held for mismatch | at least 1.1 | 2.187 |  | slow | 2.187 | 2.382 | met on the schematic |
 | phase offset under which the pump's charge gain falls below half | at most 2 | 0 | ps | tt | 0 | 0 | met on the schematic |
 | smaller of the UP and DN currents at vtune 0.6 V and vcc - 0.6 V, as a share of the current at vmid | at least 0.9 | 0.9827 |  | slow | 0.9827 | 0.9847 | met on the schematic |
 | late set while the PFD runs at the 41 ps static offset, either sign (1 if set) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -84,13 +84,13 @@ specification, the I/Q error under mismatch, is missed after three recorded atte
 | lock window supply current at 500 MHz with the phase error rising | at most 200 | 95.2 | uA | fast | 78.6 | 95.2 | met on the schematic |
 | vtune at which low switches, 0.6 V within 50 mV | at least 0.55, at most 0.65 | 0.5685 | V | slow | 0.5685 | 0.6286 | met on the schematic |
 | vcc less the vtune at which high switches, 0.6 V within 50 mV | at least 0.55, at most 0.65 | 0.6306 | V | fast | 0.5704 | 0.6306 | met on the schematic |
-| low threshold under mismatch | at least 0.55, at most 0.65 | 0.5614 | V | slow sample 1 | 0.5614 | 0.6312 | met on the schematic |
-| high threshold under mismatch, as vcc less the threshold | at least 0.55, at most 0.65 | 0.6378 | V | fast sample 5 | 0.5645 | 0.6378 | met on the schematic |
+| low threshold under mismatch | at least 0.55, at most 0.65 | 0.5602 | V | slow sample 3 | 0.5602 | 0.6355 | met on the schematic |
+| high threshold under mismatch, as vcc less the threshold | at least 0.55, at most 0.65 | 0.6388 | V | fast sample 1 | 0.5638 | 0.6388 | met on the schematic |
 | tuning window comparator current from vcc and vddl | at most 100 | 41.84 | uA | fast | 30.89 | 41.84 | met on the schematic |
 | divider trim of the iq bench reaches its tolerance in every mismatch sample (1 reached, 0 not) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
 | fso at code 63; the slowest of 19 mismatch samples at tt runs at 0.905 of the nominal fso, so 16 GHz needs 17.7 GHz nominal, and two codes to spare at 1.2 % a code near the top at slow give 18.2 GHz | at least 18.2 | 18.286 | GHz | slow | 18.286 | 18.286 | met on the schematic |
 | fso at code 0; the fastest of 19 mismatch samples at tt runs at 1.16 of the nominal fso, so 16 GHz needs 13.8 GHz nominal, and two codes to spare at 2.1 % a code near the bottom at fast give 13.2 GHz | at most 13.2 | 11.997 | GHz | fast | 11.997 | 11.997 | met on the schematic |
-| measured rise of vtune over the first three of ten reference cycles on transistors, over the rise that three charges of Icp times each cycle's measured lead give on the filter's R, C1 and C2, read 0.3 ns before the first and fourth reference edges; Icp and the filter come from the loop bench's own runs at the lock point | at least 0.5, at most 2 | 1.814 |  | slow | 0.925 | 1.814 | met on the schematic |
+| measured rise of vtune over the first three of ten reference cycles on transistors, over the rise that three charges of Icp times each cycle's measured lead give on the filter's R, C1 and C2, read 0.3 ns before the first and fourth reference edges; Icp and the filter come from the loop bench's own runs at the lock point | at least 0.5, at most 2 | 1.82 |  | slow | 0.929 | 1.82 | met on the schematic |
 
 The drawn divider's own configuration, `signoff/div2iq.toml`, holds one row, the I/Q phase error at 8 GHz of
 DIV1 alone with no mismatch (at most 0.5 deg), which its div1 bench meets on the extracted block at 0.10 to
