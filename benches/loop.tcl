@@ -365,9 +365,8 @@ if {$full} {
     # this deck needs no fallback.
     set transistor [sim::start $name [string map [list @options@ $core_options] [{*}$command]]]
     if {[catch settle_runs settle_start]} {
-        # kill ngspice itself; killing only the time process above it would leave it running
         set info $::errorInfo
-        catch {exec pkill -P [lindex $transistor 1]}
+        sim::stop $transistor
         error $settle_start $info
     }
     set log [sim::finish $transistor]

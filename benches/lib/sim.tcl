@@ -123,6 +123,13 @@ proc sim::running {started} {
     return 1
 }
 
+# ngspice runs under /usr/bin/time, so its child is stopped first; stopping time alone leaves it running
+proc sim::stop {started} {
+    set pid [lindex $started 1]
+    catch {exec pkill -P $pid}
+    catch {exec kill $pid}
+}
+
 proc sim::finish {started} {
     lassign $started name pid path
     while {[running $started]} {
@@ -152,7 +159,7 @@ proc sim::run_parallel {decks} {
                 lappend still $started
             } elseif {[catch {finish $started} log]} {
                 foreach other $running {
-                    catch {exec kill [lindex $other 1]}
+                    stop $other
                 }
                 error $log
             } else {
