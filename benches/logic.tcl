@@ -1,4 +1,5 @@
 set root [pwd]
+source [file join $root benches lib search.tcl]
 set rtl {}
 foreach name {pll_ctrl_pkg regs sequencer freqcount lockdet refwatch pll_ctrl} {
     lappend rtl [file join $root rtl $name.sv]
@@ -41,13 +42,38 @@ set bench_dir [file join $dir bench]
 file delete -force $bench_dir
 step "the Verilator build" verilator --cc --exe --build -j 2 -Wall -Wno-UNUSEDPARAM --top-module pll_ctrl \
     -Mdir $bench_dir {*}$rtl [file join $root tb logic_tb.cpp] -o Vpll_ctrl -CFLAGS -std=c++17
-set output [step "the logic bench" [file join $bench_dir Vpll_ctrl] [file join $root tb tables]]
+set output [step "the logic bench" [file join $bench_dir Vpll_ctrl] [file join $root tb tables] \
+    [file join $root tests cases trim_sample7.txt]]
 foreach line [split $output \n] {
     if {[string match "# *" $line]} {
         puts $line
     }
 }
 set failures [figure $output failures "the logic bench"]
+
+# every search the logic finished, against the search procedure on the counts it read
+set searches 0
+set differences 0
+foreach line [split $output \n] {
+    if {![string match "search *" $line]} continue
+    if {[catch {lassign $line - name kind ok code count step final readings}] || [llength $line] != 9
+            || [catch {search::check_logic $kind $ok $code $count $step $final $readings} difference]} {
+        puts stderr "logic bench: unreadable search line '$line'"
+        exit 1
+    }
+    incr searches
+    if {$difference ne ""} {
+        puts "# FAIL $name: $difference"
+        incr differences
+    }
+}
+set printed [figure $output searches "the logic bench"]
+if {$searches != $printed || $searches == 0} {
+    puts stderr "logic bench: read $searches search lines of the $printed printed"
+    exit 1
+}
+puts "# search procedure on the logic's own counts: $searches searches, $differences differ"
+incr failures $differences
 
 # unknown outputs after reset
 set reset_dir [file join $dir reset]

@@ -2,10 +2,11 @@ Control logic
 =============
 
 The control logic ``pll_ctrl`` is synthesisable SystemVerilog in ``rtl/``. It runs on clk, the reference
-divided by four (125 MHz at a 500 MHz reference), and counts cnt_clk, the feedback chain's 1 GHz output
-divided by four. The reset rst_n is asserted asynchronously and released through two flip-flops in each clock
-domain. Every asynchronous input (en, late, low, high) passes through a two-flop synchroniser before it is
-used.
+divided by four (125 MHz at a 500 MHz reference), and counts cnt_clk, the feedback divider's output fb divided
+by four by two TSPC stages in the core. cnt_clk therefore runs at fvco / 128 (125 MHz in lock), and at
+fso / 128 while the oscillator is muted and DIV1 free-runs. The reset rst_n is asserted asynchronously and
+released through two flip-flops in each clock domain. Every asynchronous input (en, late, low, high) passes
+through a two-flop synchroniser before it is used.
 
 Ports
 -----
@@ -159,6 +160,12 @@ the target over the final window (the lower neighbour after a count above the wi
 count below it) and keeps the code whose count lies nearer the window, the first code on a tie. The kept
 code's own count is held to the tolerance.
 
+A window in which cnt_clk gives no edge reads as a count of 0. This happens at a DAC code where DIV1 stops
+(mismatch sample 7 at tt stops at codes 0, 3 and 4), or when the oscillator or the chain is dead. A count of
+0 is too slow, so the search keeps the bit and carries on, as the search procedure of the benches does with a
+stopped divider. Only the kept code's count decides a failure. A kept count of 0 fails with code 2 (trim) or 4
+(band search), and any other count off by more than the tolerance with code 1 or 3.
+
 .. list-table::
    :header-rows: 1
 
@@ -194,8 +201,11 @@ is never mistaken for the new one. The count is stable for at least two cycles o
 sequencer starts a window only when the counter is idle, so a window cut short by en or a recalibration runs
 out first and its count is dropped.
 
-Every window has a timeout of W + 64 cycles of clk from its start. A cnt_clk that never runs or stops during a
-window therefore ends the search with a timeout code.
+Every window has a timeout of W + 64 cycles of clk from its start, counted in clk, so that a stopped cnt_clk
+cannot hang the handshake. A window that times out returns a count of 0 to the sequencer. A completed count is
+never 0, because the counter loads 1 at the first edge inside the gate. A timed-out window ends about 60 cycles
+of clk (0.5 us) later than a completed one, which a search that steps onto a stopped code adds to the lock
+time.
 
 Lock detection
 --------------
@@ -218,6 +228,11 @@ cnt_clk. It synchronises a heartbeat of clk / 8 (slow enough that a cnt_clk near
 into silence) and marks the reference as stopped after 64 cycles of cnt_clk without a heartbeat edge. The lock
 output is the sequencer's lock flag gated by this mark. The mark is held until four heartbeat edges have been
 seen, so that the clk domain records the loss when the reference returns.
+
+Register reads see only clk-domain flip-flops. STATUS bit 0 is the sequencer's lock flag gated by the mark
+after its two-flop synchroniser into clk, the same copy that ``lockdet`` uses. With the reference stopped no
+read can be made, and for up to two cycles of clk after it returns, before the mark has crossed, STATUS bit 0
+can still show the old lock while the lock port is already low.
 
 Registers
 ---------
@@ -303,11 +318,11 @@ deasserted.
    * - 1
      - trimmed count off by more than 8
    * - 2
-     - a trim window timed out
+     - the trim kept a code that counted 0 (DIV1 or the chain stopped)
    * - 3
      - band count off by more than 4
    * - 4
-     - a band window timed out
+     - the band search kept a band that counted 0 (the oscillator or the chain stopped)
    * - 5
      - no lock within 1024 cycles of closing the loop
 
@@ -322,49 +337,75 @@ The model feeds cnt_clk at fso / 128 while mute is asserted and at the oscillato
 with clk at a quarter of the reference and the two edges unrelated in phase. fso comes from the divider bench's
 curves and the oscillator from the vco bench's tuning points of each corner, both interpolated linearly. Once
 the loop is closed, a per-cycle loop model (260 uA pump, 9 kohm, 17.7 pF and 1.1 pF filter, N = 32) moves
-vtune, and late, low and high follow the phase error and vtune. ``make tables`` runs the vco bench at tt, slow
-and fast and the divider bench's curves, and ``tb/tables/generate.tcl`` writes ``tb/tables/CORNER.txt`` from them. The
-lockwin and vtwin cells have no bench yet, so the tables carry a phase window of 250 ps and thresholds of 0.6 V
-and vcc - 0.6 V. Once those benches exist the generator runs them and reads their figures, and fails if it
-cannot.
+vtune, and late, low and high follow the phase error and vtune. ``make tables`` runs the divider bench's
+curves, and the vco, lockwin and vtwin benches at tt, slow and fast, and ``tb/tables/generate.tcl`` writes
+``tb/tables/CORNER.txt`` from them. The phase error that sets late comes from the lockwin bench and the vtune
+thresholds from the vtwin bench. The committed tables were made at commit eb5d03e, with DIV1 extracted from
+its layout.
 
-.. list-table:: Logic bench, ``signoff sim signoff/pll.toml logic`` on tables from the schematic benches
+The bench records every window that the sequencer starts (the code, the window length and the count that the
+logic read) through public signals of ``pll_ctrl``, and prints each finished search with the code it kept,
+that code's count and its verdict. ``benches/logic.tcl`` then runs the search procedure of the benches
+(``benches/lib/search.tcl``) on exactly the counts that the logic read and compares the steps, the kept code,
+its count and the verdict. Each difference counts as a failure. The comparison is made on the logic's own
+counts because a window reads floor or floor plus one of W fvco / (32 fref), depending on the phase between
+clk and cnt_clk, so the procedure run on a table's frequencies can keep a code one step away from the logic's
+(sample 7 below).
+
+.. list-table:: Logic bench, ``signoff sim signoff/pll.toml logic --out build/signoff-logic -j 1`` on the
+   working tree of this change, tables of commit eb5d03e
    :header-rows: 1
 
    * - Case
      - Checks
      - Result
    * - calibration and lock at tt, slow and fast, references 487.5, 500 and 512.5 MHz
-     - trimmed and chosen counts within tolerance, mute and hold in each state, lock within 20 us, lock held
-       5 us
-     - lock 12.4 to 15.3 us after enable
+     - one trim and one band search, trimmed and chosen counts within tolerance, mute and hold in each state,
+       lock within 20 us, lock held 5 us
+     - lock 12.70 to 15.34 us after enable
    * - references from 487.5 to 512.5 MHz in 1.25 MHz steps at each corner
      - lock, chosen band within tolerance of the target at vmid
-     - worst residual at vmid 122 MHz (tt), 125 MHz (slow), 90 MHz (fast)
+     - bands 7 to 11 (tt), 11 to 14 (slow), 2 to 7 (fast), worst residual at vmid 117 MHz (tt), 110 MHz
+       (slow), 79 MHz (fast)
    * - bank shifted so that band 15 is needed at 487.5 MHz
      - band 15 chosen and its count read back above 255
-     - band 15, count 257
+     - band 15, count 256
+   * - fso of mismatch sample 7 at tt (``tests/cases/trim_sample7.txt``, codes 0, 3 and 4 stopped), 500 MHz
+     - lock, counts within tolerance
+     - dac 59 (count 127), band 9, lock 12.74 us after enable; the logic read 65 at code 60, where the
+       procedure on the table's frequency counts 64 and keeps code 60
+   * - fast corner at 487.5 MHz with code 8 stopped
+     - the trim reads 0 at code 8 and carries on, lock, counts within tolerance
+     - code 8 read 0, dac 14, band 2, lock 15.82 us after enable (15.32 us without the stop)
    * - fso at most 14 GHz
      - cal_fail with code 1, dac 63, loop open
      - passes
    * - feedback chain dividing by three too many above 17 GHz
      - the trim climbs to dac 63 and ends in cal_fail with code 1
      - passes
+   * - fast corner with fso 1.5 times higher and code 8 stopped, so that the trim ends on code 8
+     - cal_fail with code 2, dac 8, loop open
+     - passes
    * - cnt_clk stopped from the start, and stopped during the band search
-     - cal_fail with code 2, and with code 4
+     - every window reads 0, the search climbs to dac 63 or band 15 and ends in cal_fail with code 2, and
+       with code 4
      - passes
    * - reference stopped in lock, then restarted
      - lock cleared without clk, loss recorded, lock regained
-     - lock cleared 0.52 us after the last edge
+     - lock cleared 0.53 us after the last edge
    * - pump at a thousandth and the reference 0.2 % high
      - loss from late reads with vtune inside the window
-     - lock lost after 0.42 us
+     - lock lost after 0.19 us
    * - reference moved to 512.5 MHz in lock
      - loss with high asserted, and with auto recalibration a new band and lock
-     - band 8 to 10, lock again after 14.6 us
+     - band 9 to 11, lock again after 14.56 us
    * - pump dead with 2 uA of leakage
      - loss of lock
-     - lock lost after 0.26 us
+     - lock lost after 0.38 us
+   * - every register read at every edge of cnt_clk and of the reference while the reference stops and returns
+     - no read changes between rising edges of clk, STATUS bit 0 equal to lock in lock and on all but at
+       most two of 400 edges of clk after the return, loss recorded
+     - no read changed, STATUS bit 0 and lock differed at 1 edge
    * - en deasserted in the band search's final window and asserted again before it has run out
      - lock, counts within tolerance, codes within one of an uncut start
      - passes
@@ -372,6 +413,10 @@ cannot.
        recalibration request, loss cleared, manual override at a wrong band
      - reset values, write masks, read-only registers, codes driven, failure code 5
      - passes
+   * - every finished search of the cases above
+     - the search procedure on the logic's counts takes the same steps and keeps the same code, count and
+       verdict
+     - 189 searches, none differ
    * - all cases
      - failures
      - 0
@@ -382,5 +427,6 @@ transistors. The bench, its two builds included, took 11 CPU-seconds.
 
 The search test (``tests/logic_search.test``, part of ``make test``) builds the sequencer alone with
 ``tb/search_tb.cpp``, answers its counts from the count tables in ``tests/cases/`` and compares the measured
-codes, the kept code, its count and the verdict with those of the Tcl search procedure. All seven tables give
-the same results.
+codes, the kept code, its count and the verdict with those of the Tcl search procedure. A count of 0 is
+answered as the counter answers a window with no edge. All eleven tables, four of them with stopped codes,
+give the same results, and a trim that ends on a stopped code gives failure code 2.

@@ -9,7 +9,6 @@ module freqcount
   input  logic [3:0]            exponent,
   output logic                  busy,
   output logic                  done,
-  output logic                  timeout,
   output logic [COUNT_BITS-1:0] count
 );
 
@@ -47,12 +46,10 @@ module freqcount
       cleared_seen <= 1'b0;
       done_sync <= 2'b00;
       done <= 1'b0;
-      timeout <= 1'b0;
       count <= '0;
     end else begin
       done_sync <= {done_sync[0], counted};
       done <= 1'b0;
-      timeout <= 1'b0;
 
       case (phase)
         PHASE_IDLE: begin
@@ -87,7 +84,9 @@ module freqcount
             done <= 1'b1;
             phase <= PHASE_IDLE;
           end else if (watchdog >= watchdog_limit) begin
-            timeout <= 1'b1;
+            // no edge of cnt_clk came back: a stopped divider, read as a count of 0
+            count <= '0;
+            done <= 1'b1;
             phase <= PHASE_IDLE;
           end
         end

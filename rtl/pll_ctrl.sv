@@ -58,29 +58,33 @@ module pll_ctrl
   logic [3:0] band_step_exp;
   logic [3:0] band_final_exp;
 
-  logic count_start;
-  logic [3:0] count_exp;
+  // the logic bench reads every window's code, length and count from these
+  logic count_start /*verilator public_flat_rd*/;
+  logic [3:0] count_exp /*verilator public_flat_rd*/;
   logic count_busy;
-  logic count_done;
-  logic count_timeout;
-  logic [COUNT_BITS-1:0] count;
+  logic count_done /*verilator public_flat_rd*/;
+  logic [COUNT_BITS-1:0] count /*verilator public_flat_rd*/;
 
   logic loop_closed;
   logic lock_detected;
   logic loss;
   logic locked;
-  state_t state;
+  state_t state /*verilator public_flat_rd*/;
   failure_t failure;
   logic [COUNT_BITS-1:0] trim_count;
   logic [COUNT_BITS-1:0] band_count;
 
   logic reference_lost;
   logic [1:0] reference_lost_sync;
+  logic status_lock;
 
   always_ff @(posedge clk or negedge clk_rst_n) begin
     if (!clk_rst_n) reference_lost_sync <= 2'b00;
     else reference_lost_sync <= {reference_lost_sync[0], reference_lost};
   end
+
+  // registers read the stop mark only through its synchroniser
+  assign status_lock = locked && !reference_lost_sync[1];
 
   regs registers (
     .clk(clk),
@@ -89,7 +93,7 @@ module pll_ctrl
     .reg_wdata(reg_wdata),
     .reg_we(reg_we),
     .reg_rdata(reg_rdata),
-    .lock(lock),
+    .lock(status_lock),
     .cal_fail(cal_fail),
     .loss(loss),
     .state(state),
@@ -126,7 +130,6 @@ module pll_ctrl
     .count_exp(count_exp),
     .count_busy(count_busy),
     .count_done(count_done),
-    .count_timeout(count_timeout),
     .count(count),
     .lock_detected(lock_detected),
     .loss(loss),
@@ -152,7 +155,6 @@ module pll_ctrl
     .exponent(count_exp),
     .busy(count_busy),
     .done(count_done),
-    .timeout(count_timeout),
     .count(count)
   );
 

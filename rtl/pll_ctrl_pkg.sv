@@ -26,7 +26,7 @@ package pll_ctrl_pkg;
   localparam int WINDOW_EXP_MIN = 3;
   localparam int WINDOW_EXP_MAX = 9;
 
-  // clk cycles a count may take beyond its window before it times out
+  // clk cycles a count may take beyond its window before it times out and reads 0
   localparam int COUNT_TIMEOUT_MARGIN = 64;
 
   // clk cycles from closing the loop to the lock flag before the close fails
@@ -54,9 +54,9 @@ package pll_ctrl_pkg;
   typedef enum logic [2:0] {
     FAIL_NONE = 3'd0,
     FAIL_TRIM_RANGE = 3'd1,
-    FAIL_TRIM_TIMEOUT = 3'd2,
+    FAIL_TRIM_STOPPED = 3'd2,
     FAIL_BAND_RANGE = 3'd3,
-    FAIL_BAND_TIMEOUT = 3'd4,
+    FAIL_BAND_STOPPED = 3'd4,
     FAIL_NO_LOCK = 3'd5
   } failure_t;
 

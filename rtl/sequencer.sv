@@ -18,7 +18,6 @@ module sequencer
   output logic [3:0]            count_exp,
   input  logic                  count_busy,
   input  logic                  count_done,
-  input  logic                  count_timeout,
   input  logic [COUNT_BITS-1:0] count,
 
   input  logic                  lock_detected,
@@ -187,13 +186,6 @@ module sequencer
                 count_exp <= phase == PHASE_STEP ? step_exp : final_exp;
                 counting <= 1'b1;
               end
-            end else if (count_timeout) begin
-              counting <= 1'b0;
-              if (state == STATE_BAND) failure <= FAIL_BAND_TIMEOUT;
-              else failure <= FAIL_TRIM_TIMEOUT;
-              cal_fail <= 1'b1;
-              mute <= 1'b0;
-              state <= STATE_FAILED;
             end else if (count_done) begin
               counting <= 1'b0;
               timer <= settle;
@@ -278,7 +270,8 @@ module sequencer
     end
   end
 
-  // keep a code, judge its count and move on
+  // keep a code, judge its count and move on; only a timed-out window counts 0, so a kept
+  // count of 0 means the search ended on a stopped divider or oscillator
   task automatic finish(input logic [TRIM_BITS-1:0] kept, input logic [COUNT_BITS-1:0] kept_count);
     if (state == STATE_BAND) begin
       band <= BAND_BITS'(kept);
@@ -290,7 +283,8 @@ module sequencer
         timer <= 11'(LOCK_TIMEOUT - 1);
         state <= STATE_CLOSE;
       end else begin
-        failure <= FAIL_BAND_RANGE;
+        if (kept_count == '0) failure <= FAIL_BAND_STOPPED;
+        else failure <= FAIL_BAND_RANGE;
         cal_fail <= 1'b1;
         state <= STATE_FAILED;
       end
@@ -308,7 +302,8 @@ module sequencer
         phase <= PHASE_STEP;
         timer <= 11'(BAND_SETTLE - 1);
       end else begin
-        failure <= FAIL_TRIM_RANGE;
+        if (kept_count == '0) failure <= FAIL_TRIM_STOPPED;
+        else failure <= FAIL_TRIM_RANGE;
         cal_fail <= 1'b1;
         mute <= 1'b0;
         state <= STATE_FAILED;

@@ -1,15 +1,18 @@
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <functional>
 #include <map>
 #include <memory>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
 
 #include "Vpll_ctrl.h"
+#include "Vpll_ctrl___024root.h"
 #include "verilated.h"
 
 namespace {
@@ -33,10 +36,11 @@ enum Register {
 };
 
 enum State { state_idle, state_settle, state_trim, state_band, state_close, state_locked, state_failed };
-enum Failure { fail_none, fail_trim_range, fail_trim_timeout, fail_band_range, fail_band_timeout, fail_no_lock };
+enum Failure { fail_none, fail_trim_range, fail_trim_stopped, fail_band_range, fail_band_stopped, fail_no_lock };
 
 const int trim_tolerance = 8;
 const int band_tolerance = 4;
+const int register_count = 0x0e;
 
 // pump, filter and divide ratio
 const double pump_current = 260e-6;
@@ -46,6 +50,7 @@ const double filter_c2 = 1.1e-12;
 const double divide_ratio = 32.0;
 
 int failures = 0;
+int searches_printed = 0;
 std::string case_name;
 
 void check(bool ok, const std::string &what) {
@@ -135,6 +140,46 @@ bool load_curves(const std::string &path, const std::string &corner, Curves &cur
     return complete;
 }
 
+// fso of every code from a "code fso_hz" table, in place of the corner's curve
+bool load_fso(const std::string &path, Curves &curves) {
+    std::ifstream input(path);
+    if (!input) {
+        std::printf("# cannot read %s\n", path.c_str());
+        return false;
+    }
+    std::map<int, double> fso_ghz;
+    std::string line;
+    while (std::getline(input, line)) {
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream fields(line);
+        int code;
+        double hz;
+        std::string rest;
+        if (!(fields >> code >> hz) || (fields >> rest) || code < 0 || code > 63 || hz < 0) {
+            std::printf("# %s: unreadable line '%s'\n", path.c_str(), line.c_str());
+            return false;
+        }
+        fso_ghz[code] = hz / 1e9;
+    }
+    if (fso_ghz.size() != 64) {
+        std::printf("# %s holds %zu codes, not 64\n", path.c_str(), fso_ghz.size());
+        return false;
+    }
+    curves.fso_ghz = fso_ghz;
+    return true;
+}
+
+// a search as the logic ran it: code, window and count of every window, then the kept code
+struct Search {
+    std::string kind;
+    std::vector<std::array<int, 3>> readings;
+    bool ok = false;
+    int code = 0;
+    int count = 0;
+    int step_window = 0;
+    int final_window = 0;
+};
+
 // the analog part around the logic, advanced edge by edge
 class Bench {
   public:
@@ -174,6 +219,7 @@ class Bench {
     double chain_limit = 1e12;
     double pump_scale = 1.0;
     double leak_current = 0;
+    std::set<int> stopped_codes;
 
     // loop state
     double vmid;
@@ -186,12 +232,17 @@ class Bench {
     int highest_state = 0;
     bool mute_fault = false;
     bool hold_fault = false;
+    std::vector<Search> searches;
+
+    // register reads compared with their values at the last rising edge of clk
+    int register_changes = 0;
 
     VerilatedContext context;
     std::unique_ptr<Vpll_ctrl> dut;
 
     // a chain driven above its limit divides by three too many
     double chain_frequency() const {
+        if (dut->mute && stopped_codes.count(dut->dac)) return 0;
         double frequency = dut->mute ? fso_scale * curves.fso(dut->dac) : curves.vco(dut->band, vtune);
         return frequency > chain_limit ? frequency / 3 : frequency;
     }
@@ -213,6 +264,7 @@ class Bench {
                 counter_phase = 0;
                 dut->cnt_clk = !dut->cnt_clk;
                 dut->eval();
+                if (watch_registers) compare_registers();
             } else {
                 reference_edge();
             }
@@ -251,6 +303,25 @@ class Bench {
 
     int state() { return (read_register(reg_status) >> 4) & 7; }
 
+    int trims() const { return completed("trim"); }
+    int bands() const { return completed("band"); }
+
+    // the count the logic read at a code, or -1
+    int reading(const std::string &kind, int code, int window) const {
+        for (const auto &search : searches)
+            if (search.kind == kind)
+                for (const auto &entry : search.readings)
+                    if (entry[0] == code && entry[1] == window) return entry[2];
+        return -1;
+    }
+
+    void next_clk_rising() { wait_clk_rising(); }
+
+    void watch() {
+        latch_registers();
+        watch_registers = true;
+    }
+
     void stop_reference() {
         reference_running = false;
     }
@@ -272,6 +343,98 @@ class Bench {
 
     int clk_rising_count = 0;
 
+    // searches as they run
+    bool watch_registers = false;
+    int last_state = state_idle;
+    bool pending = false;
+    int pending_code = 0;
+    int pending_window = 0;
+    Search current;
+    std::array<int, register_count> registers_at_edge{};
+
+    int completed(const std::string &kind) const {
+        return int(std::count_if(searches.begin(), searches.end(),
+                                 [&](const Search &search) { return search.kind == kind; }));
+    }
+
+    // a register read that leaves the bus as it was
+    int peek_register(int address) {
+        int saved = dut->reg_addr;
+        dut->reg_addr = address;
+        dut->eval();
+        int value = dut->reg_rdata;
+        dut->reg_addr = saved;
+        dut->eval();
+        return value;
+    }
+
+    void latch_registers() {
+        for (int address = 0; address < register_count; address++)
+            registers_at_edge[address] = peek_register(address);
+    }
+
+    void compare_registers() {
+        for (int address = 0; address < register_count; address++) {
+            int value = peek_register(address);
+            if (value != registers_at_edge[address]) {
+                register_changes++;
+                registers_at_edge[address] = value;
+            }
+        }
+    }
+
+    void close_search(int state) {
+        bool trim = current.kind == "trim";
+        bool passed = trim ? state == state_band : state == state_close;
+        if (!passed && state != state_failed) return;
+        current.ok = passed;
+        if (trim) {
+            current.code = dut->dac;
+            current.count = peek_register(reg_trim_count_low) | (peek_register(reg_trim_count_high) << 8);
+        } else {
+            current.code = dut->band;
+            current.count = peek_register(reg_band_count_low) | (peek_register(reg_band_count_high) << 8);
+        }
+        searches.push_back(current);
+
+        std::string readings;
+        for (const auto &entry : current.readings)
+            readings += (readings.empty() ? "" : " ") + std::to_string(entry[0]) + " " + std::to_string(entry[1]) +
+                        " " + std::to_string(entry[2]);
+        std::printf("search {%s} %s %d %d %d %d %d {%s}\n", case_name.c_str(), current.kind.c_str(),
+                    current.ok ? 1 : 0, current.code, current.count, current.step_window, current.final_window,
+                    readings.c_str());
+        searches_printed++;
+    }
+
+    // every window the sequencer starts and the count it takes back, at each rising edge of clk
+    void record() {
+        const auto *root = dut->rootp;
+        int state = root->pll_ctrl__DOT__state;
+        if (state != last_state) {
+            if (last_state == state_trim || last_state == state_band) close_search(state);
+            if (state == state_trim || state == state_band) {
+                current = Search();
+                current.kind = state == state_trim ? "trim" : "band";
+                int exponents = peek_register(state == state_trim ? reg_trim_windows : reg_band_windows);
+                current.step_window = 1 << std::clamp(exponents & 15, 3, 9);
+                current.final_window = 1 << std::clamp(exponents >> 4, 3, 9);
+            }
+            pending = false;
+            last_state = state;
+        }
+        if (state != state_trim && state != state_band) return;
+        if (root->pll_ctrl__DOT__count_done && pending) {
+            current.readings.push_back({pending_code, pending_window, int(root->pll_ctrl__DOT__count)});
+            pending = false;
+        }
+        if (root->pll_ctrl__DOT__count_start) {
+            pending = true;
+            pending_code = state == state_trim ? dut->dac : dut->band;
+            pending_window = 1 << root->pll_ctrl__DOT__count_exp;
+        }
+    }
+
     void reference_edge() {
         double period = 1.0 / fref;
         next_ref += period;
@@ -279,11 +442,18 @@ class Bench {
 
         // clk is the reference divided by four
         reference_count++;
+        bool rising = false;
         if (reference_count % 2 == 0) {
             dut->clk = !dut->clk;
-            if (dut->clk) clk_rising_count++;
+            rising = dut->clk;
+            if (rising) clk_rising_count++;
         }
         dut->eval();
+        if (rising) record();
+        if (watch_registers) {
+            if (rising) latch_registers();
+            else compare_registers();
+        }
         if (dut->clk) observe();
     }
 
@@ -383,6 +553,8 @@ void normal(const std::string &corner, double fref) {
     std::printf("# %s: dac %d, band %d counting %d of 256, lock %.2f us after enable\n", case_name.c_str(),
                 bench.dut->dac, bench.dut->band, kept, lock_time * 1e6);
     check_locked(bench, fref);
+    check(bench.trims() == 1 && bench.bands() == 1,
+          format("%.0f trims and %.0f band searches recorded, not one each", bench.trims(), bench.bands()));
 
     // holds lock
     bench.advance(5e-6);
@@ -427,6 +599,7 @@ void trim_out_of_reach() {
     check(bench.dut->cal_fail && !bench.dut->lock, "failed state did not hold");
 }
 
+// every window of a stopped cnt_clk reads 0, so the search climbs to its top code and fails there
 void stopped_counter(bool during_band) {
     case_name = during_band ? "cnt_clk stops in the band search" : "cnt_clk stopped from the start";
     Bench bench(corners.at("tt"), 500e6);
@@ -438,11 +611,56 @@ void stopped_counter(bool during_band) {
         bench.counter_running = false;
     }
     bench.advance_until([&] { return bool(bench.dut->cal_fail); }, 20e-6);
-    int expected = during_band ? fail_band_timeout : fail_trim_timeout;
+    int expected = during_band ? fail_band_stopped : fail_trim_stopped;
     check(bench.dut->cal_fail, "cal_fail not set");
     check(bench.read_register(reg_failure) == expected,
           format("failure code %.0f, not %.0f", bench.read_register(reg_failure), expected));
     check(bench.dut->hold && !bench.dut->lock, "loop not left open");
+    int code = during_band ? bench.dut->band : bench.dut->dac;
+    int top = during_band ? 15 : 63;
+    check(code == top, format("search ended at code %.0f, not %.0f", code, top));
+}
+
+// mismatch sample 7 at tt: fso is far below its nominal value at mid codes and codes 0, 3 and 4 stop
+void sample7(const Curves &curves) {
+    case_name = "mismatch sample 7 at tt, 500.0 MHz";
+    Bench bench(curves, 500e6);
+    double lock_time = calibrate_and_lock(bench);
+    check(lock_time > 0, "no lock within 20 us of enable");
+    check(bench.trims() == 1 && bench.bands() == 1, "a search was not recorded");
+    if (lock_time > 0) check_locked(bench, 500e6);
+    std::printf("# %s: dac %d, band %d, lock %.2f us after enable\n", case_name.c_str(), bench.dut->dac,
+                bench.dut->band, lock_time * 1e6);
+}
+
+// the trim steps onto a stopped code, reads 0 there and carries on upwards
+void stopped_step() {
+    case_name = "code 8 stopped at fast, 487.5 MHz";
+    Bench bench(corners.at("fast"), 487.5e6);
+    bench.stopped_codes = {8};
+    double lock_time = calibrate_and_lock(bench);
+    check(lock_time > 0, "no lock within 20 us of enable");
+    check(bench.reading("trim", 8, 64) == 0,
+          format("the trim read %.0f at the stopped code 8, not 0", bench.reading("trim", 8, 64)));
+    check(bench.trims() == 1 && bench.bands() == 1, "a search was not recorded");
+    if (lock_time > 0) check_locked(bench, 487.5e6);
+    std::printf("# %s: dac %d, band %d, lock %.2f us after enable\n", case_name.c_str(), bench.dut->dac,
+                bench.dut->band, lock_time * 1e6);
+}
+
+// every code above 16 GHz except a stopped code 8, where the trim ends
+void trim_ends_stopped() {
+    case_name = "trim ending on stopped code 8";
+    Bench bench(corners.at("fast"), 500e6);
+    bench.fso_scale = 1.5;
+    bench.stopped_codes = {8};
+    bench.dut->en = 1;
+    bench.advance_until([&] { return bool(bench.dut->cal_fail); }, 20e-6);
+    check(bench.dut->cal_fail && !bench.dut->lock, "cal_fail not set");
+    check(bench.dut->dac == 8, format("trim ended at code %.0f, not 8", bench.dut->dac));
+    check(bench.read_register(reg_failure) == fail_trim_stopped,
+          format("failure code %.0f, not %.0f", bench.read_register(reg_failure), fail_trim_stopped));
+    check(bench.dut->hold, "loop not left open");
 }
 
 void stopped_reference() {
@@ -538,13 +756,45 @@ void registers() {
     }
 }
 
+// no register read changes between rising edges of clk, so STATUS takes the synchronised stop mark
+void status_read() {
+    case_name = "register reads with the reference stopped";
+    Bench bench(corners.at("tt"), 500e6);
+    check(calibrate_and_lock(bench) > 0, "no lock before the reference stops");
+    bench.watch();
+    check((bench.read_register(reg_status) & 1) && bench.dut->lock, "STATUS bit 0 and lock disagree in lock");
+
+    bench.stop_reference();
+    bench.advance(2e-6);
+    check(!bench.dut->lock, "lock held 2 us after the reference stopped");
+
+    // the stop mark reaches STATUS two edges of clk after the return
+    bench.start_reference();
+    int differing = 0;
+    for (int edge = 0; edge < 400; edge++) {
+        bench.next_clk_rising();
+        if (bool(bench.read_register(reg_status) & 1) != bool(bench.dut->lock)) differing++;
+    }
+    check(differing <= 2, format("STATUS bit 0 and lock differ at %.0f edges of clk after the return", differing));
+    check(bench.register_changes == 0,
+          format("register reads changed %.0f times between rising edges of clk", bench.register_changes));
+    check(bench.read_register(reg_status) & 4, "loss of lock not recorded");
+    std::printf("# %s: %d reads changed between edges of clk, STATUS bit 0 and lock differed at %d edges\n",
+                case_name.c_str(), bench.register_changes, differing);
+}
+
+// codes of an uncut calibration at tt and 500 MHz; one model at a time, since two models with
+// public signals alive together crash Verilator's scope table on destruction
+std::pair<int, int> calibrated_codes() {
+    Bench reference(corners.at("tt"), 500e6);
+    calibrate_and_lock(reference);
+    return {reference.dut->dac, reference.dut->band};
+}
+
 // preset codes with manual override skip both calibrations
 void manual_override() {
     case_name = "manual override";
-    Bench reference(corners.at("tt"), 500e6);
-    calibrate_and_lock(reference);
-    int dac = reference.dut->dac;
-    int band = reference.dut->band;
+    auto [dac, band] = calibrated_codes();
 
     Bench bench(corners.at("tt"), 500e6);
     bench.write_register(reg_preset_dac, dac);
@@ -653,8 +903,7 @@ void wrong_presets() {
 // en drops in the band search's final window and returns before the window has run out
 void enable_cut() {
     case_name = "enable cut during the band search";
-    Bench reference(corners.at("tt"), 500e6);
-    calibrate_and_lock(reference);
+    auto [dac, band] = calibrated_codes();
 
     Bench bench(corners.at("tt"), 500e6);
     bench.dut->en = 1;
@@ -668,9 +917,9 @@ void enable_cut() {
     if (lock_time > 0) check_locked(bench, 500e6);
 
     // the edges fall differently after the cut, so a count may differ by one
-    check(std::abs(bench.dut->dac - reference.dut->dac) <= 1 && std::abs(bench.dut->band - reference.dut->band) <= 1,
+    check(std::abs(bench.dut->dac - dac) <= 1 && std::abs(bench.dut->band - band) <= 1,
           format("codes %.0f and %.0f after the cut, against %.0f and %.0f from an uncut start", bench.dut->dac,
-                 bench.dut->band, reference.dut->dac, reference.dut->band));
+                 bench.dut->band, dac, band));
 }
 
 // the trim reads a chain that fails above a speed as a slow divider, climbs and fails
@@ -690,7 +939,11 @@ void chain_too_slow() {
 
 int main(int argc, char **argv) {
     Verilated::commandArgs(argc, argv);
-    std::string folder = argc > 1 ? argv[1] : "tb/tables";
+    if (argc != 3) {
+        std::printf("# usage: Vpll_ctrl TABLES SAMPLE7\n");
+        return 1;
+    }
+    std::string folder = argv[1];
     for (const char *corner : {"tt", "slow", "fast"}) {
         Curves curves;
         if (!load_curves(folder + "/" + corner + ".txt", corner, curves)) {
@@ -699,13 +952,21 @@ int main(int argc, char **argv) {
         }
         corners[corner] = curves;
     }
+    Curves sample = corners.at("tt");
+    if (!load_fso(argv[2], sample)) {
+        std::printf("# the table of mismatch sample 7 cannot be read\n");
+        return 1;
+    }
 
     for (const char *corner : {"tt", "slow", "fast"})
         for (double fref : {487.5e6, 500e6, 512.5e6}) normal(corner, fref);
     for (const char *corner : {"tt", "slow", "fast"}) across_bank(corner);
     top_band();
+    sample7(sample);
+    stopped_step();
     trim_out_of_reach();
     chain_too_slow();
+    trim_ends_stopped();
     stopped_counter(false);
     stopped_counter(true);
     stopped_reference();
@@ -714,6 +975,7 @@ int main(int argc, char **argv) {
     railed_vtune(true);
     dead_pump();
     registers();
+    status_read();
     manual_override();
     window_registers();
     enable_cycle();
@@ -722,6 +984,7 @@ int main(int argc, char **argv) {
     clear_loss();
     wrong_presets();
 
+    std::printf("searches = %d\n", searches_printed);
     std::printf("failures = %d\n", failures);
     return 0;
 }

@@ -15,7 +15,9 @@ const int state_band = 3;
 const int state_close = 4;
 const int state_failed = 6;
 const int fail_trim_range = 1;
+const int fail_trim_stopped = 2;
 const int fail_band_range = 3;
+const int fail_band_stopped = 4;
 
 using CountTable = std::map<std::pair<int, int>, int>;
 
@@ -74,7 +76,6 @@ int main(int argc, char **argv) {
     dut.band_final_exp = 8;
     dut.count_busy = 0;
     dut.count_done = 0;
-    dut.count_timeout = 0;
     dut.count = 0;
     dut.lock_detected = 0;
     dut.loss = 0;
@@ -115,20 +116,24 @@ int main(int argc, char **argv) {
                 count = found->second;
                 steps += (steps.empty() ? "" : " ") + std::to_string(code) + " " + std::to_string(count);
             }
+            // a count of 0 comes back as a done with 0, as the counter ends a window that saw no edge
             reply_in = 4;
             reply_count = count;
             dut.count_busy = 1;
         }
 
+        const bool failed = dut.state == state_failed;
         if (band_search) {
-            if (dut.state == state_close || (dut.state == state_failed && dut.failure == fail_band_range)) {
-                std::printf("steps %s\ncode %d\ncount %d\nok %d\n", steps.c_str(), dut.band, dut.band_count,
-                            dut.state == state_close ? 1 : 0);
+            if (dut.state == state_close
+                || (failed && (dut.failure == fail_band_range || dut.failure == fail_band_stopped))) {
+                std::printf("steps %s\ncode %d\ncount %d\nok %d\nfailure %d\n", steps.c_str(), dut.band,
+                            dut.band_count, dut.state == state_close ? 1 : 0, dut.failure);
                 done = true;
             }
-        } else if (dut.state == state_band || (dut.state == state_failed && dut.failure == fail_trim_range)) {
-            std::printf("steps %s\ncode %d\ncount %d\nok %d\n", steps.c_str(), dut.dac, dut.trim_count,
-                        dut.state == state_band ? 1 : 0);
+        } else if (dut.state == state_band
+                   || (failed && (dut.failure == fail_trim_range || dut.failure == fail_trim_stopped))) {
+            std::printf("steps %s\ncode %d\ncount %d\nok %d\nfailure %d\n", steps.c_str(), dut.dac, dut.trim_count,
+                        dut.state == state_band ? 1 : 0, dut.failure);
             done = true;
         }
         if (dut.state == state_failed && !done) {

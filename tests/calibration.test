@@ -46,4 +46,11 @@ test calibration-1.6 {a code the search needs but the deck never measured fails}
     result [join [lreplace $lines $index [expr {$index + 1}]] \n]
 } -returnCodes error -match glob -result {*code 52*never measured*}
 
+# the deck reads a stopped divider as 0 Hz and a count of 0, and keeps the bit as the search does
+test calibration-1.7 {a deck that stepped onto a stopped code agrees with the search} -body {
+    set stopped [string map {"trim_step 48 61" "trim_step 48 0"} $log]
+    regsub {fso = 1\.5475\S+} $stopped "fso = 0" stopped
+    result $stopped
+} -result {51 128 1 8 257 1}
+
 cleanupTests

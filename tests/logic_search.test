@@ -47,7 +47,7 @@ proc run_rtl {kind path} {
         set key [lindex $line 0]
         dict set result $key [lrange $line 1 end]
     }
-    foreach key {steps code count ok} {
+    foreach key {steps code count ok failure} {
         if {![dict exists $result $key]} {
             error "the RTL bench printed no $key"
         }
@@ -107,6 +107,46 @@ test same-6 {band, every band too fast} -constraints built -body {
 test same-7 {band, neighbour below kept} -constraints built -body {
     compare band band_below
 } -result {same 8 256 1}
+
+# a stopped divider or oscillator counts 0 and reads as too slow in both
+test same-8 {trim, mismatch sample 7 at tt with codes 0, 3 and 4 stopped} -constraints built -body {
+    compare trim trim_sample7
+} -result {same 60 129 1}
+
+test same-9 {trim, a step onto a stopped code carries on} -constraints built -body {
+    compare trim trim_stopped_step
+} -result {same 21 128 1}
+
+test same-10 {trim, ending on a stopped code fails} -constraints built -body {
+    compare trim trim_ends_stopped
+} -result {same 8 0 0}
+
+test same-11 {band, a stopped band left for its neighbour} -constraints built -body {
+    compare band band_stopped
+} -result {same 9 258 1}
+
+test failure-1 {trim, ending on a stopped code gives failure code 2} -constraints built -body {
+    set path [file join [file dirname $binary] trim_ends_stopped.counts]
+    write_counts [load_table trim_ends_stopped] $path
+    dict get [run_rtl trim $path] failure
+} -result 2
+
+test failure-2 {trim, ending short of the target gives failure code 1} -constraints built -body {
+    set path [file join [file dirname $binary] trim_short.counts]
+    write_counts [load_table trim_short] $path
+    dict get [run_rtl trim $path] failure
+} -result 1
+
+test failure-3 {band, every band stopped climbs to band 15 and gives failure code 4} -constraints built -body {
+    set path [file join [file dirname $binary] band_dead.counts]
+    set handle [open $path w]
+    for {set band 0} {$band < 16} {incr band} {
+        puts $handle "$band 128 0\n$band 256 0"
+    }
+    close $handle
+    set result [run_rtl band $path]
+    list [dict get $result code] [dict get $result ok] [dict get $result failure]
+} -result {15 0 4}
 
 # the bench itself
 test bench-1 {a garbled count file fails} -constraints built -body {

@@ -136,9 +136,20 @@ test trim-12 {a mismatch sample slow at mid codes trims near code 60} -body {
     list {*}[pick $result] [dict get $result steps]
 } -result {60 129 1 {32 38 48 53 56 61 60 64 62 66 61 65 60 129}}
 
-test trim-12 {a measurement that is not a number stops the search} -body {
+test trim-13 {a measurement that is not a number stops the search} -body {
     search::trim {apply {code {return fast}}} $fref
 } -returnCodes error -result {measuring code 32 returned 'fast', not a frequency}
+
+# a stopped divider measures 0 Hz and counts 0, so the search keeps the bit and carries on
+test trim-14 {a step onto a stopped code carries on upwards} -body {
+    set result [search_table trim trim_stopped_step]
+    list {*}[pick $result] [dict get $result steps]
+} -result {21 128 1 {32 72 16 0 24 66 20 63 22 65 21 64 21 128}}
+
+test trim-15 {a trim that ends on a stopped code is not ok} -body {
+    set result [search_table trim trim_ends_stopped]
+    list {*}[pick $result] [dict get $result steps]
+} -result {8 0 0 {32 110 16 97 8 0 12 94 10 92 9 91 8 0}}
 
 # bank search from tables
 test band-1 {target between two bands keeps the neighbour} -body {
@@ -162,5 +173,74 @@ test band-4 {5 counts short is not ok} -body {
 test band-5 {a missing code in the table stops the search} -body {
     search::band [list from_table {0 14e9 1 14.2e9}] $fref
 } -returnCodes error -result {measuring code 8 failed: code 8 is not in the table}
+
+test band-6 {a stopped band is left for its neighbour} -body {
+    set result [search_table band band_stopped]
+    list {*}[pick $result] [dict get $result steps]
+} -result {9 258 1 {8 0 12 135 10 131 9 129 8 0 9 258}}
+
+# searches on recorded counts, as the logic bench replays them
+proc readings {kind table} {
+    set result [search::$kind [list from_table [load_table $table]] $::fref]
+    set windows [expr {$kind eq "trim" ? {64 128} : {128 256}}]
+    set bits [expr {$kind eq "trim" ? 6 : 4}]
+    set triples {}
+    set index 0
+    foreach {code count} [dict get $result steps] {
+        lappend triples $code [lindex $windows [expr {$index >= $bits}]] $count
+        incr index
+    }
+    return [list $result $triples]
+}
+
+test counts-1 {recorded counts give the same search as the frequencies} -body {
+    lassign [readings trim trim_sample7] result triples
+    set counts {}
+    foreach {code window count} $triples {
+        dict set counts [list $code $window] $count
+    }
+    expr {[search::trim_counts [list search::recorded_count $counts]] eq $result}
+} -result 1
+
+test counts-2 {a count the search needs but nobody read stops it} -body {
+    search::trim_counts [list search::recorded_count {{32 64} 64}]
+} -returnCodes error -result {no count of code 48 in a window of 64}
+
+test counts-3 {windows set in place of the package's} -body {
+    set counts {}
+    foreach code {32 48 40 36 38 37} count {250 260 257 255 257 256} {
+        dict set counts [list $code 256] $count
+    }
+    dict set counts {37 512} 511
+    pick [search::trim_counts [list search::recorded_count $counts] 256 512]
+} -result {37 511 1}
+
+test logic-1 {the logic's trim on sample 7's counts agrees} -body {
+    lassign [readings trim trim_sample7] result triples
+    search::check_logic trim 1 60 129 64 128 $triples
+} -result {}
+
+test logic-2 {the logic's band with a stopped band agrees} -body {
+    lassign [readings band band_stopped] result triples
+    search::check_logic band 1 9 258 128 256 $triples
+} -result {}
+
+test logic-3 {a kept code one off is a difference} -body {
+    lassign [readings trim trim_sample7] result triples
+    search::check_logic trim 1 59 129 64 128 $triples
+} -match glob -result {the logic's trim kept code 59 *procedure on its counts keeps 60 (count 129, ok 1)*}
+
+test logic-4 {a step the procedure would not take is a difference} -body {
+    search::check_logic trim 1 16 128 64 128 {32 64 70 16 64 64 24 64 66 20 64 65 18 64 64 19 64 66 17 128 128}
+} -match glob -result {the logic's trim kept code 16 *stops: no count of code 18 in a window of 128}
+
+test logic-5 {a stopped result judged ok is a difference} -body {
+    lassign [readings trim trim_ends_stopped] result triples
+    search::check_logic trim 1 8 0 64 128 $triples
+} -match glob -result {*keeps 8 (count 0, ok 0)*}
+
+test logic-6 {readings that are not triples fail} -body {
+    search::check_logic band 1 9 258 128 256 {8 128}
+} -returnCodes error -result {check_logic: readings of band are not code, window and count triples}
 
 cleanupTests
