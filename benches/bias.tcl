@@ -12,23 +12,24 @@ proc fail {message} {
 }
 
 # bias into 60 unit tails and a pump-like iref load; tail collectors sit where a CML pair's emitters would
-set tails ""
-for {set i 0} {$i < 6} {incr i} {
-    append tails "xtail$i ctail vbn etail$i 0 npn13G2 Nx=10\n"
-    append tails "xrtail$i etail$i 0 0 rppd w=10e-6 l=4e-6 b=0 m=1\n"
-}
-set log [sim::run bias_dc [subst -nocommands {
-vcc vcc 0 $vdd
-ven en 0 $vdd
+set loads [subst -nocommands {
 xbias vcc 0 en vbn iref vmid bias
 xunit cunit vbn eunit 0 npn13G2 Nx=1
 xrunit eunit 0 0 rppd w=1e-6 l=4e-6 b=0 m=1
 vpair pair 0 1.5
 vunit pair cunit 0
 vtails pair ctail 0
-$tails
 xpump pgate pgate vcc vcc sg13_hv_pmos w=4u l=2u ng=1 m=1
 viref pgate iref 0
+}]
+for {set i 0} {$i < 6} {incr i} {
+    append loads "xtail$i ctail vbn etail$i 0 npn13G2 Nx=10\n"
+    append loads "xrtail$i etail$i 0 0 rppd w=10e-6 l=4e-6 b=0 m=1\n"
+}
+set log [sim::run bias_dc [subst -nocommands {
+vcc vcc 0 $vdd
+ven en 0 $vdd
+$loads
 .control
 op
 let vbn_v = v(vbn)
@@ -37,11 +38,58 @@ let iref_ua = i(viref) * 1e6
 let vmid_v = v(vmid)
 let icc_ma = -i(vcc) * 1e3
 let iref_node_v = v(iref)
-print vbn_v unit_tail_ua iref_ua vmid_v icc_ma iref_node_v
+let xq4_vce_v = v(xbias.c4) - v(vbn)
+print vbn_v unit_tail_ua iref_ua vmid_v icc_ma iref_node_v xq4_vce_v
 .endc
 }]]
-foreach name {vbn_v unit_tail_ua iref_ua vmid_v icc_ma} {
+foreach name {vbn_v unit_tail_ua iref_ua vmid_v icc_ma xq4_vce_v} {
     set figure($name) [sim::value $log $name]
+}
+
+# Start-up, from enable rising at 100 ns with vcc up and from vcc ramping over 1 us with enable on
+# it. vbn and vmid must come within 5 mV of the operating point and iref within 1 %, and stay
+# there. XQ4's base sits on ncr, which only the replica loop holds, so its largest VCE is reported
+# over the whole run and over the points where its base current is reversed.
+set stop 3e-6
+set starts [dict create \
+    en "vcc vcc 0 $vdd\nven en 0 pwl(0 0 100n 0 101n $vdd)" \
+    vcc "vcc vcc 0 pwl(0 0 100n 0 1.1u $vdd)\nven en vcc 0"]
+dict for {start sources} $starts {
+    set path [file join [sim::workdir] startup_$start.txt]
+    sim::run startup_$start [subst -nocommands {
+$sources
+$loads
+.options method=trap
+.control
+save v(vbn) v(vmid) i(viref) v(xbias.c4) @q.xbias.xq4.qnpn13g2[ib]
+tran 0.2n $stop 0 0.2n
+let vce = v(xbias.c4) - v(vbn)
+wrdata $path v(vbn) v(vmid) i(viref) vce @q.xbias.xq4.qnpn13g2[ib]
+.endc
+}]
+    lassign [sim::wrdata $path 5] times vbn vmid iref vce base
+    set settled 0.0
+    foreach time $times a $vbn b $vmid c $iref {
+        if {abs($a - $figure(vbn_v)) > 5e-3 || abs($b - $figure(vmid_v)) > 5e-3
+                || abs($c * 1e6 - $figure(iref_ua)) > 0.01 * $figure(iref_ua)} {
+            set settled $time
+        }
+    }
+    if {$settled > 0.9 * $stop} {
+        fail "start-up from $start: vbn, vmid or iref not settled [expr {$stop * 1e6}] us after the start"
+    }
+    set figure(startup_${start}_us) [expr {($settled - 100e-9) * 1e6}]
+    set figure(startup_${start}_vbn_v) [lindex $vbn end]
+    set figure(startup_${start}_iref_ua) [expr {[lindex $iref end] * 1e6}]
+    set figure(startup_${start}_vmid_v) [lindex $vmid end]
+    set figure(startup_${start}_xq4_vce_v) [tcl::mathfunc::max {*}$vce]
+    set reversed 0.0
+    foreach value $vce current $base {
+        if {$current < 0 && $value > $reversed} {
+            set reversed $value
+        }
+    }
+    set figure(startup_${start}_xq4_vce_reversed_v) $reversed
 }
 
 # level shifter: pulses of growing width through two kit inverters, 20 fF pump-like load
@@ -113,8 +161,13 @@ print lpf_zero_mhz
 }]
 set figure(lpf_zero_mhz) [sim::value $log lpf_zero_mhz]
 
-foreach name {vbn_v unit_tail_ua iref_ua vmid_v icc_ma lvl_delay_ps lvl_min_pulse_ps lpf_zero_mhz} {
+foreach name {vbn_v unit_tail_ua iref_ua vmid_v icc_ma xq4_vce_v lvl_delay_ps lvl_min_pulse_ps lpf_zero_mhz} {
     puts [format "%s = %.4g" $name $figure($name)]
+}
+foreach start {en vcc} {
+    foreach name {us vbn_v iref_ua vmid_v xq4_vce_v xq4_vce_reversed_v} {
+        puts [format "startup_%s_%s = %.4g" $start $name $figure(startup_${start}_$name)]
+    }
 }
 puts [format "lvl_rise_ps = %.4g" $rise]
 puts [format "lvl_fall_ps = %.4g" $fall]

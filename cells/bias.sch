@@ -104,12 +104,12 @@ C {sg13g2_pr/rppd.sym} 1100 520 0 0 {name=R1 w=1e-6 l=17.1e-6 b=0 m=1 model=rppd
 C {lab_pin.sym} 1100 490 0 0 {name=l61 lab=ne}
 C {lab_pin.sym} 1100 550 0 0 {name=l62 lab=gnd}
 T {core: VT ln8 / 12.5 uA} 1130 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 520 0 0 {name=MP3 w=40u l=2u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 520 0 0 {name=MP3 w=40.8u l=2u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 490 0 0 {name=l63 lab=vcc}
 C {lab_pin.sym} 1380 520 0 0 {name=l64 lab=pg}
 C {lab_pin.sym} 1420 550 0 0 {name=l65 lab=ncr}
 C {lab_pin.sym} 1420 520 0 0 {name=l66 lab=vcc}
-T {replica feed: 20 x MP1 for 250 uA} 1430 450 0 0 0.2 0.2 {}
+T {replica feed: 20.4 x MP1, 252 uA at tt, the tail current the other blocks are sized for} 1430 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1700 520 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1720 490 0 0 {name=l67 lab=ncr}
 C {lab_pin.sym} 1680 520 0 0 {name=l68 lab=vbn}
@@ -121,11 +121,11 @@ C {lab_pin.sym} 200 750 0 0 {name=l71 lab=er}
 C {lab_pin.sym} 200 810 0 0 {name=l72 lab=gnd}
 T {replica of a unit tail emitter resistor} 230 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 500 780 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 520 750 0 0 {name=l73 lab=vcc}
+C {lab_pin.sym} 520 750 0 0 {name=l73 lab=c4}
 C {lab_pin.sym} 480 780 0 0 {name=l74 lab=ncr}
 C {lab_pin.sym} 520 810 0 0 {name=l75 lab=vbn}
 C {lab_pin.sym} 520 780 0 0 {name=l76 lab=gnd}
-T {vbn follower: 100 uA plus 60 tail bases} 530 710 0 0 0.2 0.2 {}
+T {vbn follower: R4's 0.5 mA plus the tail bases} 530 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 780 0 0 {name=R4 w=1e-6 l=8e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 800 750 0 0 {name=l77 lab=vbn}
 C {lab_pin.sym} 800 810 0 0 {name=l78 lab=gnd}
@@ -278,3 +278,21 @@ C {lab_pin.sym} 2680 780 0 0 {name=l170 lab=nv}
 C {lab_pin.sym} 2720 810 0 0 {name=l171 lab=c5}
 C {lab_pin.sym} 2720 780 0 0 {name=l172 lab=gnd}
 T {diode in Q5's collector: one VBE off its 1.9 V; nx is held only by the loop through MN3, and Q5 keeps 0.15 V across its collector-base junction} 2730 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1040 0 0 {name=MN11 w=80u l=0.6u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1010 0 0 {name=l173 lab=vcc}
+C {lab_pin.sym} 1980 1040 0 0 {name=l174 lab=g4}
+C {lab_pin.sym} 2020 1070 0 0 {name=l175 lab=c4}
+C {lab_pin.sym} 2020 1040 0 0 {name=l176 lab=gnd}
+T {XQ4 cascode: 80 um, so its VGS at 0.55 mA about matches MP15's and XQ4 sits near VCE = VBE, under BVceo} 2030 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 1040 0 0 {name=MP15 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 1010 0 0 {name=l177 lab=g4}
+C {lab_pin.sym} 2280 1040 0 0 {name=l178 lab=ncr}
+C {lab_pin.sym} 2320 1070 0 0 {name=l179 lab=gnd}
+C {lab_pin.sym} 2320 1040 0 0 {name=l180 lab=g4}
+T {cascode gate one VGS above ncr, own well, so XQ4's collector rises with ncr at start-up: 2/2 um keeps XQ4 under 1.25 V as it turns on, and lets MP16 lift g4 near vcc in operation} 2330 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1040 0 0 {name=MP16 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 1010 0 0 {name=l181 lab=vcc}
+C {lab_pin.sym} 2580 1040 0 0 {name=l182 lab=pg}
+C {lab_pin.sym} 2620 1070 0 0 {name=l183 lab=g4}
+C {lab_pin.sym} 2620 1040 0 0 {name=l184 lab=vcc}
+T {cascode gate feed: equal to MP1, off with the core} 2630 970 0 0 0.2 0.2 {}

@@ -884,96 +884,201 @@ Safe operating area
 
 ``make soa CORNER=...`` (``benches/loop.tcl soa``) runs the whole core as the loop bench builds it, at the
 calibration's codes with vtune at the lock point and a quiet reference: its operating point, and 3 ns in which
-the oscillator starts from the kick and the dividers run (on a 2.5 ps grid). Every node is written and ngspice's
-expanded listing gives each device's nodes, so the figures are terminal voltages of the converged solution.
-Each npn13G2 is held to the limits of the kit's model card (vbe_max 1.6 V, vbc_max 5.1 V, vce_max 1.6 V), and
-each MOS to the limits on its PSP card (sg13_hv: VGS, VGD, VGB and VDS 3.0 V, VDB and VSB 1.6 V; sg13_lv:
-1.6 V each). Not run: the DAC's end codes, vtune at the window ends, the muted oscillator and the benches'
-own decks; the figures below hold for the locked state only. Runs: ``make soa`` at tt, slow and fast on the
-circuits of commit ce7173e (schematic cells, DIV1 extracted); each writes ``soa_op.csv`` and ``soa_tran.csv`` with every device,
-quantity, worst value and limit.
+the oscillator starts from the kick and the dividers run (on a 2.5 ps grid). A first ngspice run prints the
+expanded listing, which gives every device's nodes. The measured run writes every node, every npn13G2 terminal
+current and every MOS's channel conductance gds, so the figures are terminal voltages and currents of the
+converged solution (``benches/lib/soa.tcl``). Each run writes ``soa_op.csv`` and ``soa_tran.csv`` with every
+device, quantity, worst value, rating, status and note.
 
-.. list-table:: Worst terminal voltages in the whole core (make soa, circuits of ce7173e)
+Every device is held to the ratings of the SG13G2 Process Specification (Rev. 1.2), not to the vce_max and
+vgs_max of its model card, which are the simulator's generic warnings:
+
+.. list-table:: Ratings the check holds
    :header-rows: 1
 
-   * - Quantity
-     - Limit (V)
-     - tt, operating point / 3 ns
+   * - Device
+     - Quantity
+     - Rating (V)
+     - Process specification
+   * - npn13G2
+     - VCE
+     - 1.4
+     - 3.1, NPN13G2_BVCEO, least (target 1.6)
+   * - npn13G2
+     - VCB
+     - 3.8
+     - 3.1, NPN13G2_BVCBO, least (target 4.8)
+   * - npn13G2
+     - VEB
+     - 1.0
+     - 3.1, NPN13G2_BVEBO, least
+   * - sg13_hv NMOS, L of at least 0.6 um
+     - VGS, VGD, VGB in accumulation
+     - 3.3
+     - 2.4 HV-NMOS, "VGS at most 3.3 V"
+   * - sg13_hv PMOS, L of at least 0.5 um
+     - VGS, VGD, VGB in accumulation
+     - 3.3
+     - 2.5 HV-PMOS, "VGS at most 3.3 V"
+   * - sg13_hv NMOS and PMOS
+     - VDS
+     - 5.3
+     - 2.4 BVDSSNHV045 (W/L 10/0.45 um), 2.5 BVDSSPHV04 (10/0.4 um), least
+   * - sg13_hv NMOS and PMOS
+     - drain and source to bulk, reverse
+     - 12
+     - 2.4 BVNPWhv, 2.5 BVPNWhv
+   * - sg13_lv NMOS and PMOS
+     - VGS, VGD, VGB in accumulation
+     - 1.65
+     - 2.1, 2.2 (at 125 C)
+   * - sg13_lv NMOS, PMOS
+     - VDS
+     - 2.0, 2.2
+     - 2.1 BVDSSN013, 2.2 BVDSSP013, least
+
+The specification rates the gate oxide by VGS. Drain and source are the same diffusion, so VGD is held to the
+same figure, and VGB only in accumulation (an NMOS gate below its bulk, a PMOS gate above its well), because in
+inversion the channel and not the bulk faces the gate. A drain breakdown measured at the shortest length is
+taken to hold for every longer device. The specification gives no gate rating for an sg13_hv device shorter
+than 0.6 um (NMOS) or 0.5 um (PMOS), so the 0.45 um devices of the level shifters, inverters, switches and
+the oscillator's bank are reported as unrated with their largest gate voltage.
+
+Every npn13G2 whose mean base current over the run is negative is flagged, since avalanche in its collector
+junction then returns more holes than its base draws, and the check says whether its base node is
+low-impedance. The base node's resistance is the least resistance, through resistors, the coil and MOS channels
+(each at 1 / gds), to a driven node: ground, a supply, an npn13G2 emitter, or a diode-connected npn13G2 or MOS,
+each counted as 0 ohm. The node is low-impedance when that resistance is at most a tenth of the device's r_pi
+at the specification's least current gain (300, section 3.1) and its mean collector current, that is
+300 VT / (10 IC). At most a tenth of the avalanche holes then reach the emitter junction instead of leaving
+through the base, and the device holds well above BVceo, towards BVcbo. A reversed base current on a node that
+is not low-impedance is an open base (``soa_op_open_bases``, ``soa_tran_open_bases`` in the check's log).
+
+Runs: ``make soa`` at tt, slow and fast on the working tree of this change, with the schematic cells and DIV1
+extracted. The oscillator, pump and every cell but the bias cell were those of commit ce7173e. At every corner
+the whole core's operating point was found with the first option set (gmin stepping from the start). Not run:
+the DAC's end codes, vtune at the window ends, the muted oscillator and the start-up of the whole core, so the
+table holds for the locked state only. The bias cell's own start-up is in the bias bench (below).
+
+.. list-table:: What is over a rating in the whole core, 3 ns run (operating point in parentheses)
+   :header-rows: 1
+
+   * - Quantity and rating
+     - tt
      - slow
      - fast
-     - Devices over the limit, 3 ns (tt / slow / fast)
-   * - npn13G2 Vce
-     - 1.6 (vce_max)
-     - 2.205 / 2.508
-     - 2.028 / 2.345
-     - 2.381 / 2.661
-     - 22 / 19 / 47
-   * - npn13G2 Vbc
-     - 5.1 (vbc_max)
-     - 1.369 / 1.694
-     - 1.241 / 1.765
-     - 1.500 / 1.799
-     - 0
-   * - npn13G2 Vbe
-     - 1.6 (vbe_max)
-     - 0.855 / 0.966
-     - 0.811 / 0.941
-     - 0.893 / 0.978
-     - 0
-   * - sg13_hv gate to source, drain or bulk
-     - 3.0 (card)
-     - 3.300 / 3.498
-     - 3.135 / 3.369
-     - 3.465 / 3.634
-     - 205 / 206 / 203
-   * - sg13_hv drain to source
-     - 3.0 (card)
-     - 3.300 / 3.355
-     - 3.135 / 3.204
-     - 3.465 / 3.516
-     - 91 / 88 / 91
-   * - sg13_hv drain or source to bulk
-     - 1.6 (card)
-     - 3.300 / 3.482
-     - 3.135 / 3.346
-     - 3.465 / 3.624
-     - 152 / 148 / 152
-   * - sg13_lv, every pair of terminals
-     - 1.6 (card)
-     - 1.200 / 1.443
-     - 1.140 / 1.367
-     - 1.260 / 1.513
-     - 0
+     - Devices and reason
+   * - npn13G2 VCE over 1.4 V, base low-impedance
+     - 43 devices (19), 2.508 V
+     - 18 (18), 2.345 V
+     - 51 (43), 2.660 V
+     - Current sinks with bases on vbn, which XQ4 drives: the oscillator's follower sinks (vco XQ6, XQ7, the
+       worst, while the tank swings), the I/Q buffers' tails (XQ17, XQ18, 1.98 to 2.37 V), the follower
+       sinks of DIV2, DIV3, DIV4 and the dummy (XQ3, XQ4, 1.89 to 2.32 V), the bias cell's replica XQ3
+       (1.56 to 1.76 V), DIV1's 24 tail units (1.46 V at tt, 1.62 V at fast) and, at fast only, the cmldiv2
+       tails XQ11, XQ18 (1.42 V). The converter's second followers (c2c XQ3, XQ4, 1.85 to 1.98 V) have their
+       bases on the first followers' emitters, the bias cell's XQ2 and XQ11 (1.57 to 2.02 V) on the diodes
+       XQ1 and XQ9. VCB stays at or under 1.80 V, against BVcbo's 3.8 V.
+   * - npn13G2 VCE over 1.4 V, base not low-impedance
+     - 3 (2), 1.849 V
+     - 2 (2), 1.953 V
+     - 3 (3), 1.846 V
+     - The oscillator's core pair (vco XQ1, XQ2): bases biased through 22 to 27 kohm of rppd to the vbb
+       divider, against a bound of 0.48 to 0.59 kohm, and driven at 16 GHz from the opposite tank through
+       84 fF. The
+       oscillator's tail XQ3 (1.53 V at tt, 1.71 V at fast, not over at slow): its base sits behind the mute
+       switch, 1.08 kohm (tt) and 0.69 kohm (fast) from vbn, against a bound of 0.26 and 0.29 kohm.
+   * - npn13G2 reversed base current, base low-impedance
+     - 40 (18)
+     - 6 (6)
+     - 87 (19)
+     - The oscillator's follower sinks (down to -16.4 uA, vco XQ7 at fast), the buffer tails (down to
+       -12.8 uA), the cmldiv2 follower sinks (down to -1.5 uA), the converter's second followers and the bias
+       cell's XQ2, XQ3 and XQ11 (under 0.35 uA), and at fast DIV1's 24 tail units (-0.03 uA over the 3 ns,
+       forward at the operating point). The rest (22 at tt, 46 at fast) are latch and buffer input devices,
+       negative over the 3 ns only, by 0.26 uA at most, and forward at the operating point, at a VCB of
+       0.47 V or less where avalanche is negligible: their mean carries the charging currents of a run in
+       which the oscillator starts.
+   * - npn13G2 reversed base current, base not low-impedance (open base)
+     - 0 (0)
+     - 0 (0)
+     - 4 (2)
+     - At fast, the core pair (vco XQ1, XQ2) at the operating point, -0.40 uA each at 1.75 V, and XQ2
+       (-0.59 uA) and the tail XQ3 (-1.18 uA, 1.71 V) over the 3 ns. DIV1's x121 and x134 (-0.04 and
+       -0.13 uA) are latch devices at a VCB of 0.34 V or less, forward at the operating point, as in the row
+       above. The oscillator's core pair and tail are listed here and not mended.
+   * - sg13_hv VGS or VGD over 3.3 V, rated length
+     - 2 (0), 3.300 V
+     - 0 (0)
+     - 2 (2), 3.465 V
+     - The bias cell's start-up pull-down MN5 (gate on enable) and the tuning window comparator's MP8, each
+       with the whole supply across its gate: equal to the rating at tt, and 5 % over it at the fast corner's
+       3.465 V supply.
+   * - sg13_hv gate, unrated (L under the rated length)
+     - 97 devices over 3.3 V (0), 3.498 V
+     - 3 (0), 3.370 V
+     - 182 (181), 3.632 V
+     - The 0.45 um devices see up to the supply at their gates, and the oscillator's bank switches (vco XM12,
+       XM20, XM24 and their neighbours), whose drains and sources ride on the tank, up to 0.2 V more. The
+       specification rates no gate voltage at this length; at 0.6 um (NMOS) and 0.5 um (PMOS) they would be
+       held to 3.3 V.
 
-Each excess, with its reason:
+Nothing else reaches a rating: sg13_hv VDS is at most 3.355, 3.204 and 3.516 V (tt, slow, fast; 5.3 V
+rating), the sg13_hv junctions at most 3.62 V (12 V), every sg13_lv quantity at most 1.52 V (1.65 V gate,
+2.0 V drain), and no npn13G2 emitter junction is reverse-biased.
 
-- npn13G2 Vce above 1.6 V (22 devices at tt, 19 at slow, 47 at fast): the kit's vce_max is BVceo, the open-base breakdown
-  (1.4 to 1.6 V in the SG13G2 process specification, section on npn13G2), while BVcbo is 3.8 to 4.8 V. Every
-  one has its base driven from a low impedance, so its collector may go past BVceo towards BVcbo as in any
-  3.3 V CML (figures at tt over the 3 ns; at fast up to 0.2 V more, 2.66 V at most): the current sinks under the oscillator's followers (vco XQ6, XQ7, up to 2.51 V at tt while the tank
-  swings), the I/Q buffers' tails (XQ17, XQ18, 2.18 V), the followers' sinks of the four cmldiv2 (XQ3, XQ4,
-  2.13 V), the bias cell's XQ3 (1.65 V) and, at fast only, DIV1's 24 tail units (1.615 V) and the
-  oscillator's tail XQ3, all with bases on vbn or on vbn through the mute switch, which the follower XQ4 drives and XQ3
-  regulates; the converter's second followers (c2c XQ3, XQ4, 1.93 V) with bases on the first followers'
-  emitters; the bias cell's XQ2 and XQ11 (1.66 and 1.65 V) with bases on the diodes XQ1 and XQ9; the
-  oscillator's core pair (XQ1, XQ2, 1.85 V at the peaks of the swing) with bases driven from the opposite tank
-  through 84 fF of MIM (about 120 ohm at 16 GHz) and biased through about 4 kohm of rppd. One has a base node of high DC impedance, held only by the loop around it:
-  the bias cell's follower XQ4 (2.21 V at tt, 2.39 V at fast; base on ncr, which XQ3's collector and the
-  3.75 pF capacitor set). A diode in its collector took it to 1.37 V, but the whole core's operating point was
-  then not found at slow ("Safe operating area: the bias cell's followers" in the design notes), so it is
-  listed and not mended. The bias cell's XQ5, whose base nx is held the same way, has a diode in its
-  collector and stays at 1.21 V or less. No npn13G2 comes within a factor of two of BVcbo.
-- sg13_hv above the card's 3.0 V and 1.6 V: the card's limits sit below the 3.3 V supply for which the kit
-  makes its thick-oxide devices (SG13G2 process specification, introduction), so every sg13_hv device that
-  sees the whole supply, the level shifters, the enable and mute inverters and the pump's switches among them,
-  exceeds them at every corner by design of the kit. The kit rates these devices for a 3.3 V supply, a drain
-  breakdown of at least 5.3 V (NMOS, W/L 10/0.45 um) and -5.3 V (PMOS), and well junctions of 12 V. Against
-  that rating, the drain-to-source voltages (at most 3.355 V at tt and 3.517 V at fast) keep at least
-  1.5 V from breakdown and the junctions are far from 12 V. Gate voltages go up to 3.498 V at tt and
-  3.633 V at fast, in the oscillator's bank switches (vco XM12, XM24, whose drains and sources ride on
-  the tank, which swings above vcc): 10 % over the 3.3 V nominal supply and 5 % over the fast corner's
-  3.465 V, listed here and not mended.
-- sg13_lv: no device reaches its card's 1.6 V.
+The bias cell's vbn follower XQ4 has its base on ncr, which only the replica loop holds. An NMOS cascode MN11
+under its collector, with its gate one VGS of MP15 above ncr, holds XQ4 near VCE = VBE at every point of
+operation and start-up, so it is never above BVceo. In the whole core XQ4 sits at 0.85, 0.68 and 0.99 V over
+the 3 ns (tt, slow, fast) with a forward base current; before the cascode it sat at 2.21 V at tt
+(``make soa`` on the cells of commit ce7173e). The VBE source XQ5, whose base nx the loop through MN3 holds in
+the same way, keeps the diode XQ12 in its collector and stays at 1.21, 1.21 and 1.19 V with a forward base
+current. The bias bench (``make sim BENCH=bias``, on the working tree of this change) starts the cell from
+enable rising with vcc up and from vcc ramping over 1 us with enable on it:
+
+.. list-table:: XQ4 and the bias outputs in the bias bench (the cell and bench of commit ce7173e in parentheses)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - XQ4 VCE at the operating point (V)
+     - 0.819
+     - 0.645
+     - 0.957
+   * - largest XQ4 VCE, start-up from enable / from vcc (V)
+     - 1.061 / 0.819
+     - 0.966 / 0.689
+     - 1.180 / 0.957
+   * - largest XQ4 VCE while its base current is reversed, from enable / from vcc (V)
+     - 0.137 / 0.150
+     - 0.112 / 0.125
+     - 0.185 / 0.172
+   * - settling of vbn and vmid to 5 mV and iref to 1 %, from enable / from the start of the vcc ramp (us)
+     - 0.14 / 1.00
+     - 0.16 / 1.01
+     - 0.13 / 1.00
+   * - vbn (V)
+     - 1.095 (1.095)
+     - 1.109 (1.107)
+     - 1.082 (1.085)
+   * - unit tail current (uA)
+     - 251.9 (252.1)
+     - 284.2 (282.9)
+     - 218.8 (221.0)
+   * - iref (uA)
+     - 48.33 (48.33)
+     - 43.08 (43.08)
+     - 54.35 (54.35)
+   * - vmid (V)
+     - 1.649 (1.649)
+     - 1.565 (1.565)
+     - 1.731 (1.731)
+
+Both start-ups end at the operating point's vbn, iref and vmid. The unit tail current moves by 0.5 to 1 % at
+slow and fast because XQ4's base no longer returns avalanche current to the replica; the replica's feed MP3
+was raised by 2 % to hold it at tt.
 
 CPU time
 --------
