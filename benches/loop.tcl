@@ -5,6 +5,43 @@ source $here/lib/measure.tcl
 source $here/lib/search.tcl
 source $here/lib/blocks.tcl
 
+proc value_at {times values when} {
+    set index [lsearch -sorted -real -bisect $times $when]
+    return [lindex $values [expr {max($index, 0)}]]
+}
+
+# the static offset is where the loop settles, the mean error over the last 20 cycles
+proc settled_offset {errors} {
+    if {[llength $errors] < 20} {
+        error "settled_offset: [llength $errors] cycles, 20 needed"
+    }
+    return [expr {[tcl::mathop::+ {*}[lrange $errors end-19 end]] / 20.0}]
+}
+
+# Rise of vtune, read 0.3 ns before the first and fourth reference edges, against the rise that
+# three charges of Icp times each cycle's lead past the static offset give on R, C1 and C2. The
+# pump is balanced at the offset, not at zero lead, and the step model takes the offset apart,
+# so the offset's own charge must stay out of the detector gain.
+proc transistor_correction {times vtune ref_edges errors offset icp r c1 c2} {
+    if {[llength $ref_edges] < 4 || [llength $errors] < 3} {
+        error "transistor_correction: [llength $ref_edges] reference edges and [llength $errors] errors, 4 and 3 needed"
+    }
+    set reads [lmap k {0 3} {expr {[lindex $ref_edges $k] - 0.3e-9}}]
+    set start [value_at $times $vtune [lindex $reads 0]]
+    set correction [expr {[value_at $times $vtune [lindex $reads 1]] - $start}]
+    set charges [lmap error [lrange $errors 0 2] {expr {$icp * ($error - $offset)}}]
+    set predicted [measure::filter_response [lrange $ref_edges 0 2] $charges $r $c1 $c2 {*}$reads]
+    if {$predicted <= 0} {
+        error "transistor_correction: the leads do not pass the offset, so no rise is predicted"
+    }
+    set ratio [expr {$correction / $predicted}]
+    return [dict create start $start correction $correction predicted $predicted ratio $ratio \
+        gain [expr {$icp * $ratio}]]
+}
+
+# the tests take the procedures above alone
+if {[info exists loop_procedures_only]} return
+
 set fref 500e6
 set period [expr {1.0 / $fref}]
 set target [expr {32 * $fref}]
@@ -16,7 +53,7 @@ set root [pwd]
 set lead 100e-12
 
 # "full" runs the whole transistor loop for 0.6 us in place of ten cycles; "soa" checks the
-# devices' voltages against the kit's limits and stops
+# devices against the process specification's ratings and stops
 set full [expr {[lindex $argv 0] eq "full"}]
 set soa [expr {[lindex $argv 0] eq "soa"}]
 
@@ -53,11 +90,6 @@ proc edges_of {path vectors} {
 
 proc after_edge {edges start} {
     return [lmap edge $edges {expr {$edge > $start ? $edge : [continue]}}]
-}
-
-proc value_at {times values when} {
-    set index [lsearch -sorted -real -bisect $times $when]
-    return [lindex $values [expr {max($index, 0)}]]
 }
 
 # calibration, as the logic does it
@@ -317,21 +349,15 @@ if {$soa} {
     set devices [soa::devices $out]
     set limits [soa::kit_limits]
     set columns [soa::vectors $waves]
-    puts "# soa: [llength $devices] devices"
+    puts "# soa: [llength [lsearch -all -regexp -index 1 $devices {^(sg13|npn)}]] devices"
     foreach run {op tran} {
         set found [soa::worst $devices [expr {$run eq "op" ? [soa::first $columns] : $columns}] $limits]
         soa::write [file join $dir soa_$run.csv] $found
-        set over [soa::excesses $found]
-        set kinds {}
-        dict for {key value} $over {
-            dict lappend kinds "[lindex $key 1] [lindex $key 2]" [lindex $value 0]
+        foreach line [soa::summary $found] {
+            puts "# soa $run: $line"
         }
-        foreach kind [lsort [dict keys $kinds]] {
-            set values [dict get $kinds $kind]
-            puts [format "# soa %s: %s over its limit on %d devices, worst %.3f V" $run $kind \
-                [llength $values] [tcl::mathfunc::max {*}$values]]
-        }
-        puts "soa_${run}_excesses = [dict size $over]"
+        puts "soa_${run}_excesses = [dict size [soa::excesses $found]]"
+        puts "soa_${run}_open_bases = [dict size [soa::open_bases $found]]"
     }
     exit 0
 }
@@ -412,30 +438,30 @@ puts "transistor_count_max = [measure::worst $counts max]"
 puts [format "transistor_initial_error_ps = %.1f" [expr {[lindex $errors 0] * 1e12}]]
 puts [format "transistor_final_error_ps = %.1f" [expr {[lindex $errors end] * 1e12}]]
 
-# vtune between pump pulses, 0.3 ns before a reference edge; the reference leads, so over the
-# first three cycles the pump must raise it
-set reads [lmap k {0 3} {expr {[lindex $ref_edges $k] - 0.3e-9}}]
-set correction [expr {[value_at $times $vtune [lindex $reads 1]] - [value_at $times $vtune [lindex $reads 0]]}]
-puts [format "transistor_start_vtune_v = %.4f" [value_at $times $vtune [lindex $reads 0]]]
-puts [format "transistor_correction_mv = %.2f" [expr {$correction * 1e3}]]
-
-# the same three charges of Icp times the measured lead into R, C1 and C2 alone
-set predicted [measure::filter_response [lrange $ref_edges 0 2] \
-    [lmap error [lrange $errors 0 2] {expr {$icp * $error}}] $r $c1 $c2 {*}$reads]
-puts [format "transistor_predicted_mv = %.2f" [expr {$predicted * 1e3}]]
-set correction_ratio [expr {$correction / $predicted}]
-puts [format "transistor_correction_ratio = %.3f" $correction_ratio]
-# the detector gain that the model takes: the pump's charge per second of lead in this run, since
-# the shifters stretch the UP/DN width difference and the DC current understates it
-set detector_gain [expr {$icp * $correction_ratio}]
-puts [format "detector_gain_ua = %.2f" [expr {$detector_gain * 1e6}]]
+set transistor_run [list $times $vtune $ref_edges $errors]
 
 set power [expr {-([sim::value $log icc] * $vcc + [sim::value $log iddl] * $vddl)}]
 puts [format "icc_ma = %.3f" [expr {-[sim::value $log icc] * 1e3}]]
 puts [format "iddl_ma = %.3f" [expr {-[sim::value $log iddl] * 1e3}]]
 puts [format "power_mw = %.2f" [expr {$power * 1e3}]]
 
+# the detector gain that the model takes is the pump's charge per second of lead past the offset
+# in the transistor run, since the shifters stretch the UP/DN width difference and the DC current
+# understates it; the reference leads, so over the first three cycles the pump must raise vtune
+proc report_correction {offset} {
+    global transistor_run icp r c1 c2
+    set found [transistor_correction {*}$transistor_run $offset $icp $r $c1 $c2]
+    puts [format "transistor_start_vtune_v = %.4f" [dict get $found start]]
+    puts [format "transistor_correction_mv = %.2f" [expr {[dict get $found correction] * 1e3}]]
+    puts [format "transistor_predicted_mv = %.2f" [expr {[dict get $found predicted] * 1e3}]]
+    puts [format "transistor_correction_ratio = %.3f" [dict get $found ratio]]
+    puts [format "detector_gain_ua = %.2f" [expr {[dict get $found gain] * 1e6}]]
+    puts [format "# leads counted from the settled offset, %.2f ps" [expr {$offset * 1e12}]]
+    return [dict get $found gain]
+}
+
 if {$full} {
+    report_correction [settled_offset $errors]
     sim::report loop
     exit 0
 }
@@ -464,8 +490,10 @@ foreach edge $ref_edges error $errors {
 close $handle
 
 # Model of the same start. Its settled phase is the settling run's own, because the pump bench
-# finds its zero-charge offset with vtune at vmid, not at the lock point.
-set offset [expr {[tcl::mathop::+ {*}[lrange $errors end-19 end]] / 20.0}]
+# finds its zero-charge offset with vtune at vmid, not at the lock point, and the transistor
+# run's detector gain counts its leads from the same offset.
+set offset [settled_offset $errors]
+set detector_gain [report_correction $offset]
 set up_edge [lindex [after_edge [measure::crossings $times $up_h [expr {$vcc / 2.0}] rise] [lindex $ref_edges 0]] 0]
 set delay [expr {$up_edge - [lindex $ref_edges 0]}]
 set parameters [file join [sim::workdir] model_parameters.json]
