@@ -140,7 +140,7 @@ loop-full: netlists headers build/spiceinit/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
 		$(TCLSH) benches/loop.tcl full
 
-# the devices' voltages against the kit's model limits in the whole core, outside CI
+# the devices against the process specification's ratings in the whole core, outside CI
 soa: netlists headers build/spiceinit/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
 		$(TCLSH) benches/loop.tcl soa
@@ -159,8 +159,9 @@ build/crossings/%.log:
 	-SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(word 2,$(subst ., ,$*)) \
 		SIGNOFF_DIR=build/crossings/$* $(TCLSH) benches/$(word 1,$(subst ., ,$*)).tcl >$@ 2>&1
 
-# I/Q skew and fso shift of DIV1 with one unit of each matched group moved by one sigma,
-# at a fixed DAC code and band: make contribution CODE=32 BAND=8 CORNER=tt
+# I/Q skew at the sampler and fso shift with one instance of each side of each matched group of the
+# oscillator's outputs, DIV1 as extracted, the I/Q buffers and DIV1's loads moved by one sigma, at a
+# fixed DAC code and band: make contribution CODE=33 BAND=9 CORNER=tt
 contribution: netlists headers build/spiceinit/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
 		$(TCLSH) benches/contribution.tcl $(CODE) $(BAND)

@@ -29,13 +29,17 @@ proc missing_cells {netlist cells} {
     return [join $lines \n]
 }
 
+# as in the iq bench, a run whose operating point fails is rerun with gmin at 1e-11 S, then with
+# 1 Gohm from every node to ground
+set option_sets {"method=trap" "method=trap gmin=1e-11" "method=trap rshunt=1e9"}
+
 set waves [file join [sim::workdir] waves.txt]
 if {[catch {
     set body [join [list \
         [missing_cells [sim::netlist] {bias vco loaddac cmldiv2 iqbuf}] \
         ".param code=32 band=8 mute=1 vco_kick=0 div1_kick=0" \
         [blocks::oscillator_div1_text] \
-        ".options method=trap" \
+        ".options @options@" \
         ".control" \
         [blocks::calibration_control $fref] \
         "" \
@@ -48,7 +52,7 @@ if {[catch {
         "let dq = v(qp) - v(qn)" \
         "wrdata $waves di dq" \
         ".endc"] \n]
-    set log [sim::run div1 $body]
+    lassign [sim::run_options div1 $option_sets $body] - log
     set calibration [blocks::calibration_result $log $fref]
     lassign [sim::wrdata $waves 2] times div1_i div1_q
     lassign [blocks::after_time $times $div1_i $run_skip] kept_times div1_i

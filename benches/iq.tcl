@@ -16,7 +16,7 @@ set body [join [list \
     ".param code=32 band=8 mute=1 vco_kick=0 div1_kick=0" \
     "vbuf vcc vccbuf 0" \
     [blocks::oscillator_div1_text vccbuf] \
-    ".options method=trap" \
+    ".options @options@" \
     ".control" \
     [blocks::calibration_control $fref] \
     "" \
@@ -27,6 +27,9 @@ set body [join [list \
     "print fosc" \
     "meas tran buffer_current avg i(vbuf) from=$run_skip to=$run_stop" \
     "print buffer_current" \
+    "let input = v(inp) - v(inn)" \
+    "meas tran clock_offset avg input from=$run_skip to=$run_stop" \
+    "print clock_offset" \
     "let vi = v(bip) - v(bin)" \
     "let vq = v(bqp) - v(bqn)" \
     "let di = v(ip) - v(in)" \
@@ -34,8 +37,13 @@ set body [join [list \
     "wrdata $waves vi vq di dq" \
     ".endc"] \n]
 
+# Gmin stepping on this deck fails on small changes of the circuit (at slow it failed at band 12 once
+# the oscillator's outputs were coupled), so a run whose operating point fails is rerun with gmin at
+# 1e-11 S, 10 pA at a volt, and then with 1 Gohm from every node to ground.
+set option_sets {"method=trap" "method=trap gmin=1e-11" "method=trap rshunt=1e9"}
+
 if {[catch {
-    set log [sim::run iq $body]
+    lassign [sim::run_options iq $option_sets $body] - log
     set calibration [blocks::calibration_result $log $fref]
 } message]} {
     puts stderr "iq bench failed: $message"
@@ -68,8 +76,16 @@ if {[catch {
         lassign [blocks::after_time $times [set $name] $run_skip] - $name
     }
     set times $kept_times
+    # the sampler takes the rising crossing of each differential clock, so rising edges are judged
     set phase [measure::phase_error_deg $times $output_i $times $output_q]
+    set skew_rise [measure::skew_deg $times $output_i $times $output_q rise]
+    set skew_fall [measure::skew_deg $times $output_i $times $output_q fall]
+    set inverted_i [lmap v $output_i {expr {-$v}}]
+    set inverted_q [lmap v $output_q {expr {-$v}}]
+    set phase_fall [measure::phase_error_deg $times $inverted_i $times $inverted_q]
     set div1_phase [measure::phase_error_deg $times $div1_i $times $div1_q]
+    set div1_skew [measure::skew_deg $times $div1_i $times $div1_q rise]
+    set offset [sim::value $log clock_offset]
     set swing [expr {[tcl::mathfunc::max {*}$output_i] - [tcl::mathfunc::min {*}$output_i]}]
     set slope [rising_slope $times $output_i]
     set fosc [sim::value $log fosc]
@@ -87,7 +103,12 @@ puts "band_count = [dict get $band count]"
 puts "band_ok = [dict get $band ok]"
 puts [format "fosc_ghz = %.4f" [expr {$fosc / 1e9}]]
 puts [format "phase_error_deg = %.4f" $phase]
+puts [format "phase_error_fall_deg = %.4f" $phase_fall]
+puts [format "skew_rise_deg = %.4f" $skew_rise]
+puts [format "skew_fall_deg = %.4f" $skew_fall]
 puts [format "div1_phase_error_deg = %.4f" $div1_phase]
+puts [format "div1_skew_rise_deg = %.4f" $div1_skew]
+puts [format "clock_offset_mv = %.3f" [expr {1e3 * $offset}]]
 puts [format "swing_mv = %.1f" [expr {1e3 * $swing}]]
 puts [format "edge_mv_per_ps = %.2f" [expr {1e-9 * $slope}]]
 puts [format "current_ma = %.4f" [expr {1e3 * abs($current)}]]

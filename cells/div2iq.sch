@@ -328,12 +328,12 @@ C {sg13g2_pr/npn13G2.sym} 240 -60 0 0 {name=Q5D model=npn13G2 spiceprefix=X Nx=1
 C {sg13g2_pr/rppd.sym} 260 20 0 0 {name=RE5D w=4e-6 l=1.9e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 640 -60 0 0 {name=Q6D model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 660 20 0 0 {name=RE6D w=4e-6 l=1.9e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 0 220 0 0 {name=Q7A model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 400 220 0 0 {name=Q8A model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 80 220 0 0 {name=Q7B model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 480 220 0 0 {name=Q8B model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 160 220 0 0 {name=Q7C model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 560 220 0 0 {name=Q8C model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 0 220 0 0 {name=Q7A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 400 220 0 0 {name=Q8A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 80 220 0 0 {name=Q7B model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 480 220 0 0 {name=Q8B model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 160 220 0 0 {name=Q7C model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 560 220 0 0 {name=Q8C model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 120 340 0 0 {name=R1 w=6e-6 l=2.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 520 340 0 0 {name=R2 w=6e-6 l=2.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -480 0 0 {name=M1 w=120u l=0.4u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -362,12 +362,12 @@ C {sg13g2_pr/npn13G2.sym} 1240 -60 0 0 {name=Q13D model=npn13G2 spiceprefix=X Nx
 C {sg13g2_pr/rppd.sym} 1260 20 0 0 {name=RE13D w=4e-6 l=1.9e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1640 -60 0 0 {name=Q14D model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 1660 20 0 0 {name=RE14D w=4e-6 l=1.9e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 1000 220 0 0 {name=Q15A model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 1400 220 0 0 {name=Q16A model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 1080 220 0 0 {name=Q15B model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 1480 220 0 0 {name=Q16B model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 1160 220 0 0 {name=Q15C model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/npn13G2.sym} 1560 220 0 0 {name=Q16C model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1000 220 0 0 {name=Q15A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1400 220 0 0 {name=Q16A model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1080 220 0 0 {name=Q15B model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1480 220 0 0 {name=Q16B model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1160 220 0 0 {name=Q15C model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1560 220 0 0 {name=Q16C model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 1120 340 0 0 {name=R3 w=6e-6 l=2.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1520 340 0 0 {name=R4 w=6e-6 l=2.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -480 0 0 {name=M3 w=120u l=0.4u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -433,10 +433,70 @@ C {lab_pin.sym} 1420 300 0 0 {name=l66 lab=se2}
 T {master data pair: 2 units a side, 1.1 mA a unit at tt} -20 -330 0 0 0.2 0.2 {}
 T {master latch pair: 2 units a side as the data pair} 380 -330 0 0 0.2 0.2 {}
 T {master clock pair: 4 units a side, each over 140 ohm, cut the offset's pull on fso} -20 -140 0 0 0.2 0.2 {}
-T {master tails: 3 units of Nx=2 a side, 0.73 mA a unit at tt, set by R1 and R2; the drawn outputs' wiring needs this current for 18.2 GHz at slow} -20 150 0 0 0.2 0.2 {}
+T {master tails: 6 units a side as drawn (12 a latch), 0.37 mA a unit at tt, set by R1 and R2; the drawn outputs' wiring needs this current for 18.2 GHz at slow} -20 150 0 0 0.2 0.2 {}
 T {loads: 53 ohm at the top code, 5 um fingers as the DAC replica; wide enough that vg stays off ground at the top code at slow} 720 -620 0 0 0.2 0.2 {}
 T {slave data pair: as the master} 980 -330 0 0 0.2 0.2 {}
 T {slave latch pair: as the master} 1380 -330 0 0 0.2 0.2 {}
 T {slave clock pair: as the master, clocked in antiphase} 980 -140 0 0 0.2 0.2 {}
 T {slave tails: as the master} 980 150 0 0 0.2 0.2 {}
 T {loads: equal to M1 for equal I and Q} 1720 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 520 0 0 {name=Q7D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 490 0 0 {name=l67 lab=mt}
+C {lab_pin.sym} -20 520 0 0 {name=l68 lab=vbn}
+C {lab_pin.sym} 20 550 0 0 {name=l69 lab=me1}
+C {lab_pin.sym} 20 520 0 0 {name=l70 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 80 520 0 0 {name=Q7E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 100 490 0 0 {name=l71 lab=mt}
+C {lab_pin.sym} 60 520 0 0 {name=l72 lab=vbn}
+C {lab_pin.sym} 100 550 0 0 {name=l73 lab=me1}
+C {lab_pin.sym} 100 520 0 0 {name=l74 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 160 520 0 0 {name=Q7F model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 180 490 0 0 {name=l75 lab=mt}
+C {lab_pin.sym} 140 520 0 0 {name=l76 lab=vbn}
+C {lab_pin.sym} 180 550 0 0 {name=l77 lab=me1}
+C {lab_pin.sym} 180 520 0 0 {name=l78 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 400 520 0 0 {name=Q8D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 490 0 0 {name=l79 lab=mt}
+C {lab_pin.sym} 380 520 0 0 {name=l80 lab=vbn}
+C {lab_pin.sym} 420 550 0 0 {name=l81 lab=me2}
+C {lab_pin.sym} 420 520 0 0 {name=l82 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 480 520 0 0 {name=Q8E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 500 490 0 0 {name=l83 lab=mt}
+C {lab_pin.sym} 460 520 0 0 {name=l84 lab=vbn}
+C {lab_pin.sym} 500 550 0 0 {name=l85 lab=me2}
+C {lab_pin.sym} 500 520 0 0 {name=l86 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 560 520 0 0 {name=Q8F model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 580 490 0 0 {name=l87 lab=mt}
+C {lab_pin.sym} 540 520 0 0 {name=l88 lab=vbn}
+C {lab_pin.sym} 580 550 0 0 {name=l89 lab=me2}
+C {lab_pin.sym} 580 520 0 0 {name=l90 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1000 520 0 0 {name=Q15D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1020 490 0 0 {name=l91 lab=st}
+C {lab_pin.sym} 980 520 0 0 {name=l92 lab=vbn}
+C {lab_pin.sym} 1020 550 0 0 {name=l93 lab=se1}
+C {lab_pin.sym} 1020 520 0 0 {name=l94 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1080 520 0 0 {name=Q15E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1100 490 0 0 {name=l95 lab=st}
+C {lab_pin.sym} 1060 520 0 0 {name=l96 lab=vbn}
+C {lab_pin.sym} 1100 550 0 0 {name=l97 lab=se1}
+C {lab_pin.sym} 1100 520 0 0 {name=l98 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1160 520 0 0 {name=Q15F model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1180 490 0 0 {name=l99 lab=st}
+C {lab_pin.sym} 1140 520 0 0 {name=l100 lab=vbn}
+C {lab_pin.sym} 1180 550 0 0 {name=l101 lab=se1}
+C {lab_pin.sym} 1180 520 0 0 {name=l102 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1400 520 0 0 {name=Q16D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 490 0 0 {name=l103 lab=st}
+C {lab_pin.sym} 1380 520 0 0 {name=l104 lab=vbn}
+C {lab_pin.sym} 1420 550 0 0 {name=l105 lab=se2}
+C {lab_pin.sym} 1420 520 0 0 {name=l106 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1480 520 0 0 {name=Q16E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1500 490 0 0 {name=l107 lab=st}
+C {lab_pin.sym} 1460 520 0 0 {name=l108 lab=vbn}
+C {lab_pin.sym} 1500 550 0 0 {name=l109 lab=se2}
+C {lab_pin.sym} 1500 520 0 0 {name=l110 lab=gnd}
+C {sg13g2_pr/npn13G2.sym} 1560 520 0 0 {name=Q16F model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1580 490 0 0 {name=l111 lab=st}
+C {lab_pin.sym} 1540 520 0 0 {name=l112 lab=vbn}
+C {lab_pin.sym} 1580 550 0 0 {name=l113 lab=se2}
+C {lab_pin.sym} 1580 520 0 0 {name=l114 lab=gnd}

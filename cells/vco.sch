@@ -97,38 +97,238 @@ C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C4 model=cap_cmim w=12e-6 l=12e-6 
 C {lab_pin.sym} 2400 270 0 0 {name=l45 lab=vbt}
 C {lab_pin.sym} 2400 330 0 0 {name=l46 lab=gnd}
 T {tail base bypass 216 fF: filters pass-switch noise} 2440 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 20 570 0 0 {name=l47 lab=vcc}
-C {lab_pin.sym} -20 600 0 0 {name=l48 lab=tp}
-C {lab_pin.sym} 20 630 0 0 {name=l49 lab=outp}
-C {lab_pin.sym} 20 600 0 0 {name=l50 lab=gnd}
-T {follower: Nx=2 for twice the bias at peaks} 40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
-C {lab_pin.sym} 420 570 0 0 {name=l51 lab=vcc}
-C {lab_pin.sym} 380 600 0 0 {name=l52 lab=tn}
-C {lab_pin.sym} 420 630 0 0 {name=l53 lab=outn}
-C {lab_pin.sym} 420 600 0 0 {name=l54 lab=gnd}
-T {follower: matches Q4} 440 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 800 600 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=5}
-C {lab_pin.sym} 820 570 0 0 {name=l55 lab=outp}
-C {lab_pin.sym} 780 600 0 0 {name=l56 lab=vbn}
-C {lab_pin.sym} 820 630 0 0 {name=l57 lab=eop}
-C {lab_pin.sym} 820 600 0 0 {name=l58 lab=gnd}
-T {5 unit tails: slews DIV1 input at 16 GHz} 840 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R6 w=5e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l59 lab=eop}
-C {lab_pin.sym} 1200 630 0 0 {name=l60 lab=gnd}
-T {5 unit emitter resistors} 1240 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1600 600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=5}
-C {lab_pin.sym} 1620 570 0 0 {name=l61 lab=outn}
-C {lab_pin.sym} 1580 600 0 0 {name=l62 lab=vbn}
-C {lab_pin.sym} 1620 630 0 0 {name=l63 lab=eon}
-C {lab_pin.sym} 1620 600 0 0 {name=l64 lab=gnd}
-T {follower tail: matches Q6} 1640 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R7 w=5e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-C {lab_pin.sym} 2000 570 0 0 {name=l65 lab=eon}
-C {lab_pin.sym} 2000 630 0 0 {name=l66 lab=gnd}
-T {matches R6} 2040 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q4A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 570 0 0 {name=l319 lab=vcc}
+C {lab_pin.sym} -20 600 0 0 {name=l320 lab=tp}
+C {lab_pin.sym} 20 630 0 0 {name=l321 lab=folp}
+C {lab_pin.sym} 20 600 0 0 {name=l322 lab=gnd}
+T {follower unit: three share 2 mA near peak fT} 40 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=Q4B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 420 570 0 0 {name=l323 lab=vcc}
+C {lab_pin.sym} 380 600 0 0 {name=l324 lab=tp}
+C {lab_pin.sym} 420 630 0 0 {name=l325 lab=folp}
+C {lab_pin.sym} 420 600 0 0 {name=l326 lab=gnd}
+T {matches Q4A} 440 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 600 0 0 {name=Q4C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 570 0 0 {name=l327 lab=vcc}
+C {lab_pin.sym} 780 600 0 0 {name=l328 lab=tp}
+C {lab_pin.sym} 820 630 0 0 {name=l329 lab=folp}
+C {lab_pin.sym} 820 600 0 0 {name=l330 lab=gnd}
+T {matches Q4A} 840 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 600 0 0 {name=Q5A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 570 0 0 {name=l331 lab=vcc}
+C {lab_pin.sym} 1180 600 0 0 {name=l332 lab=tn}
+C {lab_pin.sym} 1220 630 0 0 {name=l333 lab=foln}
+C {lab_pin.sym} 1220 600 0 0 {name=l334 lab=gnd}
+T {matches Q4A} 1240 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 600 0 0 {name=Q5B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 570 0 0 {name=l335 lab=vcc}
+C {lab_pin.sym} 1580 600 0 0 {name=l336 lab=tn}
+C {lab_pin.sym} 1620 630 0 0 {name=l337 lab=foln}
+C {lab_pin.sym} 1620 600 0 0 {name=l338 lab=gnd}
+T {matches Q4A} 1640 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2000 600 0 0 {name=Q5C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2020 570 0 0 {name=l339 lab=vcc}
+C {lab_pin.sym} 1980 600 0 0 {name=l340 lab=tn}
+C {lab_pin.sym} 2020 630 0 0 {name=l341 lab=foln}
+C {lab_pin.sym} 2020 600 0 0 {name=l342 lab=gnd}
+T {matches Q4A} 2040 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 600 0 0 {name=C60 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 570 0 0 {name=l343 lab=folp}
+C {lab_pin.sym} 2400 630 0 0 {name=l344 lab=outp}
+T {coupling 0.5 pF: keeps the followers' VBE offset off DIV1's clock pairs} 2440 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=C61 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 570 0 0 {name=l345 lab=foln}
+C {lab_pin.sym} 2800 630 0 0 {name=l346 lab=outn}
+T {matches C60} 2840 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 600 0 0 {name=R60 w=1e-6 l=7.1e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 3200 570 0 0 {name=l347 lab=outp}
+C {lab_pin.sym} 3200 630 0 0 {name=l348 lab=vref}
+T {1.9 kohm: 170 MHz corner with C60} 3240 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 600 0 0 {name=R61 w=1e-6 l=7.1e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 3600 570 0 0 {name=l349 lab=outn}
+C {lab_pin.sym} 3600 630 0 0 {name=l350 lab=vref}
+T {matches R60} 3640 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4000 600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4020 570 0 0 {name=l351 lab=vcc}
+C {lab_pin.sym} 3980 600 0 0 {name=l352 lab=vcc}
+C {lab_pin.sym} 4020 630 0 0 {name=l353 lab=vref}
+C {lab_pin.sym} 4020 600 0 0 {name=l354 lab=gnd}
+T {replica follower: DIV1's clock common mode one VBE under vcc} 4040 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4400 600 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4420 570 0 0 {name=l355 lab=vref}
+C {lab_pin.sym} 4380 600 0 0 {name=l356 lab=vbn}
+C {lab_pin.sym} 4420 630 0 0 {name=l357 lab=erep}
+C {lab_pin.sym} 4420 600 0 0 {name=l358 lab=gnd}
+T {replica pull-down: one unit} 4440 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4800 600 0 0 {name=R8 w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 4800 570 0 0 {name=l359 lab=erep}
+C {lab_pin.sym} 4800 630 0 0 {name=l360 lab=gnd}
+T {unit emitter resistor} 4840 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5200 600 0 0 {name=C62 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 5200 570 0 0 {name=l361 lab=vref}
+C {lab_pin.sym} 5200 630 0 0 {name=l362 lab=gnd}
+T {reference bypass 216 fF} 5240 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 3600 0 0 {name=Q6A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 3570 0 0 {name=l363 lab=folp}
+C {lab_pin.sym} -20 3600 0 0 {name=l364 lab=vbn}
+C {lab_pin.sym} 20 3630 0 0 {name=l365 lab=eop1}
+C {lab_pin.sym} 20 3600 0 0 {name=l366 lab=gnd}
+T {pull-down unit: eight give 2 mA to slew C60 and DIV1's clock bases} 40 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 3600 0 0 {name=R6A w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 400 3570 0 0 {name=l367 lab=eop1}
+C {lab_pin.sym} 400 3630 0 0 {name=l368 lab=gnd}
+T {unit emitter resistor} 440 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 3600 0 0 {name=Q6B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 3570 0 0 {name=l369 lab=folp}
+C {lab_pin.sym} 780 3600 0 0 {name=l370 lab=vbn}
+C {lab_pin.sym} 820 3630 0 0 {name=l371 lab=eop2}
+C {lab_pin.sym} 820 3600 0 0 {name=l372 lab=gnd}
+T {matches Q6A} 840 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 3600 0 0 {name=R6B w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 1200 3570 0 0 {name=l373 lab=eop2}
+C {lab_pin.sym} 1200 3630 0 0 {name=l374 lab=gnd}
+T {matches R6A} 1240 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 3600 0 0 {name=Q6C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 3570 0 0 {name=l375 lab=folp}
+C {lab_pin.sym} 1580 3600 0 0 {name=l376 lab=vbn}
+C {lab_pin.sym} 1620 3630 0 0 {name=l377 lab=eop3}
+C {lab_pin.sym} 1620 3600 0 0 {name=l378 lab=gnd}
+T {matches Q6A} 1640 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 3600 0 0 {name=R6C w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2000 3570 0 0 {name=l379 lab=eop3}
+C {lab_pin.sym} 2000 3630 0 0 {name=l380 lab=gnd}
+T {matches R6A} 2040 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2400 3600 0 0 {name=Q6D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 3570 0 0 {name=l381 lab=folp}
+C {lab_pin.sym} 2380 3600 0 0 {name=l382 lab=vbn}
+C {lab_pin.sym} 2420 3630 0 0 {name=l383 lab=eop4}
+C {lab_pin.sym} 2420 3600 0 0 {name=l384 lab=gnd}
+T {matches Q6A} 2440 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 3600 0 0 {name=R6D w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2800 3570 0 0 {name=l385 lab=eop4}
+C {lab_pin.sym} 2800 3630 0 0 {name=l386 lab=gnd}
+T {matches R6A} 2840 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3200 3600 0 0 {name=Q6E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3220 3570 0 0 {name=l387 lab=folp}
+C {lab_pin.sym} 3180 3600 0 0 {name=l388 lab=vbn}
+C {lab_pin.sym} 3220 3630 0 0 {name=l389 lab=eop5}
+C {lab_pin.sym} 3220 3600 0 0 {name=l390 lab=gnd}
+T {matches Q6A} 3240 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 3600 0 0 {name=R6E w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 3600 3570 0 0 {name=l391 lab=eop5}
+C {lab_pin.sym} 3600 3630 0 0 {name=l392 lab=gnd}
+T {matches R6A} 3640 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4000 3600 0 0 {name=Q6F model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4020 3570 0 0 {name=l393 lab=folp}
+C {lab_pin.sym} 3980 3600 0 0 {name=l394 lab=vbn}
+C {lab_pin.sym} 4020 3630 0 0 {name=l395 lab=eop6}
+C {lab_pin.sym} 4020 3600 0 0 {name=l396 lab=gnd}
+T {matches Q6A} 4040 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4400 3600 0 0 {name=R6F w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 4400 3570 0 0 {name=l397 lab=eop6}
+C {lab_pin.sym} 4400 3630 0 0 {name=l398 lab=gnd}
+T {matches R6A} 4440 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4800 3600 0 0 {name=Q6G model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4820 3570 0 0 {name=l399 lab=folp}
+C {lab_pin.sym} 4780 3600 0 0 {name=l400 lab=vbn}
+C {lab_pin.sym} 4820 3630 0 0 {name=l401 lab=eop7}
+C {lab_pin.sym} 4820 3600 0 0 {name=l402 lab=gnd}
+T {matches Q6A} 4840 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5200 3600 0 0 {name=R6G w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 5200 3570 0 0 {name=l403 lab=eop7}
+C {lab_pin.sym} 5200 3630 0 0 {name=l404 lab=gnd}
+T {matches R6A} 5240 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 5600 3600 0 0 {name=Q6H model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5620 3570 0 0 {name=l405 lab=folp}
+C {lab_pin.sym} 5580 3600 0 0 {name=l406 lab=vbn}
+C {lab_pin.sym} 5620 3630 0 0 {name=l407 lab=eop8}
+C {lab_pin.sym} 5620 3600 0 0 {name=l408 lab=gnd}
+T {matches Q6A} 5640 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6000 3600 0 0 {name=R6H w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 6000 3570 0 0 {name=l409 lab=eop8}
+C {lab_pin.sym} 6000 3630 0 0 {name=l410 lab=gnd}
+T {matches R6A} 6040 3530 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 3900 0 0 {name=Q7A model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 3870 0 0 {name=l411 lab=foln}
+C {lab_pin.sym} -20 3900 0 0 {name=l412 lab=vbn}
+C {lab_pin.sym} 20 3930 0 0 {name=l413 lab=eon1}
+C {lab_pin.sym} 20 3900 0 0 {name=l414 lab=gnd}
+T {matches Q6A} 40 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 3900 0 0 {name=R7A w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 400 3870 0 0 {name=l415 lab=eon1}
+C {lab_pin.sym} 400 3930 0 0 {name=l416 lab=gnd}
+T {matches R6A} 440 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 3900 0 0 {name=Q7B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 820 3870 0 0 {name=l417 lab=foln}
+C {lab_pin.sym} 780 3900 0 0 {name=l418 lab=vbn}
+C {lab_pin.sym} 820 3930 0 0 {name=l419 lab=eon2}
+C {lab_pin.sym} 820 3900 0 0 {name=l420 lab=gnd}
+T {matches Q6A} 840 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 3900 0 0 {name=R7B w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 1200 3870 0 0 {name=l421 lab=eon2}
+C {lab_pin.sym} 1200 3930 0 0 {name=l422 lab=gnd}
+T {matches R6A} 1240 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 3900 0 0 {name=Q7C model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1620 3870 0 0 {name=l423 lab=foln}
+C {lab_pin.sym} 1580 3900 0 0 {name=l424 lab=vbn}
+C {lab_pin.sym} 1620 3930 0 0 {name=l425 lab=eon3}
+C {lab_pin.sym} 1620 3900 0 0 {name=l426 lab=gnd}
+T {matches Q6A} 1640 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 3900 0 0 {name=R7C w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2000 3870 0 0 {name=l427 lab=eon3}
+C {lab_pin.sym} 2000 3930 0 0 {name=l428 lab=gnd}
+T {matches R6A} 2040 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2400 3900 0 0 {name=Q7D model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 3870 0 0 {name=l429 lab=foln}
+C {lab_pin.sym} 2380 3900 0 0 {name=l430 lab=vbn}
+C {lab_pin.sym} 2420 3930 0 0 {name=l431 lab=eon4}
+C {lab_pin.sym} 2420 3900 0 0 {name=l432 lab=gnd}
+T {matches Q6A} 2440 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 3900 0 0 {name=R7D w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2800 3870 0 0 {name=l433 lab=eon4}
+C {lab_pin.sym} 2800 3930 0 0 {name=l434 lab=gnd}
+T {matches R6A} 2840 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 3200 3900 0 0 {name=Q7E model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 3220 3870 0 0 {name=l435 lab=foln}
+C {lab_pin.sym} 3180 3900 0 0 {name=l436 lab=vbn}
+C {lab_pin.sym} 3220 3930 0 0 {name=l437 lab=eon5}
+C {lab_pin.sym} 3220 3900 0 0 {name=l438 lab=gnd}
+T {matches Q6A} 3240 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3600 3900 0 0 {name=R7E w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 3600 3870 0 0 {name=l439 lab=eon5}
+C {lab_pin.sym} 3600 3930 0 0 {name=l440 lab=gnd}
+T {matches R6A} 3640 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4000 3900 0 0 {name=Q7F model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4020 3870 0 0 {name=l441 lab=foln}
+C {lab_pin.sym} 3980 3900 0 0 {name=l442 lab=vbn}
+C {lab_pin.sym} 4020 3930 0 0 {name=l443 lab=eon6}
+C {lab_pin.sym} 4020 3900 0 0 {name=l444 lab=gnd}
+T {matches Q6A} 4040 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4400 3900 0 0 {name=R7F w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 4400 3870 0 0 {name=l445 lab=eon6}
+C {lab_pin.sym} 4400 3930 0 0 {name=l446 lab=gnd}
+T {matches R6A} 4440 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 4800 3900 0 0 {name=Q7G model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4820 3870 0 0 {name=l447 lab=foln}
+C {lab_pin.sym} 4780 3900 0 0 {name=l448 lab=vbn}
+C {lab_pin.sym} 4820 3930 0 0 {name=l449 lab=eon7}
+C {lab_pin.sym} 4820 3900 0 0 {name=l450 lab=gnd}
+T {matches Q6A} 4840 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5200 3900 0 0 {name=R7G w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 5200 3870 0 0 {name=l451 lab=eon7}
+C {lab_pin.sym} 5200 3930 0 0 {name=l452 lab=gnd}
+T {matches R6A} 5240 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 5600 3900 0 0 {name=Q7H model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5620 3870 0 0 {name=l453 lab=foln}
+C {lab_pin.sym} 5580 3900 0 0 {name=l454 lab=vbn}
+C {lab_pin.sym} 5620 3930 0 0 {name=l455 lab=eon8}
+C {lab_pin.sym} 5620 3900 0 0 {name=l456 lab=gnd}
+T {matches Q6A} 5640 3830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6000 3900 0 0 {name=R7H w=1e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 6000 3870 0 0 {name=l457 lab=eon8}
+C {lab_pin.sym} 6000 3930 0 0 {name=l458 lab=gnd}
+T {matches R6A} 6040 3830 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C50 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l223 lab=tp}
 C {lab_pin.sym} 0 930 0 0 {name=l224 lab=wellp1}
@@ -487,3 +687,15 @@ C {sg13g2_pr/cap_cpara.sym} 6000 3300 0 0 {name=C43 model=cparasitic C=2f spicep
 C {lab_pin.sym} 6000 3270 0 0 {name=l317 lab=tap4}
 C {lab_pin.sym} 6000 3330 0 0 {name=l318 lab=gnd}
 T {well bias line} 6040 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6400 3300 0 0 {name=C44 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 6400 3270 0 0 {name=l459 lab=folp}
+C {lab_pin.sym} 6400 3330 0 0 {name=l460 lab=gnd}
+T {follower node: wire and coupling cap plate} 6440 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 6800 3300 0 0 {name=C45 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 6800 3270 0 0 {name=l461 lab=foln}
+C {lab_pin.sym} 6800 3330 0 0 {name=l462 lab=gnd}
+T {follower node} 6840 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 7200 3300 0 0 {name=C46 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 7200 3270 0 0 {name=l463 lab=vref}
+C {lab_pin.sym} 7200 3330 0 0 {name=l464 lab=gnd}
+T {reference line} 7240 3230 0 0 0.2 0.2 {}

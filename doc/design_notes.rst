@@ -144,8 +144,20 @@ I/Q buffers and phase error
 - I and Q sources that started from their peaks gave 1.8 degrees of error with no mismatch, since the HBTs'
   self-heating takes about 5 ns. Every bench source now starts at its common mode.
 - The kit draws HBT mismatch per device, not per emitter area, so a pair of one device a side gave 1.5 to
-  2 degrees rms. The buffer pair is eight Nx=1 devices a side.
+  2 degrees rms. The buffer pair was eight Nx=1 devices a side.
 - An input emitter follower added its own VBE mismatch and was removed.
+- On the sampling edge the output that rises does so through its load resistor, and the input units whose
+  collectors sit on it (the inn side of the I buffer) move that edge most: with eight units a side, one unit
+  moved by one sigma gave 0.085 deg on the inn side against 0.005 deg on the inp side (contribution target at
+  tt, DIV1 extracted). Fewer units were tried, on the view that each unit's own capacitance sets its skew.
+  Four units a side lightened DIV1's outputs so much that fso at code 0 at fast rose to 13.26 GHz (the
+  divider bench's fso run on a scratch netlist, DIV1 extracted), over the 13.2 GHz of row dac_bottom_fast.
+  Six units a side keep both DAC rows, but one unit then gave 0.108 deg, so the group rose from 0.24 to
+  0.27 deg rms: a unit's skew grows faster than the root of the count falls. More units would match better
+  but load DIV1 further, and with eight fso at code 63 at slow was already down to 18.24 GHz against the
+  18.2 GHz of row dac_top_slow. The pair has six units a side.
+- The load resistor's own mismatch moves the rising edge in the same way. The loads are 20 um by 6.8 um,
+  four times the area, and the tail is twelve unit instances with their own emitter resistors.
 
 Charge pump
 -----------
@@ -187,6 +199,18 @@ starts a window.
 In the railed-vtune case the loss comes from two late reads before vtune crosses vcc - 0.6 V, because the
 phase error outgrows the window while vtune is still rising. The bench therefore checks that high is asserted
 within 5 us of the loss rather than at the loss.
+
+A count window in which cnt_clk gave no edge first ended the calibration with a timeout failure, while the
+search procedure that every bench uses reads a stopped divider as a count of 0 and steps on. Mismatch sample 7
+stops DIV1 at codes 0, 3 and 4, so a die whose trim stepped onto such a code would have failed on the chip and
+passed on the benches. The counter now returns a count of 0 when its timeout (still counted in clk) runs out,
+the search reads it as too slow, and only a search that keeps a stopped code fails (codes 2 and 4). The logic
+bench replays every search of the logic through the Tcl procedure on the counts that the logic read, and the
+two agree on all 189 searches of the bench (``make logic`` on the working tree of that change).
+
+With signals made public to the bench, two Verilator models alive at once crashed in Verilator's scope table
+when destroyed (first a hang on a mutex, then a segmentation fault in a debug build). The bench keeps one model
+at a time.
 
 Lock and tuning windows
 -----------------------
@@ -238,6 +262,10 @@ Model bench
 
 DIV1 matching and trim range
 ----------------------------
+
+The table of this section was made on the schematic before DIV1 was drawn and moved DIV1's units only. It is
+superseded by the table in "I/Q error under mismatch", made on the extracted DIV1 with the oscillator's
+outputs and the I/Q buffers.
 
 The contribution of each matched group of DIV1 to the I/Q error and to fso is measured by the contribution
 target (`make contribution CODE=... BAND=... CORNER=tt`). One unit of a group is moved by one sigma of the
@@ -416,8 +444,8 @@ vertical centre line. Each latch has its devices in rows, from the top:
      - eight units, each over its own 140 ohm emitter resistor
      - Q5 Q6 Q6 Q5 twice (Q13 and Q14 in the slave), common centroid
    * - tails
-     - six Nx=2 tails as two rows of six units
-     - the two tails alternate by column
+     - twelve units as two rows of six, each a schematic instance of its own
+     - the two tail resistors' units alternate by column
    * - tail resistors
      - two 6 um by 2.5 um rppd
      - under the second and fifth tail columns
@@ -428,7 +456,9 @@ contribute no skew and are only interleaved. Every device stub runs straight up 
 Metal4 tracks between the rows, so no wire of a latch jogs. The Metal4 tracks of the four outputs between
 the quad and the clock rows serve both latches and run the full width. Each lies between two
 vcc shield tracks, so every output sees the same neighbours, and each output reaches its pin on a Metal5
-strap 0.4 um wide and 33.8 um long. The I straps (ip, in) mirror the Q straps (qp, qn). The clock tracks
+strap 0.4 um wide and 33.8 um long. The base stubs of the quad run down to their output's track, so a
+deeper track carries more capacitance (about 0.3 fF a micrometre). From the top the tracks are qn, in, ip
+and qp, which gives the I pair and the Q pair the same summed depth and the same wiring capacitance. The I straps (ip, in) mirror the Q straps (qp, qn). The clock tracks
 (inp, inn) run the full width with their pins at the centre line, and each clock net has its four taps of
 each latch at the same mean distance from the centre.
 
@@ -460,28 +490,35 @@ so DRC, LVS and extraction run on every sign-off run, and every bench that uses 
 signoff extracts from it, with capacitance only. LVS compares against ``cells/div2iq.sch``, which no longer
 carries estimated wire loads: signoff refuses ideal elements, and the extraction now gives the wiring. Benches
 run outside signoff take the same extracted netlist (``make netlists`` calls ``signoff extract``). The wiring
-capacitance below is summed over every coupling of each net (``signoff extract`` on commit eb5d03e); the
-estimates are those the schematic carried before the block was drawn.
+capacitance below is summed over every coupling of each net (``signoff extract`` of the present layout, and
+of commit eb5d03e for the earlier track order with in above qn); the estimates are those the schematic carried
+before the block was drawn.
 
 .. list-table:: DIV1 extracted wiring capacitance (fF)
    :header-rows: 1
 
    * - Net
      - Drawn
+     - Earlier track order
      - Former schematic estimate
    * - ip, in
+     - 46.3, 45.5
      - 46.3, 44.6
      - 5, 5
    * - qp, qn
+     - 47.1, 44.7
      - 47.1, 45.6
      - 5, 5
    * - inp, inn
      - 21.5, 22.5
+     - 21.5, 22.5
      - 5, 5
    * - vg
      - 70.2
+     - 70.2
      - 10
    * - vbn
+     - 36.4
      - 36.4
      - 5
 
@@ -562,6 +599,262 @@ The third gives, on the drawn block (commit eb5d03e, ``signoff sim`` of the divi
 and at code 0 of 12.00 GHz at fast (row at most 13.2); DIV1's current 8.8 mA at tt instead of 6.0, about
 9 mW more from the 3.3 V supply. The top code at slow has about 0.5 % over its row.
 
+I/Q error under mismatch
+------------------------
+
+The oscillator's output followers drive DIV1's clock pairs through 0.5 pF cap_cmim capacitors, and a
+1.9 kohm rppd holds each clock input at a reference. The reference is a replica follower, one npn13G2 unit
+with its base on vcc over one pull-down unit, bypassed by 216 fF, so the clock inputs sit one VBE under vcc
+as the followers' emitters do (vcc - 0.83 V at tt, the base current's drop included). The coupling keeps the
+followers' VBE offset off the clock pairs, where each millivolt of offset had moved the skew by 0.17 deg
+(extracted bench at tt, in the review of the release candidate). Each
+follower is three npn13G2 units over eight pull-down units of 0.25 mA, each unit over its own rppd, so a
+follower carries 2.0 mA instead of 1.25 mA. The oscillator with DIV1 and its loads draws 1.83 mA more from
+vcc at tt, 6.0 mW (scratch transient of the iq deck's circuit). The divider bench still drives DIV1 from its own source with a common mode of vcc - 0.85 V.
+The reference puts the clock inputs 17 mV above that at tt, 39 mV above at slow and 20 mV below at fast
+(operating point of the iq deck, scratch runs), where the followers' DC coupling had put them about 100 mV
+above it once the oscillator ran. The coupling settles in about 1 ns (C60 with R60), and the iq bench reads
+from 2 ns to 3 ns: read from 5 ns to 6 ns instead, the skew moved by 0.03 deg with no mismatch and by
+0.08 deg in the second draw's sample 20001 (scratch runs of the bench).
+
+DIV1's tails are drawn in the schematic as the twelve units a latch that the layout holds. With Nx=2 tails
+in the schematic, the extraction held each side of each data and latch pair as one nx=2 instance, so two
+drawn units took one mismatch draw; it now keeps all 56 units as instances (tcltest case div1-2 counts them
+against the layout's npn13G2 cells). The I/Q buffers have six input units a side, twelve unit tails and
+loads of four times the former area (see "I/Q buffers and phase error").
+
+Sensitivities are measured by the contribution target (``make contribution CODE=33 BAND=9 CORNER=tt``).
+One instance of each side of each matched group is moved by one sigma of the kit's mismatch while the rest
+stay nominal, and the oscillator drives DIV1 and its loads at the given code and band. An npn13G2 is moved
+by a copy of the kit's subcircuit at area factor 1.1, an sg13_hv PMOS by one sigma of its threshold or by
+3 nm of channel length, and an rppd by one sigma of the kit's r3_cmc mismatch on its length. The extracted
+DIV1 renames its devices, so the target finds them by their nets. The skew is the mean deviation of the
+I-to-Q delay from 90 deg on the rising edges at the sampler. A group's share adds, over its sides, the
+instance count times the square of one instance's skew.
+
+.. list-table:: One instance of each side moved by one sigma, rising-edge skew at the sampler, tt, code 33,
+   band 9, DIV1 extracted (make contribution on the committed circuits)
+   :header-rows: 1
+
+   * - Group
+     - Instances, each side
+     - Skew of one instance, each side (deg)
+     - rms (deg)
+     - Share (%)
+   * - oscillator followers
+     - 3, 3
+     - -0.016, +0.018
+     - 0.042
+     - 0.6
+   * - oscillator pull-downs
+     - 8, 8
+     - +0.030, -0.030
+     - 0.120
+     - 4.8
+   * - pull-down resistors
+     - 8, 8
+     - +0.000, -0.000
+     - 0.001
+     - 0.0
+   * - coupling resistors
+     - 1, 1
+     - +0.005, -0.005
+     - 0.007
+     - 0.0
+   * - DIV1 master clock pair
+     - 4, 4
+     - +0.047, -0.069
+     - 0.167
+     - 9.3
+   * - DIV1 slave clock pair
+     - 4, 4
+     - -0.053, +0.067
+     - 0.171
+     - 9.8
+   * - DIV1 clock resistors
+     - 8, 8
+     - +0.007, -0.007
+     - 0.028
+     - 0.3
+   * - DIV1 master data pair
+     - 2, 2
+     - +0.052, -0.016
+     - 0.077
+     - 2.0
+   * - DIV1 master latch pair
+     - 2, 2
+     - -0.100, -0.028
+     - 0.147
+     - 7.2
+   * - DIV1 slave data pair
+     - 2, 2
+     - -0.068, +0.016
+     - 0.098
+     - 3.2
+   * - DIV1 slave latch pair
+     - 2, 2
+     - +0.064, +0.048
+     - 0.113
+     - 4.3
+   * - DIV1 tails
+     - 12, 12
+     - -0.006, +0.006
+     - 0.027
+     - 0.2
+   * - DIV1 load threshold
+     - 24, 24, 24, 24
+     - -0.007, -0.004, +0.004, -0.007
+     - 0.058
+     - 1.1
+   * - DIV1 load length
+     - 24, 24, 24, 24
+     - -0.021, -0.005, +0.016, -0.010
+     - 0.142
+     - 6.7
+   * - I buffer input units
+     - 6, 6
+     - +0.025, -0.108
+     - 0.271
+     - 24.5
+   * - I buffer tails
+     - 12
+     - +0.008
+     - 0.029
+     - 0.3
+   * - I buffer loads
+     - 1, 1
+     - +0.011, -0.044
+     - 0.045
+     - 0.7
+   * - Q buffer input units
+     - 6, 6
+     - -0.035, +0.103
+     - 0.267
+     - 23.8
+   * - Q buffer tails
+     - 12
+     - -0.008
+     - 0.028
+     - 0.3
+   * - Q buffer loads
+     - 1, 1
+     - -0.010, +0.044
+     - 0.045
+     - 0.7
+   * - DIV2 input followers
+     - 1, 1
+     - -0.016, -0.016
+     - 0.023
+     - 0.2
+   * - dummy input followers
+     - 1, 1
+     - -0.004, +0.026
+     - 0.026
+     - 0.2
+
+The groups sum to 0.548 deg rms. The buffers carry 50 % of the variance (their input units 48 %), DIV1
+44 % (its clock pairs 19 %, data and latch pairs 17 %, loads 8 %) and the oscillator's outputs 5 %. The skew
+with no mismatch is 0.050 deg at the sampler and 0.042 deg at DIV1's outputs.
+
+The attempts were judged on the sign-off's 20 samples at tt (seeds 1 to 20), each by the iq bench in
+ngspice on that sample's header, with DIV1 extracted and the other cells of commit ce7173e, so that the
+draws of the first row hold for every row until a change adds devices. The sigma is that of the
+rising-edge skew over the samples.
+
+.. list-table:: I/Q error under mismatch, 20 samples at tt
+   :header-rows: 1
+
+   * - Circuit
+     - Worst rising (deg)
+     - Samples over 2 deg
+     - Sigma rising (deg)
+     - Worst falling (deg)
+     - Sigma falling (deg)
+   * - commit ce7173e (its sign-off run)
+     - 2.04 (sample 9)
+     - 1
+     - 1.02
+     -
+     -
+   * - attempt 1: coupled followers, replica, 2.0 mA a follower
+     - 2.03 (sample 15)
+     - 1
+     - 0.76
+     - 1.89
+     - 0.71
+   * - attempt 2: follower and pull-down units, buffer tails as units, buffer loads of four times the area
+     - 1.28 (sample 5)
+     - 0
+     - 0.48
+     - 1.66
+     - 0.66
+   * - attempt 3: four buffer input units a side, DIV1's tails as units
+     - 1.21 (sample 13)
+     - 0
+     - 0.49
+     - 1.11
+     - 0.60
+   * - attempt 4: six buffer input units a side, DIV1's output tracks reordered
+     - 1.10 (sample 7)
+     - 0
+     - 0.39
+     - 1.10
+     - 0.53
+
+On the committed circuits ``signoff sim`` of the iq bench at tt gives the figures below. The bias cell has
+changed since commit ce7173e, so these draws differ from those of the attempts.
+
+.. list-table:: I/Q error under mismatch on the committed circuits (signoff sim, iq bench, 20 samples at tt)
+   :header-rows: 1
+
+   * - Draw
+     - Worst rising (deg)
+     - Samples over 2 deg
+     - Sigma rising (deg)
+     - Worst falling (deg)
+     - Sigma falling (deg)
+   * - the sign-off's seeds
+     - 0.96 (sample 4)
+     - 0
+     - 0.43
+     - 0.99
+     - 0.48
+   * - second draw (``--seed 2``)
+     - 1.78 (sample 20005)
+     - 0
+     - 0.75
+     - 1.77
+     - 0.65
+
+Over the 40 samples the rising-edge sigma is 0.61 deg, against 1.14 deg over 40 seeds of commit ce7173e
+(review of the release candidate), so the aim of 0.5 deg is not reached by design. With no mismatch the error is 0.057 deg at tt, 0.046 deg at slow and 0.067 deg at fast, and
+the trim reaches its tolerance in every sample (codes 23 to 41).
+
+Failures met while this was done:
+
+- On the extracted DIV1 the contribution target moved nothing: its instance names are gone there, and the
+  extraction writes the model as npn13g2, which the target's case-sensitive match missed. The target now
+  finds each instance by its nets and matches the model in any case.
+- The former table, on the schematic with DIV1 alone, named DIV1's loads. On the extracted block driven by
+  the oscillator, the followers' single Nx=2 instances carried 42 % of the variance through the clock's DC
+  offset at DIV1's input (review of the release candidate), which the coupling removes.
+- With the coupling in place, the single Nx=8 pull-downs carried 26 % of the variance (0.33 deg), since a
+  follower's slew on its falling edge follows its pull-down current. Eight unit instances cut that to 0.12 deg.
+- Four buffer input units a side raised fso at code 0 at fast over row dac_bottom_fast (see "I/Q buffers and
+  phase error"), and were set to six.
+- With no mismatch the skew was 0.21 deg at the sampler, since the Q outputs carried 1.8 fF more wiring than
+  the I outputs (their tracks lay one step deeper). 0.9 fF added to each I output in a scratch netlist gave
+  0.08 deg, and 1.7 fF and 1.55 fF added to in and qn, which evens each pair's two outputs, left 0.21 deg.
+  The in and qn tracks were swapped, which evens the I and Q pairs: the skew with no mismatch is now 0.05 deg
+  (iq bench at tt, scratch netlist with the other cells of commit ce7173e).
+- The iq bench's first read of the clock's offset asked nutmeg's meas for v(inp,inn), which it does not
+  accept, so every sample failed. The difference is now a vector of its own.
+- On the committed circuits the iq bench's operating point failed at slow (gmin and source stepping, at the
+  bank search's band 12), although the deck converged with either the former oscillator or the former
+  buffers. Like the loop bench, the iq and div1 benches now rerun a run whose operating point fails, first
+  with gmin at 1e-11 S and then with 1 Gohm from every node to ground. At slow the first of these converges
+  and gives 0.046 deg; at tt and fast, and in all 40 samples, the plain set converges.
+
 Loop benches
 ------------
 
@@ -628,6 +921,16 @@ With this pump the model bench gives a bandwidth of 3.51 to 4.52 MHz at tt, 4.82
 at tt gives 262 uA of DC current, 324 uA of charge gain and 0.62 % UP/DN mismatch; the loop bench at tt
 locks to 8.98 ps with 2.37 ps peak to peak and a model error of 6.56 % (signoff sim, schematic).
 
+The loop bench's gain then still counted the static offset's charge. Its predicted vtune rise took Icp times
+each cycle's lead measured from zero, but the pump balances at the settled offset (-20.6 ps at slow), so the
+measured rise over the predicted one carried the offset's charge (a factor 1.22 at slow), and the step model,
+which charges Icp times the error less the offset, added it a second time. The model error at slow was
+18.8 % against the 20 % row. Fix: each lead is counted from the settling run's static offset (the mean error
+of its last 20 cycles). At slow the correction ratio fell from 1.82 to 1.50 and the model error from 18.77 to
+6.74 %; at tt and fast the errors are 7.98 and 4.71 % (loop bench by signoff sim at each corner, DIV1
+extracted, on the working tree of that change). ``tests/loop.test`` holds the computation on a cut of the
+slow run's log.
+
 Loop bench at fast: the whole core's operating point
 ----------------------------------------------------
 
@@ -681,8 +984,25 @@ and the bias bench moved by at most 6 mV on vbn. At slow, though, the whole core
 found with none of the loop bench's four option sets (ngspice named the bias cell's XQ1), so the loop bench
 would have failed there. With the diode in XQ5's collector alone, the same deck converges at slow with the
 first option set, XQ5 stays at 1.21 V (tt and slow) and 1.19 V (fast), and the bias bench prints the figures
-of the cell without diodes at tt, slow, fast and two crossings. Fix kept: the diode under XQ5 only. XQ4 is
-left at its 2.2 V and listed in the datasheet. A collector resistor in place of the diode has not been tried.
+of the cell without diodes at tt, slow, fast and two crossings. The diode under XQ5 was kept.
+
+XQ4's base current is reversed (-2 to -5 uA), so while enable releases ncr it is an open-base device. A
+collector resistor (8 um rppd, scratch deck of the bias cell) held its VCE to 0.79 to 1.30 V in operation, but
+at enable, with vbn still at 0 V, XQ4 sat at up to 3.3 V with its base current at -5.9 uA for about 53 ns at
+tt while MP3 charged ncr. Fix: an sg13_hv NMOS cascode (MN11) in XQ4's collector whose gate (g4) sits one
+PMOS VGS above ncr (MP15, fed by MP16, a copy of MP1), so the collector rises with ncr from the start. With
+MP15's well on vcc its body effect raised its VSG while g4 was low and XQ4 peaked at 1.41 to 1.49 V at
+enable; MP15 now sits in its own well on g4. At 1/2 um MP15 let XQ4 reach 1.30 V at fast and 1.41 V at the
+fast_wcs_cold crossing; at 2/2 um it reaches 1.18 and 1.25 V. Taking away XQ4's reversed base current cut the
+unit tail from 252.1 to 247.2 uA at tt, so MP3 went from 20 to 20.4 times MP1 (251.9 uA). Bias bench at tt,
+slow and fast on the working tree of that change: XQ4's VCE 0.82, 0.65 and 0.96 V at the operating point, at
+most 1.18 V in the start-ups from enable and from a 1 us vcc ramp; vbn, iref and vmid within 3 mV and 0.1 %
+of the cell before it.
+
+The check first held a base low-impedance only through resistors, which called DIV1's outputs (PMOS loads)
+and the buffers' inputs open bases. It now also goes through MOS channels at 1/gds, from the operating-point
+gds that each device saves after a listing-only pass of the deck. ngspice in batch mode calls a control block
+without an analysis an error, so that pass ends with quit.
 
 Sign-off run time
 -----------------

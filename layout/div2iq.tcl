@@ -54,7 +54,7 @@ source $root/build/gds/div2iq_devices.tcl
 
 # Metal4 tracks between the rows
 set loadTracks {out1 4.8 out2 6.0}
-set quadTracks {ms1 -4.4 ms2 -5.6 shield1 -6.8 in -8.2 shield2 -9.6 qn -11.0 shield3 -12.4
+set quadTracks {ms1 -4.4 ms2 -5.6 shield1 -6.8 qn -8.2 shield2 -9.6 in -11.0 shield3 -12.4
     ip -13.8 shield4 -15.2 qp -16.6 shield5 -18.0}
 set clockTracks {inp -26.6 inn -27.8}
 set tailTracks {vbn -49.1 me1 -50.3 me2 -51.5}

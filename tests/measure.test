@@ -61,6 +61,7 @@ proc delays_wave {delays_deg period} {
     return [edges_wave $rises $period]
 }
 
+# sine16g.txt and iq_lag88.txt are written by tests/cases/waveforms.tcl
 lassign [sim::wrdata [file join $cases ramp.txt]] ramp_t ramp_v
 lassign [sim::wrdata [file join $cases sine16g.txt]] sine_t sine_v
 lassign [sim::wrdata [file join $cases iq_lag88.txt] 2] iq_t iq_i iq_q
@@ -262,6 +263,67 @@ test phase-7 {skipped cycles are not judged} -body {
 test phase-8 {nothing left after the skip fails} -body {
     measure::phase_error_deg $iq_t $iq_i $iq_t $iq_q 100
 } -returnCodes error -match glob -result {phase_error_deg: no I cycle*}
+
+# signed I/Q skew
+proc rise_fall_wave {rises falls} {
+    set times {}
+    set values {}
+    set slope 1e-13
+    foreach edge [lsort -real -index 0 [concat [lmap t $rises {list $t 1.0}] [lmap t $falls {list $t -1.0}]]] {
+        lassign $edge t level
+        lappend times [expr {$t - $slope}] [expr {$t + $slope}]
+        lappend values [expr {-$level}] $level
+    }
+    return [list $times $values]
+}
+
+test skew-1 {Q lagging by 95 degrees is +5} -body {
+    lassign [sine 8e9 0.4 0 0 2000 0.5e-12] ti vi
+    lassign [sine 8e9 0.4 0 95 2000 0.5e-12] tq vq
+    measure::skew_deg $ti $vi $tq $vq
+} -match near -result {5.0 abs 0.02}
+
+test skew-2 {Q leading by 2 degrees is -2} -body {
+    measure::skew_deg $iq_t $iq_i $iq_t $iq_q
+} -match near -result {-2.0 abs 0.02}
+
+test skew-3 {the mean of the cycles, not the worst} -body {
+    set period 125e-12
+    lassign [delays_wave {0 0 0 0 0 0} $period] ti vi
+    lassign [delays_wave {92 94 96 92 96 90} $period] tq vq
+    measure::skew_deg $ti $vi $tq $vq
+} -match near -result {4.0 abs 1e-6}
+
+test skew-4 {rising and falling edges are told apart} -body {
+    set period 125e-12
+    set rises_i {}
+    set falls_i {}
+    set rises_q {}
+    set falls_q {}
+    for {set k 0} {$k < 6} {incr k} {
+        set t [expr {$k * $period}]
+        lappend rises_i $t
+        lappend falls_i [expr {$t + $period / 2}]
+        lappend rises_q [expr {$t + 93.0 / 360 * $period}]
+        lappend falls_q [expr {$t + 269.0 / 360 * $period}]
+    }
+    lassign [rise_fall_wave $rises_i $falls_i] ti vi
+    lassign [rise_fall_wave $rises_q $falls_q] tq vq
+    list [measure::skew_deg $ti $vi $tq $vq rise] [measure::skew_deg $ti $vi $tq $vq fall]
+} -match near -result {3.0 abs 1e-6 -1.0 abs 1e-6}
+
+test skew-5 {a garbled value fails} -body {
+    measure::skew_deg {0 1e-12 2e-12 3e-12} {-1 1 x -1} {0 1e-12 2e-12 3e-12} {-1 -1 1 1}
+} -returnCodes error -match glob -result {*'x' is not a finite number}
+
+test skew-6 {no Q crossing in any I cycle fails} -body {
+    lassign [sine 8e9 0.4 0 0 2000 0.5e-12] ti vi
+    measure::skew_deg $ti $vi $ti [lmap v $vi {expr {0.5}}]
+} -returnCodes error -match glob -result {skew_deg: no I cycle*}
+
+test skew-7 {an unknown edge fails} -body {
+    measure::skew_deg $iq_t $iq_i $iq_t $iq_q both
+} -returnCodes error -result {crossings: edge must be rise or fall, not 'both'}
 
 # band overlap
 test overlap-1 {the smaller pair last} -body {

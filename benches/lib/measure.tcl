@@ -87,6 +87,32 @@ proc measure::phase_error_deg {ti vi tq vq {skip 0}} {
     return $worst
 }
 
+# Mean signed deviation of the I-to-Q delay from 90 degrees, positive when Q lags, on the rising
+# or falling crossings of both. Q is paired with I as in phase_error_deg.
+proc measure::skew_deg {ti vi tq vq {edge rise}} {
+    set edges_i [crossings $ti $vi 0 $edge]
+    set edges_q [crossings $tq $vq 0 $edge]
+
+    set sum 0.0
+    set count 0
+    set j 0
+    set count_q [llength $edges_q]
+    for {set k 0} {$k < [llength $edges_i] - 1} {incr k} {
+        set start [lindex $edges_i $k]
+        set period [expr {[lindex $edges_i $k+1] - $start}]
+        while {$j < $count_q && [lindex $edges_q $j] < $start} {
+            incr j
+        }
+        if {$j >= $count_q} break
+        set sum [expr {$sum + ([lindex $edges_q $j] - $start) / $period * 360.0 - 90.0}]
+        incr count
+    }
+    if {$count == 0} {
+        error "skew_deg: no I cycle with a Q crossing in it"
+    }
+    return [expr {$sum / $count}]
+}
+
 proc measure::overlap_pct {flow_list fhigh_list} {
     numbers "overlap_pct low edges" $flow_list
     numbers "overlap_pct high edges" $fhigh_list
