@@ -57,6 +57,127 @@ proc waves {path names} {
     return $result
 }
 
+# subcircuits of the netlist and of the kit's standard cells, each as its ports and its elements,
+# for the inner nodes that the noise decks hold. ngspice keeps a subcircuit's first definition,
+# and so does this.
+proc read_subcircuits {texts} {
+    set found {}
+    foreach text $texts {
+        regsub -all {\n\+} [string tolower $text] { } text
+        set name ""
+        foreach line [split $text \n] {
+            set words [regexp -all -inline {\S+} $line]
+            set first [lindex $words 0]
+            if {$first eq "" || [string index $first 0] eq "*"} continue
+            if {$first eq ".subckt"} {
+                set name [lindex $words 1]
+                set ports [lmap word [lrange $words 2 end] {expr {[string first = $word] < 0 ? $word : [break]}}]
+                set elements {}
+                continue
+            }
+            if {$name eq ""} continue
+            if {$first eq ".ends"} {
+                if {![dict exists $found $name]} {
+                    dict set found $name [list $ports $elements]
+                }
+                set name ""
+                continue
+            }
+            set model ""
+            switch -- [string index $first 0] {
+                x {
+                    set pins [lmap word [lrange $words 1 end] {expr {[string first = $word] < 0 ? $word : [break]}}]
+                    set model [lindex $pins end]
+                    set pins [lrange $pins 0 end-1]
+                }
+                r - c - l - d - v - i { set pins [lrange $words 1 2] }
+                m { set pins [lrange $words 1 4] }
+                . { continue }
+                default { error "subcircuit $name: element $first is of a kind the node reader does not know" }
+            }
+            lappend elements [list $first $pins $model]
+        }
+    }
+    return $found
+}
+
+set handle [open [lindex [sim::stdcells] 1]]
+set subcircuits [read_subcircuits [list $netlist_text [read $handle]]]
+close $handle
+
+# nodes inside a cell, by their names below its instance (xlatch.net3 for a node of instance
+# xlatch), the kit's devices taken as leaves
+proc inner_nodes {cell} {
+    global subcircuits
+    lassign [dict get $subcircuits $cell] ports elements
+    set nodes {}
+    foreach element $elements {
+        lassign $element instance pins model
+        foreach pin $pins {
+            if {$pin ni $ports && $pin ne "0" && $pin ni $nodes} {
+                lappend nodes $pin
+            }
+        }
+        if {[dict exists $subcircuits $model]} {
+            foreach node [inner_nodes $model] {
+                lappend nodes $instance.$node
+            }
+        }
+    }
+    return $nodes
+}
+
+# every inner node of an instance held at a value through a 1 MH choke, which pins its operating
+# point and leaves it free at the noise frequency
+proc choke_holds {instance nodes values prefix} {
+    set lines {}
+    set k 0
+    foreach node $nodes value $values {
+        lappend lines [format "v%s%d %s%d 0 %.6f" $prefix $k $prefix $k $value] \
+            "l$prefix$k $prefix$k $instance.$node 1e6"
+        incr k
+    }
+    return $lines
+}
+
+# values of named vectors of a wrdata file at one time, interpolated between the rows around it.
+# the files of inner nodes are large, so each is read once and only those two rows are parsed.
+set row_cache {}
+proc values_at {path names when} {
+    global row_cache
+    if {![dict exists $row_cache $path]} {
+        if {![file readable $path]} {
+            error "waveform file $path is missing"
+        }
+        set handle [open $path]
+        set rows [split [string trim [read $handle]] \n]
+        close $handle
+        dict set row_cache $path [list $rows [lmap row $rows {lindex $row 0}]]
+    }
+    lassign [dict get $row_cache $path] rows times
+    set index [timing::index_of $times $when $path]
+    set pair {}
+    foreach row [lrange $rows $index $index+1] {
+        if {[llength $row] != 2 * [llength $names]} {
+            error "$path: a row holds [llength $row] numbers, [expr {2 * [llength $names]}] expected"
+        }
+        measure::numbers $path $row
+        lappend pair $row
+    }
+    lassign $pair before after
+    set t0 [lindex $before 0]
+    set t1 [lindex $after 0]
+    set share [expr {$t1 > $t0 ? ($when - $t0) / ($t1 - $t0) : 1.0}]
+    set result {}
+    set column 1
+    foreach name $names {
+        set v0 [lindex $before $column]
+        dict set result $name [expr {$v0 + ([lindex $after $column] - $v0) * $share}]
+        incr column 2
+    }
+    return $result
+}
+
 # calibration as the logic does it
 set trim [search::trim blocks::fso $fref]
 if {![dict get $trim ok]} {
@@ -318,21 +439,85 @@ dict for {band points} $curves {
 }
 set ramp_shifts [lmap place [lsort -integer [dict keys $lags]] {dict get $lags $place}]
 
-# lock point of the 500 MHz band, for the oscillator noise runs
-set band_nominal [dict get $chosen [lindex $references 5]]
-set points [dict get $curves $band_nominal]
-set vlock ""
-foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+# lock point of every reference on its band's ramped curve, then the gain there from held-vtune
+# runs either side of it. the varactor is still settling at the ramp's held end, so the ramp reads
+# 5 to 40 MHz low, its lock points lie 0.02 to 0.11 V high and its slope a few percent low; the
+# model takes both from the held runs, whose first pair straddles the point 50 mV below the ramp's.
+proc curve_crossing {band target} {
+    global curves
+    set points [dict get $curves $band]
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a v0 f0
+        lassign $b v1 f1
+        if {($f0 - $target) * ($f1 - $target) <= 0 && $f1 != $f0} {
+            return [expr {$v0 + ($v1 - $v0) * ($target - $f0) / ($f1 - $f0)}]
+        }
+    }
+    error "band $band does not reach [format %.4f [expr {$target / 1e9}]] GHz over its measured points"
+}
+
+# the line through the two neighbouring held points that bracket the target, or through the end
+# pair nearer to it, as {vtune gain bracketed}
+proc held_lock {points target} {
+    set points [lsort -real -index 0 $points]
+    set pair [lrange $points 0 1]
+    if {$target > [lindex $points end 1]} {
+        set pair [lrange $points end-1 end]
+    }
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        if {([lindex $a 1] - $target) * ([lindex $b 1] - $target) <= 0} {
+            set pair [list $a $b]
+        }
+    }
+    lassign $pair a b
     lassign $a v0 f0
     lassign $b v1 f1
-    if {($f0 - 32 * $fref) * ($f1 - 32 * $fref) <= 0 && $f1 != $f0} {
-        set vlock [expr {$v0 + ($v1 - $v0) * (32 * $fref - $f0) / ($f1 - $f0)}]
-        break
+    if {$f1 <= $f0} {
+        error "held runs at $v0 and $v1 V: the frequency does not rise with vtune"
+    }
+    set gain [expr {($f1 - $f0) / ($v1 - $v0)}]
+    set vtune [expr {$v0 + ($target - $f0) / $gain}]
+    return [list $vtune $gain [expr {$vtune >= $v0 && $vtune <= $v1}]]
+}
+
+set estimates {}
+set decks {}
+foreach reference $references {
+    set band [dict get $chosen $reference]
+    set estimate [curve_crossing $band [expr {32.0 * $reference}]]
+    dict set estimates $reference $estimate
+    set decks [dict merge $decks [blocks::held_decks $band $dac [blocks::gain_tunes [expr {$estimate - 0.05}]]]]
+}
+sim::run_parallel $decks
+set held {}
+foreach reference $references {
+    set band [dict get $chosen $reference]
+    dict set held $reference [blocks::held_points $band [blocks::gain_tunes [expr {[dict get $estimates $reference] - 0.05}]]]
+}
+
+# a lock point outside its pair gets one more run 50 mV beyond it, so that two held points
+# bracket every lock point
+set extra {}
+set decks {}
+foreach reference $references {
+    set band [dict get $chosen $reference]
+    lassign [held_lock [dict get $held $reference] [expr {32.0 * $reference}]] vtune gain bracketed
+    if {!$bracketed} {
+        set first [lindex [dict get $held $reference] 0 0]
+        set tune [format %.3f [expr {$vtune < $first ? $vtune - 0.05 : $vtune + 0.05}]]
+        dict set extra $reference $tune
+        set decks [dict merge $decks [blocks::held_decks $band $dac [list $tune]]]
     }
 }
-if {$vlock eq ""} {
-    error "band $band_nominal does not reach 16 GHz over its measured points"
+sim::run_parallel $decks
+dict for {reference tune} $extra {
+    set band [dict get $chosen $reference]
+    dict set held $reference [lsort -real -index 0 [concat [dict get $held $reference] [blocks::held_points $band [list $tune]]]]
 }
+
+# lock point of the 500 MHz band, for the oscillator noise runs
+set band_nominal [dict get $chosen [lindex $references 5]]
+set vlock [lindex [held_lock [dict get $held [lindex $references 5]] $fvco] 0]
 
 # oscillator impulse sensitivity: 16 differential charge kicks of 1 fC, one every five cycles
 # and a 16th of a cycle later each time, against an unkicked run of the same deck, on the
@@ -355,6 +540,48 @@ foreach when $kick_times {
     lappend sources [format "ikick%d tn tp pulse(0 {charge} %.6e 0.5p 0.5p 0.5p 1)" $j $when]
     incr j
 }
+
+# the oscillator's output path: every node reached from the followers' emitters and the cell's
+# outputs without passing the tank, a supply or a bias port
+proc output_path {cell} {
+    global subcircuits
+    lassign [dict get $subcircuits $cell] ports elements
+    set stops [concat 0 [lmap port $ports {expr {$port in {outp outn} ? [continue] : $port}}]]
+    set reached {outp outn}
+    foreach element $elements {
+        lassign $element instance pins model
+        if {$model eq "npn13g2" && [lindex $pins 1] in {tp tn}} {
+            lappend reached [lindex $pins 2]
+        }
+    }
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach element $elements {
+            lassign $element instance pins model
+            set touched 0
+            foreach pin $pins {
+                if {$pin in $reached} { set touched 1 }
+            }
+            if {!$touched} continue
+            foreach pin $pins {
+                if {$pin ni $stops && $pin ni $reached} {
+                    lappend reached $pin
+                    set grown 1
+                }
+            }
+        }
+    }
+    return [lsort -unique $reached]
+}
+
+# every node of the oscillator in the unkicked run, for the noise points to hold. the output path
+# stays free: it reaches the tank only through the followers' base currents, and held where the
+# followers slew it carries their load's charging current as DC, at which the operating point did
+# not converge.
+set oscillator_free [output_path vco]
+set oscillator_held [lmap node [inner_nodes vco] {expr {$node in $oscillator_free ? [continue] : $node}}]
+set oscillator_nodes [concat [lmap node $oscillator_held {string cat xvco. $node}] outp outn vbn vmid]
 set oscillator_deck [join [list \
     ".include $coil" \
     ".param charge=0" \
@@ -374,6 +601,7 @@ set oscillator_deck [join [list \
     ".control" \
     "tran $step $stop 0 $step" \
     "wrdata $dir/unkicked.txt v(tp)-v(tn) v(tp) v(tn)" \
+    "wrdata $dir/unkicked_nodes.txt [lmap node $oscillator_nodes {string cat v( $node )}]" \
     "destroy all" \
     "alterparam charge=$kick_current" \
     "reset" \
@@ -446,10 +674,22 @@ proc edge_sources {align offsets} {
 set pump_nodes {refin refn refb c1g fb up dn up_h up_hb dn_h dn_hb}
 set pump_sensors {refn refb up dn up_h dn_h}
 
+# inner nodes of the stages whose edges are read, for the edge noise decks to hold
+proc instance_nodes {instances} {
+    set result {}
+    foreach {instance cell} $instances {
+        foreach node [inner_nodes $cell] {
+            lappend result $instance.$node
+        }
+    }
+    return $result
+}
+set pump_inner [instance_nodes {xrefbuf1 sg13g2_inv_2 xrefbuf2 sg13g2_inv_4 xpfd pfd xlsup lvlshift xlsdn lvlshift}]
+
 # net charge of each reference cycle and the feedback-less-reference offset at the PFD; a cycle's
 # charge is counted from 0.4 ns before its first switch edge, so that every pulse lies whole in it
 proc pump_run {name align offsets} {
-    global period level pump_nodes pump_sensors dir vcc
+    global period level pump_nodes pump_sensors pump_inner dir vcc
     set cycles [llength $offsets]
     set stop [expr {1e-9 + ($cycles + 0.5) * $period}]
     sim::run $name [join [list \
@@ -460,8 +700,10 @@ proc pump_run {name align offsets} {
         ".control" \
         "tran 5p $stop 0 5p" \
         "wrdata $dir/$name.txt [lmap node $pump_nodes {string cat v( $node )}] vout#branch [lmap node $pump_sensors {string cat vs_ $node #branch}]" \
+        "wrdata $dir/${name}_inner.txt [lmap node $pump_inner {string cat v( $node )}]" \
         ".endc"] \n]
     set wave [waves $dir/$name.txt [concat $pump_nodes current [lmap node $pump_sensors {string cat i_ $node}]]]
+    set wave [dict merge $wave [waves $dir/${name}_inner.txt $pump_inner]]
     set times [dict get $wave time]
     set ref_edges [measure::crossings $times [dict get $wave refb] $level rise]
     set fb_edges [measure::crossings $times [dict get $wave fb] $level rise]
@@ -551,7 +793,7 @@ if {$t_ref eq ""} {
 
 # edge of one stage: crossing time, slope, swing and every port's value at the crossing
 proc stage_edge {wave stage when direction constants} {
-    lassign $stage name group cell ports outputs
+    lassign $stage name group cell ports outputs instance
     set times [dict get $wave time]
     if {[llength $outputs] == 2} {
         set values [lmap p [dict get $wave [lindex $outputs 0]] q [dict get $wave [lindex $outputs 1]] {expr {$p - $q}}]
@@ -575,6 +817,8 @@ proc stage_edge {wave stage when direction constants} {
             lappend levels [timing::value_at $times [dict get $wave $port] $found]
         }
     }
+    set inner [inner_nodes $cell]
+    set inner_levels [lmap node $inner {timing::value_at $times [dict get $wave $instance.$node] $found}]
     if {[llength $outputs] == 2} {
         set drive [expr {[timing::value_at $times [dict get $wave i_[lindex $outputs 0]] $found]
             - [timing::value_at $times [dict get $wave i_[lindex $outputs 1]] $found]}]
@@ -582,19 +826,19 @@ proc stage_edge {wave stage when direction constants} {
         set drive [timing::value_at $times [dict get $wave i_[lindex $outputs 0]] $found]
     }
     return [dict create name $name group $group cell $cell ports $ports outputs $outputs levels $levels \
-        time $found slope [timing::slope_at $times $values $found] drive $drive \
+        inner $inner inner_levels $inner_levels time $found slope [timing::slope_at $times $values $found] drive $drive \
         swing [expr {[measure::worst $values max] - [measure::worst $values min]}]]
 }
 
 set constants [dict create vddl $vddl vcc $vcc 0 0.0]
 set edges {}
 set from [expr {$t_ref - 0.4e-9}]
-set stage_refbuf1 {refbuf1 reference sg13g2_inv_2 {refn refin vddl 0} {refn}}
-set stage_refbuf2 {refbuf2 reference sg13g2_inv_4 {refb refn vddl 0} {refb}}
-set stage_pfd_up {pfd_up pfd pfd {vddl 0 refb fb up dn} {up}}
-set stage_pfd_dn {pfd_dn pfd pfd {vddl 0 refb fb up dn} {dn}}
-set stage_shift_up {shifter_up shifters lvlshift {vddl vcc 0 up up_h up_hb} {up_h}}
-set stage_shift_dn {shifter_dn shifters lvlshift {vddl vcc 0 dn dn_h dn_hb} {dn_h}}
+set stage_refbuf1 {refbuf1 reference sg13g2_inv_2 {refn refin vddl 0} {refn} xrefbuf1}
+set stage_refbuf2 {refbuf2 reference sg13g2_inv_4 {refb refn vddl 0} {refb} xrefbuf2}
+set stage_pfd_up {pfd_up pfd pfd {vddl 0 refb fb up dn} {up} xpfd}
+set stage_pfd_dn {pfd_dn pfd pfd {vddl 0 refb fb up dn} {dn} xpfd}
+set stage_shift_up {shifter_up shifters lvlshift {vddl vcc 0 up up_h up_hb} {up_h} xlsup}
+set stage_shift_dn {shifter_dn shifters lvlshift {vddl vcc 0 dn dn_h dn_hb} {dn_h} xlsdn}
 lappend edges [stage_edge $wave $stage_refbuf1 $from fall $constants]
 lappend edges [stage_edge $wave $stage_refbuf2 $from rise $constants]
 lappend edges [stage_edge $wave $stage_pfd_up $from rise $constants]
@@ -626,6 +870,7 @@ lassign [sim::wrdata $dir/pump_noise.txt 1] noise_frequencies noise_density
 set chain_nodes {inp inn vg vbn ip in qp qn bip bin d2p d2n d3p d3n d4p d4n c1g fb}
 set chain_sensors {ip in bip bin d2p d2n d3p d3n d4p d4n c1g fb}
 set sensor_lines [lmap node $chain_sensors {string cat "vs_$node ${node}_drive $node 0"}]
+set chain_inner [instance_nodes {xdiv div2iq xbufi iqbuf xdiv2 cmldiv2 xdiv3 cmldiv2 xdiv4 cmldiv2 xc2c c2c xfbdiv tspc2}]
 set cm [blocks::input_cm]
 set stop 8e-9
 set chain_deck [join [list \
@@ -655,6 +900,7 @@ set chain_deck [join [list \
     ".control" \
     "tran 1.25p $stop 0 1.25p" \
     "wrdata $dir/chain.txt [lmap node $chain_nodes {string cat v( $node )}] [lmap node $chain_sensors {string cat vs_ $node #branch}]" \
+    "wrdata $dir/chain_inner.txt [lmap node $chain_inner {string cat v( $node )}]" \
     ".endc"] \n]
 
 # The chain's operating point is found by gmin stepping, which fails on small changes (at the
@@ -662,6 +908,7 @@ set chain_deck [join [list \
 # so the run falls back to those in turn.
 sim::run_options chain {"method=trap" "method=trap noopiter" "method=trap rshunt=1e12"} $chain_deck
 set wave [waves $dir/chain.txt [concat $chain_nodes [lmap node $chain_sensors {string cat i_ $node}]]]
+set wave [dict merge $wave [waves $dir/chain_inner.txt $chain_inner]]
 set times [dict get $wave time]
 set fb_rises [measure::crossings $times [dict get $wave fb] $level rise]
 if {[llength $fb_rises] < 2} {
@@ -684,21 +931,21 @@ proc direction_at {times values when} {
 }
 set chain_constants [dict create vddl $vddl vcc $vcc 0 0.0]
 set chain_stages [list \
-    [list div2 chain cmldiv2 {vcc 0 ip in vbn d2p d2n} {d2p d2n} $t_d2] \
-    [list div3 chain cmldiv2 {vcc 0 d2p d2n vbn d3p d3n} {d3p d3n} $t_d3] \
-    [list div4 chain cmldiv2 {vcc 0 d3p d3n vbn d4p d4n} {d4p d4n} $t_d4] \
-    [list c2c chain c2c {vcc vddl 0 d4p d4n c1g} {c1g} $t_c1g] \
-    [list tspc chain tspc2 {vddl 0 c1g fb} {fb} $t_fb] \
-    [list div1 output div2iq {vcc 0 inp inn vg vbn ip in qp qn} {ip in} $t_div1]]
+    [list div2 chain cmldiv2 {vcc 0 ip in vbn d2p d2n} {d2p d2n} xdiv2 $t_d2] \
+    [list div3 chain cmldiv2 {vcc 0 d2p d2n vbn d3p d3n} {d3p d3n} xdiv3 $t_d3] \
+    [list div4 chain cmldiv2 {vcc 0 d3p d3n vbn d4p d4n} {d4p d4n} xdiv4 $t_d4] \
+    [list c2c chain c2c {vcc vddl 0 d4p d4n c1g} {c1g} xc2c $t_c1g] \
+    [list tspc chain tspc2 {vddl 0 c1g fb} {fb} xfbdiv $t_fb] \
+    [list div1 output div2iq {vcc 0 inp inn vg vbn ip in qp qn} {ip in} xdiv $t_div1]]
 foreach stage $chain_stages {
-    set when [lindex $stage 5]
+    set when [lindex $stage 6]
     set outputs [lindex $stage 4]
     if {[llength $outputs] == 2} {
         set values [differential $wave {*}$outputs]
     } else {
         set values [dict get $wave [lindex $outputs 0]]
     }
-    lappend edges [stage_edge $wave [lrange $stage 0 4] [expr {$when - 1e-12}] \
+    lappend edges [stage_edge $wave [lrange $stage 0 5] [expr {$when - 1e-12}] \
         [direction_at $times $values $when] $chain_constants]
 }
 set buffer_values [differential $wave bip bin]
@@ -711,7 +958,7 @@ foreach t [concat [measure::crossings $times $buffer_values 0.0 rise] [measure::
 if {$t_buffer eq ""} {
     error "chain: the I buffer does not follow DIV1's last edge"
 }
-lappend edges [stage_edge $wave {iqbuf output iqbuf {vcc 0 ip in vbn bip bin} {bip bin}} \
+lappend edges [stage_edge $wave {iqbuf output iqbuf {vcc 0 ip in vbn bip bin} {bip bin} xbufi} \
     [expr {$t_buffer - 1e-12}] [direction_at $times $buffer_values $t_buffer] $chain_constants]
 
 # impedance at vtune: the filter with the pump's output (off) and the muted oscillator's
@@ -743,8 +990,9 @@ set log [sim::run filter [join [list \
 set columns [sim::wrdata $dir/filter.txt 4]
 lassign $columns filter_frequencies tune_re tune_im cell_re cell_im
 
-# edge noise of every stage: its ports held at their values at the crossing, the noise current
-# into its output read at 1 GHz, one deck a stage
+# edge noise of every stage: its ports held by sources and its inner nodes by chokes at their
+# values at the crossing, the noise current into its output read at 1 GHz, one deck a stage. left
+# to its own operating point, a CML latch that holds its state sits balanced there.
 set edge_records {}
 set index 0
 foreach edge $edges {
@@ -760,7 +1008,8 @@ foreach edge $edges {
         set ac [expr {$port eq [lindex $outputs 0] ? " ac 1" : ""}]
         lappend lines [format "vh_%s %s 0 %.6f%s" $port $port $value $ac]
     }
-    lappend lines "xstage [join $nets] [dict get $edge cell]"
+    lappend lines "xstage [join $nets] [dict get $edge cell]" \
+        {*}[choke_holds xstage [dict get $edge inner] [dict get $edge inner_levels] keep]
     if {[llength $outputs] == 2} {
         lappend lines "hsense sense 0 poly(2) vh_[lindex $outputs 0] vh_[lindex $outputs 1] 0 1 -1"
     } else {
@@ -775,6 +1024,8 @@ foreach edge $edges {
         "let edge_noise = onoise_spectrum" "print edge_noise" ".endc"] \n]]
     set density [sim::value $log edge_noise]
     set self_capacitance [sim::value $log self_capacitance]
+    puts [format "# edge %s: %d inner nodes held, %.3g A/rtHz" [dict get $edge name] \
+        [llength [dict get $edge inner]] $density]
     set rate [expr {[dict get $edge group] eq "output" ? $fvco / 2.0 : $fref}]
     lappend edge_records [format "{\"name\": \"%s\", \"group\": \"%s\", \"noise_a2_hz\": %s, \"load_current_a\": %s, \"self_capacitance_f\": %s, \"swing_v\": %s, \"slope_v_s\": %s, \"rate_hz\": %s}" \
         [dict get $edge name] [dict get $edge group] [number [expr {$density * $density}]] \
@@ -787,21 +1038,39 @@ sim::finish $oscillator
 set columns [sim::wrdata $dir/unkicked.txt 3]
 lassign $columns osc_times osc_diff osc_tp osc_tn
 
-# tank noise at the cycle's bias points: tp and tn held at their values at each kick, the
-# differential current into them read at 16 GHz
+# tank noise at the cycle's bias points: tp and tn held by sources and the other nodes of the
+# oscillator by chokes at their values at each kick, the differential current into tp and tn read
+# at 16 GHz. the pair's bases, coupled through C1 and C2, would balance the pair at every point if
+# left at their DC bias.
+set checked_nodes {xvco.bp xvco.bn xvco.ecore outp outn vbn}
+set transient {}
 set control {}
 set j 0
 foreach when $kick_times {
-    set centre_time [expr {$when + 0.75e-12}]
+    set values [values_at $dir/unkicked_nodes.txt $oscillator_nodes [expr {$when + 0.75e-12}]]
+    lappend transient $values
     lappend control \
-        "alter vtp [format %.6f [timing::value_at $osc_times $osc_tp $centre_time]]" \
-        "alter vtn [format %.6f [timing::value_at $osc_times $osc_tn $centre_time]]" \
-        "op" \
+        "alter vtp [format %.6f [timing::value_at $osc_times $osc_tp [expr {$when + 0.75e-12}]]]" \
+        "alter vtn [format %.6f [timing::value_at $osc_times $osc_tn [expr {$when + 0.75e-12}]]]"
+    set k 0
+    foreach node $oscillator_held {
+        lappend control [format "alter vhold%d %.6f" $k [dict get $values xvco.$node]]
+        incr k
+    }
+    lappend control "op"
+    set k 0
+    foreach node $checked_nodes {
+        lappend control "let node_${j}_$k = v($node)" "print node_${j}_$k >> $dir/oscillator_noise.txt"
+        incr k
+    }
+    lappend control \
         "noise v(sense) vtp lin 1 $fvco $fvco" \
         "let tank_$j = onoise_spectrum" \
-        "print tank_$j"
+        "print tank_$j >> $dir/oscillator_noise.txt" \
+        "destroy all"
     incr j
 }
+file delete $dir/oscillator_noise.txt
 set log [sim::run oscillator_noise [join [list \
     ".include $coil" \
     "vcc vcc 0 $vcc" "ven en 0 $vcc" "vmute mute 0 0" \
@@ -812,12 +1081,25 @@ set log [sim::run oscillator_noise [join [list \
     "xcoil tp tn vcc 0 coil" \
     "cloadp outp 0 40f" "cloadn outn 0 40f" \
     "vtp tp 0 $vcc ac 1" "vtn tn 0 $vcc" \
+    {*}[choke_holds xvco $oscillator_held [lrepeat [llength $oscillator_held] 0.0] hold] \
     "hsense sense 0 poly(2) vtp vtn 0 0.5 -0.5" \
     ".control" {*}$control ".endc"] \n]]
+
+# the printed points, written to a file of their own since ngspice's notes can split a line of
+# its log, and the held and free nodes of each against the transient
+set handle [open $dir/oscillator_noise.txt]
+set printed [read $handle]
+close $handle
 set tank_noise {}
+set offsets {}
 for {set j 0} {$j < $kicks} {incr j} {
-    set density [sim::value $log tank_$j]
+    set density [sim::value $printed tank_$j]
     lappend tank_noise [expr {$density * $density}]
+    set k 0
+    foreach node $checked_nodes {
+        dict lappend offsets $node [expr {[sim::value $printed node_${j}_$k] - [dict get [lindex $transient $j] $node]}]
+        incr k
+    }
 }
 
 # block figures for the model
@@ -836,6 +1118,12 @@ puts $handle "  \"trim_code\": $dac,"
 puts $handle "  \"references_hz\": [json_list $references],"
 puts $handle "  \"bands\": [json_list [dict values $chosen]],"
 puts $handle "  \"curves\": \{[join $curve_text {, }]\},"
+set held_text {}
+dict for {reference points} $held {
+    lappend held_text [format "\{\"reference_hz\": %s, \"band\": %d, \"points\": \[%s\]\}" [number $reference] \
+        [dict get $chosen $reference] [join [lmap point $points {json_list $point}] {, }]]
+}
+puts $handle "  \"held\": \[[join $held_text {, }]\],"
 puts $handle "  \"pump\": \{\"icp_a\": [number $icp], \"iup_a\": [number $iup], \"idn_a\": [number $idn],\
     \"offset_s\": [number $offset_lock], \"on_time_s\": [number $on_time], \"charge_gain_a\": [number $gain],\
     \"charge_fit_error_c\": [number $lock_charge], \"noise_hz\": [json_list $noise_frequencies],\
@@ -865,6 +1153,22 @@ puts [format "ramp_lag_mv_max = %.1f" [expr {[measure::worst $ramp_shifts max] *
 puts [format "ramp_lag_mv_min = %.1f" [expr {[measure::worst $ramp_shifts min] * 1e3}]]
 puts [format "charge_fit_error_fc = %.3f" [expr {$lock_charge * 1e15}]]
 puts [format "charge_gain_ua = %.1f" [expr {$gain * 1e6}]]
+puts [format "# tank noise %.3g to %.3g A2/Hz over the %d points, %d inner nodes of the oscillator held" \
+    [measure::worst $tank_noise min] [measure::worst $tank_noise max] $kicks [llength $oscillator_held]]
+dict for {node errors} $offsets {
+    set worst 0.0
+    foreach error $errors {
+        if {abs($error) > abs($worst)} { set worst $error }
+    }
+    puts [format "# %s at the noise points less the transient, worst of %d: %.2f mV%s" $node $kicks [expr {$worst * 1e3}] \
+        [expr {$node in {outp outn vbn} ? " (free)" : " (held)"}]]
+}
+dict for {reference points} $held {
+    puts [format "# reference %.1f MHz band %d held at %s, ramp lock point %.3f V" \
+        [expr {$reference / 1e6}] [dict get $chosen $reference] \
+        [join [lmap point $points {format "%.3f V %.4f GHz" {*}[list [lindex $point 0] [expr {[lindex $point 1] / 1e9}]]}] {, }] \
+        [dict get $estimates $reference]]
+}
 
 # the model
 set spectrum [file join $dir phase_noise.csv]

@@ -118,7 +118,7 @@ for {set code 0} {$code < 16} {incr code} {
 }
 close $table
 
-# band edges over the window, slope at vmid, and where the C-V step sits
+# band edges over the window, slope across vmid, and where the C-V step sits
 set flows {}
 set fhighs {}
 set kvcos {}
@@ -133,8 +133,8 @@ for {set code 0} {$code < 16} {incr code} {
     set fhigh [measure::worst $window max]
     lappend flows $flow
     lappend fhighs $fhigh
-    # central difference over the neighbouring points; the curves are straight enough near vmid
-    # that it agrees with a 0.3 V wide difference within 1 %
+    # central difference over the neighbouring points, a slope across a quarter of the window
+    # and not the gain at a lock point
     set kvco [expr {([dict get $freq $code 3] - [dict get $freq $code 1]) / (2 * $step)}]
     lappend kvcos $kvco
 
@@ -172,13 +172,14 @@ foreach offset $offsets {
 puts [format "f_low_ghz = %.4f" [expr {[measure::worst $flows min] / 1e9}]]
 puts [format "f_high_ghz = %.4f" [expr {[measure::worst $fhighs max] / 1e9}]]
 puts [format "overlap_min_pct = %.2f" [measure::overlap_pct $flows $fhighs]]
-puts [format "kvco_lock_mhz_v_max = %.1f" [expr {[measure::worst $kvcos max] / 1e6}]]
-puts [format "kvco_lock_mhz_v_min = %.1f" [expr {[measure::worst $kvcos min] / 1e6}]]
+puts [format "kvco_slope_mhz_v_max = %.1f" [expr {[measure::worst $kvcos max] / 1e6}]]
+puts [format "kvco_slope_mhz_v_min = %.1f" [expr {[measure::worst $kvcos min] / 1e6}]]
 if {[llength $kvcos_selected] == 0} {
     error "no band has its vmid frequency within 15.45 to 16.55 GHz"
 }
-puts [format "kvco_select_mhz_v_max = %.1f" [expr {[measure::worst $kvcos_selected max] / 1e6}]]
-puts [format "kvco_select_mhz_v_min = %.1f" [expr {[measure::worst $kvcos_selected min] / 1e6}]]
+puts [format "kvco_slope_select_mhz_v_max = %.1f" [expr {[measure::worst $kvcos_selected max] / 1e6}]]
+puts [format "kvco_slope_select_mhz_v_min = %.1f" [expr {[measure::worst $kvcos_selected min] / 1e6}]]
+puts [format "# kvco_slope spans vmid +- %.3f V; the gain at the lock points is the model bench's kvco_lock_mhz_v_min and _max" $step]
 puts [format "cv_step_offset_v = %.3f" $worst_offset]
 puts [format "swing_min_mvpp = %.0f" [expr {[measure::worst $swings min] * 1e3}]]
 puts [format "q_coil_16g = %.2f" $q_coil]

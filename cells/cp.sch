@@ -62,12 +62,12 @@ C {lab_pin.sym} 620 230 0 0 {name=l40 lab=gnd}
 C {lab_pin.sym} 580 200 0 0 {name=l41 lab=ngate}
 C {lab_pin.sym} 620 200 0 0 {name=l42 lab=gnd}
 T {25 uA out of the pcas diode} 640 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP5 l=1u w=440u ng=44 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MP5 l=1u w=359u ng=44 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l43 lab=vcc}
 C {lab_pin.sym} 920 30 0 0 {name=l44 lab=ps}
 C {lab_pin.sym} 880 0 0 0 {name=l45 lab=iref}
 C {lab_pin.sym} 920 0 0 0 {name=l46 lab=vcc}
-T {UP source: 44 fingers of MP1, 275 uA, 6 % over DN for its lower drain voltage} 940 -50 0 0 0.2 0.2 {}
+T {UP source: 44 fingers of 8.16 um, within 1 % of DN at vmid at every corner (model bench)} 940 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MP6 l=0.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l47 lab=ps}
 C {lab_pin.sym} 920 230 0 0 {name=l48 lab=xu}
@@ -104,12 +104,12 @@ C {lab_pin.sym} 920 830 0 0 {name=l68 lab=ns}
 C {lab_pin.sym} 880 800 0 0 {name=l69 lab=ncas}
 C {lab_pin.sym} 920 800 0 0 {name=l70 lab=gnd}
 T {DN cascode, 6 x MN2} 940 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1000 0 0 {name=MN5 l=1u w=160u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1000 0 0 {name=MN5 l=1u w=128u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 970 0 0 {name=l71 lab=ns}
 C {lab_pin.sym} 920 1030 0 0 {name=l72 lab=gnd}
 C {lab_pin.sym} 880 1000 0 0 {name=l73 lab=ngate}
 C {lab_pin.sym} 920 1000 0 0 {name=l74 lab=gnd}
-T {DN source: 5.33 x MN1, 260 uA: keeps the loop under 6 MHz at slow} 940 950 0 0 0.2 0.2 {}
+T {DN source: 4.27 x MN1, sets the largest loop bandwidth at 4.76 MHz (slow, model bench), 20 % under the specification's 6 MHz} 940 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MP9 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l75 lab=vcc}
 C {lab_pin.sym} 1320 30 0 0 {name=l76 lab=bt}

@@ -45,12 +45,18 @@ Parameters
    * - trim code and bands
      - the shared trim and band search (``search::trim`` at 500 MHz, ``search::band`` at every reference from
        487.5 to 512.5 MHz in steps of 2.5 MHz), on the oscillator loaded by DIV1 and its loads
-   * - lock points, Kvco
+   * - tuning curves
      - the oscillator deck of the search on every chosen band, with vtune held for 2 ns, ramped over 8 ns
        across the band's lock points and on to at least vmid + 0.25 V, and held for 1.5 ns. Each eight cycles
        give one point of frequency against vtune. The varactor follows the ramp with a lag, so every point is
-       moved back by the vtune shift that the held end shows (6 to 133 mV). The lock point is where a
-       quadratic through the points within 0.1 V meets 32 fref, and Kvco is its slope there.
+       moved back by the vtune shift that the held end shows. Where the curve meets 32 fref is the first
+       estimate of each reference's lock point.
+   * - lock points, Kvco
+     - two 2 ns runs of the same deck with vtune held at each estimate and 100 mV below it, since the
+       ramp's lock points lie high (see below), the frequency counted from 1 ns, and one more run 50 mV
+       beyond the lock point where the first two do not bracket it. Kvco is the slope of the line through the two neighbouring points that bracket the lock point,
+       and the lock point is where that line meets 32 fref. The ramp's lock point and slope are printed
+       beside them.
    * - Icp (detector gain)
      - the charge gain below: the pump's net charge per second of lead. The shifters stretch the UP/DN
        width difference, so it exceeds the DC current (the mean of the UP and DN currents at vmid, from an
@@ -68,13 +74,23 @@ Parameters
        fb, plus the delay from refb to the pump's up_h
    * - oscillator noise
      - 16 differential kicks of 1 fC in one transient at 200 steps a cycle, each kick's phase shift measured
-       against an unkicked run of the same deck, and .noise of the tank current at the 16 bias points
+       against an unkicked run of the same deck, and .noise of the tank current at the 16 bias points. At
+       each point tp and tn are held by sources and every inner node of the oscillator cell by a 1 MH choke
+       at its value in the unkicked run, so that the pair's capacitively coupled bases, the varactor wells
+       and the bank's switch nodes sit where the cycle puts them. The output path (the followers' emitters
+       and everything they drive inside the cell) and the bias are left to the operating point: the output
+       path reaches the tank only through the followers' base currents, and held where the followers slew
+       it carries their load's charging current as DC, at which the operating point does not converge. The
+       bench prints the outputs, vbn and some held nodes against the transient.
    * - pump noise
      - .noise of the output current with UP and DN both on, from 10 kHz to 100 MHz
    * - edge noise
      - for every stage from the reference buffer to the shifters and from DIV2 to the TSPC stage, and for DIV1
-       and the I/Q buffer, .noise at 1 GHz of the current into its output with every port held at its value at
-       the output's crossing, and the slope, swing and drive current of that crossing in the transient
+       and the I/Q buffer, .noise at 1 GHz of the current into its output with every port held by a source and
+       every inner node held by a 1 MH choke at its value at the output's crossing, and the slope, swing and
+       drive current of that crossing in the transient. Without the inner holds the master latch of a CML
+       divider that holds its state is read at its balanced point, where its noise current is about 3.5 times
+       higher (DIV2, model bench at tt, DIV1 extracted: 42.8 against 12.2 pA/rtHz).
 
 Noise and jitter
 ----------------
@@ -114,7 +130,7 @@ Tuning window and lock time
 ---------------------------
 
 ``vtune_margin_v`` is the smallest distance of a lock point from 0.6 V and from vcc - 0.6 V over the whole
-reference range, each lock point taken on the tuning curve of the band that the search chooses at that
+reference range, each lock point taken from the held runs on the band that the search chooses at that
 reference.
 
 ``lock_time_us`` is counted at the lowest reference, 487.5 MHz, with clk at a quarter of it. The calibration
@@ -157,5 +173,7 @@ as four slices a side whose C-V steps tile the window (see the design notes), af
 margin row is met at every corner.
 
 The tuning curves are taken from an 8 ns vtune ramp a band, with the points moved back by the lag that the
-ramp's held end shows (1 to 15 mV of vtune with the rebuilt varactor). Near the start of a ramp the lag has not
-built up, so the lock points carry an uncertainty of about 0.05 V.
+ramp's held end shows. The varactor is still settling during that held end, so the ramp reads 5 to 40 MHz
+below runs held at the same vtune, its lock points lie 0.02 to 0.11 V high and its slope reads up to
+16 % low (model bench at tt, slow and fast, DIV1 extracted). The lock points and Kvco that the model uses
+therefore come from the held runs, whose frequency holds within 1.5 MHz from 1 ns to 4 ns at tt.

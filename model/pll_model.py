@@ -304,6 +304,30 @@ def lock_point(points, target, what):
     return centre + offset, float(2 * a2 * offset + a1)
 
 
+def held_lock_point(points, target, what):
+    # runs with vtune held on either side of the lock point: the line through the two neighbouring
+    # points that bracket it gives the gain and the lock point. without a bracketing pair the end
+    # pair nearer the target serves, if the lock point lies within one step of it.
+    if (not isinstance(points, list) or len(points) < 2
+            or not all(isinstance(p, list) and len(p) == 2 for p in points)):
+        raise ModelError(f"{what}: two or more held (vtune, frequency) points needed")
+    points = sorted((finite(p[0], f"{what} vtune"), finite(p[1], f"{what} frequency")) for p in points)
+    pair = points[-2:] if target > points[-1][1] else points[:2]
+    for a, b in zip(points, points[1:]):
+        if (a[1] - target) * (b[1] - target) <= 0:
+            pair = [a, b]
+    (v0, f0), (v1, f1) = pair
+    if v1 <= v0 or f1 <= f0:
+        raise ModelError(f"{what}: the held frequencies do not rise with vtune")
+    kvco = (f1 - f0) / (v1 - v0)
+    vtune = v0 + (target - f0) / kvco
+    step = v1 - v0
+    if not v0 - step <= vtune <= v1 + step:
+        raise ModelError(f"{what}: the lock point {vtune:.3f} V lies more than a step from the held runs "
+                         f"at {v0:.3f} and {v1:.3f} V")
+    return vtune, kvco
+
+
 def window_margin(vtune, vcc):
     return min(vtune - WINDOW_MARGIN_V, vcc - WINDOW_MARGIN_V - vtune)
 
@@ -388,16 +412,25 @@ def load_figures(figures):
     references = series(field(figures, "references_hz", "the block figures"), "references_hz")
     bands = series(field(figures, "bands", "the block figures"), "bands", len(references))
     curves = field(figures, "curves", "the block figures")
+    held = field(figures, "held", "the block figures")
+    if not isinstance(held, list) or len(held) != len(references):
+        raise ModelError(f"the block figures need one held pair for each of the {len(references)} references")
     points = []
-    for reference, band in zip(references, bands):
+    for reference, band, pair in zip(references, bands, held):
         key = str(int(band))
+        what = f"band {key} at {reference / 1e6:.2f} MHz"
         curve = field(curves, key, "curves")
         pairs = [(finite(p[0], f"band {key} vtune"), finite(p[1], f"band {key} frequency"))
                  for p in curve if isinstance(p, list) and len(p) == 2]
         if len(pairs) != len(curve):
             raise ModelError(f"band {key}: a tuning point is not a (vtune, frequency) pair")
-        vtune, kvco = lock_point(pairs, model["n"] * reference, f"band {key} at {reference / 1e6:.2f} MHz")
-        points.append({"reference": reference, "band": int(band), "vtune": vtune, "kvco": kvco})
+        if (finite(field(pair, "reference_hz", "a held pair"), "held reference_hz") != reference
+                or field(pair, "band", "a held pair") != int(band)):
+            raise ModelError(f"{what}: the held pair is of another reference or band")
+        ramp_vtune, ramp_kvco = lock_point(pairs, model["n"] * reference, what)
+        vtune, kvco = held_lock_point(field(pair, "points", "a held pair"), model["n"] * reference, what)
+        points.append({"reference": reference, "band": int(band), "vtune": vtune, "kvco": kvco,
+                       "ramp_vtune": ramp_vtune, "ramp_kvco": ramp_kvco})
     model["points"] = points
 
     model["fvco"] = model["n"] * 500e6
@@ -530,8 +563,8 @@ def report(model, outcome):
     for name in SOURCES:
         lines.append(f"jitter_{name}_fs = {math.sqrt(worst_jitter['variances'][name]) * 1e15:.3f}")
     lines.append(f"reference_floor_fs = {worst_jitter['floor'] * 1e3:.3f}")
-    lines.append(f"kvco_min_mhz_v = {min(r['point']['kvco'] for r in results) / 1e6:.2f}")
-    lines.append(f"kvco_max_mhz_v = {max(r['point']['kvco'] for r in results) / 1e6:.2f}")
+    lines.append(f"kvco_lock_mhz_v_min = {min(r['point']['kvco'] for r in results) / 1e6:.2f}")
+    lines.append(f"kvco_lock_mhz_v_max = {max(r['point']['kvco'] for r in results) / 1e6:.2f}")
     lines.append(f"detector_gain_ua = {model['icp'] * 1e6:.2f}")
     lines.append(f"detector_gain_ratio = {model['icp'] / model['icp_dc']:.3f}")
     lines.append(f"r_kohm = {model['r'] / 1e3:.4f}")
@@ -553,7 +586,8 @@ def report(model, outcome):
         p = r["point"]
         lines.append(f"# reference {p['reference'] / 1e6:7.2f} MHz band {p['band']:2d} vtune {p['vtune']:.4f} V "
                      f"Kvco {p['kvco'] / 1e6:6.1f} MHz/V bandwidth {r['bandwidth'] / 1e6:.3f} MHz "
-                     f"margin {r['margin']:.2f} deg -3 dB {r['closed'] / 1e6:.3f} MHz jitter {r['jitter'] * 1e3:.1f} fs")
+                     f"margin {r['margin']:.2f} deg -3 dB {r['closed'] / 1e6:.3f} MHz jitter {r['jitter'] * 1e3:.1f} fs "
+                     f"(ramp: vtune {p['ramp_vtune']:.4f} V, Kvco {p['ramp_kvco'] / 1e6:.1f} MHz/V)")
     steps = outcome["steps"]
     slowest = outcome["acquisition_point"]
     lines.append(f"# lock time at {LOWEST_REFERENCE_HZ / 1e6:.1f} MHz (clk {outcome['clock'] * 1e9:.3f} ns): "

@@ -1,4 +1,5 @@
 import copy
+import csv
 import json
 import math
 import os
@@ -8,6 +9,7 @@ import tempfile
 import unittest
 
 import numpy as np
+from scipy import optimize
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -218,6 +220,9 @@ class Sensitivity(unittest.TestCase):
 
     def test_oscillator_density(self):
         self.assertAlmostEqual(pll_model.oscillator_density([2e12, -2e12], [1e-23, 3e-23]), 8e1, places=9)
+        # the product is averaged, not the factors: (9e24 * 1e-23 + 1e24 * 3e-23) / 2 = 60, where
+        # the mean of each would give 5e24 * 2e-23 = 100
+        self.assertAlmostEqual(pll_model.oscillator_density([3e12, -1e12], [1e-23, 3e-23]), 60.0, places=9)
         with self.assertRaises(pll_model.ModelError):
             pll_model.oscillator_density([1e12], [1e-23, 1e-23])
 
@@ -230,6 +235,7 @@ def figures(directory):
     (free, kicked), kicks, _ = synthetic_kicks(directory, lambda x: 4e-3 * math.sin(2 * math.pi * x))
     f = np.logspace(4, 9, 51)
     z = pll_model.filter_impedance(2j * np.pi * f, 9e3, 17.7e-12, 1.4e-12)
+    cell = pll_model.filter_impedance(2j * np.pi * f, 9.5e3, 17.2e-12, 1.1e-12)
     curve = [[v, 16e9 + 300e6 * (v - 1.65)] for v in (0.3, 1.0, 1.65, 2.3, 3.0)]
     edge = {"noise_a2_hz": 1e-22, "load_current_a": 1e-3, "self_capacitance_f": 5e-15, "swing_v": 1.2,
             "slope_v_s": 6e10, "rate_hz": 500e6}
@@ -237,10 +243,13 @@ def figures(directory):
         "corner": "tt", "vcc_v": 3.3, "temperature_c": 27, "divide": 32, "trim_code": 39,
         "references_hz": [487.5e6, 500e6, 512.5e6], "bands": [8, 8, 8],
         "curves": {"8": curve},
-        "pump": {"icp_a": 300e-6, "charge_gain_a": 300e-6, "iup_a": 300e-6, "idn_a": 300e-6, "offset_s": 3e-11, "on_time_s": 4e-10,
+        "held": [{"reference_hz": reference, "band": 8,
+                  "points": [[v, 16e9 + 300e6 * (v - 1.65)] for v in (lock - 0.05, lock + 0.05)]}
+                 for reference, lock in ((487.5e6, 1.65 - 0.4e9 / 300e6), (500e6, 1.65), (512.5e6, 1.65 + 0.4e9 / 300e6))],
+        "pump": {"icp_a": 300e-6, "charge_gain_a": 360e-6, "iup_a": 300e-6, "idn_a": 300e-6, "offset_s": 3e-11, "on_time_s": 4e-10,
                  "noise_hz": [1e4, 1e8], "noise_a_rthz": [1e-11, 1e-12]},
         "filter": {"frequency_hz": list(f), "tune_re": list(z.real), "tune_im": list(z.imag),
-                   "cell_re": list(z.real), "cell_im": list(z.imag)},
+                   "cell_re": list(cell.real), "cell_im": list(cell.imag)},
         "delay_s": {"chain": 3e-10, "pump": 2e-10},
         "oscillator": {"band": 8, "vtune_v": 1.65, "kick_charge_c": 1e-15, "kick_times_s": kicks,
                        "kick_width_s": 1.5e-12, "tank_noise_a2_hz": [1e-22] * 24,
@@ -271,6 +280,52 @@ class BlockFigures(unittest.TestCase):
         self.assertAlmostEqual(margin, 3.3 - 0.6 - (1.65 + 0.4e9 / 300e6), places=3)
         lock = float([line for line in lines if line.startswith("lock_time_us")][0].split(" = ")[1])
         self.assertGreater(lock, 1817 * 4 / 487.5e6 * 1e6)
+
+    def test_detector_gain_is_the_charge_gain(self):
+        # the pump's charge gain (360 uA) drives the loop; the DC current (300 uA) is printed beside it
+        model = pll_model.load_figures(self.figures)
+        self.assertEqual(model["icp"], 360e-6)
+        self.assertEqual(model["icp_dc"], 300e-6)
+
+    def test_loop_filter_is_the_tuning_port_fit(self):
+        # tuning port 9 kohm, 17.7 pF, 1.4 pF against the cell alone 9.5 kohm, 17.2 pF, 1.1 pF
+        model = pll_model.load_figures(self.figures)
+        for value, expected in zip((model["r"], model["c1"], model["c2"]), (9e3, 17.7e-12, 1.4e-12)):
+            self.assertAlmostEqual(value / expected, 1.0, places=5)
+        for value, expected in zip(model["cell_fit"][:3], (9.5e3, 17.2e-12, 1.1e-12)):
+            self.assertAlmostEqual(value / expected, 1.0, places=5)
+
+    def test_loop_delay_is_chain_and_pump(self):
+        # 300 ps through the chain plus 200 ps from refb to up_h
+        self.assertAlmostEqual(pll_model.load_figures(self.figures)["delay"], 500e-12, delta=1e-21)
+
+    def test_output_jitter_of_the_figures(self):
+        # each edge: sqrt(1e-22 A^2/Hz * (1.2 V / 60 V/ns) / 2) / (1 mA + 5 fF * 60 V/ns) = 24.325 fs;
+        # at 8 GHz, unshaped, over 10 kHz to 100 MHz: 24.325 fs * sqrt(2 * (1e8 - 1e4) / 8e9) = 3.846 fs
+        model = pll_model.load_figures(self.figures)
+        model["temperature_k"] = 300.15
+        outcome = pll_model.evaluate(model, pll_model.read_package(os.path.join(ROOT, "rtl", "pll_ctrl_pkg.sv")))
+        lines = dict(line.split(" = ") for line in pll_model.report(model, outcome) if " = " in line)
+        self.assertAlmostEqual(float(lines["jitter_output_fs"]), 3.846, delta=0.0015)
+        self.assertAlmostEqual(float(lines["detector_gain_ratio"]), 1.2, delta=0.0005)
+
+    def test_pump_noise_is_the_squared_density(self):
+        # 10 pA/rtHz and 1 pA/rtHz are 1e-22 and 1e-24 A^2/Hz
+        np.testing.assert_allclose(pll_model.load_figures(self.figures)["pump_noise"], [1e-22, 1e-24], rtol=1e-12)
+
+    def test_resistor_noise_follows_the_temperature(self):
+        # 4kTR with T in kelvin: 105 C against the figures' 27 C gives sqrt(378.15 / 300.15) = 1.1224
+        path = os.path.join(self.directory.name, "figures.json")
+        with open(path, "w") as handle:
+            json.dump(self.figures, handle)
+        command = [sys.executable, os.path.join(ROOT, "model", "pll_model.py"), path,
+                   "--package", os.path.join(ROOT, "rtl", "pll_ctrl_pkg.sv")]
+        found = []
+        for extra in ([], ["--temperature", "105"]):
+            result = subprocess.run(command + extra, capture_output=True, text=True, check=True)
+            lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+            found.append(float(lines["jitter_resistor_fs"]))
+        self.assertAlmostEqual(found[1] / found[0], math.sqrt(378.15 / 300.15), delta=2e-3)
 
     def test_missing_figure_fails(self):
         for path in (("pump",), ("pump", "icp_a"), ("pump", "charge_gain_a"), ("oscillator", "tank_noise_a2_hz"), ("delay_s", "chain"), ("curves", "8")):
@@ -307,6 +362,213 @@ class BlockFigures(unittest.TestCase):
                                 capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("jitter_ps", result.stdout)
+
+
+# Hand-made model of one corner, with every input distinct where the code chooses between two.
+# The expected densities below come from the equations of the model's description, written
+# afresh: G = Icp Kvco Z exp(-s tau) / (N s) with Z = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)).
+HAND_F = np.array([1e5, 2e6, 3e7])
+HAND_POINT = {"reference": 500e6, "band": 8, "vtune": 1.5, "kvco": 280e6, "ramp_vtune": 1.5, "ramp_kvco": 280e6}
+
+
+def hand_model():
+    edges = [("refbuf1", "reference", 40e-15, 500e6), ("refbuf2", "reference", 30e-15, 500e6),
+             ("pfd", "pfd", 50e-15, 500e6), ("shifter", "shifters", 70e-15, 500e6),
+             ("div2", "chain", 20e-15, 4e9), ("tspc", "chain", 60e-15, 500e6),
+             ("div1", "output", 15e-15, 8e9), ("iqbuf", "output", 25e-15, 8e9)]
+    return {"corner": "tt", "vcc": 3.3, "n": 32.0, "icp": 360e-6, "icp_dc": 300e-6, "offset": 30e-12,
+            "on_time": 400e-12, "delay": 500e-12, "r": 9e3, "c1": 17.7e-12, "c2": 1.4e-12,
+            "temperature_k": 378.15, "oscillator_coefficient": 80.0,
+            "tune_fit": (9e3, 17.7e-12, 1.4e-12, 0.0), "cell_fit": (9e3, 17.7e-12, 1.4e-12, 0.0),
+            "pump_noise_f": np.array([1e4, 1e8]), "pump_noise": np.array([1e-22, 1e-24]),
+            "edges": [{"name": n, "group": g, "sigma": s, "rate": r} for n, g, s, r in edges],
+            "points": [dict(HAND_POINT)]}
+
+
+def hand_gain(f, kvco=280e6, icp=360e-6, r=9e3, c1=17.7e-12, c2=1.4e-12, delay=500e-12, n=32):
+    s = 2j * np.pi * f
+    cs = c1 * c2 / (c1 + c2)
+    z = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * cs))
+    return icp * kvco * z * np.exp(-s * delay) / (n * s)
+
+
+HAND_G = hand_gain(HAND_F)
+HAND_TRACKING = np.abs(HAND_G / (1 + HAND_G)) ** 2
+HAND_ERROR = np.abs(1 / (1 + HAND_G)) ** 2
+
+
+class NoiseSources(unittest.TestCase):
+    def density(self, name):
+        densities, _ = pll_model.noise_by_source(hand_model(), dict(HAND_POINT), HAND_F)
+        return densities[name]
+
+    def assertDensity(self, name, expected):
+        found = self.density(name)
+        np.testing.assert_allclose(found, expected, rtol=1e-9, atol=0)
+
+    def test_hand_loop_gain(self):
+        # the shaping below rests on G: at 2 MHz, 360 uA * 280 MHz/V / 32 * |Z| / (2 pi 2 MHz) = 2.3122
+        self.assertAlmostEqual(abs(HAND_G[1]), 2.3122, delta=5e-4)
+        np.testing.assert_allclose(pll_model.open_loop(HAND_F, pll_model.loop_at(hand_model(), HAND_POINT)),
+                                   HAND_G, rtol=1e-12)
+
+    def test_oscillator(self):
+        # S(f) = 80 /s / (2 pi f)^2 / (2 pi 32 * 500 MHz)^2 * |1 / (1 + G)|^2; far out, at 30 MHz,
+        # 80 / (2 pi 3e7)^2 / (2 pi 16e9)^2 = 2.2279e-37 s^2/Hz before the shaping
+        expected = 80.0 / (2 * np.pi * HAND_F) ** 2 / (2 * np.pi * 16e9) ** 2 * HAND_ERROR
+        self.assertAlmostEqual(expected[2] / HAND_ERROR[2] / 2.2279e-37, 1.0, places=4)
+        self.assertDensity("oscillator", expected)
+
+    def test_pump(self):
+        # i^2 = 1e-22 A^2/Hz * (f / 10 kHz)^-0.5 (the straight line in log-log between the two figures),
+        # times the on-time's share 400 ps / 2 ns = 0.2, times (2 ns / 360 uA)^2, shaped by |G / (1 + G)|^2;
+        # at 2 MHz: 7.0711e-24 * 0.2 * 3.0864e-11 = 4.3649e-35 s^2/Hz before the shaping
+        current = 1e-22 * (HAND_F / 1e4) ** -0.5
+        expected = current * 0.2 * (2e-9 / 360e-6) ** 2 * HAND_TRACKING
+        self.assertAlmostEqual(expected[1] / HAND_TRACKING[1] / 4.3649e-35, 1.0, places=4)
+        self.assertDensity("pump", expected)
+
+    def test_filter_resistor(self):
+        # 4 k 378.15 K 9 kohm at vtune through C2 / (C2 + C1 series R), i.e. 1 / (1 + s R C2 + C2 / C1),
+        # then Kvco / f to phase and 1 / (2 pi 16 GHz) to time, shaped by |1 / (1 + G)|^2
+        s = 2j * np.pi * HAND_F
+        divider = np.abs(1 / (1 + s * 9e3 * 1.4e-12 + 1.4e-12 / 17.7e-12)) ** 2
+        expected = 4 * 1.380649e-23 * 378.15 * 9e3 * divider * (280e6 / HAND_F) ** 2 / (2 * np.pi * 16e9) ** 2 * HAND_ERROR
+        self.assertDensity("resistor", expected)
+
+    def test_reference_buffer(self):
+        # two edges at 500 MHz: 2 (40 fs^2 + 30 fs^2) / 500 MHz = 1e-35 s^2/Hz, shaped by |G / (1 + G)|^2
+        self.assertDensity("reference", 1e-35 * HAND_TRACKING)
+
+    def test_pfd_and_shifters(self):
+        # 2 (50 fs)^2 / 500 MHz = 1e-35 and 2 (70 fs)^2 / 500 MHz = 1.96e-35 s^2/Hz, both shaped by |G / (1 + G)|^2
+        self.assertDensity("pfd", 1e-35 * HAND_TRACKING)
+        self.assertDensity("shifters", 1.96e-35 * HAND_TRACKING)
+
+    def test_feedback_chain(self):
+        # 2 (20 fs)^2 / 4 GHz + 2 (60 fs)^2 / 500 MHz = 2e-37 + 1.44e-35 = 1.46e-35 s^2/Hz, shaped by |G / (1 + G)|^2
+        self.assertDensity("chain", 1.46e-35 * HAND_TRACKING)
+
+    def test_div1_and_output_buffer(self):
+        # 2 ((15 fs)^2 + (25 fs)^2) / 8 GHz = 2.125e-37 s^2/Hz, outside the loop and unshaped
+        self.assertDensity("output", np.full(3, 2.125e-37))
+
+    def test_reference_floor(self):
+        # -150 dBc/Hz is 2e-15 rad^2/Hz one-sided, over (2 pi 500 MHz)^2 = 2.0264e-34 s^2/Hz, shaped by |G / (1 + G)|^2
+        _, floor = pll_model.noise_by_source(hand_model(), dict(HAND_POINT), HAND_F)
+        self.assertAlmostEqual(2e-15 / (2 * np.pi * 500e6) ** 2 / 2.0264e-34, 1.0, places=4)
+        np.testing.assert_allclose(floor, 2e-15 / (2 * np.pi * 500e6) ** 2 * HAND_TRACKING, rtol=1e-9)
+
+    def test_spectrum_is_at_the_output(self):
+        # the output's 2.125e-37 s^2/Hz at 8 GHz: 10 log10((2 pi 8e9)^2 * 2.125e-37 / 2) = -155.71 dBc/Hz
+        outcome = pll_model.evaluate(hand_model(), hand_package())
+        with tempfile.TemporaryDirectory() as directory:
+            path = os.path.join(directory, "spectrum.csv")
+            pll_model.write_spectrum(path, outcome, hand_model())
+            with open(path) as handle:
+                rows = list(csv.DictReader(handle))
+        self.assertAlmostEqual(float(rows[0]["output_dbc_hz"]), -155.71, delta=0.006)
+
+    def test_free_running_oscillator_at_1mhz(self):
+        # 10 log10(80 / (2 pi 1 MHz)^2 / 2) = -119.94 dBc/Hz at 16 GHz
+        model = hand_model()
+        lines = dict(line.split(" = ") for line in pll_model.report(model, pll_model.evaluate(model, hand_package()))
+                     if " = " in line)
+        self.assertAlmostEqual(float(lines["oscillator_free_dbc_1mhz"]), -119.94, delta=0.006)
+
+    def test_jitter_is_the_root_of_the_summed_variances(self):
+        # each variance is the trapezoid of its density over 4001 log-spaced points from 10 kHz to
+        # 100 MHz; the jitter is the root of their sum, never the sum of the roots
+        outcome = pll_model.evaluate(hand_model(), hand_package())
+        result = outcome["results"][0]
+        f = np.logspace(4, 8, 4001)
+        output = 2.125e-37 * (1e8 - 1e4)
+        self.assertAlmostEqual(result["variances"]["output"] / output, 1.0, places=9)
+        chain = 1.46e-35 * np.trapezoid(np.abs(hand_gain(f) / (1 + hand_gain(f))) ** 2, f)
+        self.assertAlmostEqual(result["variances"]["chain"] / chain, 1.0, places=9)
+        self.assertAlmostEqual(result["jitter"], math.sqrt(sum(result["variances"].values())) * 1e12, places=12)
+
+
+def hand_package():
+    return {"START_SETTLE": 64, "TRIM_BITS": 6, "TRIM_SETTLE": 8, "TRIM_STEP_EXP": 6, "TRIM_FINAL_EXP": 7,
+            "BAND_BITS": 4, "BAND_SETTLE": 16, "BAND_STEP_EXP": 7, "BAND_FINAL_EXP": 8, "LOCK_REF_CYCLES": 64}
+
+
+# The loop from vmid to its lock point, one reference cycle at a time, in closed form: between
+# charges C1 v1 + C2 v2 holds, the difference d = v2 - v1 decays with tau = R C1 C2 / (C1 + C2),
+# vtune is (Q + C1 d) / (C1 + C2), and the feedback edge moves back by Kvco / (N fref) times its
+# integral. The charge Icp (e - offset) lands on C2 the loop delay after each reference edge.
+def hand_acquisition_s(reference, kvco, dv0, icp=360e-6, r=9e3, c1=17.7e-12, c2=1.4e-12, delay=500e-12,
+                       offset=30e-12, window=100e-12):
+    total = c1 + c2
+    tau = r * c1 * c2 / total
+    drift = kvco / (32 * reference)
+
+    def free(v1, v2, e, span):
+        q = c1 * v1 + c2 * v2
+        d = v2 - v1
+        area = q / total * span + c1 / total * d * tau * (1 - math.exp(-span / tau))
+        d = d * math.exp(-span / tau)
+        v2 = (q + c1 * d) / total
+        return v2 - d, v2, e - drift * area
+
+    v1 = v2 = dv0
+    e = 0.0
+    errors = []
+    for _ in range(20000):
+        errors.append(e)
+        charge = icp * (e - offset)
+        v1, v2, e = free(v1, v2, e, delay)
+        v2 += charge / c2
+        v1, v2, e = free(v1, v2, e, 1 / reference - delay)
+    outside = np.nonzero(np.abs(np.array(errors) - offset) > window)[0]
+    return (outside[-1] + 1) / reference
+
+
+class LockTime(unittest.TestCase):
+    def test_lock_time_by_hand(self):
+        # clk = 4 / 487.5 MHz = 8.2051 ns; settle 64, trim 6 (8 + 64) + 8 + 128 = 568,
+        # band 4 (16 + 128) + 2 (16 + 256) = 1120, handshakes 5 (6 + 1 + 4 + 2) = 65: 1817 cycles,
+        # 14.9087 us; detection 64 / 487.5 MHz + 2 clk = 147.69 ns; acquisition the slower of the
+        # two points, each from vmid 1.65 V with no phase error, in the closed form above: 85 cycles
+        # at 487.5 MHz (174.36 ns) against 77 at 512.5 MHz
+        model = hand_model()
+        model["points"] = [dict(HAND_POINT, reference=487.5e6, band=9, vtune=1.3, kvco=280e6),
+                           dict(HAND_POINT, reference=512.5e6, band=7, vtune=1.95, kvco=320e6)]
+        outcome = pll_model.evaluate(model, hand_package())
+        acquisitions = [hand_acquisition_s(487.5e6, 280e6, 0.35), hand_acquisition_s(512.5e6, 320e6, -0.3)]
+        acquisition = max(acquisitions)
+        self.assertAlmostEqual(acquisitions[0] * 487.5e6, 85.0, places=6)
+        self.assertAlmostEqual(acquisitions[1] * 512.5e6, 77.0, places=6)
+        self.assertAlmostEqual(outcome["acquisition"] / acquisition, 1.0, places=9)
+        clock = 4 / 487.5e6
+        self.assertAlmostEqual(outcome["detection"] / (64 / 487.5e6 + 2 * clock), 1.0, places=12)
+        self.assertAlmostEqual(outcome["lock_time"] / (1817 * clock + acquisition + 64 / 487.5e6 + 2 * clock),
+                               1.0, places=12)
+        self.assertAlmostEqual(1817 * clock * 1e6, 14.9087, places=4)
+
+    def test_worst_point_is_reported(self):
+        # two lock points whose Kvco differs: the report takes the larger jitter and the smaller margin
+        model = hand_model()
+        model["points"] = [dict(HAND_POINT), dict(HAND_POINT, kvco=380e6, vtune=1.7)]
+        outcome = pll_model.evaluate(model, hand_package())
+        lines = dict(line.split(" = ") for line in pll_model.report(model, outcome) if " = " in line)
+        jitters = [r["jitter"] for r in outcome["results"]]
+        margins = [r["margin"] for r in outcome["results"]]
+        self.assertNotAlmostEqual(jitters[0], jitters[1], places=4)
+        self.assertNotAlmostEqual(margins[0], margins[1], places=1)
+        self.assertAlmostEqual(float(lines["jitter_ps"]), max(jitters), delta=1e-5)
+        self.assertAlmostEqual(float(lines["pm_min_deg"]), min(margins), delta=1e-3)
+
+
+class Margin(unittest.TestCase):
+    def test_third_order_margin_by_hand(self):
+        # 180 degrees plus the phase of G where |G| = 1, found on G as written above
+        crossing = optimize.brentq(lambda f: abs(hand_gain(f)) - 1, 1e5, 1e8, xtol=1e-6)
+        margin = 180 + math.degrees(np.angle(hand_gain(crossing)))
+        loop = pll_model.loop_at(hand_model(), HAND_POINT)
+        self.assertAlmostEqual(pll_model.unity_gain_hz(loop) / crossing, 1.0, places=6)
+        self.assertAlmostEqual(pll_model.phase_margin_deg(loop), margin, places=4)
 
 
 def step_params(**changes):

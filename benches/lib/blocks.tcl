@@ -138,7 +138,7 @@ proc blocks::fvco_name {band {vtune ""}} {
     return [format "vco_%d_%s" $band [expr {$vtune eq "" ? "vmid" : [format %.3f $vtune]}]]
 }
 
-proc blocks::fvco_deck {band dac {vtune ""}} {
+proc blocks::fvco_deck {band dac {vtune ""} {stop 4e-9}} {
     set wave [file join [sim::workdir] [fvco_name $band $vtune].txt]
     if {$vtune eq ""} {
         set tuning "rtune vmid vtune 1k"
@@ -162,16 +162,37 @@ proc blocks::fvco_deck {band dac {vtune ""}} {
         "ikick tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
         ".options method=trap" \
         ".control" \
-        "tran 1.25p 4n 0 1.25p" \
+        "tran 1.25p $stop 0 1.25p" \
         "wrdata $wave v(inp)-v(inn)" \
         ".endc"] \n]
 }
 
-# frequency of a finished fvco deck
-proc blocks::fvco_reading {name} {
+# frequency of a finished fvco deck, counted after the start-up
+proc blocks::fvco_reading {name {skip 2e-9}} {
     lassign [sim::wrdata [file join [sim::workdir] $name.txt] 1] times values
-    lassign [after_time $times $values 2e-9] times values
+    lassign [after_time $times $values $skip] times values
     return [measure::frequency $times $values 0.0]
+}
+
+# oscillator frequency with vtune held at each of the given voltages, as decks to run side by side
+# and then as a list of {vtune frequency}, for the gain at a lock point. 2 ns runs counted from
+# 1 ns give the gain within 0.75 % of 3 ns runs counted from 1.5 ns, and those within 0.5 % of 4 ns
+# runs counted from 2 ns (model bench at tt, DIV1 extracted, 11 lock points).
+proc blocks::held_decks {band dac tunes} {
+    set decks {}
+    foreach tune $tunes {
+        dict set decks [fvco_name $band $tune] [fvco_deck $band $dac $tune 2e-9]
+    }
+    return $decks
+}
+
+proc blocks::held_points {band tunes} {
+    return [lmap tune $tunes {list $tune [fvco_reading [fvco_name $band $tune] 1e-9]}]
+}
+
+# vtune 50 mV either side of a voltage, rounded to the millivolt that names the run
+proc blocks::gain_tunes {vtune {step 0.05}} {
+    return [list [format %.3f [expr {$vtune - $step}]] [format %.3f [expr {$vtune + $step}]]]
 }
 
 # nutmeg lines that set RESULT to the mean frequency of the rising zero crossings of
