@@ -249,3 +249,140 @@ two-run method entered as RL-12.
      - settling run against ``make loop-full`` at tt; rows lock, settle, model_agreement
      - exists; make loop-full with DIV1 extracted: tt 9.67 / 2.35 ps and slow 22.02 / 2.90 ps against the
        settling run's 10.12 / 2.39 and 22.07 / 2.95; fast 14.15 / 1.74 ps against 14.65 / 1.74
+
+Review of the release candidate
+-------------------------------
+
+The release candidate (DIV1 drawn and extracted, 50 of 51 rows of the specification met in the sign-off run
+of ce7173e) was read as netlists, schematics, benches, the logic and the flow, with the pump, oscillator, bias
+and safe-operating-area decks rerun at tt, slow and fast and the iq bench rerun with one mismatch contributor
+moved at a time on the extracted DIV1. RC-1 and RC-3 are taken up with the pump's on-time and the
+oscillator's bias noise, and are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RC-1
+     - UP and DN are on for 689, 944 and 526 ps in lock at tt, slow and fast, which sets the pump's share of the
+       jitter (261 of 303 fs at tt) and, through the switches' gate charge, the -62.9 dBc spur.
+     - serious for jitter and spur
+     - A fast-reset PFD and shifters whose output edges both come from pull-downs, matched switches, and the
+       lock window set again from the new pulse.
+     - pump bench on-time and spur rows; model jitter
+     - open
+   * - RC-2
+     - The bias cell's vbn follower XQ4 sits at 2.2 to 2.4 V of VCE with a high-impedance base and a reversed
+       base current, an open-base device above BVceo at start-up. The safe-operating-area check held sg13_hv
+       devices to the model cards' generic warnings, which buried the real cases.
+     - serious (reliability)
+     - An sg13_hv NMOS cascode in XQ4's collector whose gate follows ncr. The check holds every device to the
+       process specification's ratings, flags every npn13G2 with a reversed mean base current and says whether
+       its base node is low-impedance.
+     - bias bench start-up figures; make soa at three corners; tcltest soa cases; datasheet table
+     - exists; XQ4 at 0.65 to 0.96 V in operation and at most 1.18 V in the start-ups (bias bench); make soa at three corners lists what is left over a rating in the datasheet
+   * - RC-3
+     - The oscillator's tail base and varactor bias are unfiltered in the jitter band, and the model leaves
+       flicker and bias noise out.
+     - serious for the model; moderate for jitter
+     - An RC on the tail base and bypass on vmid and the varactor taps; the oscillator's noise from .noise with
+       its bias cell and DIV1's load.
+     - model bench; phase-noise plot by source
+     - open
+   * - RC-4
+     - A count window with no cnt_clk edge ended the calibration, while the search procedure reads it as a count
+       of 0 and steps on, so a die whose trim steps onto a stopped code (mismatch sample 7 stops at codes 0, 3
+       and 4) failed on the logic alone.
+     - serious
+     - A window that times out returns a count of 0, read as too slow. Only a search that keeps a stopped code
+       fails (codes 2 and 4).
+     - logic bench cases of sample 7, a fast table with a stopped code and a trim that ends stopped; tcltest
+       logic_search and search cases with stopped codes
+     - exists; logic bench met (make logic and signoff sim logic on commit 0cb8e61)
+   * - RC-5
+     - The logic bench checked only that the final count lay within tolerance, and the logic and the search
+       procedure differed by a code in 7 of 9 normal cases because the counter reads floor or floor plus one.
+     - moderate
+     - The bench replays every search of the logic through the Tcl procedure on the counts the logic read and
+       compares each step, the kept code, its count and the verdict.
+     - logic bench
+     - exists; the logic and the procedure agree on all 189 searches of the bench
+   * - RC-6
+     - STATUS bit 0 used the cnt_clk-domain reference_lost without synchronisation.
+     - moderate
+     - STATUS takes the synchronised copy; the lock port keeps the direct gate.
+     - logic bench register-read case; flow timing report
+     - exists; an OpenSTA path search on the flow's routed netlist finds no path from reference_lost to the
+       register read data
+   * - RC-7
+     - The oscillator gain rows read the slope across vmid +- 0.525 V of every band, labelled as the gain at the
+       lock points.
+     - minor
+     - The vco bench prints its slopes as kvco_slope_*, and the rows read the gain at each lock point from the model bench's held-vtune runs.
+     - vco bench; model bench; rows kvco_low and kvco_high
+     - exists
+   * - RC-8
+     - Documents stale against the code: the logic bench's table, a placeholder window, cnt_clk's source, the
+       README's claim about the commits after ce7173e, a fault patch's rppd width, two waveform cases with no
+       generator.
+     - minor
+     - Each corrected from the run that made it. The waveform cases are written by ``tests/cases/waveforms.tcl``.
+     - this table; the documents' named runs
+     - mended
+   * - RC-9
+     - The loop bench's detector gain carried the static offset's charge, which the step model then added again
+       (model error 18.8 % at slow against 20 %).
+     - serious
+     - Each lead is counted from the settling run's static offset.
+     - loop bench model_error_pct; tcltest loop cases on a cut of the slow run's log
+     - exists; model error 7.98, 6.74 and 4.71 % at tt, slow and fast (loop bench by signoff sim on the working tree of commit 6a6339b)
+   * - RC-10
+     - The model bench's .noise points held the oscillator pair's bases at their DC bias and DIV2's master latch
+       at its crossing, which overstates the tank and chain noise.
+     - moderate
+     - Every inner node of the oscillator cell and of each chain stage is held at its transient value through a 1 MH choke at each noise point.
+     - model bench; phase-noise plot by source
+     - exists
+   * - RC-11
+     - The model's tests caught 16 of 43 one-line errors of its code, none of the noise sum's factors, and pinned
+       no jitter or lock time to a hand-worked value.
+     - serious
+     - A hand-worked case for each noise source and for the lock time, with unequal inputs where the code chooses
+       between two.
+     - tests/test_model.py
+     - exists; 58 of 60 one-line mutations of the model's code caught (scratch copies outside the repository); the two left change a fit's reach and write N as a constant equal to the fixture's
+   * - RC-12
+     - The lock points' Kvco came from ramped vtune corrected by its lag and read 6 % low at slow, so the largest
+       bandwidth at slow was 5.85 MHz against 6 MHz.
+     - serious
+     - Kvco and the lock point from two 2 ns runs with vtune held either side of each point. The pump's sources were cut by a fifth, so the largest bandwidth at slow is about 4.9 MHz.
+     - model bench bw_high; rows kvco_low and kvco_high
+     - exists
+   * - RC-13
+     - The I/Q error under mismatch comes from the 16 GHz clock path: the oscillator's followers (42 % of the
+       variance), DIV1's clock units (32 %), the buffer inputs (10 %), the followers' pull-downs (7 %).
+     - serious (the product's row)
+     - The followers are AC-coupled into DIV1's clock pairs (0.5 pF cap_cmim, 1.9 kohm rppd) from a replica follower's reference, with their current raised from 1.25 to 2.0 mA. Followers, pull-downs and the buffers' tails are unit instances with their own resistors, the buffers' loads four times the area, and two output tracks of DIV1 swapped for equal wiring (91.84 and 91.81 fF).
+     - iq bench on 20 sign-off seeds and 20 more; row iq_mismatch and the sigma rows; contribution table
+     - exists; iq_mismatch met on the sign-off's seeds (0.96 deg worst, sigma 0.43 deg); a second draw gives 1.78 deg worst and sigma 0.75 deg, so the sigma aim stands in the pending list (iq_sigma_draw)
+   * - RC-14
+     - The contribution target could not run on the extracted DIV1, whose instance names are gone, and the
+       extracted netlist holds each side of a data or latch pair as one instance.
+     - moderate
+     - The contribution target finds devices by their nets on the extracted netlist. DIV1's tails are drawn in the schematic as the units the layout draws, after which the extraction keeps every drawn unit as its own instance.
+     - make contribution; tcltest div1-2 (the extracted netlist's npn13G2 instances against the layout's placements, 56 and 56)
+     - exists
+   * - RC-15
+     - The iq bench judged rising edges only, while the falling-edge error differs (sample 37: 2.93 deg rising,
+       3.62 falling).
+     - moderate
+     - The bench prints both edges and their signed skews. The row judges the rising edge of each differential
+       clock, on which the ADC's channels sample.
+     - iq bench; rows iq_mismatch, iq_mismatch_sigma and the falling edge's stretch row
+     - exists

@@ -59,42 +59,14 @@ proc measure::frequency {times values level {skip 0}} {
     return [expr {($count - 1) / $span}]
 }
 
-# Q is taken at its first rising crossing at or after each rising crossing of I, so a
-# leading Q shows as a delay near 270 degrees and an error near 180.
-proc measure::phase_error_deg {ti vi tq vq {skip 0}} {
-    set edges_i [lrange [crossings $ti $vi 0 rise] $skip end]
-    set edges_q [crossings $tq $vq 0 rise]
-
-    set worst {}
-    set j 0
-    set count_q [llength $edges_q]
-    for {set k 0} {$k < [llength $edges_i] - 1} {incr k} {
-        set start [lindex $edges_i $k]
-        set period [expr {[lindex $edges_i $k+1] - $start}]
-        while {$j < $count_q && [lindex $edges_q $j] < $start} {
-            incr j
-        }
-        if {$j >= $count_q} break
-        set delay [expr {[lindex $edges_q $j] - $start}]
-        set deviation [expr {abs($delay / $period * 360.0 - 90.0)}]
-        if {$worst eq "" || $deviation > $worst} {
-            set worst $deviation
-        }
-    }
-    if {$worst eq ""} {
-        error "phase_error_deg: no I cycle after skipping $skip with a Q crossing in it"
-    }
-    return $worst
-}
-
-# Mean signed deviation of the I-to-Q delay from 90 degrees, positive when Q lags, on the rising
-# or falling crossings of both. Q is paired with I as in phase_error_deg.
-proc measure::skew_deg {ti vi tq vq {edge rise}} {
-    set edges_i [crossings $ti $vi 0 $edge]
+# Signed deviation of each I-to-Q delay from 90 degrees, positive when Q lags, on the rising or
+# falling crossings of both. Q is taken at its first crossing at or after each crossing of I, so a
+# leading Q shows as a delay near 270 degrees and a deviation near 180.
+proc measure::quadrature_deviations {ti vi tq vq edge skip} {
+    set edges_i [lrange [crossings $ti $vi 0 $edge] $skip end]
     set edges_q [crossings $tq $vq 0 $edge]
 
-    set sum 0.0
-    set count 0
+    set deviations {}
     set j 0
     set count_q [llength $edges_q]
     for {set k 0} {$k < [llength $edges_i] - 1} {incr k} {
@@ -104,13 +76,27 @@ proc measure::skew_deg {ti vi tq vq {edge rise}} {
             incr j
         }
         if {$j >= $count_q} break
-        set sum [expr {$sum + ([lindex $edges_q $j] - $start) / $period * 360.0 - 90.0}]
-        incr count
+        lappend deviations [expr {([lindex $edges_q $j] - $start) / $period * 360.0 - 90.0}]
     }
-    if {$count == 0} {
+    return $deviations
+}
+
+# worst deviation on the rising crossings
+proc measure::phase_error_deg {ti vi tq vq {skip 0}} {
+    set deviations [quadrature_deviations $ti $vi $tq $vq rise $skip]
+    if {[llength $deviations] == 0} {
+        error "phase_error_deg: no I cycle after skipping $skip with a Q crossing in it"
+    }
+    return [tcl::mathfunc::max {*}[lmap deviation $deviations {expr {abs($deviation)}}]]
+}
+
+# mean signed deviation on the rising or falling crossings
+proc measure::skew_deg {ti vi tq vq {edge rise}} {
+    set deviations [quadrature_deviations $ti $vi $tq $vq $edge 0]
+    if {[llength $deviations] == 0} {
         error "skew_deg: no I cycle with a Q crossing in it"
     }
-    return [expr {$sum / $count}]
+    return [expr {[tcl::mathop::+ {*}$deviations] / [llength $deviations]}]
 }
 
 proc measure::overlap_pct {flow_list fhigh_list} {
