@@ -46,14 +46,11 @@ proc divides_ok {times values fin} {
     return 1
 }
 
-# DIV1 driven by a differential sine of vpp through source_ohm a side
-proc divides_at {code fin {vpp ""}} {
-    global input_cm source_ohm input_vpp_diff
-    if {$vpp eq ""} {
-        set vpp $input_vpp_diff
-    }
+# DIV1 driven by a differential sine of vpp through source_ohm a side: the deck's name, its body
+# and the file its output is written to
+proc sweep_deck {code fin vpp} {
+    global input_cm source_ohm
     set amplitude [expr {$vpp / 4.0}]
-    set settle 24
     set cycles 40
     set step [expr {1.0 / (50.0 * $fin)}]
     set stop [expr {$cycles / $fin}]
@@ -68,46 +65,125 @@ proc divides_at {code fin {vpp ""}} {
         "tran $step $stop 0 $step" \
         "wrdata $wave v(ip)-v(in)" \
         ".endc"] \n]
-    sim::run $name $body
+    return [list $name $body $wave]
+}
+
+# whether the run's output divides by two after 24 input cycles of settling
+proc sweep_divides {wave fin} {
+    set settle 24
     lassign [sim::wrdata $wave 1] times values
     lassign [blocks::after_time $times $values [expr {$settle / $fin}]] times values
     return [divides_ok $times $values $fin]
 }
 
-# coarse 4 GHz steps away from fso, then three halvings (0.5 GHz); the search stops at
-# search_floor and search_ceiling, which are then reported as the edge
+proc divides_at {code fin {vpp ""}} {
+    global input_vpp_diff
+    if {$vpp eq ""} {
+        set vpp $input_vpp_diff
+    }
+    lassign [sweep_deck $code $fin $vpp] name body wave
+    sim::run $name $body
+    return [sweep_divides $wave $fin]
+}
+
+# A band-edge search starts at the code's fso, which must divide, takes coarse 4 GHz steps away
+# from it, then three halvings (0.5 GHz); it stops at search_floor and search_ceiling, which are
+# then reported as the edge. edge_trial gives a search's next input frequency, or "" once it has
+# ended; edge_step moves it on by that trial's verdict.
 set search_floor 6e9
 set search_ceiling 40e9
 
-proc band_edge {code fso direction} {
+proc edge_trial {search} {
     global search_floor search_ceiling
     set coarse 4e9
-    set pass $fso
-    if {![divides_at $code $pass]} {
-        error "DIV1 at code $code does not divide at its own fso [format %.2f [expr {$fso / 1e9}]] GHz"
-    }
-    set fail ""
-    while {$fail eq ""} {
-        set trial [expr {$pass + $direction * $coarse}]
-        set trial [expr {min(max($trial, $search_floor), $search_ceiling)}]
-        if {$trial == $pass} {
-            return $pass
-        }
-        if {[divides_at $code $trial]} {
-            set pass $trial
-        } else {
-            set fail $trial
+    dict with search {
+        switch $stage {
+            check {
+                return $fso
+            }
+            coarse {
+                set trial [expr {$pass + $direction * $coarse}]
+                set trial [expr {min(max($trial, $search_floor), $search_ceiling)}]
+                return [expr {$trial == $pass ? "" : $trial}]
+            }
+            halve {
+                return [expr {$halvings < 3 ? ($pass + $fail) / 2.0 : ""}]
+            }
         }
     }
-    for {set i 0} {$i < 3} {incr i} {
-        set trial [expr {($pass + $fail) / 2.0}]
-        if {[divides_at $code $trial]} {
-            set pass $trial
-        } else {
-            set fail $trial
+}
+
+proc edge_step {search trial ok} {
+    dict with search {
+        switch $stage {
+            check {
+                if {!$ok} {
+                    error "DIV1 at code $code does not divide at its own fso [format %.2f [expr {$fso / 1e9}]] GHz"
+                }
+                set stage coarse
+            }
+            coarse {
+                if {$ok} {
+                    set pass $trial
+                } else {
+                    set fail $trial
+                    set stage halve
+                }
+            }
+            halve {
+                if {$ok} {
+                    set pass $trial
+                } else {
+                    set fail $trial
+                }
+                incr halvings
+            }
         }
     }
-    return $pass
+    return $search
+}
+
+# The searches of every code and direction run side by side: each round runs the next trial of
+# every search still open at once (one deck for searches that share a trial) and returns each
+# search's edge, in the order given. A code and direction a pair in pairs, fso a code in fsos.
+proc band_edges {pairs fsos} {
+    global input_vpp_diff
+    set searches {}
+    foreach {code direction} $pairs {
+        set fso [dict get $fsos $code]
+        lappend searches [dict create code $code fso $fso direction $direction stage check \
+            pass $fso fail "" halvings 0]
+    }
+    while 1 {
+        set decks {}
+        set trials {}
+        foreach search $searches {
+            set trial [edge_trial $search]
+            lappend trials $trial
+            if {$trial ne ""} {
+                lassign [sweep_deck [dict get $search code] $trial $input_vpp_diff] name body
+                dict set decks $name $body
+            }
+        }
+        if {![dict size $decks]} {
+            break
+        }
+        sim::run_parallel $decks
+        set moved {}
+        foreach search $searches trial $trials {
+            if {$trial ne ""} {
+                lassign [sweep_deck [dict get $search code] $trial $input_vpp_diff] name body wave
+                set search [edge_step $search $trial [sweep_divides $wave $trial]]
+            }
+            lappend moved $search
+        }
+        set searches $moved
+    }
+    set edges {}
+    foreach search $searches {
+        lappend edges [dict get $search pass]
+    }
+    return $edges
 }
 
 proc supply_currents {code} {
@@ -189,31 +265,67 @@ if {[lindex $argv 0] eq "curves"} {
     exit 0
 }
 
+# fso of each code measured in this run, so that the band edges reuse the trim's runs
+set fsos {}
+proc fso_kept {code} {
+    global fsos
+    if {![dict exists $fsos $code]} {
+        dict set fsos $code [blocks::fso $code]
+    }
+    return [dict get $fsos $code]
+}
+
+# the fso of codes the trim did not measure, run at once
+proc fso_all {codes} {
+    global fsos
+    set decks {}
+    foreach c $codes {
+        if {![dict exists $fsos $c]} {
+            dict set decks fso_$c [blocks::fso_deck $c]
+        }
+    }
+    sim::run_parallel $decks
+    foreach name [dict keys $decks] {
+        set c [string range $name 4 end]
+        dict set fsos $c [lindex [blocks::fso_reading $c] 0]
+    }
+}
+
 if {[catch {
-    set trim [search::trim blocks::fso $fref]
+    set trim [search::trim fso_kept $fref]
     set code [dict get $trim code]
     puts "# trim steps (code count): [dict get $trim steps]"
     if {![dict get $trim ok]} {
         puts "# trim did not reach its tolerance"
     }
-    set fso [blocks::fso $code]
-
+    set neighbours {}
+    foreach c [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+        if {$c >= 0 && $c <= 63} {
+            lappend neighbours $c
+        }
+    }
+    fso_all [concat $neighbours 0 63]
+    set fso [dict get $fsos $code]
+    set pairs {}
+    foreach c $neighbours {
+        lappend pairs $c -1 $c 1
+    }
+    set edges [band_edges $pairs $fsos]
     set minima {}
     set maxima {}
-    foreach c [list [expr {$code - 1}] $code [expr {$code + 1}]] {
-        if {$c < 0 || $c > 63} {
+    foreach {c direction} $pairs edge $edges {
+        if {$direction < 0} {
+            set low $edge
             continue
         }
-        set f [expr {$c == $code ? $fso : [blocks::fso $c]}]
-        set low [band_edge $c $f -1]
-        set high [band_edge $c $f 1]
+        set f [dict get $fsos $c]
         puts [format "# code %d: fso %.2f GHz, divides %.2f to %.2f GHz" $c [expr {$f / 1e9}] \
-            [expr {$low / 1e9}] [expr {$high / 1e9}]]
+            [expr {$low / 1e9}] [expr {$edge / 1e9}]]
         lappend minima $low
-        lappend maxima $high
+        lappend maxima $edge
     }
-    set fso_bottom [expr {$code == 0 ? $fso : [blocks::fso 0]}]
-    set fso_top [expr {$code == 63 ? $fso : [blocks::fso 63]}]
+    set fso_bottom [dict get $fsos 0]
+    set fso_top [dict get $fsos 63]
     lassign [supply_currents $code] div_current dac_current
 } message]} {
     puts stderr "divider bench failed: $message"

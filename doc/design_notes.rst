@@ -1026,3 +1026,11 @@ versions run side by side on the same netlists). In the sign-off run of ce7173e,
 (43 before) and the fault group 17.5 minutes (26 before), and ``.ci/run`` took 57 minutes in all. The total
 CPU time is unchanged, so the spec group cannot end before the 32 minutes that its 15,200 CPU-seconds take on
 8 cores, and the aim of 30 minutes needs less simulation, not more overlap.
+
+The divider bench timed out at slow and fast in the CI run of 9526df2 (20 minutes), after DIV1's tails became
+twelve units a side and the extraction kept every drawn unit. Run alone at slow it took 13 minutes of wall time
+and 791 CPU-seconds, nearly all of it one band-edge search after another. It now runs the searches of the
+three codes and both directions side by side, one round of trials at a time, with one deck for searches that
+share a trial, reuses the trim's fso runs for the neighbouring codes and runs the fso of codes 0 and 63 together.
+Run alone with ``signoff sim`` on the working tree before commit, the bench printed the same figures at tt, slow
+and fast as before, and at slow it took 5.2 minutes of wall time and 691 CPU-seconds.

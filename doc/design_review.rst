@@ -170,8 +170,9 @@ two-run method entered as RL-12.
      - The iq bench drives DIV1 from the oscillator cell, muted for the trim and running near 16 GHz for the
        measurement.
      - iq bench; row iq_mismatch
-     - exists; iq_mismatch open after three attempts (2.70 deg worst on the schematic, 4.72 deg with DIV1
-       extracted, 2.04 deg with one sample over on the new draw of the ce7173e run)
+     - exists; iq_mismatch was open after three attempts (2.70 deg worst on the schematic, 4.72 deg with DIV1
+       extracted, 2.04 deg with one sample over on the new draw of the ce7173e run) and is met after the fourth
+       (RC-13)
    * - RL-3
      - Two samples stay over 2 deg at the real drive, a skew of the latches. The kit draws one mismatch factor
        for each npn13G2 instance whatever its Nx.
@@ -180,8 +181,9 @@ two-run method entered as RL-12.
        The layout draws the same units, common centroid where the table asks.
      - contribution table in the design notes; row iq_mismatch on the extracted DIV1; row iq_layout of the
        drawn divider's configuration
-     - exists; iq_layout met at three corners (0.10 to 0.15 deg, sign-off run of f5050e5); iq_mismatch open
-       (4.72 deg worst, extracted; 2.04 deg on the new draw of the ce7173e run)
+     - exists; iq_layout met at three corners (0.10 to 0.15 deg, sign-off run of f5050e5); iq_mismatch was open
+       (4.72 deg worst, extracted; 2.04 deg on the new draw of the ce7173e run) and is met after the fourth
+       attempt (RC-13, RC-14)
    * - RL-4
      - The divider plots predated the release.
      - minor

@@ -98,11 +98,11 @@ proc blocks::after_time {times values t0} {
 # free-running DIV1 with the oscillator muted: both inputs at the common mode through the
 # source resistance, and a 50 ps current kick to start it; fso = 2 x output frequency.
 # fso_point also gives the load-gate voltage vg over the same window.
-proc blocks::fso_point {code} {
+proc blocks::fso_deck {code} {
     variable source_ohm
     variable kick
     set wave [file join [sim::workdir] fso_$code.txt]
-    set body [join [list [div1_text $code] \
+    return [join [list [div1_text $code] \
         "vcm icm 0 [input_cm]" \
         "rsp icm inp $source_ohm" \
         "rsn icm inn $source_ohm" \
@@ -111,7 +111,11 @@ proc blocks::fso_point {code} {
         "tran 1.5p 3n 0 1.5p" \
         "wrdata $wave v(ip)-v(in) v(vg)" \
         ".endc"] \n]
-    sim::run fso_$code $body
+}
+
+# fso and vg from the waveform of a finished run of fso_deck
+proc blocks::fso_reading {code} {
+    set wave [file join [sim::workdir] fso_$code.txt]
     lassign [sim::wrdata $wave 2] times values gate
     lassign [after_time $times $gate 1e-9] - gate
     set vg [expr {[tcl::mathop::+ {*}$gate] / [llength $gate]}]
@@ -120,6 +124,11 @@ proc blocks::fso_point {code} {
         return [list 0.0 $vg]
     }
     return [list [expr {2.0 * $fout}] $vg]
+}
+
+proc blocks::fso_point {code} {
+    sim::run fso_$code [fso_deck $code]
+    return [fso_reading $code]
 }
 
 proc blocks::fso {code} {
