@@ -1033,7 +1033,7 @@ operation and start-up, so it is never above BVceo. In the whole core XQ4 sits a
 the 3 ns (tt, slow, fast) with a forward base current; before the cascode it sat at 2.21 V at tt
 (``make soa`` on the cells of commit ce7173e). The VBE source XQ5, whose base nx the loop through MN3 holds in
 the same way, keeps the diode XQ12 in its collector and stays at 1.21, 1.21 and 1.19 V with a forward base
-current. The bias bench (``make sim BENCH=bias``, on the working tree of this change) starts the cell from
+current. The bias bench (``make sim BENCH=bias``, on the tree committed as 96be123, whose bias cell is unchanged since) starts the cell from
 enable rising with vcc up and from vcc ramping over 1 us with enable on it:
 
 .. list-table:: XQ4 and the bias outputs in the bias bench (the cell and bench of commit ce7173e in parentheses)

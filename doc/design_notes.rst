@@ -206,7 +206,7 @@ stops DIV1 at codes 0, 3 and 4, so a die whose trim stepped onto such a code wou
 passed on the benches. The counter now returns a count of 0 when its timeout (still counted in clk) runs out,
 the search reads it as too slow, and only a search that keeps a stopped code fails (codes 2 and 4). The logic
 bench replays every search of the logic through the Tcl procedure on the counts that the logic read, and the
-two agree on all 189 searches of the bench (``make logic`` on the working tree of that change).
+two agree on all 189 searches of the bench (``make logic`` on the tree committed as 0cb8e61).
 
 With signals made public to the bench, two Verilator models alive at once crashed in Verilator's scope table
 when destroyed (first a hang on a mutex, then a segmentation fault in a debug build). The bench keeps one model
@@ -928,7 +928,7 @@ which charges Icp times the error less the offset, added it a second time. The m
 18.8 % against the 20 % row. Fix: each lead is counted from the settling run's static offset (the mean error
 of its last 20 cycles). At slow the correction ratio fell from 1.82 to 1.50 and the model error from 18.77 to
 6.74 %; at tt and fast the errors are 7.98 and 4.71 % (loop bench by signoff sim at each corner, DIV1
-extracted, on the working tree of that change). ``tests/loop.test`` holds the computation on a cut of the
+extracted, on the tree committed as 6a6339b). ``tests/loop.test`` holds the computation on a cut of the
 slow run's log.
 
 Loop bench at fast: the whole core's operating point
@@ -995,7 +995,7 @@ MP15's well on vcc its body effect raised its VSG while g4 was low and XQ4 peake
 enable; MP15 now sits in its own well on g4. At 1/2 um MP15 let XQ4 reach 1.30 V at fast and 1.41 V at the
 fast_wcs_cold crossing; at 2/2 um it reaches 1.18 and 1.25 V. Taking away XQ4's reversed base current cut the
 unit tail from 252.1 to 247.2 uA at tt, so MP3 went from 20 to 20.4 times MP1 (251.9 uA). Bias bench at tt,
-slow and fast on the working tree of that change: XQ4's VCE 0.82, 0.65 and 0.96 V at the operating point, at
+slow and fast on the tree committed as 96be123: XQ4's VCE 0.82, 0.65 and 0.96 V at the operating point, at
 most 1.18 V in the start-ups from enable and from a 1 us vcc ramp; vbn, iref and vmid within 3 mV and 0.1 %
 of the cell before it.
 
@@ -1034,3 +1034,10 @@ three codes and both directions side by side, one round of trials at a time, wit
 share a trial, reuses the trim's fso runs for the neighbouring codes and runs the fso of codes 0 and 63 together.
 Run alone with ``signoff sim`` on the working tree before commit, the bench printed the same figures at tt, slow
 and fast as before, and at slow it took 5.2 minutes of wall time and 691 CPU-seconds.
+
+In the next whole run (``.ci/run`` on a clean clone of 0d21e6e, stopped after 26 minutes) the divider bench
+ended in 16 to 18 minutes at slow and fast, but the vco bench at fast was stopped at its 20 minutes: signoff
+runs eight bench jobs at once, and with the vco and divider benches running four decks each the first jobs
+shared the 8 cores with up to 26 ngspice runs (load average 16). The bench's minutes are its time alone;
+``patience = 2`` in ``signoff/pll.toml`` doubles every time-out for the whole run, so a hung run still fails.
+The CPU time itself is the ci_time row of the pending list.

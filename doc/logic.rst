@@ -353,7 +353,7 @@ clk and cnt_clk, so the procedure run on a table's frequencies can keep a code o
 (sample 7 below).
 
 .. list-table:: Logic bench, ``signoff sim signoff/pll.toml logic --out build/signoff-logic -j 1`` on the
-   working tree of this change, tables of commit eb5d03e
+   tree committed as 0cb8e61, tables of commit eb5d03e
    :header-rows: 1
 
    * - Case
