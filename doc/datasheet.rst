@@ -14,18 +14,21 @@ a net. The loop's bandwidth, phase margin, jitter and lock time come from the ph
 "model". Corners are those of the sign-off configuration: tt (27 C, 3.3 V and 1.2 V), slow (ss with wcs
 passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives, -40 C, 3.465 V and 1.26 V).
 
-"The sign-off run" below is ``.ci/run`` on a clean clone of commit f5050e5 (``signoff run
+"The sign-off run" below is ``.ci/run`` on a clean clone of commit 5a31fa7 (``signoff run
 signoff/pll.toml`` and ``signoff run signoff/div2iq.toml``, whole), the last commit that changed a circuit,
-bench, model or the logic's flow. Its table equals, row for row, that of the ``.ci/run`` of commit eb5d03e,
-which drew DIV1 into every bench, except for the flow's three rows, which that commit did not yet measure.
-
-The circuits changed once after that run: the converter's tail and threshold inverter (for the chain's top
-input at slow_cold) and a diode under the bias cell's XQ5 (commit ce7173e). ``.ci/run`` on a clean clone of
-ce7173e gave the README's table. Against the sign-off run it moved the chain margin at slow from 2.023 to 2.187,
-the model rows by under 0.3 % (bandwidth 3.618 to 5.554 MHz over the corners, phase margin 53.44 deg and jitter 0.340 ps at
-slow), the loop's lock figure at slow from 22.07 to 22.12 ps and its model error from 18.58 to 18.77 %, and the
-power from 106.05 to 106.10 mW. The I/Q error under mismatch came from a new draw (see "Divider and I/Q"). The
-figures elsewhere in this datasheet are those of the sign-off run unless a section names ce7173e.
+bench, model, the logic or its flow, or the sign-off configuration. It meets every row of the specification.
+Against the run of ce7173e, the release candidate, it carries these changes: the oscillator's output followers
+are AC-coupled into DIV1's clock pairs from a replica follower's reference and run at 2.0 mA each; the
+followers, their pull-downs and the I/Q buffers' tails are unit instances with their own resistors, and the
+buffers have six input units a side and larger loads; DIV1's tails are drawn in the schematic as the twelve
+units a side that the layout draws, and two of its output tracks were swapped for equal wiring; the pump's
+sources were cut by a fifth; the bias cell's XQ4 has an NMOS cascode; the logic reads a count window with no
+cnt_clk edge as a count of 0; the loop bench counts its leads from the settled static offset; the model bench
+holds every inner node at its transient value in its noise points and takes each lock point's gain from runs
+with vtune held either side of it; the divider bench runs its band-edge searches side by side; and the whole
+run doubles every bench's time-out (``doc/design_notes.rst`` gives each change and its runs). Figures from
+other runs name them where they stand: the whole transistor loop run, the crossings and the logic's
+per-cycle lock times come from earlier states.
 
 Loop
 ----
@@ -44,8 +47,8 @@ The transistor run simulates the whole core for ten reference cycles from the co
 vtune at the lock point. The feedback chain starts by self-oscillation and its first cycle is irregular, so
 the reference has one edge on the first feedback edge, which leaves the pump's charge near zero, and its
 next edge 100 ps ahead of the second. The vtune rise over the first three measured cycles is compared with
-the rise that three charges of Icp times the measured lead give on the filter's R, C1 and C2, read at the
-same times. The model's step response, with the detector gain that this run measures, is compared with the
+the rise that three charges of Icp times the measured lead, less the settling run's static offset, give on
+the filter's R, C1 and C2, read at the same times. The model's step response, with the detector gain that this run measures, is compared with the
 settling run over the whole run (model_error_pct).
 
 .. list-table:: Loop bench (the sign-off run, DIV1 extracted)
@@ -57,9 +60,9 @@ settling run over the whole run (model_error_pct).
      - fast
      - Run
    * - DIV1 trim code
-     - 35
-     - 51
-     - 16
+     - 31
+     - 47
+     - 13
      - calibration, shared trim deck
    * - band code
      - 9
@@ -67,19 +70,19 @@ settling run over the whole run (model_error_pct).
      - 5
      - calibration, oscillator deck
    * - lock point (V)
-     - 1.692
-     - 1.277
-     - 1.679
+     - 1.756
+     - 1.366
+     - 1.729
      - tuning curve of the chosen band
    * - oscillator gain at the lock point (MHz/V)
-     - 339
-     - 341
-     - 342
+     - 320
+     - 336
+     - 350
      - tuning curve of the chosen band
    * - pump current at the lock point (uA)
-     - 262.3
-     - 232.9
-     - 295.5
+     - 215.5
+     - 191.2
+     - 243.5
      - pump operating point
    * - initial phase error (ps)
      - 99.8
@@ -87,14 +90,14 @@ settling run over the whole run (model_error_pct).
      - 99.8
      - settling run
    * - lock_ps, largest error over the last 20 cycles
-     - 10.12
-     - 22.07
-     - 14.65
+     - 12.96
+     - 19.42
+     - 19.65
      - settling run
    * - settle_ps, peak-to-peak over the last 20 cycles
-     - 2.39
-     - 2.95
-     - 1.74
+     - 2.38
+     - 3.00
+     - 1.70
      - settling run
    * - oscillator cycles in a feedback cycle
      - 32 to 32
@@ -102,51 +105,57 @@ settling run over the whole run (model_error_pct).
      - 32 to 32
      - transistor run
    * - vtune at the first measured reference edge (V)
-     - 1.689
-     - 1.278
-     - 1.675
+     - 1.754
+     - 1.356
+     - 1.725
      - transistor run
    * - vtune rise over the first three cycles (mV)
-     - 47.5
-     - 73.0
-     - 51.1
+     - 37.6
+     - 72.0
+     - 40.2
      - transistor run
-   * - the same, predicted from Icp and the measured lead (mV)
-     - 47.5
-     - 40.3
-     - 55.2
+   * - the same, predicted from Icp and the measured lead less the static offset (mV)
+     - 34.3
+     - 39.3
+     - 36.8
      - transistor run and filter values
    * - ratio of the two
-     - 1.00
-     - 1.81
-     - 0.93
+     - 1.10
+     - 1.83
+     - 1.09
      - transistor run
    * - detector gain, charge per lead (uA)
-     - 263
-     - 422
-     - 273
+     - 236
+     - 350
+     - 266
      - transistor run
    * - model error on the phase step, share of the step (%)
-     - 5.72
-     - 18.58
-     - 8.79
+     - 8.00
+     - 16.67
+     - 6.37
      - model against settling run
    * - power from both supplies (mW)
-     - 106.05
-     - 110.48
-     - 100.64
+     - 112.11
+     - 117.41
+     - 105.49
      - transistor run
 
-The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of the sign-off run, with the
-whole transistor run of make loop-full at tt beside it,
-DIV1 extracted). Power at tt rose from 96.69 mW to 106.05 mW when DIV1 was drawn: its tails carry 8.8 mA instead of
-6.0 mA (``doc/design_notes.rst``, "DIV1's top code on the extracted block"). At slow the ratio of the
-measured vtune rise to the predicted one is 1.81 and the model error 18.6 %, against rows of at most 2 and
-20 %: the charge per lead at slow is 1.7 times the DC current ("Detector gain and the shifters at slow").
+The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of the sign-off run,
+DIV1 extracted, plotted from its phase_error.csv; the whole transistor run is not drawn, since it was made on
+an earlier state). Power at tt is 112.11 mW, against 106.10 mW in the run of ce7173e: the oscillator's followers
+carry 2.0 mA each instead of 1.25 mA and their replica takes its own current, which raised the oscillator's
+current from 5.69 to 7.53 mA. At slow the ratio of the measured vtune rise to the predicted one is 1.83 and the
+model error 16.7 %, against rows of at most 2 and 20 %: the charge per lead at slow is 1.8 times the DC
+current ("Detector gain and the shifters at slow" in the design notes). With the leads counted from the
+static offset the ratio at slow was 1.50 and the model error 6.74 % before the pump was cut by a fifth
+(loop bench on the tree committed as 6a6339b); the cut lowered the DC current at slow from 233 to 191 uA while
+the shifters' stretch of the UP/DN width difference, which sets most of the charge per lead there, stayed.
 
 The whole core on transistors over 0.6 us (``make loop-full``, started from the same vtune and 100 ps lead
 as the settling run) was run once at each corner, the three in parallel outside CI, on a copy of commit
-eb5d03e (the circuits and benches of the sign-off run, DIV1 extracted), beside the sign-off runs at nice 19.
+eb5d03e (DIV1 extracted, the followers DC-coupled into DIV1 and the pump at 262 uA at tt), beside a sign-off
+run at nice 19. It was not rerun on the circuits of the sign-off run, so the settling run's figures in the
+table below are those of eb5d03e's run too.
 
 .. list-table:: Whole transistor loop (make loop-full) beside the settling run of the two-run method
    :header-rows: 1
@@ -225,9 +234,12 @@ Phase-domain model
 
 The model bench measures the pump (DC current, charge per lead over a -20 to +20 ps sweep with the chip's
 edges, on-time and offset in lock), the filter, the oscillator's gain over the bands in use and the chain's
-delays at each corner, and runs ``model/pll_model.py`` on them. The detector gain is the measured charge per
-lead, which is 1.2 to 1.7 times the DC current because the level shifters stretch the UP/DN width difference
-(``doc/design_notes.rst``, "Detector gain and the shifters at slow").
+delays at each corner, and runs ``model/pll_model.py`` on them. The oscillator's gain at each lock point
+comes from two 2 ns runs with vtune held either side of it. Each noise point holds every inner node of the
+oscillator cell and of each chain stage at its transient value through a 1 MH choke. The detector gain is the
+measured charge per lead, which is 1.2 to 1.6 times the DC current because the level shifters stretch the
+UP/DN width difference (``doc/design_notes.rst``, "Detector gain and the shifters at slow"). ``doc/model.rst``
+gives the model's equations.
 
 .. list-table:: Model bench (the sign-off run, model with parameters from the benches, DIV1 extracted)
    :header-rows: 1
@@ -237,68 +249,77 @@ lead, which is 1.2 to 1.7 times the DC current because the level shifters stretc
      - slow
      - fast
    * - loop bandwidth over the bands in use (MHz)
-     - 3.62 to 4.47
-     - 4.69 to 5.54
-     - 3.62 to 4.33
+     - 3.29 to 3.97
+     - 4.25 to 4.96
+     - 3.21 to 4.18
    * - closed-loop 3 dB bandwidth (MHz)
-     - 5.76 to 7.32
-     - 8.00 to 9.57
-     - 5.63 to 6.86
+     - 5.18 to 6.40
+     - 7.15 to 8.50
+     - 4.95 to 6.59
    * - smallest phase margin (deg)
-     - 58.6
-     - 53.4
-     - 58.6
+     - 59.1
+     - 55.2
+     - 57.8
    * - random jitter at the I/Q output, 10 kHz to 100 MHz (ps)
-     - 0.303
-     - 0.341
-     - 0.244
+     - 0.283
+     - 0.325
+     - 0.224
    * - of which the pump (fs)
      - 261
-     - 275
-     - 201
-   * - of which the oscillator (fs)
-     - 103
-     - 84
-     - 111
-   * - of which the feedback chain (fs)
-     - 82
-     - 122
-     - 66
+     - 281
+     - 206
    * - of which the PFD (fs)
-     - 75
-     - 131
-     - 44
+     - 68
+     - 117
+     - 45
+   * - of which the oscillator (fs)
+     - 58
+     - 46
+     - 55
+   * - of which the feedback chain (fs)
+     - 54
+     - 94
+     - 46
    * - of which the filter resistor, reference, shifters and output buffers (fs)
-     - 24, 14, 10, 5
-     - 24, 26, 20, 6
-     - 19, 9, 6, 5
+     - 27, 13, 15, 5
+     - 28, 25, 25, 6
+     - 23, 9, 12, 5
    * - pump DC current and charge per lead (uA)
-     - 262, 320
-     - 233, 391
-     - 296, 357
+     - 215, 258
+     - 191, 308
+     - 244, 292
+   * - pump on-time in lock, the longer of UP and DN (ps)
+     - 668
+     - 920
+     - 508
    * - filter R (kohm), C1 and C2 (pF), fitted
      - 9.03, 17.7, 1.27
-     - 10.07, 19.5, 1.40
+     - 10.07, 19.5, 1.39
      - 8.05, 15.95, 1.16
-   * - oscillator gain over the bands in use (MHz/V)
-     - 267 to 339
-     - 272 to 330
-     - 262 to 321
+   * - oscillator gain at the lock points in use, held-vtune runs (MHz/V)
+     - 298 to 368
+     - 306 to 367
+     - 278 to 377
    * - distance of every lock point from the window ends (V)
-     - 0.75
-     - 0.65
+     - 0.69
+     - 0.63
      - 0.83
    * - enable to lock flag, both calibrations included (us)
-     - 15.24
-     - 15.20
-     - 15.22
-   * - CPU seconds
-     - 958
-     - 947
-     - 1103
+     - 15.29
+     - 15.25
+     - 15.25
+   * - CPU seconds (in the loaded whole run)
+     - 1595
+     - 2016
+     - 2472
+
+The oscillator's share fell from 103 to 58 fs at tt against the run of ce7173e, and the chain's from 82 to
+54 fs, once the noise points held the pair's bases and the chain's master latches at their transient values
+instead of at their DC bias. The pump, cut by a fifth so that the largest bandwidth at slow keeps more than
+10 % of margin to 6 MHz (4.96 MHz), is still the largest share.
 
 The phase noise by source at tt is ``doc/plots/phase_noise.png`` (the model bench at tt of the sign-off run,
-model, DIV1 extracted).
+model, DIV1 extracted, plotted from its phase_noise.csv).
 
 Divider and I/Q
 ---------------
@@ -310,68 +331,93 @@ Divider and I/Q
      - tt
      - slow
      - fast
-   * - DIV1 trimmed code
-     - 35
-     - 51
-     - 16
+   * - DIV1 trimmed code, divider bench
+     - 31
+     - 47
+     - 13
    * - fso at the trimmed code (GHz)
-     - 16.18
-     - 16.22
-     - 16.10
+     - 15.87
+     - 16.09
+     - 16.05
    * - fso at code 0 and at code 63 (GHz)
-     - 6.62, 22.51
-     - 3.59, 18.29
-     - 12.00, 28.13
+     - 7.06, 23.31
+     - 4.02, 19.02
+     - 12.75, 29.00
    * - lowest divided input at 300 mV, trimmed code and its neighbours (GHz)
      - 6.00 (search floor)
-     - 8.14
+     - 7.52
      - 6.00 (search floor)
    * - highest divided input, same (GHz)
-     - 25.50
-     - 21.45
-     - 30.75
+     - 25.67
+     - 21.93
+     - 31.33
    * - DIV1 current and load DAC current (mA)
      - 8.80, 0.27
-     - 9.88, 0.24
-     - 7.71, 0.31
-   * - I/Q phase error at 8 GHz into 150 fF, oscillator driving DIV1, no mismatch (deg)
-     - 0.109
-     - 0.170
-     - 0.099
-   * - the same at DIV1's outputs (deg)
-     - 0.111
-     - 0.153
-     - 0.102
+     - 9.94, 0.24
+     - 7.64, 0.31
+   * - DIV1 trimmed code with the oscillator driving it, iq bench
+     - 33
+     - 47
+     - 15
+   * - I/Q phase error at 8 GHz into 150 fF, rising edges, no mismatch (deg)
+     - 0.057
+     - 0.046
+     - 0.067
+   * - the same on the falling edges (deg)
+     - 0.066
+     - 0.035
+     - 0.076
+   * - the same at DIV1's outputs, rising edges (deg)
+     - 0.050
+     - 0.038
+     - 0.065
+   * - DC offset of the clock at DIV1's clock pairs (mV)
+     - -1.17
+     - 1.55
+     - -0.32
    * - I/Q buffer output swing (mV) and edge (mV/ps)
-     - 532, 17.9
-     - 623, 18.4
-     - 437, 16.3
+     - 528, 18.7
+     - 627, 19.8
+     - 427, 16.9
+   * - I/Q buffers' current, both (mA)
+     - 6.16
+     - 6.92
+     - 5.37
    * - feedback chain ratio at 11 GHz, as a share of 16
      - 1.00000
      - 1.00001
      - 1.00000
    * - highest input the chain divides (GHz), and its margin over half of fso at code 63
-     - 24.5, 2.18
-     - 18.5, 2.02
-     - 33.5, 2.38
+     - 26.38, 2.26
+     - 20.38, 2.14
+     - 33.50, 2.31
+
+The ADC's two channels sample on the rising edge of their differential clocks, I and Q, so the rows of the
+specification judge the rising edges; the iq bench prints the falling edges beside them.
 
 The fso and sensitivity curves are ``doc/plots/divider_fso.png`` (fso against the code and against the
 load-gate voltage vg at each corner) and ``doc/plots/divider_sensitivity.png`` (the divider bench's curves,
-``benches/divider.tcl curves``, on the circuits of commit eb5d03e, DIV1 extracted). The I/Q error with no mismatch is 0.10 to 0.17 deg on the drawn block,
-against 0.004 to 0.017 deg on the schematic with its estimated wire loads; the div1 bench of the block's own
-configuration gives the same order at DIV1's outputs (see "Layout").
+``benches/divider.tcl curves``, on a clean clone of commit 5a31fa7, DIV1 extracted; fso at codes 0 and 63
+equals the sign-off run's at every corner). At the trimmed code 31 at tt DIV1 divides a 300 mV differential
+input from 4 GHz, the curve's lowest point, to between 24 and 28 GHz, and needs 26 mV at 16 GHz. The I/Q error with no mismatch is 0.04 to 0.08 deg on the drawn block, against 0.10 to
+0.17 deg before the followers were AC-coupled; the div1 bench of the block's own configuration gives the same
+order at DIV1's outputs (see "Layout").
 
 Under mismatch (the iq bench, 20 fixed-seed samples at tt, with the oscillator driving the drawn DIV1, trimmed
-and then running near 16 GHz) the trim reaches its tolerance in every sample, at codes 25 to 45. The I/Q phase
-error is 0.06 to 4.72 deg; five samples are over the 2 deg row (sample 20 at 4.72, sample 4 at 3.25, sample 5
-at 3.18, sample 16 at 2.95, sample 15 at 2.65 deg), so iq_mismatch stands open in ``signoff/pending`` with its
-recorded attempts. The sign-off run of ce7173e, whose bias cell has one device more, drew different
-mismatch at the same seeds (every sampled row moved, the vtwin thresholds too, while no device of DIV1, its
-DAC or the I/Q buffers changed): there the worst is 2.04 deg (sample 9) and one sample is over, so the row is
-still missed. On the schematic with estimated wire loads the worst was 2.70 deg with three over. The
-output wiring of the drawn block raised it; the larger tail current and wider loads that the top code needed
-lowered it again on the three worst samples (``signoff/pending`` gives the runs). The contribution table of
-DIV1's matched units is in ``doc/design_notes.rst``; it was made on the schematic.
+and then running near 16 GHz) the trim reaches its tolerance in every sample, at codes 23 to 39. The I/Q phase
+error on the rising edges is 0.01 to 0.96 deg (sample 4), against the row's 2 deg, and on the falling edges at
+most 0.99 deg (sample 3). The sigma over the 20 samples of the mean I-to-Q skew is 0.43 deg on the rising
+edges and 0.48 deg on the falling edges, against the aim of 0.5 deg (row iq_mismatch_sigma and its stretch
+row for the falling edge). The DC offset of the clock at DIV1's clock pairs stays within 1.4 mV in every
+sample, where it reached 15 mV before the followers were AC-coupled.
+
+A second draw of 20 samples (``signoff sim signoff/pll.toml iq --corner tt --seed 2``, on the circuits of
+commit 761edff, which are those of the sign-off run) gives a worst of 1.78 deg with none over 2 deg, and a
+sigma of 0.75 deg on the rising edges and 0.65 deg on the falling ones, so the sigma aim is missed on that draw
+and stands in ``signoff/pending`` (iq_sigma_draw). Over the 40 samples the sigma on the rising edges is
+0.61 deg, against 1.14 deg before this design. The contribution table of the I/Q skew, made on the extracted
+DIV1, is in ``doc/design_notes.rst`` ("I/Q error under mismatch"): the buffers' input units carry 48 % of the
+variance and DIV1 44 %.
 
 Oscillator and pump
 -------------------
@@ -388,71 +434,84 @@ the converter and TSPC stage from a source at DIV4's output levels, as the chip 
      - slow
      - fast
    * - lowest band frequency over the window (GHz)
-     - 14.32
-     - 13.70
-     - 15.02
+     - 14.31
+     - 13.69
+     - 15.00
    * - highest band frequency over the window (GHz)
-     - 17.56
-     - 16.83
-     - 18.36
+     - 17.53
+     - 16.79
+     - 18.33
    * - smallest adjacent band overlap (%)
-     - 62.7
-     - 54.7
-     - 69.2
-   * - gain at vmid of the bands the search can select (MHz/V)
-     - 306 to 356
-     - 300 to 369
-     - 301 to 351
-   * - gain at the lock points (MHz/V)
+     - 63.0
+     - 54.9
+     - 69.5
+   * - slope across vmid +- 0.525 V of the bands the search can select (MHz/V)
+     - 306 to 371
+     - 299 to 367
+     - 300 to 366
+   * - the same over all 16 bands (MHz/V)
      - 246 to 419
-     - 213 to 369
-     - 284 to 477
+     - 212 to 367
+     - 283 to 478
+   * - gain at the lock points in use, held-vtune runs of the model bench (MHz/V)
+     - 298 to 368
+     - 306 to 367
+     - 278 to 377
    * - smallest differential swing (mVpp)
-     - 846
-     - 861
-     - 780
+     - 927
+     - 883
+     - 892
    * - coil Q at 16 GHz
      - 11.05
      - 11.05
      - 11.05
-   * - oscillator current (mA)
-     - 5.69
-     - 6.27
-     - 5.03
+   * - oscillator current with its followers and their replica (mA)
+     - 7.53
+     - 8.36
+     - 6.59
    * - reference spur at the I/Q output (dBc)
-     - -64.5
-     - -62.9
-     - -64.8
+     - -65.2
+     - -63.7
+     - -65.1
    * - dead zone (ps)
      - 0
      - 0
      - 0
    * - pump current at vmid (uA)
-     - 262
-     - 233
-     - 296
+     - 215
+     - 191
+     - 244
    * - UP/DN mismatch at vmid (%)
-     - 0.62
-     - 0.49
-     - 0.64
+     - 0.59
+     - 0.80
+     - -0.03
    * - pump current at the window ends, share of that at vmid
+     - 0.986
      - 0.984
-     - 0.983
-     - 0.985
+     - 0.990
    * - zero-charge offset at the PFD's inputs, vtune at vmid (ps)
-     - 9.0
-     - -12.9
-     - 14.2
+     - 10.7
+     - -11.9
+     - 18.9
    * - pump on-time in lock, the longer of UP and DN (ps)
-     - 689
-     - 944
-     - 526
+     - 692
+     - 946
+     - 532
+   * - pump supply current (uA)
+     - 419
+     - 372
+     - 473
 
-The tuning curves are ``doc/plots/vco_tuning.png`` (the vco bench at tt of the sign-off run, DIV1
-extracted). The
-oscillator's smallest swing fell from 992 to 1049 mVpp to 780 to 861 mVpp when DIV1 was drawn: the drawn
-block's clock wiring (about 22 fF a side) and its larger tail current load the tank more than the schematic
-did. No row bounds the swing; the iq and chain benches, which the oscillator drives, meet theirs.
+The tuning curves are ``doc/plots/vco_tuning.png`` (the vco bench at tt of the sign-off run, DIV1 extracted,
+plotted from its tuning.csv). The vco bench's slopes are taken across a quarter of the window either side of
+vmid in every band, so they are not the gain at a lock point; the rows kvco_low and kvco_high read the gain at
+each lock point in use from the model bench. The oscillator's smallest swing is 883 to 927 mVpp, against 780
+to 861 mVpp in the run of ce7173e, after the followers were AC-coupled into DIV1 and their current raised;
+no run separates the two. No
+row bounds the swing; the iq and chain benches, which the oscillator drives, meet theirs. The pump's sources
+were cut by a fifth (MN5 from 160 to 128 um, MP5 from 440 to 359 um), which took the pump current at tt from
+262 to 215 uA and the largest loop bandwidth at slow to 4.96 MHz. The on-time in lock is unchanged; it sets
+the pump's share of the jitter and stands open in the design review table (RC-1).
 
 Lock and tuning windows
 -----------------------
@@ -495,7 +554,7 @@ the window at the slow supply and as far inside it at the fast one.
 lockwin's ref input is the buffered reference and its up and dn inputs are the PFD's outputs. vtwin's vmid
 port is not connected inside the cell.
 
-.. list-table:: Detector benches (the sign-off run, schematic)
+.. list-table:: Detector benches (the sign-off run, schematic; the nominal figures equal those of the run of ce7173e, and the mismatch samples differ from it by under 2 mV)
    :header-rows: 1
 
    * - Figure
@@ -535,17 +594,17 @@ port is not connected inside the cell.
      - 0.569
      - 0.629
    * - vtwin low threshold over 5 mismatch samples (V)
-     - 0.591 to 0.601
-     - 0.561 to 0.571
-     - 0.621 to 0.631
+     - 0.590 to 0.602
+     - 0.560 to 0.572
+     - 0.620 to 0.632
    * - vcc less the vtwin high threshold (V)
      - 0.600
      - 0.570
      - 0.631
    * - the same over 5 mismatch samples (V)
-     - 0.594 to 0.608
-     - 0.565 to 0.577
-     - 0.624 to 0.638
+     - 0.592 to 0.608
+     - 0.562 to 0.578
+     - 0.621 to 0.639
    * - vtwin current (uA)
      - 34
      - 31
@@ -557,10 +616,14 @@ Control logic
 ``doc/logic.rst`` describes the logic, its registers and its bench. In the sign-off run the self-checking
 logic bench (Verilator, closing the logic's loops around the model's fitted curves of every corner at 487.5,
 500 and 512.5 MHz of reference) ends with failures = 0, and the reset test in Icarus with reset_unknowns =
-0. In that bench's per-cycle loop (260 uA pump) the lock flag rises 12.4 to 15.3 us after enable at tt, 14.6
-to 15.3 us at slow and 14.6 to 15.3 us at fast (``make sim BENCH=logic`` of commit dcc8459, before DIV1 was
-drawn). The bench's tables were regenerated with DIV1 extracted (``make tables``, in commit eb5d03e), and
-``make logic`` on them ends with failures = 0 and reset_unknowns = 0.
+0. The bench replays every search of the logic through the search procedure of the benches on the counts that
+the logic read, and the two agree on all 189 searches; its cases include mismatch sample 7's count table, in
+which codes 0, 3 and 4 stop DIV1, and a table whose search steps onto a stopped code. A count window in which
+cnt_clk gives no edge reads as a count of 0, and only a search that keeps a stopped code fails. In that bench's
+per-cycle loop, whose pump is a fixed 260 uA (the chip's is 191 to 244 uA since the cut), the lock flag rises
+12.7 to 14.6 us after enable at tt, 14.6 to 15.3 us at slow and 12.7 to 15.3 us at fast over the three
+references, and 15.8 us in the case that passes a stopped code at fast (sign-off run). The row lock_time reads
+the model bench's figure instead. The bench's tables are those of commit eb5d03e (``make tables``, DIV1 extracted).
 
 The logic goes through the stock OpenROAD flow scripts for ihp-sg13g2 (``make flow``, run by the command
 bench flow; settings in ``flow/config.mk``, constraints in ``flow/pll_ctrl.sdc``). Yosys reads the
@@ -581,17 +644,17 @@ kit's cell models in Icarus with clk and cnt_clk at 125 MHz, closes the loop at 
 lock, and records 2,000 clk cycles in lock with late, low and high low, as in lock. OpenSTA reads that
 activity for every pin (none left unannotated) and reports the power.
 
-.. list-table:: OpenROAD flow of pll_ctrl (the flow bench of the sign-off run; ``signoff sim signoff/pll.toml flow`` on commit 93b11d6 gave the same figures)
+.. list-table:: OpenROAD flow of pll_ctrl (the flow bench of the sign-off run)
    :header-rows: 1
 
    * - Figure
      - Value
      - Row
    * - worst setup slack, slow and fast, 5 % derate
-     - 0.904 ns (slow corner)
+     - 0.985 ns
      - setup_slack, at least 0: met
    * - worst hold slack, slow and fast, 5 % derate
-     - 0.114 ns (fast corner)
+     - 0.113 ns
      - hold_slack, at least 0: met
    * - violations after detailed routing
      - 0
@@ -600,20 +663,20 @@ activity for every pin (none left unannotated) and reports the power.
      - 0
      -
    * - standard cells (fill excluded)
-     - 1,874, of which 232 flip-flops in synthesis
+     - 1,919, of which 231 flip-flops in synthesis
      -
    * - standard-cell area (fill excluded)
-     - 28,786 um²
+     - 29,315 um²
      -
-   * - die area (core utilisation 38 %)
-     - 97,734 um²
+   * - die area (core utilisation 37 %)
+     - 99,951 um²
      -
    * - power in lock at tt, clk and cnt_clk at 125 MHz
-     - 3.081 mW (1.643 mW in the flip-flops, 1.429 mW in the clock tree)
+     - 3.089 mW (1.637 mW in the flip-flops, 1.441 mW in the clock tree)
      -
 
-The detailed router needs seven iterations (763 violations in the first, 0 in the last); the whole flow takes
-about 8 minutes of wall time on two threads (488 CPU-seconds in the sign-off run).
+The detailed router needs four iterations (768 violations in the first, 0 in the last); the flow's stages took
+501 CPU-seconds in the sign-off run.
 
 Corner crossings
 ----------------
@@ -627,6 +690,10 @@ DIV1 extracted, every other cell on its schematic (32 runs, 2,460 to 2,716 CPU-s
 run). The model bench was run as well at slow_bcs_hot, where the pump's charge per lead is highest, and at
 fast_hot_low (``make build/crossings/model.CROSSING.log`` on the same copy; the chain run's operating point
 converged with the first option set at both).
+
+The crossings were not run again on the circuits of the sign-off run: the AC-coupled followers, the unit
+instances of the buffers and DIV1's tails, the pump's cut and the bias cell's cascode all came after them, so
+the table below describes the release candidate's circuits, not this release's.
 
 .. list-table:: Crossing runs (make crossings, DIV1 extracted; model rows from the model)
    :header-rows: 1
@@ -751,7 +818,7 @@ and Q outputs see the same wiring. Each latch is drawn in rows from the top: the
 centroid, since they carry most of the skew in DIV1's contribution table), the tails (interleaved) and the
 tail resistors. Every device stub runs straight to horizontal Metal4 tracks between the rows; the four output
 tracks run the full width between vcc shields, so each output has the same neighbours, and each reaches its
-pin on a Metal5 strap of one length. ``doc/plots/div2iq_layout.png`` (``make layout-plot``, commit eb5d03e)
+pin on a Metal5 strap of one length. ``doc/plots/div2iq_layout.png`` (``make layout-plot``, commit 5a31fa7)
 shows it; ``doc/design_notes.rst`` ("Layout of DIV1") gives the rows, the extracted wiring and the failures
 met.
 
@@ -777,8 +844,9 @@ met.
      - Metal1
      - bottom bus over the substrate tap, centre
 
-In the sign-off run of ``signoff/div2iq.toml`` the kit's DRC deck finds no violation and LVS matches 68
-devices and 10 ports. Its div1 bench drives the drawn DIV1, at its trimmed code, from the oscillator cell
+In the sign-off run of ``signoff/div2iq.toml`` the kit's DRC deck finds no violation and LVS matches 80
+devices and 10 ports (68 before DIV1's tails were drawn in the schematic as the twelve units a side that the
+layout draws). Its div1 bench drives the drawn DIV1, at its trimmed code, from the oscillator cell
 itself at that corner (the oscillator deck of the vco bench, so the same swing, edges, common mode and source
 impedance), into its real loads (DIV2, the dummy divider and both I/Q buffers into 150 fF a side), with no
 mismatch; the I/Q error at DIV1's outputs is:
@@ -791,13 +859,13 @@ mismatch; the I/Q error at DIV1's outputs is:
      - slow
      - fast
    * - trimmed code
-     - 35
-     - 51
-     - 17
+     - 33
+     - 47
+     - 15
    * - I/Q phase error at DIV1's outputs (deg; row iq_layout, at most 0.5)
-     - 0.111
-     - 0.153
-     - 0.102
+     - 0.050
+     - 0.038
+     - 0.065
 
 The extracted outputs carry about 46 fF of wiring each, nine times the 5 fF that the schematic estimated. The
 loads' fingers (5 um instead of 4), the tail current (8.8 mA at tt instead of 6.0) and the load DAC's range
@@ -816,10 +884,10 @@ Block currents, power and area
      - Current (mA)
      - Power (mW)
      - Budget (mA)
-   * - oscillator with its output followers
+   * - oscillator with its output followers and their replica
      - vcc
-     - 5.69
-     - 18.78
+     - 7.53
+     - 24.83
      - 7
    * - DIV1 (div2iq)
      - vcc
@@ -833,50 +901,52 @@ Block currents, power and area
      - 0.2
    * - I/Q buffers, two
      - vcc
-     - 6.13
-     - 20.23
+     - 6.16
+     - 20.34
      - 6
    * - DIV2, DIV3, DIV4, the dummy and the converter's vcc side
      - vcc
-     - 8.68
-     - 28.64
+     - 8.67
+     - 28.62
      - 7.5
    * - converter output and TSPC stages
      - vddl
-     - 0.22
      - 0.26
+     - 0.32
      - 1.5
    * - charge pump
      - vcc
-     - 0.47
-     - 1.55
+     - 0.42
+     - 1.38
      - 0.8
    * - whole core in the transistor loop run
      - vcc
-     - 31.96
-     - 105.47
+     - 33.78
+     - 111.48
      - 30
    * - whole core in the transistor loop run
      - vddl
-     - 0.48
-     - 0.58
+     - 0.52
+     - 0.63
      - 5
    * - control logic in lock (OpenROAD flow, routed netlist, not in the loop run)
      - vddl
      - 2.57
-     - 3.08
+     - 3.09
      - 
 
 The four cmldiv2 instances are one cell at 2 mA, so DIV3 and DIV4 draw 1 mA more than planned. DIV1 draws
 8.80 mA against its 6 mA budget since it was drawn: the extracted output wiring needed more tail current for
-the top code at slow (``doc/design_notes.rst``, "DIV1's top code on the extracted block"), and with it the
-whole core draws 31.96 mA from vcc against the 30 mA budget. The power row (at most 120 mW at tt) is met at
-106.05 mW in the transistor loop's run, which measures every block but the logic. The logic's power comes from
-its flow's report: 3.081 mW in lock at tt (2.57 mA from vddl, "Control logic" above), so the IP as a whole
-draws 109.13 mW at tt, and vddl carries 3.05 mA against the 5 mA that the plan gives it.
+the top code at slow (``doc/design_notes.rst``, "DIV1's top code on the extracted block"). The oscillator's
+followers carry 2.0 mA each and their replica its own current, for the I/Q error under mismatch, so the
+oscillator cell draws 7.53 mA against its 7 mA budget. With them the whole core draws 33.78 mA from vcc
+against the 30 mA budget. The power row (at most 120 mW at tt) is met at 112.11 mW in the transistor loop's
+run, which measures every block but the logic. The logic's power comes from its flow's report: 3.089 mW in lock
+at tt (2.57 mA from vddl, "Control logic" above), so the IP as a whole draws 115.20 mW at tt, and vddl carries
+3.10 mA against the 5 mA that the plan gives it.
 
-Area by block: DIV1 is drawn, 121.1 by 77.3 um (9,369 um², "Layout"), and the logic has 28,786 um² of
-standard cells in a die of 97,734 um² (38 % utilisation) from its flow. The other blocks are schematics and
+Area by block: DIV1 is drawn, 121.1 by 77.3 um (9,369 um², "Layout"), and the logic has 29,315 um² of
+standard cells in a die of 99,951 um² (37 % utilisation) from its flow. The other blocks are schematics and
 have not been drawn, so they have no area yet.
 
 Safe operating area
@@ -954,11 +1024,11 @@ at the specification's least current gain (300, section 3.1) and its mean collec
 through the base, and the device holds well above BVceo, towards BVcbo. A reversed base current on a node that
 is not low-impedance is an open base (``soa_op_open_bases``, ``soa_tran_open_bases`` in the check's log).
 
-Runs: ``make soa`` at tt, slow and fast on the working tree of this change, with the schematic cells and DIV1
-extracted. The oscillator, pump and every cell but the bias cell were those of commit ce7173e. At every corner
-the whole core's operating point was found with the first option set (gmin stepping from the start). Not run:
-the DAC's end codes, vtune at the window ends, the muted oscillator and the start-up of the whole core, so the
-table holds for the locked state only. The bias cell's own start-up is in the bias bench (below).
+Runs: ``make soa`` at tt, slow and fast on a clean clone of commit 5a31fa7 (the circuits of the sign-off run),
+with the schematic cells and DIV1 extracted, 945 devices. At every corner the whole core's operating point was
+found with the first option set. Not run: the DAC's end codes, vtune at the window ends, the muted oscillator
+and the start-up of the whole core, so the table holds for the locked state only. The bias cell's own start-up
+is in the bias bench (below).
 
 .. list-table:: What is over a rating in the whole core, 3 ns run (operating point in parentheses)
    :header-rows: 1
@@ -969,44 +1039,41 @@ table holds for the locked state only. The bias cell's own start-up is in the bi
      - fast
      - Devices and reason
    * - npn13G2 VCE over 1.4 V, base low-impedance
-     - 43 devices (19), 2.508 V
-     - 18 (18), 2.345 V
-     - 51 (43), 2.660 V
-     - Current sinks with bases on vbn, which XQ4 drives: the oscillator's follower sinks (vco XQ6, XQ7, the
-       worst, while the tank swings), the I/Q buffers' tails (XQ17, XQ18, 1.98 to 2.37 V), the follower
-       sinks of DIV2, DIV3, DIV4 and the dummy (XQ3, XQ4, 1.89 to 2.32 V), the bias cell's replica XQ3
-       (1.56 to 1.76 V), DIV1's 24 tail units (1.46 V at tt, 1.62 V at fast) and, at fast only, the cmldiv2
-       tails XQ11, XQ18 (1.42 V). The converter's second followers (c2c XQ3, XQ4, 1.85 to 1.98 V) have their
-       bases on the first followers' emitters, the bias cell's XQ2 and XQ11 (1.57 to 2.02 V) on the diodes
-       XQ1 and XQ9. VCB stays at or under 1.80 V, against BVcbo's 3.8 V.
+     - 78 devices (54), 2.510 V
+     - 53 (53), 2.367 V
+     - 86 (78), 2.660 V
+     - Current sinks with bases on vbn, which XQ4 drives: the oscillator's follower and replica pull-down
+       units (vco XQ6, XQ7 and their units, the worst, while the tank swings), the I/Q buffers' 12 tail units
+       a side (1.97 to 2.36 V), the follower sinks of DIV2, DIV3, DIV4 and the dummy (1.90 to 2.32 V), the
+       bias cell's replica XQ3 and XQ2, XQ11 (1.56 to 2.02 V), DIV1's 24 tail units (1.43 V at tt, 1.59 V at
+       fast, not over at slow) and the converter's second followers (c2c XQ3, XQ4, 1.85 to 1.98 V), whose bases
+       sit on the first followers' emitters. VCB stays at or under 1.80 V, against BVcbo's 3.8 V.
    * - npn13G2 VCE over 1.4 V, base not low-impedance
      - 3 (2), 1.849 V
-     - 2 (2), 1.953 V
+     - 2 (2), 1.956 V
      - 3 (3), 1.846 V
      - The oscillator's core pair (vco XQ1, XQ2): bases biased through 22 to 27 kohm of rppd to the vbb
-       divider, against a bound of 0.48 to 0.59 kohm, and driven at 16 GHz from the opposite tank through
-       84 fF. The
-       oscillator's tail XQ3 (1.53 V at tt, 1.71 V at fast, not over at slow): its base sits behind the mute
-       switch, 1.08 kohm (tt) and 0.69 kohm (fast) from vbn, against a bound of 0.26 and 0.29 kohm.
+       divider and driven at 16 GHz from the opposite tank. The oscillator's tail XQ3 (not over at slow): its
+       base sits behind the mute switch.
    * - npn13G2 reversed base current, base low-impedance
-     - 40 (18)
-     - 6 (6)
-     - 87 (19)
-     - The oscillator's follower sinks (down to -16.4 uA, vco XQ7 at fast), the buffer tails (down to
-       -12.8 uA), the cmldiv2 follower sinks (down to -1.5 uA), the converter's second followers and the bias
-       cell's XQ2, XQ3 and XQ11 (under 0.35 uA), and at fast DIV1's 24 tail units (-0.03 uA over the 3 ns,
-       forward at the operating point). The rest (22 at tt, 46 at fast) are latch and buffer input devices,
-       negative over the 3 ns only, by 0.26 uA at most, and forward at the operating point, at a VCB of
-       0.47 V or less where avalanche is negligible: their mean carries the charging currents of a run in
-       which the oscillator starts.
+     - 70 (53)
+     - 41 (41)
+     - 88 (54)
+     - The oscillator's follower pull-down units (down to -3.0 uA, vco XQ7 units), the buffer tails, the
+       cmldiv2 follower sinks, the converter's second followers and the bias cell's replica devices; the rest
+       are latch and buffer input devices, negative over the 3 ns only and forward at the operating point, at a
+       VCB where avalanche is negligible: their mean carries the charging currents of a run in which the
+       oscillator starts.
    * - npn13G2 reversed base current, base not low-impedance (open base)
      - 0 (0)
      - 0 (0)
-     - 4 (2)
-     - At fast, the core pair (vco XQ1, XQ2) at the operating point, -0.40 uA each at 1.75 V, and XQ2
-       (-0.59 uA) and the tail XQ3 (-1.18 uA, 1.71 V) over the 3 ns. DIV1's x121 and x134 (-0.04 and
-       -0.13 uA) are latch devices at a VCB of 0.34 V or less, forward at the operating point, as in the row
-       above. The oscillator's core pair and tail are listed here and not mended.
+     - 14 (2)
+     - At fast, the core pair (vco XQ1, XQ2) at the operating point, -0.40 uA each, and XQ2 (-0.59 uA) and the
+       tail XQ3 (-1.18 uA) over the 3 ns. The other 12 are DIV1's clock-pair units (down to -0.21 uA over the
+       3 ns, forward at the operating point), whose bases reach the replica follower through the 1.9 kohm
+       coupling resistors, 1.72 kohm against a bound of 1.62 kohm; they sit at a VCE of 1.00 V or less and a VCB
+       of 0.36 V or less, under BVceo, so the reversed mean is charging current and not avalanche. The
+       oscillator's core pair and tail are listed here and not mended.
    * - sg13_hv VGS or VGD over 3.3 V, rated length
      - 2 (0), 3.300 V
      - 0 (0)
@@ -1015,13 +1082,12 @@ table holds for the locked state only. The bias cell's own start-up is in the bi
        with the whole supply across its gate: equal to the rating at tt, and 5 % over it at the fast corner's
        3.465 V supply.
    * - sg13_hv gate, unrated (L under the rated length)
-     - 97 devices over 3.3 V (0), 3.498 V
-     - 3 (0), 3.370 V
-     - 182 (181), 3.632 V
-     - The 0.45 um devices see up to the supply at their gates, and the oscillator's bank switches (vco XM12,
-       XM20, XM24 and their neighbours), whose drains and sources ride on the tank, up to 0.2 V more. The
-       specification rates no gate voltage at this length; at 0.6 um (NMOS) and 0.5 um (PMOS) they would be
-       held to 3.3 V.
+     - 93 devices over 3.3 V (0), 3.500 V
+     - 3 (0), 3.377 V
+     - 185 (184), 3.633 V
+     - The 0.45 um devices see up to the supply at their gates, and the oscillator's bank switches, whose
+       drains and sources ride on the tank, up to 0.2 V more. The specification rates no gate voltage at this
+       length; at 0.6 um (NMOS) and 0.5 um (PMOS) they would be held to 3.3 V.
 
 Nothing else reaches a rating: sg13_hv VDS is at most 3.355, 3.204 and 3.516 V (tt, slow, fast; 5.3 V
 rating), the sg13_hv junctions at most 3.62 V (12 V), every sg13_lv quantity at most 1.52 V (1.65 V gate,
@@ -1084,8 +1150,9 @@ CPU time
 --------
 
 Each bench prints its CPU seconds (user and system time of its ngspice runs). The figures below come from the
-sign-off run, which shared the machine with the whole transistor loop runs and the crossing runs, at the
-lowest priority (nice 19).
+sign-off run, alone on the machine. User time grows with the machine's load: in the whole run signoff keeps
+eight bench jobs going and the vco, divider, loop and model benches run up to four decks each, and the divider
+bench at slow took 1,080 CPU-seconds there against 691 alone.
 
 .. list-table:: CPU seconds of each bench (the sign-off run, DIV1 extracted)
    :header-rows: 1
@@ -1095,57 +1162,54 @@ lowest priority (nice 19).
      - slow
      - fast
    * - vco
-     - 1018
-     - 1149
-     - 1270
+     - 1662
+     - 2199
+     - 2690
    * - divider
-     - 478
-     - 677
-     - 592
+     - 643
+     - 1080
+     - 1152
    * - chain
-     - 81
-     - 100
-     - 102
+     - 154
+     - 154
+     - 190
    * - iq, nominal
-     - 111
-     - 135
-     - 137
+     - 188
+     - 568
+     - 283
    * - iq, 20 mismatch samples at tt
-     - 2445
+     - 3643
      -
      -
    * - pump
-     - 103
-     - 105
-     - 113
+     - 154
+     - 207
+     - 203
    * - lockwin
-     - 68
-     - 63
-     - 64
+     - 91
+     - 90
+     - 81
    * - vtwin, nominal and 5 samples
-     - 60 at the three corners together
+     - 75 at the three corners together
      -
      -
    * - model
-     - 768
-     - 765
-     - 873
+     - 1595
+     - 2016
+     - 2472
    * - loop
-     - 1148
-     - 1238
-     - 1414
+     - 1697
+     - 1871
+     - 2078
    * - flow (OpenROAD, its stages' logs), run once
-     - 488
+     - 501
      -
      -
 
-The ngspice benches of ``signoff/pll.toml`` took 15,077 CPU-seconds and the flow 488. The three faults'
-reruns took 2,335 (lpf_resistor_narrow reruns the model bench at three corners, 2,283) and the div1 bench of
-``signoff/div2iq.toml`` 435, so the whole run comes to about 306 CPU-minutes, over the 240 that the project
-holds it to: every bench that carries DIV1 simulates its extracted netlist, with 328 capacitors, which made
-the vco, divider, iq, model and loop benches each a fifth to a half slower than on the schematic. On this
-machine's 8 cores ``.ci/run`` took 72 minutes of wall time, against the 30-minute aim of the specification.
-The run of ce7173e, in which the loop and model benches run their independent decks at once, took 57 minutes
-(spec group 37, faults 17.5) for about 307 CPU-minutes of ngspice benches, fault reruns and the div1 bench;
-``signoff/pending`` lists both aims (ci_time), and "Sign-off run time" in the design notes gives the analysis.
-
+The ngspice benches of ``signoff/pll.toml`` took 27,235 CPU-seconds and the flow 501. The three faults'
+reruns took 5,579 (lpf_resistor_narrow reruns the model bench at three corners) and the div1 bench of
+``signoff/div2iq.toml`` 730, so the whole run comes to about 560 CPU-minutes, over the 240 that the project
+holds it to. On this machine's 8 cores ``.ci/run`` took 99 minutes of wall time (spec group 64 minutes, fault
+group 30), against the 30-minute aim of the specification; the run of ce7173e took 57 minutes and about 307
+CPU-minutes. ``signoff/pending`` lists both aims (ci_time), and "Sign-off run time" in the design notes gives
+the analysis.

@@ -556,7 +556,7 @@ note gives the mend.
      - 0.023
      - 0.010
 
-The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit eb5d03e.
+The figure ``doc/plots/div2iq_layout.png`` (``make layout-plot``) shows the block as drawn at commit 5a31fa7.
 
 Failures met while this was done:
 
@@ -1032,7 +1032,7 @@ twelve units a side and the extraction kept every drawn unit. Run alone at slow 
 and 791 CPU-seconds, nearly all of it one band-edge search after another. It now runs the searches of the
 three codes and both directions side by side, one round of trials at a time, with one deck for searches that
 share a trial, reuses the trim's fso runs for the neighbouring codes and runs the fso of codes 0 and 63 together.
-Run alone with ``signoff sim`` on the working tree before commit, the bench printed the same figures at tt, slow
+Run alone with ``signoff sim`` on the tree committed as 0d21e6e, the bench printed the same figures at tt, slow
 and fast as before, and at slow it took 5.2 minutes of wall time and 691 CPU-seconds.
 
 In the next whole run (``.ci/run`` on a clean clone of 0d21e6e, stopped after 26 minutes) the divider bench
@@ -1041,3 +1041,7 @@ runs eight bench jobs at once, and with the vco and divider benches running four
 shared the 8 cores with up to 26 ngspice runs (load average 16). The bench's minutes are its time alone;
 ``patience = 2`` in ``signoff/pll.toml`` doubles every time-out for the whole run, so a hung run still fails.
 The CPU time itself is the ci_time row of the pending list.
+
+With it, ``.ci/run`` on a clean clone of 5a31fa7, alone on the machine, ended SIGNOFF PASS on both
+configurations in 99 minutes: the vco bench at fast took 25 minutes and the divider bench at slow and fast 20
+and 22 minutes, over their own 20 minutes and within the doubled time-out.

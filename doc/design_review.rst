@@ -343,14 +343,14 @@ oscillator's bias noise, and are still open.
      - serious
      - Each lead is counted from the settling run's static offset.
      - loop bench model_error_pct; tcltest loop cases on a cut of the slow run's log
-     - exists; model error 7.98, 6.74 and 4.71 % at tt, slow and fast (loop bench by signoff sim on the working tree of commit 6a6339b)
+     - exists; model error 7.98, 6.74 and 4.71 % at tt, slow and fast (loop bench by signoff sim on the tree committed as 6a6339b); 8.00, 16.67 and 6.37 % in the sign-off run of 5a31fa7, after the pump's cut (the datasheet's "Loop" gives why slow rose)
    * - RC-10
      - The model bench's .noise points held the oscillator pair's bases at their DC bias and DIV2's master latch
        at its crossing, which overstates the tank and chain noise.
      - moderate
      - Every inner node of the oscillator cell and of each chain stage is held at its transient value through a 1 MH choke at each noise point.
      - model bench; phase-noise plot by source
-     - exists
+     - exists; oscillator 58 fs and chain 54 fs of the 283 fs at tt in the sign-off run of 5a31fa7, against 103 and 82 fs before
    * - RC-11
      - The model's tests caught 16 of 43 one-line errors of its code, none of the noise sum's factors, and pinned
        no jitter or lock time to a hand-worked value.
@@ -365,7 +365,7 @@ oscillator's bias noise, and are still open.
      - serious
      - Kvco and the lock point from two 2 ns runs with vtune held either side of each point. The pump's sources were cut by a fifth, so the largest bandwidth at slow is about 4.9 MHz.
      - model bench bw_high; rows kvco_low and kvco_high
-     - exists
+     - exists; bw_high 4.96 MHz at slow and the lock-point gains 278 to 377 MHz/V in the sign-off run of 5a31fa7
    * - RC-13
      - The I/Q error under mismatch comes from the 16 GHz clock path: the oscillator's followers (42 % of the
        variance), DIV1's clock units (32 %), the buffer inputs (10 %), the followers' pull-downs (7 %).
