@@ -157,22 +157,24 @@ proc band_edges {pairs fsos} {
     while 1 {
         set decks {}
         set trials {}
+        set waves {}
         foreach search $searches {
             set trial [edge_trial $search]
-            lappend trials $trial
+            set wave ""
             if {$trial ne ""} {
-                lassign [sweep_deck [dict get $search code] $trial $input_vpp_diff] name body
+                lassign [sweep_deck [dict get $search code] $trial $input_vpp_diff] name body wave
                 dict set decks $name $body
             }
+            lappend trials $trial
+            lappend waves $wave
         }
         if {![dict size $decks]} {
             break
         }
         sim::run_parallel $decks
         set moved {}
-        foreach search $searches trial $trials {
+        foreach search $searches trial $trials wave $waves {
             if {$trial ne ""} {
-                lassign [sweep_deck [dict get $search code] $trial $input_vpp_diff] name body wave
                 set search [edge_step $search $trial [sweep_divides $wave $trial]]
             }
             lappend moved $search
@@ -278,15 +280,16 @@ proc fso_kept {code} {
 # the fso of codes the trim did not measure, run at once
 proc fso_all {codes} {
     global fsos
+    set missing {}
     set decks {}
     foreach c $codes {
-        if {![dict exists $fsos $c]} {
+        if {![dict exists $fsos $c] && $c ni $missing} {
+            lappend missing $c
             dict set decks fso_$c [blocks::fso_deck $c]
         }
     }
     sim::run_parallel $decks
-    foreach name [dict keys $decks] {
-        set c [string range $name 4 end]
+    foreach c $missing {
         dict set fsos $c [lindex [blocks::fso_reading $c] 0]
     }
 }
