@@ -16,7 +16,9 @@ passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives, -40 C, 3.46
 
 "The sign-off run" below is ``.ci/run`` on a clean clone of commit 5a31fa7 (``signoff run
 signoff/pll.toml`` and ``signoff run signoff/div2iq.toml``, whole), the last commit that changed a circuit,
-bench, model, the logic or its flow, or the sign-off configuration. It meets every row of the specification.
+bench, model, the logic or its flow, or the sign-off configuration; commit 0e4ec51, after it, changes only the
+divider bench's bookkeeping, and that bench printed the same figures on it at tt, slow and fast (``signoff
+sim``). It meets every row of the specification.
 Against the run of ce7173e, the release candidate, it carries these changes: the oscillator's output followers
 are AC-coupled into DIV1's clock pairs from a replica follower's reference and run at 2.0 mA each; the
 followers, their pull-downs and the I/Q buffers' tails are unit instances with their own resistors, and the

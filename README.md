@@ -27,8 +27,10 @@ its timing at the slow and fast corners, its routing, area and power.
 
 The table below is `build/signoff/pll/spec/table.md` of the sign-off run (`signoff run signoff/pll.toml`)
 that `.ci/run` made on a clean clone of commit 5a31fa7, the last commit that changed a circuit, bench, model,
-the logic or its flow, or the sign-off configuration; the commits after it change only documentation and
-`signoff/pending`. In every bench that uses DIV1, DIV1 is the netlist extracted from its drawn layout
+the logic or its flow, or the sign-off configuration. After it, commit 0e4ec51 changes only how the divider
+bench keeps its trials' waveform paths and fso readings (its decks are the same, and `signoff sim` of the
+bench on 0e4ec51 printed the same figures at tt, slow and fast); the other commits change only documentation
+and `signoff/pending`. In every bench that uses DIV1, DIV1 is the netlist extracted from its drawn layout
 (capacitance only) and every other cell is its schematic, which is why signoff's status column says "on the
 schematic". The bandwidth, phase margin, jitter, lock window, lock time and lock-point gain rows come from the
 phase-domain model with parameters from block simulations at the same corner. The loop rows come from the
