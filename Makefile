@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot flow soa
+.PHONY: all netlists schematics headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot flow soa power-record
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -134,6 +134,16 @@ plots: netlists headers build/spiceinit/.spiceinit
 	$(PLOT_ENV) $(TCLSH) benches/model.tcl
 	python3 model/plot_phase_noise.py build/run/model/tt/phase_noise.csv doc/plots/phase_noise.png \
 		"model, $(PLOT_RUN)"
+
+# model/power.json, the power at tt that the figure of merit takes, from a sign-off run's loop bench
+# at tt and its flow bench, each from its own run folder:
+# make power-record LOOP_RUN=build/signoff/pll FLOW_RUN=build/signoff/pll COMMIT=abc1234
+LOOP_RUN ?= build/signoff/pll
+FLOW_RUN ?= $(LOOP_RUN)
+COMMIT ?= $(shell git rev-parse --short HEAD)
+power-record:
+	python3 model/record_power.py $(LOOP_RUN)/spec/loop/tt/command.log $(FLOW_RUN)/spec/flow/tt/command.log \
+		--commit $(COMMIT)
 
 # the whole loop on transistors over 0.6 us at one corner, about 2 CPU-hours at tt
 loop-full: netlists headers build/spiceinit/.spiceinit

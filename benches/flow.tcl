@@ -107,3 +107,7 @@ puts "logic_cells = [expr {int($cells)}]"
 puts [format "logic_area_um2 = %.1f" $area]
 puts [format "logic_die_area_um2 = %.1f" $die]
 puts [format "logic_power_mw = %.3f" [expr {$total * 1e3}]]
+
+# the figure of merit takes the logic's power from this record
+set record [json::json2dict [read_text [file join $root model power.json]]]
+puts [format "logic_power_record_ratio = %.4f" [expr {[format %.3f [expr {$total * 1e3}]] / [dict get $record logic_mw]}]]

@@ -445,6 +445,13 @@ puts [format "icc_ma = %.3f" [expr {-[sim::value $log icc] * 1e3}]]
 puts [format "iddl_ma = %.3f" [expr {-[sim::value $log iddl] * 1e3}]]
 puts [format "power_mw = %.2f" [expr {$power * 1e3}]]
 
+# the figure of merit takes the power at tt from this record
+package require json
+set handle [open [file join $root model power.json]]
+set power_record [json::json2dict [read $handle]]
+close $handle
+puts [format "power_record_ratio = %.4f" [expr {[format %.2f [expr {$power * 1e3}]] / [dict get $power_record analog_mw]}]]
+
 # the detector gain that the model takes is the pump's charge per second of lead past the offset
 # in the transistor run, since the shifters stretch the UP/DN width difference and the DC current
 # understates it; the reference leads, so over the first three cycles the pump must raise vtune

@@ -1170,10 +1170,19 @@ dict for {reference points} $held {
         [dict get $estimates $reference]]
 }
 
+# power at tt for the figure of merit, recorded from the loop and flow benches
+package require json
+set handle [open [file join $root model power.json]]
+set power_record [json::json2dict [read $handle]]
+close $handle
+set power_mw [expr {[dict get $power_record analog_mw] + [dict get $power_record logic_mw]}]
+puts [format "# figure of merit at %.3f mW (tt, recorded from the runs of commit %s)" $power_mw \
+    [dict get $power_record commit]]
+
 # the model
 set spectrum [file join $dir phase_noise.csv]
 if {[catch {exec $python [file join $root model pll_model.py] $figures \
-        --package [file join $root rtl pll_ctrl_pkg.sv] --spectrum $spectrum 2>@1} output]} {
+        --package [file join $root rtl pll_ctrl_pkg.sv] --spectrum $spectrum --power-mw $power_mw 2>@1} output]} {
     puts stderr $output
     error "the phase-domain model failed"
 }

@@ -152,6 +152,11 @@ def edge_jitter_s(noise_a2_hz, load_current_a, self_capacitance_f, swing_v, slop
     return math.sqrt(noise * duration / 2.0) / current
 
 
+def figure_of_merit_db(jitter_s, power_w):
+    # random jitter for the power: 10 log10(sigma^2 P / (1 s^2 1 mW))
+    return 10.0 * math.log10(positive(jitter_s, "jitter") ** 2 * positive(power_w, "power") / 1e-3)
+
+
 def time_to_dbc(f_carrier, time_density):
     return 10.0 * np.log10((2 * np.pi * f_carrier) ** 2 * np.asarray(time_density) / 2.0)
 
@@ -542,7 +547,7 @@ def evaluate(model, package):
             "lock_time": lock_time, "grid": f}
 
 
-def report(model, outcome):
+def report(model, outcome, power_w=None):
     results = outcome["results"]
     lines = []
     bandwidths = [r["bandwidth"] / 1e6 for r in results]
@@ -556,6 +561,8 @@ def report(model, outcome):
     lines.append(f"bw_max_mhz = {worst(bandwidths, 'max'):.4f}")
     lines.append(f"pm_min_deg = {worst(margins, 'min'):.3f}")
     lines.append(f"jitter_ps = {worst(jitters, 'max'):.5f}")
+    if power_w is not None:
+        lines.append(f"fom_db = {figure_of_merit_db(worst(jitters, 'max') * 1e-12, power_w):.2f}")
     lines.append(f"vtune_margin_v = {worst(margins_v, 'min'):.4f}")
     lines.append(f"lock_time_us = {outcome['lock_time'] * 1e6:.4f}")
     lines.append(f"closed_3db_min_mhz = {worst(closed, 'min'):.4f}")
@@ -623,6 +630,7 @@ def main(argv):
     parser.add_argument("--package", required=True)
     parser.add_argument("--spectrum")
     parser.add_argument("--temperature", type=float)
+    parser.add_argument("--power-mw", type=float, help="power at tt from both supplies and the logic")
     args = parser.parse_args(argv[1:])
     try:
         with open(args.figures) as handle:
@@ -631,7 +639,8 @@ def main(argv):
         temperature = figures.get("temperature_c") if args.temperature is None else args.temperature
         model["temperature_k"] = finite(temperature, "temperature") + 273.15
         outcome = evaluate(model, read_package(args.package))
-        lines = report(model, outcome)
+        power = None if args.power_mw is None else finite(args.power_mw, "power") * 1e-3
+        lines = report(model, outcome, power)
         if args.spectrum:
             write_spectrum(args.spectrum, outcome, model)
     except (OSError, json.JSONDecodeError, ModelError, step.ParameterError) as problem:

@@ -635,5 +635,17 @@ class Step(unittest.TestCase):
             self.assertIn("icp_a", result.stderr)
 
 
+class FigureOfMerit(unittest.TestCase):
+    def test_hand_worked(self):
+        # 200 fs and 100 mW: 10 log10(4e-26 * 100) = -233.979 dB; 300 fs and 50 mW: -233.468 dB
+        self.assertAlmostEqual(pll_model.figure_of_merit_db(200e-15, 0.1), -233.979, delta=1e-3)
+        self.assertAlmostEqual(pll_model.figure_of_merit_db(300e-15, 0.05), -233.468, delta=1e-3)
+
+    def test_no_power_fails(self):
+        for power in (0.0, -0.1, float("nan")):
+            with self.assertRaises(pll_model.ModelError, msg=str(power)):
+                pll_model.figure_of_merit_db(200e-15, power)
+
+
 if __name__ == "__main__":
     unittest.main()
