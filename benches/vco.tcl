@@ -17,8 +17,8 @@ for {set i 0} {$i <= 4} {incr i} {
     lappend tunes [expr {$low + $i * $step}]
 }
 
-set t_stop 2.0e-9
-set t_measure 0.8e-9
+set t_stop 1.4e-9
+set t_measure 0.6e-9
 
 # one deck for each band code, the tuning points run in turn through alterparam and reset
 set dir [sim::workdir]
@@ -56,7 +56,7 @@ xdiv vcc 0 outp outn vg vbn ip in qp qn div2iq
 "
     append body "
 * start-up kick
-ikick tp 0 pulse(0 200u 0 10p 10p 20p 1)
+ikick tp 0 pulse(0 2m 0 10p 10p 20p 1)
 
 .control
 set wr_singlescale
