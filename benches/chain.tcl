@@ -71,8 +71,8 @@ proc chain_body {fin periods} {
         "rqn srcqn qn $source_ohm" \
         "" \
         "xdiv2 vcc 0 ip in vbn d2p d2n cmldiv2" \
-        "xdiv3 vcc 0 d2p d2n vbn d3p d3n cmldiv2" \
-        "xdiv4 vcc 0 d3p d3n vbn d4p d4n cmldiv2" \
+        "xdiv3 vcc 0 d2p d2n vbn d3p d3n cmldiv2_low" \
+        "xdiv4 vcc 0 d3p d3n vbn d4p d4n cmldiv2_low" \
         "xdummy vcc 0 qp qn vbn dummyp dummyn cmldiv2" \
         "xc2c vcc vddl 0 d4p d4n clk c2c" \
         "xtspc vddl 0 clk fb tspc2" \

@@ -311,7 +311,7 @@ proc settle_deck {reference control} {
         "* DIV4 output at 1 GHz through its load resistance" \
         [format "bd4p d4sp 0 v=%.4f+%.4f*tanh(4*sin(v(phase)/16))" $middle $swing] \
         [format "bd4n d4sn 0 v=%.4f-%.4f*tanh(4*sin(v(phase)/16))" $middle $swing] \
-        "rd4p d4sp d4_p 400" "rd4n d4sn d4_n 400" \
+        "rd4p d4sp d4_p 610" "rd4n d4sn d4_n 610" \
         "xc2c vcc vddl 0 d4_p d4_n c1g c2c" \
         "xfbdiv vddl 0 c1g fb tspc2" \
         "xcntdiv1 vddl 0 fb fb2 tspc2" \

@@ -26,7 +26,7 @@ for {set i 0} {$i <= 10} {incr i} {
 set handle [open [sim::netlist]]
 set netlist_text [read $handle]
 close $handle
-foreach cell {bias vco loaddac div2iq iqbuf cmldiv2 c2c tspc2 pfd lvlshift cp lpf} {
+foreach cell {bias vco loaddac div2iq iqbuf cmldiv2 cmldiv2_low c2c tspc2 pfd lvlshift cp lpf} {
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $netlist_text]} {
         error "cell $cell is missing from [sim::netlist]"
     }
@@ -870,7 +870,7 @@ lassign [sim::wrdata $dir/pump_noise.txt 1] noise_frequencies noise_density
 set chain_nodes {inp inn vg vbn ip in qp qn bip bin d2p d2n d3p d3n d4p d4n c1g fb}
 set chain_sensors {ip in bip bin d2p d2n d3p d3n d4p d4n c1g fb}
 set sensor_lines [lmap node $chain_sensors {string cat "vs_$node ${node}_drive $node 0"}]
-set chain_inner [instance_nodes {xdiv div2iq xbufi iqbuf xdiv2 cmldiv2 xdiv3 cmldiv2 xdiv4 cmldiv2 xc2c c2c xfbdiv tspc2}]
+set chain_inner [instance_nodes {xdiv div2iq xbufi iqbuf xdiv2 cmldiv2 xdiv3 cmldiv2_low xdiv4 cmldiv2_low xc2c c2c xfbdiv tspc2}]
 set cm [blocks::input_cm]
 set stop 8e-9
 set chain_deck [join [list \
@@ -887,8 +887,8 @@ set chain_deck [join [list \
     "csip bip 0 150f" "csin bin 0 150f" "csqp bqp 0 150f" "csqn bqn 0 150f" \
     "xdummy vcc 0 qp qn vbn dummyp dummyn cmldiv2" \
     "xdiv2 vcc 0 ip in vbn d2p_drive d2n_drive cmldiv2" \
-    "xdiv3 vcc 0 d2p d2n vbn d3p_drive d3n_drive cmldiv2" \
-    "xdiv4 vcc 0 d3p d3n vbn d4p_drive d4n_drive cmldiv2" \
+    "xdiv3 vcc 0 d2p d2n vbn d3p_drive d3n_drive cmldiv2_low" \
+    "xdiv4 vcc 0 d3p d3n vbn d4p_drive d4n_drive cmldiv2_low" \
     "xc2c vcc vddl 0 d4p d4n c1g_drive c2c" \
     "xfbdiv vddl 0 c1g fb_drive tspc2" \
     {*}$sensor_lines \
@@ -932,8 +932,8 @@ proc direction_at {times values when} {
 set chain_constants [dict create vddl $vddl vcc $vcc 0 0.0]
 set chain_stages [list \
     [list div2 chain cmldiv2 {vcc 0 ip in vbn d2p d2n} {d2p d2n} xdiv2 $t_d2] \
-    [list div3 chain cmldiv2 {vcc 0 d2p d2n vbn d3p d3n} {d3p d3n} xdiv3 $t_d3] \
-    [list div4 chain cmldiv2 {vcc 0 d3p d3n vbn d4p d4n} {d4p d4n} xdiv4 $t_d4] \
+    [list div3 chain cmldiv2_low {vcc 0 d2p d2n vbn d3p d3n} {d3p d3n} xdiv3 $t_d3] \
+    [list div4 chain cmldiv2_low {vcc 0 d3p d3n vbn d4p d4n} {d4p d4n} xdiv4 $t_d4] \
     [list c2c chain c2c {vcc vddl 0 d4p d4n c1g} {c1g} xc2c $t_c1g] \
     [list tspc chain tspc2 {vddl 0 c1g fb} {fb} xfbdiv $t_fb] \
     [list div1 output div2iq {vcc 0 inp inn vg vbn ip in qp qn} {ip in} xdiv $t_div1]]
@@ -960,6 +960,24 @@ if {$t_buffer eq ""} {
 }
 lappend edges [stage_edge $wave {iqbuf output iqbuf {vcc 0 ip in vbn bip bin} {bip bin} xbufi} \
     [expr {$t_buffer - 1e-12}] [direction_at $times $buffer_values $t_buffer] $chain_constants]
+
+# a CML stage's master latch must hold its state at the slave's crossing. read at its balance
+# point, its noise current is about 3.5 times the latched one, so a stage under 100 mV fails.
+proc master_apart {edge} {
+    set levels [dict create]
+    foreach node [dict get $edge inner] level [dict get $edge inner_levels] {
+        dict set levels $node $level
+    }
+    return [expr {abs([dict get $levels masterp] - [dict get $levels mastern])}]
+}
+foreach edge $edges {
+    if {![string match cmldiv2* [dict get $edge cell]]} continue
+    set apart [master_apart $edge]
+    puts [format "# edge %s: master latch held %.0f mV apart" [dict get $edge name] [expr {1000.0 * $apart}]]
+    if {$apart < 0.1} {
+        error "chain: the master latch of [dict get $edge name] is [format %.0f [expr {1000.0 * $apart}]] mV from balance at the crossing"
+    }
+}
 
 # impedance at vtune: the filter with the pump's output (off) and the muted oscillator's
 # tuning port, and the filter cell alone. a 1 MH choke holds each node's DC level.

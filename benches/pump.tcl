@@ -79,7 +79,7 @@ proc clocks {offsets} {
         "* DIV4 output through its load resistance" \
         "vd4p d4sp 0 pwl($points_p)" \
         "vd4n d4sn 0 pwl($points_n)" \
-        "rd4p d4sp d4_p 400" "rd4n d4sn d4_n 400" \
+        "rd4p d4sp d4_p 610" "rd4n d4sn d4_n 610" \
         "xc2c vcc vddl 0 d4_p d4_n c1g c2c" \
         "xfbdiv vddl 0 c1g fb tspc2" \
         "xcntdiv1 vddl 0 fb fb2 tspc2" \

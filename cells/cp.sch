@@ -20,24 +20,30 @@ C {lab_pin.sym} 20 30 0 0 {name=l12 lab=iref}
 C {lab_pin.sym} -20 0 0 0 {name=l13 lab=iref}
 C {lab_pin.sym} 20 0 0 0 {name=l14 lab=vcc}
 T {iref diode: 50 uA at 0.2 V overdrive, slow} 40 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP2 l=1u w=78u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MP2 l=1u w=359u ng=44 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l15 lab=vcc}
-C {lab_pin.sym} 220 30 0 0 {name=l16 lab=ngate}
+C {lab_pin.sym} 220 30 0 0 {name=l16 lab=pr}
 C {lab_pin.sym} 180 0 0 0 {name=l17 lab=iref}
 C {lab_pin.sym} 220 0 0 0 {name=l18 lab=vcc}
-T {feeds the nmos reference: 2.5 % under MP1 for its larger drain voltage} 240 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MN2 l=0.5u w=15u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {replica of MP5: the nmos reference carries the full Icp, so its noise reaches DN once and not 4.3 times over in power (pump jitter 281 to 177 fs at slow, model bench)} 240 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=MP12 l=0.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 0 {name=l133 lab=pr}
+C {lab_pin.sym} 220 -170 0 0 {name=l134 lab=ngate}
+C {lab_pin.sym} 180 -200 0 0 {name=l135 lab=pcas}
+C {lab_pin.sym} 220 -200 0 0 {name=l136 lab=vcc}
+T {replica of MP6, holds MP2 at the drain voltage of MP5} 240 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 200 0 0 {name=MN2 l=0.5u w=90u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l19 lab=ngate}
 C {lab_pin.sym} 220 230 0 0 {name=l20 lab=nref}
 C {lab_pin.sym} 180 200 0 0 {name=l21 lab=ncas}
 C {lab_pin.sym} 220 200 0 0 {name=l22 lab=gnd}
-T {reference cascode, DN cascode density} 240 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MN1 l=1u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {reference cascode, replica of MN6} 240 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MN1 l=1u w=128u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l23 lab=nref}
 C {lab_pin.sym} 220 430 0 0 {name=l24 lab=gnd}
 C {lab_pin.sym} 180 400 0 0 {name=l25 lab=ngate}
 C {lab_pin.sym} 220 400 0 0 {name=l26 lab=gnd}
-T {nmos reference: 50 uA at 0.18 V overdrive} 240 350 0 0 0.2 0.2 {}
+T {nmos reference: replica of MN5 at 0.18 V overdrive} 240 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l27 lab=vcc}
 C {lab_pin.sym} 420 30 0 0 {name=l28 lab=ncas}
@@ -67,20 +73,20 @@ C {lab_pin.sym} 920 -30 0 0 {name=l43 lab=vcc}
 C {lab_pin.sym} 920 30 0 0 {name=l44 lab=ps}
 C {lab_pin.sym} 880 0 0 0 {name=l45 lab=iref}
 C {lab_pin.sym} 920 0 0 0 {name=l46 lab=vcc}
-T {UP source: 44 fingers of 8.16 um, within 1 % of DN at vmid at every corner (model bench)} 940 -50 0 0 0.2 0.2 {}
+T {UP source: 4.5 times MP1, sets the largest loop bandwidth at 5.08 MHz (slow, model bench), 15 % under the specification's 6 MHz} 940 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MP6 l=0.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l47 lab=ps}
 C {lab_pin.sym} 920 230 0 0 {name=l48 lab=xu}
 C {lab_pin.sym} 880 200 0 0 {name=l49 lab=pcas}
 C {lab_pin.sym} 920 200 0 0 {name=l50 lab=vcc}
 T {UP cascode, 0.2 V overdrive} 940 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=MP7 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=MP7 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l51 lab=xu}
 C {lab_pin.sym} 820 430 0 0 {name=l52 lab=out}
 C {lab_pin.sym} 780 400 0 0 {name=l53 lab=upb}
 C {lab_pin.sym} 820 400 0 0 {name=l54 lab=vcc}
-T {UP switch to out, 0.1 V drop at 300 uA, small to limit charge injection} 840 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=MP8 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {UP switch to out: 10 um, where its gate charge into out no longer outweighs MN7 (spur -79.2 dBc at tt against -65.7 at 16 um, pump bench)} 840 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=MP8 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l55 lab=xu}
 C {lab_pin.sym} 1020 430 0 0 {name=l56 lab=dump}
 C {lab_pin.sym} 980 400 0 0 {name=l57 lab=up}
@@ -91,7 +97,7 @@ C {lab_pin.sym} 820 570 0 0 {name=l59 lab=out}
 C {lab_pin.sym} 820 630 0 0 {name=l60 lab=xd}
 C {lab_pin.sym} 780 600 0 0 {name=l61 lab=dn}
 C {lab_pin.sym} 820 600 0 0 {name=l62 lab=gnd}
-T {DN switch to out, 0.1 V drop at 300 uA, small to limit charge injection} 840 550 0 0 0.2 0.2 {}
+T {DN switch to out: 6 um, since 16 um beside a 16 um MP7 raised the spur to -59.3 dBc at tt (pump bench)} 840 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MN8 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l63 lab=dump}
 C {lab_pin.sym} 1020 630 0 0 {name=l64 lab=xd}
@@ -109,7 +115,7 @@ C {lab_pin.sym} 920 970 0 0 {name=l71 lab=ns}
 C {lab_pin.sym} 920 1030 0 0 {name=l72 lab=gnd}
 C {lab_pin.sym} 880 1000 0 0 {name=l73 lab=ngate}
 C {lab_pin.sym} 920 1000 0 0 {name=l74 lab=gnd}
-T {DN source: 4.27 x MN1, sets the largest loop bandwidth at 4.76 MHz (slow, model bench), 20 % under the specification's 6 MHz} 940 950 0 0 0.2 0.2 {}
+T {DN source: equal to MN1, so DN follows UP within 1 % at vmid at every corner (pump bench)} 940 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MP9 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l75 lab=vcc}
 C {lab_pin.sym} 1320 30 0 0 {name=l76 lab=bt}
@@ -174,6 +180,10 @@ C {sg13g2_pr/cap_cpara.sym} 450 1300 0 0 {name=C13 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 450 1270 0 0 {name=l111 lab=xd}
 C {lab_pin.sym} 450 1330 0 0 {name=l112 lab=gnd}
 T {short, DN steering node} 470 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1300 0 0 {name=C24 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2100 1270 0 0 {name=l137 lab=pr}
+C {lab_pin.sym} 2100 1330 0 0 {name=l138 lab=gnd}
+T {short, replica cascode node} 2120 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 1300 0 0 {name=C14 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 600 1270 0 0 {name=l113 lab=iref}
 C {lab_pin.sym} 600 1330 0 0 {name=l114 lab=gnd}

@@ -54,8 +54,8 @@ xbufq vcc gnd dq_p dq_n vbn qp qn iqbuf
 * feedback chain; the Q side carries an unloaded twin of DIV2
 xdiv2 vcc gnd di_p di_n vbn d2_p d2_n cmldiv2
 xdummy vcc gnd dq_p dq_n vbn dummy_p dummy_n cmldiv2
-xdiv3 vcc gnd d2_p d2_n vbn d3_p d3_n cmldiv2
-xdiv4 vcc gnd d3_p d3_n vbn d4_p d4_n cmldiv2
+xdiv3 vcc gnd d2_p d2_n vbn d3_p d3_n cmldiv2_low
+xdiv4 vcc gnd d3_p d3_n vbn d4_p d4_n cmldiv2_low
 xc2c vcc vddl gnd d4_p d4_n c1g c2c
 xfbdiv vddl gnd c1g fb tspc2
 
