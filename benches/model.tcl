@@ -610,6 +610,65 @@ set oscillator_deck [join [list \
     ".endc"] \n]
 set oscillator [sim::start oscillator $oscillator_deck]
 
+# bias lines of the oscillator and the group each belongs to. each line's frequency sensitivity
+# comes from 2 ns runs of the deck above without kicks, counted from 1 ns: one with a DC current
+# into the line's node, against one with none. the currents move each node by 10 to 60 mV.
+set bias_lines {vbt tail tap1 well tap2 well tap3 well tap4 well vbb base}
+set bias_currents {vbt 10e-6 tap1 0.5e-6 tap2 0.5e-6 tap3 0.5e-6 tap4 0.5e-6 vbb 1e-6}
+proc push_deck {name node current} {
+    global coil vcc band_nominal dac vlock dir bias_lines
+    return [join [list \
+        ".include $coil" \
+        "vcc vcc 0 $vcc" "ven en 0 $vcc" "vmute mute 0 0" \
+        "xbias vcc 0 en vbn vcc vmid bias" \
+        [blocks::bit_sources b $band_nominal 4] \
+        [blocks::bit_sources d $dac 6] \
+        "vtune vtune 0 $vlock" \
+        "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
+        "xcoil tp tn vcc 0 coil" \
+        "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
+        "xdiv vcc 0 outp outn vg vbn ip in qp qn div2iq" \
+        "cip ip 0 20f" "cin in 0 20f" "cqp qp 0 20f" "cqn qn 0 20f" \
+        "istart tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
+        "ipush 0 xvco.$node $current" \
+        ".options method=trap" \
+        ".control" \
+        "tran 1.25p 2n 0 1.25p" \
+        "wrdata $dir/$name.txt v(tp)-v(tn) [lmap line [dict keys $bias_lines] {string cat v(xvco. $line )}]" \
+        ".endc"] \n]
+}
+set decks [dict create push_none [push_deck push_none vbt 0]]
+dict for {line current} $bias_currents {
+    dict set decks push_$line [push_deck push_$line $line $current]
+}
+sim::run_parallel $decks
+proc push_reading {name} {
+    global dir bias_lines
+    set columns [sim::wrdata $dir/$name.txt [expr {1 + [dict size $bias_lines]}]]
+    set times [lindex $columns 0]
+    lassign [blocks::after_time $times [lindex $columns 1] 1e-9] kept values
+    set reading [dict create frequency [measure::frequency $kept $values 0.0]]
+    set k 2
+    foreach line [dict keys $bias_lines] {
+        lassign [blocks::after_time $times [lindex $columns $k] 1e-9] - values
+        dict set reading $line [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        incr k
+    }
+    return $reading
+}
+set unpushed [push_reading push_none]
+set line_gain {}
+set pushed_by {}
+dict for {line current} $bias_currents {
+    set reading [push_reading push_$line]
+    set moved [expr {[dict get $reading $line] - [dict get $unpushed $line]}]
+    if {abs($moved) < 2e-3} {
+        error "bias line $line moved by [format %.2f [expr {$moved * 1e3}]] mV under [expr {$current * 1e6}] uA"
+    }
+    dict set pushed_by $line $moved
+    dict set line_gain $line [expr {([dict get $reading frequency] - [dict get $unpushed frequency]) / $moved}]
+}
+
 # pump with the chip's edges: the reference buffer and the feedback TSPC stage drive the PFD,
 # then the shifters and the pump into vtune held at vmid. the bias is enabled at 3.3 V and every
 # node has a 100 MOhm shunt, because the operating point of bias and shifters does not converge
@@ -1056,6 +1115,26 @@ sim::finish $oscillator
 set columns [sim::wrdata $dir/unkicked.txt 3]
 lassign $columns osc_times osc_diff osc_tp osc_tn
 
+# frequency noise of the bias lines: each line's node through its measured sensitivity, summed
+# by controlled sources so that lines fed from one source add with their correlation. the noise
+# runs from 10 kHz to 100 MHz at the same held points as the tank noise. the low-frequency noise
+# of the core pair itself reaches the frequency through no bias line and is not counted here.
+proc line_sum {name lines} {
+    global line_gain
+    set nodes {}
+    set gains {}
+    foreach line $lines {
+        append nodes " xvco.$line 0"
+        lappend gains [format %.6e [dict get $line_gain $line]]
+    }
+    return "e$name $name 0 poly([llength $lines])$nodes 0 [join $gains]"
+}
+set bias_decade 5
+set bias_sums [list [line_sum fm_bias [dict keys $bias_lines]]]
+foreach group [lsort -unique [dict values $bias_lines]] {
+    lappend bias_sums [line_sum fm_$group [lmap {line owner} $bias_lines {expr {$owner eq $group ? $line : [continue]}}]]
+}
+
 # tank noise at the cycle's bias points: tp and tn held by sources and the other nodes of the
 # oscillator by chokes at their values at each kick, the differential current into tp and tn read
 # at 16 GHz. the pair's bases, coupled through C1 and C2, would balance the pair at every point if
@@ -1086,6 +1165,13 @@ foreach when $kick_times {
         "let tank_$j = onoise_spectrum" \
         "print tank_$j >> $dir/oscillator_noise.txt" \
         "destroy all"
+    foreach output [concat bias [lsort -unique [dict values $bias_lines]]] {
+        lappend control \
+            "noise v(fm_$output) vtp dec $bias_decade 1e4 1e8" \
+            "setplot previous" \
+            "wrdata $dir/fm_${output}_$j.txt onoise_spectrum" \
+            "destroy all"
+    }
     incr j
 }
 file delete $dir/oscillator_noise.txt
@@ -1101,6 +1187,7 @@ set log [sim::run oscillator_noise [join [list \
     "vtp tp 0 $vcc ac 1" "vtn tn 0 $vcc" \
     {*}[choke_holds xvco $oscillator_held [lrepeat [llength $oscillator_held] 0.0] hold] \
     "hsense sense 0 poly(2) vtp vtn 0 0.5 -0.5" \
+    {*}$bias_sums \
     ".control" {*}$control ".endc"] \n]]
 
 # the printed points, written to a file of their own since ngspice's notes can split a line of
@@ -1118,6 +1205,20 @@ for {set j 0} {$j < $kicks} {incr j} {
         dict lappend offsets $node [expr {[sim::value $printed node_${j}_$k] - [dict get [lindex $transient $j] $node]}]
         incr k
     }
+}
+
+# bias lines' frequency noise, its power averaged over the points
+set bias_spectra {}
+foreach output [concat bias [lsort -unique [dict values $bias_lines]]] {
+    set sum {}
+    for {set j 0} {$j < $kicks} {incr j} {
+        lassign [sim::wrdata $dir/fm_${output}_$j.txt 1] bias_frequencies density
+        if {![llength $sum]} {
+            set sum [lrepeat [llength $density] 0.0]
+        }
+        set sum [lmap total $sum value $density {expr {$total + $value * $value / $kicks}}]
+    }
+    dict set bias_spectra $output $sum
 }
 
 # block figures for the model
@@ -1153,6 +1254,7 @@ puts $handle "  \"delay_s\": \{\"chain\": [number $delay_chain], \"pump\": [numb
 puts $handle "  \"oscillator\": \{\"band\": $band_nominal, \"vtune_v\": [number $vlock],\
     \"kick_charge_c\": [number $kick_charge], \"kick_times_s\": [json_list $kick_times],\
     \"kick_width_s\": 1.5e-12, \"tank_noise_a2_hz\": [json_list $tank_noise],\
+    \"bias_noise_hz\": [json_list $bias_frequencies], \"bias_fm_hz2_hz\": [json_list [dict get $bias_spectra bias]],\
     \"unkicked\": \"[file normalize $dir/unkicked.txt]\", \"kicked\": \"[file normalize $dir/kicked.txt]\"\},"
 puts $handle "  \"edges\": \[[join $edge_records {, }]\]"
 puts $handle "\}"
@@ -1180,6 +1282,18 @@ dict for {node errors} $offsets {
     }
     puts [format "# %s at the noise points less the transient, worst of %d: %.2f mV%s" $node $kicks [expr {$worst * 1e3}] \
         [expr {$node in {outp outn vbn} ? " (free)" : " (held)"}]]
+}
+dict for {line group} $bias_lines {
+    puts [format "# bias line %s (%s): %.1f MHz/V, moved %.1f mV by its push" $line $group \
+        [expr {[dict get $line_gain $line] / 1e6}] [expr {[dict get $pushed_by $line] * 1e3}]]
+}
+set index 0
+foreach frequency $bias_frequencies {
+    if {$index % $bias_decade == 0} {
+        puts [format "# bias lines' frequency noise at %.3g Hz, Hz/rtHz: %s" $frequency \
+            [join [lmap {output spectrum} $bias_spectra {format "%s %.3g" $output [expr {sqrt([lindex $spectrum $index])}]}] {, }]]
+    }
+    incr index
 }
 dict for {reference points} $held {
     puts [format "# reference %.1f MHz band %d held at %s, ramp lock point %.3f V" \

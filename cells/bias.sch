@@ -296,3 +296,7 @@ C {lab_pin.sym} 2580 1040 0 0 {name=l182 lab=pg}
 C {lab_pin.sym} 2620 1070 0 0 {name=l183 lab=g4}
 C {lab_pin.sym} 2620 1040 0 0 {name=l184 lab=vcc}
 T {cascode gate feed: equal to MP1, off with the core} 2630 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1560 0 0 {name=C3 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1530 0 0 {name=l185 lab=vref}
+C {lab_pin.sym} 2000 1590 0 0 {name=l186 lab=gnd}
+T {vmid filter 9.6 pF: 0.8 MHz corner with the divider's 20 kohm} 2030 1490 0 0 0.2 0.2 {}

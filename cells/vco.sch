@@ -65,16 +65,16 @@ C {lab_pin.sym} -20 300 0 0 {name=l24 lab=vbt}
 C {lab_pin.sym} 20 330 0 0 {name=l25 lab=et}
 C {lab_pin.sym} 20 300 0 0 {name=l26 lab=gnd}
 T {12 unit tails: 3.00 mA core} 40 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R5 w=12e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R5 w=12.5e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 400 270 0 0 {name=l27 lab=et}
 C {lab_pin.sym} 400 330 0 0 {name=l28 lab=gnd}
-T {12 unit emitter resistors in parallel} 440 230 0 0 0.2 0.2 {}
+T {12 unit emitter resistors in parallel, 4 % wider to make up R70's 11 mV drop at tt} 440 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l29 lab=vbn}
-C {lab_pin.sym} 820 330 0 0 {name=l30 lab=vbt}
+C {lab_pin.sym} 820 330 0 0 {name=l30 lab=vbs}
 C {lab_pin.sym} 780 300 0 0 {name=l31 lab=muteb}
 C {lab_pin.sym} 820 300 0 0 {name=l32 lab=gnd}
-T {tail bias pass: base current only} 840 230 0 0 0.2 0.2 {}
+T {tail bias pass: base current only, about 0.8 kohm} 840 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=vbt}
 C {lab_pin.sym} 1220 330 0 0 {name=l34 lab=gnd}
@@ -93,10 +93,10 @@ C {lab_pin.sym} 2020 330 0 0 {name=l42 lab=gnd}
 C {lab_pin.sym} 1980 300 0 0 {name=l43 lab=mute}
 C {lab_pin.sym} 2020 300 0 0 {name=l44 lab=gnd}
 T {mute inverter: static, min length} 2040 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C4 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 300 0 0 {name=C4 model=cap_cmim w=70e-6 l=70e-6 m=7 spiceprefix=X}
 C {lab_pin.sym} 2400 270 0 0 {name=l45 lab=vbt}
 C {lab_pin.sym} 2400 330 0 0 {name=l46 lab=gnd}
-T {tail base bypass 216 fF: filters pass-switch noise} 2440 230 0 0 0.2 0.2 {}
+T {tail base filter 51 pF: 0.8 MHz corner with R70 and the pass switch, under the loop bandwidth} 2440 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q4A model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 570 0 0 {name=l319 lab=vcc}
 C {lab_pin.sym} -20 600 0 0 {name=l320 lab=tp}
@@ -471,22 +471,22 @@ C {sg13g2_pr/rppd.sym} 2400 1500 0 0 {name=R24 w=0.5e-6 l=481e-6 b=0 m=1 model=r
 C {lab_pin.sym} 2400 1470 0 0 {name=l301 lab=tap4}
 C {lab_pin.sym} 2400 1530 0 0 {name=l302 lab=gnd}
 T {well tap bottom: 6.6 uA ladder} 2440 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 1500 0 0 {name=C5 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 1500 0 0 {name=C5 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 1470 0 0 {name=l303 lab=tap1}
 C {lab_pin.sym} 2800 1530 0 0 {name=l304 lab=gnd}
-T {well bias bypass 216 fF} 2840 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3200 1500 0 0 {name=C6 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+T {well tap bypass 9.6 pF: 0.15 to 0.75 MHz corner with the ladder's 22 to 114 kohm} 2840 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 1500 0 0 {name=C6 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 1470 0 0 {name=l305 lab=tap2}
 C {lab_pin.sym} 3200 1530 0 0 {name=l306 lab=gnd}
-T {well bias bypass 216 fF} 3240 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 1500 0 0 {name=C7 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+T {matches C5} 3240 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 1500 0 0 {name=C7 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 1470 0 0 {name=l307 lab=tap3}
 C {lab_pin.sym} 3600 1530 0 0 {name=l308 lab=gnd}
-T {well bias bypass 216 fF} 3640 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 1500 0 0 {name=C8 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+T {matches C5} 3640 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 1500 0 0 {name=C8 model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 1470 0 0 {name=l309 lab=tap4}
 C {lab_pin.sym} 4000 1530 0 0 {name=l310 lab=gnd}
-T {well bias bypass 216 fF} 4040 1430 0 0 0.2 0.2 {}
+T {matches C5} 4040 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l115 lab=vcc}
 C {lab_pin.sym} 20 1830 0 0 {name=l116 lab=b0n}
@@ -699,3 +699,7 @@ C {sg13g2_pr/cap_cpara.sym} 7200 3300 0 0 {name=C46 model=cparasitic C=3f spicep
 C {lab_pin.sym} 7200 3270 0 0 {name=l463 lab=vref}
 C {lab_pin.sym} 7200 3330 0 0 {name=l464 lab=gnd}
 T {reference line} 7240 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 300 0 0 {name=R70 w=1e-6 l=11.4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {lab_pin.sym} 2800 270 0 0 {name=l470 lab=vbs}
+C {lab_pin.sym} 2800 330 0 0 {name=l471 lab=vbt}
+T {tail base filter 3.0 kohm: 11 mV drop at the tail's 3.7 uA base current} 2840 230 0 0 0.2 0.2 {}

@@ -32,7 +32,7 @@ SYNCHRONISER_CYCLES = 2
 # acquisition ends inside 100 ps, tighter than the lock window detector's threshold
 LOCK_WINDOW_S = 100e-12
 
-SOURCES = ("oscillator", "pump", "resistor", "reference", "pfd", "shifters", "chain", "output")
+SOURCES = ("oscillator", "bias", "pump", "resistor", "reference", "pfd", "shifters", "chain", "output")
 
 
 class ModelError(ValueError):
@@ -450,6 +450,13 @@ def load_figures(figures):
     model["isf_positions"] = positions
     model["isf"] = sensitivity
     model["oscillator_coefficient"] = oscillator_density(sensitivity, tank)
+    model["bias_noise_f"] = series(field(osc, "bias_noise_hz", "oscillator"), "oscillator bias_noise_hz")
+    model["bias_noise"] = series(field(osc, "bias_fm_hz2_hz", "oscillator"), "oscillator bias_fm_hz2_hz",
+                                 len(model["bias_noise_f"]))
+    if np.any(np.diff(model["bias_noise_f"]) <= 0) or np.any(model["bias_noise_f"] <= 0):
+        raise ModelError("the bias lines' noise frequencies must be positive and rising")
+    if np.any(model["bias_noise"] <= 0):
+        raise ModelError("a bias line noise figure is not positive")
 
     edges = field(figures, "edges", "the block figures")
     if not isinstance(edges, list) or not edges:
@@ -470,6 +477,11 @@ def load_figures(figures):
     return model
 
 
+def log_interpolate(f, known_f, known):
+    # straight lines in log-log between the figures, held flat beyond the ends
+    return np.exp(np.interp(np.log(f), np.log(known_f), np.log(known)))
+
+
 def loop_at(model, point):
     return {"icp": model["icp"], "kvco": point["kvco"], "r": model["r"], "c1": model["c1"],
             "c2": model["c2"], "n": model["n"], "delay": model["delay"]}
@@ -487,7 +499,11 @@ def noise_by_source(model, point, f):
     densities = {}
     densities["oscillator"] = model["oscillator_coefficient"] / w ** 2 / (2 * np.pi * fvco) ** 2 * error
 
-    pump_current = np.exp(np.interp(np.log(f), np.log(model["pump_noise_f"]), np.log(model["pump_noise"])))
+    # frequency noise of the bias lines in Hz^2/Hz, to phase as S_f / f^2
+    bias_fm = log_interpolate(f, model["bias_noise_f"], model["bias_noise"])
+    densities["bias"] = bias_fm / f ** 2 / (2 * np.pi * fvco) ** 2 * error
+
+    pump_current = log_interpolate(f, model["pump_noise_f"], model["pump_noise"])
     duty = model["on_time"] / period
     densities["pump"] = pump_current * duty * (period / model["icp"]) ** 2 * tracking
 
@@ -580,6 +596,8 @@ def report(model, outcome, power_w=None):
     lines.append(f"filter_fit_error_pct = {model['tune_fit'][3] * 100:.3f}")
     lines.append(f"loop_delay_ps = {model['delay'] * 1e12:.2f}")
     lines.append(f"oscillator_free_dbc_1mhz = {10 * math.log10(model['oscillator_coefficient'] / (2 * math.pi * 1e6) ** 2 / 2):.2f}")
+    bias_1mhz = log_interpolate(np.array([1e6]), model["bias_noise_f"], model["bias_noise"])[0]
+    lines.append(f"bias_free_dbc_1mhz = {10 * math.log10(bias_1mhz / 1e6 ** 2 / 2):.2f}")
     lines.append(f"acquisition_us = {outcome['acquisition'] * 1e6:.4f}")
 
     lines.append("# estimate: random jitter from the model's noise sources, 10 kHz to 100 MHz at the I/Q output")

@@ -8,6 +8,7 @@ import matplotlib.pyplot as plt
 
 LABELS = {
     "oscillator": "oscillator",
+    "bias": "oscillator bias lines",
     "pump": "pump",
     "resistor": "filter resistor",
     "reference": "reference buffer",

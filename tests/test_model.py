@@ -253,6 +253,7 @@ def figures(directory):
         "delay_s": {"chain": 3e-10, "pump": 2e-10},
         "oscillator": {"band": 8, "vtune_v": 1.65, "kick_charge_c": 1e-15, "kick_times_s": kicks,
                        "kick_width_s": 1.5e-12, "tank_noise_a2_hz": [1e-22] * 24,
+                       "bias_noise_hz": [1e4, 1e8], "bias_fm_hz2_hz": [9.0, 4.0],
                        "unkicked": free, "kicked": kicked},
         "edges": [dict(edge, name=group, group=group, rate_hz=8e9 if group == "output" else 500e6)
                   for group in ("reference", "pfd", "shifters", "chain", "output")],
@@ -328,7 +329,7 @@ class BlockFigures(unittest.TestCase):
         self.assertAlmostEqual(found[1] / found[0], math.sqrt(378.15 / 300.15), delta=2e-3)
 
     def test_missing_figure_fails(self):
-        for path in (("pump",), ("pump", "icp_a"), ("pump", "charge_gain_a"), ("oscillator", "tank_noise_a2_hz"), ("delay_s", "chain"), ("curves", "8")):
+        for path in (("pump",), ("pump", "icp_a"), ("pump", "charge_gain_a"), ("oscillator", "tank_noise_a2_hz"), ("oscillator", "bias_fm_hz2_hz"), ("delay_s", "chain"), ("curves", "8")):
             broken = copy.deepcopy(self.figures)
             holder = broken
             for key in path[:-1]:
@@ -348,6 +349,11 @@ class BlockFigures(unittest.TestCase):
         broken["oscillator"]["tank_noise_a2_hz"] = [1e-22] * 23
         with self.assertRaises(pll_model.ModelError):
             pll_model.load_figures(broken)
+        for values in ([9.0], [9.0, 0.0], [9.0, -4.0]):
+            broken = copy.deepcopy(self.figures)
+            broken["oscillator"]["bias_fm_hz2_hz"] = values
+            with self.assertRaises(pll_model.ModelError, msg=str(values)):
+                pll_model.load_figures(broken)
         broken = copy.deepcopy(self.figures)
         broken["edges"] = [e for e in broken["edges"] if e["group"] != "chain"]
         with self.assertRaises(pll_model.ModelError):
@@ -381,6 +387,7 @@ def hand_model():
             "temperature_k": 378.15, "oscillator_coefficient": 80.0,
             "tune_fit": (9e3, 17.7e-12, 1.4e-12, 0.0), "cell_fit": (9e3, 17.7e-12, 1.4e-12, 0.0),
             "pump_noise_f": np.array([1e4, 1e8]), "pump_noise": np.array([1e-22, 1e-24]),
+            "bias_noise_f": np.array([1e4, 1e6, 1e8]), "bias_noise": np.array([100.0, 1.0, 0.25]),
             "edges": [{"name": n, "group": g, "sigma": s, "rate": r} for n, g, s, r in edges],
             "points": [dict(HAND_POINT)]}
 
@@ -418,6 +425,27 @@ class NoiseSources(unittest.TestCase):
         expected = 80.0 / (2 * np.pi * HAND_F) ** 2 / (2 * np.pi * 16e9) ** 2 * HAND_ERROR
         self.assertAlmostEqual(expected[2] / HAND_ERROR[2] / 2.2279e-37, 1.0, places=4)
         self.assertDensity("oscillator", expected)
+
+    def test_oscillator_bias_lines(self):
+        # at a 512.5 MHz reference the oscillator runs at 16.4 GHz. the bias lines' frequency noise
+        # falls from 100 to 1 Hz^2/Hz over 10 kHz to 1 MHz and from 1 to 0.25 over 1 to 100 MHz,
+        # straight in log-log: 10, 2^-0.30103 = 0.81167 and 30^-0.30103 = 0.35920 Hz^2/Hz at the
+        # three points. S_f / f^2 / (2 pi 16.4 GHz)^2 gives 9.4179e-32, 1.9111e-35 and 3.7588e-38
+        # s^2/Hz, shaped by |1 / (1 + G)|^2
+        point = dict(HAND_POINT, reference=512.5e6)
+        densities, _ = pll_model.noise_by_source(hand_model(), point, HAND_F)
+        before = np.array([9.4179e-32, 1.9111e-35, 3.7588e-38])
+        np.testing.assert_allclose(densities["bias"] / HAND_ERROR, before, rtol=2e-4)
+        fm = np.array([10.0, 2 ** -math.log10(2), 30 ** -math.log10(2)])
+        np.testing.assert_allclose(densities["bias"], fm / HAND_F ** 2 / (2 * np.pi * 16.4e9) ** 2 * HAND_ERROR,
+                                   rtol=1e-9)
+
+    def test_bias_lines_free_running_at_1mhz(self):
+        # 1 Hz^2/Hz at 1 MHz: 10 log10(1 / (1 MHz)^2 / 2) = -123.01 dBc/Hz
+        model = hand_model()
+        lines = dict(line.split(" = ") for line in pll_model.report(model, pll_model.evaluate(model, hand_package()))
+                     if " = " in line)
+        self.assertAlmostEqual(float(lines["bias_free_dbc_1mhz"]), -123.01, delta=0.006)
 
     def test_pump(self):
         # i^2 = 1e-22 A^2/Hz * (f / 10 kHz)^-0.5 (the straight line in log-log between the two figures),
