@@ -137,13 +137,13 @@ plots: netlists headers build/spiceinit/.spiceinit
 
 # model/power.json, the power at tt that the figure of merit takes, from a sign-off run's loop bench
 # at tt and its flow bench, each from its own run folder:
-# make power-record LOOP_RUN=build/signoff/pll FLOW_RUN=build/signoff/pll COMMIT=abc1234
+# make power-record LOOP_RUN=build/signoff/pll FLOW_RUN=build/signoff/pll RUNS="sign-off run of abc1234"
 LOOP_RUN ?= build/signoff/pll
 FLOW_RUN ?= $(LOOP_RUN)
-COMMIT ?= $(shell git rev-parse --short HEAD)
+RUNS ?= the runs in $(LOOP_RUN) and $(FLOW_RUN) on commit $(shell git rev-parse --short HEAD)
 power-record:
 	python3 model/record_power.py $(LOOP_RUN)/spec/loop/tt/command.log $(FLOW_RUN)/spec/flow/tt/command.log \
-		--commit $(COMMIT)
+		--runs "$(RUNS)"
 
 # the whole loop on transistors over 0.6 us at one corner, about 2 CPU-hours at tt
 loop-full: netlists headers build/spiceinit/.spiceinit

@@ -1308,8 +1308,7 @@ set handle [open [file join $root model power.json]]
 set power_record [json::json2dict [read $handle]]
 close $handle
 set power_mw [expr {[dict get $power_record analog_mw] + [dict get $power_record logic_mw]}]
-puts [format "# figure of merit at %.3f mW (tt, recorded from the runs of commit %s)" $power_mw \
-    [dict get $power_record commit]]
+puts [format "# figure of merit at %.3f mW at tt, recorded from %s" $power_mw [dict get $power_record runs]]
 
 # the model
 set spectrum [file join $dir phase_noise.csv]

@@ -62,18 +62,18 @@ C {lab_pin.sym} 580 -400 0 0 {name=l34 lab=second}
 C {lab_pin.sym} 620 -370 0 0 {name=l35 lab=gnd}
 C {lab_pin.sym} 620 -400 0 0 {name=l36 lab=gnd}
 T {pull-down, duty near 50 %} 640 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=M10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 880 -400 0 0 {name=l38 lab=q}
 C {lab_pin.sym} 920 -370 0 0 {name=l39 lab=gnd}
 C {lab_pin.sym} 920 -400 0 0 {name=l40 lab=gnd}
-T {output buffer: the feedback edge noise, 399 to 297 fs at slow} 940 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=M11 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output buffer} 940 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -600 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -630 0 0 {name=l41 lab=vddl}
 C {lab_pin.sym} 880 -600 0 0 {name=l42 lab=q}
 C {lab_pin.sym} 920 -570 0 0 {name=l43 lab=out}
 C {lab_pin.sym} 920 -600 0 0 {name=l44 lab=vddl}
-T {output buffer: the feedback edge noise, 399 to 297 fs at slow} 940 -650 0 0 0.2 0.2 {}
+T {output buffer} 940 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -600 -100 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} -600 -130 0 0 {name=l45 lab=clk}
 C {lab_pin.sym} -600 -70 0 0 {name=l46 lab=gnd}

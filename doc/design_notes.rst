@@ -17,6 +17,34 @@ pass gate and an inverter. The outputs now lie within 52 ps of each other at slo
 passes at slow (scratch transient of the cell into 40 fF). The latch still widens pulses by 150 to 300 ps,
 equally on UP and DN.
 
+The pulses at the pump in lock last 706, 964 and 541 ps at tt, slow and fast (pump bench on commit 1d48b83),
+and the shifter is now what sets that. A 440 ps pulse from the PFD never reaches its output at slow, and a
+535 ps one comes out as 519 ps (transients of the PFD and shifter cells), so the PFD's reset delay cannot be cut
+below the shifter's smallest pulse. Four shifters whose both output edges come from pull-downs were tried on
+scratch transients: series PMOS boosts timed from the latch, boosts gated by the outputs, a 3.3 V NAND
+set/reset latch whose pull-downs switch themselves off once it flips, and outputs taken from both latch nodes.
+None holds a 250 ps pulse. A thick-oxide NMOS with its gate at 1.2 V carries 40 to 55 uA/um at tt and 25 uA/um
+at slow, against 188 and 133 uA/um for a thick-oxide PMOS at 3.3 V (DC sweeps, W/L 1/0.45), so each 0.45 um
+stage with its load takes 100 to 170 ps, and a self-timed loop of three or four such stages ends the pulse
+before the latch commits. Fewer stages, a cascode gate above vddl, or a lower swing at the pump's switches are
+what is left to try.
+
+Phase detector
+--------------
+
+The PFD is two kit flip-flops reset through a NAND and two inverters, and the pulses it gives in lock are
+set by the level shifter's smallest pulse ("Level shifter"). A PFD drawn as transistors on vddl was tried in a
+scratch copy: each half has a node precharged while its clock is low and discharged by the reset, UP is pulled
+low by a two-NMOS stack on the clock edge and released through a PMOS on that node, and a 4u/2u inverter drives
+the output. Its edge noise at slow fell from 117 to 44 fs (model bench at slow), and with the present shifters
+the pulses at the pump were 653, 849 and 508 ps at tt, slow and fast. The first version recharged its node
+whenever the clock was low, which ended UP on the reference's falling edge; weak keepers, with only the reset
+pulling the node high, fixed that. The keepers make the detector power up with UP set: the lock window bench
+needs an initial condition on the reset node, and the model bench's pump decks, which have none, stopped at tt
+with no whole pump cycle after the reference edge. A weak pull-up to make the power-up state unique left the
+operating point without convergence. The drawn PFD is not in the product, and the charge gain at slow rose
+with it from 308 to 375 uA (pump bench).
+
 Reference sink of the bias cell
 -------------------------------
 
@@ -63,6 +91,15 @@ Oscillator
 - A core transistor's VCE reached 2.35 V at slow with a 10.5 kOhm base feed, above BVceo, and the transient
   stopped. Twelve unit tails, a 4.3 kOhm feed and 84 fF coupling fixed it.
 - The first cut ran at 23 GHz, and wider bank switches were needed to keep the swing at code 0.
+- The tail base and the varactor's well taps were open to the bias cell's noise in the jitter band. The
+  tail base now has 3 kohm and 51 pF behind the mute switch (a 0.8 MHz corner), the well taps 9.6 pF each
+  (0.15 to 0.75 MHz with the ladder), and the bias cell 9.6 pF on the divider that sets vmid, since vmid itself
+  is a follower output of about 500 ohm. A 200 fF capacitor at the core's emitter node raised the frequency
+  by 63 MHz at band 9 and 1.46 V, moved the lock points so that at tt the smallest gain at a lock point fell
+  to 236.2 MHz/V and the smallest bandwidth to 2.68 MHz, and left the oscillator's noise no lower (51.7 against
+  47.6 fs at the same lock vtune, model bench at tt). It was removed. At tt the tail line still carries
+  6.7 Hz/rtHz of frequency noise at 1 MHz, most of the bias lines' 21.6 fs; a corner near 0.2 MHz needs
+  about 14 kohm and a 53 mV drop, with start-up runs at every corner.
 
 Varactor
 --------
@@ -137,6 +174,18 @@ Feedback chain
 - The chain bench's bisection took four halvings between 11 and 35 GHz, 1.5 GHz steps, so at slow_cold it
   reported the nominal 11.0 GHz (1.071) for a chain that divided 11.25 GHz. It now takes six, 0.375 GHz
   steps, under the 10 % the margin row holds.
+- DIV3 and DIV4 are cmldiv2_low, two latch units instead of three with the loads at 610 ohm. With one
+  unit, DIV4's edge jitter went from 52 to 156 fs at tt and the chain's share of the jitter to about 61 fs,
+  more than the 3.3 mW saved was worth. Larger converter inverters (2u/4u, then 4u/8u) raised its edge jitter
+  at slow from 179 to 195 and then 535 fs, since the nodes still in transition at its crossing add their
+  noise. Its second followers at half current took the slow_cold margin to 1.067, and its first followers at
+  half current left the chain deck without an operating point at slow_cold.
+- The TSPC stage's 0.5u/1u output inverter gives the chain's largest edge noise at slow, 399 fs a sample
+  against 180 fs for the converter, and at 1.5u/3u it gave 297 fs (commit 1d48b83). It is back at 0.5u/1u.
+  The sharper feedback edge moved the loop's static phase offset from 23 to 41 ps at tt and from 1 to 27 ps
+  at slow (pump bench), and the largest phase error over the last 20 cycles of the loop bench at tt rose to
+  43.3 ps against the lock row's 50 ps. The heavier load on its storage node also lowered the highest input
+  the chain divides at slow_cold from 12.12 to 11.75 GHz, a margin of 1.102.
 
 I/Q buffers and phase error
 ---------------------------
@@ -165,6 +214,18 @@ Charge pump
 - UP and DN differed by 4 % from the drain voltages of the reference mirror. MP2 and MP5 were resized.
 - Switch kickback on the cascode gates cut the charge gain to 73 %. The cascode gates carry 0.5 pF each.
 - The hold switch let vtune move 106 mV with the pump fully on. It is 40 um wide.
+- The DN source was mirrored 4.27 times from a 50 uA reference branch, so the branch's own devices reached
+  the output with 4.3 times their noise power, twice the share of both output sources. The branch now copies
+  the UP path at the full pump current (MP2 as MP5, MP12 as the UP cascode MP6, MN2 and MN1 as MN6 and MN5), and
+  noise from MP1 and the bias cell's iref goes into UP and DN alike. The pump's output noise fell to 0.39 to
+  0.42 of its power over 10 kHz to 100 MHz at tt, for 168 uA more from vcc.
+- Widening the DN switches from 6 to 16 um, to give them the PMOS switches' gate charge, took the spur at tt
+  from -65.7 to -59.3 dBc. The gates of each steering pair cross at mid-supply, so both switches of a pair are
+  off for a moment, the UP steering node xu rises towards 2.2 V, and it returns that charge into vtune over
+  about 400 ps. The PMOS switches' turn-on dip had partly cancelled that tail. A 50 fF capacitor on xd gave
+  -60.3 dBc and 4 um DN switches -61.5 dBc. The DN switches stay at 6 um and the UP switches are 10 um instead
+  of 16, which lowers their charge and shortens the time both are off: -65.7, -69.3, -75.0 and -79.2 dBc at
+  16, 14, 12 and 10 um (pump bench at tt on edited netlists).
 
 Bench windows
 -------------
@@ -253,6 +314,16 @@ Model bench
   the slope.
 - One deck holding all thirteen stages had not finished after two CPU-minutes, while each stage
   alone takes 0.2 s, so the stages now run one deck each.
+- The bias lines' noise is taken from the oscillator deck itself. Seven 2 ns runs push a DC current into
+  each line in turn (the tail base, the four well taps, the core's base feed) and read its frequency
+  sensitivity from 1 ns on; a line that moves by less than 2 mV is an error. At each of the 16 held points of
+  the cycle, .noise of a controlled source that sums each line's voltage times its sensitivity gives the
+  frequency noise of the lines together, so lines fed from one source add with their correlation. The core
+  pair's own low-frequency noise reaches the frequency through no bias line and is not in this source.
+- A check that each CML stage's master latch is held at least 100 mV from balance at its noise point first
+  overwrote two of the bench's globals and stopped it ("'shiftp' is not a finite number"). It is now a
+  procedure. The latches are held 272 to 347 mV apart at every corner, and DIV2 reads 11.9 pA/rtHz, the latched
+  value.
 - Tuning curves taken from a ramp of vtune at 0.13 V/ns read 9 to 25 MHz below held runs at the same vtune,
   while a held run of 10 ns at fast showed no drift of its own (15.7343 to 15.7349 GHz from 1 ns to 9 ns). The
   varactor lags the ramp, so each ramp now ends with vtune held, and its points are moved back by the shift

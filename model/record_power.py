@@ -1,6 +1,6 @@
 """Writes model/power.json, the power at tt that the figure of merit takes, from a sign-off run's logs.
 
-usage: python3 model/record_power.py LOOP_TT_LOG FLOW_LOG --commit HASH [--out model/power.json]
+usage: python3 model/record_power.py LOOP_TT_LOG FLOW_LOG --runs TEXT [--out model/power.json]
 """
 
 import argparse
@@ -22,13 +22,13 @@ def main(argv):
     parser = argparse.ArgumentParser(description="record the power at tt for the figure of merit")
     parser.add_argument("loop_log")
     parser.add_argument("flow_log")
-    parser.add_argument("--commit", required=True)
+    parser.add_argument("--runs", required=True, help="which runs and commits the logs come from")
     parser.add_argument("--out", default="model/power.json")
     args = parser.parse_args(argv[1:])
     try:
         record = {
             "generated_by": "model/record_power.py from the loop bench at tt and the flow bench",
-            "commit": args.commit,
+            "runs": args.runs,
             "analog_mw": figure(args.loop_log, "power_mw"),
             "logic_mw": figure(args.flow_log, "logic_power_mw"),
         }
