@@ -14,23 +14,22 @@ a net. The loop's bandwidth, phase margin, jitter and lock time come from the ph
 "model". Corners are those of the sign-off configuration: tt (27 C, 3.3 V and 1.2 V), slow (ss with wcs
 passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives, -40 C, 3.465 V and 1.26 V).
 
-"The sign-off run" below is ``.ci/run`` on a clean clone of commit 5a31fa7 (``signoff run
+"The sign-off run" below is ``.ci/run`` on a clean clone of commit 0e64eae (``signoff run
 signoff/pll.toml`` and ``signoff run signoff/div2iq.toml``, whole), the last commit that changed a circuit,
-bench, model, the logic or its flow, or the sign-off configuration; commit 0e4ec51, after it, changes only the
-divider bench's bookkeeping, and that bench printed the same figures on it at tt, slow and fast (``signoff
-sim``). It meets every row of the specification.
-Against the run of ce7173e, the release candidate, it carries these changes: the oscillator's output followers
-are AC-coupled into DIV1's clock pairs from a replica follower's reference and run at 2.0 mA each; the
-followers, their pull-downs and the I/Q buffers' tails are unit instances with their own resistors, and the
-buffers have six input units a side and larger loads; DIV1's tails are drawn in the schematic as the twelve
-units a side that the layout draws, and two of its output tracks were swapped for equal wiring; the pump's
-sources were cut by a fifth; the bias cell's XQ4 has an NMOS cascode; the logic reads a count window with no
-cnt_clk edge as a count of 0; the loop bench counts its leads from the settled static offset; the model bench
-holds every inner node at its transient value in its noise points and takes each lock point's gain from runs
-with vtune held either side of it; the divider bench runs its band-edge searches side by side; and the whole
-run doubles every bench's time-out (``doc/design_notes.rst`` gives each change and its runs). Figures from
-other runs name them where they stand: the whole transistor loop run, the crossings and the logic's
-per-cycle lock times come from earlier states.
+bench, model, the logic or its flow, or the sign-off configuration. It meets every row of the specification.
+Three project rows are not met and stand in ``signoff/pending``: the figure of merit (``model.fom_db``,
+-235 dB at every corner, met at fast), the pump's on-time in lock (``pump.on_time_ps``, 250 ps), both added with
+this commit, and the sigma of the I/Q skew under mismatch (0.5 deg), whose draw changed with the oscillator's
+new devices.
+Against the run of 5a31fa7 it carries these changes: the pump's DN reference branch runs at the full pump
+current and its UP switches are 10 um instead of 16; DIV3 and DIV4 are a smaller cell (cmldiv2_low, two
+latch units); the oscillator's tail base has 3 kohm and 51 pF behind its mute switch and its well taps and
+vmid's divider 9.6 pF each; the model counts the oscillator's bias lines as a source of their own and prints
+the figure of merit from the power at tt in ``model/power.json`` (``make power-record``), which the loop and
+flow benches check; and the vco bench runs 1.4 ns from a larger start-up kick instead of 2 ns
+(``doc/design_notes.rst`` gives each change and its runs). Figures from other runs name them where they
+stand: the whole transistor loop run, the crossings, the safe operating area and the logic's per-cycle lock
+times come from earlier states.
 
 Loop
 ----
@@ -72,19 +71,19 @@ settling run over the whole run (model_error_pct).
      - 5
      - calibration, oscillator deck
    * - lock point (V)
-     - 1.756
-     - 1.366
-     - 1.729
+     - 1.716
+     - 1.315
+     - 1.694
      - tuning curve of the chosen band
    * - oscillator gain at the lock point (MHz/V)
-     - 320
-     - 336
-     - 350
+     - 333
+     - 337
+     - 353
      - tuning curve of the chosen band
    * - pump current at the lock point (uA)
-     - 215.5
-     - 191.2
-     - 243.5
+     - 217.1
+     - 192.8
+     - 244.5
      - pump operating point
    * - initial phase error (ps)
      - 99.8
@@ -92,14 +91,14 @@ settling run over the whole run (model_error_pct).
      - 99.8
      - settling run
    * - lock_ps, largest error over the last 20 cycles
-     - 12.96
-     - 19.42
-     - 19.65
+     - 26.02
+     - 10.78
+     - 27.22
      - settling run
    * - settle_ps, peak-to-peak over the last 20 cycles
-     - 2.38
-     - 3.00
-     - 1.70
+     - 2.36
+     - 2.98
+     - 1.77
      - settling run
    * - oscillator cycles in a feedback cycle
      - 32 to 32
@@ -107,39 +106,39 @@ settling run over the whole run (model_error_pct).
      - 32 to 32
      - transistor run
    * - vtune at the first measured reference edge (V)
-     - 1.754
-     - 1.356
-     - 1.725
+     - 1.713
+     - 1.316
+     - 1.688
      - transistor run
    * - vtune rise over the first three cycles (mV)
-     - 37.6
-     - 72.0
-     - 40.2
+     - 31.2
+     - 54.3
+     - 36.6
      - transistor run
    * - the same, predicted from Icp and the measured lead less the static offset (mV)
-     - 34.3
-     - 39.3
-     - 36.8
+     - 29.3
+     - 36.6
+     - 33.4
      - transistor run and filter values
    * - ratio of the two
+     - 1.07
+     - 1.48
      - 1.10
-     - 1.83
-     - 1.09
      - transistor run
    * - detector gain, charge per lead (uA)
-     - 236
-     - 350
-     - 266
+     - 232
+     - 286
+     - 268
      - transistor run
    * - model error on the phase step, share of the step (%)
-     - 8.00
-     - 16.67
-     - 6.37
+     - 6.08
+     - 5.93
+     - 5.28
      - model against settling run
    * - power from both supplies (mW)
-     - 112.11
-     - 117.41
-     - 105.49
+     - 107.79
+     - 112.04
+     - 101.99
      - transistor run
 
 The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of the sign-off run,
@@ -156,8 +155,9 @@ the shifters' stretch of the UP/DN width difference, which sets most of the char
 The whole core on transistors over 0.6 us (``make loop-full``, started from the same vtune and 100 ps lead
 as the settling run) was run once at each corner, the three in parallel outside CI, on a copy of commit
 eb5d03e (DIV1 extracted, the followers DC-coupled into DIV1 and the pump at 262 uA at tt), beside a sign-off
-run at nice 19. It was not rerun on the circuits of the sign-off run, so the settling run's figures in the
-table below are those of eb5d03e's run too.
+run at nice 19. It was not rerun on the circuits of the sign-off run (the pump's reference branch and
+switches, the smaller DIV3 and DIV4 and the oscillator's bias filters are not in it), so the settling run's
+figures in the table below are those of eb5d03e's run too.
 
 .. list-table:: Whole transistor loop (make loop-full) beside the settling run of the two-run method
    :header-rows: 1
@@ -251,74 +251,86 @@ gives the model's equations.
      - slow
      - fast
    * - loop bandwidth over the bands in use (MHz)
-     - 3.29 to 3.97
-     - 4.25 to 4.96
-     - 3.21 to 4.18
+     - 3.17 to 4.06
+     - 4.16 to 5.09
+     - 3.52 to 4.09
    * - closed-loop 3 dB bandwidth (MHz)
-     - 5.18 to 6.40
-     - 7.15 to 8.50
-     - 4.95 to 6.59
+     - 4.98 to 6.57
+     - 6.98 to 8.74
+     - 5.47 to 6.44
    * - smallest phase margin (deg)
      - 59.1
-     - 55.2
-     - 57.8
+     - 54.8
+     - 58.5
    * - random jitter at the I/Q output, 10 kHz to 100 MHz (ps)
-     - 0.283
-     - 0.325
-     - 0.224
+     - 0.201
+     - 0.244
+     - 0.160
+   * - figure of merit, 10 log10(sigma^2 P / 1 mW) with P at tt (dB)
+     - -233.49
+     - -231.80
+     - -235.50
    * - of which the pump (fs)
-     - 261
-     - 281
-     - 206
+     - 166
+     - 177
+     - 130
    * - of which the PFD (fs)
      - 68
-     - 117
-     - 45
+     - 118
+     - 44
    * - of which the oscillator (fs)
      - 58
-     - 46
+     - 48
      - 55
+   * - of which the oscillator's bias lines (fs)
+     - 21
+     - 18
+     - 21
    * - of which the feedback chain (fs)
-     - 54
-     - 94
-     - 46
+     - 56
+     - 98
+     - 48
    * - of which the filter resistor, reference, shifters and output buffers (fs)
-     - 27, 13, 15, 5
-     - 28, 25, 25, 6
-     - 23, 9, 12, 5
+     - 27, 14, 16, 5
+     - 28, 25, 26, 6
+     - 22, 9, 13, 5
    * - pump DC current and charge per lead (uA)
-     - 215, 258
-     - 191, 308
-     - 244, 292
+     - 217, 266
+     - 193, 317
+     - 245, 299
    * - pump on-time in lock, the longer of UP and DN (ps)
-     - 668
-     - 920
-     - 508
+     - 672
+     - 926
+     - 510
    * - filter R (kohm), C1 and C2 (pF), fitted
-     - 9.03, 17.7, 1.27
-     - 10.07, 19.5, 1.39
-     - 8.05, 15.95, 1.16
+     - 9.02, 17.7, 1.27
+     - 10.07, 19.5, 1.40
+     - 8.05, 15.9, 1.17
    * - oscillator gain at the lock points in use, held-vtune runs (MHz/V)
-     - 298 to 368
-     - 306 to 367
-     - 278 to 377
+     - 278 to 367
+     - 291 to 368
+     - 303 to 359
    * - distance of every lock point from the window ends (V)
-     - 0.69
-     - 0.63
-     - 0.83
+     - 0.73
+     - 0.66
+     - 0.78
    * - enable to lock flag, both calibrations included (us)
-     - 15.29
-     - 15.25
+     - 15.27
+     - 15.22
      - 15.25
    * - CPU seconds (in the loaded whole run)
-     - 1595
-     - 2016
-     - 2472
+     - 1847
+     - 2268
+     - 2619
 
-The oscillator's share fell from 103 to 58 fs at tt against the run of ce7173e, and the chain's from 82 to
-54 fs, once the noise points held the pair's bases and the chain's master latches at their transient values
-instead of at their DC bias. The pump, cut by a fifth so that the largest bandwidth at slow keeps more than
-10 % of margin to 6 MHz (4.96 MHz), is still the largest share.
+The figure of merit takes the jitter at each corner and the power at tt from both supplies and the logic,
+110.88 mW in ``model/power.json`` (the transistor loop run at tt, 107.79 mW, and the logic's 3.089 mW from its
+flow). It was -230.3 dB at tt in the run of 5a31fa7. It is -233.49, -231.80 and -235.50 dB at tt, slow and
+fast, so its row of -235 dB is met at fast only (``signoff/pending``). The pump's share fell from 261 to 166 fs at tt and from 281 to 177 fs at slow once its
+DN source came from a reference branch at the full pump current rather than a 50 uA branch mirrored 4.27
+times, and it is still the largest share, because UP and DN stay on for 672 to 926 ps in lock. At slow the
+PFD's edges (118 fs) and the TSPC stage's edge in the chain (98 fs) come next. The oscillator's bias lines,
+now counted from .noise of the oscillator deck at its held points, add 21 fs at tt after their filters.
 
 The phase noise by source at tt is ``doc/plots/phase_noise.png`` (the model bench at tt of the sign-off run,
 model, DIV1 extracted, plotted from its phase_noise.csv).
@@ -356,31 +368,31 @@ Divider and I/Q
    * - DIV1 current and load DAC current (mA)
      - 8.80, 0.27
      - 9.94, 0.24
-     - 7.64, 0.31
+     - 7.64, 0.30
    * - DIV1 trimmed code with the oscillator driving it, iq bench
      - 33
      - 47
      - 15
    * - I/Q phase error at 8 GHz into 150 fF, rising edges, no mismatch (deg)
-     - 0.057
-     - 0.046
+     - 0.056
+     - 0.043
      - 0.067
    * - the same on the falling edges (deg)
-     - 0.066
-     - 0.035
+     - 0.058
+     - 0.036
      - 0.076
    * - the same at DIV1's outputs, rising edges (deg)
-     - 0.050
-     - 0.038
-     - 0.065
+     - 0.045
+     - 0.036
+     - 0.064
    * - DC offset of the clock at DIV1's clock pairs (mV)
-     - -1.17
-     - 1.55
-     - -0.32
+     - -1.00
+     - 1.53
+     - 0.18
    * - I/Q buffer output swing (mV) and edge (mV/ps)
-     - 528, 18.7
-     - 627, 19.8
-     - 427, 16.9
+     - 528, 18.5
+     - 626, 19.5
+     - 427, 16.8
    * - I/Q buffers' current, both (mA)
      - 6.16
      - 6.92
@@ -390,9 +402,9 @@ Divider and I/Q
      - 1.00001
      - 1.00000
    * - highest input the chain divides (GHz), and its margin over half of fso at code 63
-     - 26.38, 2.26
-     - 20.38, 2.14
-     - 33.50, 2.31
+     - 26.00, 2.23
+     - 20.00, 2.10
+     - 32.38, 2.23
 
 The ADC's two channels sample on the rising edge of their differential clocks, I and Q, so the rows of the
 specification judge the rising edges; the iq bench prints the falling edges beside them.
@@ -406,20 +418,21 @@ input from 4 GHz, the curve's lowest point, to between 24 and 28 GHz, and needs 
 order at DIV1's outputs (see "Layout").
 
 Under mismatch (the iq bench, 20 fixed-seed samples at tt, with the oscillator driving the drawn DIV1, trimmed
-and then running near 16 GHz) the trim reaches its tolerance in every sample, at codes 23 to 39. The I/Q phase
-error on the rising edges is 0.01 to 0.96 deg (sample 4), against the row's 2 deg, and on the falling edges at
-most 0.99 deg (sample 3). The sigma over the 20 samples of the mean I-to-Q skew is 0.43 deg on the rising
-edges and 0.48 deg on the falling edges, against the aim of 0.5 deg (row iq_mismatch_sigma and its stretch
-row for the falling edge). The DC offset of the clock at DIV1's clock pairs stays within 1.4 mV in every
-sample, where it reached 15 mV before the followers were AC-coupled.
+and then running near 16 GHz) the trim reaches its tolerance in every sample, at codes 26 to 41. The I/Q phase
+error on the rising edges is at most 1.22 deg (sample 7), against the row's 2 deg, and on the falling edges at
+most 1.19 deg (sample 14). The sigma over the 20 samples of the mean I-to-Q skew is 0.60 deg on the rising
+edges and 0.59 deg on the falling edges, against the aim of 0.5 deg (row iq_mismatch_sigma, in
+``signoff/pending``, and its stretch row for the falling edge). The DC offset of the clock at DIV1's clock pairs
+stays within 2.0 mV in every sample, where it reached 15 mV before the followers were AC-coupled.
 
-A second draw of 20 samples (``signoff sim signoff/pll.toml iq --corner tt --seed 2``, on the circuits of
-commit 761edff, which are those of the sign-off run) gives a worst of 1.78 deg with none over 2 deg, and a
-sigma of 0.75 deg on the rising edges and 0.65 deg on the falling ones, so the sigma aim is missed on that draw
-and stands in ``signoff/pending`` (iq_sigma_draw). Over the 40 samples the sigma on the rising edges is
-0.61 deg, against 1.14 deg before this design. The contribution table of the I/Q skew, made on the extracted
-DIV1, is in ``doc/design_notes.rst`` ("I/Q error under mismatch"): the buffers' input units carry 48 % of the
-variance and DIV1 44 %.
+The sign-off's seeds gave a sigma of 0.43 deg in the run of 5a31fa7. The filter devices added to the
+oscillator and the bias cell since then change every mismatch draw of the same seeds: the skews of the 20
+samples correlate 0.09 with those of that run, so this run is a new draw of the same I/Q path. A second draw on
+the circuits of 5a31fa7 (``signoff sim signoff/pll.toml iq --corner tt --seed 2``) gave a sigma of 0.75 deg,
+and over the 60 samples of the three draws the sigma on the rising edges is about 0.61 deg, against 1.14 deg
+before this design. The contribution table of the I/Q skew, made on the extracted DIV1, is in
+``doc/design_notes.rst`` ("I/Q error under mismatch"): the buffers' input units carry 48 % of the variance and
+DIV1 44 %.
 
 Oscillator and pump
 -------------------
@@ -436,73 +449,73 @@ the converter and TSPC stage from a source at DIV4's output levels, as the chip 
      - slow
      - fast
    * - lowest band frequency over the window (GHz)
-     - 14.31
-     - 13.69
-     - 15.00
+     - 14.32
+     - 13.70
+     - 15.01
    * - highest band frequency over the window (GHz)
-     - 17.53
-     - 16.79
-     - 18.33
+     - 17.55
+     - 16.81
+     - 18.34
    * - smallest adjacent band overlap (%)
-     - 63.0
-     - 54.9
+     - 63.1
+     - 55.1
      - 69.5
    * - slope across vmid +- 0.525 V of the bands the search can select (MHz/V)
-     - 306 to 371
-     - 299 to 367
-     - 300 to 366
+     - 308 to 358
+     - 300 to 370
+     - 304 to 368
    * - the same over all 16 bands (MHz/V)
-     - 246 to 419
-     - 212 to 367
-     - 283 to 478
+     - 248 to 420
+     - 212 to 370
+     - 287 to 479
    * - gain at the lock points in use, held-vtune runs of the model bench (MHz/V)
-     - 298 to 368
-     - 306 to 367
-     - 278 to 377
+     - 278 to 367
+     - 291 to 368
+     - 303 to 359
    * - smallest differential swing (mVpp)
-     - 927
-     - 883
-     - 892
+     - 920
+     - 825
+     - 910
    * - coil Q at 16 GHz
      - 11.05
      - 11.05
      - 11.05
    * - oscillator current with its followers and their replica (mA)
-     - 7.53
-     - 8.36
-     - 6.59
+     - 7.48
+     - 8.09
+     - 6.64
    * - reference spur at the I/Q output (dBc)
-     - -65.2
-     - -63.7
-     - -65.1
+     - -79.3
+     - -72.0
+     - -76.6
    * - dead zone (ps)
      - 0
      - 0
      - 0
    * - pump current at vmid (uA)
-     - 215
-     - 191
-     - 244
+     - 217
+     - 193
+     - 245
    * - UP/DN mismatch at vmid (%)
-     - 0.59
-     - 0.80
-     - -0.03
+     - -0.85
+     - -0.83
+     - -0.85
    * - pump current at the window ends, share of that at vmid
-     - 0.986
-     - 0.984
-     - 0.990
+     - 0.993
+     - 0.992
+     - 0.993
    * - zero-charge offset at the PFD's inputs, vtune at vmid (ps)
-     - 10.7
-     - -11.9
-     - 18.9
+     - 23.0
+     - 1.3
+     - 27.1
    * - pump on-time in lock, the longer of UP and DN (ps)
-     - 692
-     - 946
-     - 532
+     - 706
+     - 964
+     - 541
    * - pump supply current (uA)
-     - 419
-     - 372
-     - 473
+     - 587
+     - 522
+     - 662
 
 The tuning curves are ``doc/plots/vco_tuning.png`` (the vco bench at tt of the sign-off run, DIV1 extracted,
 plotted from its tuning.csv). The vco bench's slopes are taken across a quarter of the window either side of
@@ -556,7 +569,7 @@ the window at the slow supply and as far inside it at the fast one.
 lockwin's ref input is the buffered reference and its up and dn inputs are the PFD's outputs. vtwin's vmid
 port is not connected inside the cell.
 
-.. list-table:: Detector benches (the sign-off run, schematic; the nominal figures equal those of the run of ce7173e, and the mismatch samples differ from it by under 2 mV)
+.. list-table:: Detector benches (the sign-off run, schematic; the nominal figures equal those of the run of ce7173e, and the mismatch samples are a new draw since the bias cell gained a device)
    :header-rows: 1
 
    * - Figure
@@ -596,17 +609,17 @@ port is not connected inside the cell.
      - 0.569
      - 0.629
    * - vtwin low threshold over 5 mismatch samples (V)
-     - 0.590 to 0.602
-     - 0.560 to 0.572
-     - 0.620 to 0.632
+     - 0.592 to 0.603
+     - 0.563 to 0.573
+     - 0.622 to 0.633
    * - vcc less the vtwin high threshold (V)
      - 0.600
      - 0.570
      - 0.631
    * - the same over 5 mismatch samples (V)
-     - 0.592 to 0.608
-     - 0.562 to 0.578
-     - 0.621 to 0.639
+     - 0.592 to 0.607
+     - 0.562 to 0.577
+     - 0.622 to 0.638
    * - vtwin current (uA)
      - 34
      - 31
@@ -888,8 +901,8 @@ Block currents, power and area
      - Budget (mA)
    * - oscillator with its output followers and their replica
      - vcc
-     - 7.53
-     - 24.83
+     - 7.48
+     - 24.68
      - 7
    * - DIV1 (div2iq)
      - vcc
@@ -908,8 +921,8 @@ Block currents, power and area
      - 6
    * - DIV2, DIV3, DIV4, the dummy and the converter's vcc side
      - vcc
-     - 8.67
-     - 28.62
+     - 7.22
+     - 23.82
      - 7.5
    * - converter output and TSPC stages
      - vddl
@@ -918,13 +931,13 @@ Block currents, power and area
      - 1.5
    * - charge pump
      - vcc
-     - 0.42
-     - 1.38
+     - 0.59
+     - 1.94
      - 0.8
    * - whole core in the transistor loop run
      - vcc
-     - 33.78
-     - 111.48
+     - 32.47
+     - 107.16
      - 30
    * - whole core in the transistor loop run
      - vddl
@@ -937,15 +950,19 @@ Block currents, power and area
      - 3.09
      - 
 
-The four cmldiv2 instances are one cell at 2 mA, so DIV3 and DIV4 draw 1 mA more than planned. DIV1 draws
-8.80 mA against its 6 mA budget since it was drawn: the extracted output wiring needed more tail current for
-the top code at slow (``doc/design_notes.rst``, "DIV1's top code on the extracted block"). The oscillator's
-followers carry 2.0 mA each and their replica its own current, for the I/Q error under mismatch, so the
-oscillator cell draws 7.53 mA against its 7 mA budget. With them the whole core draws 33.78 mA from vcc
-against the 30 mA budget. The power row (at most 120 mW at tt) is met at 112.11 mW in the transistor loop's
-run, which measures every block but the logic. The logic's power comes from its flow's report: 3.089 mW in lock
-at tt (2.57 mA from vddl, "Control logic" above), so the IP as a whole draws 115.20 mW at tt, and vddl carries
-3.10 mA against the 5 mA that the plan gives it.
+DIV2 and the dummy divider on DIV1's Q side are cmldiv2 at 2 mA each, equal so that DIV1's I and Q outputs
+see the same load, and DIV3 and DIV4 are cmldiv2_low, two latch units instead of three, which brought the
+chain from 8.67 to 7.22 mA. One latch unit would save another 1 mA, but it tripled DIV4's edge jitter
+("Feedback chain" in the design notes). DIV1 draws 8.80 mA against its 6 mA budget since it was drawn: the
+extracted output wiring needed more tail current for the top code at slow (``doc/design_notes.rst``, "DIV1's
+top code on the extracted block"). The oscillator's followers carry 2.0 mA each and their replica its own
+current, for the I/Q error under mismatch, so the oscillator cell draws more than its 7 mA budget. The pump
+draws 0.59 mA since its DN reference branch carries the full pump current. With them the whole core draws
+32.47 mA from vcc against the 30 mA budget. The power row (at most 120 mW at tt) is met at 107.79 mW in the
+transistor loop's run, which measures every block but the logic. The logic's power comes from its flow's
+report: 3.089 mW in lock at tt (2.57 mA from vddl, "Control logic" above), so the IP as a whole draws 110.88 mW
+at tt, the power that the figure of merit takes (``model/power.json``), and vddl carries 3.09 mA against the
+5 mA that the plan gives it.
 
 Area by block: DIV1 is drawn, 121.1 by 77.3 um (9,369 um², "Layout"), and the logic has 29,315 um² of
 standard cells in a die of 99,951 um² (37 % utilisation) from its flow. The other blocks are schematics and
@@ -1164,54 +1181,54 @@ bench at slow took 1,080 CPU-seconds there against 691 alone.
      - slow
      - fast
    * - vco
-     - 1662
-     - 2199
-     - 2690
+     - 1188
+     - 1740
+     - 2013
    * - divider
-     - 643
-     - 1080
-     - 1152
+     - 652
+     - 1029
+     - 1134
    * - chain
-     - 154
-     - 154
-     - 190
+     - 169
+     - 182
+     - 207
    * - iq, nominal
-     - 188
-     - 568
-     - 283
+     - 217
+     - 617
+     - 360
    * - iq, 20 mismatch samples at tt
-     - 3643
+     - 4022
      -
      -
    * - pump
-     - 154
-     - 207
-     - 203
+     - 176
+     - 189
+     - 235
    * - lockwin
-     - 91
-     - 90
-     - 81
+     - 93
+     - 89
+     - 86
    * - vtwin, nominal and 5 samples
-     - 75 at the three corners together
+     - 86 at the three corners together
      -
      -
    * - model
-     - 1595
-     - 2016
-     - 2472
+     - 1847
+     - 2268
+     - 2619
    * - loop
-     - 1697
-     - 1871
-     - 2078
+     - 1836
+     - 2124
+     - 2168
    * - flow (OpenROAD, its stages' logs), run once
-     - 501
+     - 501 (the run of 5a31fa7; its stages were not summed again)
      -
      -
 
-The ngspice benches of ``signoff/pll.toml`` took 27,235 CPU-seconds and the flow 501. The three faults'
-reruns took 5,579 (lpf_resistor_narrow reruns the model bench at three corners) and the div1 bench of
-``signoff/div2iq.toml`` 730, so the whole run comes to about 560 CPU-minutes, over the 240 that the project
-holds it to. On this machine's 8 cores ``.ci/run`` took 99 minutes of wall time (spec group 64 minutes, fault
-group 30), against the 30-minute aim of the specification; the run of ce7173e took 57 minutes and about 307
-CPU-minutes. ``signoff/pending`` lists both aims (ci_time), and "Sign-off run time" in the design notes gives
+The ngspice benches of ``signoff/pll.toml`` took 27,344 CPU-seconds, against 27,235 in the run of 5a31fa7:
+the vco bench's shorter runs saved 1,609 CPU-seconds over its three corners, and the model bench's new bias-line
+runs and the loaded machine took about as much again. With the faults' reruns (5,579 CPU-seconds in the run of
+5a31fa7), the flow and the div1 bench the whole run comes to about 560 CPU-minutes, over the 240 that the
+project holds it to. On this machine's 8 cores the spec group of ``signoff/pll.toml`` took 65 minutes, against
+the 30-minute aim for the whole of ``.ci/run``; the fault group's time was not recorded here. ``signoff/pending`` lists both aims (ci_time), and "Sign-off run time" in the design notes gives
 the analysis.

@@ -1116,3 +1116,13 @@ The CPU time itself is the ci_time row of the pending list.
 With it, ``.ci/run`` on a clean clone of 5a31fa7, alone on the machine, ended SIGNOFF PASS on both
 configurations in 99 minutes: the vco bench at fast took 25 minutes and the divider bench at slow and fast 20
 and 22 minutes, over their own 20 minutes and within the doubled time-out.
+
+Attempt 2 shortens the vco bench's runs. Band 0 at slow, the slowest to start, reaches its full swing about
+1.2 ns after a 200 uA kick, so each point ran 2 ns and was read from 0.8 ns. A 2 mA kick starts it about
+0.5 ns sooner, and each point now runs 1.4 ns and is read from 0.6 ns. At slow, with the same circuits, the
+frequencies moved by 0.03 % at most, the gains by 0.3 % and the current by 0.13 %, and the bench took 1,009
+CPU-seconds with 2 jobs on a lightly loaded machine against 2,199 in the loaded sign-off run of 5a31fa7. In the
+sign-off run of 0e64eae it took 4,942 CPU-seconds over its three corners against 6,551, but the model bench's
+bias-line runs added 650 and the other benches drifted with the load, so the ngspice benches took 27,344
+CPU-seconds against 27,235.
+

@@ -258,8 +258,8 @@ Review of the release candidate
 The release candidate (DIV1 drawn and extracted, 50 of 51 rows of the specification met in the sign-off run
 of ce7173e) was read as netlists, schematics, benches, the logic and the flow, with the pump, oscillator, bias
 and safe-operating-area decks rerun at tt, slow and fast and the iq bench rerun with one mismatch contributor
-moved at a time on the extracted DIV1. RC-1 and RC-3 are taken up with the pump's on-time and the
-oscillator's bias noise, and are still open.
+moved at a time on the extracted DIV1. RC-1 is open for the on-time and done for the spur; RC-3 is done but
+for the capacitor at the core's emitter node, which moved the lock points and was removed.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +278,7 @@ oscillator's bias noise, and are still open.
      - A fast-reset PFD and shifters whose output edges both come from pull-downs, matched switches, and the
        lock window set again from the new pulse.
      - pump bench on-time and spur rows; model jitter
-     - open
+     - open for the on-time: 706, 964 and 541 ps (pump bench, sign-off run of 0e64eae) against the pump_on_time row of 250 ps, in signoff/pending with attempt 1 (a PFD drawn as transistors and four shifters with pull-down edges, neither in the product); the spur is -79.3, -72.0 and -76.6 dBc with 10 um UP switches against the 6 um DN ones, and the pump's share of the jitter 166 fs at tt with its DN reference at the full pump current
    * - RC-2
      - The bias cell's vbn follower XQ4 sits at 2.2 to 2.4 V of VCE with a high-impedance base and a reversed
        base current, an open-base device above BVceo at start-up. The safe-operating-area check held sg13_hv
@@ -296,7 +296,7 @@ oscillator's bias noise, and are still open.
      - An RC on the tail base and bypass on vmid and the varactor taps; the oscillator's noise from .noise with
        its bias cell and DIV1's load.
      - model bench; phase-noise plot by source
-     - open
+     - exists; 3 kohm and 51 pF on the tail base (0.8 MHz), 9.6 pF on each well tap and on vmid's divider; the model's bias source comes from .noise of the oscillator deck with the bias cell and DIV1 at its 16 held points, every device and flicker included, through push-run sensitivities of each line, and adds 21 fs at tt (model bench, sign-off run of 0e64eae); a 200 fF capacitor at the core's emitter node was tried and removed ("Oscillator" in the design notes); tests/test_model.py has a hand-worked case for the source
    * - RC-4
      - A count window with no cnt_clk edge ended the calibration, while the search procedure reads it as a count
        of 0 and steps on, so a die whose trim steps onto a stopped code (mismatch sample 7 stops at codes 0, 3
@@ -372,7 +372,7 @@ oscillator's bias noise, and are still open.
      - serious (the product's row)
      - The followers are AC-coupled into DIV1's clock pairs (0.5 pF cap_cmim, 1.9 kohm rppd) from a replica follower's reference, with their current raised from 1.25 to 2.0 mA. Followers, pull-downs and the buffers' tails are unit instances with their own resistors, the buffers' loads four times the area, and two output tracks of DIV1 swapped for equal wiring (91.84 and 91.81 fF).
      - iq bench on 20 sign-off seeds and 20 more; row iq_mismatch and the sigma rows; contribution table
-     - exists; iq_mismatch met on the sign-off's seeds (0.96 deg worst, sigma 0.43 deg); a second draw gives 1.78 deg worst and sigma 0.75 deg, so the sigma aim stands in the pending list (iq_sigma_draw)
+     - exists; iq_mismatch met (1.22 deg worst in the sign-off run of 0e64eae); the sigma aim is missed, 0.60 deg on that run's draw, 0.43 and 0.75 deg on two earlier draws, and stands in the pending list (iq_mismatch_sigma)
    * - RC-14
      - The contribution target could not run on the extracted DIV1, whose instance names are gone, and the
        extracted netlist holds each side of a data or latch pair as one instance.

@@ -82,6 +82,12 @@ Parameters
        path reaches the tank only through the followers' base currents, and held where the followers slew
        it carries their load's charging current as DC, at which the operating point does not converge. The
        bench prints the outputs, vbn and some held nodes against the transient.
+   * - bias-line noise
+     - seven 2 ns runs of the oscillator deck, one without a push and one with a DC current into each bias line
+       (the tail base, the four well taps, the core's base feed), give each line's frequency sensitivity from
+       1 ns on. At each of the 16 held points, .noise of a controlled source that sums each line's voltage times
+       its sensitivity gives the frequency noise of the lines together, every device and flicker included, from
+       10 kHz to 100 MHz; the mean over the points is the density
    * - pump noise
      - .noise of the output current with UP and DN both on, from 10 kHz to 100 MHz
    * - edge noise
@@ -108,6 +114,10 @@ It is integrated from 10 kHz to 100 MHz at the I/Q output. Output jitter in seco
    * - oscillator
      - The mean over the cycle of the squared sensitivity (radians a coulomb) times the tank's differential
        noise current gives S(f) = mean(h² i²) / (2 pi f)², shaped by 1 / (1 + G). Flicker noise is left out.
+   * - oscillator bias lines
+     - The frequency noise of the bias lines S_f(f) gives S(f) = S_f / f² / (2 pi fvco)² in seconds² a hertz,
+       shaped by 1 / (1 + G). The core pair's own low-frequency noise reaches the frequency through no bias
+       line and is not in it.
    * - pump
      - The output noise current times the on-time's share of the period, referred to the PFD's input through
        Icp / Tref, shaped by G / (1 + G).
@@ -120,6 +130,11 @@ It is integrated from 10 kHz to 100 MHz at the I/Q output. Output jitter in seco
        white up to fref / 2 and shaped by G / (1 + G).
    * - DIV1 and I/Q buffer
      - The same edge jitter at 8 GHz, outside the loop and unshaped.
+
+The figure of merit is 10 log10(sigma² P / 1 mW), with sigma the jitter at the corner and P the power at tt
+from both supplies and the logic, read from ``model/power.json``. ``make power-record`` writes that file from
+a loop bench run at tt and a flow bench run, and the two benches print their power over it, which project rows
+hold within 0.2 % above and 2 % (5 % for the logic) below.
 
 The reference source is noiseless. The jitter that a -150 dBc/Hz floor at 500 MHz would add through
 G / (1 + G) is printed on its own line (``reference_floor_fs``) and is never part of ``jitter_ps``. The plot

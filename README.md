@@ -26,61 +26,62 @@ its timing at the slow and fast corners, its routing, area and power.
 ## Results
 
 The table below is `build/signoff/pll/spec/table.md` of the sign-off run (`signoff run signoff/pll.toml`)
-that `.ci/run` made on a clean clone of commit 5a31fa7, the last commit that changed a circuit, bench, model,
-the logic or its flow, or the sign-off configuration. After it, commit 0e4ec51 changes only how the divider
-bench keeps its trials' waveform paths and fso readings (its decks are the same, and `signoff sim` of the
-bench on 0e4ec51 printed the same figures at tt, slow and fast); the other commits change only documentation
+that `.ci/run` made on a clean clone of commit 0e64eae, the last commit that changed a circuit, bench, model,
+the logic or its flow, or the sign-off configuration; the commits after it change only documentation, plots
 and `signoff/pending`. In every bench that uses DIV1, DIV1 is the netlist extracted from its drawn layout
 (capacitance only) and every other cell is its schematic, which is why signoff's status column says "on the
-schematic". The bandwidth, phase margin, jitter, lock window, lock time and lock-point gain rows come from the
-phase-domain model with parameters from block simulations at the same corner. The loop rows come from the
-two-run method, described in the datasheet, which also records the whole transistor loop run once at each
-corner outside CI, on an earlier state. The slack and routing rows come from the logic's OpenROAD flow;
-signoff lists them under tt, but the slacks are the worst over the flow's slow and fast corners. The I/Q rows
-under mismatch judge the rising edge of each differential clock, on which the ADC's channels sample; the
-falling edge has its own stretch row. Every row of the specification is met in this run. `signoff/pending`
-lists what is still open: the run time of CI against its 30-minute aim, and the sigma aim of the I/Q skew,
-met on the sign-off's 20 seeds and missed on a second draw of 20.
+schematic". The bandwidth, phase margin, jitter, figure of merit, lock window, lock time and lock-point gain
+rows come from the phase-domain model with parameters from block simulations at the same corner. The loop rows
+come from the two-run method, described in the datasheet, which also records the whole transistor loop run
+once at each corner outside CI, on an earlier state. The slack and routing rows come from the logic's
+OpenROAD flow; signoff lists them under tt, but the slacks are the worst over the flow's slow and fast
+corners. The I/Q rows under mismatch judge the rising edge of each differential clock, on which the ADC's
+channels sample; the falling edge has its own stretch row. Every row of the specification is met in this run.
+`signoff/pending` lists what is still open: three project rows, the figure of merit (10 log10(sigma² P /
+1 mW), -235 dB at every corner, met at fast only), the pump's on-time in lock (250 ps) and the sigma of the I/Q
+skew under mismatch (0.5 deg, 0.60 deg on this run's draw and about 0.61 over 60 samples); and the run time of
+CI against its 30-minute aim.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency of the bank over the tuning window | at most 15.6 | 15.002 | GHz | fast | 13.69 | 15.002 | met on the schematic |
-| highest frequency of the bank over the tuning window | at least 16.4 | 16.795 | GHz | slow | 16.795 | 18.327 | met on the schematic |
-| smallest overlap of adjacent band codes | at least 30 | 54.94 | % | slow | 54.94 | 69.48 | met on the schematic |
+| lowest frequency of the bank over the tuning window | at most 15.6 | 15.012 | GHz | fast | 13.697 | 15.012 | met on the schematic |
+| highest frequency of the bank over the tuning window | at least 16.4 | 16.813 | GHz | slow | 16.813 | 18.342 | met on the schematic |
+| smallest overlap of adjacent band codes | at least 30 | 55.07 | % | slow | 55.07 | 69.52 | met on the schematic |
 | lowest input frequency divided at the trimmed code | at most 13 | 7.516 | GHz | slow | 6 | 7.516 | met on the schematic |
 | highest input frequency divided at the trimmed code | at least 19 | 21.926 | GHz | slow | 21.926 | 31.333 | met on the schematic |
 | highest input frequency divided, stretch | at least 21 | 21.926 | GHz | slow | 21.926 | 31.333 | met on the schematic (stretch) |
-| I/Q phase error at 8 GHz under mismatch | at most 2 | 0.9648 | deg | tt sample 4 | 0.0149 | 0.9648 | met on the schematic |
-| I/Q phase error at 8 GHz at every corner | at most 2 | 0.0669 | deg | fast | 0.0457 | 0.0669 | met on the schematic |
-| smallest loop bandwidth over the bands in use | at least 2.5 | 3.2078 | MHz | fast | 3.2078 | 4.2452 | met on the schematic |
-| largest loop bandwidth over the bands in use | at most 6 | 4.9627 | MHz | slow | 3.9681 | 4.9627 | met on the schematic |
-| smallest phase margin over the bands in use | at least 50 | 55.237 | deg | slow | 55.237 | 59.14 | met on the schematic |
-| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 | 0.32499 | ps | slow | 0.224 | 0.32499 | met on the schematic |
-| random jitter at the I/Q output, stretch | at most 1 | 0.32499 | ps | slow | 0.224 | 0.32499 | met on the schematic (stretch) |
-| distance of every lock point from the ends of the tuning window, over the reference range | at least 0.1 | 0.6264 | V | slow | 0.6264 | 0.8269 | met on the schematic |
-| enable to lock flag, both calibrations included | at most 20 | 15.285 | us | tt | 15.249 | 15.285 | met on the schematic |
-| reference spur at the I/Q output | at most -45 | -63.65 | dBc | slow | -65.22 | -63.65 | met on the schematic |
-| largest phase error over the last 20 reference cycles, typical | at most 50 | 12.96 | ps | tt | 12.96 | 12.96 | met on the schematic |
-| peak-to-peak phase error over the last 20 reference cycles, typical | at most 5 | 2.378 | ps | tt | 2.378 | 2.378 | met on the schematic |
-| largest phase error over the last 20 reference cycles | at most 50 | 19.649 | ps | fast | 12.96 | 19.649 | met on the schematic |
-| peak-to-peak phase error over the last 20 reference cycles | at most 5 | 2.996 | ps | slow | 1.696 | 2.996 | met on the schematic |
+| I/Q phase error at 8 GHz under mismatch | at most 2 | 1.2246 | deg | tt sample 7 | 0.0293 | 1.2246 | met on the schematic |
+| I/Q phase error at 8 GHz at every corner | at most 2 | 0.0665 | deg | fast | 0.0434 | 0.0665 | met on the schematic |
+| smallest loop bandwidth over the bands in use | at least 2.5 | 3.1705 | MHz | tt | 3.1705 | 4.1577 | met on the schematic |
+| largest loop bandwidth over the bands in use | at most 6 | 5.0903 | MHz | slow | 4.062 | 5.0903 | met on the schematic |
+| smallest phase margin over the bands in use | at least 50 | 54.841 | deg | slow | 54.841 | 59.06 | met on the schematic |
+| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 | 0.24412 | ps | slow | 0.15951 | 0.24412 | met on the schematic |
+| random jitter at the I/Q output, stretch | at most 1 | 0.24412 | ps | slow | 0.15951 | 0.24412 | met on the schematic (stretch) |
+| distance of every lock point from the ends of the tuning window, over the reference range | at least 0.1 | 0.6617 | V | slow | 0.6617 | 0.7847 | met on the schematic |
+| enable to lock flag, both calibrations included | at most 20 | 15.271 | us | tt | 15.221 | 15.271 | met on the schematic |
+| reference spur at the I/Q output | at most -45 | -72.03 | dBc | slow | -79.27 | -72.03 | met on the schematic |
+| largest phase error over the last 20 reference cycles, typical | at most 50 | 26.023 | ps | tt | 26.023 | 26.023 | met on the schematic |
+| peak-to-peak phase error over the last 20 reference cycles, typical | at most 5 | 2.358 | ps | tt | 2.358 | 2.358 | met on the schematic |
+| largest phase error over the last 20 reference cycles | at most 50 | 27.222 | ps | fast | 10.777 | 27.222 | met on the schematic |
+| peak-to-peak phase error over the last 20 reference cycles | at most 5 | 2.979 | ps | slow | 1.766 | 2.979 | met on the schematic |
 | fewest oscillator cycles in a feedback cycle over ten reference cycles on transistors | at least 32 | 32 |  | tt | 32 | 32 | met on the schematic |
 | most oscillator cycles in a feedback cycle over ten reference cycles on transistors | at most 32 | 32 |  | tt | 32 | 32 | met on the schematic |
-| rise of vtune over the first three of ten reference cycles on transistors, reference 100 ps ahead | at least 1 | 37.63 | mV | tt | 37.63 | 71.99 | met on the schematic |
-| largest model error on the phase step, share of the step | at most 20 | 16.67 | % | slow | 6.37 | 16.67 | met on the schematic |
-| power from both supplies | at most 120 | 112.11 | mW | tt | 112.11 | 112.11 | met on the schematic |
+| rise of vtune over the first three of ten reference cycles on transistors, reference 100 ps ahead | at least 1 | 31.25 | mV | tt | 31.25 | 54.28 | met on the schematic |
+| largest model error on the phase step, share of the step | at most 20 | 6.08 | % | tt | 5.28 | 6.08 | met on the schematic |
+| power from both supplies | at most 120 | 107.79 | mW | tt | 107.79 | 107.79 | met on the schematic |
 | failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.9848 | ns | tt | 0.9848 | 0.9848 | met |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1129 | ns | tt | 0.1129 | 0.1129 | met |
 | violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | quality factor of the coil model at 16 GHz | at least 10, at most 12 | 11.05 |  | tt | 11.05 | 11.05 | met on the schematic |
-| smallest oscillator gain at the lock points that the band search selects over the reference range, from runs with vtune held either side of each; 25 % under the 300 MHz/V plan | at least 225 | 278.49 | MHz/V | fast | 278.49 | 306.39 | met on the schematic |
-| largest oscillator gain at the lock points that the band search selects over the reference range, from runs with vtune held either side of each; 35 % over the 300 MHz/V plan | at most 405 | 376.54 | MHz/V | fast | 366.98 | 376.54 | met on the schematic |
+| smallest oscillator gain at the lock points that the band search selects over the reference range, from runs with vtune held either side of each; 25 % under the 300 MHz/V plan | at least 225 | 277.5 | MHz/V | tt | 277.5 | 303.3 | met on the schematic |
+| largest oscillator gain at the lock points that the band search selects over the reference range, from runs with vtune held either side of each; 35 % over the 300 MHz/V plan | at most 405 | 367.87 | MHz/V | slow | 359.29 | 367.87 | met on the schematic |
 | feedback chain divides by 16 at 11 GHz, the fastest DIV2 input of the trim | at least 0.995, at most 1.005 | 1 |  | slow | 1 | 1 | met on the schematic |
-| highest input the feedback chain divides, over half of DIV1's fso at code 63, the fastest the trim drives it; 10 % held for mismatch | at least 1.1 | 2.143 |  | slow | 2.143 | 2.31 | met on the schematic |
+| highest input the feedback chain divides, over half of DIV1's fso at code 63, the fastest the trim drives it; 10 % held for mismatch | at least 1.1 | 2.103 |  | slow | 2.103 | 2.233 | met on the schematic |
 | phase offset under which the pump's charge gain falls below half | at most 2 | 0 | ps | tt | 0 | 0 | met on the schematic |
-| smaller of the UP and DN currents at vtune 0.6 V and vcc - 0.6 V, as a share of the current at vmid | at least 0.9 | 0.9839 |  | slow | 0.9839 | 0.9895 | met on the schematic |
+| longer of the UP and DN times at the pump's switches in lock, the shortest that clears the dead zone being the aim; the pump's noise and its share of the jitter scale with it | at most 250 | 963.8 | ps | slow | 541.4 | 963.8 | missed on the schematic |
+| smaller of the UP and DN currents at vtune 0.6 V and vcc - 0.6 V, as a share of the current at vmid | at least 0.9 | 0.9916 |  | slow | 0.9916 | 0.9934 | met on the schematic |
 | late set while the PFD runs at the 41 ps static offset, either sign (1 if set) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | window less the longest UP or DN pulse of the PFD at the 41 ps static offset | at least 100 | 165.1 | ps | fast | 165.1 | 341.3 | met on the schematic |
 | largest phase error, either sign, that does not set late | at most 500 | 417.2 | ps | slow | 229.7 | 417.2 | met on the schematic |
@@ -90,21 +91,26 @@ met on the sign-off's 20 seeds and missed on a second draw of 20.
 | lock window supply current at 500 MHz with the phase error rising | at most 200 | 95.2 | uA | fast | 78.6 | 95.2 | met on the schematic |
 | vtune at which low switches, 0.6 V within 50 mV | at least 0.55, at most 0.65 | 0.5685 | V | slow | 0.5685 | 0.6286 | met on the schematic |
 | vcc less the vtune at which high switches, 0.6 V within 50 mV | at least 0.55, at most 0.65 | 0.6306 | V | fast | 0.5704 | 0.6306 | met on the schematic |
-| low threshold under mismatch | at least 0.55, at most 0.65 | 0.5601 | V | slow sample 5 | 0.5601 | 0.6316 | met on the schematic |
-| high threshold under mismatch, as vcc less the threshold | at least 0.55, at most 0.65 | 0.6385 | V | fast sample 2 | 0.5622 | 0.6385 | met on the schematic |
+| low threshold under mismatch | at least 0.55, at most 0.65 | 0.5626 | V | slow sample 4 | 0.5626 | 0.633 | met on the schematic |
+| high threshold under mismatch, as vcc less the threshold | at least 0.55, at most 0.65 | 0.5624 | V | slow sample 1 | 0.5624 | 0.6376 | met on the schematic |
 | tuning window comparator current from vcc and vddl | at most 100 | 41.84 | uA | fast | 30.89 | 41.84 | met on the schematic |
 | divider trim of the iq bench reaches its tolerance in every mismatch sample (1 reached, 0 not) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| sigma over the mismatch samples of the mean I-to-Q skew on the rising edges, on which the sampler takes its samples | at most 0.5 | 0.43218 | deg | tt, sigma of 20 samples | 0.43218 | 0.43218 | met on the schematic |
-| sigma over the mismatch samples of the mean I-to-Q skew on the falling edges | at most 0.5 | 0.47785 | deg | tt, sigma of 20 samples | 0.47785 | 0.47785 | met on the schematic (stretch) |
+| sigma over the mismatch samples of the mean I-to-Q skew on the rising edges, on which the sampler takes its samples | at most 0.5 | 0.60272 | deg | tt, sigma of 20 samples | 0.60272 | 0.60272 | missed on the schematic |
+| sigma over the mismatch samples of the mean I-to-Q skew on the falling edges | at most 0.5 | 0.5881 | deg | tt, sigma of 20 samples | 0.5881 | 0.5881 | missed on the schematic (stretch) |
 | fso at code 63; the slowest of 19 mismatch samples at tt runs at 0.905 of the nominal fso, so 16 GHz needs 17.7 GHz nominal, and two codes to spare at 1.2 % a code near the top at slow give 18.2 GHz | at least 18.2 | 19.02 | GHz | slow | 19.02 | 19.02 | met on the schematic |
 | fso at code 0; the fastest of 19 mismatch samples at tt runs at 1.16 of the nominal fso, so 16 GHz needs 13.8 GHz nominal, and two codes to spare at 2.1 % a code near the bottom at fast give 13.2 GHz | at most 13.2 | 12.749 | GHz | fast | 12.749 | 12.749 | met on the schematic |
-| measured rise of vtune over the first three of ten reference cycles on transistors, over the rise that three charges of Icp times each cycle's measured lead less the settling run's static offset give on the filter's R, C1 and C2, read 0.3 ns before the first and fourth reference edges; Icp, the offset and the filter come from the loop bench's own runs at the lock point | at least 0.5, at most 2 | 1.832 |  | slow | 1.094 | 1.832 | met on the schematic |
+| measured rise of vtune over the first three of ten reference cycles on transistors, over the rise that three charges of Icp times each cycle's measured lead less the settling run's static offset give on the filter's R, C1 and C2, read 0.3 ns before the first and fourth reference edges; Icp, the offset and the filter come from the loop bench's own runs at the lock point | at least 0.5, at most 2 | 1.481 |  | slow | 1.067 | 1.481 | met on the schematic |
+| figure of merit 10 log10(sigma^2 P / 1 mW), sigma the model's jitter at that corner and P the power at tt from both supplies and the logic, from model/power.json | at most -235 | -231.8 | dB | slow | -235.5 | -231.8 | missed on the schematic |
+| power of the transistor loop run over the analog power in model/power.json, which the figure of merit takes; 0.2 % over for the record's rounding | at least 0.98, at most 1.002 | 1 |  | tt | 1 | 1 | met on the schematic |
+| logic power of the flow over the logic power in model/power.json, which the figure of merit takes; 0.2 % over for the record's rounding | at least 0.95, at most 1.002 | 1 |  | tt | 1 | 1 | met |
 
 The drawn divider's own configuration, `signoff/div2iq.toml`, holds one row, the I/Q phase error at 8 GHz of
 DIV1 alone with no mismatch (at most 0.5 deg), which its div1 bench meets on the extracted block at 0.038 to
 0.065 deg over the three corners; that run ended SIGNOFF PASS, with DRC clean, LVS matched and the planted
-layout fault caught. The run of `signoff/pll.toml` ended SIGNOFF PASS, with its three planted faults caught.
-`.ci/run` took 99 minutes of wall time, which the pending list records against the 30-minute aim.
+layout fault caught. The run of `signoff/pll.toml` on 0e64eae missed three project rows, the figure of merit,
+the pump's on-time and the sigma of the I/Q skew; the first two were in its pending list, and the third, met
+in the run of 5a31fa7 on an earlier draw of the same seeds, was added to the list after the run, so that run
+ended SIGNOFF FAIL and the same figures give SIGNOFF OPEN with the list as committed after it.
 
 ## Sign-off
 
@@ -142,6 +148,7 @@ Longer runs outside CI, whose results the datasheet records:
 | `make loop-behavioural` | the loop on behavioural blocks, a design aid |
 | `make layout`, `make layout-plot` | DIV1's GDS from the kit's cells and PCells and the Magic script, and its picture in `doc/plots` |
 | `make flow` | the logic through the OpenROAD flow, and its power in lock at tt (also the sign-off bench flow) |
+| `make power-record LOOP_RUN=... FLOW_RUN=...` | `model/power.json`, the power at tt that the figure of merit takes, from a loop bench run at tt and a flow bench run |
 | `make soa CORNER=tt` | every npn13G2 and MOS of the whole core against the kit's model limits, at the operating point and over 3 ns |
 
 ## Layout of the repository
@@ -151,7 +158,7 @@ Longer runs outside CI, whose results the datasheet records:
 | cells | xschem leaf cells |
 | spice | the core level (`pll_core.sp`) and the coil model |
 | benches | Tcl benches, their measurement library (`benches/lib`) and plot scripts |
-| model | the phase-domain model, its step prediction and the phase-noise plot |
+| model | the phase-domain model, its step prediction, the phase-noise plot and the power record with its generator |
 | layout | the Magic script of the drawn DIV1 and the PCell and picture scripts it uses |
 | rtl | the control logic in SystemVerilog |
 | flow | the OpenROAD flow settings, constraints and hooks of the logic, and its power script |
