@@ -1229,6 +1229,6 @@ The ngspice benches of ``signoff/pll.toml`` took 27,344 CPU-seconds, against 27,
 the vco bench's shorter runs saved 1,609 CPU-seconds over its three corners, and the model bench's new bias-line
 runs and the loaded machine took about as much again. With the faults' reruns (5,579 CPU-seconds in the run of
 5a31fa7), the flow and the div1 bench the whole run comes to about 560 CPU-minutes, over the 240 that the
-project holds it to. On this machine's 8 cores the spec group of ``signoff/pll.toml`` took 65 minutes, against
-the 30-minute aim for the whole of ``.ci/run``; the fault group's time was not recorded here. ``signoff/pending`` lists both aims (ci_time), and "Sign-off run time" in the design notes gives
+project holds it to. On this machine's 8 cores ``.ci/run`` took 102 minutes of wall time (spec group 65
+minutes, fault group 32), against the 30-minute aim of the specification. ``signoff/pending`` lists both aims (ci_time), and "Sign-off run time" in the design notes gives
 the analysis.
