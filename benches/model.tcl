@@ -582,20 +582,26 @@ proc output_path {cell} {
 set oscillator_free [output_path vco]
 set oscillator_held [lmap node [inner_nodes vco] {expr {$node in $oscillator_free ? [continue] : $node}}]
 set oscillator_nodes [concat [lmap node $oscillator_held {string cat xvco. $node}] outp outn vbn vmid]
+# the oscillator with its bias cell, bank, DAC and DIV1 at the lock point, started by a pulse
+proc oscillator_circuit {} {
+    global vcc band_nominal dac vlock
+    return [join [list \
+        "vcc vcc 0 $vcc" "ven en 0 $vcc" "vmute mute 0 0" \
+        "xbias vcc 0 en vbn vcc vmid bias" \
+        [blocks::bit_sources b $band_nominal 4] \
+        [blocks::bit_sources d $dac 6] \
+        "vtune vtune 0 $vlock" \
+        "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
+        "xcoil tp tn vcc 0 coil" \
+        "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
+        "xdiv vcc 0 outp outn vg vbn ip in qp qn div2iq" \
+        "cip ip 0 20f" "cin in 0 20f" "cqp qp 0 20f" "cqn qn 0 20f" \
+        "istart tp 0 pulse(0 200u 0 10p 10p 20p 1)"] \n]
+}
 set oscillator_deck [join [list \
     ".include $coil" \
     ".param charge=0" \
-    "vcc vcc 0 $vcc" "ven en 0 $vcc" "vmute mute 0 0" \
-    "xbias vcc 0 en vbn vcc vmid bias" \
-    [blocks::bit_sources b $band_nominal 4] \
-    [blocks::bit_sources d $dac 6] \
-    "vtune vtune 0 $vlock" \
-    "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
-    "xcoil tp tn vcc 0 coil" \
-    "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
-    "xdiv vcc 0 outp outn vg vbn ip in qp qn div2iq" \
-    "cip ip 0 20f" "cin in 0 20f" "cqp qp 0 20f" "cqn qn 0 20f" \
-    "istart tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
+    [oscillator_circuit] \
     {*}$sources \
     ".options method=trap" \
     ".control" \
@@ -616,20 +622,10 @@ set oscillator [sim::start oscillator $oscillator_deck]
 set bias_lines {vbt tail tap1 well tap2 well tap3 well tap4 well vbb base}
 set bias_currents {vbt 10e-6 tap1 0.5e-6 tap2 0.5e-6 tap3 0.5e-6 tap4 0.5e-6 vbb 1e-6}
 proc push_deck {name node current} {
-    global coil vcc band_nominal dac vlock dir bias_lines
+    global coil dir bias_lines
     return [join [list \
         ".include $coil" \
-        "vcc vcc 0 $vcc" "ven en 0 $vcc" "vmute mute 0 0" \
-        "xbias vcc 0 en vbn vcc vmid bias" \
-        [blocks::bit_sources b $band_nominal 4] \
-        [blocks::bit_sources d $dac 6] \
-        "vtune vtune 0 $vlock" \
-        "xvco vcc 0 vtune vmid b0 b1 b2 b3 mute vbn tp tn outp outn vco" \
-        "xcoil tp tn vcc 0 coil" \
-        "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
-        "xdiv vcc 0 outp outn vg vbn ip in qp qn div2iq" \
-        "cip ip 0 20f" "cin in 0 20f" "cqp qp 0 20f" "cqn qn 0 20f" \
-        "istart tp 0 pulse(0 200u 0 10p 10p 20p 1)" \
+        [oscillator_circuit] \
         "ipush 0 xvco.$node $current" \
         ".options method=trap" \
         ".control" \
