@@ -55,8 +55,9 @@ proc phases {sign count steps} {
 }
 
 # PFD with its level shifters as the pump's switches load them, and the detector on its own
-# supply; clr is high until the first cycle, since the flops power up in no defined state. With
-# no clear time given, the run stops once late is set, as the cycles after it tell nothing.
+# supply; clr is high until the first cycle and the PFD starts reset, since both can power up in
+# no defined state. With no clear time given, the run stops once late is set, as the cycles after
+# it tell nothing.
 proc run_phase {name phase_list {clear_at {}}} {
     global vcc vddl period start edge
     set stop [expr {$start + ([llength $phase_list] + 1) * $period}]
@@ -76,12 +77,14 @@ proc run_phase {name phase_list {clear_at {}}} {
         "xpfd vddl 0 ref fb up dn pfd" \
         "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
         "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
-        "cuph up_h 0 20f" "cupb up_hb 0 20f" "cdnh dn_h 0 20f" "cdnb dn_hb 0 20f" \
+        "* three 10u UP switch gates and three 6u DN switch gates a shifter output" \
+        "cuph up_h 0 75f" "cupb up_hb 0 75f" "cdnh dn_h 0 45f" "cdnb dn_hb 0 45f" \
         "vclr clrsrc 0 pwl([join [lmap x $clear {format %.6e $x}]])" \
         "rclr clrsrc clrin 50" \
         "xbufclr clr clrin vddl 0 sg13g2_buf_1" \
         "xwin vddlwin 0 ref up dn clr late lockwin" \
         "xlogic lateb late vddl 0 sg13g2_inv_1" \
+        ".ic v(xpfd.rstb)=0" \
         ".options method=trap" \
         ".control" \
         $halt \

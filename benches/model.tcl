@@ -750,6 +750,9 @@ proc pump_run {name align offsets} {
     sim::run $name [join [list \
         [pump_core] [edge_sources $align $offsets] \
         "vout vtune 0 [expr {$vcc / 2.0}]" \
+        "* the PFD can power up with UP or DN set, and the TSPC stage half a cycle off, which" \
+        "* starts the alignment run at a phase error so large that the shifter drops UP's gap" \
+        ".ic v(xpfd.rstb)=0 v(xfbdiv.q)=[sim::vddl]" \
         ".nodeset v(fb)=0 v(fb2)=0 v(ref2)=0" \
         ".options method=trap reltol=1e-4" \
         ".control" \

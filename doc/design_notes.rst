@@ -26,24 +26,59 @@ set/reset latch whose pull-downs switch themselves off once it flips, and output
 None holds a 250 ps pulse. A thick-oxide NMOS with its gate at 1.2 V carries 40 to 55 uA/um at tt and 25 uA/um
 at slow, against 188 and 133 uA/um for a thick-oxide PMOS at 3.3 V (DC sweeps, W/L 1/0.45), so each 0.45 um
 stage with its load takes 100 to 170 ps, and a self-timed loop of three or four such stages ends the pulse
-before the latch commits. Fewer stages, a cascode gate above vddl, or a lower swing at the pump's switches are
-what is left to try.
+before the latch commits.
+
+Two more shifters for UP and DN alone were drawn and benched with the pump. Neither is in the product.
+
+- A shifter with its cascode gates on a 1.8 V bias made inside the cell, a PMOS mirror pulling the level node
+  up and no latch. Its cascodes carry 4.3 times the current of a gate at vddl at slow, and it passes a 250 ps
+  pulse at tt and 350 ps at slow. With it the pulses at the pump were 562, 803 and 411 ps at tt, slow and fast
+  and the spur -84, -83 and -80 dBc. Its set branch pulls the mirror's diode node down to 0.3 V, and the
+  falling edge waits for that node, which widens pulses by 50 to 100 ps. The charge gain fell from 264 to
+  205 uA at tt, since it no longer stretches the difference of UP and DN as the latch does, so the pump's
+  share rose from 166 to 179 fs and the smallest bandwidth at tt fell to 2.52 MHz against the 2.5 MHz row
+  (model bench at tt).
+- A shifter whose both input edges reach the cascode gates of the pull-downs through MIM capacitors from
+  one-shots, beside the present structure for the DC state. The boost lifts the cascode gates to 2.1 to
+  2.2 V at tt, and a 150 ps pulse passes at tt and fast, but its end edge still comes through the latch PMOS
+  and the pulse grows by 170 to 185 ps; at slow a 147 ps pulse is lost. A boost taken through a resistor
+  cancelled itself, because its node kicks down at the pulse's start and up at its end, and clamps between
+  the two cascode gates never restored them, because the 1.0 V kick barely exceeds their threshold.
+
+What is left is the latch's pull-up edge, and a lower swing at the pump's switches, which steer a current and
+need only a few tenths of a volt to turn one side off.
 
 Phase detector
 --------------
 
-The PFD is two kit flip-flops reset through a NAND and two inverters, and the pulses it gives in lock are
-set by the level shifter's smallest pulse ("Level shifter"). A PFD drawn as transistors on vddl was tried in a
-scratch copy: each half has a node precharged while its clock is low and discharged by the reset, UP is pulled
-low by a two-NMOS stack on the clock edge and released through a PMOS on that node, and a 4u/2u inverter drives
-the output. Its edge noise at slow fell from 117 to 44 fs (model bench at slow), and with the present shifters
-the pulses at the pump were 653, 849 and 508 ps at tt, slow and fast. The first version recharged its node
-whenever the clock was low, which ended UP on the reference's falling edge; weak keepers, with only the reset
-pulling the node high, fixed that. The keepers make the detector power up with UP set: the lock window bench
-needs an initial condition on the reset node, and the model bench's pump decks, which have none, stopped at tt
-with no whole pump cycle after the reference edge. A weak pull-up to make the power-up state unique left the
-operating point without convergence. The drawn PFD is not in the product, and the charge gain at slow rose
-with it from 308 to 375 uA (pump bench).
+The PFD was two kit flip-flops reset through a NAND and two inverters. Their clock-to-output edge gave 68, 118
+and 45 fs of the jitter at tt, slow and fast (model bench, sign-off run of 0e64eae), the largest term after
+the pump at slow. The PFD is now drawn as transistors on vddl. Each half has a node precharged while its clock
+is low and discharged by the reset, the output is pulled low by a two-NMOS stack on the clock edge and released
+through a PMOS on that node, and a 4u/2u inverter drives it. Its share is 25 and 44 fs at tt and slow (model
+bench, schematic).
+
+- The first version recharged its node whenever the clock was low, which ended UP on the reference's falling
+  edge. Weak keepers, with only the reset pulling the node high, fixed that.
+- With the keepers the detector can power up with UP or DN set, and the other input's next edge clears it. A
+  weak pull-up to make the power-up state unique left the operating point without convergence, so the decks
+  that start in lock force the reset node low, as they did for the flops.
+- The model bench's pump decks then still stopped at tt with no whole pump cycle after the reference edge. The
+  feedback's TSPC stage had come up half a cycle late, so fb rose about 1 ns after the reference, the PFD read
+  that as a lagging feedback, and UP's only gap was about 300 ps before each reference edge, which the shifter
+  swallows. Those decks now also start the TSPC stage's storage node high.
+- The pump bench's timing deck had no operating point at tt when both its initial conditions were given,
+  because the disarm NMOS fought the precharge PMOS while the reset was forced with the reference low. A PMOS
+  gated by the reset now sits in series with each precharge PMOS, so the reset switches the precharge off.
+- A 2 um disarm NMOS lengthened the pulse, since the reset line is driven by the long-channel delay stage. At
+  1 um, with a 0.5 um reset-gated precharge, the on-time at tt is 637 ps against 702 ps (scratch deck).
+- The drawn PFD keeps the right sign of UP less DN from -800 to +800 ps of phase error at slow, where the flops
+  held it over about 600 ps either way. In 600 ns runs with a behavioural oscillator at slow it locked from
+  0.1 V off with either output set at power-up, and from 1 V below the lock point, and still slipped cycles
+  after 600 ns from 1 V above it, where the flops slipped from both sides. The transistor loop's acquisition
+  from power-up was not run.
+- Its fb input is 4.0 to 5.0 fF against 2.6 to 2.8 fF for the flop (small-signal at tt), which raised the
+  chain's share at slow from 98 to about 102 fs.
 
 Reference sink of the bias cell
 -------------------------------
@@ -226,6 +261,16 @@ Charge pump
   -60.3 dBc and 4 um DN switches -61.5 dBc. The DN switches stay at 6 um and the UP switches are 10 um instead
   of 16, which lowers their charge and shortens the time both are off: -65.7, -69.3, -75.0 and -79.2 dBc at
   16, 14, 12 and 10 um (pump bench at tt on edited netlists).
+- After that the pump was still the largest share of the jitter, 166 and 177 fs at tt and slow (sign-off run
+  of 0e64eae), and the figure of merit missed -235 dB at tt and slow. The noise power of the pump's sources
+  grows with their current and the detector gain with the current itself, so the pump's current path is now
+  three copies of that cell (m=3 on every source, cascode, switch, the dump buffer, its capacitors and the
+  hold switch), 651 uA at tt, and the filter has three of each resistor and capacitor in parallel, a third of
+  R and three times C1 and C2. The loop's poles and zero stay where they were. The pump's share at slow fell
+  from 163 to 92 fs with the drawn PFD, and the loop bench's power rose by 3.4 mW. The shifters now drive
+  three times the gate load, which widens their pulses, so the charge gain at slow rose 3.46 times instead of
+  three and the largest bandwidth at slow is 5.47 MHz against the 6 MHz row. The spur at slow is -66.2 dBc
+  against -72.2 with one copy (pump bench).
 
 Bench windows
 -------------
