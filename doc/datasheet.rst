@@ -14,20 +14,16 @@ a net. The loop's bandwidth, phase margin, jitter and lock time come from the ph
 "model". Corners are those of the sign-off configuration: tt (27 C, 3.3 V and 1.2 V), slow (ss with wcs
 passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives, -40 C, 3.465 V and 1.26 V).
 
-"The sign-off run" below is ``.ci/run`` on a clean clone of commit 0e64eae (``signoff run
+"The sign-off run" below is ``.ci/run`` on a clean clone of commit 4700030 (``signoff run
 signoff/pll.toml`` and ``signoff run signoff/div2iq.toml``, whole), the last commit that changed a circuit,
 bench, model, the logic or its flow, or the sign-off configuration. It meets every row of the specification.
-Three project rows are not met and stand in ``signoff/pending``: the figure of merit (``model.fom_db``,
--235 dB at every corner, met at fast), the pump's on-time in lock (``pump.on_time_ps``, 250 ps), both added with
-this commit, and the sigma of the I/Q skew under mismatch (0.5 deg), whose draw changed with the oscillator's
-new devices.
-Against the run of 5a31fa7 it carries these changes: the pump's DN reference branch runs at the full pump
-current and its UP switches are 10 um instead of 16; DIV3 and DIV4 are a smaller cell (cmldiv2_low, two
-latch units); the oscillator's tail base has 3 kohm and 51 pF behind its mute switch and its well taps and
-vmid's divider 9.6 pF each; the model counts the oscillator's bias lines as a source of their own and prints
-the figure of merit from the power at tt in ``model/power.json`` (``make power-record``), which the loop and
-flow benches check; and the vco bench runs 1.4 ns from a larger start-up kick instead of 2 ns
-(``doc/design_notes.rst`` gives each change and its runs). Figures from other runs name them where they
+Two project rows are not met and stand in ``signoff/pending``: the pump's on-time in lock
+(``pump.on_time_ps``, 250 ps) and the sigma of the I/Q skew under mismatch (0.5 deg).
+Against the run of 0e64eae it carries these changes: the PFD is drawn as transistors on vddl instead of two
+kit flip-flops; the pump is three copies of its former current path (651 uA at tt), with the filter's
+resistors and capacitors three times over, a third of R and three times C1 and C2, so the loop's poles and
+zero stay where they were; and the lock window bench loads the shifters with three pump switches' gates
+(``doc/design_notes.rst``, "Phase detector" and "Charge pump"). Figures from other runs name them where they
 stand: the whole transistor loop run, the crossings, the safe operating area and the logic's per-cycle lock
 times come from earlier states.
 
@@ -81,24 +77,24 @@ settling run over the whole run (model_error_pct).
      - 353
      - tuning curve of the chosen band
    * - pump current at the lock point (uA)
-     - 217.1
-     - 192.8
-     - 244.5
+     - 651.3
+     - 578.5
+     - 733.6
      - pump operating point
    * - initial phase error (ps)
-     - 99.8
+     - 100.0
      - 99.7
-     - 99.8
+     - 100.0
      - settling run
    * - lock_ps, largest error over the last 20 cycles
-     - 26.02
-     - 10.78
-     - 27.22
+     - 19.81
+     - 13.76
+     - 22.10
      - settling run
    * - settle_ps, peak-to-peak over the last 20 cycles
-     - 2.36
-     - 2.98
-     - 1.77
+     - 2.42
+     - 3.03
+     - 1.79
      - settling run
    * - oscillator cycles in a feedback cycle
      - 32 to 32
@@ -106,39 +102,39 @@ settling run over the whole run (model_error_pct).
      - 32 to 32
      - transistor run
    * - vtune at the first measured reference edge (V)
-     - 1.713
-     - 1.316
+     - 1.710
+     - 1.315
      - 1.688
      - transistor run
    * - vtune rise over the first three cycles (mV)
-     - 31.2
-     - 54.3
-     - 36.6
+     - 40.0
+     - 64.9
+     - 42.0
      - transistor run
    * - the same, predicted from Icp and the measured lead less the static offset (mV)
-     - 29.3
-     - 36.6
-     - 33.4
+     - 32.0
+     - 37.8
+     - 36.0
      - transistor run and filter values
    * - ratio of the two
-     - 1.07
-     - 1.48
-     - 1.10
+     - 1.25
+     - 1.72
+     - 1.17
      - transistor run
    * - detector gain, charge per lead (uA)
-     - 232
-     - 286
-     - 268
+     - 814
+     - 992
+     - 858
      - transistor run
    * - model error on the phase step, share of the step (%)
-     - 6.08
-     - 5.93
-     - 5.28
+     - 8.59
+     - 9.23
+     - 4.59
      - model against settling run
    * - power from both supplies (mW)
-     - 107.79
-     - 112.04
-     - 101.99
+     - 111.22
+     - 114.98
+     - 106.04
      - transistor run
 
 The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of the sign-off run,
@@ -156,8 +152,10 @@ The whole core on transistors over 0.6 us (``make loop-full``, started from the 
 as the settling run) was run once at each corner, the three in parallel outside CI, on a copy of commit
 eb5d03e (DIV1 extracted, the followers DC-coupled into DIV1 and the pump at 262 uA at tt), beside a sign-off
 run at nice 19. It was not rerun on the circuits of the sign-off run (the pump's reference branch and
-switches, the smaller DIV3 and DIV4 and the oscillator's bias filters are not in it), so the settling run's
-figures in the table below are those of eb5d03e's run too.
+switches, the smaller DIV3 and DIV4, the oscillator's bias filters, the drawn PFD and the pump at three times
+its current are not in it), so the settling run's figures in the table below are those of eb5d03e's run too.
+A run at tt on commit e714beb was stopped unfinished after about 9,000 CPU-seconds, so that the sign-off run had the
+machine to itself, and gave no figure.
 
 .. list-table:: Whole transistor loop (make loop-full) beside the settling run of the two-run method
    :header-rows: 1
@@ -239,7 +237,7 @@ edges, on-time and offset in lock), the filter, the oscillator's gain over the b
 delays at each corner, and runs ``model/pll_model.py`` on them. The oscillator's gain at each lock point
 comes from two 2 ns runs with vtune held either side of it. Each noise point holds every inner node of the
 oscillator cell and of each chain stage at its transient value through a 1 MH choke. The detector gain is the
-measured charge per lead, which is 1.2 to 1.6 times the DC current because the level shifters stretch the
+measured charge per lead, which is 1.2 to 2.2 times the DC current because the level shifters stretch the
 UP/DN width difference (``doc/design_notes.rst``, "Detector gain and the shifters at slow"). ``doc/model.rst``
 gives the model's equations.
 
@@ -251,61 +249,61 @@ gives the model's equations.
      - slow
      - fast
    * - loop bandwidth over the bands in use (MHz)
-     - 3.17 to 4.06
-     - 4.16 to 5.09
-     - 3.52 to 4.09
+     - 3.38 to 4.33
+     - 4.47 to 5.47
+     - 3.69 to 4.29
    * - closed-loop 3 dB bandwidth (MHz)
-     - 4.98 to 6.57
-     - 6.98 to 8.74
-     - 5.47 to 6.44
+     - 5.27 to 6.97
+     - 7.48 to 9.36
+     - 5.68 to 6.69
    * - smallest phase margin (deg)
-     - 59.1
-     - 54.8
-     - 58.5
+     - 59.9
+     - 55.3
+     - 59.6
    * - random jitter at the I/Q output, 10 kHz to 100 MHz (ps)
-     - 0.201
-     - 0.244
-     - 0.160
+     - 0.127
+     - 0.158
+     - 0.107
    * - figure of merit, 10 log10(sigma^2 P / 1 mW) with P at tt (dB)
-     - -233.49
-     - -231.80
-     - -235.50
+     - -237.32
+     - -235.45
+     - -238.80
    * - of which the pump (fs)
-     - 166
-     - 177
-     - 130
+     - 89
+     - 92
+     - 69
    * - of which the PFD (fs)
-     - 68
-     - 118
-     - 44
+     - 25
+     - 45
+     - 14
    * - of which the oscillator (fs)
-     - 58
-     - 48
-     - 55
-   * - of which the oscillator's bias lines (fs)
-     - 21
-     - 18
-     - 21
-   * - of which the feedback chain (fs)
      - 56
-     - 98
-     - 48
+     - 46
+     - 59
+   * - of which the oscillator's bias lines (fs)
+     - 20
+     - 17
+     - 24
+   * - of which the feedback chain (fs)
+     - 60
+     - 104
+     - 47
    * - of which the filter resistor, reference, shifters and output buffers (fs)
-     - 27, 14, 16, 5
-     - 28, 25, 26, 6
-     - 22, 9, 13, 5
+     - 15, 14, 11, 5
+     - 16, 26, 18, 6
+     - 12, 8, 8, 5
    * - pump DC current and charge per lead (uA)
-     - 217, 266
-     - 193, 317
-     - 245, 299
+     - 651, 850
+     - 579, 1022
+     - 734, 937
    * - pump on-time in lock, the longer of UP and DN (ps)
-     - 672
-     - 926
-     - 510
+     - 631
+     - 827
+     - 486
    * - filter R (kohm), C1 and C2 (pF), fitted
-     - 9.02, 17.7, 1.27
-     - 10.07, 19.5, 1.40
-     - 8.05, 15.9, 1.17
+     - 3.01, 53.2, 3.60
+     - 3.36, 58.5, 3.94
+     - 2.69, 47.8, 3.27
    * - oscillator gain at the lock points in use, held-vtune runs (MHz/V)
      - 278 to 367
      - 291 to 368
@@ -315,22 +313,24 @@ gives the model's equations.
      - 0.66
      - 0.78
    * - enable to lock flag, both calibrations included (us)
-     - 15.27
-     - 15.22
-     - 15.25
+     - 15.26
+     - 15.20
+     - 15.24
    * - CPU seconds (in the loaded whole run)
-     - 1847
-     - 2268
-     - 2619
+     - 1580
+     - 1986
+     - 2281
 
 The figure of merit takes the jitter at each corner and the power at tt from both supplies and the logic,
-110.88 mW in ``model/power.json`` (the transistor loop run at tt, 107.79 mW, and the logic's 3.089 mW from its
-flow). It was -230.3 dB at tt in the run of 5a31fa7. It is -233.49, -231.80 and -235.50 dB at tt, slow and
-fast, so its row of -235 dB is met at fast only (``signoff/pending``). The pump's share fell from 261 to 166 fs at tt and from 281 to 177 fs at slow once its
-DN source came from a reference branch at the full pump current rather than a 50 uA branch mirrored 4.27
-times, and it is still the largest share, because UP and DN stay on for 672 to 926 ps in lock. At slow the
-PFD's edges (118 fs) and the TSPC stage's edge in the chain (98 fs) come next. The oscillator's bias lines,
-now counted from .noise of the oscillator deck at its held points, add 21 fs at tt after their filters.
+114.31 mW in ``model/power.json`` (the transistor loop run at tt, 111.22 mW, and the logic's 3.089 mW from its
+flow). It was -233.49, -231.80 and -235.50 dB at tt, slow and fast in the run of 0e64eae, and -230.3 dB at
+tt in the run of 5a31fa7. The pump is still the largest share at tt and slow, since UP and DN stay on for 654
+to 850 ps in lock, but at three times the current its share is 89 fs at tt and 92 fs at slow against 166 and
+177 fs, because the noise power of its sources grows with the current and the detector gain with the current
+itself. The drawn PFD's edges give 25 and 45 fs at tt and slow, against 68 and 118 fs from the kit
+flip-flops. At slow the TSPC stage's edge in the chain (104 fs) is now the largest share. The oscillator's
+bias lines, counted from .noise of the oscillator deck at its held points, add 20 fs at tt after their
+filters.
 
 The phase noise by source at tt is ``doc/plots/phase_noise.png`` (the model bench at tt of the sign-off run,
 model, DIV1 extracted, plotted from its phase_noise.csv).
@@ -485,37 +485,37 @@ the converter and TSPC stage from a source at DIV4's output levels, as the chip 
      - 8.09
      - 6.64
    * - reference spur at the I/Q output (dBc)
-     - -79.3
-     - -72.0
-     - -76.6
+     - -73.5
+     - -66.2
+     - -81.7
    * - dead zone (ps)
      - 0
      - 0
      - 0
    * - pump current at vmid (uA)
-     - 217
-     - 193
-     - 245
+     - 651
+     - 579
+     - 734
    * - UP/DN mismatch at vmid (%)
-     - -0.85
      - -0.83
-     - -0.85
+     - -0.81
+     - -0.83
    * - pump current at the window ends, share of that at vmid
      - 0.993
      - 0.992
      - 0.993
    * - zero-charge offset at the PFD's inputs, vtune at vmid (ps)
-     - 23.0
-     - 1.3
-     - 27.1
+     - 17.6
+     - -3.6
+     - 21.4
    * - pump on-time in lock, the longer of UP and DN (ps)
-     - 706
-     - 964
-     - 541
+     - 654
+     - 850
+     - 507
    * - pump supply current (uA)
-     - 587
-     - 522
-     - 662
+     - 1550
+     - 1378
+     - 1747
 
 The tuning curves are ``doc/plots/vco_tuning.png`` (the vco bench at tt of the sign-off run, DIV1 extracted,
 plotted from its tuning.csv). The vco bench's slopes are taken across a quarter of the window either side of
@@ -525,8 +525,9 @@ to 861 mVpp in the run of ce7173e, after the followers were AC-coupled into DIV1
 no run separates the two. No
 row bounds the swing; the iq and chain benches, which the oscillator drives, meet theirs. The pump's sources
 were cut by a fifth (MN5 from 160 to 128 um, MP5 from 440 to 359 um), which took the pump current at tt from
-262 to 215 uA and the largest loop bandwidth at slow to 4.96 MHz. The on-time in lock is unchanged; it sets
-the pump's share of the jitter and stands open in the design review table (RC-1).
+262 to 215 uA and the largest loop bandwidth at slow to 4.96 MHz. The pump is now three copies of that current
+path, 651 uA at tt, with the filter scaled to match. The on-time in lock (654, 850 and 507 ps) stands open in
+the design review table (RC-1) and in ``signoff/pending``.
 
 Lock and tuning windows
 -----------------------
@@ -534,7 +535,7 @@ Lock and tuning windows
 lockwin watches the PFD's UP and DN outputs. A kit flip-flop samples their OR one window after it rises, and a
 second flip-flop, clocked by the buffered reference, sets late at the first or second reference edge after a
 pulse that outlasted the window. late then stays high until the logic asserts lockclr. The window is a chain
-of kit delay gates (two dlygate4sd3 and one dlygate4sd2), so it follows the PFD's reset delay over the
+of kit delay gates (two dlygate4sd3 and one dlygate4sd2), so it follows the PFD's pulse over the
 corners.
 
 vtwin compares vtune with two taps of a ladder of 22 equal rhigh units on vcc, at 4/22 and 18/22 of vcc. A
@@ -931,18 +932,18 @@ Block currents, power and area
      - 1.5
    * - charge pump
      - vcc
-     - 0.59
-     - 1.94
+     - 1.55
+     - 5.12
      - 0.8
    * - whole core in the transistor loop run
      - vcc
-     - 32.47
-     - 107.16
+     - 33.52
+     - 110.61
      - 30
    * - whole core in the transistor loop run
      - vddl
-     - 0.52
-     - 0.63
+     - 0.51
+     - 0.62
      - 5
    * - control logic in lock (OpenROAD flow, routed netlist, not in the loop run)
      - vddl
@@ -957,11 +958,11 @@ chain from 8.67 to 7.22 mA. One latch unit would save another 1 mA, but it tripl
 extracted output wiring needed more tail current for the top code at slow (``doc/design_notes.rst``, "DIV1's
 top code on the extracted block"). The oscillator's followers carry 2.0 mA each and their replica its own
 current, for the I/Q error under mismatch, so the oscillator cell draws more than its 7 mA budget. The pump
-draws 0.59 mA since its DN reference branch carries the full pump current. With them the whole core draws
-32.47 mA from vcc against the 30 mA budget. The power row (at most 120 mW at tt) is met at 107.79 mW in the
-transistor loop's run, which measures every block but the logic. The logic's power comes from its flow's
-report: 3.089 mW in lock at tt (2.57 mA from vddl, "Control logic" above), so the IP as a whole draws 110.88 mW
-at tt, the power that the figure of merit takes (``model/power.json``), and vddl carries 3.09 mA against the
+draws 1.55 mA, over its 0.8 mA budget, since its DN reference branch carries the full pump current and the pump
+is three copies of its current path for the figure of merit. With them the whole core draws 33.52 mA from vcc
+against the 30 mA budget. The power row (at most 120 mW at tt) is met at 111.22 mW in the transistor loop's
+run, which measures every block but the logic. The logic's power comes from its flow's report: 3.089 mW in lock
+at tt (2.57 mA from vddl, "Control logic" above), so the IP as a whole draws 114.31 mW at tt, the power that the figure of merit takes (``model/power.json``), and vddl carries 3.08 mA against the
 5 mA that the plan gives it.
 
 Area by block: DIV1 is drawn, 121.1 by 77.3 um (9,369 um², "Layout"), and the logic has 29,315 um² of
@@ -1181,54 +1182,53 @@ bench at slow took 1,080 CPU-seconds there against 691 alone.
      - slow
      - fast
    * - vco
-     - 1188
-     - 1740
-     - 2013
+     - 1033
+     - 1473
+     - 1716
    * - divider
-     - 652
-     - 1029
-     - 1134
+     - 560
+     - 867
+     - 934
    * - chain
-     - 169
-     - 182
-     - 207
+     - 153
+     - 170
+     - 188
    * - iq, nominal
-     - 217
-     - 617
-     - 360
+     - 170
+     - 517
+     - 278
    * - iq, 20 mismatch samples at tt
-     - 4022
+     - 3493
      -
      -
    * - pump
-     - 176
-     - 189
-     - 235
+     - 118
+     - 133
+     - 169
    * - lockwin
-     - 93
-     - 89
-     - 86
+     - 62
+     - 72
+     - 60
    * - vtwin, nominal and 5 samples
-     - 86 at the three corners together
+     - 80 at the three corners together
      -
      -
    * - model
-     - 1847
-     - 2268
-     - 2619
+     - 1580
+     - 1986
+     - 2281
    * - loop
-     - 1836
-     - 2124
-     - 2168
+     - 1421
+     - 1617
+     - 1746
    * - flow (OpenROAD, its stages' logs), run once
      - 501 (the run of 5a31fa7; its stages were not summed again)
      -
      -
 
-The ngspice benches of ``signoff/pll.toml`` took 27,344 CPU-seconds, against 27,235 in the run of 5a31fa7:
-the vco bench's shorter runs saved 1,609 CPU-seconds over its three corners, and the model bench's new bias-line
-runs and the loaded machine took about as much again. With the faults' reruns (5,579 CPU-seconds in the run of
-5a31fa7), the flow and the div1 bench the whole run comes to about 560 CPU-minutes, over the 240 that the
-project holds it to. On this machine's 8 cores ``.ci/run`` took 102 minutes of wall time (spec group 65
-minutes, fault group 32), against the 30-minute aim of the specification. ``signoff/pending`` lists both aims (ci_time), and "Sign-off run time" in the design notes gives
-the analysis.
+The ngspice benches of ``signoff/pll.toml`` took 22,873 CPU-seconds, against 27,344 in the run of 0e64eae,
+with no other run on the machine, and the faults' reruns 5,638. With the flow and the div1 bench the whole run
+comes to about 480 CPU-minutes, over the 240 that the project holds it to. On this machine's 8 cores
+``.ci/run`` took 90 minutes of wall time (spec group 55 minutes, fault group 29), against the 30-minute aim of
+the specification. ``signoff/pending`` lists both aims (ci_time), and "Sign-off run time" in the design notes
+gives the analysis.

@@ -258,7 +258,7 @@ Review of the release candidate
 The release candidate (DIV1 drawn and extracted, 50 of 51 rows of the specification met in the sign-off run
 of ce7173e) was read as netlists, schematics, benches, the logic and the flow, with the pump, oscillator, bias
 and safe-operating-area decks rerun at tt, slow and fast and the iq bench rerun with one mismatch contributor
-moved at a time on the extracted DIV1. RC-1 is open for the on-time and done for the spur; RC-3 is done but
+moved at a time on the extracted DIV1. RC-1 is open for the on-time, and the spur meets its row at every corner and the -70 dBc aim at tt and fast; RC-3 is done but
 for the capacitor at the core's emitter node, which moved the lock points and was removed.
 
 .. list-table::
@@ -278,7 +278,7 @@ for the capacitor at the core's emitter node, which moved the lock points and wa
      - A fast-reset PFD and shifters whose output edges both come from pull-downs, matched switches, and the
        lock window set again from the new pulse.
      - pump bench on-time and spur rows; model jitter
-     - open for the on-time: 706, 964 and 541 ps (pump bench, sign-off run of 0e64eae) against the pump_on_time row of 250 ps, in signoff/pending with attempt 1 (a PFD drawn as transistors and four shifters with pull-down edges, neither in the product); the spur is -79.3, -72.0 and -76.6 dBc with 10 um UP switches against the 6 um DN ones, and the pump's share of the jitter 166 fs at tt with its DN reference at the full pump current
+     - open for the on-time: 654, 850 and 507 ps (pump bench, sign-off run of 4700030) against the pump_on_time row of 250 ps, in signoff/pending with attempt 2 (the PFD drawn as transistors is in the product; two shifters for UP and DN alone were benched and not merged); the spur is -73.5, -66.2 and -81.7 dBc with the pump at three times its current, and the pump's share of the jitter 89 fs at tt, which with the drawn PFD meets the figure of merit's -235 dB at every corner
    * - RC-2
      - The bias cell's vbn follower XQ4 sits at 2.2 to 2.4 V of VCE with a high-impedance base and a reversed
        base current, an open-base device above BVceo at start-up. The safe-operating-area check held sg13_hv

@@ -336,12 +336,12 @@ and reset_unknowns (output bits ever unknown from the assertion of reset to 8 us
 The model feeds cnt_clk at fso / 128 while mute is asserted and at the oscillator frequency / 128 otherwise,
 with clk at a quarter of the reference and the two edges unrelated in phase. fso comes from the divider bench's
 curves and the oscillator from the vco bench's tuning points of each corner, both interpolated linearly. Once
-the loop is closed, a per-cycle loop model (260 uA pump, 9 kohm, 17.7 pF and 1.1 pF filter, N = 32) moves
-vtune, and late, low and high follow the phase error and vtune. ``make tables`` runs the divider bench's
+the loop is closed, a per-cycle loop model (260 uA pump, 9 kohm, 17.7 pF and 1.1 pF filter, N = 32, the same
+poles and zero as the chip's pump at three times the current into a filter scaled to match) moves vtune, and late, low and high follow the phase error and vtune. ``make tables`` runs the divider bench's
 curves, and the vco, lockwin and vtwin benches at tt, slow and fast, and ``tb/tables/generate.tcl`` writes
 ``tb/tables/CORNER.txt`` from them. The phase error that sets late comes from the lockwin bench and the vtune
 thresholds from the vtwin bench. The committed tables were made at commit eb5d03e, with DIV1 extracted from
-its layout.
+its layout, before the drawn PFD and the oscillator's bias filters (``signoff/pending``).
 
 The bench records every window that the sequencer starts (the code, the window length and the count that the
 logic read) through public signals of ``pll_ctrl``, and prints each finished search with the code it kept,

@@ -26,7 +26,7 @@ its timing at the slow and fast corners, its routing, area and power.
 ## Results
 
 The table below is `build/signoff/pll/spec/table.md` of the sign-off run (`signoff run signoff/pll.toml`)
-that `.ci/run` made on a clean clone of commit 0e64eae, the last commit that changed a circuit, bench, model,
+that `.ci/run` made on a clean clone of commit 4700030, the last commit that changed a circuit, bench, model,
 the logic or its flow, or the sign-off configuration; the commits after it change only documentation, plots
 and `signoff/pending`. In every bench that uses DIV1, DIV1 is the netlist extracted from its drawn layout
 (capacitance only) and every other cell is its schematic, which is why signoff's status column says "on the
@@ -37,10 +37,11 @@ once at each corner outside CI, on an earlier state. The slack and routing rows 
 OpenROAD flow; signoff lists them under tt, but the slacks are the worst over the flow's slow and fast
 corners. The I/Q rows under mismatch judge the rising edge of each differential clock, on which the ADC's
 channels sample; the falling edge has its own stretch row. Every row of the specification is met in this run.
-`signoff/pending` lists what is still open: three project rows, the figure of merit (10 log10(sigma² P /
-1 mW), -235 dB at every corner, met at fast only), the pump's on-time in lock (250 ps) and the sigma of the I/Q
-skew under mismatch (0.5 deg, 0.60 deg on this run's draw and about 0.61 over 60 samples); and the run time of
-CI against its 30-minute aim.
+The figure of merit, 10 log10(sigma² P / 1 mW) with P = 114.31 mW at tt, is -237.32, -235.45 and -238.80 dB at
+tt, slow and fast against its project row of -235 dB. `signoff/pending` lists what is still open: two project
+rows, the pump's on-time in lock (250 ps) and the sigma of the I/Q skew under mismatch (0.5 deg, 0.60 deg on
+this run's draw and about 0.61 over 60 samples); the run time of CI against its 30-minute aim; and the logic
+bench's tables, made before the drawn PFD.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,23 +53,23 @@ CI against its 30-minute aim.
 | highest input frequency divided, stretch | at least 21 | 21.926 | GHz | slow | 21.926 | 31.333 | met on the schematic (stretch) |
 | I/Q phase error at 8 GHz under mismatch | at most 2 | 1.2246 | deg | tt sample 7 | 0.0293 | 1.2246 | met on the schematic |
 | I/Q phase error at 8 GHz at every corner | at most 2 | 0.0665 | deg | fast | 0.0434 | 0.0665 | met on the schematic |
-| smallest loop bandwidth over the bands in use | at least 2.5 | 3.1705 | MHz | tt | 3.1705 | 4.1577 | met on the schematic |
-| largest loop bandwidth over the bands in use | at most 6 | 5.0903 | MHz | slow | 4.062 | 5.0903 | met on the schematic |
-| smallest phase margin over the bands in use | at least 50 | 54.841 | deg | slow | 54.841 | 59.06 | met on the schematic |
-| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 | 0.24412 | ps | slow | 0.15951 | 0.24412 | met on the schematic |
-| random jitter at the I/Q output, stretch | at most 1 | 0.24412 | ps | slow | 0.15951 | 0.24412 | met on the schematic (stretch) |
+| smallest loop bandwidth over the bands in use | at least 2.5 | 3.3759 | MHz | tt | 3.3759 | 4.4694 | met on the schematic |
+| largest loop bandwidth over the bands in use | at most 6 | 5.4719 | MHz | slow | 4.2852 | 5.4719 | met on the schematic |
+| smallest phase margin over the bands in use | at least 50 | 55.264 | deg | slow | 55.264 | 59.876 | met on the schematic |
+| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 | 0.15789 | ps | slow | 0.10738 | 0.15789 | met on the schematic |
+| random jitter at the I/Q output, stretch | at most 1 | 0.15789 | ps | slow | 0.10738 | 0.15789 | met on the schematic (stretch) |
 | distance of every lock point from the ends of the tuning window, over the reference range | at least 0.1 | 0.6617 | V | slow | 0.6617 | 0.7847 | met on the schematic |
-| enable to lock flag, both calibrations included | at most 20 | 15.271 | us | tt | 15.221 | 15.271 | met on the schematic |
-| reference spur at the I/Q output | at most -45 | -72.03 | dBc | slow | -79.27 | -72.03 | met on the schematic |
-| largest phase error over the last 20 reference cycles, typical | at most 50 | 26.023 | ps | tt | 26.023 | 26.023 | met on the schematic |
-| peak-to-peak phase error over the last 20 reference cycles, typical | at most 5 | 2.358 | ps | tt | 2.358 | 2.358 | met on the schematic |
-| largest phase error over the last 20 reference cycles | at most 50 | 27.222 | ps | fast | 10.777 | 27.222 | met on the schematic |
-| peak-to-peak phase error over the last 20 reference cycles | at most 5 | 2.979 | ps | slow | 1.766 | 2.979 | met on the schematic |
+| enable to lock flag, both calibrations included | at most 20 | 15.256 | us | tt | 15.205 | 15.256 | met on the schematic |
+| reference spur at the I/Q output | at most -45 | -66.18 | dBc | slow | -81.69 | -66.18 | met on the schematic |
+| largest phase error over the last 20 reference cycles, typical | at most 50 | 19.811 | ps | tt | 19.811 | 19.811 | met on the schematic |
+| peak-to-peak phase error over the last 20 reference cycles, typical | at most 5 | 2.425 | ps | tt | 2.425 | 2.425 | met on the schematic |
+| largest phase error over the last 20 reference cycles | at most 50 | 22.098 | ps | fast | 13.757 | 22.098 | met on the schematic |
+| peak-to-peak phase error over the last 20 reference cycles | at most 5 | 3.033 | ps | slow | 1.786 | 3.033 | met on the schematic |
 | fewest oscillator cycles in a feedback cycle over ten reference cycles on transistors | at least 32 | 32 |  | tt | 32 | 32 | met on the schematic |
 | most oscillator cycles in a feedback cycle over ten reference cycles on transistors | at most 32 | 32 |  | tt | 32 | 32 | met on the schematic |
-| rise of vtune over the first three of ten reference cycles on transistors, reference 100 ps ahead | at least 1 | 31.25 | mV | tt | 31.25 | 54.28 | met on the schematic |
-| largest model error on the phase step, share of the step | at most 20 | 6.08 | % | tt | 5.28 | 6.08 | met on the schematic |
-| power from both supplies | at most 120 | 107.79 | mW | tt | 107.79 | 107.79 | met on the schematic |
+| rise of vtune over the first three of ten reference cycles on transistors, reference 100 ps ahead | at least 1 | 39.95 | mV | tt | 39.95 | 64.87 | met on the schematic |
+| largest model error on the phase step, share of the step | at most 20 | 9.23 | % | slow | 4.59 | 9.23 | met on the schematic |
+| power from both supplies | at most 120 | 111.22 | mW | tt | 111.22 | 111.22 | met on the schematic |
 | failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.9848 | ns | tt | 0.9848 | 0.9848 | met |
@@ -80,15 +81,15 @@ CI against its 30-minute aim.
 | feedback chain divides by 16 at 11 GHz, the fastest DIV2 input of the trim | at least 0.995, at most 1.005 | 1 |  | slow | 1 | 1 | met on the schematic |
 | highest input the feedback chain divides, over half of DIV1's fso at code 63, the fastest the trim drives it; 10 % held for mismatch | at least 1.1 | 2.103 |  | slow | 2.103 | 2.233 | met on the schematic |
 | phase offset under which the pump's charge gain falls below half | at most 2 | 0 | ps | tt | 0 | 0 | met on the schematic |
-| longer of the UP and DN times at the pump's switches in lock, the shortest that clears the dead zone being the aim; the pump's noise and its share of the jitter scale with it | at most 250 | 963.8 | ps | slow | 541.4 | 963.8 | missed on the schematic |
+| longer of the UP and DN times at the pump's switches in lock, the shortest that clears the dead zone being the aim; the pump's noise and its share of the jitter scale with it | at most 250 | 850.1 | ps | slow | 507.2 | 850.1 | missed on the schematic |
 | smaller of the UP and DN currents at vtune 0.6 V and vcc - 0.6 V, as a share of the current at vmid | at least 0.9 | 0.9916 |  | slow | 0.9916 | 0.9934 | met on the schematic |
 | late set while the PFD runs at the 41 ps static offset, either sign (1 if set) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| window less the longest UP or DN pulse of the PFD at the 41 ps static offset | at least 100 | 165.1 | ps | fast | 165.1 | 341.3 | met on the schematic |
-| largest phase error, either sign, that does not set late | at most 500 | 417.2 | ps | slow | 229.7 | 417.2 | met on the schematic |
-| shortest UP or DN pulse that sets late | at least 450, at most 1400 | 570.1 | ps | fast | 570.1 | 1104 | met on the schematic |
+| window less the longest UP or DN pulse of the PFD at the 41 ps static offset | at least 100 | 184.8 | ps | fast | 184.8 | 393.3 | met on the schematic |
+| largest phase error, either sign, that does not set late | at most 500 | 467.2 | ps | slow | 239.7 | 467.2 | met on the schematic |
+| shortest UP or DN pulse that sets late | at least 450, at most 1400 | 567.3 | ps | fast | 567.3 | 1091.6 | met on the schematic |
 | late held over the lock cycles after one 1 ns phase error (1 if held) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | late low over the lock cycles after a clear (1 if low) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| lock window supply current at 500 MHz with the phase error rising | at most 200 | 95.2 | uA | fast | 78.6 | 95.2 | met on the schematic |
+| lock window supply current at 500 MHz with the phase error rising | at most 200 | 96.5 | uA | fast | 80.1 | 96.5 | met on the schematic |
 | vtune at which low switches, 0.6 V within 50 mV | at least 0.55, at most 0.65 | 0.5685 | V | slow | 0.5685 | 0.6286 | met on the schematic |
 | vcc less the vtune at which high switches, 0.6 V within 50 mV | at least 0.55, at most 0.65 | 0.6306 | V | fast | 0.5704 | 0.6306 | met on the schematic |
 | low threshold under mismatch | at least 0.55, at most 0.65 | 0.5626 | V | slow sample 4 | 0.5626 | 0.633 | met on the schematic |
@@ -99,18 +100,18 @@ CI against its 30-minute aim.
 | sigma over the mismatch samples of the mean I-to-Q skew on the falling edges | at most 0.5 | 0.5881 | deg | tt, sigma of 20 samples | 0.5881 | 0.5881 | missed on the schematic (stretch) |
 | fso at code 63; the slowest of 19 mismatch samples at tt runs at 0.905 of the nominal fso, so 16 GHz needs 17.7 GHz nominal, and two codes to spare at 1.2 % a code near the top at slow give 18.2 GHz | at least 18.2 | 19.02 | GHz | slow | 19.02 | 19.02 | met on the schematic |
 | fso at code 0; the fastest of 19 mismatch samples at tt runs at 1.16 of the nominal fso, so 16 GHz needs 13.8 GHz nominal, and two codes to spare at 2.1 % a code near the bottom at fast give 13.2 GHz | at most 13.2 | 12.749 | GHz | fast | 12.749 | 12.749 | met on the schematic |
-| measured rise of vtune over the first three of ten reference cycles on transistors, over the rise that three charges of Icp times each cycle's measured lead less the settling run's static offset give on the filter's R, C1 and C2, read 0.3 ns before the first and fourth reference edges; Icp, the offset and the filter come from the loop bench's own runs at the lock point | at least 0.5, at most 2 | 1.481 |  | slow | 1.067 | 1.481 | met on the schematic |
-| figure of merit 10 log10(sigma^2 P / 1 mW), sigma the model's jitter at that corner and P the power at tt from both supplies and the logic, from model/power.json | at most -235 | -231.8 | dB | slow | -235.5 | -231.8 | missed on the schematic |
+| measured rise of vtune over the first three of ten reference cycles on transistors, over the rise that three charges of Icp times each cycle's measured lead less the settling run's static offset give on the filter's R, C1 and C2, read 0.3 ns before the first and fourth reference edges; Icp, the offset and the filter come from the loop bench's own runs at the lock point | at least 0.5, at most 2 | 1.715 |  | slow | 1.169 | 1.715 | met on the schematic |
+| figure of merit 10 log10(sigma^2 P / 1 mW), sigma the model's jitter at that corner and P the power at tt from both supplies and the logic, from model/power.json | at most -235 | -235.45 | dB | slow | -238.8 | -235.45 | met on the schematic |
 | power of the transistor loop run over the analog power in model/power.json, which the figure of merit takes; 0.2 % over for the record's rounding | at least 0.98, at most 1.002 | 1 |  | tt | 1 | 1 | met on the schematic |
 | logic power of the flow over the logic power in model/power.json, which the figure of merit takes; 0.2 % over for the record's rounding | at least 0.95, at most 1.002 | 1 |  | tt | 1 | 1 | met |
 
 The drawn divider's own configuration, `signoff/div2iq.toml`, holds one row, the I/Q phase error at 8 GHz of
 DIV1 alone with no mismatch (at most 0.5 deg), which its div1 bench meets on the extracted block at 0.038 to
 0.065 deg over the three corners; that run ended SIGNOFF PASS, with DRC clean, LVS matched and the planted
-layout fault caught. The run of `signoff/pll.toml` on 0e64eae missed three project rows, the figure of merit,
-the pump's on-time and the sigma of the I/Q skew; the first two were in its pending list, and the third, met
-in the run of 5a31fa7 on an earlier draw of the same seeds, was added to the list after the run, so that run
-ended SIGNOFF FAIL and the same figures give SIGNOFF OPEN with the list as committed after it.
+layout fault caught. The run of `signoff/pll.toml` on 4700030 met 54 of its 56 spec items and missed two
+project rows, the pump's on-time and the sigma of the I/Q skew, both in its pending list; its fault group caught
+all three planted faults, and it ended SIGNOFF OPEN. The whole `.ci/run` took 90 minutes on this machine's
+8 cores.
 
 ## Sign-off
 
