@@ -77,7 +77,7 @@ proc run_phase {name phase_list {clear_at {}}} {
         "xpfd vddl 0 ref fb up dn pfd" \
         "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
         "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
-        "* three 10u UP switch gates and three 6u DN switch gates a shifter output" \
+        "* each UP output drives three 10u switch gates and each DN output three 6u ones" \
         "cuph up_h 0 75f" "cupb up_hb 0 75f" "cdnh dn_h 0 45f" "cdnb dn_hb 0 45f" \
         "vclr clrsrc 0 pwl([join [lmap x $clear {format %.6e $x}]])" \
         "rclr clrsrc clrin 50" \

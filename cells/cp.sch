@@ -73,7 +73,7 @@ C {lab_pin.sym} 920 -30 0 0 {name=l43 lab=vcc}
 C {lab_pin.sym} 920 30 0 0 {name=l44 lab=ps}
 C {lab_pin.sym} 880 0 0 0 {name=l45 lab=iref}
 C {lab_pin.sym} 920 0 0 0 {name=l46 lab=vcc}
-T {UP source: three of 4.5 times MP1, 651 uA at tt. The pump's noise power grows with its current and its gain twice as fast, so three times the current with a third of the filter's R and three times its C keeps the loop and takes the pump's share of the phase noise to a third} 940 -50 0 0 0.2 0.2 {}
+T {UP source: three of 4.5 times MP1, 651 uA at tt. The noise power of the pump's sources grows with the current and the detector gain with the current itself, so three times the current with a third of the filter's R and three times its C keeps the loop and takes the pump's share of the phase noise to a third} 940 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MP6 l=0.5u w=240u ng=24 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l47 lab=ps}
 C {lab_pin.sym} 920 230 0 0 {name=l48 lab=xu}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 820 370 0 0 {name=l51 lab=xu}
 C {lab_pin.sym} 820 430 0 0 {name=l52 lab=out}
 C {lab_pin.sym} 780 400 0 0 {name=l53 lab=upb}
 C {lab_pin.sym} 820 400 0 0 {name=l54 lab=vcc}
-T {UP switch to out: 10 um, where its gate charge into out no longer outweighs MN7 (spur -79.2 dBc at tt against -65.7 at 16 um, pump bench)} 840 350 0 0 0.2 0.2 {}
+T {UP switch to out: 10 um a unit, where its gate charge into out no longer outweighs MN7 (spur -79.2 dBc at tt against -65.7 at 16 um, pump bench)} 840 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=MP8 l=0.45u w=10u ng=2 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l55 lab=xu}
 C {lab_pin.sym} 1020 430 0 0 {name=l56 lab=dump}
