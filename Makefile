@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot flow soa power-record
+.PHONY: all netlists schematics headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot flow soa power-record cpu-table
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -144,6 +144,12 @@ RUNS ?= the runs in $(LOOP_RUN) and $(FLOW_RUN) on commit $(shell git rev-parse 
 power-record:
 	python3 model/record_power.py $(LOOP_RUN)/spec/loop/tt/command.log $(FLOW_RUN)/spec/flow/tt/command.log \
 		--runs "$(RUNS)"
+
+# CPU seconds of every bench, corner and fault rerun of a whole sign-off run, as the datasheet's table:
+# make cpu-table CPU_RUN=build/signoff/pll RUNS="sign-off run of abc1234"
+CPU_RUN ?= build/signoff/pll
+cpu-table:
+	$(TCLSH) benches/cpu_table.tcl $(CPU_RUN) "$(RUNS)"
 
 # the whole loop on transistors over 0.6 us at one corner, about 2 CPU-hours at tt
 loop-full: netlists headers build/spiceinit/.spiceinit

@@ -21,8 +21,20 @@ if {![info exists env(FLOW_HOME)] || ![file isdirectory $env(FLOW_HOME)]} {
     exit 1
 }
 
+proc read_file_words {path} {
+    if {![file exists $path]} {
+        return {}
+    }
+    set handle [open $path]
+    set words [read $handle]
+    close $handle
+    return $words
+}
+
 set log [file join $dir flow.log]
-if {[catch {exec make -C $root flow FLOW_WORK=$work >& $log}]} {
+set times [file join $dir flow.time]
+file delete $times
+if {[catch {exec /usr/bin/time -f "%U %S" -o $times make -C $root flow FLOW_WORK=$work >& $log}]} {
     set f [open $log]
     set lines [split [read $f] \n]
     close $f
@@ -30,6 +42,14 @@ if {[catch {exec make -C $root flow FLOW_WORK=$work >& $log}]} {
     puts stderr [join [lrange $lines end-30 end] \n]
     exit 1
 }
+
+# user and system seconds of make and every tool it waited for
+set words [read_file_words $times]
+if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]] || ![string is double -strict [lindex $words 1]]} {
+    puts stderr "flow bench: no CPU time in $times ('$words')"
+    exit 1
+}
+set cpu [expr {[lindex $words 0] + [lindex $words 1]}]
 
 set logs [file join $work logs ihp-sg13g2 pll_ctrl base]
 set reports [file join $work reports ihp-sg13g2 pll_ctrl base]
@@ -111,3 +131,4 @@ puts [format "logic_power_mw = %.3f" [expr {$total * 1e3}]]
 # the figure of merit takes the logic's power from this record
 set record [json::json2dict [read_text [file join $root model power.json]]]
 puts [format "logic_power_record_ratio = %.4f" [expr {[format %.3f [expr {$total * 1e3}]] / [dict get $record logic_mw]}]]
+puts [format "cpu_seconds = %.1f" $cpu]

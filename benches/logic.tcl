@@ -19,11 +19,24 @@ foreach tool {verilator iverilog vvp} {
     }
 }
 
+# each step under /usr/bin/time, whose user and system seconds add up to the bench's CPU time
+set cpu 0.0
 proc step {what args} {
-    if {[catch {exec {*}$args 2>@1} output]} {
+    global cpu dir
+    set times [file join $dir step.time]
+    file delete $times
+    if {[catch {exec /usr/bin/time -f "%U %S" -o $times {*}$args 2>@1} output]} {
         puts stderr "logic bench: $what failed\n$output"
         exit 1
     }
+    set handle [open $times]
+    set words [read $handle]
+    close $handle
+    if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]] || ![string is double -strict [lindex $words 1]]} {
+        puts stderr "logic bench: no CPU time for $what ('$words')"
+        exit 1
+    }
+    set cpu [expr {$cpu + [lindex $words 0] + [lindex $words 1]}]
     return $output
 }
 
@@ -91,3 +104,4 @@ set unknowns [figure $output reset_unknowns "the reset test"]
 
 puts "failures = $failures"
 puts "reset_unknowns = $unknowns"
+puts [format "cpu_seconds = %.1f" $cpu]
