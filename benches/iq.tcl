@@ -10,6 +10,13 @@ set step 1.25e-12
 set run_stop 3.0e-9
 set run_skip 2.0e-9
 
+# The count runs are shorter than the calibration's own: trim runs of 1.5 ns counted from 0.5 ns
+# and bank runs of 2 ns counted from 1.25 ns. The free-running divider is within 5 MHz of its
+# settled fso by 0.5 ns and the oscillator within 1 MHz of its frequency by 1.25 ns, against
+# 250 MHz and 125 MHz a count in the step windows. The kept codes' drifts over the two halves of
+# their windows are printed.
+set calibration_settings {trim_stop 1.5e-9 trim_skip 0.5e-9 band_stop 2.0e-9 band_skip 1.25e-9 drift 1}
+
 # calibration and the 16 GHz run share one deck, so they share one mismatch sample
 set waves [file join [sim::workdir] waves.txt]
 set body [join [list \
@@ -18,7 +25,7 @@ set body [join [list \
     [blocks::oscillator_div1_text vccbuf] \
     ".options @options@" \
     ".control" \
-    [blocks::calibration_control $fref] \
+    [blocks::calibration_control $fref $calibration_settings] \
     "" \
     "* 16 GHz run at the kept codes" \
     "reset" \
@@ -90,6 +97,18 @@ if {[catch {
     set slope [rising_slope $times $output_i]
     set fosc [sim::value $log fosc]
     set current [sim::value $log buffer_current]
+    set trim_drift [sim::value $log trim_fso_drift]
+    set band_drift [sim::value $log band_fosc_drift]
+
+    # the same figures over each half of the window
+    set middle [expr {($run_skip + $run_stop) / 2.0}]
+    foreach half {early late} from [list $run_skip $middle] to [list $middle $run_stop] {
+        lassign [measure::between $times $output_i $from $to] half_times half_i
+        lassign [measure::between $times $output_q $from $to] - half_q
+        set half_phase($half) [measure::phase_error_deg $half_times $half_i $half_times $half_q]
+        set half_rise($half) [measure::skew_deg $half_times $half_i $half_times $half_q rise]
+        set half_fall($half) [measure::skew_deg $half_times $half_i $half_times $half_q fall]
+    }
 } message]} {
     puts stderr "iq bench failed: $message"
     exit 1
@@ -98,14 +117,19 @@ if {[catch {
 puts "trim_code = [dict get $trim code]"
 puts "trim_count = [dict get $trim count]"
 puts "trim_ok = [dict get $trim ok]"
+puts [format "trim_drift_mhz = %.3f" [expr {$trim_drift / 1e6}]]
 puts "band_code = [dict get $band code]"
 puts "band_count = [dict get $band count]"
 puts "band_ok = [dict get $band ok]"
+puts [format "band_drift_mhz = %.3f" [expr {$band_drift / 1e6}]]
 puts [format "fosc_ghz = %.4f" [expr {$fosc / 1e9}]]
 puts [format "phase_error_deg = %.4f" $phase]
+puts [format "phase_error_drift_deg = %.4f" [expr {$half_phase(late) - $half_phase(early)}]]
 puts [format "phase_error_fall_deg = %.4f" $phase_fall]
 puts [format "skew_rise_deg = %.4f" $skew_rise]
+puts [format "skew_rise_drift_deg = %.4f" [expr {$half_rise(late) - $half_rise(early)}]]
 puts [format "skew_fall_deg = %.4f" $skew_fall]
+puts [format "skew_fall_drift_deg = %.4f" [expr {$half_fall(late) - $half_fall(early)}]]
 puts [format "div1_phase_error_deg = %.4f" $div1_phase]
 puts [format "div1_skew_rise_deg = %.4f" $div1_skew]
 puts [format "clock_offset_mv = %.3f" [expr {1e3 * $offset}]]

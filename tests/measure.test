@@ -626,6 +626,33 @@ test agreement-6 {a cycle with no measured error fails} -body {
     measure::model_error_pct {100e-12 {} 20e-12} {100e-12 50e-12 20e-12}
 } -returnCodes error -result {model_error_pct measured: '' is not a finite number}
 
+# windows of a waveform
+test between-1 {the samples inside the window, both ends included} -body {
+    measure::between {0 1 2 3 4} {10 11 12 13 14} 1 3
+} -result {{1 2 3} {11 12 13}}
+
+test between-2 {skews over the two halves give the drift of a Q that lags 92 then 96 degrees} -body {
+    set period 125e-12
+    lassign [delays_wave {0 0 0 0 0 0 0 0} $period] ti vi
+    lassign [delays_wave {92 92 92 92 96 96 96 96} $period] tq vq
+    set middle [expr {3.5 * $period}]
+    set skews {}
+    foreach from [list [expr {-$period / 2}] $middle] to [list $middle [expr {8 * $period}]] {
+        lassign [measure::between $ti $vi $from $to] times_i values_i
+        lassign [measure::between $tq $vq $from $to] times_q values_q
+        lappend skews [measure::skew_deg $times_i $values_i $times_q $values_q]
+    }
+    list {*}$skews [expr {[lindex $skews 1] - [lindex $skews 0]}]
+} -match near -result {2.0 abs 1e-6 6.0 abs 1e-6 4.0 abs 1e-6}
+
+test between-3 {a window holding fewer than two samples fails} -body {
+    measure::between {0 1 2 3 4} {10 11 12 13 14} 2.5 2.9
+} -returnCodes error -result {between: fewer than 2 samples from 2.5 to 2.9}
+
+test between-4 {a garbled time fails} -body {
+    measure::between {0 x 2} {10 11 12} 0 2
+} -returnCodes error -result {between times: 'x' is not a finite number}
+
 # pump on-time
 test widths-1 {two pulses of 160 and 310 ps} -body {
     set times {0 1e-9 1.01e-9 1.16e-9 1.17e-9 3e-9 3.01e-9 3.31e-9 3.32e-9 4e-9}

@@ -205,8 +205,12 @@ proc blocks::gain_tunes {vtune {step 0.05}} {
 }
 
 # nutmeg lines that set RESULT to the mean frequency of the rising zero crossings of
-# EXPRESSION after SKIP, or 0 with fewer than three crossings
-proc blocks::frequency_lines {expression skip result} {
+# EXPRESSION after SKIP, and up to STOP if one is given, or 0 with fewer than three crossings
+proc blocks::frequency_lines {expression skip result {stop ""}} {
+    set window "(t1 gt $skip)"
+    if {$stop ne ""} {
+        append window " and (t1 le $stop)"
+    }
     return [join [list \
         "let $result = 0" \
         "let d = $expression" \
@@ -216,7 +220,7 @@ proc blocks::frequency_lines {expression skip result} {
         "let d1 = d\[1,\$&last\]" \
         "let t0 = time\[0,\$&prev\]" \
         "let t1 = time\[1,\$&last\]" \
-        "let edge = (d0 lt 0) and (d1 ge 0) and (t1 gt $skip)" \
+        "let edge = (d0 lt 0) and (d1 ge 0) and $window" \
         "let cross = t0 + (t1 - t0) * (0 - d0) / (d1 - d0 + 1 - edge)" \
         "let edges = mean(edge) * length(edge)" \
         "if edges ge 3" \
@@ -236,13 +240,24 @@ namespace eval blocks {
     variable band_skip 1.5e-9
 }
 
-proc blocks::calibration_control {fref} {
+# SETTINGS may replace trim_stop, trim_skip, band_stop and band_skip, and with drift 1 the deck
+# also counts each code's frequency over the two halves of its window and prints the difference
+# for the kept codes (trim_fso_drift, band_fosc_drift)
+proc blocks::calibration_control {fref {settings {}}} {
     variable trim_step
-    variable trim_stop
-    variable trim_skip
     variable band_step
-    variable band_stop
-    variable band_skip
+    set drift 0
+    foreach name {trim_stop trim_skip band_stop band_skip} {
+        set $name [set [namespace current]::$name]
+    }
+    dict for {name value} $settings {
+        if {$name ni {trim_stop trim_skip band_stop band_skip drift}} {
+            error "calibration_control: unknown setting '$name'"
+        }
+        set $name $value
+    }
+    set trim_middle [expr {($trim_skip + $trim_stop) / 2.0}]
+    set band_middle [expr {($band_skip + $band_stop) / 2.0}]
     set trim_window $search::trim_step_window
     set trim_final $search::trim_final_window
     set band_window $search::band_step_window
@@ -267,6 +282,15 @@ proc blocks::calibration_control {fref} {
         "let kept = 0" \
         "let kept_count = 0" \
         "let stage = 0" \
+        {*}[if {$drift} {list \
+            "let fband_early = vector([expr {$band_top + 1}]) * 0 - 1" \
+            "let fband_late = vector([expr {$band_top + 1}]) * 0 - 1" \
+            "let fout_early = 0" \
+            "let fout_late = 0" \
+            "let fosc_early = 0" \
+            "let fosc_late = 0" \
+            "let code_early = 0" \
+            "let code_late = 0"}] \
         "" \
         "* divider trim, top bit first, then code 0 if every bit was cleared" \
         "alterparam mute = 1" \
@@ -288,6 +312,9 @@ proc blocks::calibration_control {fref} {
         "  reset" \
         "  tran $trim_step $trim_stop 0 $trim_step" \
         [frequency_lines "v(ip) - v(in)" $trim_skip fout] \
+        {*}[if {$drift} {list \
+            [frequency_lines "v(ip) - v(in)" $trim_skip fout_early $trim_middle] \
+            [frequency_lines "v(ip) - v(in)" $trim_middle fout_late]}] \
         "  let fso = 2 * fout" \
         "  let count = floor($trim_window * fso / (32 * fref))" \
         "  echo trim_step \$&trial \$&count" \
@@ -296,12 +323,18 @@ proc blocks::calibration_control {fref} {
         "  if count le $trim_window" \
         "    let code = trial" \
         "    let code_fso = fso" \
+        {*}[if {$drift} {list \
+            "    let code_early = 2 * fout_early" \
+            "    let code_late = 2 * fout_late"}] \
         "  end" \
         "  let bit = floor(bit / 2)" \
         "  let pass = pass + 1" \
         "end" \
         "let trim_count = floor($trim_final * code_fso / (32 * fref))" \
         "echo trim_result \$&code \$&trim_count" \
+        {*}[if {$drift} {list \
+            "let trim_fso_drift = code_late - code_early" \
+            "print trim_fso_drift"}] \
         "" \
         "* bank search at the trimmed code: binary steps, the chosen band, then its neighbour" \
         "alterparam code = \$&code" \
@@ -323,6 +356,11 @@ proc blocks::calibration_control {fref} {
         "    tran $band_step $band_stop 0 $band_step" \
         [frequency_lines "v(inp) - v(inn)" $band_skip fosc] \
         "    let fband\[\$&trial\] = fosc" \
+        {*}[if {$drift} {list \
+            [frequency_lines "v(inp) - v(inn)" $band_skip fosc_early $band_middle] \
+            [frequency_lines "v(inp) - v(inn)" $band_middle fosc_late] \
+            "    let fband_early\[\$&trial\] = fosc_early" \
+            "    let fband_late\[\$&trial\] = fosc_late"}] \
         "    destroy all" \
         "  end" \
         "  let fosc = fband\[\$&trial\]" \
@@ -366,6 +404,9 @@ proc blocks::calibration_control {fref} {
         "  let stage = stage + 1" \
         "end" \
         "echo band_result \$&kept \$&kept_count" \
+        {*}[if {$drift} {list \
+            "let band_fosc_drift = fband_late\[\$&kept\] - fband_early\[\$&kept\]" \
+            "print band_fosc_drift"}] \
         "alterparam band = \$&kept"]
     return [join $lines \n]
 }

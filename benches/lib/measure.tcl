@@ -81,6 +81,24 @@ proc measure::quadrature_deviations {ti vi tq vq edge skip} {
     return $deviations
 }
 
+# samples from FROM to TO, both included, as {times values}
+proc measure::between {times values from to} {
+    waveform between $times $values
+    numbers "between window" [list $from $to]
+    set kept_times {}
+    set kept_values {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} {
+            lappend kept_times $t
+            lappend kept_values $v
+        }
+    }
+    if {[llength $kept_times] < 2} {
+        error "between: fewer than 2 samples from $from to $to"
+    }
+    return [list $kept_times $kept_values]
+}
+
 # worst deviation on the rising crossings
 proc measure::phase_error_deg {ti vi tq vq {skip 0}} {
     set deviations [quadrature_deviations $ti $vi $tq $vq rise $skip]
