@@ -86,106 +86,201 @@ proc divides_at {code fin {vpp ""}} {
     return [sweep_divides $wave $fin]
 }
 
-# A band-edge search starts at the code's fso, which must divide, takes coarse 4 GHz steps away
-# from it, then three halvings (0.5 GHz); it stops at search_floor and search_ceiling, which are
-# then reported as the edge. edge_trial gives a search's next input frequency, or "" once it has
-# ended; edge_step moves it on by that trial's verdict.
+# An edge search walks a grid of input frequencies from fso towards the floor or the ceiling:
+# coarse 4 GHz steps, clamped at the limit, each split in eight (three halvings, 0.5 GHz). A
+# limit that divides is reported as the edge. At a fixed drive the divided band is one interval
+# around fso (the sensitivity curve has one minimum), so the edge is the last grid point that
+# divides, and any search order that brackets it on the grid gives the edge the coarse walk and
+# its halvings from fso would give.
 set search_floor 6e9
 set search_ceiling 40e9
+set search_coarse 4e9
 
-proc edge_trial {search} {
-    global search_floor search_ceiling
-    set coarse 4e9
-    dict with search {
-        switch $stage {
-            check {
-                return $fso
-            }
-            coarse {
-                set trial [expr {$pass + $direction * $coarse}]
-                set trial [expr {min(max($trial, $search_floor), $search_ceiling)}]
-                return [expr {$trial == $pass ? "" : $trial}]
-            }
-            halve {
-                return [expr {$halvings < 3 ? ($pass + $fail) / 2.0 : ""}]
-            }
+proc edge_grid {fso direction} {
+    global search_floor search_ceiling search_coarse
+    foreach value [list $fso $direction] {
+        if {![string is double -strict $value]} {
+            error "edge_grid: '$value' is not a number"
         }
     }
+    if {$direction ni {-1 1}} {
+        error "edge_grid: direction must be -1 or 1, not $direction"
+    }
+    if {$fso <= $search_floor || $fso >= $search_ceiling} {
+        error "edge_grid: fso [format %.3f [expr {$fso / 1e9}]] GHz is outside the search's\
+            [expr {$search_floor / 1e9}] to [expr {$search_ceiling / 1e9}] GHz"
+    }
+    set limit [expr {$direction > 0 ? $search_ceiling : $search_floor}]
+    set grid [list $fso]
+    set from $fso
+    while {($limit - $from) * $direction > 0} {
+        set to [expr {$from + $direction * $search_coarse}]
+        if {($to - $limit) * $direction > 0} {
+            set to $limit
+        }
+        for {set j 1} {$j <= 8} {incr j} {
+            lappend grid [expr {$from + ($to - $from) * $j / 8.0}]
+        }
+        set from $to
+    }
+    return $grid
 }
 
-proc edge_step {search trial ok} {
-    dict with search {
-        switch $stage {
-            check {
-                if {!$ok} {
-                    error "DIV1 at code $code does not divide at its own fso [format %.2f [expr {$fso / 1e9}]] GHz"
-                }
-                set stage coarse
-            }
-            coarse {
-                if {$ok} {
-                    set pass $trial
-                } else {
-                    set fail $trial
-                    set stage halve
-                }
-            }
-            halve {
-                if {$ok} {
-                    set pass $trial
-                } else {
-                    set fail $trial
-                }
-                incr halvings
-            }
-        }
+# A search holds its grid, the highest index found to divide (pass) and the lowest found not to
+# (fail), -1 while unknown. It starts at index guess and, while the edge is on one side only, moves
+# by stride, which grows by growth after each such step; once bracketed it halves. A search with a
+# leader waits for the leader's edge and takes its guess from it.
+proc edge_search {code fso direction guess stride growth {leader ""}} {
+    set grid [edge_grid $fso $direction]
+    if {$guess eq "last"} {
+        set guess [expr {[llength $grid] - 1}]
+    }
+    return [dict create code $code fso $fso direction $direction grid $grid guess \
+        [expr {min($guess, [llength $grid] - 1)}] stride $stride growth $growth leader $leader \
+        pass -1 fail -1 trials 0]
+}
+
+# next grid index to try, or "" once the edge is found
+proc edge_trial {search} {
+    set grid [dict get $search grid]
+    set last [expr {[llength $grid] - 1}]
+    set pass [dict get $search pass]
+    set fail [dict get $search fail]
+    set stride [dict get $search stride]
+    if {$pass >= 0 && $fail >= 0} {
+        return [expr {$fail - $pass == 1 ? "" : ($pass + $fail) / 2}]
+    }
+    if {$pass >= 0} {
+        return [expr {$pass == $last ? "" : min($pass + $stride, $last)}]
+    }
+    if {$fail == 0} {
+        error "DIV1 at code [dict get $search code] does not divide at its own fso\
+            [format %.2f [expr {[dict get $search fso] / 1e9}]] GHz"
+    }
+    if {$fail > 0} {
+        return [expr {max($fail - $stride, 0)}]
+    }
+    return [dict get $search guess]
+}
+
+proc edge_step {search index ok} {
+    if {$ok} {
+        dict set search pass [expr {max($index, [dict get $search pass])}]
+    } elseif {[dict get $search fail] < 0 || $index < [dict get $search fail]} {
+        dict set search fail $index
+    }
+    dict incr search trials
+    if {[dict get $search trials] > 1 && ([dict get $search pass] < 0 || [dict get $search fail] < 0)} {
+        dict set search stride [expr {[dict get $search stride] * [dict get $search growth]}]
     }
     return $search
 }
 
-# The searches of every code and direction run side by side: each round runs the next trial of
-# every search still open at once (one deck for searches that share a trial) and returns each
-# search's edge, in the order given. A code and direction a pair in pairs, fso a code in fsos.
-proc band_edges {pairs fsos} {
-    global input_vpp_diff
-    set searches {}
-    foreach {code direction} $pairs {
-        set fso [dict get $fsos $code]
-        lappend searches [dict create code $code fso $fso direction $direction stage check \
-            pass $fso fail "" halvings 0]
+proc edge_of {search} {
+    set pass [dict get $search pass]
+    if {$pass < 0 || [edge_trial $search] ne ""} {
+        error "the edge search of code [dict get $search code] has not ended"
     }
-    while 1 {
-        set decks {}
-        set trials {}
-        set waves {}
-        foreach search $searches {
-            set trial [edge_trial $search]
-            set wave ""
-            if {$trial ne ""} {
-                lassign [sweep_deck [dict get $search code] $trial $input_vpp_diff] name body wave
-                dict set decks $name $body
-            }
-            lappend trials $trial
-            lappend waves $wave
+    return [lindex [dict get $search grid] $pass]
+}
+
+# A follower's first guess is the leader's edge moved by the difference of their fso, or the
+# follower's own limit where the leader reached its limit.
+proc edge_follow {search leader} {
+    set grid [dict get $search grid]
+    set last [expr {[llength $grid] - 1}]
+    if {[dict get $leader pass] == [llength [dict get $leader grid]] - 1} {
+        return [dict set search guess $last]
+    }
+    set target [expr {[edge_of $leader] - [dict get $leader fso] + [dict get $search fso]}]
+    set best 0
+    for {set i 1} {$i <= $last} {incr i} {
+        if {abs([lindex $grid $i] - $target) < abs([lindex $grid $best] - $target)} {
+            set best $i
         }
-        if {![dict size $decks]} {
+    }
+    return [dict set search guess $best]
+}
+
+# Runs searches side by side: each round runs the next trial of every open search whose leader
+# has ended (one deck for searches that share a trial). verdict_cmd takes a list of code and
+# frequency pairs and returns their verdicts. Returns the searches as they ended.
+proc edge_rounds {searches verdict_cmd} {
+    while 1 {
+        set trials {}
+        set asked {}
+        foreach search $searches {
+            set leader [dict get $search leader]
+            set index ""
+            if {$leader eq "" || [edge_trial [lindex $searches $leader]] eq ""} {
+                set index [edge_trial $search]
+            }
+            lappend trials $index
+            if {$index ne ""} {
+                lappend asked [list [dict get $search code] [lindex [dict get $search grid] $index]]
+            }
+        }
+        if {![llength $asked]} {
             break
         }
-        sim::run_parallel $decks
+        set verdicts [{*}$verdict_cmd [lsort -unique $asked]]
         set moved {}
-        foreach search $searches trial $trials wave $waves {
-            if {$trial ne ""} {
-                set search [edge_step $search $trial [sweep_divides $wave $trial]]
+        foreach search $searches index $trials {
+            if {$index ne ""} {
+                set key [list [dict get $search code] [lindex [dict get $search grid] $index]]
+                set search [edge_step $search $index [dict get $verdicts $key]]
             }
             lappend moved $search
         }
-        set searches $moved
+
+        # followers whose leader ended this round take their guess
+        set searches {}
+        foreach search $moved {
+            set leader [dict get $search leader]
+            if {$leader ne "" && [dict get $search trials] == 0
+                    && [edge_trial [lindex $moved $leader]] eq ""} {
+                set search [edge_follow $search [lindex $moved $leader]]
+            }
+            lappend searches $search
+        }
     }
-    set edges {}
-    foreach search $searches {
-        lappend edges [dict get $search pass]
+    return $searches
+}
+
+# The trimmed code's searches come first: towards the floor from the floor itself, which
+# divides at most corners, and towards the ceiling in coarse steps from fso. Each neighbour
+# follows the trimmed code's search in the same direction, stepping one grid point and then
+# doubling from its guess.
+proc band_searches {code neighbours fsos} {
+    set coarse 8
+    set fso [dict get $fsos $code]
+    set searches [list [edge_search $code $fso -1 last $coarse 1] \
+        [edge_search $code $fso 1 $coarse $coarse 1]]
+    foreach c $neighbours {
+        foreach direction {-1 1} leader {0 1} {
+            lappend searches [edge_search $c [dict get $fsos $c] $direction 0 1 2 $leader]
+        }
     }
-    return $edges
+    return $searches
+}
+
+# verdicts of DIV1 at each code and input frequency, one deck each, run at once
+proc sweep_verdicts {points} {
+    global input_vpp_diff
+    set decks {}
+    set waves {}
+    foreach point $points {
+        lassign $point code fin
+        lassign [sweep_deck $code $fin $input_vpp_diff] name body wave
+        dict set decks $name $body
+        lappend waves $wave
+    }
+    sim::run_parallel $decks
+    set verdicts {}
+    foreach point $points wave $waves {
+        dict set verdicts $point [sweep_divides $wave [lindex $point 1]]
+    }
+    return $verdicts
 }
 
 proc supply_currents {code} {
@@ -258,6 +353,8 @@ proc curves {folder} {
     close $handle
 }
 
+if {[info exists divider_procedures_only]} return
+
 if {[lindex $argv 0] eq "curves"} {
     if {[catch {curves [lindex $argv 1]} message]} {
         puts stderr "divider curves failed: $message"
@@ -294,6 +391,11 @@ proc fso_all {codes} {
     }
 }
 
+# end codes that a row judges at each sign-off corner; other corners run both
+set end_codes [dict create tt {} slow {63} fast {0}]
+set corner [sim::corner]
+set ends [expr {[dict exists $end_codes $corner] ? [dict get $end_codes $corner] : {0 63}}]
+
 if {[catch {
     set trim [search::trim fso_kept $fref]
     set code [dict get $trim code]
@@ -302,33 +404,32 @@ if {[catch {
         puts "# trim did not reach its tolerance"
     }
     set neighbours {}
-    foreach c [list [expr {$code - 1}] $code [expr {$code + 1}]] {
+    foreach c [list [expr {$code - 1}] [expr {$code + 1}]] {
         if {$c >= 0 && $c <= 63} {
             lappend neighbours $c
         }
     }
-    fso_all [concat $neighbours 0 63]
+    fso_all [concat $neighbours $ends]
     set fso [dict get $fsos $code]
-    set pairs {}
-    foreach c $neighbours {
-        lappend pairs $c -1 $c 1
-    }
-    set edges [band_edges $pairs $fsos]
+    set searches [edge_rounds [band_searches $code $neighbours $fsos] sweep_verdicts]
     set minima {}
     set maxima {}
-    foreach {c direction} $pairs edge $edges {
-        if {$direction < 0} {
-            set low $edge
-            continue
+    foreach c [concat $code $neighbours] {
+        set edges {}
+        set trials 0
+        foreach search $searches {
+            if {[dict get $search code] == $c} {
+                dict set edges [dict get $search direction] [edge_of $search]
+                incr trials [dict get $search trials]
+            }
         }
-        set f [dict get $fsos $c]
-        puts [format "# code %d: fso %.2f GHz, divides %.2f to %.2f GHz" $c [expr {$f / 1e9}] \
-            [expr {$low / 1e9}] [expr {$edge / 1e9}]]
+        set low [dict get $edges -1]
+        set high [dict get $edges 1]
+        puts [format "# code %d: fso %.2f GHz, divides %.2f to %.2f GHz (%d trials)" $c \
+            [expr {[dict get $fsos $c] / 1e9}] [expr {$low / 1e9}] [expr {$high / 1e9}] $trials]
         lappend minima $low
-        lappend maxima $edge
+        lappend maxima $high
     }
-    set fso_bottom [dict get $fsos 0]
-    set fso_top [dict get $fsos 63]
     lassign [supply_currents $code] div_current dac_current
 } message]} {
     puts stderr "divider bench failed: $message"
@@ -338,8 +439,9 @@ if {[catch {
 puts "trim_code = $code"
 puts "trim_ok = [dict get $trim ok]"
 puts [format "fso_ghz = %.3f" [expr {$fso / 1e9}]]
-puts [format "fso_code0_ghz = %.3f" [expr {$fso_bottom / 1e9}]]
-puts [format "fso_code63_ghz = %.3f" [expr {$fso_top / 1e9}]]
+foreach c $ends {
+    puts [format "fso_code%d_ghz = %.3f" $c [expr {[dict get $fsos $c] / 1e9}]]
+}
 puts [format "fin_min_ghz = %.3f" [expr {[measure::worst $minima max] / 1e9}]]
 puts [format "fin_max_ghz = %.3f" [expr {[measure::worst $maxima min] / 1e9}]]
 puts [format "current_ma = %.3f" [expr {$div_current * 1e3}]]
