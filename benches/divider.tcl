@@ -11,18 +11,28 @@ set input_cm [blocks::input_cm]
 set input_vpp_diff 0.3
 set source_ohm 50
 set swing_min_v 0.08
+set period_tolerance 0.03
+
+# A sweep run settles and is then judged over sweep_window input cycles. The band edges settle
+# for 16 cycles and print the margin: how many cycles before the settle ends the last of their
+# dividing runs locked (settle_margin_cycles), and the fewest bad periods that a failing run
+# showed in its judged cycles (miss_periods_min). The sensitivity curves settle for 24, since a
+# drive near the threshold can lock later.
+set sweep_window 16
+set edge_settle 16
+set curve_settle 24
 
 # Division holds when every output period after settling is within 3 % of 2/fin and every
 # cycle swings at least swing_min_v differentially; a beat or a missed edge fails both.
 proc divides_ok {times values fin} {
-    global swing_min_v
+    global swing_min_v period_tolerance
     set edges [measure::crossings $times $values 0.0 rise]
     if {[llength $edges] < 4} {
         return 0
     }
     set period [expr {2.0 / $fin}]
     foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
-        if {abs(($b - $a) - $period) > 0.03 * $period} {
+        if {abs(($b - $a) - $period) > $period_tolerance * $period} {
             return 0
         }
     }
@@ -46,12 +56,26 @@ proc divides_ok {times values fin} {
     return 1
 }
 
+# end of each output period off by more than the tolerance, in input cycles from the start
+proc bad_periods {times values fin} {
+    global period_tolerance
+    set period [expr {2.0 / $fin}]
+    set ends {}
+    set edges [measure::crossings $times $values 0.0 rise]
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {abs(($b - $a) - $period) > $period_tolerance * $period} {
+            lappend ends [expr {$b * $fin}]
+        }
+    }
+    return $ends
+}
+
 # DIV1 driven by a differential sine of vpp through source_ohm a side: the deck's name, its body
 # and the file its output is written to
-proc sweep_deck {code fin vpp} {
-    global input_cm source_ohm
+proc sweep_deck {code fin vpp settle} {
+    global input_cm source_ohm sweep_window
     set amplitude [expr {$vpp / 4.0}]
-    set cycles 40
+    set cycles [expr {$settle + $sweep_window}]
     set step [expr {1.0 / (50.0 * $fin)}]
     set stop [expr {$cycles / $fin}]
     set name [format "sweep_%d_%.3f_%.4f" $code [expr {$fin / 1e9}] $vpp]
@@ -68,22 +92,25 @@ proc sweep_deck {code fin vpp} {
     return [list $name $body $wave]
 }
 
-# whether the run's output divides by two after 24 input cycles of settling
-proc sweep_divides {wave fin} {
-    set settle 24
+# whether the run's output divides by two after settle input cycles; the end of its last bad
+# period over the whole run (0 if none), and the number of bad periods after settling
+proc sweep_reading {wave fin settle} {
     lassign [sim::wrdata $wave 1] times values
+    set bad [bad_periods $times $values $fin]
+    set lock [expr {[llength $bad] ? [lindex $bad end] : 0.0}]
     lassign [blocks::after_time $times $values [expr {$settle / $fin}]] times values
-    return [divides_ok $times $values $fin]
+    set judged [llength [bad_periods $times $values $fin]]
+    return [list [divides_ok $times $values $fin] $lock $judged]
 }
 
 proc divides_at {code fin {vpp ""}} {
-    global input_vpp_diff
+    global input_vpp_diff curve_settle
     if {$vpp eq ""} {
         set vpp $input_vpp_diff
     }
-    lassign [sweep_deck $code $fin $vpp] name body wave
+    lassign [sweep_deck $code $fin $vpp $curve_settle] name body wave
     sim::run $name $body
-    return [sweep_divides $wave $fin]
+    return [lindex [sweep_reading $wave $fin $curve_settle] 0]
 }
 
 # An edge search walks a grid of input frequencies from fso towards the floor or the ceiling:
@@ -264,21 +291,30 @@ proc band_searches {code neighbours fsos} {
     return $searches
 }
 
-# verdicts of DIV1 at each code and input frequency, one deck each, run at once
+# verdicts of DIV1 at each code and input frequency, one deck each, run at once; the lock of
+# every run that divides is kept in edge_locks, the bad periods of every other in edge_misses
+set edge_locks {}
+set edge_misses {}
 proc sweep_verdicts {points} {
-    global input_vpp_diff
+    global input_vpp_diff edge_settle edge_locks edge_misses
     set decks {}
     set waves {}
     foreach point $points {
         lassign $point code fin
-        lassign [sweep_deck $code $fin $input_vpp_diff] name body wave
+        lassign [sweep_deck $code $fin $input_vpp_diff $edge_settle] name body wave
         dict set decks $name $body
         lappend waves $wave
     }
     sim::run_parallel $decks
     set verdicts {}
     foreach point $points wave $waves {
-        dict set verdicts $point [sweep_divides $wave [lindex $point 1]]
+        lassign [sweep_reading $wave [lindex $point 1] $edge_settle] ok lock judged
+        dict set verdicts $point $ok
+        if {$ok} {
+            lappend edge_locks $lock
+        } else {
+            lappend edge_misses $judged
+        }
     }
     return $verdicts
 }
@@ -430,6 +466,13 @@ if {[catch {
         lappend minima $low
         lappend maxima $high
     }
+    set latest [measure::worst $edge_locks max]
+    puts [format "# %d band-edge runs divided, the last locked at %.1f input cycles, judged after %d" \
+        [llength $edge_locks] $latest $edge_settle]
+    if {[llength $edge_misses]} {
+        puts "# [llength $edge_misses] did not, each with at least [measure::worst $edge_misses min]\
+            bad periods in the judged cycles"
+    }
     lassign [supply_currents $code] div_current dac_current
 } message]} {
     puts stderr "divider bench failed: $message"
@@ -444,6 +487,10 @@ foreach c $ends {
 }
 puts [format "fin_min_ghz = %.3f" [expr {[measure::worst $minima max] / 1e9}]]
 puts [format "fin_max_ghz = %.3f" [expr {[measure::worst $maxima min] / 1e9}]]
+puts [format "settle_margin_cycles = %.1f" [expr {$edge_settle - $latest}]]
+if {[llength $edge_misses]} {
+    puts "miss_periods_min = [measure::worst $edge_misses min]"
+}
 puts [format "current_ma = %.3f" [expr {$div_current * 1e3}]]
 puts [format "dac_current_ma = %.3f" [expr {$dac_current * 1e3}]]
 sim::report divider

@@ -126,8 +126,49 @@ test divides-4 {a swing under the minimum fails} -body {
     divides_ok $times $values 20e9
 } -result 0
 
-test divides-5 {a missing waveform fails} -body {
-    sweep_divides /nonexistent/sweep.txt 20e9
+# bad periods and the reading of a run
+test bad-1 {a period 4 % long and one 4 % short, ends in input cycles} -body {
+    lassign [square [list 100e-12 104e-12 100e-12 96e-12 100e-12] 0.2] times values
+    lmap end [bad_periods $times $values 20e9] {format %.2f $end}
+} -result {4.03 7.95}
+
+test bad-2 {steady division has none} -body {
+    lassign [square [lrepeat 8 100e-12] 0.2] times values
+    bad_periods $times $values 20e9
+} -result {}
+
+# a run that toggles at the input frequency for its first four periods and then divides, written as
+# wrdata does
+proc late_lock_wave {path} {
+    lassign [square [concat [lrepeat 4 50e-12] [lrepeat 12 100e-12]] 0.2] times values
+    set handle [open $path w]
+    foreach t $times v $values {
+        puts $handle [format " %.6e  %.6e" $t $v]
+    }
+    close $handle
+}
+
+test reading-1 {lock at the last bad period, verdict and bad periods after the settle} -setup {
+    set path [makeFile {} late_lock.txt]
+    late_lock_wave $path
+} -body {
+    set early [sweep_reading $path 20e9 2]
+    set late [sweep_reading $path 20e9 6]
+    list [format %.1f [lindex $early 1]] [lindex $early 0] [lindex $early 2] [lindex $late 0] [lindex $late 2]
+} -cleanup {
+    removeFile late_lock.txt
+} -result {4.0 0 1 1 0}
+
+test reading-2 {a missing waveform fails} -body {
+    sweep_reading /nonexistent/sweep.txt 20e9 16
 } -returnCodes error -result {waveform file /nonexistent/sweep.txt is missing}
+
+test reading-3 {a garbled waveform fails} -setup {
+    set path [makeFile " 1.0e-12  0.1\n 2.0e-12  x0.2\n" garbled.txt]
+} -body {
+    sweep_reading $path 20e9 16
+} -cleanup {
+    removeFile garbled.txt
+} -returnCodes error -match glob -result {*line 2: 'x0.2' is not a number}
 
 cleanupTests
