@@ -41,7 +41,7 @@ if {[catch {
         [blocks::oscillator_div1_text] \
         ".options @options@" \
         ".control" \
-        [blocks::calibration_control $fref] \
+        [blocks::calibration_control $fref $blocks::short_counts] \
         "" \
         "* 16 GHz run at the kept codes" \
         "reset" \
@@ -65,6 +65,8 @@ if {[catch {
 }
 
 puts "trim_code = [dict get $calibration trim code]"
+puts [format "trim_drift_mhz = %.3f" [expr {[sim::value $log trim_fso_drift] / 1e6}]]
+puts [format "band_drift_mhz = %.3f" [expr {[sim::value $log band_fosc_drift] / 1e6}]]
 puts "trim_ok = [dict get $calibration trim ok]"
 puts "band_code = [dict get $calibration band code]"
 puts [format "fosc_ghz = %.4f" [expr {$fosc / 1e9}]]

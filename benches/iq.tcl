@@ -10,12 +10,7 @@ set step 1.25e-12
 set run_stop 3.0e-9
 set run_skip 2.0e-9
 
-# Trim runs of 1.5 ns counted from 0.5 ns and bank runs of 2 ns counted from 1.25 ns, shorter than
-# the calibration's defaults. Against 3 ns trim runs counted from 1 ns and 2.5 ns bank runs counted
-# from 1.5 ns they kept every step count and code of the 20 mismatch samples at tt and of the
-# nominal decks at tt, slow and fast, with fso moved by -0.8 to +6.4 MHz and the oscillator by
-# -0.5 to +0.2 MHz, against 250 MHz and 125 MHz a count in the step windows.
-set calibration_settings {trim_stop 1.5e-9 trim_skip 0.5e-9 band_stop 2.0e-9 band_skip 1.25e-9 drift 1}
+set calibration_settings $blocks::short_counts
 
 # Calibration and the 16 GHz run share one deck, so they share one mismatch sample. A deck of DIV1
 # alone draws other values for all 146 of DIV1's mismatched devices (sample 1 at tt), and the muted

@@ -238,6 +238,12 @@ namespace eval blocks {
     variable band_step 1.25e-12
     variable band_stop 2.5e-9
     variable band_skip 1.5e-9
+
+    # Trim runs of 1.5 ns counted from 0.5 ns and bank runs of 2 ns counted from 1.25 ns, for the iq and
+    # div1 benches. Against the defaults they kept every step count and code of the 20 mismatch samples
+    # at tt and of the nominal iq decks at tt, slow and fast, with fso moved by -0.8 to +6.4 MHz and the
+    # oscillator by -0.5 to +0.2 MHz, against 250 MHz and 125 MHz a count in the step windows.
+    variable short_counts {trim_stop 1.5e-9 trim_skip 0.5e-9 band_stop 2.0e-9 band_skip 1.25e-9 drift 1}
 }
 
 # SETTINGS may replace trim_stop, trim_skip, band_stop and band_skip, and with drift 1 the deck
