@@ -123,7 +123,7 @@ PLOT_ENV = SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_C
 PLOT_RUN = make plots at tt, commit $(shell git rev-parse --short HEAD), DIV1 extracted
 
 plots: netlists headers build/spiceinit/.spiceinit
-	$(PLOT_ENV) $(TCLSH) benches/vco.tcl
+	$(PLOT_ENV) $(TCLSH) benches/vco.tcl curves
 	python3 benches/plot_vco.py build/run/vco/tt/tuning.csv -o doc/plots/vco_tuning.png \
 		--title "Oscillator tuning, $(PLOT_RUN)"
 	$(PLOT_ENV) $(TCLSH) benches/divider.tcl curves build/run/divider/curves

@@ -218,6 +218,44 @@ test frequency-6 {a flat waveform fails} -body {
     measure::frequency {0 1e-12 2e-12} {0.5 0.5 0.5} 0
 } -returnCodes error -match glob -result {frequency: 0 rising crossings*}
 
+# frequency over a window and its halves
+proc periods {start period count} {
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend edges [expr {$start + $k * $period}]
+    }
+    return $edges
+}
+
+test window-frequency-1 {16 GHz sine: the same frequency over the window and both halves} -body {
+    lassign [sine 16e9 0.5 0 0 1400 1e-12] times values
+    measure::window_frequency [measure::crossings $times $values 0 rise] 0.3e-9 1.3e-9
+} -match near -result {16e9 rel 1e-5 16e9 rel 1e-5 16e9 rel 1e-5}
+
+test window-frequency-2 {15 GHz then 15.3 GHz: the early half is the slower} -body {
+    set early [periods 0 [expr {1 / 15e9}] 15]
+    set late [periods [expr {[lindex $early end] + 1 / 15.3e9}] [expr {1 / 15.3e9}] 15]
+    set middle [expr {[lindex $early end] + 0.5 / 15.3e9}]
+    lassign [measure::window_frequency [concat $early $late] 0 [expr {2 * $middle}]] whole first second
+    list $first $second [expr {$whole > $first && $whole < $second}]
+} -match near -result {15e9 rel 1e-9 15.3e9 rel 1e-9 1 abs 0}
+
+test window-frequency-3 {a window that ends before it starts fails} -body {
+    measure::window_frequency [periods 0 62.5e-12 20] 1e-9 0.5e-9
+} -returnCodes error -result {window_frequency: the window ends at 0.5e-9, not after its start at 1e-9}
+
+test window-frequency-4 {a half with fewer than 3 crossings fails} -body {
+    measure::window_frequency [periods 0 62.5e-12 20] 0.1e-9 0.3e-9
+} -returnCodes error -match glob -result {window_frequency: 2 crossings from * to *, 3 needed}
+
+test window-frequency-5 {crossings that stop inside the window fail} -body {
+    measure::window_frequency [periods 0 62.5e-12 12] 0.1e-9 1.0e-9
+} -returnCodes error -match glob -result {*leave a gap of more than 1.5 periods at an end}
+
+test window-frequency-6 {a garbled crossing fails} -body {
+    measure::window_frequency {0 62.5e-12 x 187.5e-12} 0 0.2e-9
+} -returnCodes error -result {window_frequency crossings: 'x' is not a finite number}
+
 # I/Q phase error
 test phase-1 {Q lagging by 88 degrees} -body {
     measure::phase_error_deg $iq_t $iq_i $iq_t $iq_q
@@ -324,6 +362,27 @@ test skew-6 {no Q crossing in any I cycle fails} -body {
 test skew-7 {an unknown edge fails} -body {
     measure::skew_deg $iq_t $iq_i $iq_t $iq_q both
 } -returnCodes error -result {crossings: edge must be rise or fall, not 'both'}
+
+# band ends
+test ends-1 {bands that tune upward pass} -body {
+    measure::ends_in_order {14.3e9 14.5e9} {14.7e9 14.9e9}
+} -result {}
+
+test ends-2 {a band that falls from the lower to the upper end fails and is named} -body {
+    measure::ends_in_order {14.3e9 14.9e9 15.0e9} {14.7e9 14.5e9 15.4e9}
+} -returnCodes error -result {ends_in_order: code 1 runs at 14.5e9 at the upper end of the window, not above 14.9e9 at the lower end}
+
+test ends-3 {a flat band fails} -body {
+    measure::ends_in_order {14.3e9} {14.3e9}
+} -returnCodes error -match glob -result {ends_in_order: code 0 runs at *}
+
+test ends-4 {a missing end fails} -body {
+    measure::ends_in_order {14.3e9 14.5e9} {14.7e9}
+} -returnCodes error -result {ends_in_order: 2 lower ends but 1 upper ends}
+
+test ends-5 {a garbled end fails} -body {
+    measure::ends_in_order {14.3e9 nan} {14.7e9 14.9e9}
+} -returnCodes error -result {ends_in_order lower ends: 'nan' is not a finite number}
 
 # band overlap
 test overlap-1 {the smaller pair last} -body {

@@ -59,6 +59,40 @@ proc measure::frequency {times values level {skip 0}} {
     return [expr {($count - 1) / $span}]
 }
 
+# frequency from the crossings within a window and from those in each half of it, as
+# {whole early late}
+proc measure::window_frequency {edges from to} {
+    numbers "window_frequency crossings" $edges
+    numbers "window_frequency window" [list $from $to]
+    if {$to <= $from} {
+        error "window_frequency: the window ends at $to, not after its start at $from"
+    }
+    set middle [expr {($from + $to) / 2.0}]
+    set result {}
+    foreach {start stop} [list $from $to $from $middle $middle $to] {
+        set inside {}
+        foreach edge $edges {
+            if {$edge >= $start && $edge <= $stop} {
+                lappend inside $edge
+            }
+        }
+        set count [llength $inside]
+        if {$count < 3} {
+            error "window_frequency: $count crossings from $start to $stop, 3 needed"
+        }
+        set span [expr {[lindex $inside end] - [lindex $inside 0]}]
+        if {$span <= 0} {
+            error "window_frequency: crossings do not advance in time"
+        }
+        set f [expr {($count - 1) / $span}]
+        if {([lindex $inside 0] - $start) * $f > 1.5 || ($stop - [lindex $inside end]) * $f > 1.5} {
+            error "window_frequency: the crossings from $start to $stop leave a gap of more than 1.5 periods at an end"
+        }
+        lappend result $f
+    }
+    return $result
+}
+
 # Signed deviation of each I-to-Q delay from 90 degrees, positive when Q lags, on the rising or
 # falling crossings of both. Q is taken at its first crossing at or after each crossing of I, so a
 # leading Q shows as a delay near 270 degrees and a deviation near 180.
@@ -97,6 +131,23 @@ proc measure::skew_deg {ti vi tq vq {edge rise}} {
         error "skew_deg: no I cycle with a Q crossing in it"
     }
     return [expr {[tcl::mathop::+ {*}$deviations] / [llength $deviations]}]
+}
+
+# A band's lowest and highest frequencies are those at the ends of the tuning window only while
+# it tunes upward, so each band's frequency at the upper end must lie above that at the lower.
+proc measure::ends_in_order {lower_ends upper_ends} {
+    numbers "ends_in_order lower ends" $lower_ends
+    numbers "ends_in_order upper ends" $upper_ends
+    if {[llength $lower_ends] != [llength $upper_ends] || [llength $lower_ends] == 0} {
+        error "ends_in_order: [llength $lower_ends] lower ends but [llength $upper_ends] upper ends"
+    }
+    set code 0
+    foreach lower $lower_ends upper $upper_ends {
+        if {$upper <= $lower} {
+            error "ends_in_order: code $code runs at $upper at the upper end of the window, not above $lower at the lower end"
+        }
+        incr code
+    }
 }
 
 proc measure::overlap_pct {flow_list fhigh_list} {

@@ -76,7 +76,7 @@ set fso_csv build/run/divider/curves/fso.csv
 if {!$reuse} {
     run_bench divider tt curves build/run/divider/curves
     foreach corner $corners {
-        run_bench vco $corner
+        run_bench vco $corner curves
         run_bench lockwin $corner
         run_bench vtwin $corner
     }
