@@ -5,6 +5,7 @@ source [file join $here lib measure.tcl]
 source [file join $here lib search.tcl]
 source [file join $here lib blocks.tcl]
 source [file join $here lib timing.tcl]
+source [file join $here lib loopgain.tcl]
 
 set root [file dirname $here]
 set python [sim::env_or PYTHON python3]
@@ -12,50 +13,16 @@ set dir [sim::workdir]
 set vcc [sim::vdd]
 set vddl [sim::vddl]
 set vmid [expr {$vcc / 2.0}]
-set level [expr {$vddl / 2.0}]
 set fref 500e6
-set period [expr {1.0 / $fref}]
 set fvco [expr {32.0 * $fref}]
 set coil [file join $root spice coil.sp]
 
-set references {}
-for {set i 0} {$i <= 10} {incr i} {
-    lappend references [expr {487.5e6 + 2.5e6 * $i}]
-}
+set references [loopgain::references]
 
-set handle [open [sim::netlist]]
-set netlist_text [read $handle]
-close $handle
-foreach cell {bias vco loaddac div2iq iqbuf cmldiv2 cmldiv2_low c2c tspc2 pfd lvlshift cp lpf} {
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $netlist_text]} {
-        error "cell $cell is missing from [sim::netlist]"
-    }
-}
+set netlist_text [loopgain::netlist_text]
 
-proc number {value} {
-    if {![string is double -strict $value]
-            || [catch {expr {abs(double($value)) < 1e300}} finite] || !$finite} {
-        error "'$value' is not a finite number"
-    }
-    return [format %.9g $value]
-}
-
-proc json_list {values} {
-    return "\[[join [lmap value $values {number $value}] {, }]\]"
-}
-
-
-
-
-# columns of a wrdata file as a dict keyed by the given names
-proc waves {path names} {
-    set columns [sim::wrdata $path [llength $names]]
-    set result [dict create time [lindex $columns 0]]
-    foreach name $names column [lrange $columns 1 end] {
-        dict set result $name $column
-    }
-    return $result
-}
+interp alias {} number {} loopgain::number
+interp alias {} json_list {} loopgain::json_list
 
 # subcircuits of the netlist and of the kit's standard cells, each as its ports and its elements,
 # for the inner nodes that the noise decks hold. ngspice keeps a subcircuit's first definition,
@@ -179,63 +146,8 @@ proc values_at {path names when} {
 }
 
 # calibration as the logic does it
-set trim [search::trim blocks::fso $fref]
-if {![dict get $trim ok]} {
-    error "divider trim failed at 500 MHz: $trim"
-}
-set dac [dict get $trim code]
-
-# the band searches of all references advance together: each pass takes every search as far as
-# the measured bands allow, then measures the bands they stopped at side by side. a search that
-# stops raises an error through search::band, and the flag tells it from a real failure.
-set centre {}
-set unmeasured {}
-set waiting 0
-proc centre_frequency {band} {
-    global centre unmeasured waiting
-    if {![dict exists $centre $band]} {
-        if {$band ni $unmeasured} {
-            lappend unmeasured $band
-        }
-        set waiting 1
-        error "band $band is not measured yet"
-    }
-    return [dict get $centre $band]
-}
-
-set searches {}
-while {[dict size $searches] < [llength $references]} {
-    set unmeasured {}
-    foreach reference $references {
-        if {[dict exists $searches $reference]} continue
-        set waiting 0
-        if {[catch {search::band centre_frequency $reference} result options]} {
-            if {!$waiting} {
-                return -options $options $result
-            }
-            continue
-        }
-        dict set searches $reference $result
-    }
-
-    set decks {}
-    foreach band $unmeasured {
-        dict set decks [blocks::fvco_name $band] [blocks::fvco_deck $band $dac]
-    }
-    sim::run_parallel $decks
-    foreach band $unmeasured {
-        dict set centre $band [blocks::fvco_reading [blocks::fvco_name $band]]
-    }
-}
-
-set chosen {}
-foreach reference $references {
-    set result [dict get $searches $reference]
-    if {![dict get $result ok]} {
-        error "band search failed at [format %.2f [expr {$reference / 1e6}]] MHz: $result"
-    }
-    dict set chosen $reference [dict get $result code]
-}
+set dac [loopgain::trim]
+set chosen [loopgain::bands $references $dac]
 
 # tuning curve of each chosen band around its lock points
 proc targets_of {band} {
@@ -384,7 +296,7 @@ proc run_second_ramps {} {
 set bands [lsort -integer -unique [dict values $chosen]]
 set ranges {}
 foreach band $bands {
-    set f_centre [centre_frequency $band]
+    set f_centre [loopgain::centre_frequency $band]
 
     # the varactor's gain is near 150 MHz/V below vmid and 380 MHz/V above
     set estimates {}
@@ -456,68 +368,18 @@ proc curve_crossing {band target} {
     error "band $band does not reach [format %.4f [expr {$target / 1e9}]] GHz over its measured points"
 }
 
-# the line through the two neighbouring held points that bracket the target, or through the end
-# pair nearer to it, as {vtune gain bracketed}
-proc held_lock {points target} {
-    set points [lsort -real -index 0 $points]
-    set pair [lrange $points 0 1]
-    if {$target > [lindex $points end 1]} {
-        set pair [lrange $points end-1 end]
-    }
-    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
-        if {([lindex $a 1] - $target) * ([lindex $b 1] - $target) <= 0} {
-            set pair [list $a $b]
-        }
-    }
-    lassign $pair a b
-    lassign $a v0 f0
-    lassign $b v1 f1
-    if {$f1 <= $f0} {
-        error "held runs at $v0 and $v1 V: the frequency does not rise with vtune"
-    }
-    set gain [expr {($f1 - $f0) / ($v1 - $v0)}]
-    set vtune [expr {$v0 + ($target - $f0) / $gain}]
-    return [list $vtune $gain [expr {$vtune >= $v0 && $vtune <= $v1}]]
-}
-
 set estimates {}
-set decks {}
+set centres {}
 foreach reference $references {
-    set band [dict get $chosen $reference]
-    set estimate [curve_crossing $band [expr {32.0 * $reference}]]
+    set estimate [curve_crossing [dict get $chosen $reference] [expr {32.0 * $reference}]]
     dict set estimates $reference $estimate
-    set decks [dict merge $decks [blocks::held_decks $band $dac [blocks::gain_tunes [expr {$estimate - 0.05}]]]]
+    dict set centres $reference [expr {$estimate - 0.05}]
 }
-sim::run_parallel $decks
-set held {}
-foreach reference $references {
-    set band [dict get $chosen $reference]
-    dict set held $reference [blocks::held_points $band [blocks::gain_tunes [expr {[dict get $estimates $reference] - 0.05}]]]
-}
-
-# a lock point outside its pair gets one more run 50 mV beyond it, so that two held points
-# bracket every lock point
-set extra {}
-set decks {}
-foreach reference $references {
-    set band [dict get $chosen $reference]
-    lassign [held_lock [dict get $held $reference] [expr {32.0 * $reference}]] vtune gain bracketed
-    if {!$bracketed} {
-        set first [lindex [dict get $held $reference] 0 0]
-        set tune [format %.3f [expr {$vtune < $first ? $vtune - 0.05 : $vtune + 0.05}]]
-        dict set extra $reference $tune
-        set decks [dict merge $decks [blocks::held_decks $band $dac [list $tune]]]
-    }
-}
-sim::run_parallel $decks
-dict for {reference tune} $extra {
-    set band [dict get $chosen $reference]
-    dict set held $reference [lsort -real -index 0 [concat [dict get $held $reference] [blocks::held_points $band [list $tune]]]]
-}
+set held [loopgain::held_runs $chosen $dac $centres]
 
 # lock point of the 500 MHz band, for the oscillator noise runs
 set band_nominal [dict get $chosen [lindex $references 5]]
-set vlock [lindex [held_lock [dict get $held [lindex $references 5]] $fvco] 0]
+set vlock [lindex [loopgain::held_lock [dict get $held [lindex $references 5]] $fvco] 0]
 
 # oscillator impulse sensitivity: 16 differential charge kicks of 1 fC, one every five cycles
 # and a 16th of a cycle later each time, against an unkicked run of the same deck, on the
@@ -665,70 +527,6 @@ dict for {line current} $bias_currents {
     dict set line_gain $line [expr {([dict get $reading frequency] - [dict get $unpushed frequency]) / $moved}]
 }
 
-# pump with the chip's edges: the reference buffer and the feedback TSPC stage drive the PFD,
-# then the shifters and the pump into vtune held at vmid. the bias is enabled at 3.3 V and every
-# node has a 100 MOhm shunt, because the operating point of bias and shifters does not converge
-# otherwise.
-proc pump_core {} {
-    global vcc vddl
-    return [join [list \
-        ".options rshunt=1e8" \
-        "vvcc vcc 0 $vcc" \
-        "vvddl vddl 0 $vddl" \
-        "ven en_h 0 $vcc" \
-        "vhold hold 0 0" \
-        "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
-        "xbias vcc 0 en_h vbn iref vmid bias" \
-        "xlsup vddl vcc 0 up up_h_drive up_hb lvlshift" \
-        "xlsdn vddl vcc 0 dn dn_h_drive dn_hb lvlshift" \
-        "vs_up_h up_h_drive up_h 0" \
-        "vs_dn_h dn_h_drive dn_h 0" \
-        "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp"] \n]
-}
-
-# reference through 50 ohm with 30 ps edges into the kit inverters; the feedback TSPC stage is
-# clocked at 1 GHz through 50 ohm, both of its edges in cycle k shifted by the k-th offset
-proc edge_sources {align offsets} {
-    global vddl period
-    set start 1e-9
-    set half [expr {$period / 2.0 - 30e-12}]
-    set half_clock [expr {$period / 4.0 - 30e-12}]
-    set points {0 0}
-    set k 0
-    foreach offset $offsets {
-        foreach m {0 1} {
-            set edge [expr {$start + $align + $k * $period + $m * $period / 2.0 + $offset}]
-            foreach {time value} [list $edge 0 [expr {$edge + 30e-12}] $vddl \
-                    [expr {$edge + 30e-12 + $half_clock}] $vddl [expr {$edge + 60e-12 + $half_clock}] 0] {
-                lappend points [format %.6e $time] $value
-            }
-        }
-        incr k
-    }
-    return [join [list \
-        "vref refsrc 0 pulse(0 $vddl $start 30p 30p $half $period)" \
-        "rref refsrc refin 50" \
-        "xrefbuf1 refn_drive refin vddl 0 sg13g2_inv_2" \
-        "xrefbuf2 refb_drive refn vddl 0 sg13g2_inv_4" \
-        "vs_refn refn_drive refn 0" \
-        "vs_refb refb_drive refb 0" \
-        "cw_refb refb 0 8f" \
-        "xrefdiv1 vddl 0 refb ref2 tspc2" \
-        "xrefdiv2 vddl 0 ref2 clk125 tspc2" \
-        "vclock clocksrc 0 pwl($points)" \
-        "rclock clocksrc c1g 50" \
-        "xfbdiv vddl 0 c1g fb tspc2" \
-        "xcntdiv1 vddl 0 fb fb2 tspc2" \
-        "xcntdiv2 vddl 0 fb2 cntclk tspc2" \
-        "xpfd vddl 0 refb fb up_drive dn_drive pfd" \
-        "vs_up up_drive up 0" \
-        "vs_dn dn_drive dn 0"] \n]
-}
-
-# every stage output drives its load through a 0 V source, so that the current of its edge can be read
-set pump_nodes {refin refn refb c1g fb up dn up_h up_hb dn_h dn_hb}
-set pump_sensors {refn refb up dn up_h dn_h}
-
 # inner nodes of the stages whose edges are read, for the edge noise decks to hold
 proc instance_nodes {instances} {
     set result {}
@@ -741,104 +539,16 @@ proc instance_nodes {instances} {
 }
 set pump_inner [instance_nodes {xrefbuf1 sg13g2_inv_2 xrefbuf2 sg13g2_inv_4 xpfd pfd xlsup lvlshift xlsdn lvlshift}]
 
-# net charge of each reference cycle and the feedback-less-reference offset at the PFD; a cycle's
-# charge is counted from 0.4 ns before its first switch edge, so that every pulse lies whole in it
-proc pump_run {name align offsets} {
-    global period level pump_nodes pump_sensors pump_inner dir vcc
-    set cycles [llength $offsets]
-    set stop [expr {1e-9 + ($cycles + 0.5) * $period}]
-    sim::run $name [join [list \
-        [pump_core] [edge_sources $align $offsets] \
-        "vout vtune 0 [expr {$vcc / 2.0}]" \
-        "* the PFD can power up with UP or DN set, and the TSPC stage half a cycle off, which" \
-        "* starts the alignment run at a phase error so large that the shifter drops UP's gap" \
-        ".ic v(xpfd.rstb)=0 v(xfbdiv.q)=[sim::vddl]" \
-        ".nodeset v(fb)=0 v(fb2)=0 v(ref2)=0" \
-        ".options method=trap reltol=1e-4" \
-        ".control" \
-        "tran 5p $stop 0 5p" \
-        "wrdata $dir/$name.txt [lmap node $pump_nodes {string cat v( $node )}] vout#branch [lmap node $pump_sensors {string cat vs_ $node #branch}]" \
-        "wrdata $dir/${name}_inner.txt [lmap node $pump_inner {string cat v( $node )}]" \
-        ".endc"] \n]
-    set wave [waves $dir/$name.txt [concat $pump_nodes current [lmap node $pump_sensors {string cat i_ $node}]]]
-    set wave [dict merge $wave [waves $dir/${name}_inner.txt $pump_inner]]
-    set times [dict get $wave time]
-    set ref_edges [measure::crossings $times [dict get $wave refb] $level rise]
-    set fb_edges [measure::crossings $times [dict get $wave fb] $level rise]
-    set errors [measure::phase_errors $ref_edges $fb_edges]
-    set switch_edges [lsort -real [concat \
-        [measure::crossings $times [dict get $wave up_h] [expr {$vcc / 2.0}] rise] \
-        [measure::crossings $times [dict get $wave dn_h] [expr {$vcc / 2.0}] rise]]]
-    set charges {}
-    foreach edge [lrange $ref_edges 0 $cycles-1] {
-        set first ""
-        foreach t $switch_edges {
-            if {$t > $edge} { set first $t; break }
-        }
-        if {$first eq "" || $first + $period - 0.4e-9 > [lindex $times end]} {
-            error "$name: no whole pump cycle after the reference edge at $edge s"
-        }
-        lappend charges [timing::integral $times [dict get $wave current] [expr {$first - 0.4e-9}] [expr {$first + $period - 0.4e-9}]]
-    }
-    return [dict create wave $wave ref_edges $ref_edges errors [lrange $errors 0 $cycles-1] charges $charges]
-}
-
-
-# alignment: shift the feedback clock so that fb meets refb at the PFD
-set run [pump_run pump_align 0 {0 0}]
-set first_error [lindex [dict get $run errors] end]
-if {$first_error eq ""} {
-    error "pump_align: the TSPC stage gave no feedback edge near the last reference edge"
-}
-set align [expr {-$first_error}]
-
-# charge against offset after eight cycles of warm-up, since the pump's charge settles from its
-# operating point over about five cycles. a cycle counts once its offset has held for two cycles.
-set sequence [lrepeat 8 0.0]
-foreach offset {-20 20} {
-    lappend sequence {*}[lrepeat 4 [expr {$offset * 1e-12}]]
-}
-lappend sequence [lindex $sequence end]
-set run [pump_run pump_sweep $align $sequence]
-set wave [dict get $run wave]
-set times [dict get $wave time]
-set errors [dict get $run errors]
-set vhalf [expr {$vcc / 2.0}]
-
-
-
-set settled_errors {}
-set settled_charges {}
-set settled_widths {}
-set settled_delays {}
-set settled_edges {}
-for {set k 7} {$k < [llength $sequence]} {incr k} {
-    lassign [lrange $errors $k-2 $k] e0 e1 e2
-    if {"" in [list $e0 $e1 $e2] || abs($e2 - $e1) > 3e-12 || abs($e1 - $e0) > 3e-12} continue
-    set edge [lindex [dict get $run ref_edges] $k]
-    lassign [timing::pulse_width $times [dict get $wave up_h] $vhalf [expr {$edge - 0.2e-9}]] up_rise up_width
-    lassign [timing::pulse_width $times [dict get $wave dn_h] $vhalf [expr {$edge - 0.2e-9}]] dn_rise dn_width
-    lappend settled_errors $e2
-    lappend settled_charges [lindex [dict get $run charges] $k]
-    lappend settled_widths [expr {($up_width + $dn_width) / 2.0}]
-    lappend settled_delays [expr {$up_rise - $edge}]
-    lappend settled_edges $edge
-}
-if {[llength $settled_errors] < 4 || [measure::worst $settled_errors max] - [measure::worst $settled_errors min] < 20e-12} {
-    error "pump_sweep: too few settled cycles across the offsets ([llength $settled_errors])"
-}
-lassign [timing::line_fit $settled_errors $settled_charges] gain intercept
-if {$gain <= 0} {
-    error "pump_sweep: the net charge does not rise with the feedback's lag (gain [expr {$gain * 1e6}] uA)"
-}
-set offset_lock [expr {-$intercept / $gain}]
-lassign [timing::line_fit $settled_errors $settled_widths] width_slope width_intercept
-set on_time [expr {$width_intercept + $width_slope * $offset_lock}]
-set delay_pump [expr {[tcl::mathfunc::max {*}$settled_delays] - $offset_lock}]
-set lock_charge 0.0
-foreach error $settled_errors charge $settled_charges {
-    set lock_charge [expr {max($lock_charge, abs($charge - $intercept - $gain * $error))}]
-}
+# pump charge per lead with the chip's edges
+set sweep [loopgain::pump_sweep $pump_inner]
+set wave [dict get $sweep wave]
+set gain [dict get $sweep gain]
+set offset_lock [dict get $sweep offset]
+set on_time [dict get $sweep on_time]
+set delay_pump [dict get $sweep delay]
+set lock_charge [dict get $sweep fit_error]
+set settled_edges [dict get $sweep edges]
+set settled_errors [dict get $sweep errors]
 
 # stage edges in the last settled cycle before the offsets move
 set t_ref ""
@@ -906,7 +616,7 @@ lappend edges [stage_edge $wave $stage_shift_dn $from rise $constants]
 
 # static currents of the pump at vmid and its noise with UP and DN both on
 set log [sim::run pump_static [join [list \
-    [pump_core] \
+    [loopgain::pump_core] \
     "vupin up 0 0" "vdnin dn 0 0" \
     "vout vtune 0 $vmid ac 1" \
     "hsense sense 0 vout 1" \
@@ -923,66 +633,16 @@ set idn [sim::value $log idn]
 set icp [expr {($iup + $idn) / 2.0}]
 lassign [sim::wrdata $dir/pump_noise.txt 1] noise_frequencies noise_density
 
-# feedback chain and I/Q path, DIV1 at the trimmed code driven at 16 GHz through 50 ohm with
-# the oscillator followers' swing and common mode
-set chain_nodes {inp inn vg vbn ip in qp qn bip bin d2p d2n d3p d3n d4p d4n c1g fb}
-set chain_sensors {ip in bip bin d2p d2n d3p d3n d4p d4n c1g fb}
-set sensor_lines [lmap node $chain_sensors {string cat "vs_$node ${node}_drive $node 0"}]
+# feedback chain and I/Q path, and its delay from the 16 GHz source to fb
 set chain_inner [instance_nodes {xdiv div2iq xbufi iqbuf xdiv2 cmldiv2 xdiv3 cmldiv2_low xdiv4 cmldiv2_low xc2c c2c xfbdiv tspc2}]
-set cm [blocks::input_cm]
-set stop 8e-9
-set chain_deck [join [list \
-    "vcc vcc 0 $vcc" "vddl vddl 0 $vddl" "ven en 0 $vcc" \
-    "xbias vcc 0 en vbn vcc vmid bias" \
-    [blocks::bit_sources d $dac 6] \
-    "xdac vcc 0 d0 d1 d2 d3 d4 d5 vg loaddac" \
-    "vsp sp 0 sin($cm 0.275 $fvco)" \
-    "vsn sn 0 sin($cm -0.275 $fvco)" \
-    "rsp sp inp 50" "rsn sn inn 50" \
-    "xdiv vcc 0 inp inn vg vbn ip_drive in_drive qp qn div2iq" \
-    "xbufi vcc 0 ip in vbn bip_drive bin_drive iqbuf" \
-    "xbufq vcc 0 qp qn vbn bqp bqn iqbuf" \
-    "csip bip 0 150f" "csin bin 0 150f" "csqp bqp 0 150f" "csqn bqn 0 150f" \
-    "xdummy vcc 0 qp qn vbn dummyp dummyn cmldiv2" \
-    "xdiv2 vcc 0 ip in vbn d2p_drive d2n_drive cmldiv2" \
-    "xdiv3 vcc 0 d2p d2n vbn d3p_drive d3n_drive cmldiv2_low" \
-    "xdiv4 vcc 0 d3p d3n vbn d4p_drive d4n_drive cmldiv2_low" \
-    "xc2c vcc vddl 0 d4p d4n c1g_drive c2c" \
-    "xfbdiv vddl 0 c1g fb_drive tspc2" \
-    {*}$sensor_lines \
-    "xcntdiv1 vddl 0 fb fb2 tspc2" \
-    "xpfdload vddl 0 0 fb upload dnload pfd" \
-    "ikick ip 0 pulse(0 50u 20p 10p 10p 50p 1)" \
-    ".nodeset v(fb)=0 v(c1g)=0" \
-    ".options @options@" \
-    ".control" \
-    "tran 1.25p $stop 0 1.25p" \
-    "wrdata $dir/chain.txt [lmap node $chain_nodes {string cat v( $node )}] [lmap node $chain_sensors {string cat vs_ $node #branch}]" \
-    "wrdata $dir/chain_inner.txt [lmap node $chain_inner {string cat v( $node )}]" \
-    ".endc"] \n]
-
-# The chain's operating point is found by gmin stepping, which fails on small changes (at the
-# fast_hot_low crossing it fails while gmin stepping from the start or 1 Tohm shunts converge),
-# so the run falls back to those in turn.
-sim::run_options chain {"method=trap" "method=trap noopiter" "method=trap rshunt=1e12"} $chain_deck
-set wave [waves $dir/chain.txt [concat $chain_nodes [lmap node $chain_sensors {string cat i_ $node}]]]
-set wave [dict merge $wave [waves $dir/chain_inner.txt $chain_inner]]
+set wave [loopgain::chain_run $dac 8e-9 $chain_inner]
 set times [dict get $wave time]
-set fb_rises [measure::crossings $times [dict get $wave fb] $level rise]
-if {[llength $fb_rises] < 2} {
-    error "chain: the TSPC stage gave [llength $fb_rises] rising edges in $stop s"
+set crossings [loopgain::chain_crossings $wave]
+foreach key {fb c1g d4 d3 d2 div1 source} {
+    set t_$key [dict get $crossings $key]
 }
-set t_fb [lindex $fb_rises end]
-set t_c1g [timing::crossing_before $times [dict get $wave c1g] $level $t_fb]
-proc differential {wave p n} {
-    lmap a [dict get $wave $p] b [dict get $wave $n] {expr {$a - $b}}
-}
-set t_d4 [timing::crossing_before $times [differential $wave d4p d4n] 0.0 $t_c1g]
-set t_d3 [timing::crossing_before $times [differential $wave d3p d3n] 0.0 $t_d4]
-set t_d2 [timing::crossing_before $times [differential $wave d2p d2n] 0.0 $t_d3]
-set t_div1 [timing::crossing_before $times [differential $wave ip in] 0.0 $t_d2]
-set t_source [timing::crossing_before $times [differential $wave inp inn] 0.0 $t_div1]
 set delay_chain [expr {$t_fb - $t_source}]
+interp alias {} differential {} loopgain::differential
 
 proc direction_at {times values when} {
     expr {[timing::slope_at $times $values $when] > 0 ? "rise" : "fall"}
@@ -1037,34 +697,8 @@ foreach edge $edges {
     }
 }
 
-# impedance at vtune: the filter with the pump's output (off) and the muted oscillator's
-# tuning port, and the filter cell alone. a 1 MH choke holds each node's DC level.
-set vcontrol $vcc
-set log [sim::run filter [join [list \
-    ".include $coil" \
-    "vcc vcc 0 $vcc" "ven en 0 $vcc" \
-    "xbias vcc 0 en vbn iref vmid bias" \
-    "vmute mute 0 $vcc" \
-    "xvco vcc 0 vtune vmid 0 0 0 0 mute vbn tp tn outp outn vco" \
-    "xcoil tp tn vcc 0 coil" \
-    "cloadp outp 0 40f" "cloadn outn 0 40f" \
-    "vupn up_h 0 0" "vupb up_hb 0 $vcc" "vdnn dn_h 0 0" "vdnb dn_hb 0 $vcc" "vholdn hold_h 0 0" \
-    "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp" \
-    "xlpf vtune 0 lpf" \
-    "vlock lock 0 $vlock" \
-    "ltune lock vtune 1e6" \
-    "itune 0 vtune dc 0 ac 1" \
-    "xlpfcell cell 0 lpf" \
-    "lcell lock cell 1e6" \
-    "icell 0 cell dc 0 ac 1" \
-    ".control" \
-    "ac dec 10 1e4 1e9" \
-    "let tune_re = real(v(vtune))" "let tune_im = imag(v(vtune))" \
-    "let cell_re = real(v(cell))" "let cell_im = imag(v(cell))" \
-    "wrdata $dir/filter.txt tune_re tune_im cell_re cell_im" \
-    ".endc"] \n]]
-set columns [sim::wrdata $dir/filter.txt 4]
-lassign $columns filter_frequencies tune_re tune_im cell_re cell_im
+# impedance at vtune
+set filter [loopgain::filter $vlock]
 
 # edge noise of every stage: its ports held by sources and its inner nodes by chokes at their
 # values at the crossing, the noise current into its output read at 1 GHz, one deck a stage. left
@@ -1227,36 +861,19 @@ dict for {band points} $curves {
 }
 set figures [file join $dir figures.json]
 set handle [open $figures w]
-puts $handle "\{"
-puts $handle "  \"corner\": \"[sim::corner]\","
-puts $handle "  \"vcc_v\": [number $vcc],"
-puts $handle "  \"temperature_c\": [number [sim::temp]],"
-puts $handle "  \"divide\": 32,"
-puts $handle "  \"trim_code\": $dac,"
-puts $handle "  \"references_hz\": [json_list $references],"
-puts $handle "  \"bands\": [json_list [dict values $chosen]],"
-puts $handle "  \"curves\": \{[join $curve_text {, }]\},"
-set held_text {}
-dict for {reference points} $held {
-    lappend held_text [format "\{\"reference_hz\": %s, \"band\": %d, \"points\": \[%s\]\}" [number $reference] \
-        [dict get $chosen $reference] [join [lmap point $points {json_list $point}] {, }]]
-}
-puts $handle "  \"held\": \[[join $held_text {, }]\],"
-puts $handle "  \"pump\": \{\"icp_a\": [number $icp], \"iup_a\": [number $iup], \"idn_a\": [number $idn],\
-    \"offset_s\": [number $offset_lock], \"on_time_s\": [number $on_time], \"charge_gain_a\": [number $gain],\
-    \"charge_fit_error_c\": [number $lock_charge], \"noise_hz\": [json_list $noise_frequencies],\
-    \"noise_a_rthz\": [json_list $noise_density]\},"
-puts $handle "  \"filter\": \{\"frequency_hz\": [json_list $filter_frequencies],\
-    \"tune_re\": [json_list $tune_re], \"tune_im\": [json_list $tune_im],\
-    \"cell_re\": [json_list $cell_re], \"cell_im\": [json_list $cell_im]\},"
-puts $handle "  \"delay_s\": \{\"chain\": [number $delay_chain], \"pump\": [number $delay_pump]\},"
-puts $handle "  \"oscillator\": \{\"band\": $band_nominal, \"vtune_v\": [number $vlock],\
-    \"kick_charge_c\": [number $kick_charge], \"kick_times_s\": [json_list $kick_times],\
-    \"kick_width_s\": 1.5e-12, \"tank_noise_a2_hz\": [json_list $tank_noise],\
-    \"bias_noise_hz\": [json_list $bias_frequencies], \"bias_fm_hz2_hz\": [json_list [dict get $bias_spectra bias]],\
-    \"unkicked\": \"[file normalize $dir/unkicked.txt]\", \"kicked\": \"[file normalize $dir/kicked.txt]\"\},"
-puts $handle "  \"edges\": \[[join $edge_records {, }]\]"
-puts $handle "\}"
+puts $handle "\{\n  [join [list \
+    {*}[loopgain::figure_members $dac $references $chosen $held $filter [list $delay_chain $delay_pump]] \
+    "\"curves\": \{[join $curve_text {, }]\}" \
+    "\"pump\": \{\"icp_a\": [number $icp], \"iup_a\": [number $iup], \"idn_a\": [number $idn],\
+        \"offset_s\": [number $offset_lock], \"on_time_s\": [number $on_time], \"charge_gain_a\": [number $gain],\
+        \"charge_fit_error_c\": [number $lock_charge], \"noise_hz\": [json_list $noise_frequencies],\
+        \"noise_a_rthz\": [json_list $noise_density]\}" \
+    "\"oscillator\": \{\"band\": $band_nominal, \"vtune_v\": [number $vlock],\
+        \"kick_charge_c\": [number $kick_charge], \"kick_times_s\": [json_list $kick_times],\
+        \"kick_width_s\": 1.5e-12, \"tank_noise_a2_hz\": [json_list $tank_noise],\
+        \"bias_noise_hz\": [json_list $bias_frequencies], \"bias_fm_hz2_hz\": [json_list [dict get $bias_spectra bias]],\
+        \"unkicked\": \"[file normalize $dir/unkicked.txt]\", \"kicked\": \"[file normalize $dir/kicked.txt]\"\}" \
+    "\"edges\": \[[join $edge_records {, }]\]"] ",\n  "]\n\}"
 close $handle
 
 puts "trim_code = $dac"

@@ -1,6 +1,7 @@
 """Phase-domain model of the synthesiser, fed by the block figures of the model bench.
 
 usage: python3 model/pll_model.py FIGURES.json --package rtl/pll_ctrl_pkg.sv [--spectrum OUT.csv]
+       python3 model/pll_model.py FIGURES.json --package rtl/pll_ctrl_pkg.sv --dynamics
 """
 
 import argparse
@@ -383,13 +384,14 @@ def acquisition_cycles(params, window=LOCK_WINDOW_S, limit=20000):
 
 # the whole model
 
-def load_figures(figures):
+def load_loop(figures):
+    # what the loop's dynamics need: the pump's charge gain and offset, the filter, the delays and
+    # the held lock points
     if not isinstance(figures, dict):
         raise ModelError("the block figures must be a JSON object")
     pump = field(figures, "pump", "the block figures")
     filt = field(figures, "filter", "the block figures")
     delay = field(figures, "delay_s", "the block figures")
-    osc = field(figures, "oscillator", "the block figures")
     model = {
         "corner": str(field(figures, "corner", "the block figures")),
         "vcc": positive(field(figures, "vcc_v", "the block figures"), "vcc_v"),
@@ -397,15 +399,10 @@ def load_figures(figures):
         # the detector gain is the pump's net charge per second of lead, measured with the chip's
         # edges; the shifters stretch the UP/DN width difference, so it may exceed the DC current
         "icp": positive(field(pump, "charge_gain_a", "pump"), "pump charge_gain_a"),
-        "icp_dc": positive(field(pump, "icp_a", "pump"), "pump icp_a"),
         "offset": finite(field(pump, "offset_s", "pump"), "pump offset_s"),
-        "on_time": positive(field(pump, "on_time_s", "pump"), "pump on_time_s"),
         "delay": positive(field(delay, "chain", "delay_s"), "chain delay")
         + positive(field(delay, "pump", "delay_s"), "pump delay"),
     }
-    model["pump_noise_f"] = series(field(pump, "noise_hz", "pump"), "pump noise_hz")
-    model["pump_noise"] = series(field(pump, "noise_a_rthz", "pump"), "pump noise_a_rthz",
-                                 len(model["pump_noise_f"])) ** 2
 
     frequencies = series(field(filt, "frequency_hz", "filter"), "filter frequency_hz")
     for name in ("tune", "cell"):
@@ -416,27 +413,42 @@ def load_figures(figures):
 
     references = series(field(figures, "references_hz", "the block figures"), "references_hz")
     bands = series(field(figures, "bands", "the block figures"), "bands", len(references))
-    curves = field(figures, "curves", "the block figures")
     held = field(figures, "held", "the block figures")
     if not isinstance(held, list) or len(held) != len(references):
         raise ModelError(f"the block figures need one held pair for each of the {len(references)} references")
     points = []
     for reference, band, pair in zip(references, bands, held):
-        key = str(int(band))
-        what = f"band {key} at {reference / 1e6:.2f} MHz"
+        what = f"band {int(band)} at {reference / 1e6:.2f} MHz"
+        if (finite(field(pair, "reference_hz", "a held pair"), "held reference_hz") != reference
+                or field(pair, "band", "a held pair") != int(band)):
+            raise ModelError(f"{what}: the held pair is of another reference or band")
+        vtune, kvco = held_lock_point(field(pair, "points", "a held pair"), model["n"] * reference, what)
+        points.append({"reference": reference, "band": int(band), "vtune": vtune, "kvco": kvco})
+    model["points"] = points
+    return model
+
+
+def load_figures(figures):
+    model = load_loop(figures)
+    pump = field(figures, "pump", "the block figures")
+    osc = field(figures, "oscillator", "the block figures")
+    model["icp_dc"] = positive(field(pump, "icp_a", "pump"), "pump icp_a")
+    model["on_time"] = positive(field(pump, "on_time_s", "pump"), "pump on_time_s")
+    model["pump_noise_f"] = series(field(pump, "noise_hz", "pump"), "pump noise_hz")
+    model["pump_noise"] = series(field(pump, "noise_a_rthz", "pump"), "pump noise_a_rthz",
+                                 len(model["pump_noise_f"])) ** 2
+
+    # the ramped tuning curves give each lock point a second reading, for comparison only
+    curves = field(figures, "curves", "the block figures")
+    for point in model["points"]:
+        key = str(point["band"])
+        what = f"band {key} at {point['reference'] / 1e6:.2f} MHz"
         curve = field(curves, key, "curves")
         pairs = [(finite(p[0], f"band {key} vtune"), finite(p[1], f"band {key} frequency"))
                  for p in curve if isinstance(p, list) and len(p) == 2]
         if len(pairs) != len(curve):
             raise ModelError(f"band {key}: a tuning point is not a (vtune, frequency) pair")
-        if (finite(field(pair, "reference_hz", "a held pair"), "held reference_hz") != reference
-                or field(pair, "band", "a held pair") != int(band)):
-            raise ModelError(f"{what}: the held pair is of another reference or band")
-        ramp_vtune, ramp_kvco = lock_point(pairs, model["n"] * reference, what)
-        vtune, kvco = held_lock_point(field(pair, "points", "a held pair"), model["n"] * reference, what)
-        points.append({"reference": reference, "band": int(band), "vtune": vtune, "kvco": kvco,
-                       "ramp_vtune": ramp_vtune, "ramp_kvco": ramp_kvco})
-    model["points"] = points
+        point["ramp_vtune"], point["ramp_kvco"] = lock_point(pairs, model["n"] * point["reference"], what)
 
     model["fvco"] = model["n"] * 500e6
     f0, positions, sensitivity = impulse_sensitivity(
@@ -524,25 +536,25 @@ def noise_by_source(model, point, f):
     return densities, floor
 
 
-def evaluate(model, package):
+def evaluate(model, package, noise=True):
     f = band_grid()
     results = []
     for point in model["points"]:
         loop = loop_at(model, point)
         bandwidth = unity_gain_hz(loop)
-        densities, floor = noise_by_source(model, point, f)
-        variances = {name: integrate(f, densities[name]) for name in SOURCES}
-        results.append({
-            "point": point,
-            "bandwidth": bandwidth,
-            "margin": phase_margin_deg(loop, bandwidth),
-            "closed": closed_loop_3db_hz(loop),
-            "variances": variances,
-            "jitter": rms_ps(sum(variances.values())),
-            "floor": rms_ps(integrate(f, floor)),
-            "densities": densities,
-            "floor_density": floor,
-        })
+        result = {"point": point, "bandwidth": bandwidth, "margin": phase_margin_deg(loop, bandwidth),
+                  "closed": closed_loop_3db_hz(loop)}
+        if noise:
+            densities, floor = noise_by_source(model, point, f)
+            variances = {name: integrate(f, densities[name]) for name in SOURCES}
+            result.update({
+                "variances": variances,
+                "jitter": rms_ps(sum(variances.values())),
+                "floor": rms_ps(integrate(f, floor)),
+                "densities": densities,
+                "floor_density": floor,
+            })
+        results.append(result)
 
     steps = calibration_cycles(package)
     clock = CLOCK_DIVIDE / LOWEST_REFERENCE_HZ
@@ -564,55 +576,66 @@ def evaluate(model, package):
 
 
 def report(model, outcome, power_w=None):
+    # without noise results (the dynamics alone) the report holds the loop's figures only
     results = outcome["results"]
+    noise = all("jitter" in r for r in results)
     lines = []
     bandwidths = [r["bandwidth"] / 1e6 for r in results]
     margins = [r["margin"] for r in results]
     closed = [r["closed"] / 1e6 for r in results]
-    jitters = [r["jitter"] for r in results]
     margins_v = [window_margin(r["point"]["vtune"], model["vcc"]) for r in results]
-    worst_jitter = max(results, key=lambda r: r["jitter"])
 
     lines.append(f"bw_min_mhz = {worst(bandwidths, 'min'):.4f}")
     lines.append(f"bw_max_mhz = {worst(bandwidths, 'max'):.4f}")
     lines.append(f"pm_min_deg = {worst(margins, 'min'):.3f}")
-    lines.append(f"jitter_ps = {worst(jitters, 'max'):.5f}")
-    if power_w is not None:
-        lines.append(f"fom_db = {figure_of_merit_db(worst(jitters, 'max') * 1e-12, power_w):.2f}")
+    if noise:
+        jitters = [r["jitter"] for r in results]
+        worst_jitter = max(results, key=lambda r: r["jitter"])
+        lines.append(f"jitter_ps = {worst(jitters, 'max'):.5f}")
+        if power_w is not None:
+            lines.append(f"fom_db = {figure_of_merit_db(worst(jitters, 'max') * 1e-12, power_w):.2f}")
     lines.append(f"vtune_margin_v = {worst(margins_v, 'min'):.4f}")
     lines.append(f"lock_time_us = {outcome['lock_time'] * 1e6:.4f}")
     lines.append(f"closed_3db_min_mhz = {worst(closed, 'min'):.4f}")
     lines.append(f"closed_3db_max_mhz = {worst(closed, 'max'):.4f}")
-    for name in SOURCES:
-        lines.append(f"jitter_{name}_fs = {math.sqrt(worst_jitter['variances'][name]) * 1e15:.3f}")
-    lines.append(f"reference_floor_fs = {worst_jitter['floor'] * 1e3:.3f}")
+    if noise:
+        for name in SOURCES:
+            lines.append(f"jitter_{name}_fs = {math.sqrt(worst_jitter['variances'][name]) * 1e15:.3f}")
+        lines.append(f"reference_floor_fs = {worst_jitter['floor'] * 1e3:.3f}")
     lines.append(f"kvco_lock_mhz_v_min = {min(r['point']['kvco'] for r in results) / 1e6:.2f}")
     lines.append(f"kvco_lock_mhz_v_max = {max(r['point']['kvco'] for r in results) / 1e6:.2f}")
     lines.append(f"detector_gain_ua = {model['icp'] * 1e6:.2f}")
-    lines.append(f"detector_gain_ratio = {model['icp'] / model['icp_dc']:.3f}")
+    if noise:
+        lines.append(f"detector_gain_ratio = {model['icp'] / model['icp_dc']:.3f}")
     lines.append(f"r_kohm = {model['r'] / 1e3:.4f}")
     lines.append(f"c1_pf = {model['c1'] * 1e12:.4f}")
     lines.append(f"c2_pf = {model['c2'] * 1e12:.4f}")
     lines.append(f"filter_fit_error_pct = {model['tune_fit'][3] * 100:.3f}")
     lines.append(f"loop_delay_ps = {model['delay'] * 1e12:.2f}")
-    lines.append(f"oscillator_free_dbc_1mhz = {10 * math.log10(model['oscillator_coefficient'] / (2 * math.pi * 1e6) ** 2 / 2):.2f}")
-    bias_1mhz = log_interpolate(np.array([1e6]), model["bias_noise_f"], model["bias_noise"])[0]
-    lines.append(f"bias_free_dbc_1mhz = {10 * math.log10(bias_1mhz / 1e6 ** 2 / 2):.2f}")
+    if noise:
+        lines.append(f"oscillator_free_dbc_1mhz = {10 * math.log10(model['oscillator_coefficient'] / (2 * math.pi * 1e6) ** 2 / 2):.2f}")
+        bias_1mhz = log_interpolate(np.array([1e6]), model["bias_noise_f"], model["bias_noise"])[0]
+        lines.append(f"bias_free_dbc_1mhz = {10 * math.log10(bias_1mhz / 1e6 ** 2 / 2):.2f}")
     lines.append(f"acquisition_us = {outcome['acquisition'] * 1e6:.4f}")
 
-    lines.append("# estimate: random jitter from the model's noise sources, 10 kHz to 100 MHz at the I/Q output")
-    lines.append(f"# worst jitter at reference {worst_jitter['point']['reference'] / 1e6:.2f} MHz, "
-                 f"band {worst_jitter['point']['band']}")
-    lines.append(f"# reference source taken as noiseless; its {REFERENCE_FLOOR_DBC:.0f} dBc/Hz floor at 500 MHz "
-                 f"would add {worst_jitter['floor'] * 1e3:.1f} fs, reported apart from jitter_ps")
+    if noise:
+        lines.append("# estimate: random jitter from the model's noise sources, 10 kHz to 100 MHz at the I/Q output")
+        lines.append(f"# worst jitter at reference {worst_jitter['point']['reference'] / 1e6:.2f} MHz, "
+                     f"band {worst_jitter['point']['band']}")
+        lines.append(f"# reference source taken as noiseless; its {REFERENCE_FLOOR_DBC:.0f} dBc/Hz floor at 500 MHz "
+                     f"would add {worst_jitter['floor'] * 1e3:.1f} fs, reported apart from jitter_ps")
     lines.append(f"# filter cell alone: R {model['cell_fit'][0] / 1e3:.3f} kohm, C1 {model['cell_fit'][1] * 1e12:.3f} pF, "
                  f"C2 {model['cell_fit'][2] * 1e12:.3f} pF")
     for r in results:
         p = r["point"]
-        lines.append(f"# reference {p['reference'] / 1e6:7.2f} MHz band {p['band']:2d} vtune {p['vtune']:.4f} V "
-                     f"Kvco {p['kvco'] / 1e6:6.1f} MHz/V bandwidth {r['bandwidth'] / 1e6:.3f} MHz "
-                     f"margin {r['margin']:.2f} deg -3 dB {r['closed'] / 1e6:.3f} MHz jitter {r['jitter'] * 1e3:.1f} fs "
-                     f"(ramp: vtune {p['ramp_vtune']:.4f} V, Kvco {p['ramp_kvco'] / 1e6:.1f} MHz/V)")
+        line = (f"# reference {p['reference'] / 1e6:7.2f} MHz band {p['band']:2d} vtune {p['vtune']:.4f} V "
+                f"Kvco {p['kvco'] / 1e6:6.1f} MHz/V bandwidth {r['bandwidth'] / 1e6:.3f} MHz "
+                f"margin {r['margin']:.2f} deg -3 dB {r['closed'] / 1e6:.3f} MHz")
+        if noise:
+            line += f" jitter {r['jitter'] * 1e3:.1f} fs"
+        if "ramp_vtune" in p:
+            line += f" (ramp: vtune {p['ramp_vtune']:.4f} V, Kvco {p['ramp_kvco'] / 1e6:.1f} MHz/V)"
+        lines.append(line)
     steps = outcome["steps"]
     slowest = outcome["acquisition_point"]
     lines.append(f"# lock time at {LOWEST_REFERENCE_HZ / 1e6:.1f} MHz (clk {outcome['clock'] * 1e9:.3f} ns): "
@@ -649,14 +672,21 @@ def main(argv):
     parser.add_argument("--spectrum")
     parser.add_argument("--temperature", type=float)
     parser.add_argument("--power-mw", type=float, help="power at tt from both supplies and the logic")
+    parser.add_argument("--dynamics", action="store_true",
+                        help="bandwidth, margin and lock time alone, from the pump, filter, delays and held lock points")
     args = parser.parse_args(argv[1:])
+    if args.dynamics and (args.spectrum or args.power_mw is not None):
+        parser.error("--dynamics gives no noise, so neither --spectrum nor --power-mw")
     try:
         with open(args.figures) as handle:
             figures = json.load(handle)
-        model = load_figures(figures)
-        temperature = figures.get("temperature_c") if args.temperature is None else args.temperature
-        model["temperature_k"] = finite(temperature, "temperature") + 273.15
-        outcome = evaluate(model, read_package(args.package))
+        if args.dynamics:
+            model = load_loop(figures)
+        else:
+            model = load_figures(figures)
+            temperature = figures.get("temperature_c") if args.temperature is None else args.temperature
+            model["temperature_k"] = finite(temperature, "temperature") + 273.15
+        outcome = evaluate(model, read_package(args.package), noise=not args.dynamics)
         power = None if args.power_mw is None else finite(args.power_mw, "power") * 1e-3
         lines = report(model, outcome, power)
         if args.spectrum:

@@ -1,5 +1,7 @@
+import contextlib
 import copy
 import csv
+import io
 import json
 import math
 import os
@@ -597,6 +599,94 @@ class Margin(unittest.TestCase):
         loop = pll_model.loop_at(hand_model(), HAND_POINT)
         self.assertAlmostEqual(pll_model.unity_gain_hz(loop) / crossing, 1.0, places=6)
         self.assertAlmostEqual(pll_model.phase_margin_deg(loop), margin, places=4)
+
+
+def dynamics_figures():
+    # two lock points at 280 and 380 MHz/V, the hand model's pump, filter and delays, and nothing
+    # of the noise: no oscillator, edges, curves or pump noise
+    f = np.logspace(4, 9, 51)
+    z = pll_model.filter_impedance(2j * np.pi * f, 9e3, 17.7e-12, 1.4e-12)
+    held = []
+    for reference, kvco, lock in ((487.5e6, 280e6, 1.4), (512.5e6, 380e6, 1.9)):
+        held.append({"reference_hz": reference, "band": 8,
+                     "points": [[v, 32 * reference + kvco * (v - lock)] for v in (lock - 0.05, lock + 0.05)]})
+    return {
+        "corner": "tt", "vcc_v": 3.3, "temperature_c": 27, "divide": 32, "trim_code": 39,
+        "references_hz": [487.5e6, 512.5e6], "bands": [8, 8], "held": held,
+        "pump": {"charge_gain_a": 360e-6, "offset_s": 30e-12},
+        "filter": {"frequency_hz": list(f), "tune_re": list(z.real), "tune_im": list(z.imag),
+                   "cell_re": list(z.real), "cell_im": list(z.imag)},
+        "delay_s": {"chain": 3e-10, "pump": 2e-10},
+    }
+
+
+class Dynamics(unittest.TestCase):
+    def run_model(self, figures, *extra):
+        # the command's main in this process, its exit status and what it printed
+        with tempfile.TemporaryDirectory() as directory:
+            path = os.path.join(directory, "figures.json")
+            with open(path, "w") as handle:
+                json.dump(figures, handle)
+            out, err = io.StringIO(), io.StringIO()
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+                try:
+                    status = pll_model.main(["pll_model.py", path, "--package",
+                                             os.path.join(ROOT, "rtl", "pll_ctrl_pkg.sv"), *extra])
+                except SystemExit as stop:
+                    status = stop.code
+            return subprocess.CompletedProcess([], status, out.getvalue(), err.getvalue())
+
+    def test_bandwidth_and_margin_by_hand(self):
+        # |G| = 1 on G as written above: 4.1187 MHz with 58.81 degrees at 280 MHz/V,
+        # 5.3702 MHz with 56.99 degrees at 380 MHz/V, so the margin's minimum is at the larger gain
+        result = self.run_model(dynamics_figures(), "--dynamics")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        crossings = [optimize.brentq(lambda f: abs(hand_gain(f, kvco=k)) - 1, 1e5, 1e8, xtol=1e-6)
+                     for k in (280e6, 380e6)]
+        margins = [180 + math.degrees(np.angle(hand_gain(c, kvco=k))) for c, k in zip(crossings, (280e6, 380e6))]
+        self.assertAlmostEqual(crossings[0] / 1e6, 4.1187, delta=1e-4)
+        self.assertAlmostEqual(crossings[1] / 1e6, 5.3702, delta=1e-4)
+        self.assertAlmostEqual(float(lines["bw_min_mhz"]), crossings[0] / 1e6, delta=2e-4)
+        self.assertAlmostEqual(float(lines["bw_max_mhz"]), crossings[1] / 1e6, delta=2e-4)
+        self.assertAlmostEqual(float(lines["pm_min_deg"]), min(margins), delta=2e-3)
+        self.assertAlmostEqual(float(lines["pm_min_deg"]), 56.99, delta=0.006)
+        self.assertAlmostEqual(float(lines["kvco_lock_mhz_v_min"]), 280.0, delta=0.006)
+        self.assertAlmostEqual(float(lines["vtune_margin_v"]), 0.8, delta=1e-4)
+        self.assertIn("lock_time_us", lines)
+        self.assertNotIn("jitter_ps", lines)
+
+    def test_lock_time_matches_the_whole_model(self):
+        # the same lock points and loop in both modes give the same lock time
+        model = pll_model.load_loop(dynamics_figures())
+        dynamics = pll_model.evaluate(model, hand_package(), noise=False)
+        whole = hand_model()
+        whole["points"] = model["points"]
+        self.assertAlmostEqual(dynamics["lock_time"] / pll_model.evaluate(whole, hand_package())["lock_time"],
+                               1.0, places=12)
+
+    def test_missing_input_fails(self):
+        for path in (("delay_s",), ("delay_s", "pump"), ("pump", "charge_gain_a"), ("pump", "offset_s"),
+                     ("filter", "tune_im"), ("held",)):
+            broken = copy.deepcopy(dynamics_figures())
+            holder = broken
+            for key in path[:-1]:
+                holder = holder[key]
+            del holder[path[-1]]
+            result = self.run_model(broken, "--dynamics")
+            self.assertNotEqual(result.returncode, 0, msg=str(path))
+            self.assertNotIn("bw_min_mhz", result.stdout, msg=str(path))
+        broken = dynamics_figures()
+        broken["held"][1]["points"] = broken["held"][1]["points"][:1]
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.load_loop(broken)
+
+    def test_the_whole_model_needs_the_noise(self):
+        result = self.run_model(dynamics_figures())
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("oscillator", result.stderr)
+        result = self.run_model(dynamics_figures(), "--dynamics", "--power-mw", "114")
+        self.assertNotEqual(result.returncode, 0)
 
 
 def step_params(**changes):
