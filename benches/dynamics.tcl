@@ -1,11 +1,7 @@
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib corners.tcl]
-source [file join $here lib sim.tcl]
-source [file join $here lib measure.tcl]
-source [file join $here lib search.tcl]
-source [file join $here lib blocks.tcl]
-source [file join $here lib timing.tcl]
-source [file join $here lib loopgain.tcl]
+foreach library {corners sim measure search blocks timing loopgain} {
+    source [file join $here lib $library.tcl]
+}
 
 set root [file dirname $here]
 set python [sim::env_or PYTHON python3]
@@ -33,9 +29,10 @@ set vlock [lindex [loopgain::held_lock [dict get $held $nominal] [expr {32.0 * $
 
 set sweep [loopgain::pump_sweep]
 
-# the chain's delay is read at the last feedback edge of a 5 ns run, 3 ns short of the model
-# bench's run, so the drift to the edge before it is printed beside it
-set wave [loopgain::chain_run $dac 5e-9]
+# the chain's delay is read at the last feedback edge of a 6 ns run, 2 ns short of the model
+# bench's run, so the drift from the edge before it is printed beside it. at slow the first edge
+# comes 1.2 ns in, and a 5 ns run leaves no edge before the last one.
+set wave [loopgain::chain_run $dac 6e-9]
 set crossings [loopgain::chain_crossings $wave]
 set earlier [loopgain::chain_crossings $wave 1]
 set delay_chain [expr {[dict get $crossings fb] - [dict get $crossings source]}]

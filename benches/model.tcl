@@ -368,6 +368,9 @@ proc curve_crossing {band target} {
     error "band $band does not reach [format %.4f [expr {$target / 1e9}]] GHz over its measured points"
 }
 
+# the held pairs stay where the ramps place them. placed from each band's vmid run instead, as in
+# the dynamics bench, the pairs of 500 and 512.5 MHz sit 40 and 55 mV higher at tt and read gains
+# 2.7 and 5.1 % lower, beyond the 0.75 % to which a 2 ns held pair gives a gain.
 set estimates {}
 set centres {}
 foreach reference $references {
