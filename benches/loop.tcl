@@ -92,10 +92,13 @@ proc after_edge {edges start} {
     return [lmap edge $edges {expr {$edge > $start ? $edge : [continue]}}]
 }
 
-# calibration, as the logic does it
-set trim [search::trim blocks::fso $fref]
+# Calibration, as the logic does it. The searches take 2 ns runs counted from 1 ns: against the
+# 3 ns divider runs and 4 ns oscillator runs counted from 1 ns and 2 ns, fso moved by at most
+# 1.7 MHz and the oscillator by 0.3 MHz at every corner, and no count of either search changed
+# (loop bench at tt, slow and fast).
+set trim [search::trim {apply {{code} {blocks::fso $code 2n}}} $fref]
 set dac [dict get $trim code]
-set band [search::band [list apply {{dac band} {blocks::fvco $band $dac}} $dac] $fref]
+set band [search::band [list apply {{dac band} {blocks::fvco $band $dac "" 2e-9 1e-9}} $dac] $fref]
 set band_code [dict get $band code]
 puts "trim_code = $dac"
 puts "trim_ok = [dict get $trim ok]"
@@ -137,8 +140,22 @@ set vlock [measure::level_crossing $voltages [lmap v $voltages {dict get $curve 
 
 # the points either side set the gain at the lock point and keep the curve straight there
 set kvco_delta 0.05
-set f_below [tune [expr {$vlock - $kvco_delta}]]
-set f_above [tune [expr {$vlock + $kvco_delta}]]
+set flanks [lmap voltage [list [expr {$vlock - $kvco_delta}] [expr {$vlock + $kvco_delta}]] {
+    format %.4f $voltage
+}]
+set decks {}
+foreach voltage $flanks {
+    if {![dict exists $curve $voltage]} {
+        dict set decks [blocks::fvco_name $band_code $voltage] [blocks::fvco_deck $band_code $dac $voltage]
+    }
+}
+sim::run_parallel $decks
+foreach voltage $flanks {
+    if {![dict exists $curve $voltage]} {
+        dict set curve $voltage [blocks::fvco_reading [blocks::fvco_name $band_code $voltage]]
+    }
+}
+lassign [lmap voltage $flanks {dict get $curve $voltage}] f_below f_above
 set kvco [expr {($f_above - $f_below) / (2 * $kvco_delta)}]
 set voltages [lsort -real [dict keys $curve]]
 set frequencies [lmap v $voltages {dict get $curve $v}]
@@ -256,10 +273,16 @@ proc core_run {name command} {
 # ahead of that one.
 proc first_edges {name deck fb extra} {
     global ref_delay period level
+    # The run stops at the first rise through the level, and its steps up to there are those of
+    # the whole 2.5 ns. A feedback that starts above the level stops it at once, so the whole
+    # window is run again.
     set path [file join [sim::workdir] ${name}_first.txt]
-    core_run ${name}_first [list {*}$deck [quiet_reference] [list \
-        "save v($fb)" "tran 1p 2.5n 0 1.25p" "wrdata $path v($fb)"]]
-    set first [lindex [lindex [edges_of $path 1] 0] 0]
+    foreach stop [list "stop when v($fb) > $level" "echo whole window"] {
+        core_run ${name}_first [list {*}$deck [quiet_reference] [list \
+            "save v($fb)" $stop "tran 1p 2.5n 0 1.25p" "wrdata $path v($fb)"]]
+        set first [lindex [lindex [edges_of $path 1] 0] 0]
+        if {$first ne ""} break
+    }
     if {$first eq ""} {
         error "$name: the feedback gave no edge in 2.5 ns"
     }

@@ -98,7 +98,7 @@ proc blocks::after_time {times values t0} {
 # free-running DIV1 with the oscillator muted: both inputs at the common mode through the
 # source resistance, and a 50 ps current kick to start it; fso = 2 x output frequency.
 # fso_point also gives the load-gate voltage vg over the same window.
-proc blocks::fso_deck {code} {
+proc blocks::fso_deck {code {stop 3n}} {
     variable source_ohm
     variable kick
     set wave [file join [sim::workdir] fso_$code.txt]
@@ -108,7 +108,7 @@ proc blocks::fso_deck {code} {
         "rsn icm inn $source_ohm" \
         "ikick 0 ip $kick" \
         ".control" \
-        "tran 1.5p 3n 0 1.5p" \
+        "tran 1.5p $stop 0 1.5p" \
         "wrdata $wave v(ip)-v(in) v(vg)" \
         ".endc"] \n]
 }
@@ -126,21 +126,21 @@ proc blocks::fso_reading {code} {
     return [list [expr {2.0 * $fout}] $vg]
 }
 
-proc blocks::fso_point {code} {
-    sim::run fso_$code [fso_deck $code]
+proc blocks::fso_point {code {stop 3n}} {
+    sim::run fso_$code [fso_deck $code $stop]
     return [fso_reading $code]
 }
 
-proc blocks::fso {code} {
-    return [lindex [fso_point $code] 0]
+proc blocks::fso {code {stop 3n}} {
+    return [lindex [fso_point $code $stop] 0]
 }
 
 # oscillator with its coil, bias and DIV1 load; vtune is tied to vmid as the hold switch
 # does, unless a voltage is given
-proc blocks::fvco {band dac {vtune ""}} {
+proc blocks::fvco {band dac {vtune ""} {stop 4e-9} {skip 2e-9}} {
     set name [fvco_name $band $vtune]
-    sim::run $name [fvco_deck $band $dac $vtune]
-    return [fvco_reading $name]
+    sim::run $name [fvco_deck $band $dac $vtune $stop]
+    return [fvco_reading $name $skip]
 }
 
 proc blocks::fvco_name {band {vtune ""}} {
