@@ -94,8 +94,9 @@ proc after_edge {edges start} {
 
 # Calibration, as the logic does it. The searches take 2 ns runs counted from 1 ns: against the
 # 3 ns divider runs and 4 ns oscillator runs counted from 1 ns and 2 ns, fso moved by at most
-# 1.7 MHz and the oscillator by 0.3 MHz at every corner, and no count of either search changed
-# (loop bench at tt, slow and fast).
+# 2.8 MHz and the oscillator by 1.7 MHz, against counts 125 MHz and 62.5 MHz wide in the final
+# windows, and no count of either search changed (loop bench at tt, slow and fast). The tuning
+# curve keeps its 4 ns runs, since the lock point would move with them.
 set trim [search::trim {apply {{code} {blocks::fso $code 2n}}} $fref]
 set dac [dict get $trim code]
 set band [search::band [list apply {{dac band} {blocks::fvco $band $dac "" 2e-9 1e-9}} $dac] $fref]
@@ -274,14 +275,14 @@ proc core_run {name command} {
 proc first_edges {name deck fb extra} {
     global ref_delay period level
     # The run stops at the first rise through the level, and its steps up to there are those of
-    # the whole 2.5 ns. A feedback that starts above the level stops it at once, so the whole
-    # window is run again.
+    # the whole 2.5 ns. A feedback that starts above the level stops it after 1 ps, and then the
+    # whole window is run again.
     set path [file join [sim::workdir] ${name}_first.txt]
-    foreach stop [list "stop when v($fb) > $level" "echo whole window"] {
+    foreach stop [list "stop when time > 1p when v($fb) > $level" "echo whole window"] {
         core_run ${name}_first [list {*}$deck [quiet_reference] [list \
             "save v($fb)" $stop "tran 1p 2.5n 0 1.25p" "wrdata $path v($fb)"]]
         set first [lindex [lindex [edges_of $path 1] 0] 0]
-        if {$first ne ""} break
+        if {$first ne "" || [lindex [sim::wrdata $path 1] 0 end] > 2.4e-9} break
     }
     if {$first eq ""} {
         error "$name: the feedback gave no edge in 2.5 ns"
