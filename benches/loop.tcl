@@ -275,12 +275,14 @@ proc core_run {name command} {
 proc first_edges {name deck fb extra} {
     global ref_delay period level
     # The run stops at the first rise through the level, and its steps up to there are those of
-    # the whole 2.5 ns. A feedback that starts above the level stops it after 1 ps, and then the
-    # whole window is run again.
+    # the whole 2.5 ns. A feedback that starts above the level stops it at once, and then the
+    # whole window is run again. A time condition on the stop must not be added: it places a
+    # breakpoint, which moved the first edge by 4 fs at fast.
     set path [file join [sim::workdir] ${name}_first.txt]
-    foreach stop [list "stop when time > 1p when v($fb) > $level" "echo whole window"] {
+    foreach stop [list [list "stop when v($fb) > $level"] {}] {
         core_run ${name}_first [list {*}$deck [quiet_reference] [list \
-            "save v($fb)" $stop "tran 1p 2.5n 0 1.25p" "wrdata $path v($fb)"]]
+            "save v($fb)" {*}$stop "tran 1p 2.5n 0 1.25p" "wrdata $path v($fb)"]]
+        if {$stop ne "" && [catch {sim::wrdata $path 1} columns]} continue
         set first [lindex [lindex [edges_of $path 1] 0] 0]
         if {$first ne "" || [lindex [sim::wrdata $path 1] 0 end] > 2.4e-9} break
     }
