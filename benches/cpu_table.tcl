@@ -3,7 +3,7 @@
 namespace eval cpu {}
 
 # every command.log below the folder, as {group bench where seconds}: group is "spec" or the
-# fault's name, where is the corner and sample folders below the bench's
+# fault's name, where is the corner or sample folder below the bench's
 proc cpu::runs {folder} {
     set found {}
     foreach path [cpu::logs $folder] {
@@ -64,7 +64,8 @@ proc cpu::table {runs} {
     set total 0.0
     foreach run $runs {
         lassign $run group bench where seconds
-        set corner [lindex [split $where /] 0]
+        # a mismatch sample's folder is CORNER_sample_N
+        regsub {_sample_[0-9]+$} [lindex [split $where /] 0] "" corner
         dict incr count [list $group $bench]
         if {![dict exists $sums $group $bench $corner]} {
             dict set sums $group $bench $corner 0.0

@@ -25,14 +25,14 @@ set normal [run_folder {
     spec/vco/tt {f_low_ghz = 14.3
 cpu_seconds = 300.5}
     spec/vco/slow {cpu_seconds = 400}
-    spec/iq/tt/sample_3 {cpu_seconds = 90}
+    spec/iq/tt_sample_3 {cpu_seconds = 90}
     spec/iq/tt {cpu_seconds = 100}
     faults/lpf_narrow/spec/dynamics/fast {cpu_seconds = 50}
 }]
 
 test cputable-1 {every run is found with its group, bench and corner} -body {
     lsort [lmap run [cpu::runs $normal] {lrange $run 0 2}]
-} -result {{lpf_narrow dynamics fast} {spec iq tt} {spec iq tt/sample_3} {spec vco slow} {spec vco tt}}
+} -result {{lpf_narrow dynamics fast} {spec iq tt} {spec iq tt_sample_3} {spec vco slow} {spec vco tt}}
 
 test cputable-2 {the sum counts samples under their corner and the fault's rerun} -body {
     lassign [cpu::table [cpu::runs $normal]] sums total
@@ -55,6 +55,10 @@ test cputable-6 {an empty run folder fails} -body {
     file mkdir [file join $base empty]
     cpu::runs [file join $base empty]
 } -returnCodes error -match glob -result {no bench run below *}
+
+test cputable-8 {a folder that names no corner fails} -body {
+    cpu::rst [cpu::runs [run_folder {spec/iq/typical {cpu_seconds = 10}}]] "a test run"
+} -returnCodes error -match glob -result {*a run at corner 'typical'}
 
 test cputable-7 {the last CPU line of a log counts, where a bench printed two} -body {
     lassign [cpu::table [cpu::runs [run_folder {spec/pump/fast {cpu_seconds = 10
