@@ -15,11 +15,14 @@ a net. The loop's bandwidth, phase margin, jitter and lock time come from the ph
 passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives, -40 C, 3.465 V and 1.26 V).
 
 "The sign-off run" below is ``.ci/run`` on a clean clone of commit 4700030 (``signoff run
-signoff/pll.toml`` and ``signoff run signoff/div2iq.toml``, whole), the last commit that changed a circuit,
-bench, model, the logic or its flow, or the sign-off configuration. It meets every row of the specification.
+signoff/pll.toml`` and ``signoff run signoff/div2iq.toml``, whole), the last commit before the benches were cut
+to what their rows judge. The run of 543868d (``.ci/run`` on a clean clone, alone on the machine) carries the
+cut benches on the same circuits and printed the same worst figure for every row of that run but the three band
+rows (see "Oscillator and pump"); the band rows, the three loop-dynamics rows and the CPU table come from it.
+Both meet every row of the specification.
 Two project rows are not met and stand in ``signoff/pending``: the pump's on-time in lock
 (``pump.on_time_ps``, 250 ps) and the sigma of the I/Q skew under mismatch (0.5 deg).
-Against the run of 0e64eae it carries these changes: the PFD is drawn as transistors on vddl instead of two
+Against the run of 0e64eae the run of 4700030 carries these changes: the PFD is drawn as transistors on vddl instead of two
 kit flip-flops; the pump is three copies of its former current path (651 uA at tt), with the filter's
 resistors and capacitors three times over, a third of R and three times C1 and C2, so the loop's poles and
 zero stay where they were; and the lock window bench loads the shifters with three pump switches' gates
@@ -241,6 +244,14 @@ measured charge per lead, which is 1.2 to 2.2 times the DC current because the l
 UP/DN width difference (``doc/design_notes.rst``, "Detector gain and the shifters at slow"). ``doc/model.rst``
 gives the model's equations.
 
+The dynamics bench runs the same trim, band search, held-vtune gains, pump sweep, chain delay and filter runs
+(``benches/lib/loopgain.tcl``) at the lock points of 487.5, 500 and 512.5 MHz only, and the model without its
+noise sources (``pll_model.py --dynamics``). Its bandwidth and margin rows are judged at slow, where the
+bandwidth is largest, and are the target of the planted filter fault, so that the fault reruns a bench of
+about 600 CPU-seconds instead of the model bench. In the run of 543868d it gave 4.73 to 5.49 MHz and 55.2 deg
+at slow (the model bench over all eleven lock points: 4.47 to 5.47 MHz and 55.3 deg); with the narrow filter
+resistor planted, 7.61 MHz and 32.9 deg.
+
 .. list-table:: Model bench (the sign-off run, model with parameters from the benches, DIV1 extracted)
    :header-rows: 1
 
@@ -353,7 +364,7 @@ Divider and I/Q
      - 15.87
      - 16.09
      - 16.05
-   * - fso at code 0 and at code 63 (GHz)
+   * - fso at code 0 and at code 63 (GHz; the sign-off run of 4700030, since the sign-off now runs code 63 at slow and code 0 at fast only, 19.02 and 12.75 GHz again in the run of 543868d)
      - 7.06, 23.31
      - 4.02, 19.02
      - 12.75, 29.00
@@ -441,6 +452,10 @@ The oscillator's runs carry the bias cell and DIV1 at load code 32 with its DAC,
 both I/Q buffers into 150 fF a side. The pump bench drives the PFD through the reference buffer and through
 the converter and TSPC stage from a source at DIV4's output levels, as the chip does.
 
+The band rows come from the sign-off run of 543868d, whose vco bench measures each band at the two ends of the
+tuning window only. The slopes, the swing and the current come from the five-point sweep of the run of 4700030,
+which ``benches/vco.tcl curves`` (``make tables``, ``make plots``) now makes outside the sign-off.
+
 .. list-table:: Oscillator and pump benches (the sign-off run, DIV1 extracted)
    :header-rows: 1
 
@@ -448,18 +463,18 @@ the converter and TSPC stage from a source at DIV4's output levels, as the chip 
      - tt
      - slow
      - fast
-   * - lowest band frequency over the window (GHz)
-     - 14.32
-     - 13.70
-     - 15.01
-   * - highest band frequency over the window (GHz)
-     - 17.55
-     - 16.81
-     - 18.34
-   * - smallest adjacent band overlap (%)
+   * - lowest band frequency over the window (GHz; run of 543868d, 1 ps step)
+     - 14.33
+     - 13.71
+     - 15.02
+   * - highest band frequency over the window (GHz; run of 543868d, 1 ps step)
+     - 17.56
+     - 16.82
+     - 18.35
+   * - smallest adjacent band overlap (%; run of 543868d)
      - 63.1
      - 55.1
-     - 69.5
+     - 69.6
    * - slope across vmid +- 0.525 V of the bands the search can select (MHz/V)
      - 308 to 358
      - 300 to 370
@@ -1169,66 +1184,121 @@ was raised by 2 % to hold it at tt.
 CPU time
 --------
 
-Each bench prints its CPU seconds (user and system time of its ngspice runs). The figures below come from the
-sign-off run, alone on the machine. User time grows with the machine's load: in the whole run signoff keeps
-eight bench jobs going and the vco, divider, loop and model benches run up to four decks each, and the divider
-bench at slow took 1,080 CPU-seconds there against 691 alone.
+Each bench prints its CPU seconds (user and system time of its ngspice runs, and of the tools that the logic
+and flow benches run), and ``make cpu-table`` sums them over a whole run, fault reruns included. The table
+below is that sum for the sign-off run that ``.ci/run`` made on a clean clone of 543868d, alone on the machine.
+User time grows with the machine's load: signoff keeps eight bench jobs going and several benches run up to
+four decks each, so the load stood at 8 to 14 through the run, and the loop bench at slow took 1,848
+CPU-seconds there against 1,412 beside lighter work. The flow ran at all three corners in that run, the same
+flow each time; its row of the logic's power is now judged at tt alone, which leaves one flow run (about 600
+CPU-seconds).
 
-.. list-table:: CPU seconds of each bench (the sign-off run, DIV1 extracted)
+.. list-table:: CPU seconds of the sign-off run of 543868d (benches/cpu_table.tcl on that run's folder, DIV1 extracted)
    :header-rows: 1
 
-   * - Bench
+   * - Group
+     - Bench
      - tt
      - slow
      - fast
-   * - vco
-     - 1033
-     - 1473
-     - 1716
-   * - divider
-     - 560
-     - 867
-     - 934
-   * - chain
-     - 153
-     - 170
-     - 188
-   * - iq, nominal
-     - 170
-     - 517
-     - 278
-   * - iq, 20 mismatch samples at tt
-     - 3493
+     - Total
+   * - fault lockwin_window_short
+     - lockwin
+     - 18
+     - 19
+     - 18
+     - 54
+   * - fault logic_trim_compare
+     - logic
+     - 14
      -
      -
-   * - pump
-     - 118
-     - 133
-     - 169
-   * - lockwin
-     - 62
+     - 14
+   * - fault lpf_resistor_narrow
+     - dynamics
+     -
+     - 595
+     -
+     - 595
+   * - sign-off
+     - chain
+     - 193
+     - 212
+     - 236
+     - 641
+   * - sign-off
+     - divider
+     - 225
+     - 437
+     - 412
+     - 1074
+   * - sign-off
+     - dynamics
+     -
+     - 826
+     -
+     - 826
+   * - sign-off
+     - flow
+     - 610
+     - 556
+     - 571
+     - 1737
+   * - sign-off
+     - iq
+     - 3078
+     - 454
+     - 238
+     - 3770
+   * - sign-off
+     - lockwin
+     - 74
+     - 84
      - 72
-     - 60
-   * - vtwin, nominal and 5 samples
-     - 80 at the three corners together
+     - 231
+   * - sign-off
+     - logic
+     - 14
      -
      -
-   * - model
-     - 1580
-     - 1986
-     - 2281
-   * - loop
-     - 1421
-     - 1617
-     - 1746
-   * - flow (OpenROAD, its stages' logs), run once
-     - 501 (the run of 5a31fa7; its stages were not summed again)
-     -
-     -
+     - 14
+   * - sign-off
+     - loop
+     - 1582
+     - 1848
+     - 1945
+     - 5374
+   * - sign-off
+     - model
+     - 1974
+     - 2532
+     - 2803
+     - 7309
+   * - sign-off
+     - pump
+     - 141
+     - 152
+     - 199
+     - 493
+   * - sign-off
+     - vco
+     - 397
+     - 579
+     - 732
+     - 1709
+   * - sign-off
+     - vtwin
+     - 30
+     - 32
+     - 31
+     - 94
 
-The ngspice benches of ``signoff/pll.toml`` took 22,873 CPU-seconds, against 27,344 in the run of 0e64eae,
-with no other run on the machine, and the faults' reruns 5,638. With the flow and the div1 bench the whole run
-comes to about 480 CPU-minutes, over the 240 that the project holds it to. On this machine's 8 cores
-``.ci/run`` took 90 minutes of wall time (spec group 55 minutes, fault group 29), against the 30-minute aim of
-the specification. ``signoff/pending`` lists both aims (ci_time), and "Sign-off run time" in the design notes
-gives the analysis.
+Sum: 23934 CPU-seconds, 398.9 CPU-minutes.
+
+The drawn divider's configuration took 537 CPU-seconds more (its div1 bench at 137, 181 and 219 at tt, slow
+and fast), so the whole run came to 24,471 CPU-seconds, 408 CPU-minutes, against about 480 in the run of
+4700030 and the 240 that the project holds it to. ``.ci/run`` took 59 minutes of wall time (spec group 51.5
+minutes, fault group 7), against 90 before and the specification's 30-minute aim. The spec group ends with the
+loop and model benches, which start about 18 minutes in because signoff takes the rows in the specification's
+order (vco, divider, the 20 iq samples, model, pump, loop) and then run 28 to 34 minutes under that load.
+``signoff/pending`` lists the aim (ci_time), and "Sign-off run time" in the design notes gives the analysis.

@@ -1171,3 +1171,88 @@ sign-off run of 0e64eae it took 4,942 CPU-seconds over its three corners against
 bias-line runs added 650 and the other benches drifted with the load, so the ngspice benches took 27,344
 CPU-seconds against 27,235.
 
+
+Attempt 3 cuts each bench to what its rows judge. The changes, each checked against the bench as it was at the
+same corner with ``signoff sim`` (runs under /tmp, made beside other runs on this machine, so their CPU figures
+compare only pairwise):
+
+- vco: the sign-off measures each band only at the two ends of the tuning window, where its lowest and highest
+  frequency lie, since every band rises at each of its four steps in the five-point sweep (smallest rise
+  67 MHz, band 0 at slow) and the bench stops if a band's upper end is not above its lower one. The 32 points
+  run in one deck at a 1 ps step (1.25 ps gave only 44 to 48 steps a cycle at the top band), read from 0.8 to
+  1.3 ns, and the bench prints the worst frequency drift between the two halves of the window. The five-point
+  sweep, the slopes, the C-V step offset, the swing and the current moved to ``benches/vco.tcl curves``, which
+  ``make tables`` and ``make plots`` call. The band edges rose by 7 to 11 MHz, most of it the trap
+  integrator's step error at the finer step (the tank runs slow by about (2 pi f h)² / 12); against fully
+  settled 2.8 ns runs the new window reads 0.4 to 3.8 MHz low and the old one 0.9 to 6.9 MHz. At slow, back to
+  back at the same load, the bench took 419 CPU-seconds against 925.
+- divider: fso at code 63 runs only at slow and at code 0 only at fast, where their rows judge them. Each
+  band-edge search tries only frequencies of the former grid (4 GHz steps, then halvings to 0.5 GHz) but starts
+  next to the edge: the trimmed code's low edge at the 6 GHz floor, its neighbours from the trimmed code's edges
+  shifted by the difference in fso. Trial runs settle for 16 input cycles instead of 24 and are judged over the
+  same 16; on 146 recorded trials both windows gave the same verdict, the latest lock was 11.5 cycles, and the
+  bench prints that margin. Every edge at every code is unchanged; 209, 378 and 356 CPU-seconds at tt, slow and
+  fast against 444, 734 and 736 at the same load.
+- iq and div1: the calibration in the sample's deck counts trim runs of 1.5 ns from 0.5 ns and bank runs of
+  2 ns from 1.25 ns (``blocks::short_counts``). Every step count, code and I/Q figure of the 20 samples at tt
+  and of the nominal decks at the three corners is unchanged, the frequencies moving by 6.4 MHz at most against
+  counts 125 to 250 MHz wide; samples 1 to 4 took 469 CPU-seconds against 664. A trim on DIV1 alone was
+  rejected: a deck without the oscillator draws other mismatch for all 146 of DIV1's devices, and the muted
+  oscillator adds only about 10 % to a trim run. The div1 bench kept its codes and phase error at every corner
+  and took 376 CPU-seconds over the three against 810.
+- loop: the trim and the bank search take 2 ns runs counted from 1 ns (no count moved at any corner; fso by at
+  most 2.8 MHz, the oscillator by 1.7 MHz), the first-edge runs stop at the first feedback edge, and the two
+  points either side of the lock point run side by side. Every printed figure is unchanged at the three
+  corners; at slow 1,412 CPU-seconds against 1,607. What remains is the ten-cycle transistor run (540 at fast)
+  and the settling run (386), whose last 20 cycles still drift by 0.14 ps every 10 cycles at 600 ns, so it was
+  not shortened.
+- model and dynamics: the filter fault now aims at the dynamics bench, which runs the trim, the band search, the
+  held-vtune gain at the lock points of 487.5, 500 and 512.5 MHz, the pump's charge gain, a 6 ns chain run for
+  the delay and the filter, and ``pll_model.py --dynamics``, and judges bandwidth and margin at slow, where the
+  bandwidth is largest (409, 534 and 588 CPU-seconds at tt, slow and fast, against 1,750 to 2,380 for the model
+  bench). With the fault planted it reads 7.61 MHz and 32.9 deg at slow against rows of 6 MHz and 50 deg. The
+  procedures both benches call moved into ``benches/lib/loopgain.tcl``; the model bench writes the same decks
+  byte for byte and prints the same figures. Its ramps (455 CPU-seconds at tt, 741 at slow) stay: held pairs
+  placed from the band's vmid frequency instead sit 33 to 55 mV higher and move the gains by up to 5 %, beyond
+  the 0.75 % that the held runs resolve.
+- logic and flow print their CPU seconds, and ``make cpu-table`` (``benches/cpu_table.tcl``) sums every bench,
+  corner, sample and fault rerun of a whole run. ``patience`` is back to 1, each bench's minutes about twice
+  its time in the whole run, and ``.ci/run`` runs the drawn divider's configuration beside the synthesiser's,
+  since its DRC alone takes about five minutes on one core.
+
+``.ci/run`` on a clean clone of 543868d, alone on the machine, ended green in 59 minutes (spec group 51.5,
+fault group 7, the drawn divider's configuration beside them in 6): 408 CPU-minutes in all, against 90 minutes
+and about 480 CPU-minutes for the run of 4700030 on the same circuits. The worst figure of every row in its
+table equals that of the run of 4700030 (both tables compared row by row) except the band rows below, and the
+three dynamics rows are new.
+
+.. list-table:: Band rows before and after (worst over the corners)
+   :header-rows: 1
+
+   * - Row
+     - Run of 4700030
+     - Run of 543868d
+   * - band_low, lowest frequency over the window (GHz)
+     - 15.012 (fast)
+     - 15.019 (fast)
+   * - band_high, highest frequency over the window (GHz)
+     - 16.813 (slow)
+     - 16.823 (slow)
+   * - band_overlap, smallest adjacent overlap (%)
+     - 55.07 (slow)
+     - 55.06 (slow)
+
+The CPU figures of a whole run hide part of the cut, because each bench's user time grows with the load: in
+that run the model bench took 7,309 CPU-seconds and the loop bench 5,374, against 5,847 and 4,784 in the run of
+4700030, though both print the same figures from the same or fewer time points. The vco bench fell from 4,222
+to 1,709 CPU-seconds, the divider from 2,361 to 1,074, the iq bench with its samples from 4,458 to 3,770 and
+the fault reruns from 5,638 to 663. The flow ran at every corner there, for a project row that named no
+corner; it now runs once.
+
+What is left against 240 CPU-minutes and 30 minutes is the model and loop benches. Together they took 12,683
+CPU-seconds of the 23,934, and they set the spec group's end: signoff starts them about 18 minutes in, after
+the vco, divider and iq jobs that the specification's rows name first, and under that load each corner runs 28
+to 34 minutes. In the model bench the ramps, the 22 held-vtune runs and the oscillator's impulse run are most
+of it; placing the held pairs without the ramps moves the lock-point gains by up to 5 %. In the loop bench the
+ten-cycle transistor run and the 600 ns settling run are most of it, and the settling run's last 20 cycles
+still drift at 600 ns.

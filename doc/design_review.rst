@@ -388,3 +388,34 @@ for the capacitor at the core's emitter node, which moved the lock points and wa
        clock, on which the ADC's channels sample.
      - iq bench; rows iq_mismatch, iq_mismatch_sigma and the falling edge's stretch row
      - exists
+
+Review of the second release candidate
+--------------------------------------
+
+The second release candidate (commit eea8268) was read as netlists, schematics, benches, the model and its
+tests, and its whole ``.ci/run`` was repeated on a clean clone. RS-11 is entered here with what was done on it;
+RS-1 to RS-10 and RS-12 come with the pump, I/Q and model work that they call for and are not yet entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - RS-11
+     - ``.ci/run`` took 90 minutes alone on 8 cores (about 480 CPU-minutes) in the run of 4700030 and 173
+       minutes on another machine of the same kind, against the 30-minute aim and the 120 minutes after which a
+       submission does not land. The vco bench ran 80 transients a corner for figures no row needs at that
+       density, the filter fault reran the whole model bench at three corners, and patience = 2 doubled every
+       time-out.
+     - serious (delivery)
+     - Each bench runs only what its rows judge (vco at the window's ends, divider and fso rows at their own
+       corners, shorter count runs in the iq, div1 and loop benches); the sweeps moved to make targets; the
+       filter fault aims at the short dynamics bench; patience back to 1; both configurations run side by side.
+     - ``.ci/run`` of 543868d: 59 minutes and 408 CPU-minutes, every row's worst figure unchanged but the band
+       rows' 7 to 10 MHz; the ci_time row holds what is left
+     - open

@@ -5,7 +5,9 @@ The model describes the loop as a type II, third-order charge-pump PLL in the ph
 come from block simulations that the model bench (``benches/model.tcl``) runs at each corner on the
 schematics, so every figure it gives is a model figure fed by that corner's transistors. The model itself is
 ``model/pll_model.py`` (NumPy and SciPy). ``model/step.py`` predicts the phase error of a step for the loop
-bench from the same equations.
+bench from the same equations. With ``--dynamics`` it reads only the pump's charge gain and offset,
+the filter, the delays and the held-vtune lock points, and gives the bandwidth, phase margin and lock time
+without the noise sources; the dynamics bench (``benches/dynamics.tcl``) runs it that way.
 
 Loop equations
 --------------

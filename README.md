@@ -26,28 +26,31 @@ its timing at the slow and fast corners, its routing, area and power.
 ## Results
 
 The table below is `build/signoff/pll/spec/table.md` of the sign-off run (`signoff run signoff/pll.toml`)
-that `.ci/run` made on a clean clone of commit 4700030, the last commit that changed a circuit, bench, model,
-the logic or its flow, or the sign-off configuration; the commits after it change only documentation, plots
-and `signoff/pending`. In every bench that uses DIV1, DIV1 is the netlist extracted from its drawn layout
-(capacitance only) and every other cell is its schematic, which is why signoff's status column says "on the
-schematic". The bandwidth, phase margin, jitter, figure of merit, lock window, lock time and lock-point gain
-rows come from the phase-domain model with parameters from block simulations at the same corner. The loop rows
-come from the two-run method, described in the datasheet, which also records the whole transistor loop run
-once at each corner outside CI, on an earlier state. The slack and routing rows come from the logic's
-OpenROAD flow; signoff lists them under tt, but the slacks are the worst over the flow's slow and fast
-corners. The I/Q rows under mismatch judge the rising edge of each differential clock, on which the ADC's
-channels sample; the falling edge has its own stretch row. Every row of the specification is met in this run.
-The figure of merit, 10 log10(sigma² P / 1 mW) with P = 114.31 mW at tt, is -237.32, -235.45 and -238.80 dB at
-tt, slow and fast against its project row of -235 dB. `signoff/pending` lists what is still open: two project
-rows, the pump's on-time in lock (250 ps) and the sigma of the I/Q skew under mismatch (0.5 deg, 0.60 deg on
-this run's draw and about 0.61 over 60 samples); the run time of CI against its 30-minute aim; and the logic
-bench's tables, made before the drawn PFD.
+that `.ci/run` made on a clean clone of commit 543868d, alone on the machine. The commits after it change the
+flow's logic power row to the typical corner alone (that run ran the same flow at all three corners), the CPU
+table's reading of sample folders, and documentation. In every bench that uses DIV1, DIV1 is the netlist
+extracted from its drawn layout (capacitance only) and every other cell is its schematic, which is why
+signoff's status column says "on the schematic". The bandwidth, phase margin, jitter, figure of merit, lock
+window, lock time and lock-point gain rows come from the phase-domain model with parameters from block
+simulations at the same corner; the three rows over the lock points of 487.5, 500 and 512.5 MHz come from the
+short loop-dynamics bench that the planted filter fault reruns. The loop rows come from the two-run method,
+described in the datasheet, which also records the whole transistor loop run once at each corner outside CI,
+on an earlier state. The slack and routing rows come from the logic's OpenROAD flow; signoff lists them under
+tt, but the slacks are the worst over the flow's slow and fast corners. The I/Q rows under mismatch judge the
+rising edge of each differential clock, on which the ADC's channels sample; the falling edge has its own
+stretch row. Every row of the specification is met in this run, with the same worst figure as in the run of
+4700030 except the three band rows, which the vco bench's finer time step moved by 7 to 10 MHz (design notes,
+"Sign-off run time"). The figure of merit, 10 log10(sigma² P / 1 mW) with P = 114.31 mW at tt, is -237.32,
+-235.45 and -238.80 dB at tt, slow and fast against its project row of -235 dB. `signoff/pending` lists what
+is still open: two project rows, the pump's on-time in lock (250 ps) and the sigma of the I/Q skew under
+mismatch (0.5 deg, 0.60 deg on this run's draw and about 0.61 over 60 samples); the run time of CI against
+its 30-minute aim; and the logic bench's tables, made before the drawn PFD.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest frequency of the bank over the tuning window | at most 15.6 | 15.012 | GHz | fast | 13.697 | 15.012 | met on the schematic |
-| highest frequency of the bank over the tuning window | at least 16.4 | 16.813 | GHz | slow | 16.813 | 18.342 | met on the schematic |
-| smallest overlap of adjacent band codes | at least 30 | 55.07 | % | slow | 55.07 | 69.52 | met on the schematic |
+| lowest frequency of the bank over the tuning window | at most 15.6 | 15.019 | GHz | fast | 13.705 | 15.019 | met on the schematic |
+| highest frequency of the bank over the tuning window | at least 16.4 | 16.823 | GHz | slow | 16.823 | 18.353 | met on the schematic |
+| smallest overlap of adjacent band codes | at least 30 | 55.06 | % | slow | 55.06 | 69.59 | met on the schematic |
 | lowest input frequency divided at the trimmed code | at most 13 | 7.516 | GHz | slow | 6 | 7.516 | met on the schematic |
 | highest input frequency divided at the trimmed code | at least 19 | 21.926 | GHz | slow | 21.926 | 31.333 | met on the schematic |
 | highest input frequency divided, stretch | at least 21 | 21.926 | GHz | slow | 21.926 | 31.333 | met on the schematic (stretch) |
@@ -78,6 +81,9 @@ bench's tables, made before the drawn PFD.
 | quality factor of the coil model at 16 GHz | at least 10, at most 12 | 11.05 |  | tt | 11.05 | 11.05 | met on the schematic |
 | smallest oscillator gain at the lock points that the band search selects over the reference range, from runs with vtune held either side of each; 25 % under the 300 MHz/V plan | at least 225 | 277.5 | MHz/V | tt | 277.5 | 303.3 | met on the schematic |
 | largest oscillator gain at the lock points that the band search selects over the reference range, from runs with vtune held either side of each; 35 % over the 300 MHz/V plan | at most 405 | 367.87 | MHz/V | slow | 359.29 | 367.87 | met on the schematic |
+| smallest loop bandwidth over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at least 2.5 | 4.7293 | MHz | slow | 4.7293 | 4.7293 | met on the schematic |
+| largest loop bandwidth over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at most 6 | 5.4871 | MHz | slow | 5.4871 | 5.4871 | met on the schematic |
+| smallest phase margin over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at least 50 | 55.227 | deg | slow | 55.227 | 55.227 | met on the schematic |
 | feedback chain divides by 16 at 11 GHz, the fastest DIV2 input of the trim | at least 0.995, at most 1.005 | 1 |  | slow | 1 | 1 | met on the schematic |
 | highest input the feedback chain divides, over half of DIV1's fso at code 63, the fastest the trim drives it; 10 % held for mismatch | at least 1.1 | 2.103 |  | slow | 2.103 | 2.233 | met on the schematic |
 | phase offset under which the pump's charge gain falls below half | at most 2 | 0 | ps | tt | 0 | 0 | met on the schematic |
@@ -106,12 +112,13 @@ bench's tables, made before the drawn PFD.
 | logic power of the flow over the logic power in model/power.json, which the figure of merit takes; 0.2 % over for the record's rounding | at least 0.95, at most 1.002 | 1 |  | tt | 1 | 1 | met |
 
 The drawn divider's own configuration, `signoff/div2iq.toml`, holds one row, the I/Q phase error at 8 GHz of
-DIV1 alone with no mismatch (at most 0.5 deg), which its div1 bench meets on the extracted block at 0.038 to
-0.065 deg over the three corners; that run ended SIGNOFF PASS, with DRC clean, LVS matched and the planted
-layout fault caught. The run of `signoff/pll.toml` on 4700030 met 54 of its 56 spec items and missed two
+DIV1 alone with no mismatch (at most 0.5 deg), which its div1 bench meets on the extracted block at 0.036 to
+0.064 deg over the three corners; that run ended SIGNOFF PASS, with DRC clean, LVS matched and the planted
+layout fault caught. The run of `signoff/pll.toml` on 543868d met 57 of its 59 spec items and missed two
 project rows, the pump's on-time and the sigma of the I/Q skew, both in its pending list; its fault group caught
-all three planted faults, and it ended SIGNOFF OPEN. The whole `.ci/run` took 90 minutes on this machine's
-8 cores.
+all three planted faults, and it ended SIGNOFF OPEN. The whole `.ci/run` took 59 minutes on this machine's
+8 cores (spec group 51.5 minutes, fault group 7), against 90 for the same circuits before the benches were cut
+to what their rows judge, and its benches and fault reruns took 408 CPU-minutes (datasheet, "CPU time").
 
 ## Sign-off
 
@@ -134,7 +141,7 @@ The whole sign-off run, the main job:
 
 `make` alone netlists the cells and runs the loop bench at the typical corner. One bench at one corner, while
 designing, is `signoff sim signoff/pll.toml BENCH --corner tt`, or `make sim BENCH=NAME CORNER=tt` outside
-signoff. `make logic` builds and runs the logic bench and its reset test. `make tables` reruns the vco, lockwin
+signoff. `make logic` builds and runs the logic bench and its reset test. `make tables` reruns the vco bench's five-point curves, the lockwin
 and vtwin benches and the divider bench's curves at every corner and regenerates the tables that the logic
 bench reads.
 
@@ -144,7 +151,8 @@ Longer runs outside CI, whose results the datasheet records:
 |---|---|
 | `make loop-full CORNER=tt` | the whole core on transistors over 0.6 us, about 2 CPU-hours |
 | `make crossings` | each block's shortest bench at the four crossings of process, passives, supply and temperature |
-| `make plots` | the vco, divider, loop and model benches at tt, and the plots in `doc/plots` |
+| `make plots` | the vco bench's five-point curves, the divider's curves and the loop and model benches at tt, and the plots in `doc/plots` |
+| `make cpu-table CPU_RUN=build/signoff/pll` | the CPU seconds of every bench, corner, sample and fault rerun of a whole sign-off run, as the datasheet's table |
 | `make contribution CODE=33 BAND=9` | DIV1's I/Q skew and fso shift with one matched unit moved by one sigma |
 | `make loop-behavioural` | the loop on behavioural blocks, a design aid |
 | `make layout`, `make layout-plot` | DIV1's GDS from the kit's cells and PCells and the Magic script, and its picture in `doc/plots` |
