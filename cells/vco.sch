@@ -65,28 +65,28 @@ C {lab_pin.sym} -20 300 0 0 {name=l24 lab=vbt}
 C {lab_pin.sym} 20 330 0 0 {name=l25 lab=et}
 C {lab_pin.sym} 20 300 0 0 {name=l26 lab=gnd}
 T {12 unit tails: 3.00 mA core} 40 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R5 w=12.5e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R5 w=12.83e-6 l=4e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 400 270 0 0 {name=l27 lab=et}
-C {lab_pin.sym} 400 330 0 0 {name=l28 lab=gnd}
-T {12 unit emitter resistors in parallel, 4 % wider to make up R70's 11 mV drop at tt} 440 230 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 330 0 0 {name=l28 lab=es}
+T {12 unit emitter resistors in parallel, 7 % wider to make up R70's 11 mV and M2's 7 mV at tt} 440 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l29 lab=vbn}
 C {lab_pin.sym} 820 330 0 0 {name=l30 lab=vbs}
-C {lab_pin.sym} 780 300 0 0 {name=l31 lab=muteb}
+C {lab_pin.sym} 780 300 0 0 {name=l31 lab=vcc}
 C {lab_pin.sym} 820 300 0 0 {name=l32 lab=gnd}
-T {tail bias pass: base current only, about 0.8 kohm} 840 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=vbt}
+T {tail bias pass: always on, about 0.8 kohm of the filter} 840 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=M2 l=0.6u w=800u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=es}
 C {lab_pin.sym} 1220 330 0 0 {name=l34 lab=gnd}
-C {lab_pin.sym} 1180 300 0 0 {name=l35 lab=mute}
+C {lab_pin.sym} 1180 300 0 0 {name=l35 lab=muteb}
 C {lab_pin.sym} 1220 300 0 0 {name=l36 lab=gnd}
-T {mute pull-down: static} 1240 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 300 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mute switch: opens the tail emitter, 2.3 ohm at tt; L for the full gate swing} 1240 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 300 0 0 {name=M3 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l37 lab=vcc}
 C {lab_pin.sym} 1620 330 0 0 {name=l38 lab=muteb}
 C {lab_pin.sym} 1580 300 0 0 {name=l39 lab=mute}
 C {lab_pin.sym} 1620 300 0 0 {name=l40 lab=vcc}
-T {mute inverter: static, min length} 1640 230 0 0 0.2 0.2 {}
+T {mute inverter: 4 um to turn M2 on in a few ns} 1640 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=M4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l41 lab=muteb}
 C {lab_pin.sym} 2020 330 0 0 {name=l42 lab=gnd}
