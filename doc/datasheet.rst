@@ -456,6 +456,12 @@ The band rows come from the sign-off run of 543868d, whose vco bench measures ea
 tuning window only. The slopes, the swing and the current come from the five-point sweep of the run of 4700030,
 which ``benches/vco.tcl curves`` (``make tables``, ``make plots``) now makes outside the sign-off.
 
+The unmute bench starts the oscillator from mute at the trimmed code and band 8, the band search's first
+band, with the tail-base filter as the trim leaves it. DIV1's output comes within 1 % of its steady frequency
+1.71, 2.67 and 1.27 ns after unmute at tt, slow and fast, against the 128 ns that the search waits before its
+first count window (row unmute_start, at most half of that wait; unmute bench on commit 84d5beb, schematic,
+DIV1 extracted).
+
 .. list-table:: Oscillator and pump benches (the sign-off run, DIV1 extracted)
    :header-rows: 1
 

@@ -1256,3 +1256,65 @@ to 34 minutes. In the model bench the ramps, the 22 held-vtune runs and the osci
 of it; placing the held pairs without the ramps moves the lock-point gains by up to 5 %. In the loop bench the
 ten-cycle transistor run and the 600 ns settling run are most of it, and the settling run's last 20 cycles
 still drift at 600 ns.
+
+Start after mute
+----------------
+
+The mute pulled the tail base to ground and opened the pass switch, so the 51 pF tail-base filter was empty
+at the end of every divider trim and recharged through R70 and the pass switch in about 194 ns. The core's
+tail current reached 99 % of its final value 1.17, 1.42 and 0.94 us after unmute at tt, slow and fast (a
+transistor run of the oscillator and bias cells with the coil replaced by 10 ohm from its centre tap, in the
+design review of the second release candidate), while
+the band search opens its first count window 128 ns after unmute (BAND_SETTLE), so the first band step
+counted DIV1 free-running near its trimmed fso. On the cell of 86a0f17 at tt the unmute bench fails: 16 ns
+after unmute the tank's peak is 1 mV and DIV1 runs at 16.23 GHz of input, its trimmed fso, against 15.81 GHz
+and a 735 mV peak when the same band starts unmuted.
+
+The mute now opens the tail's emitter. M2, 800 um at 0.6 um, lies between R5 and ground with its gate on
+muteb, and the pass switch M1 has its gate on vcc, so C4 stays charged from vbn through the trim and carries
+no base current while Q3's emitter is open. M2's 2.3 ohm at tt is made up by a wider R5, and the tail's
+operating-point current at band 8 and code 32 moves by -0.04, -0.64 and +0.49 % at tt, slow and fast against
+the earlier cell (operating points of the oscillator with DIV1, schematic). The vco bench on 84d5beb gives the
+band ends, overlap and coil Q of 86a0f17 at tt to the last digit, and those of the sign-off run of 543868d at
+slow and fast within 1 MHz. The tail base, its filter and the bias lines are the same in the running state, so
+their noise is unchanged; the model bench was not rerun. M3 is 4 um wide to swing M2's gate in a few nanoseconds.
+At fast, M2 has the whole 3.465 V supply across its gate, 5 % over the 3.3 V rating, as the bias cell's MN5
+already has.
+
+At unmute the tail base sits 14 mV above its running value, the drop across R70 and M1 without base current,
+and settles with the filter's time constant. The frequency moves by a fraction of a MHz over the bench's last
+8 ns while it settles (table). The logic bench's model, which switches the oscillator at once, now holds to
+within a few nanoseconds.
+
+.. list-table:: Start after mute, unmute bench on commit 84d5beb (schematic, DIV1 extracted, band 8)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - time from unmute to DIV1 within 1 % of its steady frequency (ns)
+     - 1.71
+     - 2.67
+     - 1.27
+   * - time from unmute to the tank's peak within 90 % of its steady value (ns)
+     - 2.51
+     - 3.58
+     - 1.92
+   * - steady frequency (GHz)
+     - 15.811
+     - 15.136
+     - 16.552
+   * - drift between the halves of the last 8 ns (MHz)
+     - -0.26
+     - 0.51
+     - -0.30
+   * - CPU seconds
+     - 185
+     - 209
+     - 367
+
+A longer BAND_SETTLE was the other way out. It applies before each of the six band windows, so twice the
+slow corner's 1.42 us there would have added about 16 us to the 15.3 us from enable to lock, against the
+20 us limit. A small current kick every 0.5 ns from the unmute stands for the tank's noise in the bench, so
+the start does not rest on one large kick.
