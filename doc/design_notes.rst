@@ -1279,7 +1279,14 @@ band ends, overlap and coil Q of 86a0f17 at tt to the last digit, and those of t
 slow and fast within 1 MHz. The tail base, its filter and the bias lines are the same in the running state, so
 their noise is unchanged; the model bench was not rerun. M3 is 4 um wide to swing M2's gate in a few nanoseconds.
 At fast, M2 has the whole 3.465 V supply across its gate, 5 % over the 3.3 V rating, as the bias cell's MN5
-already has.
+already has. The cell keeps its device list, so the iq bench draws the same mismatch: at tt its worst I/Q error
+is 1.2239 deg at sample 7 and its sigma 0.602 deg (signoff sim iq on the circuits of 84d5beb), against 1.2246 deg at sample 7
+and 0.60 deg in the sign-off run of 543868d.
+
+C4 now charges from vbn after enable, while the calibration waits and trims. At slow, vbn lies 0.16 mV under
+its final value when the first trim window opens, 576 ns after enable, and C4 is within 2 mV of vbn 1.9 us
+after enable (the bias and oscillator cells from enable with mute held, slow, schematic, a run outside the
+benches on 14899a8). With the old cell vbn had settled by then.
 
 At unmute the tail base sits 14 mV above its running value, the drop across R70 and M1 without base current,
 and settles with the filter's time constant. The frequency moves by a fraction of a MHz over the bench's last
