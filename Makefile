@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics headers sim test clean plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot flow soa power-record cpu-table
+.PHONY: all netlists schematics headers sim test clean edge-check plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot flow soa power-record cpu-table
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -113,6 +113,12 @@ logic:
 # the analog part as the logic bench sees it, from the vco and divider benches at every corner
 tables: netlists headers build/spiceinit/.spiceinit
 	$(TCLSH) tb/tables/generate.tcl
+
+# the model's edge formula against a transient of the feedback TSPC stage with seeded noise
+# currents sized from its .noise: make edge-check CORNER=tt
+edge-check: netlists headers build/spiceinit/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
+		$(TCLSH) benches/edgecheck.tcl
 
 # the loop on behavioural blocks, a design aid for the loop parameters
 loop-behavioural:

@@ -4,6 +4,8 @@ source $here/lib/sim.tcl
 source $here/lib/measure.tcl
 source $here/lib/search.tcl
 source $here/lib/blocks.tcl
+source $here/lib/timing.tcl
+source $here/lib/loopgain.tcl
 
 proc value_at {times values when} {
     set index [lsearch -sorted -real -bisect $times $when]
@@ -184,17 +186,34 @@ set log [sim::run pump_current [join [list \
 set icp [expr {([sim::value $log i_up] + [sim::value $log i_dn]) / 2.0}]
 puts [format "icp_ua = %.2f" [expr {$icp * 1e6}]]
 
-# filter values from its admittance: C1 + C2 at 1 kHz, R and C2 at 1 GHz, far above the zero
+# filter values from the admittance at vtune held at the lock point by a 1 MH choke, with the
+# pump off, vtwin and the oscillator's stand-in as the settling run has them: C1 + C2 at 1 kHz,
+# R and C2 at 1 GHz, far above the zero
 set log [sim::run filter [join [list \
-    "xlpf out 0 lpf" "iin 0 out dc 0 ac 1" \
+    [loopgain::pump_core] \
+    "vupin up 0 0" "vdnin dn 0 0" \
+    "xlpf vtune 0 lpf" \
+    "cvaractor vtune 0 0.3p" \
+    "xvtwin vcc vddl 0 vtune vmid vlow vhigh vtwin" \
+    "vlock lock 0 $vlock" "ltune lock vtune 1e6" \
+    "iin 0 vtune dc 0 ac 1" \
     ".control" \
-    "ac lin 1 1e3 1e3" "let c_total = imag(1 / v(out)) / (2 * pi * 1e3)" "print c_total" \
-    "ac lin 1 1e9 1e9" "let c_high = imag(1 / v(out)) / (2 * pi * 1e9)" \
-    "let r_high = 1 / real(1 / v(out))" "print c_high r_high" ".endc"] \n]]
+    "ac lin 1 1e3 1e3" "let c_total = imag(1 / v(vtune)) / (2 * pi * 1e3)" "print c_total" \
+    "ac lin 1 1e9 1e9" "let c_high = imag(1 / v(vtune)) / (2 * pi * 1e9)" \
+    "let r_high = 1 / real(1 / v(vtune))" "print c_high r_high" ".endc"] \n]]
 set c2 [sim::value $log c_high]
 set c1 [expr {[sim::value $log c_total] - $c2}]
 set r [sim::value $log r_high]
-puts [format "# filter: R %.0f ohm, C1 %.2f pF, C2 %.3f pF" $r [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]]
+puts [format "# filter at vtune: R %.0f ohm, C1 %.2f pF, C2 %.3f pF" $r [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]]
+puts [format "filter_c2_pf = %.3f" [expr {$c2 * 1e12}]]
+
+# the pump's charge per lead, its zero-charge offset and its delay from refb to up_h, with vtune
+# held at the lock point
+set sweep [loopgain::pump_sweep {} $vlock]
+set charge_gain [dict get $sweep gain]
+puts [format "charge_gain_ua = %.1f" [expr {$charge_gain * 1e6}]]
+puts [format "pump_offset_ps = %.2f" [expr {[dict get $sweep offset] * 1e12}]]
+puts [format "pump_delay_ps = %.1f" [expr {[dict get $sweep delay] * 1e12}]]
 
 # delay from the reference source's edge to refb, with the buffer's real loads
 proc refbuf_delay {} {
@@ -331,6 +350,7 @@ proc settle_deck {reference control} {
         "xlpf vtune 0 lpf" \
         "* oscillator's load on vtune" \
         "cvaractor vtune 0 0.3p" \
+        "xvtwin vcc vddl 0 vtune vmid vlow vhigh vtwin" \
         "* oscillator phase in radians on a 1 F integrator" \
         "gphase 0 phase value={2*pi*pwl(v(vtune),$table)}" \
         "cphase phase 0 1" \
@@ -478,12 +498,12 @@ set power_record [json::json2dict [read $handle]]
 close $handle
 puts [format "power_record_ratio = %.4f" [expr {[format %.2f [expr {$power * 1e3}]] / [dict get $power_record analog_mw]}]]
 
-# the detector gain that the model takes is the pump's charge per second of lead past the offset
-# in the transistor run, since the shifters stretch the UP/DN width difference and the DC current
-# understates it; the reference leads, so over the first three cycles the pump must raise vtune
+# the rise of vtune over the first three cycles of the transistor run against the pump sweep's
+# charge gain on the filter at vtune; the reference leads, so the pump must raise vtune. the gain
+# that the rise implies is printed beside it.
 proc report_correction {offset} {
-    global transistor_run icp r c1 c2
-    set found [transistor_correction {*}$transistor_run $offset $icp $r $c1 $c2]
+    global transistor_run charge_gain r c1 c2
+    set found [transistor_correction {*}$transistor_run $offset $charge_gain $r $c1 $c2]
     puts [format "transistor_start_vtune_v = %.4f" [dict get $found start]]
     puts [format "transistor_correction_mv = %.2f" [expr {[dict get $found correction] * 1e3}]]
     puts [format "transistor_predicted_mv = %.2f" [expr {[dict get $found predicted] * 1e3}]]
@@ -522,20 +542,19 @@ foreach edge $ref_edges error $errors {
 }
 close $handle
 
-# Model of the same start. Its settled phase is the settling run's own, because the pump bench
-# finds its zero-charge offset with vtune at vmid, not at the lock point, and the transistor
-# run's detector gain counts its leads from the same offset.
+# Model of the same start, from the block runs at the lock point alone: the sweep's charge gain,
+# offset and delay and the filter at vtune. The settling run gives it only its start.
 set offset [settled_offset $errors]
-set detector_gain [report_correction $offset]
-set up_edge [lindex [after_edge [measure::crossings $times $up_h [expr {$vcc / 2.0}] rise] [lindex $ref_edges 0]] 0]
-set delay [expr {$up_edge - [lindex $ref_edges 0]}]
+report_correction $offset
+set delay [dict get $sweep delay]
 set parameters [file join [sim::workdir] model_parameters.json]
 set prediction [file join [sim::workdir] model_prediction.csv]
 set handle [open $parameters w]
 puts $handle [format {{"kvco_hz_per_v": %.6e, "icp_a": %.6e, "r_ohm": %.6e, "c1_f": %.6e, "c2_f": %.6e, "n": 32, "fref_hz": %.6e, "delay_s": %.6e, "offset_s": %.6e, "phase0_s": %.6e, "dv0_v": %.6e, "cycles": %d}} \
-    $kvco $detector_gain $r $c1 $c2 $fref $delay $offset [lindex $errors 0] [expr {$vstart - $vlock}] [llength $errors]]
+    $kvco $charge_gain $r $c1 $c2 $fref $delay [dict get $sweep offset] [lindex $errors 0] [expr {$vstart - $vlock}] [llength $errors]]
 close $handle
-puts [format "# model parameters: delay %.1f ps, settled offset %.2f ps" [expr {$delay * 1e12}] [expr {$offset * 1e12}]]
+puts [format "# model parameters: delay %.1f ps, offset %.2f ps; the settling run settles at %.2f ps" \
+    [expr {$delay * 1e12}] [expr {[dict get $sweep offset] * 1e12}] [expr {$offset * 1e12}]]
 
 set model [file join $root model step.py]
 if {[catch {exec python3 $model $parameters $prediction 2>@1} message]} {

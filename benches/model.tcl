@@ -6,6 +6,7 @@ source [file join $here lib search.tcl]
 source [file join $here lib blocks.tcl]
 source [file join $here lib timing.tcl]
 source [file join $here lib loopgain.tcl]
+source [file join $here lib edges.tcl]
 
 set root [file dirname $here]
 set python [sim::env_or PYTHON python3]
@@ -24,88 +25,9 @@ set netlist_text [loopgain::netlist_text]
 interp alias {} number {} loopgain::number
 interp alias {} json_list {} loopgain::json_list
 
-# subcircuits of the netlist and of the kit's standard cells, each as its ports and its elements,
-# for the inner nodes that the noise decks hold. ngspice keeps a subcircuit's first definition,
-# and so does this.
-proc read_subcircuits {texts} {
-    set found {}
-    foreach text $texts {
-        regsub -all {\n\+} [string tolower $text] { } text
-        set name ""
-        foreach line [split $text \n] {
-            set words [regexp -all -inline {\S+} $line]
-            set first [lindex $words 0]
-            if {$first eq "" || [string index $first 0] eq "*"} continue
-            if {$first eq ".subckt"} {
-                set name [lindex $words 1]
-                set ports [lmap word [lrange $words 2 end] {expr {[string first = $word] < 0 ? $word : [break]}}]
-                set elements {}
-                continue
-            }
-            if {$name eq ""} continue
-            if {$first eq ".ends"} {
-                if {![dict exists $found $name]} {
-                    dict set found $name [list $ports $elements]
-                }
-                set name ""
-                continue
-            }
-            set model ""
-            switch -- [string index $first 0] {
-                x {
-                    set pins [lmap word [lrange $words 1 end] {expr {[string first = $word] < 0 ? $word : [break]}}]
-                    set model [lindex $pins end]
-                    set pins [lrange $pins 0 end-1]
-                }
-                r - c - l - d - v - i { set pins [lrange $words 1 2] }
-                m { set pins [lrange $words 1 4] }
-                . { continue }
-                default { error "subcircuit $name: element $first is of a kind the node reader does not know" }
-            }
-            lappend elements [list $first $pins $model]
-        }
-    }
-    return $found
-}
-
 set handle [open [lindex [sim::stdcells] 1]]
 set subcircuits [read_subcircuits [list $netlist_text [read $handle]]]
 close $handle
-
-# nodes inside a cell, by their names below its instance (xlatch.net3 for a node of instance
-# xlatch), the kit's devices taken as leaves
-proc inner_nodes {cell} {
-    global subcircuits
-    lassign [dict get $subcircuits $cell] ports elements
-    set nodes {}
-    foreach element $elements {
-        lassign $element instance pins model
-        foreach pin $pins {
-            if {$pin ni $ports && $pin ne "0" && $pin ni $nodes} {
-                lappend nodes $pin
-            }
-        }
-        if {[dict exists $subcircuits $model]} {
-            foreach node [inner_nodes $model] {
-                lappend nodes $instance.$node
-            }
-        }
-    }
-    return $nodes
-}
-
-# every inner node of an instance held at a value through a 1 MH choke, which pins its operating
-# point and leaves it free at the noise frequency
-proc choke_holds {instance nodes values prefix} {
-    set lines {}
-    set k 0
-    foreach node $nodes value $values {
-        lappend lines [format "v%s%d %s%d 0 %.6f" $prefix $k $prefix $k $value] \
-            "l$prefix$k $prefix$k $instance.$node 1e6"
-        incr k
-    }
-    return $lines
-}
 
 # values of named vectors of a wrdata file at one time, interpolated between the rows around it.
 # the files of inner nodes are large, so each is read once and only those two rows are parsed.
@@ -562,45 +484,6 @@ if {$t_ref eq ""} {
     error "pump_sweep: no settled cycle at zero offset"
 }
 
-# edge of one stage: crossing time, slope, swing and every port's value at the crossing
-proc stage_edge {wave stage when direction constants} {
-    lassign $stage name group cell ports outputs instance
-    set times [dict get $wave time]
-    if {[llength $outputs] == 2} {
-        set values [lmap p [dict get $wave [lindex $outputs 0]] q [dict get $wave [lindex $outputs 1]] {expr {$p - $q}}]
-        set cross 0.0
-    } else {
-        set values [dict get $wave [lindex $outputs 0]]
-        set cross [expr {([measure::worst $values max] + [measure::worst $values min]) / 2.0}]
-    }
-    set found ""
-    foreach t [measure::crossings $times $values $cross $direction] {
-        if {$t >= $when} { set found $t; break }
-    }
-    if {$found eq ""} {
-        error "stage $name: no $direction crossing after $when"
-    }
-    set levels {}
-    foreach port $ports {
-        if {[dict exists $constants $port]} {
-            lappend levels [dict get $constants $port]
-        } else {
-            lappend levels [timing::value_at $times [dict get $wave $port] $found]
-        }
-    }
-    set inner [inner_nodes $cell]
-    set inner_levels [lmap node $inner {timing::value_at $times [dict get $wave $instance.$node] $found}]
-    if {[llength $outputs] == 2} {
-        set drive [expr {[timing::value_at $times [dict get $wave i_[lindex $outputs 0]] $found]
-            - [timing::value_at $times [dict get $wave i_[lindex $outputs 1]] $found]}]
-    } else {
-        set drive [timing::value_at $times [dict get $wave i_[lindex $outputs 0]] $found]
-    }
-    return [dict create name $name group $group cell $cell ports $ports outputs $outputs levels $levels \
-        inner $inner inner_levels $inner_levels time $found slope [timing::slope_at $times $values $found] drive $drive \
-        swing [expr {[measure::worst $values max] - [measure::worst $values min]}]]
-}
-
 set constants [dict create vddl $vddl vcc $vcc 0 0.0]
 set edges {}
 set from [expr {$t_ref - 0.4e-9}]
@@ -610,12 +493,17 @@ set stage_pfd_up {pfd_up pfd pfd {vddl 0 refb fb up dn} {up} xpfd}
 set stage_pfd_dn {pfd_dn pfd pfd {vddl 0 refb fb up dn} {dn} xpfd}
 set stage_shift_up {shifter_up shifters lvlshift {vddl vcc 0 up up_h up_hb} {up_h} xlsup}
 set stage_shift_dn {shifter_dn shifters lvlshift {vddl vcc 0 dn dn_h dn_hb} {dn_h} xlsdn}
-lappend edges [stage_edge $wave $stage_refbuf1 $from fall $constants]
-lappend edges [stage_edge $wave $stage_refbuf2 $from rise $constants]
-lappend edges [stage_edge $wave $stage_pfd_up $from rise $constants]
-lappend edges [stage_edge $wave $stage_pfd_dn $from rise $constants]
-lappend edges [stage_edge $wave $stage_shift_up $from rise $constants]
-lappend edges [stage_edge $wave $stage_shift_dn $from rise $constants]
+lappend edges {*}[cell_edges $wave $stage_refbuf1 $from fall $constants]
+lappend edges {*}[cell_edges $wave $stage_refbuf2 $from rise $constants]
+lappend edges {*}[cell_edges $wave $stage_pfd_up $from rise $constants]
+lappend edges {*}[cell_edges $wave $stage_pfd_dn $from rise $constants]
+lappend edges {*}[cell_edges $wave $stage_shift_up $from rise $constants]
+lappend edges {*}[cell_edges $wave $stage_shift_dn $from rise $constants]
+
+# ends of the pump pulses, each through its own path
+foreach stage [list $stage_pfd_up $stage_pfd_dn $stage_shift_up $stage_shift_dn] {
+    lappend edges {*}[cell_edges $wave [lreplace $stage 0 0 [lindex $stage 0]_end] $from fall $constants end]
+}
 
 # static currents of the pump at vmid and its noise with UP and DN both on
 set log [sim::run pump_static [join [list \
@@ -666,7 +554,7 @@ foreach stage $chain_stages {
     } else {
         set values [dict get $wave [lindex $outputs 0]]
     }
-    lappend edges [stage_edge $wave [lrange $stage 0 5] [expr {$when - 1e-12}] \
+    lappend edges {*}[cell_edges $wave [lrange $stage 0 5] [expr {$when - 1e-12}] \
         [direction_at $times $values $when] $chain_constants]
 }
 set buffer_values [differential $wave bip bin]
@@ -679,7 +567,7 @@ foreach t [concat [measure::crossings $times $buffer_values 0.0 rise] [measure::
 if {$t_buffer eq ""} {
     error "chain: the I buffer does not follow DIV1's last edge"
 }
-lappend edges [stage_edge $wave {iqbuf output iqbuf {vcc 0 ip in vbn bip bin} {bip bin} xbufi} \
+lappend edges {*}[cell_edges $wave {iqbuf output iqbuf {vcc 0 ip in vbn bip bin} {bip bin} xbufi} \
     [expr {$t_buffer - 1e-12}] [direction_at $times $buffer_values $t_buffer] $chain_constants]
 
 # a CML stage's master latch must hold its state at the slave's crossing. read at its balance
@@ -703,48 +591,20 @@ foreach edge $edges {
 # impedance at vtune
 set filter [loopgain::filter $vlock]
 
-# edge noise of every stage: its ports held by sources and its inner nodes by chokes at their
-# values at the crossing, the noise current into its output read at 1 GHz, one deck a stage. left
-# to its own operating point, a CML latch that holds its state sits balanced there.
+# edge noise of every stage, the decks of each cell edge side by side
+set edges [edge_readings $edges [sim::run_parallel [edge_decks $edges]]]
 set edge_records {}
-set index 0
 foreach edge $edges {
-    set lines [list "vvcc vcc 0 $vcc" "vvddl vddl 0 $vddl"]
-    set nets {}
-    set outputs [dict get $edge outputs]
-    foreach port [dict get $edge ports] value [dict get $edge levels] {
-        if {$port in {0 vcc vddl}} {
-            lappend nets $port
-            continue
-        }
-        lappend nets $port
-        set ac [expr {$port eq [lindex $outputs 0] ? " ac 1" : ""}]
-        lappend lines [format "vh_%s %s 0 %.6f%s" $port $port $value $ac]
-    }
-    lappend lines "xstage [join $nets] [dict get $edge cell]" \
-        {*}[choke_holds xstage [dict get $edge inner] [dict get $edge inner_levels] keep]
-    if {[llength $outputs] == 2} {
-        lappend lines "hsense sense 0 poly(2) vh_[lindex $outputs 0] vh_[lindex $outputs 1] 0 1 -1"
-    } else {
-        lappend lines "hsense sense 0 vh_[lindex $outputs 0] 1"
-    }
-    set name edge_[dict get $edge name]
-    set log [sim::run $name [join [list {*}$lines ".options rshunt=1e9" ".control" "op" \
-        "ac lin 1 1e9 1e9" \
-        "let self_capacitance = abs(imag(i(vh_[lindex $outputs 0]))) / (2 * pi * 1e9)" \
-        "print self_capacitance" \
-        "noise v(sense) vh_[lindex $outputs 0] lin 1 1e9 1e9" \
-        "let edge_noise = onoise_spectrum" "print edge_noise" ".endc"] \n]]
-    set density [sim::value $log edge_noise]
-    set self_capacitance [sim::value $log self_capacitance]
-    puts [format "# edge %s: %d inner nodes held, %.3g A/rtHz" [dict get $edge name] \
-        [llength [dict get $edge inner]] $density]
+    puts [format "# edge %s: %d inner nodes held, %.3g A/rtHz, %.3g F own, %.3g A into the load, %.4g V at %.4g V/s, %.2f fs" \
+        [dict get $edge name] [expr {[llength [dict get $edge inner]] - [llength [dict get $edge held]]}] \
+        [dict get $edge density] [dict get $edge self_capacitance] [dict get $edge drive] [dict get $edge swing] \
+        [dict get $edge slope] [expr {[edge_sigma $edge] * 1e15}]]
     set rate [expr {[dict get $edge group] eq "output" ? $fvco / 2.0 : $fref}]
-    lappend edge_records [format "{\"name\": \"%s\", \"group\": \"%s\", \"noise_a2_hz\": %s, \"load_current_a\": %s, \"self_capacitance_f\": %s, \"swing_v\": %s, \"slope_v_s\": %s, \"rate_hz\": %s}" \
-        [dict get $edge name] [dict get $edge group] [number [expr {$density * $density}]] \
-        [number [dict get $edge drive]] [number $self_capacitance] [number [dict get $edge swing]] \
-        [number [dict get $edge slope]] [number $rate]]
-    incr index
+    lappend edge_records [format "{\"name\": \"%s\", \"group\": \"%s\", \"stage\": \"%s\", \"kind\": \"%s\", \"noise_a2_hz\": %s, \"load_current_a\": %s, \"self_capacitance_f\": %s, \"swing_v\": %s, \"slope_v_s\": %s, \"rate_hz\": %s}" \
+        [dict get $edge name] [dict get $edge group] [dict get $edge stage] [dict get $edge kind] \
+        [number [expr {[dict get $edge density] ** 2}]] [number [dict get $edge drive]] \
+        [number [dict get $edge self_capacitance]] [number [dict get $edge swing]] [number [dict get $edge slope]] \
+        [number $rate]]
 }
 
 sim::finish $oscillator

@@ -35,6 +35,13 @@ locked value, so e falls by Kvco / (N fref) times the integral of that distance.
 impulses is exact (a matrix exponential), and the pump pulse's own width is neglected. The loop therefore
 settles at the pump's zero-charge offset and not at zero.
 
+The loop bench compares the step model with its settling run, and gives it only that run's start (the first
+phase error and vtune). Everything else comes from the bench's own block runs at the lock point: the pump's
+charge gain, zero-charge offset and delay from a pump sweep with vtune held there, and R, C1 and C2 from the
+admittance at vtune with the filter cell, the pump (off), vtwin and the oscillator's 0.3 pF stand-in, the
+same load that the settling run puts on vtune. The vtune rise of the transistor run (correction_size) is
+compared with the same charge gain and filter.
+
 Parameters
 ----------
 
@@ -98,7 +105,8 @@ Parameters
        every inner node held by a 1 MH choke at its value at the output's crossing, and the slope, swing and
        drive current of that crossing in the transient. Without the inner holds the master latch of a CML
        divider that holds its state is read at its balanced point, where its noise current is about 3.5 times
-       higher (DIV2, model bench at tt, DIV1 extracted: 42.8 against 12.2 pA/rtHz).
+       higher (DIV2, model bench at tt, DIV1 extracted: 42.8 against 12.2 pA/rtHz). Each inner switching node
+       of a multi-stage cell is a stage of its own (see below).
 
 Noise and jitter
 ----------------
@@ -129,9 +137,60 @@ It is integrated from 10 kHz to 100 MHz at the I/Q output. Output jitter in seco
      - One jitter sample a reference cycle, sigma² = i² (swing / slope) / (2 I²), where i² is the stage's
        noise current density, swing over slope the length of its edge and I the current that drives the edge
        (into the load, measured, plus the stage's own output capacitance times the slope). The samples are
-       white up to fref / 2 and shaped by G / (1 + G).
+       white up to fref / 2 and shaped by G / (1 + G). Both ends of the UP and DN pulses are counted.
    * - DIV1 and I/Q buffer
      - The same edge jitter at 8 GHz, outside the loop and unshaped.
+
+Multi-stage cells
+-----------------
+
+A cell whose edge passes through inner nodes gives one stage for each of them, and each stage is read at its
+own crossing in the transient with its own slope, swing and noise. The stages of a cell's edge are listed in
+``benches/lib/edges.tcl`` by the cell's output port and direction, in path order, so a new cell needs only its
+entry there. A cell that has inner nodes and no entry stops the bench.
+
+.. list-table:: Inner stages
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Cell
+     - Edge
+     - Inner nodes, in path order
+   * - pfd
+     - up and dn rising
+     - ub (db)
+   * - pfd
+     - up and dn falling
+     - a, ub (b, db)
+   * - lvlshift
+     - out rising
+     - xa, s, sd
+   * - lvlshift
+     - out falling
+     - inb, xb, xa, s, sd
+   * - c2c
+     - out rising and falling
+     - gatep and gaten (differential), ampout, inverted
+   * - tspc2
+     - out rising
+     - q
+   * - tspc2
+     - out falling
+     - second, q
+
+Going back from the output's crossing, each inner node is read at its last crossing (mid-swing, or zero for a
+differential pair) within 0.5 ns before the next stage's. Its .noise runs with the node held by a source,
+the other stage nodes of the same edge held by sources at their values then, and every other inner node held
+by a choke, so that each device's noise is counted at its own node once. An inner node drives no load of its
+own, and I is its capacitance, read from the same deck at 1 GHz, times the slope. A delay stage moves the
+output's edge by its own jitter, so every stage is taken at its own sigma. The CML dividers, DIV1 and the I/Q
+buffer switch in one stage and are read at their outputs. The stages of one edge are copies of the cell in one
+deck, and the decks run side by side.
+
+The falling edges of UP and DN end the pump's pulses at the reference rate. A late end moves the DC current
+Icp_dc for its delay, while the loop reads a lead through the charge gain Icp, so each end's sigma is taken
+times Icp_dc / Icp. The PFD's reset path (rstb and rst) ends both pulses together and moves no net charge,
+so the ends start at a and b.
 
 The figure of merit is 10 log10(sigma² P / 1 mW), with sigma the jitter at the corner and P the power at tt
 from both supplies and the logic, read from ``model/power.json``. ``make power-record`` writes that file from

@@ -35,6 +35,15 @@ LOCK_WINDOW_S = 100e-12
 
 SOURCES = ("oscillator", "bias", "pump", "resistor", "reference", "pfd", "shifters", "chain", "output")
 
+# the sources read as edges, from the reference buffer on; the last is outside the loop
+EDGE_SOURCES = SOURCES[SOURCES.index("reference"):]
+LOOP_EDGE_SOURCES = EDGE_SOURCES[:-1]
+OUTPUT_SOURCE = EDGE_SOURCES[-1]
+
+# the groups from the phase detector to the pump, whose pulses also end
+PULSE_SOURCES = SOURCES[SOURCES.index("pfd"):SOURCES.index("chain")]
+EDGE_KINDS = ("start", "end")
+
 
 class ModelError(ValueError):
     pass
@@ -430,6 +439,13 @@ def load_loop(figures):
 
 def load_figures(figures):
     model = load_loop(figures)
+    load_sources(figures, model)
+    load_oscillator(figures, model)
+    return model
+
+
+def load_sources(figures, model):
+    # every source but the oscillator's tank, which needs the kick waveforms
     pump = field(figures, "pump", "the block figures")
     osc = field(figures, "oscillator", "the block figures")
     model["icp_dc"] = positive(field(pump, "icp_a", "pump"), "pump icp_a")
@@ -451,6 +467,18 @@ def load_figures(figures):
         point["ramp_vtune"], point["ramp_kvco"] = lock_point(pairs, model["n"] * point["reference"], what)
 
     model["fvco"] = model["n"] * 500e6
+    model["bias_noise_f"] = series(field(osc, "bias_noise_hz", "oscillator"), "oscillator bias_noise_hz")
+    model["bias_noise"] = series(field(osc, "bias_fm_hz2_hz", "oscillator"), "oscillator bias_fm_hz2_hz",
+                                 len(model["bias_noise_f"]))
+    if np.any(np.diff(model["bias_noise_f"]) <= 0) or np.any(model["bias_noise_f"] <= 0):
+        raise ModelError("the bias lines' noise frequencies must be positive and rising")
+    if np.any(model["bias_noise"] <= 0):
+        raise ModelError("a bias line noise figure is not positive")
+    model["edges"] = load_edges(field(figures, "edges", "the block figures"), model["icp_dc"] / model["icp"])
+
+
+def load_oscillator(figures, model):
+    osc = field(figures, "oscillator", "the block figures")
     f0, positions, sensitivity = impulse_sensitivity(
         *load_wave(field(osc, "unkicked", "oscillator"), 3),
         *load_wave(field(osc, "kicked", "oscillator"), 1),
@@ -462,31 +490,34 @@ def load_figures(figures):
     model["isf_positions"] = positions
     model["isf"] = sensitivity
     model["oscillator_coefficient"] = oscillator_density(sensitivity, tank)
-    model["bias_noise_f"] = series(field(osc, "bias_noise_hz", "oscillator"), "oscillator bias_noise_hz")
-    model["bias_noise"] = series(field(osc, "bias_fm_hz2_hz", "oscillator"), "oscillator bias_fm_hz2_hz",
-                                 len(model["bias_noise_f"]))
-    if np.any(np.diff(model["bias_noise_f"]) <= 0) or np.any(model["bias_noise_f"] <= 0):
-        raise ModelError("the bias lines' noise frequencies must be positive and rising")
-    if np.any(model["bias_noise"] <= 0):
-        raise ModelError("a bias line noise figure is not positive")
 
-    edges = field(figures, "edges", "the block figures")
+
+def load_edges(edges, end_ratio):
+    # every stage of a cell's edge, inner or output, referred to the output's edge one to one. the
+    # end of a pump pulse moves the pump's DC current for its jitter, where the loop reads a lead
+    # through the charge gain, so an end's jitter is scaled by the DC current over the charge gain.
     if not isinstance(edges, list) or not edges:
         raise ModelError("the block figures hold no edges")
-    model["edges"] = []
+    loaded = []
     for edge in edges:
         name = str(field(edge, "name", "an edge"))
         group = field(edge, "group", f"edge {name}")
-        if group not in SOURCES:
+        if group not in EDGE_SOURCES:
             raise ModelError(f"edge {name} has the unknown group {group!r}")
+        kind = field(edge, "kind", f"edge {name}")
+        if kind not in EDGE_KINDS:
+            raise ModelError(f"edge {name} is of the unknown kind {kind!r}")
+        if kind == "end" and group not in PULSE_SOURCES:
+            raise ModelError(f"edge {name}: only the pump's pulses have ends, not the {group} group")
         sigma = edge_jitter_s(*(field(edge, key, f"edge {name}") for key in
                                 ("noise_a2_hz", "load_current_a", "self_capacitance_f", "swing_v", "slope_v_s")))
-        model["edges"].append({"name": name, "group": group, "sigma": sigma,
-                               "rate": positive(field(edge, "rate_hz", f"edge {name}"), f"edge {name} rate_hz")})
-    for group in ("reference", "pfd", "shifters", "chain", "output"):
-        if not any(e["group"] == group for e in model["edges"]):
+        scale = positive(end_ratio, "DC current over charge gain") if kind == "end" else 1.0
+        loaded.append({"name": name, "group": group, "kind": kind, "sigma": sigma * scale,
+                       "rate": positive(field(edge, "rate_hz", f"edge {name}"), f"edge {name} rate_hz")})
+    for group in EDGE_SOURCES:
+        if not any(e["group"] == group for e in loaded):
             raise ModelError(f"no edge of the {group} group")
-    return model
+    return loaded
 
 
 def log_interpolate(f, known_f, known):
@@ -525,11 +556,11 @@ def noise_by_source(model, point, f):
     densities["resistor"] = (4 * BOLTZMANN * model["temperature_k"] * r * to_vtune
                              * (point["kvco"] / f) ** 2 / (2 * np.pi * fvco) ** 2 * error)
 
-    for group in ("reference", "pfd", "shifters", "chain"):
+    for group in LOOP_EDGE_SOURCES:
         white = sum(sampled_white(e["sigma"], e["rate"]) for e in model["edges"] if e["group"] == group)
         densities[group] = white * tracking
-    white = sum(sampled_white(e["sigma"], e["rate"]) for e in model["edges"] if e["group"] == "output")
-    densities["output"] = np.full_like(f, white)
+    white = sum(sampled_white(e["sigma"], e["rate"]) for e in model["edges"] if e["group"] == OUTPUT_SOURCE)
+    densities[OUTPUT_SOURCE] = np.full_like(f, white)
 
     reference_phase = 2 * 10 ** (REFERENCE_FLOOR_DBC / 10)
     floor = reference_phase / (2 * np.pi * point["reference"]) ** 2 * tracking
@@ -624,6 +655,10 @@ def report(model, outcome, power_w=None):
                      f"band {worst_jitter['point']['band']}")
         lines.append(f"# reference source taken as noiseless; its {REFERENCE_FLOOR_DBC:.0f} dBc/Hz floor at 500 MHz "
                      f"would add {worst_jitter['floor'] * 1e3:.1f} fs, reported apart from jitter_ps")
+    if noise:
+        for edge in model["edges"]:
+            lines.append(f"# edge {edge['name']} ({edge['group']}, {edge['kind']}): {edge['sigma'] * 1e15:.2f} fs "
+                         f"at {edge['rate'] / 1e6:.1f} MHz")
     lines.append(f"# filter cell alone: R {model['cell_fit'][0] / 1e3:.3f} kohm, C1 {model['cell_fit'][1] * 1e12:.3f} pF, "
                  f"C2 {model['cell_fit'][2] * 1e12:.3f} pF")
     for r in results:

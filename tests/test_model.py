@@ -240,7 +240,7 @@ def figures(directory):
     cell = pll_model.filter_impedance(2j * np.pi * f, 9.5e3, 17.2e-12, 1.1e-12)
     curve = [[v, 16e9 + 300e6 * (v - 1.65)] for v in (0.3, 1.0, 1.65, 2.3, 3.0)]
     edge = {"noise_a2_hz": 1e-22, "load_current_a": 1e-3, "self_capacitance_f": 5e-15, "swing_v": 1.2,
-            "slope_v_s": 6e10, "rate_hz": 500e6}
+            "slope_v_s": 6e10, "rate_hz": 500e6, "kind": "start"}
     return {
         "corner": "tt", "vcc_v": 3.3, "temperature_c": 27, "divide": 32, "trim_code": 39,
         "references_hz": [487.5e6, 500e6, 512.5e6], "bands": [8, 8, 8],
@@ -390,7 +390,7 @@ def hand_model():
             "tune_fit": (9e3, 17.7e-12, 1.4e-12, 0.0), "cell_fit": (9e3, 17.7e-12, 1.4e-12, 0.0),
             "pump_noise_f": np.array([1e4, 1e8]), "pump_noise": np.array([1e-22, 1e-24]),
             "bias_noise_f": np.array([1e4, 1e6, 1e8]), "bias_noise": np.array([100.0, 1.0, 0.25]),
-            "edges": [{"name": n, "group": g, "sigma": s, "rate": r} for n, g, s, r in edges],
+            "edges": [{"name": n, "group": g, "kind": "start", "sigma": s, "rate": r} for n, g, s, r in edges],
             "points": [dict(HAND_POINT)]}
 
 
@@ -763,6 +763,108 @@ class FigureOfMerit(unittest.TestCase):
         for power in (0.0, -0.1, float("nan")):
             with self.assertRaises(pll_model.ModelError, msg=str(power)):
                 pll_model.figure_of_merit_db(200e-15, power)
+
+
+# The whole estimate at one corner, summed by hand: every source's density written from the
+# model's description, integrated by the trapezoid rule on the same 4001 log-spaced points, the
+# variances added, and the jitter and figure of merit at 100 mW compared with the report's lines.
+HAND_EDGES = [
+    # noise current 2e-22 A^2/Hz over a 20 ps edge (1.2 V at 60 V/ns): sqrt(2e-33) = 4.4721e-17 A s^0.5,
+    # over 1 mA into the load 44.721 fs, over 10 fF own at 60 V/ns (0.6 mA) 74.536 fs
+    {"name": "refbuf2", "group": "reference", "kind": "start", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
+    {"name": "pfd_up", "group": "pfd", "kind": "start", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
+    {"name": "pfd_up_end", "group": "pfd", "kind": "end", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
+    {"name": "shifter_up.xa", "group": "shifters", "kind": "start", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
+    {"name": "shifter_up_end.xa", "group": "shifters", "kind": "end", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
+    {"name": "tspc.q", "group": "chain", "kind": "start", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
+    {"name": "div1", "group": "output", "kind": "start", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
+]
+# the ends are referred by the DC current over the charge gain, 300 / 360: 37.268 and 62.113 fs
+HAND_SIGMAS = {"reference": [44.721e-15], "pfd": [44.721e-15, 37.268e-15], "shifters": [74.536e-15, 62.113e-15],
+               "chain": [74.536e-15], "output": [44.721e-15]}
+
+
+def hand_edges():
+    return [dict(edge, noise_a2_hz=2e-22, swing_v=1.2, slope_v_s=6e10, stage="output",
+                 rate_hz=8e9 if edge["group"] == "output" else 500e6) for edge in HAND_EDGES]
+
+
+def trapezoid(f, density):
+    return float(np.sum(np.diff(f) * (density[1:] + density[:-1]) / 2))
+
+
+class HandTotal(unittest.TestCase):
+    def test_jitter_and_figure_of_merit_by_hand(self):
+        model = hand_model()
+        model["edges"] = pll_model.load_edges(hand_edges(), 300e-6 / 360e-6)
+        lines = dict(line.split(" = ") for line in
+                     pll_model.report(model, pll_model.evaluate(model, hand_package()), 0.1) if " = " in line)
+
+        f = np.logspace(4, 8, 4001)
+        gain = hand_gain(f)
+        tracking = np.abs(gain / (1 + gain)) ** 2
+        error = np.abs(1 / (1 + gain)) ** 2
+        to_time = 1 / (2 * np.pi * 16e9) ** 2
+        fm = np.where(f <= 1e6, 100 * (f / 1e4) ** -1.0, (f / 1e6) ** (math.log(0.25) / math.log(100)))
+        s = 2j * np.pi * f
+        divider = np.abs(1 / (1 + s * 9e3 * 1.4e-12 + 1.4e-12 / 17.7e-12)) ** 2
+        densities = {
+            "oscillator": 80.0 / (2 * np.pi * f) ** 2 * to_time * error,
+            "bias": fm / f ** 2 * to_time * error,
+            "pump": 1e-22 * (f / 1e4) ** -0.5 * 0.2 * (2e-9 / 360e-6) ** 2 * tracking,
+            "resistor": 4 * 1.380649e-23 * 378.15 * 9e3 * divider * (280e6 / f) ** 2 * to_time * error,
+            "reference": 2 * 44.721e-15 ** 2 / 500e6 * tracking,
+            "pfd": 2 * (44.721e-15 ** 2 + 37.268e-15 ** 2) / 500e6 * tracking,
+            "shifters": 2 * (74.536e-15 ** 2 + 62.113e-15 ** 2) / 500e6 * tracking,
+            "chain": 2 * 74.536e-15 ** 2 / 500e6 * tracking,
+            "output": np.full_like(f, 2 * 44.721e-15 ** 2 / 8e9),
+        }
+        variances = {name: trapezoid(f, density) for name, density in densities.items()}
+        for name, variance in variances.items():
+            self.assertAlmostEqual(float(lines[f"jitter_{name}_fs"]), math.sqrt(variance) * 1e15, delta=2e-3, msg=name)
+        total = sum(variances.values())
+        self.assertAlmostEqual(float(lines["jitter_ps"]), math.sqrt(total) * 1e12, delta=2e-5)
+        # 10 log10(sigma^2 * 100 mW / 1 mW)
+        self.assertAlmostEqual(float(lines["fom_db"]), 10 * math.log10(total * 100), delta=0.006)
+
+    def test_edges_by_hand(self):
+        edges = pll_model.load_edges(hand_edges(), 300e-6 / 360e-6)
+        for group, sigmas in HAND_SIGMAS.items():
+            found = [e["sigma"] for e in edges if e["group"] == group]
+            np.testing.assert_allclose(found, sigmas, rtol=2e-5, err_msg=group)
+
+
+class SourceSet(unittest.TestCase):
+    EXPECTED = {"oscillator", "bias", "pump", "resistor", "reference", "pfd", "shifters", "chain", "output"}
+
+    def test_the_sources(self):
+        self.assertEqual(len(pll_model.SOURCES), len(self.EXPECTED))
+        self.assertEqual(set(pll_model.SOURCES), self.EXPECTED)
+        self.assertEqual(pll_model.OUTPUT_SOURCE, "output")
+        self.assertEqual(set(pll_model.EDGE_SOURCES), {"reference", "pfd", "shifters", "chain", "output"})
+
+    def test_every_source_is_reported(self):
+        model = hand_model()
+        lines = pll_model.report(model, pll_model.evaluate(model, hand_package()))
+        reported = {line.split(" = ")[0][len("jitter_"):-len("_fs")] for line in lines
+                    if line.startswith("jitter_") and line.split(" = ")[0].endswith("_fs")}
+        self.assertEqual(reported, self.EXPECTED)
+
+    def test_every_edge_group_is_needed(self):
+        for group in pll_model.EDGE_SOURCES:
+            with self.assertRaises(pll_model.ModelError, msg=group):
+                pll_model.load_edges([e for e in hand_edges() if e["group"] != group], 1.0)
+
+    def test_unknown_group_or_kind_fails(self):
+        for key, value in (("group", "pump"), ("group", "drivers "), ("kind", "middle"), ("kind", None)):
+            broken = hand_edges()
+            broken[0][key] = value
+            with self.assertRaises(pll_model.ModelError, msg=f"{key}={value!r}"):
+                pll_model.load_edges(broken, 1.0)
+        broken = hand_edges()
+        broken[-2]["kind"] = "end"
+        with self.assertRaises(pll_model.ModelError):
+            pll_model.load_edges(broken, 1.0)
 
 
 if __name__ == "__main__":

@@ -254,8 +254,9 @@ proc loopgain::edge_sources {align offsets} {
 # net charge of each reference cycle and the feedback-less-reference offset at the PFD; a cycle's
 # charge is counted from 0.4 ns before its first switch edge, so that every pulse lies whole in it.
 # every stage output drives its load through a 0 V source, so that the current of its edge can be
-# read, and the inner nodes given are written beside the ports.
-proc loopgain::pump_run {name align offsets {inner {}}} {
+# read, and the inner nodes given are written beside the ports. vtune is held at vmid unless a
+# level is given.
+proc loopgain::pump_run {name align offsets {inner {}} {vtune ""}} {
     variable fref
     variable pump_nodes
     variable pump_sensors
@@ -265,13 +266,16 @@ proc loopgain::pump_run {name align offsets {inner {}}} {
     set period [expr {1.0 / $fref}]
     set cycles [llength $offsets]
     set stop [expr {1e-9 + ($cycles + 0.5) * $period}]
+    if {$vtune eq ""} {
+        set vtune [expr {$vcc / 2.0}]
+    }
     set writes [list "wrdata $dir/$name.txt [lmap node $pump_nodes {string cat v( $node )}] vout#branch [lmap node $pump_sensors {string cat vs_ $node #branch}]"]
     if {[llength $inner]} {
         lappend writes "wrdata $dir/${name}_inner.txt [lmap node $inner {string cat v( $node )}]"
     }
     sim::run $name [join [list \
         [pump_core] [edge_sources $align $offsets] \
-        "vout vtune 0 [expr {$vcc / 2.0}]" \
+        "vout vtune 0 $vtune" \
         "* the PFD can power up with UP or DN set, and the TSPC stage half a cycle off, which" \
         "* starts the alignment run at a phase error so large that the shifter drops UP's gap" \
         ".ic v(xpfd.rstb)=0 v(xfbdiv.q)=[sim::vddl]" \
@@ -310,9 +314,9 @@ proc loopgain::pump_run {name align offsets {inner {}}} {
 # the PFD, then the charge of each cycle is read against the offset after eight cycles of warm-up,
 # since the pump's charge settles from its operating point over about five cycles. a cycle counts
 # once its offset has held for two cycles. returns the sweep's run and cycles and the fit.
-proc loopgain::pump_sweep {{inner {}}} {
+proc loopgain::pump_sweep {{inner {}} {vtune ""}} {
     set vhalf [expr {[sim::vdd] / 2.0}]
-    set run [pump_run pump_align 0 {0 0} $inner]
+    set run [pump_run pump_align 0 {0 0} $inner $vtune]
     set first_error [lindex [dict get $run errors] end]
     if {$first_error eq ""} {
         error "pump_align: the TSPC stage gave no feedback edge near the last reference edge"
@@ -324,7 +328,7 @@ proc loopgain::pump_sweep {{inner {}}} {
         lappend sequence {*}[lrepeat 4 [expr {$offset * 1e-12}]]
     }
     lappend sequence [lindex $sequence end]
-    set run [pump_run pump_sweep $align $sequence $inner]
+    set run [pump_run pump_sweep $align $sequence $inner $vtune]
     set wave [dict get $run wave]
     set times [dict get $wave time]
     set errors [dict get $run errors]
