@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics headers sim test clean edge-check plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot flow soa power-record cpu-table
+.PHONY: all netlists schematics headers sim test clean edge-check model-case plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot flow soa power-record cpu-table
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -119,6 +119,14 @@ tables: netlists headers build/spiceinit/.spiceinit
 edge-check: netlists headers build/spiceinit/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit PDK=ihp-sg13g2 SIGNOFF_CORNER=$(CORNER) \
 		$(TCLSH) benches/edgecheck.tcl
+
+# the model test's recorded case: the figures file and printed lines of the model bench's run of
+# signoff sim signoff/pll.toml model --corner tt
+MODEL_RUN := build/signoff/pll.sim.model/spec/model/tt
+model-case:
+	signoff sim signoff/pll.toml model --corner tt
+	cp $(MODEL_RUN)/figures.json tests/cases/model_figures_tt.json
+	cp $(MODEL_RUN)/command.log tests/cases/model_tt.txt
 
 # the loop on behavioural blocks, a design aid for the loop parameters
 loop-behavioural:

@@ -595,15 +595,15 @@ set filter [loopgain::filter $vlock]
 set edges [edge_readings $edges [sim::run_parallel [edge_decks $edges]]]
 set edge_records {}
 foreach edge $edges {
-    puts [format "# edge %s: %d inner nodes held, %.3g A/rtHz, %.3g F own, %.3g A into the load, %.4g V at %.4g V/s, %.2f fs" \
+    puts [format "# edge %s: %d inner nodes held, %.3g A/rtHz, %.3g F own, %.3g S, %.3g A into the load, %.4g V at %.4g V/s, %.2f fs" \
         [dict get $edge name] [expr {[llength [dict get $edge inner]] - [llength [dict get $edge held]]}] \
-        [dict get $edge density] [dict get $edge self_capacitance] [dict get $edge drive] [dict get $edge swing] \
+        [dict get $edge density] [dict get $edge self_capacitance] [dict get $edge conductance] [dict get $edge drive] [dict get $edge swing] \
         [dict get $edge slope] [expr {[edge_sigma $edge] * 1e15}]]
     set rate [expr {[dict get $edge group] eq "output" ? $fvco / 2.0 : $fref}]
-    lappend edge_records [format "{\"name\": \"%s\", \"group\": \"%s\", \"stage\": \"%s\", \"kind\": \"%s\", \"noise_a2_hz\": %s, \"load_current_a\": %s, \"self_capacitance_f\": %s, \"swing_v\": %s, \"slope_v_s\": %s, \"rate_hz\": %s}" \
+    lappend edge_records [format "{\"name\": \"%s\", \"group\": \"%s\", \"stage\": \"%s\", \"kind\": \"%s\", \"noise_a2_hz\": %s, \"load_current_a\": %s, \"self_capacitance_f\": %s, \"conductance_s\": %s, \"swing_v\": %s, \"slope_v_s\": %s, \"rate_hz\": %s}" \
         [dict get $edge name] [dict get $edge group] [dict get $edge stage] [dict get $edge kind] \
         [number [expr {[dict get $edge density] ** 2}]] [number [dict get $edge drive]] \
-        [number [dict get $edge self_capacitance]] [number [dict get $edge swing]] [number [dict get $edge slope]] \
+        [number [dict get $edge self_capacitance]] [number [dict get $edge conductance]] [number [dict get $edge swing]] [number [dict get $edge slope]] \
         [number $rate]]
 }
 

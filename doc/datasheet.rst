@@ -47,9 +47,12 @@ The transistor run simulates the whole core for ten reference cycles from the co
 vtune at the lock point. The feedback chain starts by self-oscillation and its first cycle is irregular, so
 the reference has one edge on the first feedback edge, which leaves the pump's charge near zero, and its
 next edge 100 ps ahead of the second. The vtune rise over the first three measured cycles is compared with
-the rise that three charges of Icp times the measured lead, less the settling run's static offset, give on
-the filter's R, C1 and C2, read at the same times. The model's step response, with the detector gain that this run measures, is compared with the
-settling run over the whole run (model_error_pct).
+the rise that three charges of the pump's charge gain times the measured lead, less the settling run's static
+offset, give on R, C1 and C2, read at the same times. The charge gain, with the pump's offset and delay, comes
+from a pump sweep with vtune held at the lock point, and R, C1 and C2 from the admittance at vtune with the
+filter, the pump, vtwin and the oscillator's stand-in. The model's step response with the same figures, and
+nothing from the step itself but its start, is compared with the settling run over the whole run
+(model_error_pct).
 
 .. list-table:: Loop bench (the sign-off run, DIV1 extracted)
    :header-rows: 1

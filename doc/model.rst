@@ -103,7 +103,8 @@ Parameters
      - for every stage from the reference buffer to the shifters and from DIV2 to the TSPC stage, and for DIV1
        and the I/Q buffer, .noise at 1 GHz of the current into its output with every port held by a source and
        every inner node held by a 1 MH choke at its value at the output's crossing, and the slope, swing and
-       drive current of that crossing in the transient. Without the inner holds the master latch of a CML
+       drive current of that crossing in the transient. The same deck's AC current at 1 GHz gives the stage's
+       own capacitance and conductance at the node. Without the inner holds the master latch of a CML
        divider that holds its state is read at its balanced point, where its noise current is about 3.5 times
        higher (DIV2, model bench at tt, DIV1 extracted: 42.8 against 12.2 pA/rtHz). Each inner switching node
        of a multi-stage cell is a stage of its own (see below).
@@ -134,10 +135,13 @@ It is integrated from 10 kHz to 100 MHz at the I/Q output. Output jitter in seco
    * - filter resistor
      - 4kTR in series with R and C1, seen at vtune across C2, through Kvco / f, shaped by 1 / (1 + G).
    * - reference buffer, PFD, shifters, feedback chain
-     - One jitter sample a reference cycle, sigma² = i² (swing / slope) / (2 I²), where i² is the stage's
-       noise current density, swing over slope the length of its edge and I the current that drives the edge
-       (into the load, measured, plus the stage's own output capacitance times the slope). The samples are
-       white up to fref / 2 and shaped by G / (1 + G). Both ends of the UP and DN pulses are counted.
+     - One jitter sample a reference cycle, sigma² = i² T' / (2 I²), where i² is the stage's noise current
+       density and I the current that drives the edge (into the load, measured, plus the stage's own
+       capacitance times the slope). T' = (tau / 2)(1 - exp(-2 T / tau)) is the time over which the node
+       gathers the noise: T, the swing over the slope, is the length of the edge, and tau = I / (g slope) the
+       time constant in which the stage's own conductance g at the node lets it leak away (T' = T for
+       g = 0, longer than T for a regenerating latch, where g is negative). The samples are white up to
+       fref / 2 and shaped by G / (1 + G). Both ends of the UP and DN pulses are counted.
    * - DIV1 and I/Q buffer
      - The same edge jitter at 8 GHz, outside the loop and unshaped.
 

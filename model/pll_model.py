@@ -144,10 +144,13 @@ def sampled_white(sigma_s, rate_hz):
     return 2.0 * sigma_s ** 2 / rate_hz
 
 
-def edge_jitter_s(noise_a2_hz, load_current_a, self_capacitance_f, swing_v, slope_v_s):
-    # the output node gathers the stage's noise current over the edge, whose length is taken as
-    # the swing over the crossing slope. the edge is driven by the current into the load plus
-    # the current that charges the stage's own output capacitance.
+def edge_jitter_s(noise_a2_hz, load_current_a, self_capacitance_f, swing_v, slope_v_s, conductance_s=0.0):
+    # the node gathers the stage's noise current over the edge, whose length is taken as the swing
+    # over the crossing slope. the edge is driven by the current into the load plus the current
+    # that charges the stage's own capacitance. the stage's own conductance at the node lets the
+    # gathered noise leak away with the time constant of the node's whole capacitance, so the
+    # edge's length is replaced by (tau / 2)(1 - exp(-2 T / tau)); a negative conductance (a
+    # latch regenerating) grows it instead.
     noise = positive(noise_a2_hz, "edge noise")
     slope = abs(finite(slope_v_s, "edge slope"))
     if slope == 0:
@@ -159,6 +162,9 @@ def edge_jitter_s(noise_a2_hz, load_current_a, self_capacitance_f, swing_v, slop
     if current == 0:
         raise ModelError("an edge with no current at its crossing")
     duration = positive(swing_v, "edge swing") / slope
+    leak = 2.0 * duration * finite(conductance_s, "edge conductance") * slope / current
+    if leak != 0.0:
+        duration *= -math.expm1(-leak) / leak
     return math.sqrt(noise * duration / 2.0) / current
 
 
@@ -510,7 +516,8 @@ def load_edges(edges, end_ratio):
         if kind == "end" and group not in PULSE_SOURCES:
             raise ModelError(f"edge {name}: only the pump's pulses have ends, not the {group} group")
         sigma = edge_jitter_s(*(field(edge, key, f"edge {name}") for key in
-                                ("noise_a2_hz", "load_current_a", "self_capacitance_f", "swing_v", "slope_v_s")))
+                                ("noise_a2_hz", "load_current_a", "self_capacitance_f", "swing_v", "slope_v_s",
+                                 "conductance_s")))
         scale = positive(end_ratio, "DC current over charge gain") if kind == "end" else 1.0
         loaded.append({"name": name, "group": group, "kind": kind, "sigma": sigma * scale,
                        "rate": positive(field(edge, "rate_hz", f"edge {name}"), f"edge {name} rate_hz")})

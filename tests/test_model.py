@@ -5,6 +5,7 @@ import io
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -93,6 +94,14 @@ class Noise(unittest.TestCase):
         self.assertAlmostEqual(sigma / 31.6228e-15, 1.0, places=4)
         self.assertEqual(pll_model.edge_jitter_s(1e-22, 0.4e-3, 10e-15, 1.2, -6e10), sigma)
         self.assertAlmostEqual(pll_model.edge_jitter_s(1e-22, 1e-3, 0.0, 1.2, 6e10) / sigma, 1.0, places=9)
+
+    def test_edge_jitter_leaks_through_the_conductance(self):
+        # 10 fF own at 60 V/ns is 0.6 mA; 74.536 fs without a leak. 50 uS gives tau = 200 ps over a
+        # 20 ps edge: times sqrt((1 - exp(-0.2)) / 0.2) = 0.952022. -50 uS regenerates: times
+        # sqrt((exp(0.2) - 1) / 0.2) = 1.052148
+        for conductance, expected in ((0.0, 74.536e-15), (50e-6, 70.960e-15), (-50e-6, 78.423e-15)):
+            sigma = pll_model.edge_jitter_s(2e-22, 0.0, 10e-15, 1.2, 6e10, conductance)
+            self.assertAlmostEqual(sigma / expected, 1.0, places=4, msg=str(conductance))
 
     def test_edge_jitter_refuses_a_dead_edge(self):
         with self.assertRaises(pll_model.ModelError):
@@ -240,7 +249,7 @@ def figures(directory):
     cell = pll_model.filter_impedance(2j * np.pi * f, 9.5e3, 17.2e-12, 1.1e-12)
     curve = [[v, 16e9 + 300e6 * (v - 1.65)] for v in (0.3, 1.0, 1.65, 2.3, 3.0)]
     edge = {"noise_a2_hz": 1e-22, "load_current_a": 1e-3, "self_capacitance_f": 5e-15, "swing_v": 1.2,
-            "slope_v_s": 6e10, "rate_hz": 500e6, "kind": "start"}
+            "slope_v_s": 6e10, "rate_hz": 500e6, "kind": "start", "conductance_s": 0.0}
     return {
         "corner": "tt", "vcc_v": 3.3, "temperature_c": 27, "divide": 32, "trim_code": 39,
         "references_hz": [487.5e6, 500e6, 512.5e6], "bands": [8, 8, 8],
@@ -776,16 +785,19 @@ HAND_EDGES = [
     {"name": "pfd_up_end", "group": "pfd", "kind": "end", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
     {"name": "shifter_up.xa", "group": "shifters", "kind": "start", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
     {"name": "shifter_up_end.xa", "group": "shifters", "kind": "end", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
-    {"name": "tspc.q", "group": "chain", "kind": "start", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
+    {"name": "tspc.q", "group": "chain", "kind": "start", "load_current_a": 0.0, "self_capacitance_f": 10e-15,
+     "conductance_s": 50e-6},
     {"name": "div1", "group": "output", "kind": "start", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
 ]
-# the ends are referred by the DC current over the charge gain, 300 / 360: 37.268 and 62.113 fs
+# the ends are referred by the DC current over the charge gain, 300 / 360: 37.268 and 62.113 fs. at
+# tspc.q 50 uS leaks the 10 fF in 200 ps, 2 T / tau = 0.2, and the edge's length is taken times
+# (1 - exp(-0.2)) / 0.2 = 0.906346: 74.536 fs * 0.952022 = 70.960 fs
 HAND_SIGMAS = {"reference": [44.721e-15], "pfd": [44.721e-15, 37.268e-15], "shifters": [74.536e-15, 62.113e-15],
-               "chain": [74.536e-15], "output": [44.721e-15]}
+               "chain": [70.960e-15], "output": [44.721e-15]}
 
 
 def hand_edges():
-    return [dict(edge, noise_a2_hz=2e-22, swing_v=1.2, slope_v_s=6e10, stage="output",
+    return [dict({"conductance_s": 0.0}, **edge, noise_a2_hz=2e-22, swing_v=1.2, slope_v_s=6e10, stage="output",
                  rate_hz=8e9 if edge["group"] == "output" else 500e6) for edge in HAND_EDGES]
 
 
@@ -816,7 +828,7 @@ class HandTotal(unittest.TestCase):
             "reference": 2 * 44.721e-15 ** 2 / 500e6 * tracking,
             "pfd": 2 * (44.721e-15 ** 2 + 37.268e-15 ** 2) / 500e6 * tracking,
             "shifters": 2 * (74.536e-15 ** 2 + 62.113e-15 ** 2) / 500e6 * tracking,
-            "chain": 2 * 74.536e-15 ** 2 / 500e6 * tracking,
+            "chain": 2 * 70.960e-15 ** 2 / 500e6 * tracking,
             "output": np.full_like(f, 2 * 44.721e-15 ** 2 / 8e9),
         }
         variances = {name: trapezoid(f, density) for name, density in densities.items()}
@@ -865,6 +877,85 @@ class SourceSet(unittest.TestCase):
         broken[-2]["kind"] = "end"
         with self.assertRaises(pll_model.ModelError):
             pll_model.load_edges(broken, 1.0)
+
+
+# The model bench's figures file and its printed lines from one run (make model-case copies both
+# from the run of signoff sim signoff/pll.toml model --corner tt). The bench's conversions are
+# checked against its own lines, and the model, run on the file with the oscillator's density
+# taken from its printed free-running noise, must give the bench's printed jitter by source.
+RECORDED_FIGURES = os.path.join(HERE, "cases", "model_figures_tt.json")
+RECORDED_OUTPUT = os.path.join(HERE, "cases", "model_tt.txt")
+EDGE_LINE = (r"^# edge (\S+): (\d+) inner nodes held, (\S+) A/rtHz, (\S+) F own, (\S+) S, (\S+) A into the load, "
+             r"(\S+) V at (\S+) V/s, (\S+) fs$")
+
+
+class RecordedFigures(unittest.TestCase):
+    def setUp(self):
+        with open(RECORDED_FIGURES) as handle:
+            self.figures = json.load(handle)
+        with open(RECORDED_OUTPUT) as handle:
+            self.lines = handle.read().splitlines()
+        self.values = dict(line.split(" = ") for line in self.lines if " = " in line and not line.startswith("#"))
+
+    def test_edges_are_the_printed_readings(self):
+        printed = {}
+        for line in self.lines:
+            match = re.match(EDGE_LINE, line)
+            if match:
+                printed[match.group(1)] = [float(x) for x in match.groups()[2:]]
+        edges = self.figures["edges"]
+        self.assertEqual({e["name"] for e in edges}, set(printed))
+        for edge in edges:
+            density, capacitance, conductance, drive, swing, slope, sigma = printed[edge["name"]]
+            name = edge["name"]
+            # densities are printed in A/rtHz and written squared
+            self.assertAlmostEqual(edge["noise_a2_hz"] / density ** 2, 1.0, delta=1.1e-2, msg=name)
+            for key, value, places in (("self_capacitance_f", capacitance, 3), ("conductance_s", conductance, 3),
+                                       ("load_current_a", drive, 3), ("swing_v", swing, 4), ("slope_v_s", slope, 4)):
+                self.assertAlmostEqual(edge[key], value, delta=abs(value) * 0.6 * 10 ** (1 - places) + 1e-30,
+                                       msg=f"{name} {key}")
+            found = pll_model.edge_jitter_s(*(edge[key] for key in (
+                "noise_a2_hz", "load_current_a", "self_capacitance_f", "swing_v", "slope_v_s", "conductance_s")))
+            self.assertAlmostEqual(found * 1e15, sigma, delta=0.006, msg=name)
+            # the output's edges run at 8 GHz, every other edge once a reference cycle
+            self.assertEqual(edge["rate_hz"], 8e9 if edge["group"] == "output" else 500e6, msg=name)
+            self.assertEqual(edge["kind"], "end" if name.split(".")[0].endswith("_end") else "start", msg=name)
+            self.assertEqual(edge["stage"] == "output", "." not in name, msg=name)
+        self.assertEqual({e["group"] for e in edges}, set(pll_model.EDGE_SOURCES))
+
+    def test_oscillator_and_pump_figures(self):
+        osc = self.figures["oscillator"]
+        self.assertEqual(osc["kick_width_s"], 1.5e-12)
+        self.assertAlmostEqual(osc["kick_charge_c"], 1e-15, delta=1e-24)
+        self.assertEqual(len(osc["kick_times_s"]), 16)
+        self.assertEqual(len(osc["tank_noise_a2_hz"]), 16)
+        low, high = re.search(r"^# tank noise (\S+) to (\S+) A2/Hz", "\n".join(self.lines), re.M).groups()
+        self.assertAlmostEqual(min(osc["tank_noise_a2_hz"]) / float(low), 1.0, delta=5e-3)
+        self.assertAlmostEqual(max(osc["tank_noise_a2_hz"]) / float(high), 1.0, delta=5e-3)
+        pump = self.figures["pump"]
+        self.assertAlmostEqual(pump["icp_a"], (pump["iup_a"] + pump["idn_a"]) / 2, delta=1e-12)
+        self.assertAlmostEqual(pump["icp_a"] * 1e6, float(self.values["icp_ua"]), delta=0.006)
+        self.assertAlmostEqual(pump["charge_gain_a"] * 1e6, float(self.values["charge_gain_ua"]), delta=0.06)
+        self.assertAlmostEqual(pump["on_time_s"] * 1e12, float(self.values["on_time_ps"]), delta=0.06)
+        self.assertAlmostEqual(pump["offset_s"] * 1e12, float(self.values["offset_ps"]), delta=0.006)
+        self.assertEqual(len(pump["noise_hz"]), len(pump["noise_a_rthz"]))
+
+    def test_model_gives_the_printed_jitter(self):
+        model = pll_model.load_loop(self.figures)
+        pll_model.load_sources(self.figures, model)
+        model["temperature_k"] = self.figures["temperature_c"] + 273.15
+        # the free-running density is printed as 10 log10(coefficient / (2 pi 1 MHz)^2 / 2)
+        dbc = float(self.values["oscillator_free_dbc_1mhz"])
+        model["oscillator_coefficient"] = 2 * (2 * math.pi * 1e6) ** 2 * 10 ** (dbc / 10)
+        power = float(re.search(r"^# figure of merit at (\S+) mW", "\n".join(self.lines), re.M).group(1)) * 1e-3
+        package = pll_model.read_package(os.path.join(ROOT, "rtl", "pll_ctrl_pkg.sv"))
+        lines = dict(line.split(" = ") for line in pll_model.report(model, pll_model.evaluate(model, package), power)
+                     if " = " in line)
+        for name in pll_model.SOURCES:
+            key = f"jitter_{name}_fs"
+            self.assertAlmostEqual(float(lines[key]) / float(self.values[key]), 1.0, delta=2e-3, msg=key)
+        self.assertAlmostEqual(float(lines["jitter_ps"]) / float(self.values["jitter_ps"]), 1.0, delta=2e-3)
+        self.assertAlmostEqual(float(lines["fom_db"]), float(self.values["fom_db"]), delta=0.02)
 
 
 if __name__ == "__main__":

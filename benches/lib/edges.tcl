@@ -318,9 +318,15 @@ proc edge_readings {edges logs} {
     return $result
 }
 
-# jitter of one edge by the model's edge formula, for the bench's own lines
+# jitter of one edge by the model's edge formula, for the bench's own lines: the noise gathered
+# over the edge, leaking through the stage's own conductance
 proc edge_sigma {edge} {
     set slope [expr {abs([dict get $edge slope])}]
     set current [expr {abs([dict get $edge drive]) + [dict get $edge self_capacitance] * $slope}]
-    return [expr {[dict get $edge density] * sqrt([dict get $edge swing] / $slope / 2.0) / $current}]
+    set duration [expr {[dict get $edge swing] / $slope}]
+    set leak [expr {2.0 * $duration * [dict get $edge conductance] * $slope / $current}]
+    if {$leak != 0.0} {
+        set duration [expr {$duration * (1.0 - exp(-$leak)) / $leak}]
+    }
+    return [expr {[dict get $edge density] * sqrt($duration / 2.0) / $current}]
 }
