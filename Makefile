@@ -121,12 +121,12 @@ edge-check: netlists headers build/spiceinit/.spiceinit
 		$(TCLSH) benches/edgecheck.tcl
 
 # the model test's recorded case: the figures file and printed lines of the model bench's run of
-# signoff sim signoff/pll.toml model --corner tt
-MODEL_RUN := build/signoff/pll.sim.model/spec/model/tt
+# signoff sim signoff/pll.toml model --corner slow
+MODEL_RUN := build/signoff/pll.sim.model/spec/model/slow
 model-case:
-	signoff sim signoff/pll.toml model --corner tt
-	cp $(MODEL_RUN)/figures.json tests/cases/model_figures_tt.json
-	cp $(MODEL_RUN)/command.log tests/cases/model_tt.txt
+	signoff sim signoff/pll.toml model --corner slow
+	cp $(MODEL_RUN)/figures.json tests/cases/model_figures_slow.json
+	cp $(MODEL_RUN)/command.log tests/cases/model_slow.txt
 
 # the loop on behavioural blocks, a design aid for the loop parameters
 loop-behavioural:

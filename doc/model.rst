@@ -206,6 +206,49 @@ G / (1 + G) is printed on its own line (``reference_floor_fs``) and is never par
 ``doc/plots/phase_noise.png`` shows each source at the I/Q output at the worst lock point at tt. ``make plots``
 remakes it, and the one in this release comes from the tt run in the results below.
 
+Edge check
+----------
+
+``make edge-check`` (``benches/edgecheck.tcl``) checks the edge formula against a transient. The converter and
+the feedback TSPC stage run as the chain has them, with DIV4's output at 1 GHz through 610 ohm and the TSPC
+stage loaded by the counter's first stage and the PFD's fb input. A quiet run gives each stage's crossing, and
+the model bench's decks give its noise, capacitance and conductance. A second run adds, at each stage's node,
+a Gaussian current held for 1 ps (an ngspice trrandom source, seed 7), whose density 2 sigma² x 1 ps is the
+stage's .noise density, and a third run has the same sources at zero. The rising edges of c1g and fb from
+20 ns to 420 ns are compared with their own phase class, since the loads pull alternate edges apart by a few
+picoseconds, and the third run gives the numerical floor.
+
+.. list-table:: Edge check at tt (schematic, commit 06d431f, ``make edge-check``)
+   :header-rows: 1
+
+   * - Node
+     - Edges
+     - Transient (fs)
+     - 95 % interval (fs)
+     - Floor (fs)
+     - Edge formula (fs)
+     - Without the leak (fs)
+   * - c1g (converter)
+     - 401
+     - 585.4
+     - 547 to 629
+     - 0.41
+     - 633.7
+     - 1237.4
+   * - fb (converter and TSPC stage)
+     - 201
+     - 701.2
+     - 639 to 777
+     - 0.66
+     - 658.7
+     - 1263.0
+
+Without the leak the formula read the converter 2.1 times high, mostly at ampout (923 fs) and at the
+differential gate pair (802 fs), whose edges last 180 and 100 ps while their nodes settle in 140 and 23 ps.
+With it the converter's figure lies 8 % above the transient, just outside the interval, and fb's lies inside.
+The formula's column was worked from the stage readings that the run printed, since the leak was added after
+it; the transient does not depend on the formula.
+
 Tuning window and lock time
 ---------------------------
 

@@ -880,11 +880,11 @@ class SourceSet(unittest.TestCase):
 
 
 # The model bench's figures file and its printed lines from one run (make model-case copies both
-# from the run of signoff sim signoff/pll.toml model --corner tt). The bench's conversions are
+# from the run of signoff sim signoff/pll.toml model --corner slow). The bench's conversions are
 # checked against its own lines, and the model, run on the file with the oscillator's density
 # taken from its printed free-running noise, must give the bench's printed jitter by source.
-RECORDED_FIGURES = os.path.join(HERE, "cases", "model_figures_tt.json")
-RECORDED_OUTPUT = os.path.join(HERE, "cases", "model_tt.txt")
+RECORDED_FIGURES = os.path.join(HERE, "cases", "model_figures_slow.json")
+RECORDED_OUTPUT = os.path.join(HERE, "cases", "model_slow.txt")
 EDGE_LINE = (r"^# edge (\S+): (\d+) inner nodes held, (\S+) A/rtHz, (\S+) F own, (\S+) S, (\S+) A into the load, "
              r"(\S+) V at (\S+) V/s, (\S+) fs$")
 

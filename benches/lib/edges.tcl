@@ -276,7 +276,9 @@ proc stage_lines {edge k} {
     return [list $lines [lindex $sources 0]]
 }
 
-# one deck for the stages of each cell edge, the stages as copies of the cell side by side
+# one deck for the stages of each cell edge, the stages as copies of the cell side by side. the
+# figures go to a file of the deck's own, since the notes of a later analysis can split a line of
+# its log.
 proc edge_decks {edges} {
     set groups {}
     foreach edge $edges {
@@ -287,13 +289,16 @@ proc edge_decks {edges} {
         set lines [list "vvcc vcc 0 [sim::vdd]" "vvddl vddl 0 [sim::vddl]"]
         set measures {"op" "ac lin 1 1e9 1e9"}
         set noises {}
+        set values [file join [sim::workdir] edge_${group}_values.txt]
+        file delete $values
         set k 0
         foreach edge $members {
             lassign [stage_lines $edge $k] stage source
             lappend lines {*}$stage
-            lappend measures "let self_capacitance_$k = abs(imag(i($source))) / (2 * pi * 1e9)" "print self_capacitance_$k" \
-                "let conductance_$k = -real(i($source))" "print conductance_$k"
-            lappend noises "noise v(sense$k) $source lin 1 1e9 1e9" "let edge_noise_$k = onoise_spectrum" "print edge_noise_$k"
+            lappend measures "let self_capacitance_$k = abs(imag(i($source))) / (2 * pi * 1e9)" \
+                "print self_capacitance_$k >> $values" "let conductance_$k = -real(i($source))" "print conductance_$k >> $values"
+            lappend noises "noise v(sense$k) $source lin 1 1e9 1e9" "let edge_noise_$k = onoise_spectrum" \
+                "print edge_noise_$k >> $values"
             incr k
         }
         dict set decks edge_$group [join [list {*}$lines ".options rshunt=1e9" ".control" {*}$measures {*}$noises ".endc"] \n]
@@ -301,7 +306,7 @@ proc edge_decks {edges} {
     return $decks
 }
 
-# every edge with its noise current density and own capacitance from the logs of its deck
+# every edge with its noise current density, own capacitance and conductance from its deck's file
 proc edge_readings {edges logs} {
     set counts {}
     set result {}
@@ -309,10 +314,15 @@ proc edge_readings {edges logs} {
         set deck [dict get $edge deck]
         set k [expr {[dict exists $counts $deck] ? [dict get $counts $deck] : 0}]
         dict set counts $deck [expr {$k + 1}]
-        set log [dict get $logs edge_$deck]
-        dict set edge density [sim::value $log edge_noise_$k]
-        dict set edge self_capacitance [sim::value $log self_capacitance_$k]
-        dict set edge conductance [sim::value $log conductance_$k]
+        if {![dict exists $logs edge_$deck]} {
+            error "edge $deck: its deck did not run"
+        }
+        set handle [open [file join [sim::workdir] edge_${deck}_values.txt]]
+        set printed [read $handle]
+        close $handle
+        dict set edge density [sim::value $printed edge_noise_$k]
+        dict set edge self_capacitance [sim::value $printed self_capacitance_$k]
+        dict set edge conductance [sim::value $printed conductance_$k]
         lappend result $edge
     }
     return $result
