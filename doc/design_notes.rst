@@ -1256,3 +1256,98 @@ to 34 minutes. In the model bench the ramps, the 22 held-vtune runs and the osci
 of it; placing the held pairs without the ramps moves the lock-point gains by up to 5 %. In the loop bench the
 ten-cycle transistor run and the 600 ns settling run are most of it, and the settling run's last 20 cycles
 still drift at 600 ns.
+
+
+Edge noise of the multi-stage cells
+-----------------------------------
+
+The model read the edge noise of a multi-stage cell only at its output's crossing, with every inner node
+held where it sat then, so the level shifter's latch, the converter's HBT followers and amplifier and the
+TSPC stage's inner node were counted only as far as they still switched at that instant, and the ends of the
+UP and DN pulses were not counted at all. Every inner switching node of the PFD, the level shifter, the
+converter and the TSPC stage is now a stage of its own at its own crossing, and the ends of both pulses are
+counted through their own paths, referred by the DC current over the charge gain (0.77 at tt, 0.57 at
+slow). The model's description lists the stages.
+
+Read with the edge formula as it was, the converter alone gave 1.24 ps a feedback edge at tt, because its
+amplifier output (ampout) and its gate pair take 180 and 100 ps to cross. A transient with seeded noise
+currents sized from each stage's .noise (``make edge-check``, model description, "Edge check") gave 585 fs at
+c1g, so the formula read the converter 2.1 times high: those nodes settle through their own conductance in
+140 and 23 ps, and the noise gathered early in the edge leaks away before the crossing. The formula now takes
+that leak from the conductance that the same deck reads, and gives 634 fs at c1g and 659 fs at fb against
+585 and 701 fs from the transient. The leak also lowers the stages that were counted before (DIV2 from 59 to
+28 fs at tt), and only the converter and the TSPC stage are checked against a transient.
+
+.. list-table:: Jitter by source, model bench (schematic), before and after
+   :header-rows: 1
+
+   * - Source (fs)
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+   * - oscillator
+     - 56.0
+     - 56.0
+     - 46
+     - 46.0
+   * - oscillator bias lines
+     - 19.6
+     - 19.6
+     - 17
+     - 16.6
+   * - pump
+     - 89.0
+     - 89.0
+     - 92
+     - 92.4
+   * - filter resistor
+     - 15.0
+     - 15.0
+     - 16
+     - 15.5
+   * - reference buffer
+     - 13.9
+     - 10.2
+     - 26
+     - 19.3
+   * - PFD
+     - 25.3
+     - 104.5
+     - 45
+     - 132.4
+   * - shifters
+     - 10.7
+     - 63.7
+     - 18
+     - 156.1
+   * - feedback chain
+     - 59.6
+     - 126.5
+     - 104
+     - 171.2
+   * - DIV1 and I/Q buffer
+     - 5.0
+     - 2.7
+     - 6
+     - 3.0
+   * - total (ps)
+     - 0.127
+     - 0.207
+     - 0.158
+     - 0.288
+   * - figure of merit at 114.31 mW (dB)
+     - -237.32
+     - -233.11
+     - -235.45
+     - -230.24
+
+The columns before are ``signoff sim`` of the model bench at tt on 86a0f17 and the datasheet's slow column
+(sign-off run of 543868d); after, ``signoff sim`` at tt on 0a543e9 and at slow on 25f356c, whose edge decks
+differ only in where they print their figures. The figure of merit's project row of -235 dB is missed at tt
+and at slow. The largest stages at slow are the ends of the pump pulses at the PFD's precharge nodes a and b
+(690 fs an edge, 391 fs referred), the shifter's latch node xa on the rising edge (403 fs) and xb on the
+falling one (355 fs, 201 fs referred), the converter's ampout (650 fs) and the TSPC stage's output (266 fs).
+What is left is in the circuits: a faster converter amplifier, a PFD whose precharge nodes are pulled down
+harder at reset, and a pump drive without the shifters' latch. The edge check covers neither the PFD
+nor the shifter, so their figures rest on the formula alone.
