@@ -186,10 +186,11 @@ set log [sim::run pump_current [join [list \
 set icp [expr {([sim::value $log i_up] + [sim::value $log i_dn]) / 2.0}]
 puts [format "icp_ua = %.2f" [expr {$icp * 1e6}]]
 
-# filter values from the admittance at vtune held at the lock point by a 1 MH choke, with the
-# pump off, vtwin and the oscillator's stand-in as the settling run has them: C1 + C2 at 1 kHz,
-# R and C2 at 1 GHz, far above the zero
-set log [sim::run filter [join [list \
+# R, C1 and C2 fitted to the impedance at vtune from 10 kHz to 1 GHz, as the model bench fits its
+# own, with vtune held at the lock point by a 1 MH choke and the pump off, vtwin and the
+# oscillator's stand-in as the settling run has them. Read at single frequencies instead, R came
+# out 15 % low at 1 GHz and 9 % high at 100 MHz at tt, where the pump and vtwin move the real part.
+sim::run filter [join [list \
     [loopgain::pump_core] \
     "vupin up 0 0" "vdnin dn 0 0" \
     "xlpf vtune 0 lpf" \
@@ -198,12 +199,17 @@ set log [sim::run filter [join [list \
     "vlock lock 0 $vlock" "ltune lock vtune 1e6" \
     "iin 0 vtune dc 0 ac 1" \
     ".control" \
-    "ac lin 1 1e3 1e3" "let c_total = imag(1 / v(vtune)) / (2 * pi * 1e3)" "print c_total" \
-    "ac lin 1 1e9 1e9" "let c_high = imag(1 / v(vtune)) / (2 * pi * 1e9)" \
-    "let r_high = 1 / real(1 / v(vtune))" "print c_high r_high" ".endc"] \n]]
-set c2 [sim::value $log c_high]
-set c1 [expr {[sim::value $log c_total] - $c2}]
-set r [sim::value $log r_high]
+    "ac dec 10 1e4 1e9" \
+    "let tune_re = real(v(vtune))" "let tune_im = imag(v(vtune))" \
+    "wrdata [sim::workdir]/filter.txt tune_re tune_im" \
+    ".endc"] \n]
+if {[catch {exec python3 [file join $root model fit_filter.py] [file join [sim::workdir] filter.txt] 2>@1} fitted]} {
+    error "filter: $fitted"
+}
+set r [sim::value $fitted r_ohm]
+set c1 [sim::value $fitted c1_f]
+set c2 [sim::value $fitted c2_f]
+puts [format "# filter fit's worst error %.2f %%" [expr {[sim::value $fitted fit_error] * 100}]]
 puts [format "# filter at vtune: R %.0f ohm, C1 %.2f pF, C2 %.3f pF" $r [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]]
 puts [format "filter_c2_pf = %.3f" [expr {$c2 * 1e12}]]
 
