@@ -49,8 +49,8 @@ the reference has one edge on the first feedback edge, which leaves the pump's c
 next edge 100 ps ahead of the second. The vtune rise over the first three measured cycles is compared with
 the rise that three charges of the pump's charge gain times the measured lead, less the settling run's static
 offset, give on R, C1 and C2, read at the same times. The charge gain, with the pump's offset and delay, comes
-from a pump sweep with vtune held at the lock point, and R, C1 and C2 from the admittance at vtune with the
-filter, the pump, vtwin and the oscillator's stand-in. The model's step response with the same figures, and
+from a pump sweep with vtune held at the lock point, and R, C1 and C2 from a fit to the impedance at vtune with
+the filter, the pump, vtwin and the oscillator's stand-in. The model's step response with the same figures, and
 nothing from the step itself but its start, is compared with the settling run over the whole run
 (model_error_pct).
 

@@ -1351,3 +1351,12 @@ falling one (355 fs, 201 fs referred), the converter's ampout (650 fs) and the T
 What is left is in the circuits: a faster converter amplifier, a PFD whose precharge nodes are pulled down
 harder at reset, and a pump drive without the shifters' latch. The edge check covers neither the PFD
 nor the shifter, so their figures rest on the formula alone.
+
+The loop bench's step model took its detector gain from the first three cycles of the transistor run it
+belongs to, and its C2 from the filter cell alone. It now takes the charge gain, offset and delay from a pump
+sweep with vtune held at the lock point and R, C1 and C2 from a fit to the impedance at vtune with the pump,
+vtwin and the oscillator's stand-in, and the settling run now carries vtwin on vtune as the chip does. At
+tt (``signoff sim`` on 5b8d7be) the sweep gives 843 uA, R 3.02 kohm, C1 53.2 pF and C2 3.89 pF against the
+cell's 3.34 pF, the model misses the settling run by 9.96 % of the step (8.59 % with the fitted gain of
+814 uA in the sign-off run of 543868d), and the transistor run's rise over the first three cycles is 1.059
+times the rise that the sweep's gain predicts (1.25 against the DC current before).

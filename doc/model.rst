@@ -37,9 +37,10 @@ settles at the pump's zero-charge offset and not at zero.
 
 The loop bench compares the step model with its settling run, and gives it only that run's start (the first
 phase error and vtune). Everything else comes from the bench's own block runs at the lock point: the pump's
-charge gain, zero-charge offset and delay from a pump sweep with vtune held there, and R, C1 and C2 from the
-admittance at vtune with the filter cell, the pump (off), vtwin and the oscillator's 0.3 pF stand-in, the
-same load that the settling run puts on vtune. The vtune rise of the transistor run (correction_size) is
+charge gain, zero-charge offset and delay from a pump sweep with vtune held there, and R, C1 and C2 fitted
+(``model/fit_filter.py``, the model bench's fit) to the impedance at vtune from 10 kHz to 1 GHz with the filter
+cell, the pump (off), vtwin and the oscillator's 0.3 pF stand-in, the same load that the settling run puts on
+vtune. The vtune rise of the transistor run (correction_size) is
 compared with the same charge gain and filter.
 
 Parameters
