@@ -219,7 +219,7 @@ stage's .noise density, and a third run has the same sources at zero. The rising
 20 ns to 420 ns are compared with their own phase class, since the loads pull alternate edges apart by a few
 picoseconds, and the third run gives the numerical floor.
 
-.. list-table:: Edge check at tt (schematic, commit 06d431f, ``make edge-check``)
+.. list-table:: Edge check at tt (schematic, commit 154a5cf, ``make edge-check``, 1,810 CPU-seconds)
    :header-rows: 1
 
    * - Node
@@ -234,21 +234,20 @@ picoseconds, and the third run gives the numerical floor.
      - 585.4
      - 547 to 629
      - 0.41
-     - 633.7
+     - 633.9
      - 1237.4
    * - fb (converter and TSPC stage)
      - 201
      - 701.2
      - 639 to 777
      - 0.66
-     - 658.7
+     - 659.1
      - 1263.0
 
 Without the leak the formula read the converter 2.1 times high, mostly at ampout (923 fs) and at the
 differential gate pair (802 fs), whose edges last 180 and 100 ps while their nodes settle in 140 and 23 ps.
 With it the converter's figure lies 8 % above the transient, just outside the interval, and fb's lies inside.
-The formula's column was worked from the stage readings that the run printed, since the leak was added after
-it; the transient does not depend on the formula.
+The column without the leak comes from a run of 06d431f, whose transients gave the same figures.
 
 Tuning window and lock time
 ---------------------------
