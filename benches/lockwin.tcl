@@ -54,7 +54,7 @@ proc phases {sign count steps} {
     return $list
 }
 
-# PFD with its level shifters as the pump's switches load them, and the detector on its own
+# PFD with the pump's drivers as its load, and the detector on its own
 # supply; clr is high until the first cycle and the PFD starts reset, since both can power up in
 # no defined state. With no clear time given, the run stops once late is set, as the cycles after
 # it tell nothing.
@@ -75,10 +75,7 @@ proc run_phase {name phase_list {clear_at {}}} {
         "vwin vddlwin 0 $vddl" \
         [clocks $phase_list] \
         "xpfd vddl 0 ref fb up dn pfd" \
-        "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
-        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
-        "* each UP output drives three 10u switch gates and each DN output three 6u ones" \
-        "cuph up_h 0 75f" "cupb up_hb 0 75f" "cdnh dn_h 0 45f" "cdnb dn_hb 0 45f" \
+        "xdrv vddl vcc 0 up dn upp upn dnp dnn cpdrv" \
         "vclr clrsrc 0 pwl([join [lmap x $clear {format %.6e $x}]])" \
         "rclr clrsrc clrin 50" \
         "xbufclr clr clrin vddl 0 sg13g2_buf_1" \

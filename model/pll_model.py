@@ -33,7 +33,7 @@ SYNCHRONISER_CYCLES = 2
 # acquisition ends inside 100 ps, tighter than the lock window detector's threshold
 LOCK_WINDOW_S = 100e-12
 
-SOURCES = ("oscillator", "bias", "pump", "resistor", "reference", "pfd", "shifters", "chain", "output")
+SOURCES = ("oscillator", "bias", "pump", "resistor", "reference", "pfd", "drivers", "chain", "output")
 
 
 class ModelError(ValueError):
@@ -483,7 +483,7 @@ def load_figures(figures):
                                 ("noise_a2_hz", "load_current_a", "self_capacitance_f", "swing_v", "slope_v_s")))
         model["edges"].append({"name": name, "group": group, "sigma": sigma,
                                "rate": positive(field(edge, "rate_hz", f"edge {name}"), f"edge {name} rate_hz")})
-    for group in ("reference", "pfd", "shifters", "chain", "output"):
+    for group in ("reference", "pfd", "drivers", "chain", "output"):
         if not any(e["group"] == group for e in model["edges"]):
             raise ModelError(f"no edge of the {group} group")
     return model
@@ -525,7 +525,7 @@ def noise_by_source(model, point, f):
     densities["resistor"] = (4 * BOLTZMANN * model["temperature_k"] * r * to_vtune
                              * (point["kvco"] / f) ** 2 / (2 * np.pi * fvco) ** 2 * error)
 
-    for group in ("reference", "pfd", "shifters", "chain"):
+    for group in ("reference", "pfd", "drivers", "chain"):
         white = sum(sampled_white(e["sigma"], e["rate"]) for e in model["edges"] if e["group"] == group)
         densities[group] = white * tracking
     white = sum(sampled_white(e["sigma"], e["rate"]) for e in model["edges"] if e["group"] == "output")

@@ -13,7 +13,7 @@ LABELS = {
     "resistor": "filter resistor",
     "reference": "reference buffer",
     "pfd": "PFD",
-    "shifters": "level shifters",
+    "drivers": "pump drivers",
     "chain": "feedback chain",
     "output": "DIV1 and I/Q buffer",
 }
