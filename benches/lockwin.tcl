@@ -11,8 +11,9 @@ set vcc [sim::vdd]
 set vddl [sim::vddl]
 set level [expr {$vddl / 2.0}]
 
-# the pump's static phase offset is 30 to 41 ps, so the lock cycles sit at its top
-set lock_offset 41e-12
+# the pump's static phase offset at the PFD is 19 to 85 ps over the corners, so the lock cycles
+# sit at its top
+set lock_offset 85e-12
 set lock_cycles 8
 set coarse_step 25e-12
 set coarse_cycles 44
