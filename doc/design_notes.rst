@@ -1256,3 +1256,111 @@ to 34 minutes. In the model bench the ramps, the 22 held-vtune runs and the osci
 of it; placing the held pairs without the ramps moves the lock-point gains by up to 5 %. In the loop bench the
 ten-cycle transistor run and the 600 ns settling run are most of it, and the settling run's last 20 cycles
 still drift at 600 ns.
+
+Pump drivers
+------------
+
+The UP and DN pulses reach the pump through ``cpdrv`` instead of two level shifters. Each half of the cell is
+an sg13_lv NMOS pair on vddl, its input against a reference at five sixths of vddl, whose tail current is
+steered through sg13_hv cascodes into rppd loads that hang from vcc on a common resistor. Each steering pair of
+the pump sees a differential swing of about 0.5 V at tt: the UP pair's gates sit near 1.1 V (on) and 1.65 V
+(off), the DN pair's near 1.55 V (on) and 1.05 V (off). The two gates of a pair cross at their common mode,
+so both switches carry half the current at the crossing, and the steering node no longer jumps towards a rail.
+UP and DN pass the same circuit with the same loads to within the load resistors, whose values set each pair's
+swing and on level. The pump has a dummy switch of each switch's type on out and on dump, driven in antiphase,
+and the PFD's reset inverter is now of minimum length. The shifters stay on hold, enable, mute, band and DAC.
+
+The pump bench now reads the on-time and the UP-to-DN skew on the output switches' own currents (the drain
+current of MP7 and MN7, each pulse's width at half of the DC current), the charge per lead against the DC
+current, and the spur at the lock point of the band that the search selects at 500 MHz and at vtune 0.6 V and
+vcc - 0.6 V, each with that band's gain from held-vtune runs. The DC current is read at the switches with UP
+and DN both on. With one side on, the dump is fed by only one side, and with a small swing the other side's
+current then flows through its off switch into out (DN read 155 uA at vmid).
+
+.. list-table:: Pump bench with the drivers (signoff sim on commit 389be93, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - on-time, longer of UP and DN at half of Icp (ps)
+     - 120.6
+     - 233.3
+     - 67.2
+   * - skew of the switch currents (ps)
+     - 26.3
+     - 61.4
+     - 16.7
+   * - charge per lead over DC current
+     - 1.177
+     - 0.968
+     - 1.240
+   * - DC current at the switches (uA)
+     - 642.4
+     - 543.4
+     - 729.8
+   * - spur at the lock point, 0.6 V and vcc - 0.6 V (dBc)
+     - -71.94, -83.50, -84.06
+     - -65.58, -75.21, -70.58
+     - -74.96, -91.03, -86.55
+   * - static offset at the PFD (ps)
+     - -30.4
+     - -84.7
+     - -18.9
+   * - driver supply current (uA)
+     - 2,541
+     - 2,033
+     - 3,103
+   * - CPU seconds of the bench
+     - 285
+     - 407
+     - 446
+
+The dead zone is 0 ps at every corner. The on-time, skew, charge per lead and spur aims are not all met; what
+was tried is below, and ``signoff/pending`` holds the figures.
+
+- The first driver made the pair's second input with an inverter from the PFD's output. Its delay turned the
+  falling edge into break-before-make: for a few tens of picoseconds neither side of the pair conducted, both
+  outputs rose towards the common load, both UP switches turned off and xu rose from 2.64 to 2.80 V. The UP
+  current fell 47 ps before its gates crossed while DN's ended 9 ps after, and UP lasted 186 ps against DN's
+  254 ps for equal inputs (scratch deck of the drivers and the pump at tt, 220 ps input pulses). The second
+  input is now a fixed reference.
+- Against a reference at 0.9 V the tail node sat at 0.24 V with the reference side on and 0.46 V with the input
+  high, so the 0.5 um tail's current rose by 12 % within each pulse and the common load lowered both gates of
+  each pair by 0.22 V. The UP current overshot to 917 uA and the charge per lead rose to 1.35 times the current
+  of the UP pulse (same deck). The tail is now 2 um long and the reference at five sixths of vddl, which leaves the on level
+  within 15 mV between the states at tt.
+- The swing sets the charge per lead. The source node of a steering pair moves at the crossing by about half
+  the swing less the difference of gate voltage between the full and the half current, and it returns that
+  charge into the switch that is on. In the first driver, with 0.85 V of swing, the UP current overshot to
+  739 uA and the charge per lead was 1.22 times the current at tt (same deck, pulse widths of 200 and 240 ps),
+  and the pump bench read 1.17 on a later state with 0.75 V (make sim at tt). Below about 0.45 V the off switch carries
+  a growing share at slow (UP 490 uA against DN 530 uA with both on). The swing of 0.54 V at tt falls to 0.42 V at
+  slow with the tail current, which is the remaining spread of the charge per lead from 0.97 (slow) to 1.24
+  (fast).
+- Narrowing the UP cascode MP6 and its replica from 240 to 80 um, to cut the capacitance of xu, raised the
+  source of MP5 to within 0.17 V of vcc and cut the current by 2 % at tt without helping slow; it was reverted.
+- The drivers' cascodes are 0.6 um long, the shortest for which the process specification rates an sg13_hv
+  NMOS gate; at 0.45 um the charge per lead at slow was 4 to 8 % higher in the scratch deck.
+- At vtune = vcc - 0.6 V the UP switches leave saturation, since a gate low enough to keep xu under MP6's
+  saturation at slow lies more than a threshold below out, and the switch currents there do not reach half of
+  Icp at tt. The bench reads the on-time and skew at the lock point only and the spur at all three points.
+
+What is left is the spread of the drivers' swing and speed over the corners: the PFD's pulse without its delay
+stage gives 67 ps at fast and 233 ps at slow at the switches, so no single reset delay puts every corner
+within 150 to 250 ps, and the slow corner's UP and DN currents differ in shape (-7 % of DC current between
+them with both on), which gives its 61 ps of skew and -65.6 dBc. A tail reference that tracks the switches'
+overdrive over the corners, rather than vcc over a resistor, is the next step.
+
+The lock window detector's window is unchanged, and with the shorter PFD pulse a phase error must be larger
+before a pulse outlasts it: late sets only above 511.3, 736.2 and 381.2 ps at tt, slow and fast against the
+500 ps row (signoff sim lockwin on commit 724d97a, the lock cycles at the pump's largest static offset of
+85 ps). The window's delay gates spread 1.92 times from fast to slow (564.8 and 1086.0 ps), so a chain short
+enough for slow falls under the 450 ps window row at fast. A stage whose delay spreads less over the corners,
+such as an RC stage, is needed in the chain.
+
+``make soa`` at tt finds every device of ``cpdrv`` within its ratings. The pump's switches and their new dummy
+switches are 0.45 um long, as the switches were before, which the process specification does not rate for
+gate voltage (the check calls them unrated, at 1.5 V of VGS or less); rated lengths (0.5 um for the PMOS,
+0.6 um for the NMOS) were not simulated with the drivers.

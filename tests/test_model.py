@@ -258,7 +258,7 @@ def figures(directory):
                        "bias_noise_hz": [1e4, 1e8], "bias_fm_hz2_hz": [9.0, 4.0],
                        "unkicked": free, "kicked": kicked},
         "edges": [dict(edge, name=group, group=group, rate_hz=8e9 if group == "output" else 500e6)
-                  for group in ("reference", "pfd", "shifters", "chain", "output")],
+                  for group in ("reference", "pfd", "drivers", "chain", "output")],
     }
 
 
@@ -381,7 +381,7 @@ HAND_POINT = {"reference": 500e6, "band": 8, "vtune": 1.5, "kvco": 280e6, "ramp_
 
 def hand_model():
     edges = [("refbuf1", "reference", 40e-15, 500e6), ("refbuf2", "reference", 30e-15, 500e6),
-             ("pfd", "pfd", 50e-15, 500e6), ("shifter", "shifters", 70e-15, 500e6),
+             ("pfd", "pfd", 50e-15, 500e6), ("driver", "drivers", 70e-15, 500e6),
              ("div2", "chain", 20e-15, 4e9), ("tspc", "chain", 60e-15, 500e6),
              ("div1", "output", 15e-15, 8e9), ("iqbuf", "output", 25e-15, 8e9)]
     return {"corner": "tt", "vcc": 3.3, "n": 32.0, "icp": 360e-6, "icp_dc": 300e-6, "offset": 30e-12,
@@ -473,7 +473,7 @@ class NoiseSources(unittest.TestCase):
     def test_pfd_and_shifters(self):
         # 2 (50 fs)^2 / 500 MHz = 1e-35 and 2 (70 fs)^2 / 500 MHz = 1.96e-35 s^2/Hz, both shaped by |G / (1 + G)|^2
         self.assertDensity("pfd", 1e-35 * HAND_TRACKING)
-        self.assertDensity("shifters", 1.96e-35 * HAND_TRACKING)
+        self.assertDensity("drivers", 1.96e-35 * HAND_TRACKING)
 
     def test_feedback_chain(self):
         # 2 (20 fs)^2 / 4 GHz + 2 (60 fs)^2 / 500 MHz = 2e-37 + 1.44e-35 = 1.46e-35 s^2/Hz, shaped by |G / (1 + G)|^2
