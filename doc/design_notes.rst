@@ -1360,7 +1360,8 @@ before a pulse outlasts it: late sets only above 511.3, 736.2 and 381.2 ps at tt
 enough for slow falls under the 450 ps window row at fast. A stage whose delay spreads less over the corners,
 such as an RC stage, is needed in the chain.
 
-``make soa`` at tt finds every device of ``cpdrv`` within its ratings. The pump's switches and their new dummy
+``make soa`` at tt, slow and fast finds every device of ``cpdrv`` within its ratings, the closest the thin-oxide
+pairs' VGD of 1.48 V against 1.65 V at fast. The pump's switches and their new dummy
 switches are 0.45 um long, as the switches were before, which the process specification does not rate for
 gate voltage (the check calls them unrated, at 1.5 V of VGS or less); rated lengths (0.5 um for the PMOS,
 0.6 um for the NMOS) were not simulated with the drivers.
