@@ -25,6 +25,7 @@ T {with the MIM sets the window; far above the driver's own resistance} 530 -20 
 C {lab_pin.sym} 500 -30 0 0 {name=l6 lab=drive}
 C {lab_pin.sym} 500 30 0 0 {name=l7 lab=ramp}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C4 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+T {about 37 fF, large against the threshold gate} 730 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -30 0 0 {name=l31 lab=ramp}
 C {lab_pin.sym} 700 30 0 0 {name=l32 lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -100 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -38,7 +39,7 @@ T {window threshold} 840 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 0 0 0 {name=l29 lab=ramp}
 C {lab_pin.sym} 940 0 0 0 {name=l30 lab=elapsed}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 200 0 0 {name=x4 VDD=vddl VSS=gnd prefix=sg13g2_ }
-T {per-cycle sample at the end of each pulse: window elapsed before it ended} -60 140 0 0 0.2 0.2 {}
+T {per-cycle sample at the end of each pulse: window elapsed before it ended. Clear resets it too, so a state left from power-up never reaches late.} -60 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} -90 180 0 0 {name=l8 lab=drive}
 C {lab_pin.sym} -90 200 0 0 {name=l9 lab=elapsed}
 C {lab_pin.sym} -90 220 0 0 {name=l10 lab=clrb}
