@@ -1365,3 +1365,56 @@ pairs' VGD of 1.48 V against 1.65 V at fast. The pump's switches and their new d
 switches are 0.45 um long, as the switches were before, which the process specification does not rate for
 gate voltage (the check calls them unrated, at 1.5 V of VGS or less); rated lengths (0.5 um for the PMOS,
 0.6 um for the NMOS) were not simulated with the drivers.
+
+Lock window delay
+-----------------
+
+The lock window's delay gates were replaced by an RC ramp. The OR of UP and DN drives a kit inverter, which
+discharges a 5 um square MIM capacitor (about 37 fF) through 46 squares of rppd, and a second kit inverter
+flags the ramp once it falls through its threshold. A PMOS on the pulse recharges the ramp as soon as the
+pulse ends, so that a long pulse leaves no deficit on the capacitor for the next one. The window spreads
+1.72 times from fast to slow, against 1.92 times for the delay gates.
+
+.. list-table:: lockwin bench on the schematics (signoff sim lockwin on commit a8c502d)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - window (ps)
+     - 632.7
+     - 836.0
+     - 487.3
+   * - largest phase error not read as late (ps)
+     - 371.3
+     - 458.8
+     - 301.2
+   * - longest pulse at the 85 ps static offset (ps)
+     - 366.2
+     - 492.6
+     - 284.1
+   * - margin (ps)
+     - 266.5
+     - 343.4
+     - 203.2
+   * - supply current (uA)
+     - 57.1
+     - 56.0
+     - 59.2
+   * - CPU-seconds
+     - 29.8
+     - 36.1
+     - 27.4
+
+The tightest rows are the window at fast, 37 ps above its 450 ps limit, and the detection at slow, 41 ps
+under its 500 ps limit. Late is held after the 1 ns error and cleared by clr at every corner.
+
+- The pulse flop was first left clocked by the sensed ramp, as it had been by the delay chain. A pulse
+  shorter than the window never crosses the threshold, so the lock pulses after a long one gave the flop no
+  edge, long stayed set and late came back after the clear (lockwin_clear 0 at slow and fast). The flop is
+  now clocked by the driver's output at the end of every pulse and takes the ramp's flag as data.
+- Clocked that way, the flop kept its power-up state until the first pulse ended, and the reference flop
+  took it as late at the first edge. The pulse flop is now reset by clr as well.
+- The recharge starts as the pulse falls, while the flop's clock comes one inverter later, so a ramp only
+  just past its threshold at the pulse's end is not read. The window figures above include this.
