@@ -20,7 +20,7 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 0 0 0 {name=x2 VDD=vddl VSS=gnd prefix=
 T {window delay: an RC ramp on rppd and MIM, which spreads less over the corners than kit delay gates} 240 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 0 0 0 {name=l4 lab=pulse}
 C {lab_pin.sym} 340 0 0 0 {name=l5 lab=drive}
-C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1 w=1e-6 l=46e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1 w=1e-6 l=44e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 T {with the MIM sets the window; far above the driver's own resistance} 530 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -30 0 0 {name=l6 lab=drive}
 C {lab_pin.sym} 500 30 0 0 {name=l7 lab=ramp}
