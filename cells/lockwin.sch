@@ -21,7 +21,7 @@ T {window delay: an RC ramp on rppd and MIM, which spreads less over the corners
 C {lab_pin.sym} 260 0 0 0 {name=l4 lab=pulse}
 C {lab_pin.sym} 340 0 0 0 {name=l5 lab=drive}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1 w=1e-6 l=44e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-T {with the MIM sets the window; far above the driver's own resistance} 530 -20 0 0 0.2 0.2 {}
+T {with the MIM sets the window} 530 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -30 0 0 {name=l6 lab=drive}
 C {lab_pin.sym} 500 30 0 0 {name=l7 lab=ramp}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C4 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}

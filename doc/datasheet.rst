@@ -552,7 +552,7 @@ through an rppd resistor, and a second kit inverter flags the ramp once it cross
 flip-flop reads that flag at the end of every pulse, and a second flip-flop, clocked by the buffered
 reference, sets late at the first reference edge after the end of a pulse that outlasted the window. late
 then stays high until the logic asserts lockclr, which clears both flip-flops. The RC ramp makes the window
-spread 1.72 times from fast to slow, where kit delay gates would spread 1.92 times.
+spread 1.73 times from fast to slow, where kit delay gates would spread 1.92 times.
 
 vtwin compares vtune with two taps of a ladder of 22 equal rhigh units on vcc, at 4/22 and 18/22 of vcc. A
 PMOS pair makes the low comparison and an NMOS pair the high one. Each output is brought to 1.2 V levels by a

@@ -1370,12 +1370,12 @@ Lock window delay
 -----------------
 
 The lock window's delay gates were replaced by an RC ramp. The OR of UP and DN drives a kit inverter, which
-discharges a 5 um square MIM capacitor (about 37 fF) through 46 squares of rppd, and a second kit inverter
+discharges a 5 um square MIM capacitor (about 37 fF) through 44 squares of rppd, and a second kit inverter
 flags the ramp once it falls through its threshold. A PMOS on the pulse recharges the ramp as soon as the
 pulse ends, so that a long pulse leaves no deficit on the capacitor for the next one. The window spreads
-1.72 times from fast to slow, against 1.92 times for the delay gates.
+1.73 times from fast to slow, against 1.92 times for the delay gates.
 
-.. list-table:: lockwin bench on the schematics (signoff sim lockwin on commit a8c502d)
+.. list-table:: lockwin bench on the schematics (signoff sim lockwin on commit c524900)
    :header-rows: 1
 
    * - Figure
@@ -1383,32 +1383,71 @@ pulse ends, so that a long pulse leaves no deficit on the capacitor for the next
      - slow
      - fast
    * - window (ps)
-     - 632.7
-     - 836.0
-     - 487.3
+     - 612.7
+     - 811.3
+     - 469.8
    * - largest phase error not read as late (ps)
-     - 371.3
-     - 458.8
-     - 301.2
+     - 351.2
+     - 433.8
+     - 286.2
    * - longest pulse at the 85 ps static offset (ps)
      - 366.2
      - 492.6
      - 284.1
    * - margin (ps)
-     - 266.5
-     - 343.4
-     - 203.2
+     - 246.5
+     - 318.6
+     - 185.7
    * - supply current (uA)
-     - 57.1
-     - 56.0
-     - 59.2
+     - 57.2
+     - 55.8
+     - 59.5
    * - CPU-seconds
-     - 29.8
-     - 36.1
-     - 27.4
+     - 33.4
+     - 35.8
+     - 27.5
 
-The tightest rows are the window at fast, 37 ps above its 450 ps limit, and the detection at slow, 41 ps
-under its 500 ps limit. Late is held after the 1 ns error and cleared by clr at every corner.
+Late is held after the 1 ns error and cleared by clr at every corner. The resistor's length was set by the
+slow and cold crossing, where a 46 um resistor let late set only above 516.3 ps of phase error (make
+build/crossings/lockwin.slow_cold.log on commit 0712f34), against a window of 487.3 ps at fast. With 44 um the
+window at fast is 19.8 ps above its 450 ps limit, and the crossings give the figures below (make
+build/crossings/lockwin.CROSSING.log on commit c524900, schematics).
+
+.. list-table:: lockwin bench at the crossings on the schematics (commit c524900)
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - fast_hot_low
+     - fast_wcs_cold
+     - slow_bcs_hot
+   * - window (ps)
+     - 857.5
+     - 512.8
+     - 625.5
+     - 631.3
+   * - largest phase error not read as late (ps)
+     - 491.3
+     - 278.8
+     - 436.2
+     - 261.2
+   * - margin (ps)
+     - 377.1
+     - 174.8
+     - 335.9
+     - 147.1
+   * - supply current (uA)
+     - 54.7
+     - 55.8
+     - 61.4
+     - 53.2
+   * - CPU-seconds
+     - 34.4
+     - 28.6
+     - 34.2
+     - 26.6
+
+Late is held and cleared at every crossing, and never set at the static offset.
 
 - The pulse flop was first left clocked by the sensed ramp, as it had been by the delay chain. A pulse
   shorter than the window never crosses the threshold, so the lock pulses after a long one gave the flop no
@@ -1416,5 +1455,9 @@ under its 500 ps limit. Late is held after the 1 ns error and cleared by clr at 
   now clocked by the driver's output at the end of every pulse and takes the ramp's flag as data.
 - Clocked that way, the flop kept its power-up state until the first pulse ended, and the reference flop
   took it as late at the first edge. The pulse flop is now reset by clr as well.
+- A kit inv_4 in place of the inv_1 that drives the resistor, with 51 um of rppd (an uncommitted change of
+  commit 0712f34, signoff sim lockwin at fast and make at the crossing), gave a window of 509.8 ps at fast and
+  925.7 ps at the slow and cold crossing, the same spread as with the inv_1. The driver's own resistance is
+  not what spreads the window, and the inv_1 was kept.
 - The recharge starts as the pulse falls, while the flop's clock comes one inverter later, so a ramp only
   just past its threshold at the pulse's end is not read. The window figures above include this.
