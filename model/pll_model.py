@@ -33,7 +33,7 @@ SYNCHRONISER_CYCLES = 2
 # acquisition ends inside 100 ps, tighter than the lock window detector's threshold
 LOCK_WINDOW_S = 100e-12
 
-SOURCES = ("oscillator", "bias", "pump", "resistor", "reference", "pfd", "shifters", "chain", "output")
+SOURCES = ("oscillator", "bias", "pump", "resistor", "reference", "pfd", "drivers", "chain", "output")
 
 # the sources read as edges, from the reference buffer on; the last is outside the loop
 EDGE_SOURCES = SOURCES[SOURCES.index("reference"):]
