@@ -215,7 +215,7 @@ puts [format "# filter fit's worst error %.2f %%" [expr {[sim::value $fitted fit
 puts [format "# filter at vtune: R %.0f ohm, C1 %.2f pF, C2 %.3f pF" $r [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]]
 puts [format "filter_c2_pf = %.3f" [expr {$c2 * 1e12}]]
 
-# the pump's charge per lead, its zero-charge offset and its delay from refb to up_h, with vtune
+# the pump's charge per lead, its zero-charge offset and its delay from refb to the UP drive, with vtune
 # held at the lock point
 set sweep [loopgain::pump_sweep {} $vlock]
 set charge_gain [dict get $sweep gain]

@@ -412,7 +412,7 @@ def load_loop(figures):
         "vcc": positive(field(figures, "vcc_v", "the block figures"), "vcc_v"),
         "n": positive(field(figures, "divide", "the block figures"), "divide"),
         # the detector gain is the pump's net charge per second of lead, measured with the chip's
-        # edges; the shifters stretch the UP/DN width difference, so it may exceed the DC current
+        # edges; the drivers' crossing can stretch the UP/DN width difference, so it may exceed the DC current
         "icp": positive(field(pump, "charge_gain_a", "pump"), "pump charge_gain_a"),
         "offset": finite(field(pump, "offset_s", "pump"), "pump offset_s"),
         "delay": positive(field(delay, "chain", "delay_s"), "chain delay")

@@ -479,7 +479,7 @@ class NoiseSources(unittest.TestCase):
         # two edges at 500 MHz: 2 (40 fs^2 + 30 fs^2) / 500 MHz = 1e-35 s^2/Hz, shaped by |G / (1 + G)|^2
         self.assertDensity("reference", 1e-35 * HAND_TRACKING)
 
-    def test_pfd_and_shifters(self):
+    def test_pfd_and_drivers(self):
         # 2 (50 fs)^2 / 500 MHz = 1e-35 and 2 (70 fs)^2 / 500 MHz = 1.96e-35 s^2/Hz, both shaped by |G / (1 + G)|^2
         self.assertDensity("pfd", 1e-35 * HAND_TRACKING)
         self.assertDensity("drivers", 1.96e-35 * HAND_TRACKING)
@@ -783,8 +783,8 @@ HAND_EDGES = [
     {"name": "refbuf2", "group": "reference", "kind": "start", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
     {"name": "pfd_up", "group": "pfd", "kind": "start", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
     {"name": "pfd_up_end", "group": "pfd", "kind": "end", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
-    {"name": "shifter_up.xa", "group": "shifters", "kind": "start", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
-    {"name": "shifter_up_end.xa", "group": "shifters", "kind": "end", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
+    {"name": "driver_up.upa", "group": "drivers", "kind": "start", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
+    {"name": "driver_up_end.upa", "group": "drivers", "kind": "end", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
     {"name": "tspc.q", "group": "chain", "kind": "start", "load_current_a": 0.0, "self_capacitance_f": 10e-15,
      "conductance_s": 50e-6},
     {"name": "div1", "group": "output", "kind": "start", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
@@ -792,7 +792,7 @@ HAND_EDGES = [
 # the ends are referred by the DC current over the charge gain, 300 / 360: 37.268 and 62.113 fs. at
 # tspc.q 50 uS leaks the 10 fF in 200 ps, 2 T / tau = 0.2, and the edge's length is taken times
 # (1 - exp(-0.2)) / 0.2 = 0.906346: 74.536 fs * 0.952022 = 70.960 fs
-HAND_SIGMAS = {"reference": [44.721e-15], "pfd": [44.721e-15, 37.268e-15], "shifters": [74.536e-15, 62.113e-15],
+HAND_SIGMAS = {"reference": [44.721e-15], "pfd": [44.721e-15, 37.268e-15], "drivers": [74.536e-15, 62.113e-15],
                "chain": [70.960e-15], "output": [44.721e-15]}
 
 
@@ -827,7 +827,7 @@ class HandTotal(unittest.TestCase):
             "resistor": 4 * 1.380649e-23 * 378.15 * 9e3 * divider * (280e6 / f) ** 2 * to_time * error,
             "reference": 2 * 44.721e-15 ** 2 / 500e6 * tracking,
             "pfd": 2 * (44.721e-15 ** 2 + 37.268e-15 ** 2) / 500e6 * tracking,
-            "shifters": 2 * (74.536e-15 ** 2 + 62.113e-15 ** 2) / 500e6 * tracking,
+            "drivers": 2 * (74.536e-15 ** 2 + 62.113e-15 ** 2) / 500e6 * tracking,
             "chain": 2 * 70.960e-15 ** 2 / 500e6 * tracking,
             "output": np.full_like(f, 2 * 44.721e-15 ** 2 / 8e9),
         }
@@ -847,13 +847,13 @@ class HandTotal(unittest.TestCase):
 
 
 class SourceSet(unittest.TestCase):
-    EXPECTED = {"oscillator", "bias", "pump", "resistor", "reference", "pfd", "shifters", "chain", "output"}
+    EXPECTED = {"oscillator", "bias", "pump", "resistor", "reference", "pfd", "drivers", "chain", "output"}
 
     def test_the_sources(self):
         self.assertEqual(len(pll_model.SOURCES), len(self.EXPECTED))
         self.assertEqual(set(pll_model.SOURCES), self.EXPECTED)
         self.assertEqual(pll_model.OUTPUT_SOURCE, "output")
-        self.assertEqual(set(pll_model.EDGE_SOURCES), {"reference", "pfd", "shifters", "chain", "output"})
+        self.assertEqual(set(pll_model.EDGE_SOURCES), {"reference", "pfd", "drivers", "chain", "output"})
 
     def test_every_source_is_reported(self):
         model = hand_model()
