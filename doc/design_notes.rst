@@ -1626,3 +1626,27 @@ Late is held and cleared at every crossing, and never set at the static offset.
   not what spreads the window, and the inv_1 was kept.
 - The recharge starts as the pulse falls, while the flop's clock comes one inverter later, so a ramp only
   just past its threshold at the pulse's end is not read. The window figures above include this.
+
+Retimed feedback edge, not built
+--------------------------------
+
+A retimer for the feedback edge was drawn and benched but is not in the product. It was two CML flip-flops in
+series: the first took the TSPC stage's output on DIV4's 1 GHz clock, the second took the first's output on
+DIV1's Q output, and a copy of the chain's converter drove the PFD. It replaced DIV2's unloaded twin on the Q
+side, so DIV1's I and Q outputs kept equal loads. Its setup and hold against the second flip-flop's closing
+edge held at every corner and crossing, with at least 35.4 ps (slow) in a period of 122 to 128 ps.
+
+- A single flip-flop on DIV1's output could not hold its timing, since the converter and the TSPC stage move
+  the data crossing by 106 ps over tt, slow and fast. The same spread ruled out DIV2's and DIV3's outputs as
+  the clock, and DIV4's output alone would have kept DIV2 to DIV4 in the edge.
+- With the model's edges read only at the cells' outputs, the retimer took the chain's share of the jitter at
+  slow from 104 to 37.9 fs. With every inner node of a multi-stage cell read as a stage of its own (the model
+  description's section on multi-stage cells), the retimer's own converter copy carries most of that share
+  back: 159 fs against 171 fs without the retimer (model bench at slow on the merged circuits). The converter's
+  amplifier output is its noisiest stage, so a retimer that helps needs an output stage faster and quieter
+  than the chain's converter.
+- It drew 3.6 mA from vcc at tt against the 2 mA of the twin it replaced, and the loop bench's settling run
+  (behavioural oscillator, transistor pump, converter and retimer) stopped with a time step too small in the
+  bias cell at tt, with and without 1 GOhm shunts and a smaller gmin.
+
+For those three reasons the feedback edge is taken from the TSPC stage as before.
