@@ -13,21 +13,21 @@ C {opin.sym} -400 -150 0 0 {name=p6 lab=upp}
 C {opin.sym} -400 -120 0 0 {name=p7 lab=upn}
 C {opin.sym} -400 -90 0 0 {name=p8 lab=dnp}
 C {opin.sym} -400 -60 0 0 {name=p9 lab=dnn}
-C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=R1 w=1e-6 l=226e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=R1 w=1e-6 l=72e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 0 -630 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 0 -570 0 0 {name=l2 lab=nb}
-T {tail reference, 0.05 mA at tt, long so it costs little beside the tails} 30 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -600 0 0 {name=MN1 w=5.6u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail reference, 0.14 mA at tt} 30 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -600 0 0 {name=MN1 w=15u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -630 0 0 {name=l3 lab=nb}
 C {lab_pin.sym} 320 -570 0 0 {name=l4 lab=gnd}
 C {lab_pin.sym} 280 -600 0 0 {name=l5 lab=nb}
 C {lab_pin.sym} 320 -600 0 0 {name=l6 lab=gnd}
-T {mirror diode, a 21st of each tail} 340 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -600 0 0 {name=R2 w=1e-6 l=150e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+T {mirror diode, an eighth of each tail} 340 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 -600 0 0 {name=R2 w=1e-6 l=50e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 600 -630 0 0 {name=l7 lab=vcc}
 C {lab_pin.sym} 600 -570 0 0 {name=l8 lab=vcas}
-T {cascode gates at 0.6 vcc, 33 uA} 630 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -600 0 0 {name=R3 w=1e-6 l=231e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+T {cascode gates at 0.6 vcc} 630 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -600 0 0 {name=R3 w=1e-6 l=77e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 900 -630 0 0 {name=l9 lab=vcas}
 C {lab_pin.sym} 900 -570 0 0 {name=l10 lab=gnd}
 C {sg13g2_pr/cap_cmim.sym} 1200 -600 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}

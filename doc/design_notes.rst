@@ -1365,3 +1365,57 @@ pairs' VGD of 1.48 V against 1.65 V at fast. The pump's switches and their new d
 switches are 0.45 um long, as the switches were before, which the process specification does not rate for
 gate voltage (the check calls them unrated, at 1.5 V of VGS or less); rated lengths (0.5 um for the PMOS,
 0.6 um for the NMOS) were not simulated with the drivers.
+
+Supply current of the drivers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The architecture gives the drivers 0.5 mA, and they draw 2.54 mA from vcc at tt. Almost all of it is the two
+tails (1.15 mA each at tt), and the tail current is what moves the pump's switch gates. Each output node
+carries the gate of a steering switch, its dummy and a cascode drain, and its edge takes about the swing times
+that capacitance over the tail current. The swing cannot fall, because it sets the charge per lead and below
+about 0.45 V lets the off switch conduct at slow, so the tails can only shrink with the switches' gate load.
+
+The variants below were run on the pump bench from the schematic, each with the loads scaled against its tail
+so that the on and off levels at the switch gates stay within 0.1 V of the drivers' own (scratch operating
+point at tt). None was kept, and ``cpdrv`` is as the table of the drivers above gives it.
+
+.. list-table:: Driver variants on the pump bench (schematic, sizes on top of commit 5cbc96e)
+   :header-rows: 1
+
+   * - Tails at tt (mA)
+     - Driver supply at tt (mA)
+     - Result
+   * - 0.43 and 0.43
+     - 0.95 to 0.98 (operating point)
+     - at tt no UP pulse in lock reaches half of Icp (peaks 218 uA UP, 408 uA DN), and the bench stops
+   * - 0.55 and 0.55
+     - 1.14 to 1.18 (operating point)
+     - as above at tt, peaks 279 uA UP and 498 uA DN
+   * - 0.62 (UP) and 0.40 (DN)
+     - 1.06 to 1.09 (operating point)
+     - as above at tt, peaks 294 uA UP and 431 uA DN
+   * - 0.85 and 0.85
+     - 1.80
+     - at tt on-time 110.5 ps, skew 30.7 ps, charge per lead 1.225, spur -71.31 dBc, each worse
+   * - 1.15 and 1.15, with the tail reference at 0.05 mA and the cascode divider at 33 uA
+     - 2.38
+     - at tt 120.4 ps, 26.2 ps, 1.1785 and -71.94 dBc, at slow 234.7 ps, 63.1 ps, 0.939 and -65.37 dBc,
+       at fast 65.6 ps, 16.4 ps, 1.241 and -75.05 dBc (1.88 and 2.96 mA at slow and fast)
+
+With the smaller tails the PFD's pulse ends before the switch currents have risen, so the loop locks on
+triangular pulses that the slower UP side never lifts to half of Icp. The charge per lead also rises as the
+edges slow, since both switches of a pair share the current for longer. The last variant only takes the bias
+down, which saves 0.16 mA at tt, but at slow the charge per lead fell from 0.968 to 0.939 and the skew rose
+from 61.4 to 63.1 ps. Whether the narrower diode's tracking or the divider's higher impedance at the cascode
+gates caused it was not separated. Its tt column comes
+from the bench outside the sign-off on the netlist of commit f74dd52, its slow and fast columns from
+``signoff sim pump`` on that commit.
+
+The on-time row's 250 ps is met at every corner with the drivers (120.6, 233.3 and 67.2 ps at tt, slow and
+fast). Its aim of 150 to 250 ps is not, because no single reset delay of the PFD fits the drivers' spread from
+fast to slow. A level-shifting PFD output with a fast reset, two shifters with cascodes on a 1.8 V bias, and
+one-shot boosts of the cascode gates came before the drivers, and none put all three corners within the aim.
+
+Meeting 0.5 mA needs a smaller gate load rather than a smaller tail: narrower steering switches and dummies
+with a swing that still holds the off switch at slow, or a PFD pulse long enough that slower edges reach the
+full current.
