@@ -393,8 +393,8 @@ Review of the second release candidate
 --------------------------------------
 
 The second release candidate (commit eea8268) was read as netlists, schematics, benches, the model and its
-tests, and its whole ``.ci/run`` was repeated on a clean clone. RS-11 is entered here with what was done on it;
-RS-1 to RS-10 and RS-12 come with the pump, I/Q and model work that they call for and are not yet entered.
+tests, and its whole ``.ci/run`` was repeated on a clean clone. RS-8 and RS-9 come with the I/Q work that they
+call for and are not yet entered.
 
 .. list-table::
    :header-rows: 1
@@ -406,6 +406,77 @@ RS-1 to RS-10 and RS-12 come with the pump, I/Q and model work that they call fo
      - Fix
      - Test or run
      - Status
+   * - RS-1
+     - The loop's detector gain came from the level shifters' latches, not from the pump current: the charge
+       per lead was 1.31, 1.77 and 1.28 times the DC current at tt, slow and fast, because the PFD padded its
+       pulse just above the shortest pulse the shifter passed.
+     - serious
+     - The shifters left the pulse path. The drivers (cpdrv) steer a tail current through thick-oxide
+       cascodes into rppd loads, so each steering pair of the pump sees a swing of about 0.5 V, and the PFD
+       lost its long-channel reset delay. The charge per lead is 1.177, 0.968 and 1.240 times the DC
+       current; the drivers' swing and speed still move with corner, and they draw 2.5 mA at tt against the
+       0.5 mA planned.
+     - pump bench, row pump_charge_ratio (0.9 to 1.1)
+     - open (pending)
+   * - RS-2
+     - UP and DN reached their output switches through different shifter paths, and the on-time was read on
+       the dump switch's gate, so the skew between the output currents was never seen.
+     - moderate
+     - UP and DN pass equal driver halves. The pump bench reads the on-time and the skew on the output
+       switches' own currents at half of Icp. The on-time is 120.6, 233.3 and 67.2 ps (row 250 ps met),
+       and the skew 26.3, 61.4 and 16.7 ps against 20 ps, from the drivers' spread over corner.
+     - pump bench, rows pump_on_time and pump_skew
+     - open (skew pending)
+   * - RS-3
+     - Both steering pairs crossed with both switches off, so their source nodes jumped and returned their
+       charge, and the gate feedthrough was balanced at tt only: -66.2 dBc at slow against the -70 dBc aim.
+     - serious for the spur aim
+     - The steering pairs' gates cross at their midpoint with both switches on, and dummy switches of the
+       same type take the antiphase drive. The spur is -71.94, -65.58 and -74.96 dBc, worst of the three
+       points, so slow still misses the aim; the -45 dBc row is met.
+     - pump bench, rows spur and pump_spur_aim
+     - open (aim pending)
+   * - RS-4
+     - Spur, charge gain and offset were measured at vtune = vmid only.
+     - moderate
+     - The spur deck runs at each corner's lock point and at 0.6 V and vcc - 0.6 V, each with the selected
+       band's held-vtune gain, side by side.
+     - pump bench, rows spur and pump_spur_aim
+     - exists
+   * - RS-5
+     - The model read a multi-stage cell's edge noise only at its output's crossing.
+     - serious for the figure of merit
+     - Every inner switching node of the PFD, the shifters, the converter and the TSPC stages is a stage of
+       its own at its own crossing, listed by cell in the model bench's stage list. The edge formula counts
+       the noise that a slow node loses through its own conductance, and the converter's and the TSPC
+       stage's edges agree with a transient with seeded noise sources within 8 %. With every stage counted
+       the figure of merit misses its row.
+     - model bench; make edge-check, recorded in the model description; row fom
+     - exists (fom pending)
+   * - RS-6
+     - The ends of the UP and DN pulses were not counted.
+     - moderate
+     - The falling edges of the PFD's outputs and of the drivers are counted at the reference rate, taken
+       times the DC current over the charge gain.
+     - model bench; tests/test_model.py (hand-worked pulse ends)
+     - exists
+   * - RS-7
+     - The model's tests could not catch a dropped source or a slip on the figure-of-merit path.
+     - moderate
+     - A case sums hand-worked variances apart from the code and checks the jitter and fom_db at a fixed
+       power, one asserts the set of sources, and one checks the bench's conversions against a recorded
+       figures file and its printed lines (make model-case writes both).
+     - tests/test_model.py
+     - exists
+   * - RS-10
+     - Mute discharged the oscillator's 51 pF tail-base filter, so the first band window opened while the core
+       was still starting.
+     - moderate (calibration margin)
+     - Mute opens the tail's emitter and the filter keeps its charge. The unmute bench runs the oscillator, the
+       bias cell, the load DAC and DIV1 from mute and reads the start to within 1 % of the steady frequency:
+       1.71, 2.67 and 1.27 ns against the 128 ns band settle.
+     - unmute bench, row unmute_start (at most half of the band settle)
+     - exists
    * - RS-11
      - ``.ci/run`` took 90 minutes alone on 8 cores (about 480 CPU-minutes) in the run of 4700030 and 173
        minutes on another machine of the same kind, against the 30-minute aim and the 120 minutes after which a
@@ -419,3 +490,11 @@ RS-1 to RS-10 and RS-12 come with the pump, I/Q and model work that they call fo
      - ``.ci/run`` of 543868d: 59 minutes and 408 CPU-minutes, every row's worst figure unchanged but the band
        rows' 7 to 10 MHz; the ci_time row holds what is left
      - open
+   * - RS-12
+     - The step comparison was partly fitted on itself: the detector gain came from the same transistor run,
+       and C2 was the filter cell alone.
+     - moderate
+     - The step model takes the charge gain from a pump sweep at the lock point and R, C1 and C2 from a fit to
+       the impedance at vtune with the pump, vtwin and the oscillator's load, all run by the loop bench.
+     - loop bench, rows model_agreement and correction_size
+     - exists
