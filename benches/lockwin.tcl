@@ -11,9 +11,8 @@ set vcc [sim::vdd]
 set vddl [sim::vddl]
 set level [expr {$vddl / 2.0}]
 
-# the pump's static phase offset at the PFD is 19 to 85 ps over the corners, so the lock cycles
-# sit at its top
-set lock_offset 85e-12
+# the pump's static phase offset is 30 to 41 ps, so the lock cycles sit at its top
+set lock_offset 41e-12
 set lock_cycles 8
 set coarse_step 25e-12
 set coarse_cycles 44
@@ -55,7 +54,7 @@ proc phases {sign count steps} {
     return $list
 }
 
-# PFD with the pump's drivers as its load, and the detector on its own
+# PFD with its level shifters as the pump's switches load them, and the detector on its own
 # supply; clr is high until the first cycle and the PFD starts reset, since both can power up in
 # no defined state. With no clear time given, the run stops once late is set, as the cycles after
 # it tell nothing.
@@ -76,7 +75,10 @@ proc run_phase {name phase_list {clear_at {}}} {
         "vwin vddlwin 0 $vddl" \
         [clocks $phase_list] \
         "xpfd vddl 0 ref fb up dn pfd" \
-        "xdrv vddl vcc 0 up dn upp upn dnp dnn cpdrv" \
+        "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
+        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
+        "* each UP output drives three 10u switch gates and each DN output three 6u ones" \
+        "cuph up_h 0 75f" "cupb up_hb 0 75f" "cdnh dn_h 0 45f" "cdnb dn_hb 0 45f" \
         "vclr clrsrc 0 pwl([join [lmap x $clear {format %.6e $x}]])" \
         "rclr clrsrc clrin 50" \
         "xbufclr clr clrin vddl 0 sg13g2_buf_1" \

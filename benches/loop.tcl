@@ -168,9 +168,7 @@ puts [format "kvco_mhz_v = %.1f" [expr {$kvco / 1e6}]]
 puts [format "vlock_v = %.4f" $vlock]
 puts "# tuning curve of band $band_code: [join [lmap v $voltages f $frequencies {format {%s V %.4f GHz} $v [expr {$f / 1e9}]}] {, }]"
 
-# pump current at the lock point, UP and DN both on and read at their output switches, since a
-# dump held by neither side lets the other side's current through its off switch; the 100 MOhm
-# shunts let the bias and shifters converge
+# pump current at the lock point; the 100 MOhm shunts let the bias and shifters converge
 set log [sim::run pump_current [join [list \
     ".options rshunt=1e8" \
     "vvcc vcc 0 $vcc" "vvddl vddl 0 $vddl" \
@@ -178,13 +176,13 @@ set log [sim::run pump_current [join [list \
     "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
     "xbias vcc 0 en_h vbn iref vmid bias" \
     "vupin up 0 0" "vdnin dn 0 0" \
-    "xdrv vddl vcc 0 up dn upp upn dnp dnn cpdrv" \
-    "xcp vcc 0 upp upn dnp dnn iref vmid hold_h vtune cp" \
+    "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
+    "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
+    "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp" \
     "vout vtune 0 $vlock" \
     ".control" \
-    "alter vupin $vddl" "alter vdnin $vddl" "op" \
-    "let i_up = abs(@n.xcp.xmp7.nsg13_hv_pmos\[ids\])" "let i_dn = abs(@n.xcp.xmn7.nsg13_hv_nmos\[ids\])" \
-    "print i_up i_dn" ".endc"] \n]]
+    "alter vupin $vddl" "op" "let i_up = i(vout)" "print i_up" \
+    "alter vupin 0" "alter vdnin $vddl" "op" "let i_dn = -i(vout)" "print i_dn" ".endc"] \n]]
 set icp [expr {([sim::value $log i_up] + [sim::value $log i_dn]) / 2.0}]
 puts [format "icp_ua = %.2f" [expr {$icp * 1e6}]]
 
@@ -215,7 +213,7 @@ puts [format "# filter fit's worst error %.2f %%" [expr {[sim::value $fitted fit
 puts [format "# filter at vtune: R %.0f ohm, C1 %.2f pF, C2 %.3f pF" $r [expr {$c1 * 1e12}] [expr {$c2 * 1e12}]]
 puts [format "filter_c2_pf = %.3f" [expr {$c2 * 1e12}]]
 
-# the pump's charge per lead, its zero-charge offset and its delay from refb to the UP drive, with vtune
+# the pump's charge per lead, its zero-charge offset and its delay from refb to up_h, with vtune
 # held at the lock point
 set sweep [loopgain::pump_sweep {} $vlock]
 set charge_gain [dict get $sweep gain]
@@ -330,7 +328,7 @@ proc first_edges {name deck fb extra} {
     return [list $first $second $columns]
 }
 
-# Settling run: transistor bias, reference buffer, PFD, drivers, pump and filter, and the
+# Settling run: transistor bias, reference buffer, PFD, shifters, pump and filter, and the
 # converter and TSPC stage that drive the phase detector's feedback on the chip. The oscillator
 # and DIV1 to DIV4 are behavioural, along the tuning curve measured above, and DIV4's output
 # takes the levels of the core's first-edge runs.
@@ -352,8 +350,9 @@ proc settle_deck {reference control} {
         "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
         "xbias vcc 0 en_h vbn iref vmid bias" \
         "xpfd vddl 0 refb fb up dn pfd" \
-        "xdrv vddl vcc 0 up dn upp upn dnp dnn cpdrv" \
-        "xcp vcc 0 upp upn dnp dnn iref vmid hold_h vtune cp" \
+        "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
+        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
+        "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp" \
         "xlpf vtune 0 lpf" \
         "* oscillator's load on vtune" \
         "cvaractor vtune 0 0.3p" \
@@ -384,9 +383,8 @@ proc settle_runs {} {
     set first [expr {$settle_second - $lead}]
     set reference [ref_source [list [expr {$settle_first - $ref_delay}] [expr {$first - $ref_delay}]] $stop]
     sim::run settle [settle_deck $reference [list \
-        "save v(refb) v(fb) v(vtune) v(upp) v(upn)" "tran 1p $stop 0 5p" \
-        "let up_drive = v(upp) - v(upn)" \
-        "wrdata [sim::workdir]/settle.txt v(refb) v(fb) up_drive"]]
+        "save v(refb) v(fb) v(vtune) v(up_h)" "tran 1p $stop 0 5p" \
+        "wrdata [sim::workdir]/settle.txt v(refb) v(fb) v(up_h)"]]
     return $first
 }
 
@@ -529,7 +527,7 @@ if {$full} {
 
 set first $settle_start
 set name settle
-lassign [sim::wrdata [sim::workdir]/$name.txt 3] times ref fb up_drive
+lassign [sim::wrdata [sim::workdir]/$name.txt 3] times ref fb up_h
 set ref_edges [after_edge [measure::crossings $times $ref $level rise] [expr {$first - $period / 4}]]
 set fb_edges [after_edge [measure::crossings $times $fb $level rise] [expr {$first - $period / 2}]]
 set errors [measure::phase_errors $ref_edges $fb_edges]

@@ -462,7 +462,7 @@ proc instance_nodes {instances} {
     }
     return $result
 }
-set pump_inner [instance_nodes {xrefbuf1 sg13g2_inv_2 xrefbuf2 sg13g2_inv_4 xpfd pfd xdrv cpdrv}]
+set pump_inner [instance_nodes {xrefbuf1 sg13g2_inv_2 xrefbuf2 sg13g2_inv_4 xpfd pfd xlsup lvlshift xlsdn lvlshift}]
 
 # pump charge per lead with the chip's edges
 set sweep [loopgain::pump_sweep $pump_inner]
@@ -491,17 +491,17 @@ set stage_refbuf1 {refbuf1 reference sg13g2_inv_2 {refn refin vddl 0} {refn} xre
 set stage_refbuf2 {refbuf2 reference sg13g2_inv_4 {refb refn vddl 0} {refb} xrefbuf2}
 set stage_pfd_up {pfd_up pfd pfd {vddl 0 refb fb up dn} {up} xpfd}
 set stage_pfd_dn {pfd_dn pfd pfd {vddl 0 refb fb up dn} {dn} xpfd}
-set stage_drive_up {driver_up drivers cpdrv {vddl vcc 0 up dn upp upn dnp dnn} {upp upn} xdrv}
-set stage_drive_dn {driver_dn drivers cpdrv {vddl vcc 0 up dn upp upn dnp dnn} {dnp dnn} xdrv}
+set stage_shift_up {shifter_up shifters lvlshift {vddl vcc 0 up up_h up_hb} {up_h} xlsup}
+set stage_shift_dn {shifter_dn shifters lvlshift {vddl vcc 0 dn dn_h dn_hb} {dn_h} xlsdn}
 lappend edges {*}[cell_edges $wave $stage_refbuf1 $from fall $constants]
 lappend edges {*}[cell_edges $wave $stage_refbuf2 $from rise $constants]
 lappend edges {*}[cell_edges $wave $stage_pfd_up $from rise $constants]
 lappend edges {*}[cell_edges $wave $stage_pfd_dn $from rise $constants]
-lappend edges {*}[cell_edges $wave $stage_drive_up $from rise $constants]
-lappend edges {*}[cell_edges $wave $stage_drive_dn $from rise $constants]
+lappend edges {*}[cell_edges $wave $stage_shift_up $from rise $constants]
+lappend edges {*}[cell_edges $wave $stage_shift_dn $from rise $constants]
 
 # ends of the pump pulses, each through its own path
-foreach stage [list $stage_pfd_up $stage_pfd_dn $stage_drive_up $stage_drive_dn] {
+foreach stage [list $stage_pfd_up $stage_pfd_dn $stage_shift_up $stage_shift_dn] {
     lappend edges {*}[cell_edges $wave [lreplace $stage 0 0 [lindex $stage 0]_end] $from fall $constants end]
 }
 
@@ -512,9 +512,9 @@ set log [sim::run pump_static [join [list \
     "vout vtune 0 $vmid ac 1" \
     "hsense sense 0 vout 1" \
     ".control" \
+    "alter vupin $vddl" "alter vdnin 0" "op" "let iup = i(vout)" "print iup" \
+    "alter vupin 0" "alter vdnin $vddl" "op" "let idn = -i(vout)" "print idn" \
     "alter vupin $vddl" "alter vdnin $vddl" "op" \
-    "let iup = abs(@n.xcp.xmp7.nsg13_hv_pmos\[ids\])" "let idn = abs(@n.xcp.xmn7.nsg13_hv_nmos\[ids\])" \
-    "print iup idn" \
     "noise v(sense) vout dec 5 1e4 1e8" \
     "setplot previous" \
     "wrdata $dir/pump_noise.txt onoise_spectrum" \

@@ -3,9 +3,6 @@ source $here/lib/corners.tcl
 source $here/lib/sim.tcl
 source $here/lib/measure.tcl
 source $here/lib/blocks.tcl
-source $here/lib/search.tcl
-source $here/lib/timing.tcl
-source $here/lib/loopgain.tcl
 
 set fref 500e6
 set period [expr {1.0 / $fref}]
@@ -23,15 +20,15 @@ proc has_cell {name} {
     return [regexp -nocase -line "^\\.subckt\\s+$name\\s" $netlist_text]
 }
 
-foreach cell {bias lvlshift cpdrv lpf pfd cp c2c tspc2} {
+foreach cell {bias lvlshift lpf pfd cp c2c tspc2} {
     if {![has_cell $cell]} {
         error "cell $cell is missing from [sim::netlist]"
     }
 }
 
-# pump, drivers and bias around the output node vtune. The bias is enabled at 3.3 V directly and
+# pump, shifters and bias around the output node vtune. The bias is enabled at 3.3 V directly and
 # every node has a 100 MOhm shunt (16 nA at vmid), because the operating point of the bias and
-# the hold shifter does not converge otherwise.
+# the shifters does not converge otherwise.
 proc pump_core {} {
     global vcc vddl
     return [join [list \
@@ -43,9 +40,9 @@ proc pump_core {} {
         "vhold hold 0 0" \
         "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
         "xbias vcc 0 en_h vbn iref vmid bias" \
-        "vvccdrv vccdrv 0 $vcc" \
-        "xdrv vddl vccdrv 0 up dn upp upn dnp dnn cpdrv" \
-        "xcp vcccp 0 upp upn dnp dnn iref vmid hold_h vtune cp"] \n]
+        "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
+        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
+        "xcp vcccp 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp"] \n]
 }
 
 # The reference passes the chip's buffer of kit inverters, and the feedback leaves DIV4's levels
@@ -112,22 +109,20 @@ proc detrend {times values} {
     return $result
 }
 
-# static pump currents, UP and DN both on and read at their output switches, since with the
-# dump held by neither side a small swing lets the other side's current through its off switch
-set switch_up @n.xcp.xmp7.nsg13_hv_pmos\[ids\]
-set switch_dn @n.xcp.xmn7.nsg13_hv_nmos\[ids\]
+# static pump currents, shifter inputs held
 set control {}
-foreach {where level} [list low 0.6 mid $vmid high [expr {$vcc - 0.6}]] {
-    lappend control \
-        "alter vout $level" "op" \
-        "let iup_$where = abs($switch_up) * 1e6" \
-        "let idn_$where = abs($switch_dn) * 1e6" \
-        "print iup_$where idn_$where"
+foreach {state up dn} [list up $vddl 0 dn 0 $vddl] {
+    foreach {where level} [list low 0.6 mid $vmid high [expr {$vcc - 0.6}]] {
+        lappend control \
+            "alter vupin $up" "alter vdnin $dn" "alter vout $level" "op" \
+            "let i${state}_$where = [expr {$state eq "up" ? "" : "-"}]i(vout) * 1e6" \
+            "print i${state}_$where"
+    }
 }
 set log [sim::run static [join [list \
     [pump_core] \
-    "vupin up 0 $vddl" \
-    "vdnin dn 0 $vddl" \
+    "vupin up 0 0" \
+    "vdnin dn 0 0" \
     "vout vtune 0 $vmid" \
     ".control" {*}$control "let bias_vbn = v(vbn)" "let bias_vmid = v(vmid)" "print bias_vbn bias_vmid" \
     ".endc"] \n]]
@@ -143,13 +138,10 @@ set icp_high [measure::worst [list $iup_high $idn_high] min]
 set icp [expr {($iup_mid + $idn_mid) / 2.0}]
 set mismatch [expr {100.0 * ($iup_mid - $idn_mid) / $icp}]
 
-# net charge per reference cycle at each ref-fb offset (seconds), vtune held at vmid unless a
-# level is given; one transient holds every offset for three cycles and counts the last two
-proc charges {name offsets {level ""}} {
+# net charge per reference cycle at each ref-fb offset (seconds), vtune held at vmid; one
+# transient holds every offset for three cycles and counts the last two
+proc charges {name offsets} {
     global period vmid
-    if {$level eq ""} {
-        set level $vmid
-    }
     set cycles 3
     set counted 2
     set sequence {}
@@ -167,7 +159,7 @@ proc charges {name offsets {level ""}} {
     }
     set log [sim::run $name [join [list \
         [pump_core] [clocks $sequence] \
-        "vout vtune 0 $level" \
+        "vout vtune 0 $vmid" \
         ".options method=trap reltol=1e-4" \
         ".tran 10p [expr {[llength $sequence] * $period}] 0 10p" \
         ".control" "run" {*}$control ".endc"] \n]]
@@ -198,7 +190,7 @@ if {$skew eq ""} {
 }
 
 # lock point first, by secant steps from where the two edges meet at the PFD, since the
-# pump's UP and DN paths can differ by more than the sweep spans
+# shifters can skew UP against DN by far more than the sweep spans
 set probe 20e-12
 set start [expr {-$skew}]
 lassign [charges secant [list $start [expr {$start + $probe}]]] q_zero q_probe
@@ -224,10 +216,8 @@ foreach offset $offsets_ps {
 }
 set swept [charges sweep $offsets]
 
-# dead zone: largest offset whose gain across the lock point is under half of Icp; the charge per
-# lead over Icp is the one furthest from 1 at 5 ps and beyond
+# dead zone: largest offset whose gain across the lock point is under half of Icp
 set dead_zone 0
-set charge_ratio 1.0
 foreach offset $offsets_ps charge $swept {
     if {$offset <= 0} continue
     set opposite [lindex $swept [lsearch $offsets_ps -$offset]]
@@ -236,10 +226,6 @@ foreach offset $offsets_ps charge $swept {
         [expr {$charge * 1e15}] [expr {$gain * 1e6}]]
     if {$gain < 0.5 * $icp * 1e-6 && $offset > $dead_zone} {
         set dead_zone $offset
-    }
-    set ratio [expr {$gain / ($icp * 1e-6)}]
-    if {$offset >= 5 && abs($ratio - 1.0) > abs($charge_ratio - 1.0)} {
-        set charge_ratio $ratio
     }
 }
 set gain_20 [expr {($charge - $opposite) / (2e-12 * $offset) * 1e6}]
@@ -260,157 +246,65 @@ if {$lock_offset eq ""} {
     error "sweep: the net charge does not cross zero within 20 ps of [format %.1f [expr {$center * 1e12}]] ps"
 }
 
-# lock point and gain of the band the search selects at 500 MHz, and the gain of that band at
-# both ends of the tuning window, from runs with vtune held either side of each
-loopgain::netlist_text
-set dac [loopgain::trim]
-set band [dict get [loopgain::bands [list $fref] $dac] $fref]
-set centres [dict create $fref [expr {$vmid + (32.0 * $fref - [loopgain::centre_frequency $band]) / 300e6}]]
-set held [loopgain::held_runs [dict create $fref $band] $dac $centres]
-lassign [loopgain::held_lock [dict get $held $fref] [expr {32.0 * $fref}]] vlock kvco_lock
-set ends [list 0.6 [expr {$vcc - 0.6}]]
-set decks {}
-foreach level $ends {
-    set decks [dict merge $decks [blocks::held_decks $band $dac [blocks::gain_tunes $level]]]
-}
-sim::run_parallel $decks
-set points [list lock $vlock $kvco_lock]
-foreach level $ends name {low high} {
-    lassign [blocks::held_points $band [blocks::gain_tunes $level]] a b
-    set gain [expr {([lindex $b 1] - [lindex $a 1]) / ([lindex $b 0] - [lindex $a 0])}]
-    if {$gain <= 0} {
-        error "held runs of band $band at $level V: the frequency does not rise with vtune"
-    }
-    lappend points $name $level $gain
-}
-
-# lock offset at each point from two held offsets about the one at vmid, since the pump's UP
-# and DN currents differ with vtune
-set lock_offsets {}
-foreach {name level gain} $points {
-    set pair [list [expr {$lock_offset - 10e-12}] [expr {$lock_offset + 10e-12}]]
-    lassign [charges offset_$name $pair $level] q_a q_b
-    if {$q_b <= $q_a} {
-        error "offset_$name: the net charge does not rise with the offset at $level V"
-    }
-    dict set lock_offsets $name [expr {[lindex $pair 0] - $q_a * 20e-12 / ($q_b - $q_a)}]
-}
-
-# ripple of vtune in lock, pump into the filter, the three points side by side
+# ripple of vtune in lock, pump into the filter
 set total 25
-set decks {}
-foreach {name level gain} $points {
-    set data [file join [sim::workdir] spur_$name.dat]
-    dict set decks spur_$name [join [list \
-        [pump_core] [clocks [lrepeat $total [dict get $lock_offsets $name]]] \
-        "xlpf vtune 0 lpf" \
-        ".ic v(vtune)=$level" \
-        ".options method=trap" \
-        ".tran 10p [expr {$total * $period}] 0 10p" \
-        ".control" "save all $switch_up $switch_dn" "run" \
-        "wrdata $data v(vtune) v(ref) v(fb) $switch_up $switch_dn" \
-        "meas tran cp_supply avg i(vvcccp) from=[expr {($total - 20) * $period}] to=[expr {$total * $period}]" \
-        "meas tran drv_supply avg i(vvccdrv) from=[expr {($total - 20) * $period}] to=[expr {$total * $period}]" \
-        "print cp_supply drv_supply" ".endc"] \n]
+set data [file join [sim::workdir] spur.dat]
+set log [sim::run spur [join [list \
+    [pump_core] [clocks [lrepeat $total $lock_offset]] \
+    "xlpf vtune 0 lpf" \
+    ".ic v(vtune)=$vmid" \
+    ".options method=trap" \
+    ".tran 10p [expr {$total * $period}] 0 10p" \
+    ".control" "run" "wrdata $data v(vtune) v(ref) v(fb) v(up_h) v(dn_h)" \
+    "meas tran cp_supply avg i(vvcccp) from=[expr {($total - 20) * $period}] to=[expr {$total * $period}]" \
+    "print cp_supply" ".endc"] \n]]
+set cp_supply [expr {-1e6 * [sim::value $log cp_supply]}]
+lassign [sim::wrdata $data 5] times vtune ref fb up_h dn_h
+set t1 [lindex $times end]
+set t0 [expr {$t1 - 20 * $period}]
+set first [expr {max(0, [lsearch -sorted -real -bisect $times $t0])}]
+set window_times [lrange $times $first end]
+set window_values [lrange $vtune $first end]
+set ripple [measure::tone $window_times [detrend $window_times $window_values] $fref $t0 $t1]
+set drift [expr {[lindex $window_values end] - [lindex $window_values 0]}]
+
+# phase offset at the PFD's inputs and the pump's on-time, over the same 20 cycles
+lassign [blocks::after_time $times $ref $t0] edge_times ref
+lassign [blocks::after_time $times $fb $t0] - fb
+lassign [blocks::after_time $times $up_h $t0] - up_h
+lassign [blocks::after_time $times $dn_h $t0] - dn_h
+set offsets [measure::phase_errors [measure::crossings $edge_times $ref [expr {$vddl / 2.0}] rise] \
+    [measure::crossings $edge_times $fb [expr {$vddl / 2.0}] rise]]
+if {"" in $offsets} {
+    error "spur: a reference cycle in lock has no feedback edge"
 }
-set logs [sim::run_parallel $decks]
+set pfd_offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
+set up_widths [measure::pulse_widths $edge_times $up_h [expr {$vcc / 2.0}]]
+set dn_widths [measure::pulse_widths $edge_times $dn_h [expr {$vcc / 2.0}]]
+set up_time [expr {[tcl::mathop::+ {*}$up_widths] / [llength $up_widths]}]
+set dn_time [expr {[tcl::mathop::+ {*}$dn_widths] / [llength $dn_widths]}]
 
-# rising and falling crossings of a switch current through half of Icp after t0, as pairs
-proc switch_edges {times values threshold} {
-    set current [lmap value $values {expr {abs($value)}}]
-    set rises [measure::crossings $times $current $threshold rise]
-    set falls [measure::crossings $times $current $threshold fall]
-    set result {}
-    foreach rise $rises {
-        foreach fall $falls {
-            if {$fall > $rise} {
-                lappend result [list $rise $fall]
-                break
-            }
-        }
-    }
-    return $result
-}
+# Kvco on the top band, the steepest since Kvco grows as f cubed for one varactor, with the
+# bias cell and DIV1 at its middle load code with its loads on the oscillator
+set kvco_delta 0.15
+set frequencies [lmap tune [list [expr {$vmid - $kvco_delta}] [expr {$vmid + $kvco_delta}]] {
+    blocks::fvco 15 32 $tune
+}]
+set kvco [expr {abs([lindex $frequencies 1] - [lindex $frequencies 0]) / (2.0 * $kvco_delta)}]
+puts [format "fvco_top_ghz = %.4f" [expr {([lindex $frequencies 0] + [lindex $frequencies 1]) / 2e9}]]
+set spur [measure::spur_dbc $ripple $kvco $fref 2]
 
-proc mean {values} {
-    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-}
-
-set results {}
-foreach {name level gain} $points {
-    set log [dict get $logs spur_$name]
-    lassign [sim::wrdata [file join [sim::workdir] spur_$name.dat] 5] times vtune ref fb i_up i_dn
-    set t1 [lindex $times end]
-    set t0 [expr {$t1 - 20 * $period}]
-    set first [expr {max(0, [lsearch -sorted -real -bisect $times $t0])}]
-    set window_times [lrange $times $first end]
-    set window_values [lrange $vtune $first end]
-    set ripple [measure::tone $window_times [detrend $window_times $window_values] $fref $t0 $t1]
-    set drift [expr {[lindex $window_values end] - [lindex $window_values 0]}]
-    set spur [measure::spur_dbc $ripple $gain $fref 2]
-
-    # UP and DN currents at the output switches over the same 20 cycles, in lock only: at the
-    # window ends a switch leaves saturation and need not reach half of Icp
-    lassign [blocks::after_time $times $ref $t0] edge_times ref_window
-    lassign [blocks::after_time $times $fb $t0] - fb_window
-    lassign [blocks::after_time $times $i_up $t0] - up_window
-    lassign [blocks::after_time $times $i_dn $t0] - dn_window
-    set threshold [expr {$icp * 0.5e-6}]
-    set up_pulses [switch_edges $edge_times $up_window $threshold]
-    set dn_pulses [switch_edges $edge_times $dn_window $threshold]
-    set up_time ""; set dn_time ""; set start_skew ""; set end_skew ""
-    if {[llength $up_pulses] >= 15 && [llength $up_pulses] == [llength $dn_pulses]} {
-        set up_time [mean [lmap pulse $up_pulses {expr {[lindex $pulse 1] - [lindex $pulse 0]}}]]
-        set dn_time [mean [lmap pulse $dn_pulses {expr {[lindex $pulse 1] - [lindex $pulse 0]}}]]
-        set start_skew [mean [lmap up $up_pulses dn $dn_pulses {expr {[lindex $up 0] - [lindex $dn 0]}}]]
-        set end_skew [mean [lmap up $up_pulses dn $dn_pulses {expr {[lindex $up 1] - [lindex $dn 1]}}]]
-    } elseif {$name eq "lock"} {
-        error "spur_$name: [llength $up_pulses] UP and [llength $dn_pulses] DN current pulses reach half of Icp in 20 cycles"
-    }
-    set offsets [measure::phase_errors [measure::crossings $edge_times $ref_window [expr {$vddl / 2.0}] rise] \
-        [measure::crossings $edge_times $fb_window [expr {$vddl / 2.0}] rise]]
-    if {"" in $offsets} {
-        error "spur_$name: a reference cycle in lock has no feedback edge"
-    }
-    dict set results $name [dict create level $level gain $gain spur $spur ripple $ripple drift $drift \
-        up_time $up_time dn_time $dn_time start_skew $start_skew end_skew $end_skew pfd_offset [mean $offsets] \
-        cp_supply [expr {-1e6 * [sim::value $log cp_supply]}] drv_supply [expr {-1e6 * [sim::value $log drv_supply]}]]
-}
-
-foreach {name level gain} $points {
-    set r [dict get $results $name]
-    set switches "the switch currents under half of Icp"
-    if {[dict get $r up_time] ne ""} {
-        set switches [format "UP %.1f ps, DN %.1f ps, skew %+.1f ps at the start and %+.1f ps at the end" \
-            [expr {[dict get $r up_time] * 1e12}] [expr {[dict get $r dn_time] * 1e12}] \
-            [expr {[dict get $r start_skew] * 1e12}] [expr {[dict get $r end_skew] * 1e12}]]
-    }
-    puts [format "# %s: vtune %.3f V, %.1f MHz/V, spur %.2f dBc, ripple %.4f mV, drift %.3f mV, %s, offset %.2f ps" \
-        $name $level [expr {$gain / 1e6}] [dict get $r spur] [expr {[dict get $r ripple] * 1e3}] \
-        [expr {[dict get $r drift] * 1e3}] $switches [expr {[dict get $r pfd_offset] * 1e12}]]
-}
-set lock [dict get $results lock]
-set spur_worst [measure::worst [lmap name {lock low high} {dict get $results $name spur}] max]
-set skew [expr {max(abs([dict get $lock start_skew]), abs([dict get $lock end_skew]))}]
-
-puts [format "band = %d" $band]
-puts [format "vlock = %.3f" $vlock]
-puts [format "spur_dbc = %.2f" $spur_worst]
-puts [format "spur_lock_dbc = %.2f" [dict get $lock spur]]
-puts [format "spur_low_dbc = %.2f" [dict get $results low spur]]
-puts [format "spur_high_dbc = %.2f" [dict get $results high spur]]
-puts [format "ripple_mv = %.4f" [expr {[dict get $lock ripple] * 1e3}]]
-puts [format "drift_mv = %.3f" [expr {[dict get $lock drift] * 1e3}]]
-puts [format "kvco_mhz_per_v = %.1f" [expr {$kvco_lock / 1e6}]]
-puts [format "source_offset_ps = %.2f" [expr {[dict get $lock_offsets lock] * 1e12}]]
-puts [format "offset_ps = %.2f" [expr {[dict get $lock pfd_offset] * 1e12}]]
-puts [format "on_time_ps = %.1f" [expr {max([dict get $lock up_time], [dict get $lock dn_time]) * 1e12}]]
-puts [format "up_time_ps = %.1f" [expr {[dict get $lock up_time] * 1e12}]]
-puts [format "dn_time_ps = %.1f" [expr {[dict get $lock dn_time] * 1e12}]]
-puts [format "skew_ps = %.1f" [expr {$skew * 1e12}]]
+puts [format "spur_dbc = %.2f" $spur]
+puts [format "ripple_mv = %.4f" [expr {$ripple * 1e3}]]
+puts [format "drift_mv = %.3f" [expr {$drift * 1e3}]]
+puts [format "kvco_mhz_per_v = %.1f" [expr {$kvco / 1e6}]]
+puts [format "source_offset_ps = %.2f" [expr {$lock_offset * 1e12}]]
+puts [format "offset_ps = %.2f" [expr {$pfd_offset * 1e12}]]
+puts [format "on_time_ps = %.1f" [expr {max($up_time, $dn_time) * 1e12}]]
+puts [format "up_time_ps = %.1f" [expr {$up_time * 1e12}]]
+puts [format "dn_time_ps = %.1f" [expr {$dn_time * 1e12}]]
 puts [format "dead_zone_ps = %g" $dead_zone]
 puts [format "charge_gain_ua = %.1f" $gain_20]
-puts [format "charge_ratio = %.4f" $charge_ratio]
 puts [format "icp_ua = %.2f" $icp]
 puts [format "mismatch_pct = %.2f" $mismatch]
 puts [format "icp_low_ua = %.2f" $icp_low]
@@ -419,6 +313,5 @@ puts [format "icp_end_ratio = %.4f" [expr {min($icp_low, $icp_high) / $icp}]]
 foreach name {iup_low idn_low iup_high idn_high} {
     puts [format "${name}_ua = %.2f" [set $name]]
 }
-puts [format "cp_supply_ua = %.1f" [dict get $lock cp_supply]]
-puts [format "drv_supply_ua = %.1f" [dict get $lock drv_supply]]
+puts [format "cp_supply_ua = %.1f" $cp_supply]
 sim::report pump

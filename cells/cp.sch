@@ -6,10 +6,10 @@ S {}
 E {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=vcc}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=gnd}
-C {ipin.sym} -600 -340 0 0 {name=p3 lab=upp}
-C {ipin.sym} -600 -310 0 0 {name=p4 lab=upn}
-C {ipin.sym} -600 -280 0 0 {name=p5 lab=dnp}
-C {ipin.sym} -600 -250 0 0 {name=p6 lab=dnn}
+C {ipin.sym} -600 -340 0 0 {name=p3 lab=up}
+C {ipin.sym} -600 -310 0 0 {name=p4 lab=upb}
+C {ipin.sym} -600 -280 0 0 {name=p5 lab=dn}
+C {ipin.sym} -600 -250 0 0 {name=p6 lab=dnb}
 C {iopin.sym} -600 -220 0 0 {name=p7 lab=iref}
 C {iopin.sym} -600 -190 0 0 {name=p8 lab=vmid}
 C {ipin.sym} -600 -160 0 0 {name=p9 lab=hold}
@@ -80,28 +80,28 @@ C {lab_pin.sym} 920 230 0 0 {name=l48 lab=xu}
 C {lab_pin.sym} 880 200 0 0 {name=l49 lab=pcas}
 C {lab_pin.sym} 920 200 0 0 {name=l50 lab=vcc}
 T {UP cascode, 0.2 V overdrive} 940 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=MP7 l=0.45u w=20u ng=4 m=3 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 400 0 0 {name=MP7 l=0.45u w=10u ng=2 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l51 lab=xu}
 C {lab_pin.sym} 820 430 0 0 {name=l52 lab=out}
-C {lab_pin.sym} 780 400 0 0 {name=l53 lab=upn}
+C {lab_pin.sym} 780 400 0 0 {name=l53 lab=upb}
 C {lab_pin.sym} 820 400 0 0 {name=l54 lab=vcc}
-T {UP switch to out: 20 um a unit, so its gate at vcc - 2 V keeps xu under the UP cascode's saturation at slow} 840 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=MP8 l=0.45u w=20u ng=4 m=3 model=sg13_hv_pmos spiceprefix=X}
+T {UP switch to out: 10 um a unit, where its gate charge into out no longer outweighs MN7 (spur -79.2 dBc at tt against -65.7 at 16 um, pump bench)} 840 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 400 0 0 {name=MP8 l=0.45u w=10u ng=2 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l55 lab=xu}
 C {lab_pin.sym} 1020 430 0 0 {name=l56 lab=dump}
-C {lab_pin.sym} 980 400 0 0 {name=l57 lab=upp}
+C {lab_pin.sym} 980 400 0 0 {name=l57 lab=up}
 C {lab_pin.sym} 1020 400 0 0 {name=l58 lab=vcc}
 T {UP switch to dump, matches MP7} 1040 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MN7 l=0.45u w=14u ng=2 m=3 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MN7 l=0.45u w=6u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l59 lab=out}
 C {lab_pin.sym} 820 630 0 0 {name=l60 lab=xd}
-C {lab_pin.sym} 780 600 0 0 {name=l61 lab=dnp}
+C {lab_pin.sym} 780 600 0 0 {name=l61 lab=dn}
 C {lab_pin.sym} 820 600 0 0 {name=l62 lab=gnd}
-T {DN switch to out: 14 um a unit, about the gate load of MP7 on its driver, so both drivers' edges match} 840 550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MN8 l=0.45u w=14u ng=2 m=3 model=sg13_hv_nmos spiceprefix=X}
+T {DN switch to out: 6 um, since 16 um beside a 16 um MP7 raised the spur to -59.3 dBc at tt (pump bench)} 840 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 600 0 0 {name=MN8 l=0.45u w=6u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l63 lab=dump}
 C {lab_pin.sym} 1020 630 0 0 {name=l64 lab=xd}
-C {lab_pin.sym} 980 600 0 0 {name=l65 lab=dnn}
+C {lab_pin.sym} 980 600 0 0 {name=l65 lab=dnb}
 C {lab_pin.sym} 1020 600 0 0 {name=l66 lab=gnd}
 T {DN switch to dump, matches MN7} 1040 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 800 0 0 {name=MN6 l=0.5u w=90u ng=18 m=3 model=sg13_hv_nmos spiceprefix=X}
@@ -201,21 +201,21 @@ C {lab_pin.sym} 1050 1270 0 0 {name=l119 lab=ncas}
 C {lab_pin.sym} 1050 1330 0 0 {name=l120 lab=gnd}
 T {gate line to the nmos cascodes} 1070 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 1300 0 0 {name=C18 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 1270 0 0 {name=l121 lab=upp}
+C {lab_pin.sym} 1200 1270 0 0 {name=l121 lab=up}
 C {lab_pin.sym} 1200 1330 0 0 {name=l122 lab=gnd}
-T {from the UP driver} 1220 1290 0 0 0.2 0.2 {}
+T {from the UP shifter} 1220 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1350 1300 0 0 {name=C19 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1350 1270 0 0 {name=l123 lab=upn}
+C {lab_pin.sym} 1350 1270 0 0 {name=l123 lab=upb}
 C {lab_pin.sym} 1350 1330 0 0 {name=l124 lab=gnd}
-T {from the UP driver} 1370 1290 0 0 0.2 0.2 {}
+T {from the UP shifter} 1370 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 1300 0 0 {name=C20 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1500 1270 0 0 {name=l125 lab=dnp}
+C {lab_pin.sym} 1500 1270 0 0 {name=l125 lab=dn}
 C {lab_pin.sym} 1500 1330 0 0 {name=l126 lab=gnd}
-T {from the DN driver} 1520 1290 0 0 0.2 0.2 {}
+T {from the DN shifter} 1520 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1650 1300 0 0 {name=C21 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1650 1270 0 0 {name=l127 lab=dnn}
+C {lab_pin.sym} 1650 1270 0 0 {name=l127 lab=dnb}
 C {lab_pin.sym} 1650 1330 0 0 {name=l128 lab=gnd}
-T {from the DN driver} 1670 1290 0 0 0.2 0.2 {}
+T {from the DN shifter} 1670 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1800 1300 0 0 {name=C22 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1800 1270 0 0 {name=l129 lab=hold}
 C {lab_pin.sym} 1800 1330 0 0 {name=l130 lab=gnd}
@@ -224,27 +224,3 @@ C {sg13g2_pr/cap_cpara.sym} 1950 1300 0 0 {name=C23 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1950 1270 0 0 {name=l131 lab=vmid}
 C {lab_pin.sym} 1950 1330 0 0 {name=l132 lab=gnd}
 T {vmid line from the bias} 1970 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=MP13 l=0.45u w=5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -430 0 0 {name=l139 lab=out}
-C {lab_pin.sym} 820 -370 0 0 {name=l140 lab=out}
-C {lab_pin.sym} 780 -400 0 0 {name=l141 lab=upp}
-C {lab_pin.sym} 820 -400 0 0 {name=l142 lab=vcc}
-T {dummy on out in antiphase to MP7: a quarter of it, since its channel forms at the lock points while MP7 couples through its overlap alone} 840 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MP14 l=0.45u w=5u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -430 0 0 {name=l143 lab=dump}
-C {lab_pin.sym} 1020 -370 0 0 {name=l144 lab=dump}
-C {lab_pin.sym} 980 -400 0 0 {name=l145 lab=upn}
-C {lab_pin.sym} 1020 -400 0 0 {name=l146 lab=vcc}
-T {dummy on dump, matches MP13} 1040 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -200 0 0 {name=MN12 l=0.45u w=7u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -230 0 0 {name=l147 lab=out}
-C {lab_pin.sym} 820 -170 0 0 {name=l148 lab=out}
-C {lab_pin.sym} 780 -200 0 0 {name=l149 lab=dnn}
-C {lab_pin.sym} 820 -200 0 0 {name=l150 lab=gnd}
-T {dummy on out in antiphase to MN7: half of it, both sides of its overlap against the one of MN7 in saturation} 840 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -200 0 0 {name=MN13 l=0.45u w=7u ng=1 m=3 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -230 0 0 {name=l151 lab=dump}
-C {lab_pin.sym} 1020 -170 0 0 {name=l152 lab=dump}
-C {lab_pin.sym} 980 -200 0 0 {name=l153 lab=dnp}
-C {lab_pin.sym} 1020 -200 0 0 {name=l154 lab=gnd}
-T {dummy on dump, matches MN12} 1040 -250 0 0 0.2 0.2 {}

@@ -16,33 +16,23 @@ T {either pump pulse, one gate load on each PFD output} -60 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} -60 -20 0 0 {name=l1 lab=up}
 C {lab_pin.sym} -60 20 0 0 {name=l2 lab=dn}
 C {lab_pin.sym} 60 0 0 0 {name=l3 lab=pulse}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 0 0 0 {name=x2 VDD=vddl VSS=gnd prefix=sg13g2_ }
-T {window delay: an RC ramp on rppd and MIM, which spreads less over the corners than kit delay gates} 240 -100 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 300 0 0 0 {name=x2 VDD=vddl VSS=gnd prefix=sg13g2_ }
+T {window delay: kit delay gates like the PFD reset path, so the window stays about 1.4 times the in-lock pulse over the corners, clears it by 160 ps or more and reads a 450 ps phase error as late at slow} 240 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 0 0 0 {name=l4 lab=pulse}
-C {lab_pin.sym} 340 0 0 0 {name=l5 lab=drive}
-C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1 w=1e-6 l=44e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
-T {with the MIM sets the window} 530 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 500 -30 0 0 {name=l6 lab=drive}
-C {lab_pin.sym} 500 30 0 0 {name=l7 lab=ramp}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=C4 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-T {about 37 fF, large against the threshold gate} 730 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 -30 0 0 {name=l31 lab=ramp}
-C {lab_pin.sym} 700 30 0 0 {name=l32 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 -100 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {recharges the ramp as soon as the pulse ends, so a long pulse does not shorten the next window} 800 -180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 860 -100 0 0 {name=l33 lab=pulse}
-C {lab_pin.sym} 900 -130 0 0 {name=l34 lab=vddl}
-C {lab_pin.sym} 900 -100 0 0 {name=l35 lab=vddl}
-C {lab_pin.sym} 900 -70 0 0 {name=l36 lab=ramp}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 0 0 0 {name=x3 VDD=vddl VSS=gnd prefix=sg13g2_ }
-T {window threshold} 840 -40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 860 0 0 0 {name=l29 lab=ramp}
-C {lab_pin.sym} 940 0 0 0 {name=l30 lab=elapsed}
+C {lab_pin.sym} 340 0 0 0 {name=l5 lab=early}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 600 0 0 0 {name=x3 VDD=vddl VSS=gnd prefix=sg13g2_ }
+T {window delay} 540 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 560 0 0 0 {name=l6 lab=early}
+C {lab_pin.sym} 640 0 0 0 {name=l7 lab=middle}
+C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 900 0 0 0 {name=x8 VDD=vddl VSS=gnd prefix=sg13g2_ }
+T {window delay, trim} 840 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 0 0 0 {name=l29 lab=middle}
+C {lab_pin.sym} 940 0 0 0 {name=l30 lab=sample}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 200 0 0 {name=x4 VDD=vddl VSS=gnd prefix=sg13g2_ }
-T {per-cycle sample at the end of each pulse: window elapsed before it ended. Clear resets it too, so a state left from power-up never reaches late.} -60 140 0 0 0.2 0.2 {}
-C {lab_pin.sym} -90 180 0 0 {name=l8 lab=drive}
-C {lab_pin.sym} -90 200 0 0 {name=l9 lab=elapsed}
-C {lab_pin.sym} -90 220 0 0 {name=l10 lab=clrb}
+T {per-cycle sample: pulse still high one window after it began} -60 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} -90 180 0 0 {name=l8 lab=sample}
+C {lab_pin.sym} -90 200 0 0 {name=l9 lab=pulse}
+C {lab_pin.sym} -90 220 0 0 {name=l10 lab=vddl}
 C {lab_pin.sym} 90 180 0 0 {name=l11 lab=long}
 C {lab_pin.sym} 90 200 0 0 {name=l12 lab=longb}
 C {sg13g2_stdcells/sg13g2_or2_1.sym} 300 200 0 0 {name=x5 VDD=vddl VSS=gnd prefix=sg13g2_ }
@@ -62,12 +52,12 @@ T {clear is active high from the logic} 860 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 200 0 0 {name=l21 lab=clr}
 C {lab_pin.sym} 940 200 0 0 {name=l22 lab=clrb}
 C {sg13g2_pr/cap_cpara.sym} 200 400 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-T {pulse to the window stage} 220 390 0 0 0.2 0.2 {}
+T {pulse to sample D and delay} 220 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 200 370 0 0 {name=l23 lab=pulse}
 C {lab_pin.sym} 200 430 0 0 {name=l24 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 500 400 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-T {window flag} 520 390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 500 370 0 0 {name=l25 lab=elapsed}
+T {sample clock} 520 390 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 370 0 0 {name=l25 lab=sample}
 C {lab_pin.sym} 500 430 0 0 {name=l26 lab=gnd}
 C {sg13g2_pr/cap_cpara.sym} 800 400 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 T {late out to the logic} 820 390 0 0 0.2 0.2 {}

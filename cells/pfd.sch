@@ -63,7 +63,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l33 lab=vddl}
 C {lab_pin.sym} 20 1230 0 0 {name=l34 lab=up}
 C {lab_pin.sym} -20 1200 0 0 {name=l35 lab=ub}
 C {lab_pin.sym} 20 1200 0 0 {name=l36 lab=vddl}
-T {output: UP's rising slope into driver and nand sets the PFD's edge noise} 120 1190 0 0 0.2 0.2 {}
+T {output: UP's rising slope into shifter and nand sets the PFD's edge noise} 120 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=MN5 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1320 0 0 {name=l37 lab=up}
 C {lab_pin.sym} 20 1380 0 0 {name=l38 lab=gnd}
@@ -154,18 +154,18 @@ C {lab_pin.sym} 3220 480 0 0 {name=l94 lab=gnd}
 C {lab_pin.sym} 3180 450 0 0 {name=l95 lab=dn}
 C {lab_pin.sym} 3220 450 0 0 {name=l96 lab=gnd}
 T {reset nand} 3320 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 600 0 0 {name=MP13 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 600 0 0 {name=MP13 w=1u l=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 570 0 0 {name=l97 lab=vddl}
 C {lab_pin.sym} 3220 630 0 0 {name=l98 lab=rst}
 C {lab_pin.sym} 3180 600 0 0 {name=l99 lab=rstb}
 C {lab_pin.sym} 3220 600 0 0 {name=l100 lab=vddl}
-T {reset inverter: short, since the drivers pass the shortest pulse of the detector with no dead zone} 3320 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 750 0 0 {name=MN13 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset delay: the long channel sets the on-time, whose pulse the shifters must pass at slow with no dead zone} 3320 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 750 0 0 {name=MN13 w=0.5u l=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 720 0 0 {name=l101 lab=rst}
 C {lab_pin.sym} 3220 780 0 0 {name=l102 lab=gnd}
 C {lab_pin.sym} 3180 750 0 0 {name=l103 lab=rstb}
 C {lab_pin.sym} 3220 750 0 0 {name=l104 lab=gnd}
-T {reset inverter, with MP13} 3320 740 0 0 0.2 0.2 {}
+T {reset delay, with MP13} 3320 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 3200 1000 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 3200 970 0 0 {name=l105 lab=up}
 C {lab_pin.sym} 3200 1030 0 0 {name=l106 lab=gnd}
@@ -182,5 +182,5 @@ C {sg13g2_pr/cap_cpara.sym} 3200 1450 0 0 {name=C4 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 3200 1420 0 0 {name=l111 lab=rst}
 C {lab_pin.sym} 3200 1480 0 0 {name=l112 lab=gnd}
 T {reset line to both halves} 3320 1440 0 0 0.2 0.2 {}
-T {UP and DN at the pump in lock: pump bench, on_time_ps} 260 -200 0 0 0.2 0.2 {}
+T {UP and DN at the pump in lock last 654, 850 and 507 ps at tt, slow and fast (pump bench on this schematic)} 260 -200 0 0 0.2 0.2 {}
 T {either half can power up set, and the other input's next edge clears it, so decks that start in lock hold rstb low at the operating point} 260 -170 0 0 0.2 0.2 {}

@@ -556,12 +556,11 @@ the design review table (RC-1) and in ``signoff/pending``.
 Lock and tuning windows
 -----------------------
 
-lockwin watches the PFD's UP and DN outputs. Their OR drives a kit inverter, which discharges a MIM capacitor
-through an rppd resistor, and a second kit inverter flags the ramp once it crosses its threshold. A kit
-flip-flop reads that flag at the end of every pulse, and a second flip-flop, clocked by the buffered
-reference, sets late at the first reference edge after the end of a pulse that outlasted the window. late
-then stays high until the logic asserts lockclr, which clears both flip-flops. The RC ramp makes the window
-spread 1.73 times from fast to slow, where kit delay gates would spread 1.92 times.
+lockwin watches the PFD's UP and DN outputs. A kit flip-flop samples their OR one window after it rises, and a
+second flip-flop, clocked by the buffered reference, sets late at the first or second reference edge after a
+pulse that outlasted the window. late then stays high until the logic asserts lockclr. The window is a chain
+of kit delay gates (two dlygate4sd3 and one dlygate4sd2), so it follows the PFD's pulse over the
+corners.
 
 vtwin compares vtune with two taps of a ladder of 22 equal rhigh units on vcc, at 4/22 and 18/22 of vcc. A
 PMOS pair makes the low comparison and an NMOS pair the high one. Each output is brought to 1.2 V levels by a

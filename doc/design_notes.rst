@@ -1704,3 +1704,20 @@ edge held at every corner and crossing, with at least 35.4 ps (slow) in a period
   bias cell at tt, with and without 1 GOhm shunts and a smaller gmin.
 
 For those three reasons the feedback edge is taken from the TSPC stage as before.
+
+Steered pump left out
+---------------------
+
+The steered pump of "Pump drivers", with the lock window's RC ramp of "Lock window delay", went through a
+whole ``.ci/run`` on a clean clone of e700d68. Its spec group met every row but one of the specification: the
+largest phase error over the last 20 reference cycles at slow was 88.6 ps against 50 ps. The loop settles at
+the pump's zero-charge offset, and with the drivers that offset is -84.7 ps at slow (-30.4 ps at tt, -18.9 ps
+at fast, pump bench in the same run). At slow the UP switches carry 7 % less than DN with both on, and UP's
+current starts 40 ps after DN's, so UP must lead by that much to balance the charge. The shifters' pump
+settles within 22 ps at every corner. The drivers, the PFD without its long-channel reset delay and the RC
+lock window were therefore taken out again, and the pump, PFD and lock window are those of 6c51342. The
+model's inner stages, the pulse ends, the step model's inputs and the start after mute stay.
+
+In that run the model gave -235.52 dB at tt and -233.95 dB at slow with the drivers (jitter 154 and 184 fs at
+118.97 mW), so the drivers took the shifters' 64 and 156 fs down to 31 and 46 fs and the PFD's 105 and 132 fs
+down to 44 and 71 fs. Drivers whose UP and DN halves match at slow would keep that gain without the offset.

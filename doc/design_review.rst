@@ -411,38 +411,36 @@ call for and are not yet entered.
        per lead was 1.31, 1.77 and 1.28 times the DC current at tt, slow and fast, because the PFD padded its
        pulse just above the shortest pulse the shifter passed.
      - serious
-     - The shifters left the pulse path. The drivers (cpdrv) steer a tail current through thick-oxide
-       cascodes into rppd loads, so each steering pair of the pump sees a swing of about 0.5 V, and the PFD
-       lost its long-channel reset delay. The charge per lead is 1.177, 0.968 and 1.240 times the DC
-       current; the drivers' swing and speed still move with corner, and they draw 2.5 mA at tt against the
-       0.5 mA planned.
-     - pump bench, row pump_charge_ratio (0.9 to 1.1)
+     - Drivers that steer a tail current through thick-oxide cascodes into rppd loads (cpdrv), with the PFD
+       without its long-channel reset delay, gave 1.177, 0.968 and 1.240 times the DC current. They are not
+       in the product: their static offset at slow, -84.7 ps, took the lock row to 88.6 ps against 50 ps.
+     - pump bench; the whole .ci/run of e700d68 (spec group)
      - open (pending)
    * - RS-2
      - UP and DN reached their output switches through different shifter paths, and the on-time was read on
        the dump switch's gate, so the skew between the output currents was never seen.
      - moderate
-     - UP and DN pass equal driver halves. The pump bench reads the on-time and the skew on the output
-       switches' own currents at half of Icp. The on-time is 120.6, 233.3 and 67.2 ps (row 250 ps met),
-       and the skew 26.3, 61.4 and 16.7 ps against 20 ps, from the drivers' spread over corner.
-     - pump bench, rows pump_on_time and pump_skew
-     - open (skew pending)
+     - With the drivers, UP and DN passed equal halves and the pump bench read the on-time and the skew on
+       the output switches' own currents: 120.6, 233.3 and 67.2 ps, and a skew of 26.3, 61.4 and 16.7 ps
+       against 20 ps. Left out with the drivers.
+     - pump bench on e700d68
+     - open (pending)
    * - RS-3
      - Both steering pairs crossed with both switches off, so their source nodes jumped and returned their
        charge, and the gate feedthrough was balanced at tt only: -66.2 dBc at slow against the -70 dBc aim.
      - serious for the spur aim
-     - The steering pairs' gates cross at their midpoint with both switches on, and dummy switches of the
-       same type take the antiphase drive. The spur is -71.94, -65.58 and -74.96 dBc, worst of the three
-       points, so slow still misses the aim; the -45 dBc row is met.
-     - pump bench, rows spur and pump_spur_aim
-     - open (aim pending)
+     - With the drivers, the gates crossed at their midpoint with both switches on and antiphase dummies took
+       the feedthrough, which gave -71.94, -65.58 and -74.96 dBc worst of the three points. Left out with the
+       drivers; the -45 dBc row is met.
+     - pump bench on e700d68
+     - open (pending)
    * - RS-4
      - Spur, charge gain and offset were measured at vtune = vmid only.
      - moderate
-     - The spur deck runs at each corner's lock point and at 0.6 V and vcc - 0.6 V, each with the selected
-       band's held-vtune gain, side by side.
-     - pump bench, rows spur and pump_spur_aim
-     - exists
+     - The pump bench of the steered pump ran the spur deck at each corner's lock point and both window ends
+       with the selected band's held-vtune gain. It went out with the drivers and stands in the pending list.
+     - pump bench on e700d68
+     - open (pending)
    * - RS-5
      - The model read a multi-stage cell's edge noise only at its output's crossing.
      - serious for the figure of merit
@@ -456,7 +454,7 @@ call for and are not yet entered.
    * - RS-6
      - The ends of the UP and DN pulses were not counted.
      - moderate
-     - The falling edges of the PFD's outputs and of the drivers are counted at the reference rate, taken
+     - The falling edges of the PFD's outputs and of the shifters are counted at the reference rate, taken
        times the DC current over the charge gain.
      - model bench; tests/test_model.py (hand-worked pulse ends)
      - exists

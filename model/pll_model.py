@@ -33,7 +33,7 @@ SYNCHRONISER_CYCLES = 2
 # acquisition ends inside 100 ps, tighter than the lock window detector's threshold
 LOCK_WINDOW_S = 100e-12
 
-SOURCES = ("oscillator", "bias", "pump", "resistor", "reference", "pfd", "drivers", "chain", "output")
+SOURCES = ("oscillator", "bias", "pump", "resistor", "reference", "pfd", "shifters", "chain", "output")
 
 # the sources read as edges, from the reference buffer on; the last is outside the loop
 EDGE_SOURCES = SOURCES[SOURCES.index("reference"):]
@@ -412,7 +412,7 @@ def load_loop(figures):
         "vcc": positive(field(figures, "vcc_v", "the block figures"), "vcc_v"),
         "n": positive(field(figures, "divide", "the block figures"), "divide"),
         # the detector gain is the pump's net charge per second of lead, measured with the chip's
-        # edges; the drivers' crossing can stretch the UP/DN width difference, so it may exceed the DC current
+        # edges; the shifters stretch the UP/DN width difference, so it may exceed the DC current
         "icp": positive(field(pump, "charge_gain_a", "pump"), "pump charge_gain_a"),
         "offset": finite(field(pump, "offset_s", "pump"), "pump offset_s"),
         "delay": positive(field(delay, "chain", "delay_s"), "chain delay")

@@ -13,7 +13,7 @@ LABELS = {
     "resistor": "filter resistor",
     "reference": "reference buffer",
     "pfd": "PFD",
-    "drivers": "pump drivers",
+    "shifters": "level shifters",
     "chain": "feedback chain",
     "output": "DIV1 and I/Q buffer",
 }

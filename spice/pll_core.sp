@@ -32,8 +32,9 @@ xbias vcc gnd en_h vbn iref vmid bias
 
 * phase detector and pump
 xpfd vddl gnd refb fb up dn pfd
-xdrv vddl vcc gnd up dn upp upn dnp dnn cpdrv
-xcp vcc gnd upp upn dnp dnn iref vmid hold_h vtune cp
+xlsup vddl vcc gnd up up_h up_hb lvlshift
+xlsdn vddl vcc gnd dn dn_h dn_hb lvlshift
+xcp vcc gnd up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp
 xlpf vtune gnd lpf
 
 * lock window on the pump pulses, tuning window on vtune

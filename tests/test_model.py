@@ -267,7 +267,7 @@ def figures(directory):
                        "bias_noise_hz": [1e4, 1e8], "bias_fm_hz2_hz": [9.0, 4.0],
                        "unkicked": free, "kicked": kicked},
         "edges": [dict(edge, name=group, group=group, rate_hz=8e9 if group == "output" else 500e6)
-                  for group in ("reference", "pfd", "drivers", "chain", "output")],
+                  for group in ("reference", "pfd", "shifters", "chain", "output")],
     }
 
 
@@ -390,7 +390,7 @@ HAND_POINT = {"reference": 500e6, "band": 8, "vtune": 1.5, "kvco": 280e6, "ramp_
 
 def hand_model():
     edges = [("refbuf1", "reference", 40e-15, 500e6), ("refbuf2", "reference", 30e-15, 500e6),
-             ("pfd", "pfd", 50e-15, 500e6), ("driver", "drivers", 70e-15, 500e6),
+             ("pfd", "pfd", 50e-15, 500e6), ("shifter", "shifters", 70e-15, 500e6),
              ("div2", "chain", 20e-15, 4e9), ("tspc", "chain", 60e-15, 500e6),
              ("div1", "output", 15e-15, 8e9), ("iqbuf", "output", 25e-15, 8e9)]
     return {"corner": "tt", "vcc": 3.3, "n": 32.0, "icp": 360e-6, "icp_dc": 300e-6, "offset": 30e-12,
@@ -479,10 +479,10 @@ class NoiseSources(unittest.TestCase):
         # two edges at 500 MHz: 2 (40 fs^2 + 30 fs^2) / 500 MHz = 1e-35 s^2/Hz, shaped by |G / (1 + G)|^2
         self.assertDensity("reference", 1e-35 * HAND_TRACKING)
 
-    def test_pfd_and_drivers(self):
+    def test_pfd_and_shifters(self):
         # 2 (50 fs)^2 / 500 MHz = 1e-35 and 2 (70 fs)^2 / 500 MHz = 1.96e-35 s^2/Hz, both shaped by |G / (1 + G)|^2
         self.assertDensity("pfd", 1e-35 * HAND_TRACKING)
-        self.assertDensity("drivers", 1.96e-35 * HAND_TRACKING)
+        self.assertDensity("shifters", 1.96e-35 * HAND_TRACKING)
 
     def test_feedback_chain(self):
         # 2 (20 fs)^2 / 4 GHz + 2 (60 fs)^2 / 500 MHz = 2e-37 + 1.44e-35 = 1.46e-35 s^2/Hz, shaped by |G / (1 + G)|^2
@@ -783,8 +783,8 @@ HAND_EDGES = [
     {"name": "refbuf2", "group": "reference", "kind": "start", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
     {"name": "pfd_up", "group": "pfd", "kind": "start", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
     {"name": "pfd_up_end", "group": "pfd", "kind": "end", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
-    {"name": "driver_up.upa", "group": "drivers", "kind": "start", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
-    {"name": "driver_up_end.upa", "group": "drivers", "kind": "end", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
+    {"name": "shifter_up.xa", "group": "shifters", "kind": "start", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
+    {"name": "shifter_up_end.xa", "group": "shifters", "kind": "end", "load_current_a": 0.0, "self_capacitance_f": 10e-15},
     {"name": "tspc.q", "group": "chain", "kind": "start", "load_current_a": 0.0, "self_capacitance_f": 10e-15,
      "conductance_s": 50e-6},
     {"name": "div1", "group": "output", "kind": "start", "load_current_a": 1e-3, "self_capacitance_f": 0.0},
@@ -792,7 +792,7 @@ HAND_EDGES = [
 # the ends are referred by the DC current over the charge gain, 300 / 360: 37.268 and 62.113 fs. at
 # tspc.q 50 uS leaks the 10 fF in 200 ps, 2 T / tau = 0.2, and the edge's length is taken times
 # (1 - exp(-0.2)) / 0.2 = 0.906346: 74.536 fs * 0.952022 = 70.960 fs
-HAND_SIGMAS = {"reference": [44.721e-15], "pfd": [44.721e-15, 37.268e-15], "drivers": [74.536e-15, 62.113e-15],
+HAND_SIGMAS = {"reference": [44.721e-15], "pfd": [44.721e-15, 37.268e-15], "shifters": [74.536e-15, 62.113e-15],
                "chain": [70.960e-15], "output": [44.721e-15]}
 
 
@@ -827,7 +827,7 @@ class HandTotal(unittest.TestCase):
             "resistor": 4 * 1.380649e-23 * 378.15 * 9e3 * divider * (280e6 / f) ** 2 * to_time * error,
             "reference": 2 * 44.721e-15 ** 2 / 500e6 * tracking,
             "pfd": 2 * (44.721e-15 ** 2 + 37.268e-15 ** 2) / 500e6 * tracking,
-            "drivers": 2 * (74.536e-15 ** 2 + 62.113e-15 ** 2) / 500e6 * tracking,
+            "shifters": 2 * (74.536e-15 ** 2 + 62.113e-15 ** 2) / 500e6 * tracking,
             "chain": 2 * 70.960e-15 ** 2 / 500e6 * tracking,
             "output": np.full_like(f, 2 * 44.721e-15 ** 2 / 8e9),
         }
@@ -847,13 +847,13 @@ class HandTotal(unittest.TestCase):
 
 
 class SourceSet(unittest.TestCase):
-    EXPECTED = {"oscillator", "bias", "pump", "resistor", "reference", "pfd", "drivers", "chain", "output"}
+    EXPECTED = {"oscillator", "bias", "pump", "resistor", "reference", "pfd", "shifters", "chain", "output"}
 
     def test_the_sources(self):
         self.assertEqual(len(pll_model.SOURCES), len(self.EXPECTED))
         self.assertEqual(set(pll_model.SOURCES), self.EXPECTED)
         self.assertEqual(pll_model.OUTPUT_SOURCE, "output")
-        self.assertEqual(set(pll_model.EDGE_SOURCES), {"reference", "pfd", "drivers", "chain", "output"})
+        self.assertEqual(set(pll_model.EDGE_SOURCES), {"reference", "pfd", "shifters", "chain", "output"})
 
     def test_every_source_is_reported(self):
         model = hand_model()

@@ -9,8 +9,8 @@ namespace eval loopgain {
     variable unmeasured {}
     variable waiting 0
 
-    variable pump_nodes {refin refn refb c1g fb up dn upp upn dnp dnn}
-    variable pump_sensors {refn refb up dn upp upn dnp dnn}
+    variable pump_nodes {refin refn refb c1g fb up dn up_h up_hb dn_h dn_hb}
+    variable pump_sensors {refn refb up dn up_h dn_h}
 
     variable chain_nodes {inp inn vg vbn ip in qp qn bip bin d2p d2n d3p d3n d4p d4n c1g fb}
     variable chain_sensors {ip in bip bin d2p d2n d3p d3n d4p d4n c1g fb}
@@ -43,7 +43,7 @@ proc loopgain::netlist_text {} {
     set handle [open [sim::netlist]]
     set text [read $handle]
     close $handle
-    foreach cell {bias vco loaddac div2iq iqbuf cmldiv2 cmldiv2_low c2c tspc2 pfd lvlshift cpdrv cp lpf} {
+    foreach cell {bias vco loaddac div2iq iqbuf cmldiv2 cmldiv2_low c2c tspc2 pfd lvlshift cp lpf} {
         if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
             error "cell $cell is missing from [sim::netlist]"
         }
@@ -189,7 +189,7 @@ proc loopgain::held_runs {chosen dac centres} {
 }
 
 # pump with the chip's edges: the reference buffer and the feedback TSPC stage drive the PFD,
-# then the drivers and the pump into vtune held at vmid. the bias is enabled at 3.3 V and every
+# then the shifters and the pump into vtune held at vmid. the bias is enabled at 3.3 V and every
 # node has a 100 MOhm shunt, because the operating point of bias and shifters does not converge
 # otherwise.
 proc loopgain::pump_core {} {
@@ -203,12 +203,11 @@ proc loopgain::pump_core {} {
         "vhold hold 0 0" \
         "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
         "xbias vcc 0 en_h vbn iref vmid bias" \
-        "xdrv vddl vcc 0 up dn upp_drive upn_drive dnp_drive dnn_drive cpdrv" \
-        "vs_upp upp_drive upp 0" \
-        "vs_upn upn_drive upn 0" \
-        "vs_dnp dnp_drive dnp 0" \
-        "vs_dnn dnn_drive dnn 0" \
-        "xcp vcc 0 upp upn dnp dnn iref vmid hold_h vtune cp"] \n]
+        "xlsup vddl vcc 0 up up_h_drive up_hb lvlshift" \
+        "xlsdn vddl vcc 0 dn dn_h_drive dn_hb lvlshift" \
+        "vs_up_h up_h_drive up_h 0" \
+        "vs_dn_h dn_h_drive dn_h 0" \
+        "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp"] \n]
 }
 
 # reference through 50 ohm with 30 ps edges into the kit inverters; the feedback TSPC stage is
@@ -278,7 +277,7 @@ proc loopgain::pump_run {name align offsets {inner {}} {vtune ""}} {
         [pump_core] [edge_sources $align $offsets] \
         "vout vtune 0 $vtune" \
         "* the PFD can power up with UP or DN set, and the TSPC stage half a cycle off, which" \
-        "* starts the alignment run at a phase error so large that UP's gap is lost" \
+        "* starts the alignment run at a phase error so large that the shifter drops UP's gap" \
         ".ic v(xpfd.rstb)=0 v(xfbdiv.q)=[sim::vddl]" \
         ".nodeset v(fb)=0 v(fb2)=0 v(ref2)=0" \
         ".options method=trap reltol=1e-4" \
@@ -295,8 +294,8 @@ proc loopgain::pump_run {name align offsets {inner {}} {vtune ""}} {
     set fb_edges [measure::crossings $times [dict get $wave fb] $level rise]
     set errors [measure::phase_errors $ref_edges $fb_edges]
     set switch_edges [lsort -real [concat \
-        [measure::crossings $times [differential $wave upp upn] 0.0 rise] \
-        [measure::crossings $times [differential $wave dnp dnn] 0.0 rise]]]
+        [measure::crossings $times [dict get $wave up_h] [expr {$vcc / 2.0}] rise] \
+        [measure::crossings $times [dict get $wave dn_h] [expr {$vcc / 2.0}] rise]]]
     set charges {}
     foreach edge [lrange $ref_edges 0 $cycles-1] {
         set first ""
@@ -343,8 +342,8 @@ proc loopgain::pump_sweep {{inner {}} {vtune ""}} {
         lassign [lrange $errors $k-2 $k] e0 e1 e2
         if {"" in [list $e0 $e1 $e2] || abs($e2 - $e1) > 3e-12 || abs($e1 - $e0) > 3e-12} continue
         set edge [lindex [dict get $run ref_edges] $k]
-        lassign [timing::pulse_width $times [differential $wave upp upn] 0.0 [expr {$edge - 0.2e-9}]] up_rise up_width
-        lassign [timing::pulse_width $times [differential $wave dnp dnn] 0.0 [expr {$edge - 0.2e-9}]] dn_rise dn_width
+        lassign [timing::pulse_width $times [dict get $wave up_h] $vhalf [expr {$edge - 0.2e-9}]] up_rise up_width
+        lassign [timing::pulse_width $times [dict get $wave dn_h] $vhalf [expr {$edge - 0.2e-9}]] dn_rise dn_width
         lappend settled_errors $e2
         lappend settled_charges [lindex [dict get $run charges] $k]
         lappend settled_widths [expr {($up_width + $dn_width) / 2.0}]
@@ -469,9 +468,8 @@ proc loopgain::filter {vlock} {
         "xvco vcc 0 vtune vmid 0 0 0 0 mute vbn tp tn outp outn vco" \
         "xcoil tp tn vcc 0 coil" \
         "cloadp outp 0 40f" "cloadn outn 0 40f" \
-        "vvddl vddl 0 [sim::vddl]" "vholdn hold_h 0 0" \
-        "xdrv vddl vcc 0 0 0 upp upn dnp dnn cpdrv" \
-        "xcp vcc 0 upp upn dnp dnn iref vmid hold_h vtune cp" \
+        "vupn up_h 0 0" "vupb up_hb 0 $vcc" "vdnn dn_h 0 0" "vdnb dn_hb 0 $vcc" "vholdn hold_h 0 0" \
+        "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp" \
         "xlpf vtune 0 lpf" \
         "vlock lock 0 $vlock" \
         "ltune lock vtune 1e6" \

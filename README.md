@@ -7,7 +7,7 @@ makes I and Q. The first divider's self-oscillation frequency is tuned through t
 a 6-bit load DAC, and the trim centres its input-sensitivity curve on the oscillator at every corner.
 
 ```
- ref 500 MHz ─► refbuf ─┬─────────────────────► PFD ─► pump drivers ───► CP ─┬─► vtune ─► vtwin ─► logic
+ ref 500 MHz ─► refbuf ─┬─────────────────────► PFD ─► level shifters ─► CP ─┬─► vtune ─► vtwin ─► logic
                         └─► /4 ─► clk 125 MHz   │  └─► lockwin ─► logic      LPF               │
                                                 ▲ fb 500 MHz                                   ▼
    TSPC /2 ◄─ C2C ◄─ /2 ◄─ /2 ◄─ /2 ◄─ DIV1 I/Q ◄────── VCO + 4-bit bank + coil ◄──────────────┘
