@@ -16,19 +16,21 @@ passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives, -40 C, 3.46
 
 "The sign-off run" below is ``.ci/run`` on a clean clone of commit 4700030 (``signoff run
 signoff/pll.toml`` and ``signoff run signoff/div2iq.toml``, whole), the last commit before the benches were cut
-to what their rows judge. The run of 543868d (``.ci/run`` on a clean clone, alone on the machine) carries the
-cut benches on the same circuits and printed the same worst figure for every row of that run but the three band
-rows (see "Oscillator and pump"); the band rows, the three loop-dynamics rows and the CPU table come from it.
-Both meet every row of the specification.
-Two project rows are not met and stand in ``signoff/pending``: the pump's on-time in lock
-(``pump.on_time_ps``, 250 ps) and the sigma of the I/Q skew under mismatch (0.5 deg).
-Against the run of 0e64eae the run of 4700030 carries these changes: the PFD is drawn as transistors on vddl instead of two
-kit flip-flops; the pump is three copies of its former current path (651 uA at tt), with the filter's
-resistors and capacitors three times over, a third of R and three times C1 and C2, so the loop's poles and
-zero stay where they were; and the lock window bench loads the shifters with three pump switches' gates
-(``doc/design_notes.rst``, "Phase detector" and "Charge pump"). Figures from other runs name them where they
-stand: the whole transistor loop run, the crossings, the safe operating area and the logic's per-cycle lock
-times come from earlier states.
+to what their rows judge. The run of 543868d carries the cut benches on the same circuits and printed the same
+worst figure for every row of that run but the three band rows; the band rows and the CPU table come from it.
+"The run of f641d85" is the latest ``.ci/run`` on a clean clone, alone on the machine, which the README's table
+comes from. Against 543868d it carries three changes: the model reads every inner switching node of a
+multi-stage cell as an edge of its own and counts the ends of the UP and DN pulses (``doc/model.rst``), the
+loop bench's step model takes its pump and filter figures from its own block runs at the lock point, and the
+oscillator's mute opens the tail's emitter so that the tail-base filter keeps its charge ("Oscillator and
+pump"). The model bench's table below and the loop-dynamics figures come from the run of f641d85; every other
+circuit is unchanged from 543868d, and the tables that name the sign-off run keep its figures. Every row of
+the specification is met in both runs. The project rows not met stand in ``signoff/pending``: the pump's
+on-time in lock (``pump.on_time_ps``, 250 ps), the figure of merit (-235 dB) since every edge is counted, and
+the sigma of the I/Q skew under mismatch (0.5 deg). A steered pump and a retimed feedback edge were built and
+benched but are not in the product (``doc/design_notes.rst``, "Steered pump left out" and "Retimed feedback
+edge, not built"). Figures from other runs name them where they stand: the whole transistor loop run, the
+crossings, the safe operating area and the logic's per-cycle lock times come from earlier states.
 
 Loop
 ----
@@ -122,20 +124,20 @@ nothing from the step itself but its start, is compared with the settling run ov
      - 37.8
      - 36.0
      - transistor run and filter values
-   * - ratio of the two
-     - 1.25
-     - 1.72
-     - 1.17
+   * - ratio of the two (run of f641d85)
+     - 1.059
+     - 1.058
+     - 0.999
      - transistor run
    * - detector gain, charge per lead (uA)
      - 814
      - 992
      - 858
      - transistor run
-   * - model error on the phase step, share of the step (%)
-     - 8.59
-     - 9.23
-     - 4.59
+   * - model error on the phase step, share of the step (%; run of f641d85)
+     - 9.97
+     - 9.38
+     - 7.87
      - model against settling run
    * - power from both supplies (mW)
      - 111.22
@@ -143,7 +145,7 @@ nothing from the step itself but its start, is compared with the settling run ov
      - 106.04
      - transistor run
 
-The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of the sign-off run,
+The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of the run of f641d85,
 DIV1 extracted, plotted from its phase_error.csv; the whole transistor run is not drawn, since it was made on
 an earlier state). Power at tt is 112.11 mW, against 106.10 mW in the run of ce7173e: the oscillator's followers
 carry 2.0 mA each instead of 1.25 mA and their replica takes its own current, which raised the oscillator's
@@ -244,18 +246,20 @@ delays at each corner, and runs ``model/pll_model.py`` on them. The oscillator's
 comes from two 2 ns runs with vtune held either side of it. Each noise point holds every inner node of the
 oscillator cell and of each chain stage at its transient value through a 1 MH choke. The detector gain is the
 measured charge per lead, which is 1.2 to 2.2 times the DC current because the level shifters stretch the
-UP/DN width difference (``doc/design_notes.rst``, "Detector gain and the shifters at slow"). ``doc/model.rst``
-gives the model's equations.
+UP/DN width difference (``doc/design_notes.rst``, "Detector gain and the shifters at slow"). Every inner
+switching node of the PFD, the shifters, the converter and the TSPC stages is an edge of its own at its own
+crossing, and the ends of the UP and DN pulses are counted at the reference rate, taken times the DC current
+over the charge gain. ``doc/model.rst`` gives the model's equations and the check of the edge formula against a
+transient with seeded noise sources.
 
 The dynamics bench runs the same trim, band search, held-vtune gains, pump sweep, chain delay and filter runs
 (``benches/lib/loopgain.tcl``) at the lock points of 487.5, 500 and 512.5 MHz only, and the model without its
-noise sources (``pll_model.py --dynamics``). Its bandwidth and margin rows are judged at slow, where the
-bandwidth is largest, and are the target of the planted filter fault, so that the fault reruns a bench of
-about 600 CPU-seconds instead of the model bench. In the run of 543868d it gave 4.73 to 5.49 MHz and 55.2 deg
-at slow (the model bench over all eleven lock points: 4.47 to 5.47 MHz and 55.3 deg); with the narrow filter
-resistor planted, 7.61 MHz and 32.9 deg.
+noise sources (``pll_model.py --dynamics``). Its bandwidth and margin rows are judged at slow and are the
+target of the planted filter fault, so that the fault reruns a bench of about 500 CPU-seconds instead of the
+model bench. In the run of 543868d it gave 4.73 to 5.49 MHz and 55.2 deg at slow; with the narrow filter
+resistor planted, 7.61 MHz and 32.9 deg, so the fault fails the phase margin row as well as the bandwidth's.
 
-.. list-table:: Model bench (the sign-off run, model with parameters from the benches, DIV1 extracted)
+.. list-table:: Model bench (the run of f641d85, model with parameters from the benches, DIV1 extracted)
    :header-rows: 1
 
    * - Figure
@@ -263,49 +267,53 @@ resistor planted, 7.61 MHz and 32.9 deg.
      - slow
      - fast
    * - loop bandwidth over the bands in use (MHz)
-     - 3.38 to 4.33
-     - 4.47 to 5.47
+     - 3.37 to 4.33
+     - 4.47 to 5.48
      - 3.69 to 4.29
    * - closed-loop 3 dB bandwidth (MHz)
-     - 5.27 to 6.97
-     - 7.48 to 9.36
-     - 5.68 to 6.69
+     - 5.26 to 6.97
+     - 7.47 to 9.38
+     - 5.69 to 6.70
    * - smallest phase margin (deg)
      - 59.9
-     - 55.3
+     - 55.2
      - 59.6
    * - random jitter at the I/Q output, 10 kHz to 100 MHz (ps)
-     - 0.127
-     - 0.158
-     - 0.107
+     - 0.207
+     - 0.288
+     - 0.169
    * - figure of merit, 10 log10(sigma^2 P / 1 mW) with P at tt (dB)
-     - -237.32
-     - -235.45
-     - -238.80
+     - -233.11
+     - -230.23
+     - -234.89
    * - of which the pump (fs)
      - 89
      - 92
-     - 69
+     - 71
    * - of which the PFD (fs)
-     - 25
-     - 45
-     - 14
+     - 104
+     - 133
+     - 71
+   * - of which the shifters (fs)
+     - 64
+     - 156
+     - 33
    * - of which the oscillator (fs)
      - 56
      - 46
-     - 59
+     - 53
    * - of which the oscillator's bias lines (fs)
      - 20
-     - 17
-     - 24
+     - 16
+     - 20
    * - of which the feedback chain (fs)
-     - 60
-     - 104
-     - 47
-   * - of which the filter resistor, reference, shifters and output buffers (fs)
-     - 15, 14, 11, 5
-     - 16, 26, 18, 6
-     - 12, 8, 8, 5
+     - 126
+     - 171
+     - 117
+   * - of which the filter resistor, reference and output buffers (fs)
+     - 15, 10, 3
+     - 16, 19, 3
+     - 12, 6, 3
    * - pump DC current and charge per lead (uA)
      - 651, 850
      - 579, 1022
@@ -319,34 +327,34 @@ resistor planted, 7.61 MHz and 32.9 deg.
      - 3.36, 58.5, 3.94
      - 2.69, 47.8, 3.27
    * - oscillator gain at the lock points in use, held-vtune runs (MHz/V)
-     - 278 to 367
-     - 291 to 368
-     - 303 to 359
+     - 277 to 367
+     - 291 to 369
+     - 304 to 360
    * - distance of every lock point from the window ends (V)
      - 0.73
      - 0.66
-     - 0.78
+     - 0.79
    * - enable to lock flag, both calibrations included (us)
      - 15.26
      - 15.20
      - 15.24
    * - CPU seconds (in the loaded whole run)
-     - 1580
-     - 1986
-     - 2281
+     - 1396
+     - 1668
+     - 2311
 
 The figure of merit takes the jitter at each corner and the power at tt from both supplies and the logic,
 114.31 mW in ``model/power.json`` (the transistor loop run at tt, 111.22 mW, and the logic's 3.089 mW from its
-flow). It was -233.49, -231.80 and -235.50 dB at tt, slow and fast in the run of 0e64eae, and -230.3 dB at
-tt in the run of 5a31fa7. The pump is still the largest share at tt and slow, since UP and DN stay on for 654
-to 850 ps in lock, but at three times the current its share is 89 fs at tt and 92 fs at slow against 166 and
-177 fs, because the noise power of its sources grows with the current and the detector gain with the current
-itself. The drawn PFD's edges give 25 and 45 fs at tt and slow, against 68 and 118 fs from the kit
-flip-flops. At slow the TSPC stage's edge in the chain (104 fs) is now the largest share. The oscillator's
-bias lines, counted from .noise of the oscillator deck at its held points, add 20 fs at tt after their
-filters.
+flow). With every inner node and the pulse ends counted it is -233.11, -230.23 and -234.89 dB at tt, slow and
+fast, against -237.32, -235.45 and -238.80 dB when the edges were read only at the cells' outputs. The feedback
+chain is now the largest share at every corner (117 to 171 fs), most of it the converter's amplifier output and
+the TSPC stage, then the shifters' latch nodes at slow (156 fs) and the PFD's precharge nodes at the pulse ends.
+The pump gives 89 and 92 fs at tt and slow, since UP and DN stay on for 631 to 827 ps in lock. The oscillator's
+bias lines, counted from .noise of the oscillator deck at its held points, add 16 to 20 fs after their filters.
+The steered pump, benched in the run of e700d68 and left out, took the shifters' and the PFD's shares at slow
+to 46 and 71 fs and the figure of merit to -235.52 dB at tt and -233.95 dB at slow.
 
-The phase noise by source at tt is ``doc/plots/phase_noise.png`` (the model bench at tt of the sign-off run,
+The phase noise by source at tt is ``doc/plots/phase_noise.png`` (the model bench at tt of the run of f641d85,
 model, DIV1 extracted, plotted from its phase_noise.csv).
 
 Divider and I/Q
@@ -1195,14 +1203,12 @@ CPU time
 
 Each bench prints its CPU seconds (user and system time of its ngspice runs, and of the tools that the logic
 and flow benches run), and ``make cpu-table`` sums them over a whole run, fault reruns included. The table
-below is that sum for the sign-off run that ``.ci/run`` made on a clean clone of 543868d, alone on the machine.
-User time grows with the machine's load: signoff keeps eight bench jobs going and several benches run up to
-four decks each, so the load stood at 8 to 14 through the run, and the loop bench at slow took 1,848
-CPU-seconds there against 1,412 beside lighter work. The flow ran at all three corners in that run, the same
-flow each time; its row of the logic's power is now judged at tt alone, which leaves one flow run (about 600
-CPU-seconds).
+below is that sum for the synthesiser's configuration in the ``.ci/run`` made on a clean clone of f641d85,
+alone on the machine (46 minutes of wall time; the drawn divider's configuration beside it took 502 more
+CPU-seconds). User time grows with the machine's load: signoff keeps eight bench jobs going and several
+benches run up to four decks each. The flow runs once, its row of the logic's power judged at tt alone.
 
-.. list-table:: CPU seconds of the sign-off run of 543868d (benches/cpu_table.tcl on that run's folder, DIV1 extracted)
+.. list-table:: CPU seconds of the run of f641d85
    :header-rows: 1
 
    * - Group
@@ -1213,96 +1219,102 @@ CPU-seconds).
      - Total
    * - fault lockwin_window_short
      - lockwin
-     - 18
-     - 19
-     - 18
-     - 54
+     - 12
+     - 13
+     - 11
+     - 36
    * - fault logic_trim_compare
      - logic
-     - 14
+     - 10
      -
      -
-     - 14
+     - 10
    * - fault lpf_resistor_narrow
      - dynamics
      -
-     - 595
+     - 413
      -
-     - 595
+     - 413
    * - sign-off
      - chain
-     - 193
-     - 212
-     - 236
-     - 641
+     - 110
+     - 150
+     - 166
+     - 426
    * - sign-off
      - divider
-     - 225
-     - 437
-     - 412
-     - 1074
+     - 195
+     - 368
+     - 341
+     - 904
    * - sign-off
      - dynamics
      -
-     - 826
+     - 599
      -
-     - 826
+     - 599
    * - sign-off
      - flow
-     - 610
-     - 556
-     - 571
-     - 1737
-   * - sign-off
-     - iq
-     - 3078
-     - 454
-     - 238
-     - 3770
-   * - sign-off
-     - lockwin
-     - 74
-     - 84
-     - 72
-     - 231
-   * - sign-off
-     - logic
-     - 14
+     - 493
      -
      -
-     - 14
-   * - sign-off
-     - loop
-     - 1582
-     - 1848
-     - 1945
-     - 5374
-   * - sign-off
-     - model
-     - 1974
-     - 2532
-     - 2803
-     - 7309
-   * - sign-off
-     - pump
-     - 141
-     - 152
-     - 199
      - 493
    * - sign-off
+     - iq
+     - 2212
+     - 223
+     - 141
+     - 2576
+   * - sign-off
+     - lockwin
+     - 54
+     - 61
+     - 51
+     - 165
+   * - sign-off
+     - logic
+     - 13
+     -
+     -
+     - 13
+   * - sign-off
+     - loop
+     - 1306
+     - 1457
+     - 1528
+     - 4291
+   * - sign-off
+     - model
+     - 1396
+     - 1668
+     - 2311
+     - 5376
+   * - sign-off
+     - pump
+     - 94
+     - 102
+     - 141
+     - 338
+   * - sign-off
+     - unmute
+     - 217
+     - 251
+     - 374
+     - 842
+   * - sign-off
      - vco
-     - 397
-     - 579
-     - 732
-     - 1709
+     - 335
+     - 413
+     - 581
+     - 1328
    * - sign-off
      - vtwin
-     - 30
-     - 32
-     - 31
-     - 94
+     - 21
+     - 21
+     - 20
+     - 62
 
-Sum: 23934 CPU-seconds, 398.9 CPU-minutes.
+Sum: 17872 CPU-seconds, 297.9 CPU-minutes.
 
 The drawn divider's configuration took 537 CPU-seconds more (its div1 bench at 137, 181 and 219 at tt, slow
 and fast), so the whole run came to 24,471 CPU-seconds, 408 CPU-minutes, against about 480 in the run of

@@ -26,52 +26,52 @@ its timing at the slow and fast corners, its routing, area and power.
 ## Results
 
 The table below is `build/signoff/pll/spec/table.md` of the sign-off run (`signoff run signoff/pll.toml`)
-that `.ci/run` made on a clean clone of commit 543868d, alone on the machine. The commits after it change the
-flow's logic power row to the typical corner alone (that run ran the same flow at all three corners), the CPU
-table's reading of sample folders, and documentation. In every bench that uses DIV1, DIV1 is the netlist
-extracted from its drawn layout (capacitance only) and every other cell is its schematic, which is why
-signoff's status column says "on the schematic". The bandwidth, phase margin, jitter, figure of merit, lock
-window, lock time and lock-point gain rows come from the phase-domain model with parameters from block
-simulations at the same corner; the three rows over the lock points of 487.5, 500 and 512.5 MHz come from the
-short loop-dynamics bench that the planted filter fault reruns. The loop rows come from the two-run method,
-described in the datasheet, which also records the whole transistor loop run once at each corner outside CI,
-on an earlier state. The slack and routing rows come from the logic's OpenROAD flow; signoff lists them under
-tt, but the slacks are the worst over the flow's slow and fast corners. The I/Q rows under mismatch judge the
-rising edge of each differential clock, on which the ADC's channels sample; the falling edge has its own
-stretch row. Every row of the specification is met in this run, with the same worst figure as in the run of
-4700030 except the three band rows, which the vco bench's finer time step moved by 7 to 10 MHz (design notes,
-"Sign-off run time"). The figure of merit, 10 log10(sigma² P / 1 mW) with P = 114.31 mW at tt, is -237.32,
--235.45 and -238.80 dB at tt, slow and fast against its project row of -235 dB. `signoff/pending` lists what
-is still open: two project rows, the pump's on-time in lock (250 ps) and the sigma of the I/Q skew under
-mismatch (0.5 deg, 0.60 deg on this run's draw and about 0.61 over 60 samples); the run time of CI against
-its 30-minute aim; and the logic bench's tables, made before the drawn PFD.
+that `.ci/run` made on a clean clone of commit f641d85, alone on the machine. The commit after it changes only
+documentation, plots and the pending list. In every bench that uses DIV1, DIV1 is the netlist extracted from
+its drawn layout (capacitance only) and every other cell is its schematic, which is why signoff's status
+column says "on the schematic". The bandwidth, phase margin, jitter, figure of merit, lock window, lock time
+and lock-point gain rows come from the phase-domain model with parameters from block simulations at the same
+corner; since this run the model reads every inner switching node of the PFD, the level shifters, the
+converter and the TSPC stages as an edge of its own and counts the ends of the UP and DN pulses, which took
+its jitter at slow from 0.158 to 0.288 ps. The three rows over the lock points of 487.5, 500 and 512.5 MHz come
+from the short loop-dynamics bench, whose phase margin row the planted filter fault fails. The loop rows come
+from the two-run method described in the datasheet, whose step model now takes its pump and filter figures
+from the loop bench's own block runs. The slack and routing rows come from the logic's OpenROAD flow; signoff
+lists them under tt, but the slacks are the worst over the flow's slow and fast corners. The I/Q rows under
+mismatch judge the rising edge of each differential clock. Every row of the specification is met in this run.
+The figure of merit, 10 log10(sigma² P / 1 mW) with P = 114.31 mW at tt, misses its project row of -235 dB at
+every corner now that every edge is counted. `signoff/pending` lists what is still open: the pump's on-time
+(three attempts recorded; the steered pump met it but its static offset failed the lock row at slow, so it was
+taken out), the pump's drivers and retimer of the architecture and the pump rows that came with the drivers,
+the figure of merit, the sigma of the I/Q skew under mismatch, the run time of CI against its 30-minute aim,
+and the logic bench's tables.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | lowest frequency of the bank over the tuning window | at most 15.6 | 15.019 | GHz | fast | 13.705 | 15.019 | met on the schematic |
-| highest frequency of the bank over the tuning window | at least 16.4 | 16.823 | GHz | slow | 16.823 | 18.353 | met on the schematic |
+| highest frequency of the bank over the tuning window | at least 16.4 | 16.824 | GHz | slow | 16.824 | 18.353 | met on the schematic |
 | smallest overlap of adjacent band codes | at least 30 | 55.06 | % | slow | 55.06 | 69.59 | met on the schematic |
 | lowest input frequency divided at the trimmed code | at most 13 | 7.516 | GHz | slow | 6 | 7.516 | met on the schematic |
 | highest input frequency divided at the trimmed code | at least 19 | 21.926 | GHz | slow | 21.926 | 31.333 | met on the schematic |
 | highest input frequency divided, stretch | at least 21 | 21.926 | GHz | slow | 21.926 | 31.333 | met on the schematic (stretch) |
-| I/Q phase error at 8 GHz under mismatch | at most 2 | 1.2246 | deg | tt sample 7 | 0.0293 | 1.2246 | met on the schematic |
-| I/Q phase error at 8 GHz at every corner | at most 2 | 0.0665 | deg | fast | 0.0434 | 0.0665 | met on the schematic |
-| smallest loop bandwidth over the bands in use | at least 2.5 | 3.3759 | MHz | tt | 3.3759 | 4.4694 | met on the schematic |
-| largest loop bandwidth over the bands in use | at most 6 | 5.4719 | MHz | slow | 4.2852 | 5.4719 | met on the schematic |
-| smallest phase margin over the bands in use | at least 50 | 55.264 | deg | slow | 55.264 | 59.876 | met on the schematic |
-| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 | 0.15789 | ps | slow | 0.10738 | 0.15789 | met on the schematic |
-| random jitter at the I/Q output, stretch | at most 1 | 0.15789 | ps | slow | 0.10738 | 0.15789 | met on the schematic (stretch) |
-| distance of every lock point from the ends of the tuning window, over the reference range | at least 0.1 | 0.6617 | V | slow | 0.6617 | 0.7847 | met on the schematic |
+| I/Q phase error at 8 GHz under mismatch | at most 2 | 1.2239 | deg | tt sample 7 | 0.0291 | 1.2239 | met on the schematic |
+| I/Q phase error at 8 GHz at every corner | at most 2 | 0.0624 | deg | fast | 0.0433 | 0.0624 | met on the schematic |
+| smallest loop bandwidth over the bands in use | at least 2.5 | 3.3742 | MHz | tt | 3.3742 | 4.4652 | met on the schematic |
+| largest loop bandwidth over the bands in use | at most 6 | 5.4813 | MHz | slow | 4.2909 | 5.4813 | met on the schematic |
+| smallest phase margin over the bands in use | at least 50 | 55.237 | deg | slow | 55.237 | 59.876 | met on the schematic |
+| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 | 0.28794 | ps | slow | 0.16851 | 0.28794 | met on the schematic |
+| random jitter at the I/Q output, stretch | at most 1 | 0.28794 | ps | slow | 0.16851 | 0.28794 | met on the schematic (stretch) |
+| distance of every lock point from the ends of the tuning window, over the reference range | at least 0.1 | 0.6605 | V | slow | 0.6605 | 0.7852 | met on the schematic |
 | enable to lock flag, both calibrations included | at most 20 | 15.256 | us | tt | 15.205 | 15.256 | met on the schematic |
-| reference spur at the I/Q output | at most -45 | -66.18 | dBc | slow | -81.69 | -66.18 | met on the schematic |
-| largest phase error over the last 20 reference cycles, typical | at most 50 | 19.811 | ps | tt | 19.811 | 19.811 | met on the schematic |
+| reference spur at the I/Q output | at most -45 | -66.17 | dBc | slow | -81.7 | -66.17 | met on the schematic |
+| largest phase error over the last 20 reference cycles, typical | at most 50 | 19.808 | ps | tt | 19.808 | 19.808 | met on the schematic |
 | peak-to-peak phase error over the last 20 reference cycles, typical | at most 5 | 2.425 | ps | tt | 2.425 | 2.425 | met on the schematic |
-| largest phase error over the last 20 reference cycles | at most 50 | 22.098 | ps | fast | 13.757 | 22.098 | met on the schematic |
+| largest phase error over the last 20 reference cycles | at most 50 | 22.096 | ps | fast | 13.799 | 22.096 | met on the schematic |
 | peak-to-peak phase error over the last 20 reference cycles | at most 5 | 3.033 | ps | slow | 1.786 | 3.033 | met on the schematic |
 | fewest oscillator cycles in a feedback cycle over ten reference cycles on transistors | at least 32 | 32 |  | tt | 32 | 32 | met on the schematic |
 | most oscillator cycles in a feedback cycle over ten reference cycles on transistors | at most 32 | 32 |  | tt | 32 | 32 | met on the schematic |
-| rise of vtune over the first three of ten reference cycles on transistors, reference 100 ps ahead | at least 1 | 39.95 | mV | tt | 39.95 | 64.87 | met on the schematic |
-| largest model error on the phase step, share of the step | at most 20 | 9.23 | % | slow | 4.59 | 9.23 | met on the schematic |
+| rise of vtune over the first three of ten reference cycles on transistors, reference 100 ps ahead | at least 1 | 39.95 | mV | tt | 39.95 | 64.89 | met on the schematic |
+| largest model error on the phase step, share of the step | at most 20 | 9.97 | % | tt | 7.87 | 9.97 | met on the schematic |
 | power from both supplies | at most 120 | 111.22 | mW | tt | 111.22 | 111.22 | met on the schematic |
 | failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -79,11 +79,11 @@ its 30-minute aim; and the logic bench's tables, made before the drawn PFD.
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1129 | ns | tt | 0.1129 | 0.1129 | met |
 | violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | quality factor of the coil model at 16 GHz | at least 10, at most 12 | 11.05 |  | tt | 11.05 | 11.05 | met on the schematic |
-| smallest oscillator gain at the lock points that the band search selects over the reference range, from runs with vtune held either side of each; 25 % under the 300 MHz/V plan | at least 225 | 277.5 | MHz/V | tt | 277.5 | 303.3 | met on the schematic |
-| largest oscillator gain at the lock points that the band search selects over the reference range, from runs with vtune held either side of each; 35 % over the 300 MHz/V plan | at most 405 | 367.87 | MHz/V | slow | 359.29 | 367.87 | met on the schematic |
-| smallest loop bandwidth over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at least 2.5 | 4.7293 | MHz | slow | 4.7293 | 4.7293 | met on the schematic |
-| largest loop bandwidth over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at most 6 | 5.4871 | MHz | slow | 5.4871 | 5.4871 | met on the schematic |
-| smallest phase margin over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at least 50 | 55.227 | deg | slow | 55.227 | 55.227 | met on the schematic |
+| smallest oscillator gain at the lock points that the band search selects over the reference range, from runs with vtune held either side of each; 25 % under the 300 MHz/V plan | at least 225 | 277.35 | MHz/V | tt | 277.35 | 303.58 | met on the schematic |
+| largest oscillator gain at the lock points that the band search selects over the reference range, from runs with vtune held either side of each; 35 % over the 300 MHz/V plan | at most 405 | 368.62 | MHz/V | slow | 359.82 | 368.62 | met on the schematic |
+| smallest loop bandwidth over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at least 2.5 | 4.7283 | MHz | slow | 4.7283 | 4.7283 | met on the schematic |
+| largest loop bandwidth over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at most 6 | 5.4954 | MHz | slow | 5.4954 | 5.4954 | met on the schematic |
+| smallest phase margin over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at least 50 | 55.203 | deg | slow | 55.203 | 55.203 | met on the schematic |
 | feedback chain divides by 16 at 11 GHz, the fastest DIV2 input of the trim | at least 0.995, at most 1.005 | 1 |  | slow | 1 | 1 | met on the schematic |
 | highest input the feedback chain divides, over half of DIV1's fso at code 63, the fastest the trim drives it; 10 % held for mismatch | at least 1.1 | 2.103 |  | slow | 2.103 | 2.233 | met on the schematic |
 | phase offset under which the pump's charge gain falls below half | at most 2 | 0 | ps | tt | 0 | 0 | met on the schematic |
@@ -102,14 +102,15 @@ its 30-minute aim; and the logic bench's tables, made before the drawn PFD.
 | high threshold under mismatch, as vcc less the threshold | at least 0.55, at most 0.65 | 0.5624 | V | slow sample 1 | 0.5624 | 0.6376 | met on the schematic |
 | tuning window comparator current from vcc and vddl | at most 100 | 41.84 | uA | fast | 30.89 | 41.84 | met on the schematic |
 | divider trim of the iq bench reaches its tolerance in every mismatch sample (1 reached, 0 not) | at least 1 | 1 |  | tt sample 1 | 1 | 1 | met on the schematic |
-| sigma over the mismatch samples of the mean I-to-Q skew on the rising edges, on which the sampler takes its samples | at most 0.5 | 0.60272 | deg | tt, sigma of 20 samples | 0.60272 | 0.60272 | missed on the schematic |
-| sigma over the mismatch samples of the mean I-to-Q skew on the falling edges | at most 0.5 | 0.5881 | deg | tt, sigma of 20 samples | 0.5881 | 0.5881 | missed on the schematic (stretch) |
+| sigma over the mismatch samples of the mean I-to-Q skew on the rising edges, on which the sampler takes its samples | at most 0.5 | 0.6025 | deg | tt, sigma of 20 samples | 0.6025 | 0.6025 | missed on the schematic |
+| sigma over the mismatch samples of the mean I-to-Q skew on the falling edges | at most 0.5 | 0.58777 | deg | tt, sigma of 20 samples | 0.58777 | 0.58777 | missed on the schematic (stretch) |
 | fso at code 63; the slowest of 19 mismatch samples at tt runs at 0.905 of the nominal fso, so 16 GHz needs 17.7 GHz nominal, and two codes to spare at 1.2 % a code near the top at slow give 18.2 GHz | at least 18.2 | 19.02 | GHz | slow | 19.02 | 19.02 | met on the schematic |
 | fso at code 0; the fastest of 19 mismatch samples at tt runs at 1.16 of the nominal fso, so 16 GHz needs 13.8 GHz nominal, and two codes to spare at 2.1 % a code near the bottom at fast give 13.2 GHz | at most 13.2 | 12.749 | GHz | fast | 12.749 | 12.749 | met on the schematic |
-| measured rise of vtune over the first three of ten reference cycles on transistors, over the rise that three charges of Icp times each cycle's measured lead less the settling run's static offset give on the filter's R, C1 and C2, read 0.3 ns before the first and fourth reference edges; Icp, the offset and the filter come from the loop bench's own runs at the lock point | at least 0.5, at most 2 | 1.715 |  | slow | 1.169 | 1.715 | met on the schematic |
-| figure of merit 10 log10(sigma^2 P / 1 mW), sigma the model's jitter at that corner and P the power at tt from both supplies and the logic, from model/power.json | at most -235 | -235.45 | dB | slow | -238.8 | -235.45 | met on the schematic |
+| measured rise of vtune over the first three of ten reference cycles on transistors, over the rise that three charges of Icp times each cycle's measured lead less the settling run's static offset give on the filter's R, C1 and C2, read 0.3 ns before the first and fourth reference edges; Icp, the offset and the filter come from the loop bench's own runs at the lock point | at least 0.5, at most 2 | 0.999 |  | fast | 0.999 | 1.059 | met on the schematic |
+| figure of merit 10 log10(sigma^2 P / 1 mW), sigma the model's jitter at that corner and P the power at tt from both supplies and the logic, from model/power.json | at most -235 | -230.23 | dB | slow | -234.89 | -230.23 | missed on the schematic |
 | power of the transistor loop run over the analog power in model/power.json, which the figure of merit takes; 0.2 % over for the record's rounding | at least 0.98, at most 1.002 | 1 |  | tt | 1 | 1 | met on the schematic |
 | logic power of the flow over the logic power in model/power.json, which the figure of merit takes; 0.2 % over for the record's rounding | at least 0.95, at most 1.002 | 1 |  | tt | 1 | 1 | met |
+| time from unmute to DIV1's output periods within 1 % of their steady frequency, at the trimmed code and the band search's first band, as a share of the search's wait after unmute (BAND_SETTLE cycles of 8 ns, 128 ns); at most half | at most 0.5 | 0.0209 |  | slow | 0.0099 | 0.0209 | met on the schematic |
 
 The drawn divider's own configuration, `signoff/div2iq.toml`, holds one row, the I/Q phase error at 8 GHz of
 DIV1 alone with no mismatch (at most 0.5 deg), which its div1 bench meets on the extracted block at 0.036 to
