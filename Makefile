@@ -121,11 +121,11 @@ edge-check: netlists headers build/spiceinit/.spiceinit
 		$(TCLSH) benches/edgecheck.tcl
 
 # the model test's recorded case: the figures file and printed lines of the model bench's run of
-# signoff sim signoff/pll.toml model --corner slow. a missed row still leaves a whole figures file, while a
-# bench that stopped leaves none
+# signoff sim signoff/pll.toml model --corner slow. a run with a missed row still prints its figure of merit,
+# while a bench that stopped does not
 MODEL_RUN := build/signoff/pll.sim.model/spec/model/slow
 model-case:
-	signoff sim signoff/pll.toml model --corner slow || test -s $(MODEL_RUN)/figures.json
+	signoff sim signoff/pll.toml model --corner slow || grep -q '^fom_db = ' $(MODEL_RUN)/command.log
 	cp $(MODEL_RUN)/figures.json tests/cases/model_figures_slow.json
 	cp $(MODEL_RUN)/command.log tests/cases/model_slow.txt
 
