@@ -1721,3 +1721,70 @@ model's inner stages, the pulse ends, the step model's inputs and the start afte
 In that run the model gave -235.52 dB at tt and -233.95 dB at slow with the drivers (jitter 154 and 184 fs at
 118.97 mW), so the drivers took the shifters' 64 and 156 fs down to 31 and 46 fs and the PFD's 105 and 132 fs
 down to 44 and 71 fs. Drivers whose UP and DN halves match at slow would keep that gain without the offset.
+
+PFD reset edge
+--------------
+
+The ends of the UP and DN pulses were the PFD's noisiest edges. The long-channel reset inverter drove rst, and
+rst drove the disarm devices MN1 and MN6 directly, so a and b fell only as fast as rst's slow ramp let them
+(-7e9 V/s at slow). With a and b counted as edges of their own, they gave 364 fs at tt and 391 fs at slow, and
+the PFD's share of the jitter was 104.5, 132.5 and 71.2 fs at tt, slow and fast (model bench in the whole
+``.ci/run`` of f641d85).
+
+The long-channel stage now drives only a small buffer (rd to rdb), and a driver inverter gives rst a steep rise
+into MN1 and MN6, which are widened to 2 um. The evaluate devices MN3 and MN8 (3 um), the reset pull-ups MP3
+and MP8 (3.5 um) and the output pull-downs MN5 and MN10 (2.5 um) are widened as well, so ub, db, UP and DN also
+end faster. The two added inverters and the faster end would shorten the pulse at the shifters' outputs, so the
+delay stage's channel is lengthened from 0.6 to 0.73 um and each pulse is still a little longer than before.
+The reset nodes rd and rdb move UP and DN alike and are left out of the ends, as rstb and rst are.
+
+The figures below are from the schematic at commit d3b8c54 (``signoff sim``, model, pump and lockwin benches).
+
+.. list-table:: PFD with the sharp reset edge
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - a at the end of UP, b at the end of DN (fs)
+     - 78.8, 78.3
+     - 95.7, 94.7
+     - 50.4, 50.0
+   * - db at the start of DN (fs)
+     - 81.4
+     - 132.4
+     - 48.2
+   * - PFD share of the jitter (fs)
+     - 35.2
+     - 56.9
+     - 22.1
+   * - pump share of the jitter (fs)
+     - 90.5
+     - 94.2
+     - 73.1
+   * - figure of merit (dB)
+     - -234.20
+     - -231.06
+     - -235.63
+   * - UP and DN at the pump in lock (ps)
+     - 665, 621
+     - 866, 819
+     - 520, 481
+   * - UP and DN before, pump bench at a78de28 (ps)
+     - 654, 610
+     - 850, 802
+     - 507, 468
+   * - lockwin margin and largest error not read as late (ps)
+     - 259, 317
+     - 388, 467
+     - 177, 232
+
+Every row of the pump and lockwin benches is met at every corner except the on-time row, which was open before.
+The figure of merit is still missed at tt and slow, where the feedback chain and the shifters now carry most of
+the jitter. The pump's share rises by 1.5 to 2 fs with the longer pulse. The new devices draw about 20 uA more
+from vddl at tt (a transient of the PFD and its shifters at 500 MHz, outside the benches), which is too little
+to move the figure of merit.
+
+The largest PFD edge left is db at the start of DN. Its slope follows the feedback edge from the TSPC stage, so
+a faster TSPC output shortens it, while a wider MN7 would load that output.
