@@ -58,19 +58,19 @@ C {lab_pin.sym} 320 230 0 0 {name=l30 lab=xb}
 C {lab_pin.sym} 280 200 0 0 {name=l31 lab=xa}
 C {lab_pin.sym} 320 200 0 0 {name=l32 lab=vcc}
 T {latch, equal to MP2} 330 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MP4 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MP4 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l33 lab=vcc}
 C {lab_pin.sym} 620 230 0 0 {name=l34 lab=s}
 C {lab_pin.sym} 580 200 0 0 {name=l35 lab=xa}
 C {lab_pin.sym} 620 200 0 0 {name=l36 lab=vcc}
 T {restoring inverter: drives the true path and the pass gate} 630 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MN6 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MN6 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l37 lab=s}
 C {lab_pin.sym} 920 230 0 0 {name=l38 lab=gnd}
 C {lab_pin.sym} 880 200 0 0 {name=l39 lab=xa}
 C {lab_pin.sym} 920 200 0 0 {name=l40 lab=gnd}
 T {restoring inverter} 930 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MP5 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MP5 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l41 lab=vcc}
 C {lab_pin.sym} 1220 230 0 0 {name=l42 lab=sd}
 C {lab_pin.sym} 1180 200 0 0 {name=l43 lab=s}
@@ -134,13 +134,13 @@ C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=CW4 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 900 770 0 0 {name=l79 lab=outb}
 C {lab_pin.sym} 900 830 0 0 {name=l80 lab=gnd}
 T {output wire} 930 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP9 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP9 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l81 lab=xm}
 C {lab_pin.sym} 20 630 0 0 {name=l82 lab=xa}
 C {lab_pin.sym} -20 600 0 0 {name=l83 lab=sd}
 C {lab_pin.sym} 20 600 0 0 {name=l84 lab=vcc}
 T {pull-up assist of xa: on from sd low until the pulse ends, so the start's pull-down meets the latch alone. kept next to xa, so xm holds no charge to dump into xa at the start} 30 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MP10 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MP10 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l85 lab=vcc}
 C {lab_pin.sym} 320 630 0 0 {name=l86 lab=xm}
 C {lab_pin.sym} 280 600 0 0 {name=l87 lab=xb}
