@@ -146,12 +146,12 @@ C {lab_pin.sym} 320 630 0 0 {name=l86 lab=xm}
 C {lab_pin.sym} 280 600 0 0 {name=l87 lab=xb}
 C {lab_pin.sym} 320 600 0 0 {name=l88 lab=vcc}
 T {pull-up assist, switched by xb like the latch} 330 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MP11 w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MP11 w=1.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 0 {name=l89 lab=vcc}
 C {lab_pin.sym} 620 630 0 0 {name=l90 lab=vb}
-C {lab_pin.sym} 580 600 0 0 {name=l91 lab=vm}
+C {lab_pin.sym} 580 600 0 0 {name=l91 lab=vb}
 C {lab_pin.sym} 620 600 0 0 {name=l92 lab=vcc}
-T {cascode bias feed: long and narrow for a few uA. its gate sits on vm, not ground, so VGS stays under the 3.3 V oxide rating at 3.465 V} 630 530 0 0 0.2 0.2 {}
+T {cascode bias feed: a diode, so its VGS stays far under the oxide rating and the bias holds no loop for the operating point to settle} 630 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MN11 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l93 lab=vb}
 C {lab_pin.sym} 920 630 0 0 {name=l94 lab=vm}
