@@ -27,7 +27,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=sa}
 C {lab_pin.sym} 620 30 0 0 {name=l10 lab=gnd}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=in}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=gnd}
-T {pull-down A: thin oxide for drive at 1.14 V, wide to keep sa low under the cascode current} 630 -70 0 0 0.2 0.2 {}
+T {pull-down A: thin oxide for drive at 1.14 V, wide so sa stays low under the cascode current} 630 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN3 w=12u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=sb}
 C {lab_pin.sym} 920 30 0 0 {name=l14 lab=gnd}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=xa}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=sa}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=vb}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=gnd}
-T {cascode A: its gate two thick-oxide thresholds up, so sa stays near 1.4 V and the edge sees 0.7 V more drive than from vddl} 1230 -70 0 0 0.2 0.2 {}
+T {cascode A: gate on vb, about 0.7 V above vddl, for drive at slow. sa still stays under 1.5 V} 1230 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MN5 w=12u l=0.45u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=xb}
 C {lab_pin.sym} 1520 30 0 0 {name=l22 lab=sb}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l81 lab=xm}
 C {lab_pin.sym} 20 630 0 0 {name=l82 lab=xa}
 C {lab_pin.sym} -20 600 0 0 {name=l83 lab=sd}
 C {lab_pin.sym} 20 600 0 0 {name=l84 lab=vcc}
-T {pull-up assist of xa: on from sd low until the pulse ends, so the start's pull-down meets the latch alone. kept next to xa, so xm holds no charge to dump into xa at the start} 30 530 0 0 0.2 0.2 {}
+T {xa pull-up assist: on from sd low to the pulse end, so the start meets the weak latch alone. placed next to xa, so xm dumps no charge on xa at the start} 30 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MP10 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l85 lab=vcc}
 C {lab_pin.sym} 320 630 0 0 {name=l86 lab=xm}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 620 570 0 0 {name=l89 lab=vcc}
 C {lab_pin.sym} 620 630 0 0 {name=l90 lab=vb}
 C {lab_pin.sym} 580 600 0 0 {name=l91 lab=vb}
 C {lab_pin.sym} 620 600 0 0 {name=l92 lab=vcc}
-T {cascode bias feed: a diode, so its VGS stays far under the oxide rating and the bias holds no loop for the operating point to settle} 630 530 0 0 0.2 0.2 {}
+T {bias feed: a diode, since a feed gated from the stack stalled the pump bench's operating points at slow} 630 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MN11 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l93 lab=vb}
 C {lab_pin.sym} 920 630 0 0 {name=l94 lab=vm}

@@ -1721,3 +1721,97 @@ model's inner stages, the pulse ends, the step model's inputs and the start afte
 In that run the model gave -235.52 dB at tt and -233.95 dB at slow with the drivers (jitter 154 and 184 fs at
 118.97 mW), so the drivers took the shifters' 64 and 156 fs down to 31 and 46 fs and the PFD's 105 and 132 fs
 down to 44 and 71 fs. Drivers whose UP and DN halves match at slow would keep that gain without the offset.
+
+Shifter latch edges at slow
+---------------------------
+
+The level shifters' latch nodes were the slowest stages of the UP and DN paths. At slow xa fell at
+-5.5e9 V/s at the start of a pulse, because its pull-down was a thick-oxide cascode with its gate on vddl
+(1.14 V) fighting the latch PMOS at full gate drive, and at the pulse end xb fell through the same kind of
+cascode and xa then rose through the 1u latch PMOS alone. The shifters' share of the jitter was 63.7, 156.2
+and 32.9 fs at tt, slow and fast (model bench in the whole run of f641d85, schematic), 403 fs of it at xa
+alone at slow.
+
+The cascode gates now sit on a bias made in each shifter from vcc: a diode-connected thick-oxide PMOS feeds
+two diode-connected thick-oxide NMOS, decoupled by a thick-oxide MOS capacitor. The bias (vb) is two
+thresholds above ground, so it tracks the cascodes' threshold and gives them about 0.7 V more gate drive than
+vddl. Its values and the highest voltage that the thin-oxide pull-downs then see are given below (operating
+point with the input low, and transients of the cell alone into 40 fF, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vb (V)
+     - largest sa (V)
+     - vcc current at rest (uA)
+   * - slow
+     - 1.90
+     - 1.38
+     - 6.8
+   * - fast
+     - 1.92
+     - 1.45
+     - 25.2
+   * - fast_hot_low
+     - 1.79
+     - 1.29
+     - 13.2
+
+The node sa is the drain of the thin-oxide pull-down and faces its gate, so 1.45 V stays under the
+specification's 1.65 V gate rating and 2.0 V drain rating. A feed PMOS with its gate on ground would have seen
+3.465 V at fast, over the 3.3 V rating for its length, and one gated from the diode stack's middle node left
+the pump bench's static operating points unsolved at slow, so the feed is a diode.
+
+With more drive the pull-downs are 12u instead of 8u. The latch PMOS stays at 1u so that the start edge
+meets little opposition, and xa's rise at the pulse end gets a 6u assist: two PMOS in series from vcc, the
+one next to vcc switched by xb like the latch and the one next to xa by sd, so that it is off until the start
+edge has passed through the inverters and turns itself off again after the end. The assist with its xb device
+next to xa slowed the start edge by a third, because the charge held between the two devices was dumped on xa
+as it fell. The restoring inverter (6u/3u), the true path's first PMOS (8u) and the pass gate (3u/1.5u) were
+widened for the load of both output stages, and the pass gate keeps out and outb within 20 ps of each other
+at slow.
+
+Model bench at slow (signoff sim, schematic) on the circuits of e9ae596, whose bias differs from the one
+described only in its feed (vb moves between 1.78 and 1.93 V over a cycle at slow in both, transients of
+the cell alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - f641d85
+     - e9ae596
+   * - shifters' share (fs)
+     - 156.2
+     - 34.2
+   * - xa at the pulse start, UP (fs)
+     - 403
+     - 39.0
+   * - xb at the pulse end, UP (fs)
+     - 201
+     - 21.9
+   * - PFD's share (fs)
+     - 132.5
+     - 142.1
+   * - pump's share (fs)
+     - 92.5
+     - 100.1
+   * - charge per lead (uA)
+     - 1022
+     - 858
+   * - pump on-time in lock (ps)
+     - 827
+     - 803
+   * - jitter (fs) and figure of merit (dB)
+     - 288, -230.23
+     - 244, -231.69
+
+The old latch stretched the difference of UP and DN widths by about 1.7 at slow, since it had not finished
+switching when a pulse ended. The faster latch stretches it by about 1.5 (transients of the cell alone), so the
+charge per lead fell and the pump's and the PFD's pulse-end shares rose, because the model scales every pulse
+end by the pump's DC current over the charge per lead. That scaling also applies to the PFD's pulse ends,
+which pass through the shifter's stretch themselves, so it understates them while the shifter stretches
+strongly. Narrower pulses now pass at slow (350 ps in, 374 ps out) where none under about 520 ps did.
+
+The shifter's bias draws 7 to 25 uA from vcc a cell, about 0.05 mW for each of the four shifters at tt.
