@@ -1772,22 +1772,20 @@ as it fell. The restoring inverter (6u/3u), the true path's first PMOS (8u) and 
 widened for the load of both output stages, and the pass gate keeps out and outb within 20 ps of each other
 at slow.
 
-Model bench at slow (signoff sim, schematic) on the circuits of e9ae596, whose bias differs from the one
-described only in its feed (vb moves between 1.78 and 1.93 V over a cycle at slow in both, transients of
-the cell alone):
+Model bench at slow (signoff sim, schematic) on the circuits described, committed as 12a3283:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - f641d85
-     - e9ae596
+     - 12a3283
    * - shifters' share (fs)
      - 156.2
      - 34.2
    * - xa at the pulse start, UP (fs)
      - 403
-     - 39.0
+     - 39.2
    * - xb at the pulse end, UP (fs)
      - 201
      - 21.9
@@ -1799,7 +1797,7 @@ the cell alone):
      - 100.1
    * - charge per lead (uA)
      - 1022
-     - 858
+     - 859
    * - pump on-time in lock (ps)
      - 827
      - 803
@@ -1814,4 +1812,13 @@ end by the pump's DC current over the charge per lead. That scaling also applies
 which pass through the shifter's stretch themselves, so it understates them while the shifter stretches
 strongly. Narrower pulses now pass at slow (350 ps in, 374 ps out) where none under about 520 ps did.
 
-The shifter's bias draws 7 to 25 uA from vcc a cell, about 0.05 mW for each of the four shifters at tt.
+On the same circuits the model bench at tt gives the shifters 21.8 fs against
+63.7 fs, the PFD 99.0 fs against 104.5 fs and the pump 79.3 fs against 89 fs, with a charge per lead of 958 uA,
+jitter of 194 fs and a figure of merit of -233.66 dB against -233.11 dB. The pump bench puts the on-time in
+lock at 592, 810 and 432 ps at tt, slow and fast, against 654, 850 and 507 ps, and every row of the pump and
+lock window benches that was met stays met (signoff sim at each corner, schematic).
+
+The shifter's bias draws 7 to 25 uA from vcc a cell (12.8 uA at tt), and the larger devices raise a
+switching shifter's mean vcc current at tt from 592 to 738 uA (654 ps pulses at 500 MHz into 40 fF, transient
+of the cell alone). With four shifters, two of them switching, the core draws about 1.1 mW more at tt. The
+power record was not remade, so the figures of merit above are at the old power, and 1.1 mW costs 0.04 dB.
