@@ -1729,8 +1729,8 @@ The level shifters' latch nodes were the slowest stages of the UP and DN paths. 
 -5.5e9 V/s at the start of a pulse, because its pull-down was a thick-oxide cascode with its gate on vddl
 (1.14 V) fighting the latch PMOS at full gate drive, and at the pulse end xb fell through the same kind of
 cascode and xa then rose through the 1u latch PMOS alone. The shifters' share of the jitter was 63.7, 156.2
-and 32.9 fs at tt, slow and fast (model bench in the whole run of f641d85, schematic), 403 fs of it at xa
-alone at slow.
+and 32.9 fs at tt, slow and fast (model bench in the whole run of f641d85, schematic), and xa's start edge
+alone came to 403 fs at slow.
 
 The cascode gates now sit on a bias made in each shifter from vcc: a diode-connected thick-oxide PMOS feeds
 two diode-connected thick-oxide NMOS, decoupled by a thick-oxide MOS capacitor. The bias (vb) is two
