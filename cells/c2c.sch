@@ -58,53 +58,53 @@ C {sg13g2_pr/rppd.sym} 20 -200 0 0 {name=R6 w=1e-6 l=20e-6 b=0 m=1 model=rppd bo
 C {lab_pin.sym} 20 -230 0 0 {name=l27 lab=gaten}
 C {lab_pin.sym} 20 -170 0 0 {name=l28 lab=gnd}
 T {divider bottom} 60 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=M3 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -830 0 0 {name=l29 lab=vddl}
 C {lab_pin.sym} 380 -800 0 0 {name=l30 lab=mirror}
 C {lab_pin.sym} 420 -770 0 0 {name=l31 lab=mirror}
 C {lab_pin.sym} 420 -800 0 0 {name=l32 lab=vddl}
-T {mirror: wide so the diode drop leaves the pair in saturation at 1.14 V} 440 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -800 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror: twice the pair's width, so its diode drop leaves the pair in saturation at 1.14 V} 440 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -800 0 0 {name=M4 l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -830 0 0 {name=l33 lab=vddl}
 C {lab_pin.sym} 680 -800 0 0 {name=l34 lab=mirror}
 C {lab_pin.sym} 720 -770 0 0 {name=l35 lab=ampout}
 C {lab_pin.sym} 720 -800 0 0 {name=l36 lab=vddl}
 T {mirror output} 740 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=M1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -630 0 0 {name=l37 lab=mirror}
 C {lab_pin.sym} 380 -600 0 0 {name=l38 lab=gatep}
 C {lab_pin.sym} 420 -570 0 0 {name=l39 lab=source}
 C {lab_pin.sym} 420 -600 0 0 {name=l40 lab=gnd}
-T {input pair: switches on the 170 mV gate swing} 440 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -600 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair: switches on the 170 mV gate swing, four times the first width with the tail for a fast ampout} 440 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -600 0 0 {name=M2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -630 0 0 {name=l41 lab=ampout}
 C {lab_pin.sym} 680 -600 0 0 {name=l42 lab=gaten}
 C {lab_pin.sym} 720 -570 0 0 {name=l43 lab=source}
 C {lab_pin.sym} 720 -600 0 0 {name=l44 lab=gnd}
 T {input pair} 740 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 570 -450 0 0 {name=R7 w=1e-6 l=2.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 570 -450 0 0 {name=R7 w=4e-6 l=2.5e-6 b=0 m=1 model=rppd body=gnd spiceprefix=X}
 C {lab_pin.sym} 570 -480 0 0 {name=l45 lab=source}
 C {lab_pin.sym} 570 -420 0 0 {name=l46 lab=gnd}
-T {tail: about 0.7 kOhm, 190 uA at tt and 70 uA at slow and -40 C, where the converter sets the chain's top input} 610 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail: about 0.17 kOhm, 0.89 mA at tt and 0.49 mA at slow and -40 C, where the converter sets the chain's top input} 610 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -600 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -630 0 0 {name=l47 lab=inverted}
 C {lab_pin.sym} 980 -600 0 0 {name=l48 lab=ampout}
 C {lab_pin.sym} 1020 -570 0 0 {name=l49 lab=gnd}
 C {lab_pin.sym} 1020 -600 0 0 {name=l50 lab=gnd}
-T {threshold set for duty near 50 %; twice the first width so it swings the output pair at 1.5 GHz at slow and -40 C} 1040 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {threshold set for duty near 50 %; 3u to drive the output pair} 1040 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -800 0 0 {name=M6 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -830 0 0 {name=l51 lab=vddl}
 C {lab_pin.sym} 980 -800 0 0 {name=l52 lab=ampout}
 C {lab_pin.sym} 1020 -770 0 0 {name=l53 lab=inverted}
 C {lab_pin.sym} 1020 -800 0 0 {name=l54 lab=vddl}
 T {threshold set for duty near 50 %, kept at twice the NMOS} 1040 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -600 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -600 0 0 {name=M7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -630 0 0 {name=l55 lab=out}
 C {lab_pin.sym} 1280 -600 0 0 {name=l56 lab=inverted}
 C {lab_pin.sym} 1320 -570 0 0 {name=l57 lab=gnd}
 C {lab_pin.sym} 1320 -600 0 0 {name=l58 lab=gnd}
-T {drives the TSPC clock} 1340 -650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -800 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the TSPC clock, whose gates are 7.4 um wide} 1340 -650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -800 0 0 {name=M8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -830 0 0 {name=l59 lab=vddl}
 C {lab_pin.sym} 1280 -800 0 0 {name=l60 lab=inverted}
 C {lab_pin.sym} 1320 -770 0 0 {name=l61 lab=out}
@@ -134,3 +134,19 @@ C {sg13g2_pr/cap_cpara.sym} 150 -100 0 0 {name=C6 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 150 -130 0 0 {name=l73 lab=out}
 C {lab_pin.sym} 150 -70 0 0 {name=l74 lab=gnd}
 T {route to the TSPC} 190 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -150 -320 0 0 {name=C7 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -150 -350 0 0 {name=l75 lab=gatep}
+C {lab_pin.sym} -150 -290 0 0 {name=l76 lab=shift2p}
+T {speed-up: the follower's edge reaches the gate nearly whole, the divider sets only its level} -110 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 150 -320 0 0 {name=C8 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 150 -350 0 0 {name=l77 lab=gaten}
+C {lab_pin.sym} 150 -290 0 0 {name=l78 lab=shift2n}
+T {speed-up} 190 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=C9 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 300 -130 0 0 {name=l79 lab=shift2p}
+C {lab_pin.sym} 300 -70 0 0 {name=l80 lab=gnd}
+T {speed-up capacitor's bottom plate} 340 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 450 -100 0 0 {name=C10 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 450 -130 0 0 {name=l81 lab=shift2n}
+C {lab_pin.sym} 450 -70 0 0 {name=l82 lab=gnd}
+T {bottom plate} 490 -150 0 0 0.2 0.2 {}
