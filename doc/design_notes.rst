@@ -1721,3 +1721,83 @@ model's inner stages, the pulse ends, the step model's inputs and the start afte
 In that run the model gave -235.52 dB at tt and -233.95 dB at slow with the drivers (jitter 154 and 184 fs at
 118.97 mW), so the drivers took the shifters' 64 and 156 fs down to 31 and 46 fs and the PFD's 105 and 132 fs
 down to 44 and 71 fs. Drivers whose UP and DN halves match at slow would keep that gain without the offset.
+
+Feedback converter and TSPC stage for the edge noise
+----------------------------------------------------
+
+Once every inner node counted as an edge, the feedback chain carried the largest share of the jitter (126.5,
+171.3 and 117.5 fs at tt, slow and fast, model bench in the sign-off run of f641d85). Most of it came from the
+converter's amplifier output (ampout, 576 fs at tt and 650 fs at slow at the reference rate), then the TSPC
+stage's output (165 and 266 fs), the converter's gate pair (188 and 196 fs), its threshold inverter (137 and
+182 fs) and the TSPC stage's q node (87 and 161 fs).
+
+- ampout behaves as an integrator of the pair's gate voltage, so near its crossing its slope grows only as the
+  square root of the pair's gm over the node's capacitance, times the gate pair's slope. Tail, pair and mirror
+  at four times their widths (tail rppd 4u/2.5u, pair 8u, mirror 16u) added capacitance with the current and
+  took ampout at slow only from 765 to 491 fs by the edge formula on the edge check's circuit, with no
+  speed-up capacitor yet. The gate pair set the pace: the divider under the second follower passed 0.55 of
+  DIV4's edge, through 2.3 kOhm into the pair's gates.
+- A 150 fF MIM capacitor across each divider's top resistor (10 um by 10 um) now passes the follower's edge to
+  the gate nearly whole, and the divider sets only the DC level (0.85 V). Its bottom plate sits on the
+  follower's emitter with 15 fF of plate parasitic. Lower divider resistances with more follower current did
+  worse than the capacitor, since they added their own noise, and they cost power at vcc.
+- The threshold inverter and the output inverter are 3u/6u, and the TSPC stage is wider for its larger clock
+  and output loads: evaluate 3u, third stage 9u/1.4u, output buffer 2u/3u. With the third stage's pull-downs
+  at 2.1u the feedback edge's duty rose to 54 % at tt and 55 % at slow, because the output's rising edge has
+  one stage to the falling edge's two. The 1.4u pull-downs, the 3u evaluate devices and the 2u output NMOS bring
+  it back to 50.4 to 50.6 % (50.3 % before at tt).
+
+The chain divides faster inputs with the new converter. On the circuits of 43bd09d (chain bench, signoff sim)
+it divides up to 28.25, 34.62 and 34.62 GHz at slow, tt and fast (20.00, 26.00 and 32.38 GHz in the sign-off
+run of f641d85), a margin of 2.971, 2.97 and 2.388 against the chain_margin row's 1.1, with fb's duty at
+50.39, 50.59 and 50.62 %. At slow_cold (``make build/crossings/chain.slow_cold.log``) it divides 21.12 GHz,
+a margin of 1.981 (12.12 GHz and 1.181 before), at a duty of 52.14 %.
+
+The pair's drain on the mirror side sits 45 mV lower than before at slow with the inputs balanced (0.226 V
+over the source against 0.273 V), since the wider mirror carries its larger current at a slightly larger
+drop.
+
+.. list-table:: Chain edges at the reference rate, model bench (schematic), before (sign-off run of f641d85) and after (signoff sim model on 43bd09d)
+   :header-rows: 1
+
+   * - Edge (fs)
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+   * - amplifier output (ampout)
+     - 576
+     - 141
+     - 650
+     - 183
+   * - gate pair
+     - 188
+     - 14
+     - 196
+     - 19
+   * - threshold inverter (inverted)
+     - 137
+     - 42
+     - 182
+     - 62
+   * - TSPC output (fb)
+     - 165
+     - 87
+     - 266
+     - 142
+   * - TSPC q node
+     - 87
+     - 63
+     - 161
+     - 112
+   * - chain's share of the jitter
+     - 126.5
+     - 37.5
+     - 171.3
+     - 61.3
+
+The chain's vddl current rises from 0.263 to 0.955 mA at tt (chain bench on the circuits of f641d85 and 43bd09d), 0.83 mW that model/power.json does
+not yet hold and that costs 0.03 dB of the figure of merit. With the power record as it
+stands, the figure of merit moves from -233.11 to -234.99 dB at tt and from -230.23 to -231.89 dB at slow
+(jitter 166.6 and 237.8 fs), and the chain is now the smallest of the three shares that the PFD, the shifters
+and the chain hold. What is left in it is ampout and the TSPC stage's output.
