@@ -75,8 +75,8 @@ proc run_phase {name phase_list {clear_at {}}} {
         "vwin vddlwin 0 $vddl" \
         [clocks $phase_list] \
         "xpfd vddl 0 ref fb up dn pfd" \
-        "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
-        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
+        "xlsup vddl vcc 0 up up_h up_hb lvlshift_fast" \
+        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift_fast" \
         "* each UP output drives three 10u switch gates and each DN output three 6u ones" \
         "cuph up_h 0 75f" "cupb up_hb 0 75f" "cdnh dn_h 0 45f" "cdnb dn_hb 0 45f" \
         "vclr clrsrc 0 pwl([join [lmap x $clear {format %.6e $x}]])" \

@@ -176,8 +176,8 @@ set log [sim::run pump_current [join [list \
     "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
     "xbias vcc 0 en_h vbn iref vmid bias" \
     "vupin up 0 0" "vdnin dn 0 0" \
-    "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
-    "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
+    "xlsup vddl vcc 0 up up_h up_hb lvlshift_fast" \
+    "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift_fast" \
     "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp" \
     "vout vtune 0 $vlock" \
     ".control" \
@@ -350,8 +350,8 @@ proc settle_deck {reference control} {
         "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
         "xbias vcc 0 en_h vbn iref vmid bias" \
         "xpfd vddl 0 refb fb up dn pfd" \
-        "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
-        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
+        "xlsup vddl vcc 0 up up_h up_hb lvlshift_fast" \
+        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift_fast" \
         "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp" \
         "xlpf vtune 0 lpf" \
         "* oscillator's load on vtune" \

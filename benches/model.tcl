@@ -462,7 +462,7 @@ proc instance_nodes {instances} {
     }
     return $result
 }
-set pump_inner [instance_nodes {xrefbuf1 sg13g2_inv_2 xrefbuf2 sg13g2_inv_4 xpfd pfd xlsup lvlshift xlsdn lvlshift}]
+set pump_inner [instance_nodes {xrefbuf1 sg13g2_inv_2 xrefbuf2 sg13g2_inv_4 xpfd pfd xlsup lvlshift_fast xlsdn lvlshift_fast}]
 
 # pump charge per lead with the chip's edges
 set sweep [loopgain::pump_sweep $pump_inner]
@@ -491,8 +491,8 @@ set stage_refbuf1 {refbuf1 reference sg13g2_inv_2 {refn refin vddl 0} {refn} xre
 set stage_refbuf2 {refbuf2 reference sg13g2_inv_4 {refb refn vddl 0} {refb} xrefbuf2}
 set stage_pfd_up {pfd_up pfd pfd {vddl 0 refb fb up dn} {up} xpfd}
 set stage_pfd_dn {pfd_dn pfd pfd {vddl 0 refb fb up dn} {dn} xpfd}
-set stage_shift_up {shifter_up shifters lvlshift {vddl vcc 0 up up_h up_hb} {up_h} xlsup}
-set stage_shift_dn {shifter_dn shifters lvlshift {vddl vcc 0 dn dn_h dn_hb} {dn_h} xlsdn}
+set stage_shift_up {shifter_up shifters lvlshift_fast {vddl vcc 0 up up_h up_hb} {up_h} xlsup}
+set stage_shift_dn {shifter_dn shifters lvlshift_fast {vddl vcc 0 dn dn_h dn_hb} {dn_h} xlsdn}
 lappend edges {*}[cell_edges $wave $stage_refbuf1 $from fall $constants]
 lappend edges {*}[cell_edges $wave $stage_refbuf2 $from rise $constants]
 lappend edges {*}[cell_edges $wave $stage_pfd_up $from rise $constants]

@@ -20,7 +20,7 @@ proc has_cell {name} {
     return [regexp -nocase -line "^\\.subckt\\s+$name\\s" $netlist_text]
 }
 
-foreach cell {bias lvlshift lpf pfd cp c2c tspc2} {
+foreach cell {bias lvlshift lvlshift_fast lpf pfd cp c2c tspc2} {
     if {![has_cell $cell]} {
         error "cell $cell is missing from [sim::netlist]"
     }
@@ -40,8 +40,8 @@ proc pump_core {} {
         "vhold hold 0 0" \
         "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
         "xbias vcc 0 en_h vbn iref vmid bias" \
-        "xlsup vddl vcc 0 up up_h up_hb lvlshift" \
-        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift" \
+        "xlsup vddl vcc 0 up up_h up_hb lvlshift_fast" \
+        "xlsdn vddl vcc 0 dn dn_h dn_hb lvlshift_fast" \
         "xcp vcccp 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp"] \n]
 }
 

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {shifter of the static controls (enable, mute, hold, band and DAC bits): no bias stack or assist, since no pulse passes it; UP and DN use lvlshift_fast} -300 -300 0 0 0.25 0.25 {}
 C {iopin.sym} -300 -200 0 0 {name=p1 lab=vddl}
 C {iopin.sym} -300 -180 0 0 {name=p2 lab=vcc}
 C {iopin.sym} -300 -160 0 0 {name=p3 lab=gnd}
@@ -22,28 +23,28 @@ C {lab_pin.sym} 320 30 0 0 {name=l6 lab=gnd}
 C {lab_pin.sym} 280 0 0 0 {name=l7 lab=in}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=gnd}
 T {input inverter} 330 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2 w=12u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=sa}
 C {lab_pin.sym} 620 30 0 0 {name=l10 lab=gnd}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=in}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=gnd}
-T {pull-down A: thin oxide for drive at 1.14 V, wide so sa stays low under the cascode current} 630 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN3 w=12u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {pull-down A: thin oxide for drive at 1.14 V} 630 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MN3 w=8u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=sb}
 C {lab_pin.sym} 920 30 0 0 {name=l14 lab=gnd}
 C {lab_pin.sym} 880 0 0 0 {name=l15 lab=inb}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=gnd}
 T {pull-down B, equal to A} 930 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MN4 w=12u l=0.45u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MN4 w=8u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=xa}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=sa}
-C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=vb}
+C {lab_pin.sym} 1180 0 0 0 {name=l19 lab=vddl}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=gnd}
-T {cascode A: gate on vb, about 0.7 V above vddl, for drive at slow. sa still stays under 1.5 V} 1230 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MN5 w=12u l=0.45u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode A: gate at vddl keeps sa under 1 V} 1230 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MN5 w=8u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=xb}
 C {lab_pin.sym} 1520 30 0 0 {name=l22 lab=sb}
-C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=vb}
+C {lab_pin.sym} 1480 0 0 0 {name=l23 lab=vddl}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=gnd}
 T {cascode B, equal to A} 1530 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=MP2 w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -58,37 +59,37 @@ C {lab_pin.sym} 320 230 0 0 {name=l30 lab=xb}
 C {lab_pin.sym} 280 200 0 0 {name=l31 lab=xa}
 C {lab_pin.sym} 320 200 0 0 {name=l32 lab=vcc}
 T {latch, equal to MP2} 330 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MP4 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 200 0 0 {name=MP4 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l33 lab=vcc}
 C {lab_pin.sym} 620 230 0 0 {name=l34 lab=s}
 C {lab_pin.sym} 580 200 0 0 {name=l35 lab=xa}
 C {lab_pin.sym} 620 200 0 0 {name=l36 lab=vcc}
-T {restoring inverter: drives the true path and the pass gate} 630 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MN6 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {restoring inverter: light load on xa} 630 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 200 0 0 {name=MN6 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 0 {name=l37 lab=s}
 C {lab_pin.sym} 920 230 0 0 {name=l38 lab=gnd}
 C {lab_pin.sym} 880 200 0 0 {name=l39 lab=xa}
 C {lab_pin.sym} 920 200 0 0 {name=l40 lab=gnd}
 T {restoring inverter} 930 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MP5 w=8u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MP5 w=4u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l41 lab=vcc}
 C {lab_pin.sym} 1220 230 0 0 {name=l42 lab=sd}
 C {lab_pin.sym} 1180 200 0 0 {name=l43 lab=s}
 C {lab_pin.sym} 1220 200 0 0 {name=l44 lab=vcc}
 T {true path, first inverter} 1230 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MN7 w=3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=MN7 w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=l45 lab=sd}
 C {lab_pin.sym} 1520 230 0 0 {name=l46 lab=gnd}
 C {lab_pin.sym} 1480 200 0 0 {name=l47 lab=s}
 C {lab_pin.sym} 1520 200 0 0 {name=l48 lab=gnd}
 T {true path, first inverter} 1530 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MP6 w=3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=MP6 w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l49 lab=s}
 C {lab_pin.sym} 20 430 0 0 {name=l50 lab=st}
 C {lab_pin.sym} -20 400 0 0 {name=l51 lab=gnd}
 C {lab_pin.sym} 20 400 0 0 {name=l52 lab=vcc}
 T {pass gate: matches the delay of the true path's first inverter} 30 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MN8 w=1.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 400 0 0 {name=MN8 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l53 lab=st}
 C {lab_pin.sym} 320 430 0 0 {name=l54 lab=s}
 C {lab_pin.sym} 280 400 0 0 {name=l55 lab=vcc}
@@ -134,39 +135,3 @@ C {sg13g2_pr/cap_cpara.sym} 900 800 0 0 {name=CW4 model=cparasitic C=5f spicepre
 C {lab_pin.sym} 900 770 0 0 {name=l79 lab=outb}
 C {lab_pin.sym} 900 830 0 0 {name=l80 lab=gnd}
 T {output wire} 930 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MP9 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l81 lab=xm}
-C {lab_pin.sym} 20 630 0 0 {name=l82 lab=xa}
-C {lab_pin.sym} -20 600 0 0 {name=l83 lab=sd}
-C {lab_pin.sym} 20 600 0 0 {name=l84 lab=vcc}
-T {xa pull-up assist: on from sd low to the pulse end, so the start meets the weak latch alone. placed next to xa, so xm dumps no charge on xa at the start} 30 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=MP10 w=6u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l85 lab=vcc}
-C {lab_pin.sym} 320 630 0 0 {name=l86 lab=xm}
-C {lab_pin.sym} 280 600 0 0 {name=l87 lab=xb}
-C {lab_pin.sym} 320 600 0 0 {name=l88 lab=vcc}
-T {pull-up assist, switched by xb like the latch} 330 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=MP11 w=1.5u l=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l89 lab=vcc}
-C {lab_pin.sym} 620 630 0 0 {name=l90 lab=vb}
-C {lab_pin.sym} 580 600 0 0 {name=l91 lab=vb}
-C {lab_pin.sym} 620 600 0 0 {name=l92 lab=vcc}
-T {bias feed: a diode, since a feed gated from the stack stalled the pump bench's operating points at slow} 630 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 600 0 0 {name=MN11 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l93 lab=vb}
-C {lab_pin.sym} 920 630 0 0 {name=l94 lab=vm}
-C {lab_pin.sym} 880 600 0 0 {name=l95 lab=vb}
-C {lab_pin.sym} 920 600 0 0 {name=l96 lab=gnd}
-T {bias diode: tracks the cascode threshold over corners} 930 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MN12 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l97 lab=vm}
-C {lab_pin.sym} 1220 630 0 0 {name=l98 lab=gnd}
-C {lab_pin.sym} 1180 600 0 0 {name=l99 lab=vm}
-C {lab_pin.sym} 1220 600 0 0 {name=l100 lab=gnd}
-T {bias diode} 1230 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 600 0 0 {name=MN13 w=10u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l101 lab=gnd}
-C {lab_pin.sym} 1520 630 0 0 {name=l102 lab=gnd}
-C {lab_pin.sym} 1480 600 0 0 {name=l103 lab=vb}
-C {lab_pin.sym} 1520 600 0 0 {name=l104 lab=gnd}
-T {bias decoupling: holds vb against the cascodes' gate-drain kick} 1530 530 0 0 0.2 0.2 {}

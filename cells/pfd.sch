@@ -154,13 +154,13 @@ C {lab_pin.sym} 3220 480 0 0 {name=l94 lab=gnd}
 C {lab_pin.sym} 3180 450 0 0 {name=l95 lab=dn}
 C {lab_pin.sym} 3220 450 0 0 {name=l96 lab=gnd}
 T {reset nand} 3320 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 600 0 0 {name=MP13 w=1u l=0.73u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 600 0 0 {name=MP13 w=1u l=0.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 570 0 0 {name=l97 lab=vddl}
 C {lab_pin.sym} 3220 630 0 0 {name=l98 lab=rd}
 C {lab_pin.sym} 3180 600 0 0 {name=l99 lab=rstb}
 C {lab_pin.sym} 3220 600 0 0 {name=l100 lab=vddl}
-T {reset delay: the long channel sets the on-time, whose pulse the shifters must pass at slow with no dead zone. it drives only MP14 and MN14, so its slow ramp stays off a and b} 3320 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 750 0 0 {name=MN13 w=0.5u l=0.73u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset delay: with C5 on rd it sets the on-time, whose pulse the shifters must pass at slow with no dead zone. it drives only MP14 and MN14, so its slow ramp stays off a and b. short, since a 0.73u channel kicked rd 0.5 V past the rails through its own gate charge} 3320 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 750 0 0 {name=MN13 w=0.5u l=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 720 0 0 {name=l101 lab=rd}
 C {lab_pin.sym} 3220 780 0 0 {name=l102 lab=gnd}
 C {lab_pin.sym} 3180 750 0 0 {name=l103 lab=rstb}
@@ -208,3 +208,7 @@ C {lab_pin.sym} 3200 1480 0 0 {name=l112 lab=gnd}
 T {reset line to both halves} 3320 1440 0 0 0.2 0.2 {}
 T {at the pump in lock UP lasts 665, 866 and 520 ps and DN 621, 819 and 481 ps at tt, slow and fast (pump bench on this schematic)} 260 -200 0 0 0.2 0.2 {}
 T {either half can power up set, and the other input's next edge clears it, so decks that start in lock hold rstb low at the operating point} 260 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 900 0 0 {name=C5 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3500 870 0 0 {name=l200 lab=rd}
+C {lab_pin.sym} 3500 930 0 0 {name=l201 lab=gnd}
+T {delay capacitor C5, about 25 fF: ten times the gate charge that MP13 and MN13 move, so rd stays within 0.1 V of the rails at every corner} 3540 850 0 0 0.2 0.2 {}

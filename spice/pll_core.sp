@@ -32,8 +32,8 @@ xbias vcc gnd en_h vbn iref vmid bias
 
 * phase detector and pump
 xpfd vddl gnd refb fb up dn pfd
-xlsup vddl vcc gnd up up_h up_hb lvlshift
-xlsdn vddl vcc gnd dn dn_h dn_hb lvlshift
+xlsup vddl vcc gnd up up_h up_hb lvlshift_fast
+xlsdn vddl vcc gnd dn dn_h dn_hb lvlshift_fast
 xcp vcc gnd up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp
 xlpf vtune gnd lpf
 

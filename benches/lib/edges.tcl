@@ -128,7 +128,7 @@ set inner_stages {
         {up fall {a ub}}
         {dn fall {b db}}
     }
-    lvlshift {
+    lvlshift_fast {
         {out rise {xa s sd}}
         {out fall {inb xb xa s sd}}
     }

@@ -43,7 +43,7 @@ proc loopgain::netlist_text {} {
     set handle [open [sim::netlist]]
     set text [read $handle]
     close $handle
-    foreach cell {bias vco loaddac div2iq iqbuf cmldiv2 cmldiv2_low c2c tspc2 pfd lvlshift cp lpf} {
+    foreach cell {bias vco loaddac div2iq iqbuf cmldiv2 cmldiv2_low c2c tspc2 pfd lvlshift lvlshift_fast cp lpf} {
         if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $text]} {
             error "cell $cell is missing from [sim::netlist]"
         }
@@ -203,8 +203,8 @@ proc loopgain::pump_core {} {
         "vhold hold 0 0" \
         "xlshold vddl vcc 0 hold hold_h hold_hb lvlshift" \
         "xbias vcc 0 en_h vbn iref vmid bias" \
-        "xlsup vddl vcc 0 up up_h_drive up_hb lvlshift" \
-        "xlsdn vddl vcc 0 dn dn_h_drive dn_hb lvlshift" \
+        "xlsup vddl vcc 0 up up_h_drive up_hb lvlshift_fast" \
+        "xlsdn vddl vcc 0 dn dn_h_drive dn_hb lvlshift_fast" \
         "vs_up_h up_h_drive up_h 0" \
         "vs_dn_h dn_h_drive dn_h 0" \
         "xcp vcc 0 up_h up_hb dn_h dn_hb iref vmid hold_h vtune cp"] \n]
