@@ -206,7 +206,7 @@ C {sg13g2_pr/cap_cpara.sym} 3200 1450 0 0 {name=C4 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 3200 1420 0 0 {name=l111 lab=rst}
 C {lab_pin.sym} 3200 1480 0 0 {name=l112 lab=gnd}
 T {reset line to both halves} 3320 1440 0 0 0.2 0.2 {}
-T {at the pump in lock UP lasts 665, 866 and 520 ps and DN 621, 819 and 481 ps at tt, slow and fast (pump bench on this schematic)} 260 -200 0 0 0.2 0.2 {}
+T {at the pump in lock UP lasts 570, 815 and 392 ps and DN 553, 801 and 375 ps at tt, slow and fast (pump bench on this schematic)} 260 -200 0 0 0.2 0.2 {}
 T {either half can power up set, and the other input's next edge clears it, so decks that start in lock hold rstb low at the operating point} 260 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3500 900 0 0 {name=C5 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 870 0 0 {name=l200 lab=rd}

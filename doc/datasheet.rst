@@ -1076,13 +1076,15 @@ at the specification's least current gain (300, section 3.1) and its mean collec
 through the base, and the device holds well above BVceo, towards BVcbo. A reversed base current on a node that
 is not low-impedance is an open base (``soa_op_open_bases``, ``soa_tran_open_bases`` in the check's log).
 
-Runs: ``make soa`` at tt, slow and fast on a clean clone of commit 5a31fa7 (the circuits of the sign-off run),
-with the schematic cells and DIV1 extracted, 945 devices. At every corner the whole core's operating point was
-found with the first option set. Not run: the DAC's end codes, vtune at the window ends, the muted oscillator
-and the start-up of the whole core, so the table holds for the locked state only. The bias cell's own start-up
-is in the bias bench (below).
+Runs: ``make soa`` at tt, slow and fast on commit e55236f (the circuits of this release's sign-off run), with
+the schematic cells and DIV1 extracted, 912 devices. At every corner the whole core's operating point was
+found with the first option set. On 2727e5c, with the new shifter in all sixteen places, it was found at tt and
+fast only, and the PFD's reset buffer MN14 saw 1.69 and 1.79 V on its gate at tt and fast (design notes, "The
+PFD's reset node and the static controls' shifter"). Not run: the DAC's end codes, vtune at the window ends,
+the muted oscillator and the start-up of the whole core, so the table holds for the locked state only. The
+bias cell's own start-up is in the bias bench (below).
 
-.. list-table:: What is over a rating in the whole core, 3 ns run (operating point in parentheses)
+.. list-table:: What is over a rating in the whole core, 3 ns run (operating point in parentheses), make soa on e55236f
    :header-rows: 1
 
    * - Quantity and rating
@@ -1091,59 +1093,58 @@ is in the bias bench (below).
      - fast
      - Devices and reason
    * - npn13G2 VCE over 1.4 V, base low-impedance
-     - 78 devices (54), 2.510 V
-     - 53 (53), 2.367 V
-     - 86 (78), 2.660 V
+     - 78 devices (54), 2.511 V
+     - 53 (53), 2.341 V
+     - 86 (78), 2.671 V
      - Current sinks with bases on vbn, which XQ4 drives: the oscillator's follower and replica pull-down
        units (vco XQ6, XQ7 and their units, the worst, while the tank swings), the I/Q buffers' 12 tail units
-       a side (1.97 to 2.36 V), the follower sinks of DIV2, DIV3, DIV4 and the dummy (1.90 to 2.32 V), the
-       bias cell's replica XQ3 and XQ2, XQ11 (1.56 to 2.02 V), DIV1's 24 tail units (1.43 V at tt, 1.59 V at
-       fast, not over at slow) and the converter's second followers (c2c XQ3, XQ4, 1.85 to 1.98 V), whose bases
-       sit on the first followers' emitters. VCB stays at or under 1.80 V, against BVcbo's 3.8 V.
+       a side, the follower sinks of DIV2, DIV3, DIV4 and the dummy, the bias cell's replica XQ3 and XQ2,
+       XQ11, DIV1's tail units and the converter's second followers (c2c XQ3, XQ4), whose bases sit on the
+       first followers' emitters. VCB stays at or under 1.81 V, against BVcbo's 3.8 V.
    * - npn13G2 VCE over 1.4 V, base not low-impedance
-     - 3 (2), 1.849 V
-     - 2 (2), 1.956 V
-     - 3 (3), 1.846 V
+     - 3 (2), 1.848 V
+     - 2 (2), 1.927 V
+     - 3 (3), 1.849 V
      - The oscillator's core pair (vco XQ1, XQ2): bases biased through 22 to 27 kohm of rppd to the vbb
        divider and driven at 16 GHz from the opposite tank. The oscillator's tail XQ3 (not over at slow): its
        base sits behind the mute switch.
    * - npn13G2 reversed base current, base low-impedance
-     - 70 (53)
-     - 41 (41)
-     - 88 (54)
-     - The oscillator's follower pull-down units (down to -3.0 uA, vco XQ7 units), the buffer tails, the
-       cmldiv2 follower sinks, the converter's second followers and the bias cell's replica devices; the rest
-       are latch and buffer input devices, negative over the 3 ns only and forward at the operating point, at a
-       VCB where avalanche is negligible: their mean carries the charging currents of a run in which the
-       oscillator starts.
+     - 76 (53)
+     - 47 (45)
+     - 90 (54)
+     - The oscillator's follower pull-down units, the buffer tails, the cmldiv2 follower sinks, the
+       converter's second followers and the bias cell's replica devices; the rest are latch and buffer input
+       devices, negative over the 3 ns only and forward at the operating point, at a VCB where avalanche is
+       negligible: their mean carries the charging currents of a run in which the oscillator starts.
    * - npn13G2 reversed base current, base not low-impedance (open base)
      - 0 (0)
      - 0 (0)
      - 14 (2)
-     - At fast, the core pair (vco XQ1, XQ2) at the operating point, -0.40 uA each, and XQ2 (-0.59 uA) and the
-       tail XQ3 (-1.18 uA) over the 3 ns. The other 12 are DIV1's clock-pair units (down to -0.21 uA over the
+     - At fast, the core pair (vco XQ1, XQ2) at the operating point, -0.40 uA each, and XQ2 (-0.65 uA) and the
+       tail XQ3 (-1.37 uA) over the 3 ns. The other 12 are DIV1's clock-pair units (down to -0.21 uA over the
        3 ns, forward at the operating point), whose bases reach the replica follower through the 1.9 kohm
        coupling resistors, 1.72 kohm against a bound of 1.62 kohm; they sit at a VCE of 1.00 V or less and a VCB
-       of 0.36 V or less, under BVceo, so the reversed mean is charging current and not avalanche. The
+       of 0.37 V or less, under BVceo, so the reversed mean is charging current and not avalanche. The
        oscillator's core pair and tail are listed here and not mended.
    * - sg13_hv VGS or VGD over 3.3 V, rated length
-     - 2 (0), 3.300 V
+     - 3 (0), 3.300 V
      - 0 (0)
-     - 2 (2), 3.465 V
-     - The bias cell's start-up pull-down MN5 (gate on enable) and the tuning window comparator's MP8, each
-       with the whole supply across its gate: equal to the rating at tt, and 5 % over it at the fast corner's
-       3.465 V supply.
+     - 3 (3), 3.465 V
+     - The bias cell's start-up pull-down MN5 (gate on enable), the tuning window comparator's MP8 and the
+       oscillator's mute switch M2 (gate on the shifted mute, 0.6 um), each with the whole supply across its
+       gate: equal to the rating at tt, and 5 % over it at the fast corner's 3.465 V supply.
    * - sg13_hv gate, unrated (L under the rated length)
-     - 93 devices over 3.3 V (0), 3.500 V
-     - 3 (0), 3.377 V
-     - 185 (184), 3.633 V
+     - 94 devices over 3.3 V (0), 3.502 V
+     - 3 (0), 3.362 V
+     - 188 (186), 3.638 V
      - The 0.45 um devices see up to the supply at their gates, and the oscillator's bank switches, whose
        drains and sources ride on the tank, up to 0.2 V more. The specification rates no gate voltage at this
        length; at 0.6 um (NMOS) and 0.5 um (PMOS) they would be held to 3.3 V.
 
-Nothing else reaches a rating: sg13_hv VDS is at most 3.355, 3.204 and 3.516 V (tt, slow, fast; 5.3 V
-rating), the sg13_hv junctions at most 3.62 V (12 V), every sg13_lv quantity at most 1.52 V (1.65 V gate,
-2.0 V drain), and no npn13G2 emitter junction is reverse-biased.
+Nothing else reaches a rating: sg13_hv VDS is at most 3.399, 3.230 and 3.563 V (tt, slow, fast; 5.3 V
+rating), the sg13_hv junctions at most 3.63 V (12 V), every sg13_lv quantity at most 1.58 V (1.65 V gate,
+2.0 V drain; the UP and DN shifters' pull-downs under their cascodes), and no npn13G2 emitter junction is
+reverse-biased.
 
 The bias cell's vbn follower XQ4 has its base on ncr, which only the replica loop holds. An NMOS cascode MN11
 under its collector, with its gate one VGS of MP15 above ncr, holds XQ4 near VCE = VBE at every point of

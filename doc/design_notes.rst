@@ -1969,3 +1969,75 @@ not yet hold and that costs 0.03 dB of the figure of merit. With the power recor
 stands, the figure of merit moves from -233.11 to -234.99 dB at tt and from -230.23 to -231.89 dB at slow
 (jitter 166.6 and 237.8 fs), and the chain is now the smallest of the three shares that the PFD, the shifters
 and the chain hold. What is left in it is ampout and the TSPC stage's output.
+
+The PFD's reset node and the static controls' shifter
+------------------------------------------------------
+
+Two failures came from the three changes above once they ran together in the whole core.
+
+- **The reset node past the rails.** The PFD's reset delay was a 0.73 um inverter (MP13, MN13) driving rd,
+  which only the buffer's two small gates load. Each reset edge on rstb moved the long channels' gate charge
+  onto rd and kicked it to 1.68, 1.59 and 1.77 V and down to -0.33 V at tt, slow and fast (a deck of the PFD
+  alone outside the project's benches: 15 fF on UP and DN, a 20 ps lead, 9 ns), so the buffer's MN14 saw 1.69 and 1.79 V on its gate at tt and fast
+  in the whole core (``make soa`` on 2727e5c) against the 1.65 V rating. The delay is now a 0.16 um inverter
+  into a 4 um by 4 um MIM capacitor (C5, about 25 fF) on rd, which holds rd within 0.07 V of the rails at every
+  corner. The pulse into 15 fF lasts 462, 663 and 324 ps at tt, slow and fast against 483, 667 and 358 ps
+  with the long channel; a 0.13 um channel gave 419, 605 and 293 ps, which leaves less room above the
+  shortest pulse the UP and DN shifters pass at slow.
+- **The operating point at slow.** The loop bench at slow stopped at its first run of the whole core: no
+  option set found the operating point (timestep too small, first at the bias cell's XQ1; signoff sim loop
+  at slow on 2727e5c, and ``make soa`` at slow the same). All sixteen shifters of the core were the new
+  shifter, each with its bias stack and its assist loop. With the new shifter on UP and DN only and the old
+  one on the fourteen static controls, the operating point is found with the first option set at tt, slow
+  and fast; with the bias stack or the assist left out of all sixteen it was found too, so the failure is the
+  number of such loops rather than one device. UP and DN now use ``lvlshift_fast``, and the enable, mute,
+  hold, band and DAC bits keep ``lvlshift``, which passes no pulse and needs neither the bias nor the assist.
+
+The three changes together, on the circuits of e55236f (signoff sim, schematic; the power record of the
+same commit's loop bench at tt, 112.93 mW analog and 3.089 mW logic):
+
+.. list-table:: Jitter by source, model bench on e55236f (fs), against the sign-off run of f641d85
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - slow
+     - fast
+   * - pump
+     - 77.5
+     - 101.3
+     - 55.5
+   * - oscillator
+     - 53.2
+     - 48.7
+     - 54.7
+   * - feedback chain
+     - 39.5
+     - 55.5
+     - 28.8
+   * - PFD
+     - 33.3
+     - 53.0
+     - 19.9
+   * - UP and DN shifters
+     - 21.4
+     - 33.7
+     - 13.1
+   * - jitter (fs)
+     - 112.2
+     - 143.8
+     - 89.8
+   * - jitter in the sign-off run of f641d85 (fs)
+     - 207
+     - 288
+     - 169
+   * - figure of merit at 116.02 mW (dB)
+     - -238.35
+     - -236.20
+     - -240.29
+
+The figure of merit meets the -235 dB row at every corner and the -240 dB aim at fast only. The pump is now
+the largest share at every corner; its on-time in lock, 569.6, 814.7 and 391.6 ps at tt, slow and fast (pump
+bench on e55236f), and a charge per lead of 1.43, 1.56 and 1.47 times the DC current set it. The model scales
+the PFD's pulse ends by the DC current over the charge gain; where the shifter stretches a pulse's width
+difference (about 1.5 times at slow), that understates the PFD's ends.

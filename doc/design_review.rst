@@ -448,9 +448,11 @@ call for and are not yet entered.
        its own at its own crossing, listed by cell in the model bench's stage list. The edge formula counts
        the noise that a slow node loses through its own conductance, and the converter's and the TSPC
        stage's edges agree with a transient with seeded noise sources within 8 %. With every stage counted
-       the figure of merit misses its row.
+       the figure of merit missed its row until the PFD's reset edge, the UP and DN shifters' latch and the
+       feedback converter were made faster (design notes, "The PFD's reset node and the static controls'
+       shifter"): -238.35, -236.20 and -240.29 dB at tt, slow and fast on e55236f.
      - model bench; make edge-check, recorded in the model description; row fom
-     - exists (fom pending)
+     - exists
    * - RS-6
      - The ends of the UP and DN pulses were not counted.
      - moderate
