@@ -671,7 +671,8 @@ cnt_clk gives no edge reads as a count of 0, and only a search that keeps a stop
 per-cycle loop, whose pump is a fixed 260 uA (the chip's is 191 to 244 uA since the cut), the lock flag rises
 12.7 to 14.6 us after enable at tt, 14.6 to 15.3 us at slow and 12.7 to 15.3 us at fast over the three
 references, and 15.8 us in the case that passes a stopped code at fast (sign-off run). The row lock_time reads
-the model bench's figure instead. The bench's tables are those of commit eb5d03e (``make tables``, DIV1 extracted).
+the model bench's figure instead. The bench's tables come from ``make tables`` on the circuits of e55236f (DIV1 extracted); the lock times
+above are those of the sign-off run named, on the tables of the commit it ran.
 
 The logic goes through the stock OpenROAD flow scripts for ihp-sg13g2 (``make flow``, run by the command
 bench flow; settings in ``flow/config.mk``, constraints in ``flow/pll_ctrl.sdc``). Yosys reads the

@@ -380,7 +380,8 @@ clk and cnt_clk, so the procedure run on a table's frequencies can keep a code o
    * - fso at most 14 GHz
      - cal_fail with code 1, dac 63, loop open
      - passes
-   * - feedback chain dividing by three too many above 17 GHz
+   * - feedback chain dividing by three too many above a speed 100 MHz under DIV1's frequency at the trim's
+       first trial (code 32 at tt)
      - the trim climbs to dac 63 and ends in cal_fail with code 1
      - passes
    * - fast corner with fso 1.5 times higher and code 8 stopped, so that the trim ends on code 8

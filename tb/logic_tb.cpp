@@ -922,11 +922,13 @@ void enable_cut() {
                  bench.dut->band, dac, band));
 }
 
-// the trim reads a chain that fails above a speed as a slow divider, climbs and fails
+// the trim reads a chain that fails above a speed as a slow divider, climbs and fails. the limit sits
+// 100 MHz under DIV1's frequency at the trim's first trial (code 32, the top bit) at tt, so the first count
+// already fails whatever the divider's curve; a fixed 17 GHz stopped failing once code 32 fell under it
 void chain_too_slow() {
-    case_name = "chain failing above 17 GHz";
+    case_name = "chain failing just under the trim's first trial";
     Bench bench(corners.at("tt"), 500e6);
-    bench.chain_limit = 17e9;
+    bench.chain_limit = bench.curves.fso(32) - 100e6;
     bench.dut->en = 1;
     bench.advance_until([&] { return bool(bench.dut->cal_fail); }, 20e-6);
     check(bench.dut->cal_fail && !bench.dut->lock, "cal_fail not set");
