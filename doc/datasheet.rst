@@ -18,19 +18,24 @@ passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives, -40 C, 3.46
 signoff/pll.toml`` and ``signoff run signoff/div2iq.toml``, whole), the last commit before the benches were cut
 to what their rows judge. The run of 543868d carries the cut benches on the same circuits and printed the same
 worst figure for every row of that run but the three band rows; the band rows and the CPU table come from it.
-"The run of f641d85" is the latest ``.ci/run`` on a clean clone, alone on the machine, which the README's table
-comes from. Against 543868d it carries three changes: the model reads every inner switching node of a
-multi-stage cell as an edge of its own and counts the ends of the UP and DN pulses (``doc/model.rst``), the
-loop bench's step model takes its pump and filter figures from its own block runs at the lock point, and the
-oscillator's mute opens the tail's emitter so that the tail-base filter keeps its charge ("Oscillator and
-pump"). The model bench's table below and the loop-dynamics figures come from the run of f641d85; every other
-circuit is unchanged from 543868d, and the tables that name the sign-off run keep its figures. Every row of
-the specification is met in both runs. The project rows not met stand in ``signoff/pending``: the pump's
-on-time in lock (``pump.on_time_ps``, 250 ps), the figure of merit (-235 dB) since every edge is counted, and
-the sigma of the I/Q skew under mismatch (0.5 deg). A steered pump and a retimed feedback edge were built and
-benched but are not in the product (``doc/design_notes.rst``, "Steered pump left out" and "Retimed feedback
-edge, not built"). Figures from other runs name them where they stand: the whole transistor loop run, the
-crossings, the safe operating area and the logic's per-cycle lock times come from earlier states.
+"The run of f413422" is the latest ``.ci/run`` on a clean clone, alone on the machine, which the README's table
+comes from. Against the run of f641d85, the one before, it carries faster edges in the PFD (a reset delay
+into a 25 fF capacitor, wider precharge and evaluate devices), a shifter of its own for UP and DN
+(``lvlshift_fast``: cascodes on an in-cell bias and a pull-up assist; the static controls keep ``lvlshift``),
+and a faster feedback converter and TSPC stage (design notes, "PFD reset edge", "Shifter latch edges at slow",
+"Feedback converter and TSPC stage for the edge noise" and "The PFD's reset node and the static controls'
+shifter"), the power record of these circuits and the logic bench's tables remade on them. Against 543868d the
+run of f641d85 had carried the model's inner edges and pulse ends (``doc/model.rst``), the loop bench's step
+model from its own block runs, and the oscillator's mute that opens the tail's emitter ("Oscillator and
+pump"). The model bench's table, the loop table and the CPU table below come from the run of f413422; the
+oscillator, the dividers and the I/Q path are unchanged since 543868d, and the tables that name the sign-off
+run keep its figures. Every row of the specification is met in these runs. The project rows not met stand in
+``signoff/pending``: the pump's on-time in lock (``pump.on_time_ps``, 250 ps) and the sigma of the I/Q skew
+under mismatch (0.5 deg). A steered pump and a retimed feedback edge were built and benched but are not in the
+product (``doc/design_notes.rst``, "Steered pump left out" and "Retimed feedback edge, not built"). Figures
+from other runs name them where they stand: the whole transistor loop run, the crossings and the logic's
+per-cycle lock times come from earlier states; the safe operating area is that of e55236f, whose circuits
+are those of f413422.
 
 Loop
 ----
@@ -56,7 +61,7 @@ the filter, the pump, vtwin and the oscillator's stand-in. The model's step resp
 nothing from the step itself but its start, is compared with the settling run over the whole run
 (model_error_pct).
 
-.. list-table:: Loop bench (the sign-off run, DIV1 extracted)
+.. list-table:: Loop bench (the run of f413422, DIV1 extracted)
    :header-rows: 1
 
    * - Figure
@@ -76,33 +81,38 @@ nothing from the step itself but its start, is compared with the settling run ov
      - calibration, oscillator deck
    * - lock point (V)
      - 1.716
-     - 1.315
+     - 1.314
      - 1.694
      - tuning curve of the chosen band
    * - oscillator gain at the lock point (MHz/V)
      - 333
      - 337
-     - 353
+     - 354
      - tuning curve of the chosen band
    * - pump current at the lock point (uA)
      - 651.3
      - 578.5
      - 733.6
      - pump operating point
+   * - charge per lead in the pump sweep at the lock point (uA)
+     - 953.7
+     - 852.9
+     - 1101.6
+     - pump sweep, vtune held
    * - initial phase error (ps)
-     - 100.0
-     - 99.7
-     - 100.0
+     - 99.8
+     - 99.8
+     - 99.9
      - settling run
    * - lock_ps, largest error over the last 20 cycles
-     - 19.81
-     - 13.76
-     - 22.10
+     - 11.95
+     - 2.26
+     - 10.83
      - settling run
    * - settle_ps, peak-to-peak over the last 20 cycles
-     - 2.42
-     - 3.03
-     - 1.79
+     - 0.88
+     - 1.28
+     - 0.65
      - settling run
    * - oscillator cycles in a feedback cycle
      - 32 to 32
@@ -110,51 +120,50 @@ nothing from the step itself but its start, is compared with the settling run ov
      - 32 to 32
      - transistor run
    * - vtune at the first measured reference edge (V)
-     - 1.710
-     - 1.315
-     - 1.688
+     - 1.713
+     - 1.313
+     - 1.691
      - transistor run
    * - vtune rise over the first three cycles (mV)
-     - 40.0
-     - 64.9
-     - 42.0
+     - 47.5
+     - 46.1
+     - 56.3
      - transistor run
-   * - the same, predicted from Icp and the measured lead less the static offset (mV)
-     - 32.0
-     - 37.8
-     - 36.0
+   * - the same, predicted from the charge gain and the measured lead less the static offset (mV)
+     - 46.5
+     - 46.1
+     - 56.0
      - transistor run and filter values
-   * - ratio of the two (run of f641d85)
-     - 1.059
-     - 1.058
-     - 0.999
+   * - ratio of the two
+     - 1.021
+     - 1.000
+     - 1.005
      - transistor run
    * - detector gain, charge per lead (uA)
-     - 814
-     - 992
-     - 858
+     - 974
+     - 853
+     - 1107
      - transistor run
-   * - model error on the phase step, share of the step (%; run of f641d85)
-     - 9.97
-     - 9.38
-     - 7.87
+   * - model error on the phase step, share of the step (%)
+     - 8.99
+     - 8.48
+     - 6.14
      - model against settling run
    * - power from both supplies (mW)
-     - 111.22
-     - 114.98
-     - 106.04
+     - 112.93
+     - 116.33
+     - 108.13
      - transistor run
 
-The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of the run of f641d85,
-DIV1 extracted, plotted from its phase_error.csv; the whole transistor run is not drawn, since it was made on
-an earlier state). Power at tt is 112.11 mW, against 106.10 mW in the run of ce7173e: the oscillator's followers
-carry 2.0 mA each instead of 1.25 mA and their replica takes its own current, which raised the oscillator's
-current from 5.69 to 7.53 mA. At slow the ratio of the measured vtune rise to the predicted one is 1.83 and the
-model error 16.7 %, against rows of at most 2 and 20 %: the charge per lead at slow is 1.8 times the DC
-current ("Detector gain and the shifters at slow" in the design notes). With the leads counted from the
-static offset the ratio at slow was 1.50 and the model error 6.74 % before the pump was cut by a fifth
-(loop bench on the tree committed as 6a6339b); the cut lowered the DC current at slow from 233 to 191 uA while
-the shifters' stretch of the UP/DN width difference, which sets most of the charge per lead there, stayed.
+The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of the run of f413422,
+DIV1 extracted, plotted from its phase_error.csv; the whole transistor run is not drawn). Power at tt is
+112.93 mW, against 111.22 mW in the run of f641d85: the PFD's faster reset and precharge devices, the UP and DN
+shifters' cascode bias and assist, and the feedback converter's wider amplifier add about 1.7 mW. The measured
+vtune rise over the first three cycles agrees with the one predicted from the pump sweep's charge gain within
+2.1 % at every corner (ratio 1.000 to 1.021, against 1.059 and 1.058 at tt and slow in the run of f641d85); the cause of the
+change was not looked into. The charge per lead is still
+1.4 to 1.6 times the pump's DC current, because the UP and DN shifters stretch the UP/DN width difference
+("Detector gain and the shifters at slow" in the design notes).
 
 The whole core on transistors over 0.6 us (``make loop-full``, started from the same vtune and 100 ps lead
 as the settling run) was run once at each corner, the three in parallel outside CI, on a copy of commit
@@ -259,7 +268,7 @@ target of the planted filter fault, so that the fault reruns a bench of about 50
 model bench. In the run of 543868d it gave 4.73 to 5.49 MHz and 55.2 deg at slow; with the narrow filter
 resistor planted, 7.61 MHz and 32.9 deg, so the fault fails the phase margin row as well as the bandwidth's.
 
-.. list-table:: Model bench (the run of f641d85, model with parameters from the benches, DIV1 extracted)
+.. list-table:: Model bench (the run of f413422, model with parameters from the benches, DIV1 extracted)
    :header-rows: 1
 
    * - Figure
@@ -267,61 +276,61 @@ resistor planted, 7.61 MHz and 32.9 deg, so the fault fails the phase margin row
      - slow
      - fast
    * - loop bandwidth over the bands in use (MHz)
-     - 3.37 to 4.33
-     - 4.47 to 5.48
-     - 3.69 to 4.29
+     - 3.77 to 4.83
+     - 3.77 to 4.64
+     - 4.24 to 4.94
    * - closed-loop 3 dB bandwidth (MHz)
-     - 5.26 to 6.97
-     - 7.47 to 9.38
-     - 5.69 to 6.70
+     - 5.89 to 7.80
+     - 6.06 to 7.68
+     - 6.57 to 7.77
    * - smallest phase margin (deg)
      - 59.9
-     - 55.2
-     - 59.6
+     - 58.4
+     - 60.5
    * - random jitter at the I/Q output, 10 kHz to 100 MHz (ps)
-     - 0.207
-     - 0.288
-     - 0.169
+     - 0.112
+     - 0.144
+     - 0.090
    * - figure of merit, 10 log10(sigma^2 P / 1 mW) with P at tt (dB)
-     - -233.11
-     - -230.23
-     - -234.89
+     - -238.35
+     - -236.20
+     - -240.29
    * - of which the pump (fs)
-     - 89
-     - 92
-     - 71
+     - 77
+     - 101
+     - 55
    * - of which the PFD (fs)
-     - 104
-     - 133
-     - 71
-   * - of which the shifters (fs)
-     - 64
-     - 156
      - 33
-   * - of which the oscillator (fs)
-     - 56
-     - 46
      - 53
-   * - of which the oscillator's bias lines (fs)
      - 20
-     - 16
+   * - of which the UP and DN shifters (fs)
+     - 21
+     - 34
+     - 13
+   * - of which the oscillator (fs)
+     - 53
+     - 49
+     - 55
+   * - of which the oscillator's bias lines (fs)
+     - 17
+     - 19
      - 20
    * - of which the feedback chain (fs)
-     - 126
-     - 171
-     - 117
+     - 39
+     - 56
+     - 29
    * - of which the filter resistor, reference and output buffers (fs)
-     - 15, 10, 3
-     - 16, 19, 3
-     - 12, 6, 3
+     - 14, 11, 3
+     - 17, 18, 3
+     - 11, 7, 3
    * - pump DC current and charge per lead (uA)
-     - 651, 850
-     - 579, 1022
-     - 734, 937
+     - 651, 962
+     - 579, 843
+     - 734, 1097
    * - pump on-time in lock, the longer of UP and DN (ps)
-     - 631
-     - 827
-     - 486
+     - 563
+     - 810
+     - 386
    * - filter R (kohm), C1 and C2 (pF), fitted
      - 3.01, 53.2, 3.60
      - 3.36, 58.5, 3.94
@@ -335,26 +344,27 @@ resistor planted, 7.61 MHz and 32.9 deg, so the fault fails the phase margin row
      - 0.66
      - 0.79
    * - enable to lock flag, both calibrations included (us)
-     - 15.26
-     - 15.20
-     - 15.24
+     - 15.23
+     - 15.25
+     - 15.22
    * - CPU seconds (in the loaded whole run)
-     - 1396
-     - 1668
-     - 2311
+     - 1242
+     - 1427
+     - 1907
 
 The figure of merit takes the jitter at each corner and the power at tt from both supplies and the logic,
-114.31 mW in ``model/power.json`` (the transistor loop run at tt, 111.22 mW, and the logic's 3.089 mW from its
-flow). With every inner node and the pulse ends counted it is -233.11, -230.23 and -234.89 dB at tt, slow and
-fast, against -237.32, -235.45 and -238.80 dB when the edges were read only at the cells' outputs. The feedback
-chain is now the largest share at every corner (117 to 171 fs), most of it the converter's amplifier output and
-the TSPC stage, then the shifters' latch nodes at slow (156 fs) and the PFD's precharge nodes at the pulse ends.
-The pump gives 89 and 92 fs at tt and slow, since UP and DN stay on for 631 to 827 ps in lock. The oscillator's
-bias lines, counted from .noise of the oscillator deck at its held points, add 16 to 20 fs after their filters.
-The steered pump, benched in the run of e700d68 and left out, took the shifters' and the PFD's shares at slow
-to 46 and 71 fs and the figure of merit to -235.52 dB at tt and -233.95 dB at slow.
+116.02 mW in ``model/power.json`` (the transistor loop run at tt, 112.93 mW, and the logic's 3.089 mW from its
+flow). With every inner node and the pulse ends counted it is -238.35, -236.20 and -240.29 dB at tt, slow and
+fast, against -233.11, -230.23 and -234.89 dB in the run of f641d85 before the PFD's, the shifters' and the
+converter's edges were made faster: the feedback chain fell from 117 to 171 fs to 29 to 56 fs, the PFD from 71
+to 133 fs to 20 to 53 fs, and the UP and DN shifters from 33 to 156 fs to 13 to 34 fs. The pump is now the
+largest share at every corner (55 to 101 fs), since UP and DN stay on for 386 to 810 ps in lock and its charge
+per lead is 1.46 to 1.49 times its DC current (model bench). The oscillator's bias lines, counted from .noise of the
+oscillator deck at its held points, add 17 to 20 fs after their filters. The model scales the PFD's pulse
+ends by the DC current over the charge gain; where the shifters stretch a width difference, that understates
+them.
 
-The phase noise by source at tt is ``doc/plots/phase_noise.png`` (the model bench at tt of the run of f641d85,
+The phase noise by source at tt is ``doc/plots/phase_noise.png`` (the model bench at tt of the run of f413422,
 model, DIV1 extracted, plotted from its phase_noise.csv).
 
 Divider and I/Q
@@ -473,7 +483,7 @@ band, with the tail-base filter as the trim leaves it. DIV1's output comes withi
 first count window (row unmute_start, at most half of that wait; unmute bench on commit 84d5beb, schematic,
 DIV1 extracted).
 
-.. list-table:: Oscillator and pump benches (the sign-off run, DIV1 extracted)
+.. list-table:: Oscillator and pump benches (the sign-off run, DIV1 extracted; the pump's rows from the run of f413422)
    :header-rows: 1
 
    * - Figure
@@ -517,9 +527,9 @@ DIV1 extracted).
      - 8.09
      - 6.64
    * - reference spur at the I/Q output (dBc)
-     - -73.5
-     - -66.2
-     - -81.7
+     - -67.9
+     - -65.5
+     - -70.0
    * - dead zone (ps)
      - 0
      - 0
@@ -536,14 +546,18 @@ DIV1 extracted).
      - 0.993
      - 0.992
      - 0.993
-   * - zero-charge offset at the PFD's inputs, vtune at vmid (ps)
-     - 17.6
-     - -3.6
-     - 21.4
+   * - phase offset at the PFD's inputs in the spur run, vtune at vmid (ps)
+     - 11.0
+     - 7.5
+     - 11.7
    * - pump on-time in lock, the longer of UP and DN (ps)
-     - 654
-     - 850
-     - 507
+     - 570
+     - 815
+     - 392
+   * - charge per lead over the pump's DC current, pump sweep at vmid
+     - 1.43
+     - 1.56
+     - 1.47
    * - pump supply current (uA)
      - 1550
      - 1378
@@ -558,8 +572,11 @@ no run separates the two. No
 row bounds the swing; the iq and chain benches, which the oscillator drives, meet theirs. The pump's sources
 were cut by a fifth (MN5 from 160 to 128 um, MP5 from 440 to 359 um), which took the pump current at tt from
 262 to 215 uA and the largest loop bandwidth at slow to 4.96 MHz. The pump is now three copies of that current
-path, 651 uA at tt, with the filter scaled to match. The on-time in lock (654, 850 and 507 ps) stands open in
-the design review table (RC-1) and in ``signoff/pending``.
+path, 651 uA at tt, with the filter scaled to match. The on-time in lock (570, 815 and 392 ps in the run of
+f413422, 654, 850 and 507 ps before the PFD's and the shifters' faster edges) stands open in the design review
+table (RC-1, RS-1) and in ``signoff/pending``. The spur is met against the -45 dBc row at every corner and
+misses the -70 dBc aim at tt and slow (-67.9 and -65.5 dBc, against -73.5 and -66.2 in the sign-off run);
+the change at tt, which came with the faster PFD and shifters, was not analysed.
 
 Lock and tuning windows
 -----------------------
@@ -602,7 +619,7 @@ the window at the slow supply and as far inside it at the fast one.
 lockwin's ref input is the buffered reference and its up and dn inputs are the PFD's outputs. vtwin's vmid
 port is not connected inside the cell.
 
-.. list-table:: Detector benches (the sign-off run, schematic; the nominal figures equal those of the run of ce7173e, and the mismatch samples are a new draw since the bias cell gained a device)
+.. list-table:: Detector benches (schematic; lockwin's rows from the run of f413422, vtwin's from the sign-off run, whose mismatch samples are a new draw since the bias cell gained a device)
    :header-rows: 1
 
    * - Figure
@@ -610,21 +627,21 @@ port is not connected inside the cell.
      - slow
      - fast
    * - window, shorter of UP and DN (ps)
-     - 782
-     - 1104
-     - 570
+     - 784
+     - 1097
+     - 574
    * - longest UP or DN pulse at the 41 ps static offset (ps)
-     - 549
-     - 763
-     - 405
+     - 511
+     - 721
+     - 366
    * - window less that pulse (ps)
-     - 233
-     - 341
-     - 165
+     - 273
+     - 377
+     - 207
    * - largest phase error of either sign not read as late (ps)
-     - 307
-     - 417
-     - 230
+     - 332
+     - 467
+     - 262
    * - late read at the static offset
      - never
      - never
@@ -634,9 +651,9 @@ port is not connected inside the cell.
      - yes
      - yes
    * - lockwin supply current at 500 MHz (uA)
-     - 87
-     - 79
-     - 95
+     - 91
+     - 81
+     - 97
    * - vtwin low threshold (V)
      - 0.599
      - 0.569
@@ -925,7 +942,7 @@ its base bus left out) fails LVS in the faults check.
 Block currents, power and area
 ------------------------------
 
-.. list-table:: Supply current and power at tt (block benches and the loop bench of the sign-off run, DIV1 extracted; the logic from its flow)
+.. list-table:: Supply current and power at tt (block benches of the sign-off run; the chain and loop benches of the run of f413422; DIV1 extracted; the logic from its flow)
    :header-rows: 1
 
    * - Block
@@ -960,8 +977,8 @@ Block currents, power and area
      - 7.5
    * - converter output and TSPC stages
      - vddl
-     - 0.26
-     - 0.32
+     - 0.96
+     - 1.15
      - 1.5
    * - charge pump
      - vcc
@@ -970,13 +987,13 @@ Block currents, power and area
      - 0.8
    * - whole core in the transistor loop run
      - vcc
-     - 33.52
-     - 110.61
+     - 33.76
+     - 111.42
      - 30
    * - whole core in the transistor loop run
      - vddl
-     - 0.51
-     - 0.62
+     - 1.26
+     - 1.51
      - 5
    * - control logic in lock (OpenROAD flow, routed netlist, not in the loop run)
      - vddl
@@ -992,11 +1009,12 @@ extracted output wiring needed more tail current for the top code at slow (``doc
 top code on the extracted block"). The oscillator's followers carry 2.0 mA each and their replica its own
 current, for the I/Q error under mismatch, so the oscillator cell draws more than its 7 mA budget. The pump
 draws 1.55 mA, over its 0.8 mA budget, since its DN reference branch carries the full pump current and the pump
-is three copies of its current path for the figure of merit. With them the whole core draws 33.52 mA from vcc
-against the 30 mA budget. The power row (at most 120 mW at tt) is met at 111.22 mW in the transistor loop's
-run, which measures every block but the logic. The logic's power comes from its flow's report: 3.089 mW in lock
-at tt (2.57 mA from vddl, "Control logic" above), so the IP as a whole draws 114.31 mW at tt, the power that the figure of merit takes (``model/power.json``), and vddl carries 3.08 mA against the
-5 mA that the plan gives it.
+is three copies of its current path for the figure of merit. With them the whole core draws 33.76 mA from vcc
+against the 30 mA budget. The power row (at most 120 mW at tt) is met at 112.93 mW in the transistor loop's
+run of f413422, which measures every block but the logic. The logic's power comes from its flow's report:
+3.089 mW in lock at tt (2.57 mA from vddl, "Control logic" above), so the IP as a whole draws 116.02 mW at tt,
+the power that the figure of merit takes (``model/power.json``), and vddl carries 3.83 mA against the 5 mA
+that the plan gives it.
 
 Area by block: DIV1 is drawn, 121.1 by 77.3 um (9,369 um², "Layout"), and the logic has 29,315 um² of
 standard cells in a die of 99,951 um² (37 % utilisation) from its flow. The other blocks are schematics and
@@ -1205,12 +1223,12 @@ CPU time
 
 Each bench prints its CPU seconds (user and system time of its ngspice runs, and of the tools that the logic
 and flow benches run), and ``make cpu-table`` sums them over a whole run, fault reruns included. The table
-below is that sum for the synthesiser's configuration in the ``.ci/run`` made on a clean clone of f641d85,
-alone on the machine (46 minutes of wall time; the drawn divider's configuration beside it took 502 more
+below is that sum for the synthesiser's configuration in the ``.ci/run`` made on a clean clone of f413422,
+alone on the machine (40.5 minutes of wall time; the drawn divider's configuration beside it took 416 more
 CPU-seconds). User time grows with the machine's load: signoff keeps eight bench jobs going and several
 benches run up to four decks each. The flow runs once, its row of the logic's power judged at tt alone.
 
-.. list-table:: CPU seconds of the run of f641d85
+.. list-table:: CPU seconds of the run of f413422
    :header-rows: 1
 
    * - Group
@@ -1221,10 +1239,10 @@ benches run up to four decks each. The flow runs once, its row of the logic's po
      - Total
    * - fault lockwin_window_short
      - lockwin
-     - 12
-     - 13
-     - 11
-     - 36
+     - 15
+     - 16
+     - 15
+     - 46
    * - fault logic_trim_compare
      - logic
      - 10
@@ -1234,94 +1252,94 @@ benches run up to four decks each. The flow runs once, its row of the logic's po
    * - fault lpf_resistor_narrow
      - dynamics
      -
-     - 413
+     - 411
      -
-     - 413
+     - 411
    * - sign-off
      - chain
-     - 110
-     - 150
-     - 166
-     - 426
+     - 119
+     - 138
+     - 157
+     - 414
    * - sign-off
      - divider
-     - 195
-     - 368
-     - 341
-     - 904
+     - 174
+     - 337
+     - 313
+     - 823
    * - sign-off
      - dynamics
      -
-     - 599
+     - 488
      -
-     - 599
+     - 488
    * - sign-off
      - flow
-     - 493
+     - 437
      -
      -
-     - 493
+     - 437
    * - sign-off
      - iq
-     - 2212
-     - 223
-     - 141
-     - 2576
+     - 2031
+     - 182
+     - 124
+     - 2336
    * - sign-off
      - lockwin
-     - 54
-     - 61
-     - 51
-     - 165
+     - 55
+     - 62
+     - 58
+     - 175
    * - sign-off
      - logic
-     - 13
+     - 11
      -
      -
-     - 13
+     - 11
    * - sign-off
      - loop
-     - 1306
-     - 1457
-     - 1528
-     - 4291
+     - 1189
+     - 1265
+     - 1428
+     - 3882
    * - sign-off
      - model
-     - 1396
-     - 1668
-     - 2311
-     - 5376
+     - 1242
+     - 1427
+     - 1907
+     - 4576
    * - sign-off
      - pump
-     - 94
-     - 102
-     - 141
-     - 338
+     - 109
+     - 115
+     - 159
+     - 382
    * - sign-off
      - unmute
-     - 217
-     - 251
-     - 374
-     - 842
+     - 196
+     - 219
+     - 347
+     - 761
    * - sign-off
      - vco
-     - 335
-     - 413
-     - 581
-     - 1328
+     - 293
+     - 350
+     - 517
+     - 1159
    * - sign-off
      - vtwin
-     - 21
-     - 21
-     - 20
-     - 62
+     - 25
+     - 25
+     - 23
+     - 73
 
-Sum: 17872 CPU-seconds, 297.9 CPU-minutes.
+Sum: 15987 CPU-seconds, 266.4 CPU-minutes.
 
-The drawn divider's configuration took 537 CPU-seconds more (its div1 bench at 137, 181 and 219 at tt, slow
-and fast), so the whole run came to 24,471 CPU-seconds, 408 CPU-minutes, against about 480 in the run of
-4700030 and the 240 that the project holds it to. ``.ci/run`` took 59 minutes of wall time (spec group 51.5
-minutes, fault group 7), against 90 before and the specification's 30-minute aim. The spec group ends with the
-loop and model benches, which start about 18 minutes in because signoff takes the rows in the specification's
-order (vco, divider, the 20 iq samples, model, pump, loop) and then run 28 to 34 minutes under that load.
-``signoff/pending`` lists the aim (ci_time), and "Sign-off run time" in the design notes gives the analysis.
+The drawn divider's configuration took 416 CPU-seconds more, so the whole run came to 16,403 CPU-seconds,
+273 CPU-minutes, against 306 in the run of f641d85, 408 in that of 543868d and the 240 that the project holds
+it to. ``.ci/run`` took 40.5 minutes of wall time (spec group 35.1 minutes, fault group 4.9), against 46 minutes
+in the run of f641d85 and the specification's 30-minute aim. The spec group ends with the loop and model
+benches, which signoff starts after the rows that the specification names first (vco, divider, the 20 iq
+samples). ``signoff/pending`` lists the aim (ci_time), and "Sign-off run time" in the design notes gives the
+analysis.

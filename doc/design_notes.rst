@@ -1294,27 +1294,6 @@ and settles with the filter's time constant. The frequency moves by a fraction o
 within a few nanoseconds.
 
 .. list-table:: Start after mute, unmute bench on commit 84d5beb (schematic, DIV1 extracted, band 8)
-Pump drivers
-------------
-
-The UP and DN pulses reach the pump through ``cpdrv`` instead of two level shifters. Each half of the cell is
-an sg13_lv NMOS pair on vddl, its input against a reference at five sixths of vddl, whose tail current is
-steered through sg13_hv cascodes into rppd loads that hang from vcc on a common resistor. Each steering pair of
-the pump sees a differential swing of about 0.5 V at tt: the UP pair's gates sit near 1.1 V (on) and 1.65 V
-(off), the DN pair's near 1.55 V (on) and 1.05 V (off). The two gates of a pair cross at their common mode,
-so both switches carry half the current at the crossing, and the steering node no longer jumps towards a rail.
-UP and DN pass the same circuit with the same loads to within the load resistors, whose values set each pair's
-swing and on level. The pump has a dummy switch of each switch's type on out and on dump, driven in antiphase,
-and the PFD's reset inverter is now of minimum length. The shifters stay on hold, enable, mute, band and DAC.
-
-The pump bench now reads the on-time and the UP-to-DN skew on the output switches' own currents (the drain
-current of MP7 and MN7, each pulse's width at half of the DC current), the charge per lead against the DC
-current, and the spur at the lock point of the band that the search selects at 500 MHz and at vtune 0.6 V and
-vcc - 0.6 V, each with that band's gain from held-vtune runs. The DC current is read at the switches with UP
-and DN both on. With one side on, the dump is fed by only one side, and with a small swing the other side's
-current then flows through its off switch into out (DN read 155 uA at vmid).
-
-.. list-table:: Pump bench with the drivers (signoff sim on commit 389be93, schematic)
    :header-rows: 1
 
    * - Figure
@@ -1341,6 +1320,7 @@ current then flows through its off switch into out (DN read 155 uA at vmid).
      - 185
      - 209
      - 367
+
 
 A longer BAND_SETTLE was the other way out. It applies before each of the six band windows, so twice the
 slow corner's 1.42 us there would have added about 16 us to the 15.3 us from enable to lock, against the
@@ -1449,6 +1429,34 @@ tt (``signoff sim`` on 5b8d7be) the sweep gives 843 uA, R 3.02 kohm, C1 53.2 pF 
 cell's 3.34 pF, the model misses the settling run by 9.96 % of the step (8.59 % with the fitted gain of
 814 uA in the sign-off run of 543868d), and the transistor run's rise over the first three cycles is 1.059
 times the rise that the sweep's gain predicts (1.25 against the DC current before).
+
+Pump drivers
+------------
+
+The UP and DN pulses reach the pump through ``cpdrv`` instead of two level shifters. Each half of the cell is
+an sg13_lv NMOS pair on vddl, its input against a reference at five sixths of vddl, whose tail current is
+steered through sg13_hv cascodes into rppd loads that hang from vcc on a common resistor. Each steering pair of
+the pump sees a differential swing of about 0.5 V at tt: the UP pair's gates sit near 1.1 V (on) and 1.65 V
+(off), the DN pair's near 1.55 V (on) and 1.05 V (off). The two gates of a pair cross at their common mode,
+so both switches carry half the current at the crossing, and the steering node no longer jumps towards a rail.
+UP and DN pass the same circuit with the same loads to within the load resistors, whose values set each pair's
+swing and on level. The pump has a dummy switch of each switch's type on out and on dump, driven in antiphase,
+and the PFD's reset inverter is now of minimum length. The shifters stay on hold, enable, mute, band and DAC.
+
+The pump bench now reads the on-time and the UP-to-DN skew on the output switches' own currents (the drain
+current of MP7 and MN7, each pulse's width at half of the DC current), the charge per lead against the DC
+current, and the spur at the lock point of the band that the search selects at 500 MHz and at vtune 0.6 V and
+vcc - 0.6 V, each with that band's gain from held-vtune runs. The DC current is read at the switches with UP
+and DN both on. With one side on, the dump is fed by only one side, and with a small swing the other side's
+current then flows through its off switch into out (DN read 155 uA at vmid).
+
+.. list-table:: Pump bench with the drivers (signoff sim on commit 389be93, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
    * - on-time, longer of UP and DN at half of Icp (ps)
      - 120.6
      - 233.3

@@ -278,7 +278,7 @@ for the capacitor at the core's emitter node, which moved the lock points and wa
      - A fast-reset PFD and shifters whose output edges both come from pull-downs, matched switches, and the
        lock window set again from the new pulse.
      - pump bench on-time and spur rows; model jitter
-     - open for the on-time: 654, 850 and 507 ps (pump bench, sign-off run of 4700030) against the pump_on_time row of 250 ps, in signoff/pending with attempt 2 (the PFD drawn as transistors is in the product; two shifters for UP and DN alone were benched and not merged); the spur is -73.5, -66.2 and -81.7 dBc with the pump at three times its current, and the pump's share of the jitter 89 fs at tt, which with the drawn PFD meets the figure of merit's -235 dB at every corner
+     - open for the on-time: 570, 815 and 392 ps (pump bench, run of f413422) against the pump_on_time row of 250 ps, in signoff/pending with three attempts recorded (the drawn PFD and the UP and DN shifter with its own bias and assist are in the product; the steered pump met the row and was left out for its static offset at slow); the spur is -67.9, -65.5 and -70.0 dBc, and the pump's share of the jitter 77 fs at tt; the figure of merit meets -235 dB at every corner (-238.35, -236.20 and -240.29 dB)
    * - RC-2
      - The bias cell's vbn follower XQ4 sits at 2.2 to 2.4 V of VCE with a high-impedance base and a reversed
        base current, an open-base device above BVceo at start-up. The safe-operating-area check held sg13_hv
@@ -488,8 +488,9 @@ call for and are not yet entered.
        corners, shorter count runs in the iq, div1 and loop benches); the sweeps moved to make targets; the
        filter fault aims at the short dynamics bench; patience back to 1; both configurations run side by side.
      - ``.ci/run`` of 543868d: 59 minutes and 408 CPU-minutes, every row's worst figure unchanged but the band
-       rows' 7 to 10 MHz; the ci_time row holds what is left
-     - open
+       rows' 7 to 10 MHz; of f641d85: 46 minutes and 306 CPU-minutes; of f413422: 40.5 minutes and 273
+       CPU-minutes; the ci_time row holds what is left
+     - open (ci_time, against the 30-minute aim)
    * - RS-12
      - The step comparison was partly fitted on itself: the detector gain came from the same transistor run,
        and C2 was the filter cell alone.

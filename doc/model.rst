@@ -167,10 +167,10 @@ entry there. A cell that has inner nodes and no entry stops the bench.
    * - pfd
      - up and dn falling
      - a, ub (b, db)
-   * - lvlshift
+   * - lvlshift_fast (UP and DN)
      - out rising
      - xa, s, sd
-   * - lvlshift
+   * - lvlshift_fast (UP and DN)
      - out falling
      - inb, xb, xa, s, sd
    * - c2c

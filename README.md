@@ -26,25 +26,24 @@ its timing at the slow and fast corners, its routing, area and power.
 ## Results
 
 The table below is `build/signoff/pll/spec/table.md` of the sign-off run (`signoff run signoff/pll.toml`)
-that `.ci/run` made on a clean clone of commit f641d85, alone on the machine. The commit after it changes only
-documentation, plots and the pending list. In every bench that uses DIV1, DIV1 is the netlist extracted from
-its drawn layout (capacitance only) and every other cell is its schematic, which is why signoff's status
-column says "on the schematic". The bandwidth, phase margin, jitter, figure of merit, lock window, lock time
-and lock-point gain rows come from the phase-domain model with parameters from block simulations at the same
-corner; since this run the model reads every inner switching node of the PFD, the level shifters, the
-converter and the TSPC stages as an edge of its own and counts the ends of the UP and DN pulses, which took
-its jitter at slow from 0.158 to 0.288 ps. The three rows over the lock points of 487.5, 500 and 512.5 MHz come
-from the short loop-dynamics bench, whose phase margin row the planted filter fault fails. The loop rows come
-from the two-run method described in the datasheet, whose step model now takes its pump and filter figures
-from the loop bench's own block runs. The slack and routing rows come from the logic's OpenROAD flow; signoff
-lists them under tt, but the slacks are the worst over the flow's slow and fast corners. The I/Q rows under
-mismatch judge the rising edge of each differential clock. Every row of the specification is met in this run.
-The figure of merit, 10 log10(sigma² P / 1 mW) with P = 114.31 mW at tt, misses its project row of -235 dB at
-every corner now that every edge is counted. `signoff/pending` lists what is still open: the pump's on-time
-(three attempts recorded; the steered pump met it but its static offset failed the lock row at slow, so it was
-taken out), the pump's drivers and retimer of the architecture and the pump rows that came with the drivers,
-the figure of merit, the sigma of the I/Q skew under mismatch, the run time of CI against its 30-minute aim,
-and the logic bench's tables.
+that `.ci/run` made on a clean clone of commit f413422, alone on the machine (exit 0 in 40.5 minutes). The
+commit after it changes only documentation, plots and the pending list. In every bench that uses DIV1, DIV1 is
+the netlist extracted from its drawn layout (capacitance only) and every other cell is its schematic, which is
+why signoff's status column says "on the schematic". The bandwidth, phase margin, jitter, figure of merit, lock
+window, lock time and lock-point gain rows come from the phase-domain model with parameters from block
+simulations at the same corner; the model reads every inner switching node of the PFD, the UP and DN shifters,
+the converter and the TSPC stages as an edge of its own and counts the ends of the UP and DN pulses. The three
+rows over the lock points of 487.5, 500 and 512.5 MHz come from the short loop-dynamics bench, whose phase
+margin row the planted filter fault fails. The loop rows come from the two-run method described in the
+datasheet, whose step model takes its pump and filter figures from the loop bench's own block runs. The slack
+and routing rows come from the logic's OpenROAD flow; signoff lists them under tt, but the slacks are the worst
+over the flow's slow and fast corners. The I/Q rows under mismatch judge the rising edge of each differential
+clock. Every row of the specification is met in this run, and the figure of merit, 10 log10(sigma² P / 1 mW)
+with P = 116.02 mW at tt, meets its project row of -235 dB at every corner (-238.35, -236.20 and -240.29 dB at
+tt, slow and fast) after the PFD's, the UP and DN shifters' and the feedback converter's edges were made
+faster. `signoff/pending` lists what is still open: the pump's on-time (three attempts recorded; 570, 815 and
+392 ps against 250 ps), the pump's drivers and retimer of the architecture and the pump rows that came with the
+drivers, the sigma of the I/Q skew under mismatch, and the run time of CI against its 30-minute aim.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -56,23 +55,23 @@ and the logic bench's tables.
 | highest input frequency divided, stretch | at least 21 | 21.926 | GHz | slow | 21.926 | 31.333 | met on the schematic (stretch) |
 | I/Q phase error at 8 GHz under mismatch | at most 2 | 1.2239 | deg | tt sample 7 | 0.0291 | 1.2239 | met on the schematic |
 | I/Q phase error at 8 GHz at every corner | at most 2 | 0.0624 | deg | fast | 0.0433 | 0.0624 | met on the schematic |
-| smallest loop bandwidth over the bands in use | at least 2.5 | 3.3742 | MHz | tt | 3.3742 | 4.4652 | met on the schematic |
-| largest loop bandwidth over the bands in use | at most 6 | 5.4813 | MHz | slow | 4.2909 | 5.4813 | met on the schematic |
-| smallest phase margin over the bands in use | at least 50 | 55.237 | deg | slow | 55.237 | 59.876 | met on the schematic |
-| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 | 0.28794 | ps | slow | 0.16851 | 0.28794 | met on the schematic |
-| random jitter at the I/Q output, stretch | at most 1 | 0.28794 | ps | slow | 0.16851 | 0.28794 | met on the schematic (stretch) |
+| smallest loop bandwidth over the bands in use | at least 2.5 | 3.7652 | MHz | tt | 3.7652 | 4.2413 | met on the schematic |
+| largest loop bandwidth over the bands in use | at most 6 | 4.9353 | MHz | fast | 4.6439 | 4.9353 | met on the schematic |
+| smallest phase margin over the bands in use | at least 50 | 58.42 | deg | slow | 58.42 | 60.471 | met on the schematic |
+| random jitter at the I/Q output, 10 kHz to 100 MHz, estimated | at most 1.5 | 0.14376 | ps | slow | 0.08979 | 0.14376 | met on the schematic |
+| random jitter at the I/Q output, stretch | at most 1 | 0.14376 | ps | slow | 0.08979 | 0.14376 | met on the schematic (stretch) |
 | distance of every lock point from the ends of the tuning window, over the reference range | at least 0.1 | 0.6605 | V | slow | 0.6605 | 0.7852 | met on the schematic |
-| enable to lock flag, both calibrations included | at most 20 | 15.256 | us | tt | 15.205 | 15.256 | met on the schematic |
-| reference spur at the I/Q output | at most -45 | -66.17 | dBc | slow | -81.7 | -66.17 | met on the schematic |
-| largest phase error over the last 20 reference cycles, typical | at most 50 | 19.808 | ps | tt | 19.808 | 19.808 | met on the schematic |
-| peak-to-peak phase error over the last 20 reference cycles, typical | at most 5 | 2.425 | ps | tt | 2.425 | 2.425 | met on the schematic |
-| largest phase error over the last 20 reference cycles | at most 50 | 22.096 | ps | fast | 13.799 | 22.096 | met on the schematic |
-| peak-to-peak phase error over the last 20 reference cycles | at most 5 | 3.033 | ps | slow | 1.786 | 3.033 | met on the schematic |
+| enable to lock flag, both calibrations included | at most 20 | 15.251 | us | slow | 15.219 | 15.251 | met on the schematic |
+| reference spur at the I/Q output | at most -45 | -65.53 | dBc | slow | -70.01 | -65.53 | met on the schematic |
+| largest phase error over the last 20 reference cycles, typical | at most 50 | 11.954 | ps | tt | 11.954 | 11.954 | met on the schematic |
+| peak-to-peak phase error over the last 20 reference cycles, typical | at most 5 | 0.88 | ps | tt | 0.88 | 0.88 | met on the schematic |
+| largest phase error over the last 20 reference cycles | at most 50 | 11.954 | ps | tt | 2.257 | 11.954 | met on the schematic |
+| peak-to-peak phase error over the last 20 reference cycles | at most 5 | 1.275 | ps | slow | 0.647 | 1.275 | met on the schematic |
 | fewest oscillator cycles in a feedback cycle over ten reference cycles on transistors | at least 32 | 32 |  | tt | 32 | 32 | met on the schematic |
 | most oscillator cycles in a feedback cycle over ten reference cycles on transistors | at most 32 | 32 |  | tt | 32 | 32 | met on the schematic |
-| rise of vtune over the first three of ten reference cycles on transistors, reference 100 ps ahead | at least 1 | 39.95 | mV | tt | 39.95 | 64.89 | met on the schematic |
-| largest model error on the phase step, share of the step | at most 20 | 9.97 | % | tt | 7.87 | 9.97 | met on the schematic |
-| power from both supplies | at most 120 | 111.22 | mW | tt | 111.22 | 111.22 | met on the schematic |
+| rise of vtune over the first three of ten reference cycles on transistors, reference 100 ps ahead | at least 1 | 46.14 | mV | slow | 46.14 | 56.29 | met on the schematic |
+| largest model error on the phase step, share of the step | at most 20 | 8.99 | % | tt | 6.14 | 8.99 | met on the schematic |
+| power from both supplies | at most 120 | 112.93 | mW | tt | 112.93 | 112.93 | met on the schematic |
 | failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 | 0.9848 | ns | tt | 0.9848 | 0.9848 | met |
@@ -81,21 +80,21 @@ and the logic bench's tables.
 | quality factor of the coil model at 16 GHz | at least 10, at most 12 | 11.05 |  | tt | 11.05 | 11.05 | met on the schematic |
 | smallest oscillator gain at the lock points that the band search selects over the reference range, from runs with vtune held either side of each; 25 % under the 300 MHz/V plan | at least 225 | 277.35 | MHz/V | tt | 277.35 | 303.58 | met on the schematic |
 | largest oscillator gain at the lock points that the band search selects over the reference range, from runs with vtune held either side of each; 35 % over the 300 MHz/V plan | at most 405 | 368.62 | MHz/V | slow | 359.82 | 368.62 | met on the schematic |
-| smallest loop bandwidth over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at least 2.5 | 4.7283 | MHz | slow | 4.7283 | 4.7283 | met on the schematic |
-| largest loop bandwidth over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at most 6 | 5.4954 | MHz | slow | 5.4954 | 5.4954 | met on the schematic |
-| smallest phase margin over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at least 50 | 55.203 | deg | slow | 55.203 | 55.203 | met on the schematic |
-| feedback chain divides by 16 at 11 GHz, the fastest DIV2 input of the trim | at least 0.995, at most 1.005 | 1 |  | slow | 1 | 1 | met on the schematic |
-| highest input the feedback chain divides, over half of DIV1's fso at code 63, the fastest the trim drives it; 10 % held for mismatch | at least 1.1 | 2.103 |  | slow | 2.103 | 2.233 | met on the schematic |
+| smallest loop bandwidth over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at least 2.5 | 3.9927 | MHz | slow | 3.9927 | 3.9927 | met on the schematic |
+| largest loop bandwidth over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at most 6 | 4.6562 | MHz | slow | 4.6562 | 4.6562 | met on the schematic |
+| smallest phase margin over the lock points of three references, 487.5, 500 and 512.5 MHz, from the loop's own runs without its noise | at least 50 | 58.395 | deg | slow | 58.395 | 58.395 | met on the schematic |
+| feedback chain divides by 16 at 11 GHz, the fastest DIV2 input of the trim | at least 0.995, at most 1.005 | 1 |  | tt | 1 | 1 | met on the schematic |
+| highest input the feedback chain divides, over half of DIV1's fso at code 63, the fastest the trim drives it; 10 % held for mismatch | at least 1.1 | 2.388 |  | fast | 2.388 | 2.971 | met on the schematic |
 | phase offset under which the pump's charge gain falls below half | at most 2 | 0 | ps | tt | 0 | 0 | met on the schematic |
-| longer of the UP and DN times at the pump's switches in lock, the shortest that clears the dead zone being the aim; the pump's noise and its share of the jitter scale with it | at most 250 | 850.1 | ps | slow | 507.2 | 850.1 | missed on the schematic |
+| longer of the UP and DN times at the pump's switches in lock, the shortest that clears the dead zone being the aim; the pump's noise and its share of the jitter scale with it | at most 250 | 814.7 | ps | slow | 391.6 | 814.7 | missed on the schematic |
 | smaller of the UP and DN currents at vtune 0.6 V and vcc - 0.6 V, as a share of the current at vmid | at least 0.9 | 0.9916 |  | slow | 0.9916 | 0.9934 | met on the schematic |
 | late set while the PFD runs at the 41 ps static offset, either sign (1 if set) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| window less the longest UP or DN pulse of the PFD at the 41 ps static offset | at least 100 | 184.8 | ps | fast | 184.8 | 393.3 | met on the schematic |
-| largest phase error, either sign, that does not set late | at most 500 | 467.2 | ps | slow | 239.7 | 467.2 | met on the schematic |
-| shortest UP or DN pulse that sets late | at least 450, at most 1400 | 567.3 | ps | fast | 567.3 | 1091.6 | met on the schematic |
+| window less the longest UP or DN pulse of the PFD at the 41 ps static offset | at least 100 | 207.1 | ps | fast | 207.1 | 376.5 | met on the schematic |
+| largest phase error, either sign, that does not set late | at most 500 | 467.2 | ps | slow | 262.2 | 467.2 | met on the schematic |
+| shortest UP or DN pulse that sets late | at least 450, at most 1400 | 573.6 | ps | fast | 573.6 | 1097.2 | met on the schematic |
 | late held over the lock cycles after one 1 ns phase error (1 if held) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | late low over the lock cycles after a clear (1 if low) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| lock window supply current at 500 MHz with the phase error rising | at most 200 | 96.5 | uA | fast | 80.1 | 96.5 | met on the schematic |
+| lock window supply current at 500 MHz with the phase error rising | at most 200 | 97.1 | uA | fast | 81.2 | 97.1 | met on the schematic |
 | vtune at which low switches, 0.6 V within 50 mV | at least 0.55, at most 0.65 | 0.5685 | V | slow | 0.5685 | 0.6286 | met on the schematic |
 | vcc less the vtune at which high switches, 0.6 V within 50 mV | at least 0.55, at most 0.65 | 0.6306 | V | fast | 0.5704 | 0.6306 | met on the schematic |
 | low threshold under mismatch | at least 0.55, at most 0.65 | 0.5626 | V | slow sample 4 | 0.5626 | 0.633 | met on the schematic |
@@ -106,8 +105,8 @@ and the logic bench's tables.
 | sigma over the mismatch samples of the mean I-to-Q skew on the falling edges | at most 0.5 | 0.58777 | deg | tt, sigma of 20 samples | 0.58777 | 0.58777 | missed on the schematic (stretch) |
 | fso at code 63; the slowest of 19 mismatch samples at tt runs at 0.905 of the nominal fso, so 16 GHz needs 17.7 GHz nominal, and two codes to spare at 1.2 % a code near the top at slow give 18.2 GHz | at least 18.2 | 19.02 | GHz | slow | 19.02 | 19.02 | met on the schematic |
 | fso at code 0; the fastest of 19 mismatch samples at tt runs at 1.16 of the nominal fso, so 16 GHz needs 13.8 GHz nominal, and two codes to spare at 2.1 % a code near the bottom at fast give 13.2 GHz | at most 13.2 | 12.749 | GHz | fast | 12.749 | 12.749 | met on the schematic |
-| measured rise of vtune over the first three of ten reference cycles on transistors, over the rise that three charges of Icp times each cycle's measured lead less the settling run's static offset give on the filter's R, C1 and C2, read 0.3 ns before the first and fourth reference edges; Icp, the offset and the filter come from the loop bench's own runs at the lock point | at least 0.5, at most 2 | 0.999 |  | fast | 0.999 | 1.059 | met on the schematic |
-| figure of merit 10 log10(sigma^2 P / 1 mW), sigma the model's jitter at that corner and P the power at tt from both supplies and the logic, from model/power.json | at most -235 | -230.23 | dB | slow | -234.89 | -230.23 | missed on the schematic |
+| measured rise of vtune over the first three of ten reference cycles on transistors, over the rise that three charges of Icp times each cycle's measured lead less the settling run's static offset give on the filter's R, C1 and C2, read 0.3 ns before the first and fourth reference edges; Icp, the offset and the filter come from the loop bench's own runs at the lock point | at least 0.5, at most 2 | 1 |  | slow | 1 | 1.021 | met on the schematic |
+| figure of merit 10 log10(sigma^2 P / 1 mW), sigma the model's jitter at that corner and P the power at tt from both supplies and the logic, from model/power.json | at most -235 | -236.2 | dB | slow | -240.29 | -236.2 | met on the schematic |
 | power of the transistor loop run over the analog power in model/power.json, which the figure of merit takes; 0.2 % over for the record's rounding | at least 0.98, at most 1.002 | 1 |  | tt | 1 | 1 | met on the schematic |
 | logic power of the flow over the logic power in model/power.json, which the figure of merit takes; 0.2 % over for the record's rounding | at least 0.95, at most 1.002 | 1 |  | tt | 1 | 1 | met |
 | time from unmute to DIV1's output periods within 1 % of their steady frequency, at the trimmed code and the band search's first band, as a share of the search's wait after unmute (BAND_SETTLE cycles of 8 ns, 128 ns); at most half | at most 0.5 | 0.0209 |  | slow | 0.0099 | 0.0209 | met on the schematic |
