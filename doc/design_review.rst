@@ -394,7 +394,7 @@ Review of the second release candidate
 
 The second release candidate (commit eea8268) was read as netlists, schematics, benches, the model and its
 tests, and its whole ``.ci/run`` was repeated on a clean clone. RS-8 and RS-9 come with the I/Q work that they
-call for and are not yet entered.
+call for and stand open in ``signoff/pending`` (iq_crossings).
 
 .. list-table::
    :header-rows: 1
@@ -468,6 +468,22 @@ call for and are not yet entered.
        figures file and its printed lines (make model-case writes both).
      - tests/test_model.py
      - exists
+   * - RS-8
+     - The iq bench pairs I-rise with Q-rise and I-fall with Q-fall only, so a duty error that I and Q share
+       reads 0 while the four intervals between consecutive crossings are 90, 90 + d, 90 and 90 - d degrees.
+     - serious for the product row
+     - The bench prints the duty of I and Q and all four intervals, the rows judge the worst of them, and the
+       datasheet names the crossings the ADC samples on.
+     - iq bench (not built)
+     - open (pending iq_crossings)
+   * - RS-9
+     - The iq bench measures 2 to 3 ns after its start, inside the settling of the AC coupling and of the
+       HBTs' self-heating.
+     - moderate
+     - The window after at least four coupling time constants, and each sample's drift between two windows
+       printed.
+     - iq bench (not built)
+     - open (pending iq_crossings)
    * - RS-10
      - Mute discharged the oscillator's 51 pF tail-base filter, so the first band window opened while the core
        was still starting.
