@@ -172,7 +172,11 @@ run at nice 19. It was not rerun on the circuits of the sign-off run (the pump's
 switches, the smaller DIV3 and DIV4, the oscillator's bias filters, the drawn PFD and the pump at three times
 its current are not in it), so the settling run's figures in the table below are those of eb5d03e's run too.
 A run at tt on commit e714beb was stopped unfinished after about 9,000 CPU-seconds, so that the sign-off run had the
-machine to itself, and gave no figure.
+machine to itself, and gave no figure. Two runs at tt on the circuits of f413422 were stopped unfinished too,
+before the whole .ci/run and after it, since neither could end in the time left: one thread takes about 2.7
+hours alone, and eight ngspice threads ran slower than one (the core's second first-edge run took 78 s of wall
+time with eight against 55 s with one), so the whole transistor run of the current circuits is still to be
+made.
 
 .. list-table:: Whole transistor loop (make loop-full) beside the settling run of the two-run method
    :header-rows: 1
