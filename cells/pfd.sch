@@ -159,7 +159,7 @@ C {lab_pin.sym} 3220 570 0 0 {name=l97 lab=vddl}
 C {lab_pin.sym} 3220 630 0 0 {name=l98 lab=rd}
 C {lab_pin.sym} 3180 600 0 0 {name=l99 lab=rstb}
 C {lab_pin.sym} 3220 600 0 0 {name=l100 lab=vddl}
-T {reset delay: with C5 on rd it sets the on-time, whose pulse the shifters must pass at slow with no dead zone. it drives only MP14 and MN14, so its slow ramp stays off a and b. short, since a 0.73u channel kicked rd 0.5 V past the rails through its own gate charge} 3320 590 0 0 0.2 0.2 {}
+T {reset delay: with C5 on rd it sets the on-time, whose pulse the shifters must pass at slow with no dead zone. it drives only MP14 and MN14, so its slow ramp stays off a and b. short, since a 0.73u channel kicked rd up to 0.5 V past the rails through its own gate charge} 3320 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 750 0 0 {name=MN13 w=0.5u l=0.16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 720 0 0 {name=l101 lab=rd}
 C {lab_pin.sym} 3220 780 0 0 {name=l102 lab=gnd}
@@ -211,4 +211,4 @@ T {either half can power up set, and the other input's next edge clears it, so d
 C {sg13g2_pr/cap_cmim.sym} 3500 900 0 0 {name=C5 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 870 0 0 {name=l200 lab=rd}
 C {lab_pin.sym} 3500 930 0 0 {name=l201 lab=gnd}
-T {delay capacitor C5, about 25 fF: ten times the gate charge that MP13 and MN13 move, so rd stays within 0.1 V of the rails at every corner} 3540 850 0 0 0.2 0.2 {}
+T {delay capacitor C5, about 25 fF: it holds rd within 0.03 V of the rails at tt, slow and fast, against up to 0.51 V past vddl with the 0.73u stage and no capacitor (PFD deck of the design notes)} 3540 850 0 0 0.2 0.2 {}

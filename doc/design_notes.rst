@@ -1988,7 +1988,7 @@ Two failures came from the three changes above once they ran together in the who
   onto rd and kicked it to 1.68, 1.59 and 1.77 V and down to -0.33 V at tt, slow and fast (a deck of the PFD
   alone outside the project's benches: 15 fF on UP and DN, a 20 ps lead, 9 ns), so the buffer's MN14 saw 1.69 and 1.79 V on its gate at tt and fast
   in the whole core (``make soa`` on 2727e5c) against the 1.65 V rating. The delay is now a 0.16 um inverter
-  into a 4 um by 4 um MIM capacitor (C5, about 25 fF) on rd, which holds rd within 0.07 V of the rails at every
+  into a 4 um by 4 um MIM capacitor (C5, about 25 fF) on rd, which holds rd within 0.03 V of the rails at every
   corner. The pulse into 15 fF lasts 462, 663 and 324 ps at tt, slow and fast against 483, 667 and 358 ps
   with the long channel; a 0.13 um channel gave 419, 605 and 293 ps, which leaves less room above the
   shortest pulse the UP and DN shifters pass at slow.
