@@ -144,8 +144,9 @@ plots: netlists headers build/spiceinit/.spiceinit
 	$(PLOT_ENV) $(TCLSH) benches/divider.tcl curves build/run/divider/curves
 	python3 benches/plot_divider.py build/run/divider/curves doc/plots
 	$(PLOT_ENV) $(TCLSH) benches/loop.tcl
-	python3 benches/plot_loop.py build/run/loop/tt/phase_error.csv doc/plots/lock_transient.png \
-		"settling run, $(PLOT_RUN)"
+	python3 benches/plot_loop.py doc/plots/lock_transient.png "settling runs, $(PLOT_RUN)" \
+		"from +100 ps=build/run/loop/tt/phase_error.csv" "from -750 ps=build/run/loop/tt/phase_error_m750.csv" \
+		"from +750 ps=build/run/loop/tt/phase_error_p750.csv"
 	$(PLOT_ENV) $(TCLSH) benches/model.tcl
 	python3 model/plot_phase_noise.py build/run/model/tt/phase_noise.csv doc/plots/phase_noise.png \
 		"model, $(PLOT_RUN)"

@@ -55,9 +55,9 @@ proc phases {sign count steps} {
 }
 
 # PFD with its level shifters as the pump's switches load them, and the detector on its own
-# supply; clr is high until the first cycle and the PFD starts reset, since both can power up in
-# no defined state. With no clear time given, the run stops once late is set, as the cycles after
-# it tell nothing.
+# supply; clr is high until the first cycle and the PFD starts with both halves clear, since both
+# can power up in no defined state. With no clear time given, the run stops once late is set, as
+# the cycles after it tell nothing.
 proc run_phase {name phase_list {clear_at {}}} {
     global vcc vddl period start edge
     set stop [expr {$start + ([llength $phase_list] + 1) * $period}]
@@ -84,7 +84,7 @@ proc run_phase {name phase_list {clear_at {}}} {
         "xbufclr clr clrin vddl 0 sg13g2_buf_1" \
         "xwin vddlwin 0 ref up dn clr late lockwin" \
         "xlogic lateb late vddl 0 sg13g2_inv_1" \
-        ".ic v(xpfd.rstb)=0" \
+        ".ic v(xpfd.ub)=$vddl v(xpfd.db)=$vddl" \
         ".options method=trap" \
         ".control" \
         $halt \

@@ -257,11 +257,11 @@ proc core_deck {reference control vtune} {
         "cip ip 0 150f" "cin in 0 150f" "cqp qp 0 150f" "cqn qn 0 150f" \
         "ikicktank xcore.tp 0 pulse(0 200u 20p 10p 10p 50p 1)" \
         "ikickdiv xcore.di_p 0 pulse(0 50u 20p 10p 10p 50p 1)" \
-        "* The phase detector's flip-flops power up with DN set, and the TSPC stage's storage" \
+        "* Either half of the phase detector can power up set, and the TSPC stage's storage" \
         "* node floats with its clock low, so both are forced at the operating point. The" \
         "* dividers' balanced start would leave the feedback clock at mid-rail." \
-        [format ".ic v(xcore.vtune)=%.6f v(xcore.xlpf.nz)=%.6f v(xcore.xpfd.rstb)=0 v(xcore.xfbdiv.q)=%.4f" \
-            $vtune $vtune $vddl] \
+        [format ".ic v(xcore.vtune)=%.6f v(xcore.xlpf.nz)=%.6f v(xcore.xpfd.ub)=%.4f v(xcore.xpfd.db)=%.4f v(xcore.xfbdiv.q)=%.4f" \
+            $vtune $vtune $vddl $vddl $vddl] \
         ".nodeset v(xcore.fb)=0 v(xcore.c1g)=0" \
         "* option set of the first run of the core that found its operating point (core_run)" \
         ".options @options@" \
@@ -368,24 +368,48 @@ proc settle_deck {reference control} {
         "xfbdiv vddl 0 c1g fb tspc2" \
         "xcntdiv1 vddl 0 fb fb2 tspc2" \
         "* the first rising edge of DIV4's output at 0.4 ns" \
-        [format ".ic v(phase)=%.6e v(vtune)=%.6f v(xlpf.nz)=%.6f v(xpfd.rstb)=0 v(xfbdiv.q)=%.4f" \
-            [expr {-2 * acos(-1) * $f_start * 0.4e-9}] $vstart $vstart $vddl] \
+        [format ".ic v(phase)=%.6e v(vtune)=%.6f v(xlpf.nz)=%.6f v(xpfd.ub)=%.4f v(xpfd.db)=%.4f v(xfbdiv.q)=%.4f" \
+            [expr {-2 * acos(-1) * $f_start * 0.4e-9}] $vstart $vstart $vddl $vddl $vddl] \
         ".nodeset v(fb)=0 v(c1g)=0" \
         ".options method=trap" \
         ".control" {*}$control ".endc"] \n]
 }
 
-# settling run's decks; returns the time from which its reference edges count
+# Settling runs from the same first edges: the reference 100 ps ahead of the second feedback
+# edge, the step that the model predicts, and 750 ps either way, since the close state lets go
+# of hold at any phase. Returns each run's time from which its reference edges count.
+set settle_leads [dict create settle $lead settle_m750 -750e-12 settle_p750 750e-12]
+
 proc settle_runs {} {
-    global lead ref_delay
+    global settle_leads ref_delay
     lassign [first_edges settle settle_deck fb {}] settle_first settle_second
     set stop 600e-9
-    set first [expr {$settle_second - $lead}]
-    set reference [ref_source [list [expr {$settle_first - $ref_delay}] [expr {$first - $ref_delay}]] $stop]
-    sim::run settle [settle_deck $reference [list \
-        "save v(refb) v(fb) v(vtune) v(up_h)" "tran 1p $stop 0 5p" \
-        "wrdata [sim::workdir]/settle.txt v(refb) v(fb) v(up_h)"]]
-    return $first
+    set decks {}
+    set starts {}
+    dict for {name start_lead} $settle_leads {
+        set first [expr {$settle_second - $start_lead}]
+        set reference [ref_source [list [expr {$settle_first - $ref_delay}] [expr {$first - $ref_delay}]] $stop]
+        dict set decks $name [settle_deck $reference [list \
+            "save v(refb) v(fb) v(vtune) v(up_h)" "tran 1p $stop 0 5p" \
+            "wrdata [sim::workdir]/$name.txt v(refb) v(fb) v(up_h)"]]
+        dict set starts $name $first
+    }
+    sim::run_parallel $decks
+    return $starts
+}
+
+# a settling run's reference edges and phase errors, from its first counted edge
+proc settle_errors {name first} {
+    global level period
+    lassign [sim::wrdata [sim::workdir]/$name.txt 3] times ref fb
+    set ref_edges [after_edge [measure::crossings $times $ref $level rise] [expr {$first - $period / 4}]]
+    set fb_edges [after_edge [measure::crossings $times $fb $level rise] [expr {$first - $period / 2}]]
+    set errors [measure::phase_errors $ref_edges $fb_edges]
+    if {[llength $errors] < 250 || [catch {measure::lock_settle $errors 20} figures]} {
+        puts stderr "settling run $name: [llength $errors] reference cycles, some with no feedback edge at the end"
+        exit 1
+    }
+    return [list $ref_edges $errors $figures]
 }
 
 # Safe operating area (benches/lib/soa.tcl): the whole core at its operating point with vtune
@@ -442,10 +466,10 @@ if {$full} {
     # transistor run goes in the background. The first-edge runs have fixed core_options, so
     # this deck needs no fallback.
     set transistor [sim::start $name [string map [list @options@ $core_options] [{*}$command]]]
-    if {[catch settle_runs settle_start]} {
+    if {[catch settle_runs settle_starts]} {
         set info $::errorInfo
         sim::stop $transistor
-        error $settle_start $info
+        error $settle_starts $info
     }
     set log [sim::finish $transistor]
 }
@@ -525,28 +549,26 @@ if {$full} {
     exit 0
 }
 
-set first $settle_start
-set name settle
-lassign [sim::wrdata [sim::workdir]/$name.txt 3] times ref fb up_h
-set ref_edges [after_edge [measure::crossings $times $ref $level rise] [expr {$first - $period / 4}]]
-set fb_edges [after_edge [measure::crossings $times $fb $level rise] [expr {$first - $period / 2}]]
-set errors [measure::phase_errors $ref_edges $fb_edges]
-if {[llength $errors] < 250 || [catch {measure::lock_settle $errors 20} figures]} {
-    puts stderr "settling run: [llength $errors] reference cycles, some with no feedback edge at the end"
-    exit 1
-}
-puts [format "initial_error_ps = %.1f" [expr {[lindex $errors 0] * 1e12}]]
-puts [format "lock_ps = %.3f" [expr {[dict get $figures lock] * 1e12}]]
-puts [format "settle_ps = %.3f" [expr {[dict get $figures settle] * 1e12}]]
-
-set handle [open [file join [sim::workdir] phase_error.csv] w]
-puts $handle "time_ns,error_ps"
-foreach edge $ref_edges error $errors {
-    if {$error ne ""} {
-        puts $handle [format "%.4f,%.4f" [expr {$edge * 1e9}] [expr {$error * 1e12}]]
+# each settling run's figures and its phase error by reference edge
+proc report_settle {name tag} {
+    global settle_starts
+    lassign [settle_errors $name [dict get $settle_starts $name]] ref_edges errors figures
+    puts [format "initial_error${tag}_ps = %.1f" [expr {[lindex $errors 0] * 1e12}]]
+    puts [format "lock${tag}_ps = %.3f" [expr {[dict get $figures lock] * 1e12}]]
+    puts [format "settle${tag}_ps = %.3f" [expr {[dict get $figures settle] * 1e12}]]
+    set handle [open [file join [sim::workdir] phase_error${tag}.csv] w]
+    puts $handle "time_ns,error_ps"
+    foreach edge $ref_edges error $errors {
+        if {$error ne ""} {
+            puts $handle [format "%.4f,%.4f" [expr {$edge * 1e9}] [expr {$error * 1e12}]]
+        }
     }
+    close $handle
+    return [list $ref_edges $errors]
 }
-close $handle
+report_settle settle_m750 _m750
+report_settle settle_p750 _p750
+lassign [report_settle settle ""] ref_edges errors
 
 # Model of the same start, from the block runs at the lock point alone: the sweep's charge gain,
 # offset and delay and the filter at vtune. The settling run gives it only its start.

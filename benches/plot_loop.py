@@ -18,18 +18,13 @@ def read_errors(table):
     return times, errors
 
 
-def main(table, image, run, whole=None):
+def main(image, run, runs):
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    times, errors = read_errors(table)
-    start = times[0]
-    axis.plot([t - start for t in times], errors, marker=".", markersize=3, linewidth=0.8,
-              label="settling run")
-    if whole:
-        times, errors = read_errors(whole)
+    for label, table in runs:
+        times, errors = read_errors(table)
         start = times[0]
-        axis.plot([t - start for t in times], errors, marker=".", markersize=3, linewidth=0.8,
-                  label="whole transistor run")
-        axis.legend()
+        axis.plot([t - start for t in times], errors, marker=".", markersize=2, linewidth=0.8, label=label)
+    axis.legend(fontsize=7)
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("time from the first reference edge (ns)")
     axis.set_ylabel("feedback - reference (ps)")
@@ -40,6 +35,7 @@ def main(table, image, run, whole=None):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (4, 5):
-        sys.exit("usage: plot_loop.py phase_error.csv image.png 'run name' [transistor_full.csv]")
-    main(*sys.argv[1:])
+    runs = [argument.split("=", 1) for argument in sys.argv[3:]]
+    if len(sys.argv) < 4 or any(len(pair) != 2 for pair in runs):
+        sys.exit("usage: plot_loop.py image.png 'run name' LABEL=phase_error.csv [LABEL=...]")
+    main(sys.argv[1], sys.argv[2], runs)

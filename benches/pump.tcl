@@ -48,10 +48,9 @@ proc pump_core {} {
 # The reference passes the chip's buffer of kit inverters, and the feedback leaves DIV4's levels
 # through the converter and the TSPC stage, so both reach the PFD with the chip's edges. DIV4's
 # two rising edges in a reference cycle move together by that cycle's offset.
-proc clocks {offsets} {
+proc clocks {offsets {start 800e-12}} {
     global vcc vddl period
     set half [expr {$period / 2.0 - 30e-12}]
-    set start 800e-12
     set edge_time 40e-12
     set high $vcc
     set low [expr {$vcc - 0.3}]
@@ -83,9 +82,9 @@ proc clocks {offsets} {
         "xc2c vcc vddl 0 d4_p d4_n c1g c2c" \
         "xfbdiv vddl 0 c1g fb tspc2" \
         "xcntdiv1 vddl 0 fb fb2 tspc2" \
-        "* the TSPC stage's storage node floats with its clock low, and the phase detector's" \
-        "* flip-flops can power up set, so both start forced" \
-        ".ic v(xfbdiv.q)=$vddl v(xpfd.rstb)=0" \
+        "* the TSPC stage's storage node floats with its clock low, and either half of the phase" \
+        "* detector can power up set, so both start forced" \
+        ".ic v(xfbdiv.q)=$vddl v(xpfd.ub)=$vddl v(xpfd.db)=$vddl" \
         ".nodeset v(fb)=0 v(c1g)=0" \
         "xpfd vddl 0 ref fb up dn pfd"] \n]
 }
@@ -284,6 +283,55 @@ set dn_widths [measure::pulse_widths $edge_times $dn_h [expr {$vcc / 2.0}]]
 set up_time [expr {[tcl::mathop::+ {*}$up_widths] / [llength $up_widths]}]
 set dn_time [expr {[tcl::mathop::+ {*}$dn_widths] / [llength $dn_widths]}]
 
+# Sign over the phase range. The close state lets go of hold at whatever phase the two edges
+# have, so the pump must push toward lock from up to half a period either way. Each lead is held
+# from the first edge, with the leading input's edge first, and the current into vtune at vmid is
+# averaged over the last 8 of 14 cycles, an even count because a detector that loses edges
+# alternates between two pairings. A lead whose current has the wrong sign or is under 20 uA is a
+# miss.
+set sign_leads_ps {-900 -750 -600 -450 -300 300 450 600 750 900}
+set sign_start [expr {800e-12 + $period}]
+set sign_cycles 14
+set sign_counted 8
+set sign_stop [expr {$sign_start + $sign_cycles * $period}]
+set decks {}
+foreach lead $sign_leads_ps {
+    set source_offset [expr {$lock_offset + $lead * 1e-12 - $pfd_offset}]
+    dict set decks sign_$lead [join [list \
+        [pump_core] [clocks [lrepeat [expr {$sign_cycles + 1}] $source_offset] $sign_start] \
+        "vout vtune 0 $vmid" \
+        ".options method=trap reltol=1e-4" \
+        ".control" "tran 5p $sign_stop 0 5p" \
+        "meas tran icp_average avg i(vout) from=[expr {$sign_stop - $sign_counted * $period}] to=$sign_stop" \
+        "print icp_average" \
+        "wrdata [file join [sim::workdir] sign_$lead.dat] v(ref) v(fb)" ".endc"] \n]
+}
+set logs [sim::run_parallel $decks]
+set sign_misses 0
+foreach lead $sign_leads_ps {
+    set current [expr {[sim::value [dict get $logs sign_$lead] icp_average] * 1e6}]
+    lassign [sim::wrdata [file join [sim::workdir] sign_$lead.dat] 2] times ref fb
+    set ref_edges [measure::crossings $times $ref [expr {$vddl / 2.0}] rise]
+    set fb_edges [measure::crossings $times $fb [expr {$vddl / 2.0}] rise]
+    if {($lead < 0) != ([lindex $fb_edges 0] < [lindex $ref_edges 0])} {
+        error "sign_$lead: the leading input's edge does not come first"
+    }
+    lassign [blocks::after_time $times $ref [expr {$sign_stop - ($sign_counted + 0.5) * $period}]] window_times window_ref
+    lassign [blocks::after_time $times $fb [expr {$sign_stop - ($sign_counted + 0.5) * $period}]] - window_fb
+    set errors [measure::phase_errors [measure::crossings $window_times $window_ref [expr {$vddl / 2.0}] rise] \
+        [measure::crossings $window_times $window_fb [expr {$vddl / 2.0}] rise]]
+    if {"" in $errors} {
+        error "sign_$lead: a counted cycle has no feedback edge within half a period"
+    }
+    set measured [expr {[tcl::mathop::+ {*}$errors] / [llength $errors] * 1e12}]
+    set tag [expr {$lead < 0 ? "m[expr {-$lead}]" : "p$lead"}]
+    puts [format "sign_%s_ua = %.1f" $tag $current]
+    puts [format "# lead %+d ps (%+.1f ps at the PFD): %+.1f uA" $lead $measured $current]
+    if {($lead > 0 && $current < 20) || ($lead < 0 && $current > -20)} {
+        incr sign_misses
+    }
+}
+
 # Kvco on the top band, the steepest since Kvco grows as f cubed for one varactor, with the
 # bias cell and DIV1 at its middle load code with its loads on the oscillator
 set kvco_delta 0.15
@@ -294,6 +342,7 @@ set kvco [expr {abs([lindex $frequencies 1] - [lindex $frequencies 0]) / (2.0 * 
 puts [format "fvco_top_ghz = %.4f" [expr {([lindex $frequencies 0] + [lindex $frequencies 1]) / 2e9}]]
 set spur [measure::spur_dbc $ripple $kvco $fref 2]
 
+puts "sign_misses = $sign_misses"
 puts [format "spur_dbc = %.2f" $spur]
 puts [format "ripple_mv = %.4f" [expr {$ripple * 1e3}]]
 puts [format "drift_mv = %.3f" [expr {$drift * 1e3}]]

@@ -194,8 +194,8 @@ deck, and the decks run side by side.
 
 The falling edges of UP and DN end the pump's pulses at the reference rate. A late end moves the DC current
 Icp_dc for its delay, while the loop reads a lead through the charge gain Icp, so each end's sigma is taken
-times Icp_dc / Icp. The PFD's reset path (rstb and rst) ends both pulses together and moves no net charge,
-so the ends start at a and b.
+times Icp_dc / Icp. The PFD's hold line (holdb) ends both pulses together and moves no net charge, so each
+end is read at its output stage alone.
 
 The figure of merit is 10 log10(sigma² P / 1 mW), with sigma the jitter at the corner and P the power at tt
 from both supplies and the logic, read from ``model/power.json``. ``make power-record`` writes that file from
@@ -276,10 +276,13 @@ steps are read from the windows and waits in ``rtl/pll_ctrl_pkg.sv``:
    * - lock detection
      - LOCK_REF_CYCLES reference cycles and 2 cycles of the synchroniser
 
-The loop's acquisition is added. It starts when the hold switch lets go, with vtune at vmid and no phase
-error, and ends when the phase error stays within 100 ps of the offset. The step model runs it with each
-reference's lock point and Kvco, and the slowest is kept. The 100 ps window is tighter than the phase error
-that sets the lock window detector's late flag (230 to 417 ps over the corners, lockwin bench), so the
+The loop's acquisition is added. It starts when the hold switch lets go, with vtune at vmid, and ends when
+the phase error stays within 100 ps of the offset. The close state lets go at whatever phase the two edges
+have, so the step model runs it from no phase error and from half a reference period either way, with each
+reference's lock point and Kvco, and the slowest is kept. The step model is linear in the phase error, which
+holds while the error stays within a reference period, so a start whose error reaches a whole period stops
+the model with an error instead of a lock time. The 100 ps window is tighter than the phase error that sets
+the lock window detector's late flag (222 to 467 ps over the corners, lockwin bench), so for these starts the
 acquisition time is an upper bound.
 
 Results

@@ -33,6 +33,9 @@ SYNCHRONISER_CYCLES = 2
 # acquisition ends inside 100 ps, tighter than the lock window detector's threshold
 LOCK_WINDOW_S = 100e-12
 
+# starts of the acquisition, in half reference periods of phase error
+ACQUISITION_STARTS = (0.0, 1.0, -1.0)
+
 SOURCES = ("oscillator", "bias", "pump", "resistor", "reference", "pfd", "shifters", "chain", "output")
 
 # the sources read as edges, from the reference buffer on; the last is outside the loop
@@ -394,6 +397,11 @@ def acquisition_cycles(params, window=LOCK_WINDOW_S, limit=20000):
     outside = np.nonzero(np.abs(errors) > window)[0]
     if len(outside) and outside[-1] >= limit - 100:
         raise ModelError(f"the loop does not settle within {window * 1e12:.0f} ps in {limit} cycles")
+    # the detector's charge follows the lead only within a reference period, past which it slips
+    reach = float(np.max(np.abs(errors + params["offset_s"])))
+    if reach >= 1.0 / params["fref_hz"]:
+        raise ModelError(f"the phase error reaches {reach * 1e12:.0f} ps, a whole reference period, "
+                         f"where the detector slips a cycle and the linear model no longer holds")
     return (int(outside[-1]) + 1 if len(outside) else 0), float(np.max(np.abs(errors)))
 
 
@@ -596,21 +604,25 @@ def evaluate(model, package, noise=True):
 
     steps = calibration_cycles(package)
     clock = CLOCK_DIVIDE / LOWEST_REFERENCE_HZ
+    # the close state lets go of hold at whatever phase the two edges have, so each lock point is
+    # acquired from no phase error and from half a reference period either way, and the slowest counts
     acquisitions = []
     for result in results:
         point = result["point"]
-        params = {"kvco_hz_per_v": point["kvco"], "icp_a": model["icp"], "r_ohm": model["r"],
-                  "c1_f": model["c1"], "c2_f": model["c2"], "n": model["n"], "fref_hz": point["reference"],
-                  "delay_s": model["delay"], "offset_s": model["offset"], "phase0_s": 0.0,
-                  "dv0_v": model["vcc"] / 2 - point["vtune"], "cycles": 1}
-        cycles, peak = acquisition_cycles(params)
-        acquisitions.append((cycles / point["reference"], peak, point))
-    acquisition, peak, slowest = max(acquisitions, key=lambda a: a[0])
+        half_period = 0.5 / point["reference"]
+        for phase0 in ACQUISITION_STARTS:
+            params = {"kvco_hz_per_v": point["kvco"], "icp_a": model["icp"], "r_ohm": model["r"],
+                      "c1_f": model["c1"], "c2_f": model["c2"], "n": model["n"], "fref_hz": point["reference"],
+                      "delay_s": model["delay"], "offset_s": model["offset"], "phase0_s": phase0 * half_period,
+                      "dv0_v": model["vcc"] / 2 - point["vtune"], "cycles": 1}
+            cycles, peak = acquisition_cycles(params)
+            acquisitions.append((cycles / point["reference"], peak, point, phase0 * half_period))
+    acquisition, peak, slowest, start = max(acquisitions, key=lambda a: a[0])
     detection = package["LOCK_REF_CYCLES"] / LOWEST_REFERENCE_HZ + SYNCHRONISER_CYCLES * clock
     lock_time = sum(steps.values()) * clock + acquisition + detection
     return {"results": results, "steps": steps, "clock": clock, "acquisition": acquisition,
-            "acquisition_peak": peak, "acquisition_point": slowest, "detection": detection,
-            "lock_time": lock_time, "grid": f}
+            "acquisition_peak": peak, "acquisition_point": slowest, "acquisition_start": start,
+            "detection": detection, "lock_time": lock_time, "grid": f}
 
 
 def report(model, outcome, power_w=None):
@@ -683,8 +695,9 @@ def report(model, outcome, power_w=None):
     lines.append(f"# lock time at {LOWEST_REFERENCE_HZ / 1e6:.1f} MHz (clk {outcome['clock'] * 1e9:.3f} ns): "
                  + ", ".join(f"{name} {cycles} cycles" for name, cycles in steps.items())
                  + f", acquisition {outcome['acquisition'] * 1e6:.3f} us, detection {outcome['detection'] * 1e6:.3f} us")
-    lines.append(f"# acquisition starts with vtune at vmid and no phase error, and ends when the error stays "
-                 f"within {LOCK_WINDOW_S * 1e12:.0f} ps; slowest at reference {slowest['reference'] / 1e6:.2f} MHz "
+    lines.append(f"# acquisition starts with vtune at vmid, from no phase error and from half a reference period "
+                 f"either way, and ends when the error stays within {LOCK_WINDOW_S * 1e12:.0f} ps; slowest at "
+                 f"reference {slowest['reference'] / 1e6:.2f} MHz from {outcome['acquisition_start'] * 1e12:+.0f} ps "
                  f"({(model['vcc'] / 2 - slowest['vtune']) * 1e3:.0f} mV from its lock point, peak error "
                  f"{outcome['acquisition_peak'] * 1e12:.0f} ps)")
     return lines

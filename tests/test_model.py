@@ -10,6 +10,7 @@ import subprocess
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 import numpy as np
 from scipy import optimize
@@ -537,8 +538,8 @@ def hand_package():
 # charges C1 v1 + C2 v2 holds, the difference d = v2 - v1 decays with tau = R C1 C2 / (C1 + C2),
 # vtune is (Q + C1 d) / (C1 + C2), and the feedback edge moves back by Kvco / (N fref) times its
 # integral. The charge Icp (e - offset) lands on C2 the loop delay after each reference edge.
-def hand_acquisition_s(reference, kvco, dv0, icp=360e-6, r=9e3, c1=17.7e-12, c2=1.4e-12, delay=500e-12,
-                       offset=30e-12, window=100e-12):
+def hand_acquisition_s(reference, kvco, dv0, phase0=0.0, icp=360e-6, r=9e3, c1=17.7e-12, c2=1.4e-12,
+                       delay=500e-12, offset=30e-12, window=100e-12):
     total = c1 + c2
     tau = r * c1 * c2 / total
     drift = kvco / (32 * reference)
@@ -552,7 +553,7 @@ def hand_acquisition_s(reference, kvco, dv0, icp=360e-6, r=9e3, c1=17.7e-12, c2=
         return v2 - d, v2, e - drift * area
 
     v1 = v2 = dv0
-    e = 0.0
+    e = phase0
     errors = []
     for _ in range(20000):
         errors.append(e)
@@ -568,23 +569,52 @@ class LockTime(unittest.TestCase):
     def test_lock_time_by_hand(self):
         # clk = 4 / 487.5 MHz = 8.2051 ns; settle 64, trim 6 (8 + 64) + 8 + 128 = 568,
         # band 4 (16 + 128) + 2 (16 + 256) = 1120, handshakes 5 (6 + 1 + 4 + 2) = 65: 1817 cycles,
-        # 14.9087 us; detection 64 / 487.5 MHz + 2 clk = 147.69 ns; acquisition the slower of the
-        # two points, each from vmid 1.65 V with no phase error, in the closed form above: 85 cycles
-        # at 487.5 MHz (174.36 ns) against 77 at 512.5 MHz
+        # 14.9087 us; detection 64 / 487.5 MHz + 2 clk = 147.69 ns; acquisition the slowest of the
+        # two points, each from vmid 1.65 V with no phase error and with half a reference period
+        # either way, in the closed form above: 85, 135 and 39 cycles at 487.5 MHz against 77, 35
+        # and 128 at 512.5 MHz, so 135 cycles (276.92 ns) from a feedback half a period late
         model = hand_model()
         model["points"] = [dict(HAND_POINT, reference=487.5e6, band=9, vtune=1.3, kvco=280e6),
                            dict(HAND_POINT, reference=512.5e6, band=7, vtune=1.95, kvco=320e6)]
         outcome = pll_model.evaluate(model, hand_package())
-        acquisitions = [hand_acquisition_s(487.5e6, 280e6, 0.35), hand_acquisition_s(512.5e6, 320e6, -0.3)]
-        acquisition = max(acquisitions)
-        self.assertAlmostEqual(acquisitions[0] * 487.5e6, 85.0, places=6)
-        self.assertAlmostEqual(acquisitions[1] * 512.5e6, 77.0, places=6)
+        cycles = {}
+        for reference, kvco, dv0 in ((487.5e6, 280e6, 0.35), (512.5e6, 320e6, -0.3)):
+            for start in (0, 1, -1):
+                time = hand_acquisition_s(reference, kvco, dv0, start * 0.5 / reference)
+                cycles[reference, start] = time * reference
+        self.assertEqual([round(cycles[487.5e6, start], 6) for start in (0, 1, -1)], [85, 135, 39])
+        self.assertEqual([round(cycles[512.5e6, start], 6) for start in (0, 1, -1)], [77, 35, 128])
+        acquisition = 135 / 487.5e6
         self.assertAlmostEqual(outcome["acquisition"] / acquisition, 1.0, places=9)
+        self.assertAlmostEqual(outcome["acquisition_start"] * 487.5e6, 0.5, places=9)
         clock = 4 / 487.5e6
         self.assertAlmostEqual(outcome["detection"] / (64 / 487.5e6 + 2 * clock), 1.0, places=12)
         self.assertAlmostEqual(outcome["lock_time"] / (1817 * clock + acquisition + 64 / 487.5e6 + 2 * clock),
                                1.0, places=12)
         self.assertAlmostEqual(1817 * clock * 1e6, 14.9087, places=4)
+
+    def test_start_in_either_direction_is_slowest(self):
+        # one point whose gain is unequal for the two signs of start: 135 cycles from half a
+        # period late against 39 from half a period early, in both orders of the starts
+        model = hand_model()
+        model["points"] = [dict(HAND_POINT, reference=487.5e6, band=9, vtune=1.3, kvco=280e6)]
+        for starts in ((0.0, 1.0, -1.0), (0.0, -1.0, 1.0)):
+            with mock.patch.object(pll_model, "ACQUISITION_STARTS", starts):
+                outcome = pll_model.evaluate(model, hand_package(), noise=False)
+            self.assertAlmostEqual(outcome["acquisition"] * 487.5e6, 135.0, places=6)
+            self.assertAlmostEqual(outcome["acquisition_start"] * 487.5e6, 0.5, places=9)
+
+    def test_error_past_a_period_fails(self):
+        # a tenth of the pump current and 1 V of frequency error from half a period early: the
+        # error runs past a whole period, where the detector would slip
+        params = {"kvco_hz_per_v": 280e6, "icp_a": 36e-6, "r_ohm": 9e3, "c1_f": 17.7e-12, "c2_f": 1.4e-12,
+                  "n": 32, "fref_hz": 487.5e6, "delay_s": 500e-12, "offset_s": 30e-12,
+                  "phase0_s": -0.5 / 487.5e6, "dv0_v": 1.0, "cycles": 1}
+        with self.assertRaisesRegex(pll_model.ModelError, "whole reference period"):
+            pll_model.acquisition_cycles(params)
+        params["dv0_v"] = 0.35
+        cycles, _ = pll_model.acquisition_cycles(params)
+        self.assertEqual(cycles, 982)
 
     def test_worst_point_is_reported(self):
         # two lock points whose Kvco differs: the report takes the larger jitter and the smaller margin

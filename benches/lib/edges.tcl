@@ -119,14 +119,14 @@ proc stage_edge {wave stage when direction constants} {
 # inner switching stages of the multi-stage cells, each a list of output port, direction and the
 # inner nodes that switch on the way to that edge, in path order (a pair for a differential node).
 # a cell listed with no stages is read at its output alone; a cell with inner nodes must be listed.
-# the PFD's reset path (rstb, rd, rdb, rst) is shared by the ends of UP and DN and moves both
-# alike, so it moves no net charge and is left out of the ends.
+# the PFD's reset and stretch path (rst, ramp, stretch, holdb) is shared by the ends of UP and DN
+# and moves both alike, so it moves no net charge and is left out of the ends.
 set inner_stages {
     pfd {
         {up rise {ub}}
         {dn rise {db}}
-        {up fall {a ub}}
-        {dn fall {b db}}
+        {up fall {}}
+        {dn fall {}}
     }
     lvlshift_fast {
         {out rise {xa s sd}}

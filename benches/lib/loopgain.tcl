@@ -278,7 +278,7 @@ proc loopgain::pump_run {name align offsets {inner {}} {vtune ""}} {
         "vout vtune 0 $vtune" \
         "* the PFD can power up with UP or DN set, and the TSPC stage half a cycle off, which" \
         "* starts the alignment run at a phase error so large that the shifter drops UP's gap" \
-        ".ic v(xpfd.rstb)=0 v(xfbdiv.q)=[sim::vddl]" \
+        ".ic v(xpfd.ub)=[sim::vddl] v(xpfd.db)=[sim::vddl] v(xfbdiv.q)=[sim::vddl]" \
         ".nodeset v(fb)=0 v(fb2)=0 v(ref2)=0" \
         ".options method=trap reltol=1e-4" \
         ".control" \
