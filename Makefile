@@ -6,7 +6,7 @@ TCLSH ?= tclsh
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics headers sim test clean edge-check model-case plots loop-behavioural loop-full crossings logic tables contribution layout layout-plot flow soa power-record cpu-table
+.PHONY: all netlists schematics headers sim test clean edge-check model-case plots loop-behavioural loop-full crossings logic tables tables-windows contribution layout layout-plot flow soa power-record cpu-table
 
 all: netlists headers
 	signoff sim signoff/pll.toml loop --corner $(CORNER)
@@ -113,6 +113,10 @@ logic:
 # the analog part as the logic bench sees it, from the vco and divider benches at every corner
 tables: netlists headers build/spiceinit/.spiceinit
 	$(TCLSH) tb/tables/generate.tcl
+
+# the tables' detector lines alone, from the lockwin and vtwin benches at every corner
+tables-windows: netlists headers build/spiceinit/.spiceinit
+	$(TCLSH) tb/tables/generate.tcl windows
 
 # the model's edge formula against a transient of the feedback TSPC stage with seeded noise
 # currents sized from its .noise: make edge-check CORNER=tt

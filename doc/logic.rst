@@ -340,8 +340,10 @@ the loop is closed, a per-cycle loop model (260 uA pump, 9 kohm, 17.7 pF and 1.1
 poles and zero as the chip's pump at three times the current into a filter scaled to match) moves vtune, and late, low and high follow the phase error and vtune. ``make tables`` runs the divider bench's
 curves, and the vco, lockwin and vtwin benches at tt, slow and fast, and ``tb/tables/generate.tcl`` writes
 ``tb/tables/CORNER.txt`` from them. The phase error that sets late comes from the lockwin bench and the vtune
-thresholds from the vtwin bench. The committed tables were made at commit eb5d03e, with DIV1 extracted from
-its layout, before the drawn PFD and the oscillator's bias filters (``signoff/pending``).
+thresholds from the vtwin bench. ``make tables-windows`` reruns the lockwin and vtwin benches alone and
+rewrites those three lines of each table, leaving its fso and oscillator rows. The committed tables' fso and
+oscillator rows come from ``make tables`` on the circuits of e55236f, and their detector lines from ``make
+tables-windows`` on those of 71a424f, DIV1 extracted from its layout.
 
 The bench records every window that the sequencer starts (the code, the window length and the count that the
 logic read) through public signals of ``pll_ctrl``, and prints each finished search with the code it kept,

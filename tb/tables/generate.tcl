@@ -3,8 +3,8 @@ cd $root
 source benches/lib/corners.tcl
 
 set corners {tt slow fast}
-if {$argv ni {{} reuse}} {
-    puts stderr "usage: tclsh tb/tables/generate.tcl ?reuse?"
+if {$argv ni {{} reuse windows}} {
+    puts stderr "usage: tclsh tb/tables/generate.tcl ?reuse|windows?"
     exit 2
 }
 set reuse [expr {$argv eq "reuse"}]
@@ -72,6 +72,38 @@ proc read_csv {path header} {
 
 file mkdir $logs tb/tables
 set fso_csv build/run/divider/curves/fso.csv
+
+# the detector lines alone, after a change to the PFD, the lock window or the window comparator: the
+# lockwin and vtwin benches run again and the fso and oscillator rows of each table stay as they are
+if {$argv eq "windows"} {
+    foreach corner $corners {
+        run_bench lockwin $corner
+        run_bench vtwin $corner
+        set values [dict create late_ps [figure lockwin $corner detect_ps] \
+            vlow_v [figure vtwin $corner vlow_v] vhigh_v [figure vtwin $corner vhigh_v]]
+        set handle [open tb/tables/$corner.txt]
+        set lines [split [string trimright [read $handle] \n] \n]
+        close $handle
+        set found {}
+        set lines [lmap line $lines {
+            set key [lindex [split $line] 0]
+            if {[dict exists $values $key]} {
+                lappend found $key
+                string cat $key " " [dict get $values $key]
+            } else {
+                set line
+            }
+        }]
+        if {[lsort $found] ne [lsort [dict keys $values]]} {
+            error "tb/tables/$corner.txt holds [join $found {, }] of the detector lines, not all three"
+        }
+        set handle [open tb/tables/$corner.txt w]
+        puts $handle [join $lines \n]
+        close $handle
+        puts "rewrote the detector lines of tb/tables/$corner.txt"
+    }
+    exit 0
+}
 
 if {!$reuse} {
     run_bench divider tt curves build/run/divider/curves
