@@ -307,7 +307,7 @@ foreach lead $sign_leads_ps {
         "wrdata [file join [sim::workdir] sign_$lead.dat] v(ref) v(fb)" ".endc"] \n]
 }
 set logs [sim::run_parallel $decks]
-set sign_misses 0
+set sign_currents {}
 foreach lead $sign_leads_ps {
     set current [expr {[sim::value [dict get $logs sign_$lead] icp_average] * 1e6}]
     lassign [sim::wrdata [file join [sim::workdir] sign_$lead.dat] 2] times ref fb
@@ -327,10 +327,9 @@ foreach lead $sign_leads_ps {
     set tag [expr {$lead < 0 ? "m[expr {-$lead}]" : "p$lead"}]
     puts [format "sign_%s_ua = %.1f" $tag $current]
     puts [format "# lead %+d ps (%+.1f ps at the PFD): %+.1f uA" $lead $measured $current]
-    if {($lead > 0 && $current < 20) || ($lead < 0 && $current > -20)} {
-        incr sign_misses
-    }
+    lappend sign_currents $current
 }
+set sign_misses [measure::sign_misses $sign_leads_ps $sign_currents 20]
 
 # Kvco on the top band, the steepest since Kvco grows as f cubed for one varactor, with the
 # bias cell and DIV1 at its middle load code with its loads on the oscillator

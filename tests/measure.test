@@ -67,6 +67,34 @@ lassign [sim::wrdata [file join $cases sine16g.txt]] sine_t sine_v
 lassign [sim::wrdata [file join $cases iq_lag88.txt] 2] iq_t iq_i iq_q
 
 # input files
+test sign-1 {two leads of the wrong sign and one under the floor are three misses} -body {
+    measure::sign_misses {-900 -600 -300 300 600 900} {-150 64 -99 92 -50 5} 20
+} -result 3
+
+test sign-2 {every current negated makes every lead a miss} -body {
+    measure::sign_misses {-900 -300 300 900} {150 99 -92 -210} 20
+} -result 4
+
+test sign-3 {the order of the leads does not change the count} -body {
+    list [measure::sign_misses {-600 900} {64 210} 20] [measure::sign_misses {900 -600} {210 64} 20]
+} -result {1 1}
+
+test sign-4 {a current at the floor is met and one just under it is not} -body {
+    list [measure::sign_misses {-300 300} {-20 20} 20] [measure::sign_misses {-300 300} {-19.9 19.9} 20]
+} -result {0 2}
+
+test sign-5 {a garbled current fails} -body {
+    measure::sign_misses {-300 300} {-99 x} 20
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test sign-6 {unequal lists fail} -body {
+    measure::sign_misses {-300 300} {-99} 20
+} -returnCodes error -match glob -result {*2 leads but 1 currents*}
+
+test sign-7 {a zero lead fails} -body {
+    measure::sign_misses {0 300} {-99 99} 20
+} -returnCodes error -match glob -result {*zero lead*}
+
 test wrdata-1 {a waveform file is read into columns} -body {
     list [llength $iq_t] [llength $iq_i] [llength $iq_q] [lindex $ramp_t 1] [lindex $ramp_v 1]
 } -result {1050 1050 1050 4.000000e-10 4.000000e-01}

@@ -274,6 +274,30 @@ proc measure::worst {values mode} {
     return [tcl::mathfunc::$mode {*}$values]
 }
 
+# leads whose detector current has the wrong sign or a magnitude under floor; a positive lead (the
+# feedback late) must give a positive current into vtune
+proc measure::sign_misses {leads currents floor} {
+    numbers "sign_misses leads" $leads
+    numbers "sign_misses currents" $currents
+    numbers "sign_misses floor" [list $floor]
+    if {[llength $leads] != [llength $currents] || [llength $leads] == 0} {
+        error "sign_misses: [llength $leads] leads but [llength $currents] currents"
+    }
+    if {$floor <= 0} {
+        error "sign_misses: the floor must be positive, not $floor"
+    }
+    set misses 0
+    foreach lead $leads current $currents {
+        if {$lead == 0} {
+            error "sign_misses: a zero lead has no sign"
+        }
+        if {($lead > 0 ? $current : -$current) < $floor} {
+            incr misses
+        }
+    }
+    return $misses
+}
+
 # largest magnitude and peak-to-peak of the last count phase errors, as a dict lock settle
 proc measure::lock_settle {errors count} {
     set last [lrange $errors end-[expr {$count - 1}] end]
