@@ -18,24 +18,27 @@ passives, 105 C, 3.135 V and 1.14 V) and fast (ff with bcs passives, -40 C, 3.46
 signoff/pll.toml`` and ``signoff run signoff/div2iq.toml``, whole), the last commit before the benches were cut
 to what their rows judge. The run of 543868d carries the cut benches on the same circuits and printed the same
 worst figure for every row of that run but the three band rows; the band rows and the CPU table come from it.
-"The run of f413422" is the latest ``.ci/run`` on a clean clone, alone on the machine, which the README's table
-comes from. Against the run of f641d85, the one before, it carries faster edges in the PFD (a reset delay
-into a 25 fF capacitor, wider precharge and evaluate devices), a shifter of its own for UP and DN
-(``lvlshift_fast``: cascodes on an in-cell bias and a pull-up assist; the static controls keep ``lvlshift``),
-and a faster feedback converter and TSPC stage (design notes, "PFD reset edge", "Shifter latch edges at slow",
-"Feedback converter and TSPC stage for the edge noise" and "The PFD's reset node and the static controls'
-shifter"), the power record of these circuits and the logic bench's tables remade on them. Against 543868d the
-run of f641d85 had carried the model's inner edges and pulse ends (``doc/model.rst``), the loop bench's step
-model from its own block runs, and the oscillator's mute that opens the tail's emitter ("Oscillator and
-pump"). The model bench's table, the loop table and the CPU table below come from the run of f413422; the
-oscillator, the dividers and the I/Q path are unchanged since 543868d, and the tables that name the sign-off
-run keep its figures. Every row of the specification is met in these runs. The project rows not met stand in
-``signoff/pending``: the pump's on-time in lock (``pump.on_time_ps``, 250 ps) and the sigma of the I/Q skew
-under mismatch (0.5 deg). A steered pump and a retimed feedback edge were built and benched but are not in the
-product (``doc/design_notes.rst``, "Steered pump left out" and "Retimed feedback edge, not built"). Figures
-from other runs name them where they stand: the whole transistor loop run, the crossings and the logic's
-per-cycle lock times come from earlier states; the safe operating area is that of e55236f, whose circuits
-are those of f413422.
+"The run of 2fff8bd" is the latest ``.ci/run`` on a clean clone, alone on the machine, which the README's
+table comes from. Against the run of f413422, the one before, it carries a PFD that re-arms each half a few
+gate delays after the later edge and holds UP and DN through a separate stretch (design notes, "Phase detector
+range at slow"), the pump bench's sign sweep over the phase range, the loop bench's settling runs from 750 ps
+either way, the model's acquisition from half a reference period either way, and the detector lines of the
+logic bench's tables remade on the new PFD. The run of f413422 had carried, against that of f641d85, faster
+edges in the PFD, a shifter of its own for UP and DN (``lvlshift_fast``: cascodes on an in-cell bias and a
+pull-up assist; the static controls keep ``lvlshift``) and a faster feedback converter and TSPC stage (design
+notes, "PFD reset edge", "Shifter latch edges at slow", "Feedback converter and TSPC stage for the edge
+noise" and "The PFD's reset node and the static controls' shifter"), and the power record of those circuits.
+Against 543868d the run of f641d85 had carried the model's inner edges and pulse ends (``doc/model.rst``),
+the loop bench's step model from its own block runs, and the oscillator's mute that opens the tail's emitter
+("Oscillator and pump"). The model bench's table, the loop table, the pump and lock window figures and the
+CPU table below come from the run of 2fff8bd; the oscillator, the dividers and the I/Q path are unchanged
+since 543868d, and the tables that name the sign-off run keep its figures. Every row of the specification is
+met in these runs. The project rows not met stand in ``signoff/pending``: the pump's on-time in lock
+(``pump.on_time_ps``, 250 ps) and the sigma of the I/Q skew under mismatch (0.5 deg). A steered pump and a
+retimed feedback edge were built and benched but are not in the product (``doc/design_notes.rst``, "Steered
+pump left out" and "Retimed feedback edge, not built"). Figures from other runs name them where they stand:
+the whole transistor loop run, the crossings and the logic's per-cycle lock times come from earlier states,
+and the safe operating area is that of e55236f, before the PFD of 71a424f.
 
 Loop
 ----
@@ -48,7 +51,13 @@ of the chosen band at that corner, measured with the bias cell and with DIV1, it
 oscillator, at vmid, at the secant steps that find where the curve meets 32 fref, and 50 mV either side of
 that lock point. The behavioural DIV4 drives the converter at the output levels of DIV4 in the transistor
 run, so the feedback reaches the PFD through the cells that drive it on the chip. The settling run starts
-with vtune 20 mV above the lock point and the reference 100 ps ahead.
+with vtune 20 mV above the lock point and the reference 100 ps ahead. The close state lets go of hold at
+whatever phase the two edges have, so two more settling runs start from the same vtune with the feedback
+750 ps ahead of the reference and 750 ps behind it, and rows hold each to the lock and settle limits. The PFD
+re-arms each half 0.62, 0.45 and 0.32 ns or less after the later edge at slow, tt and fast (design notes,
+"Phase detector range at slow"), so it loses no edge within half a period of lead, and the pump bench's sign
+sweep holds the sign of the pump current from -900 to +900 ps (row detector_sign). The pump therefore pushes
+toward lock from any closing phase at every corner.
 
 The transistor run simulates the whole core for ten reference cycles from the codes of the calibration, with
 vtune at the lock point. The feedback chain starts by self-oscillation and its first cycle is irregular, so
@@ -61,7 +70,7 @@ the filter, the pump, vtwin and the oscillator's stand-in. The model's step resp
 nothing from the step itself but its start, is compared with the settling run over the whole run
 (model_error_pct).
 
-.. list-table:: Loop bench (the run of f413422, DIV1 extracted)
+.. list-table:: Loop bench (the run of 2fff8bd, DIV1 extracted)
    :header-rows: 1
 
    * - Figure
@@ -95,9 +104,9 @@ nothing from the step itself but its start, is compared with the settling run ov
      - 733.6
      - pump operating point
    * - charge per lead in the pump sweep at the lock point (uA)
-     - 953.7
-     - 852.9
-     - 1101.6
+     - 984.4
+     - 891.1
+     - 1147.0
      - pump sweep, vtune held
    * - initial phase error (ps)
      - 99.8
@@ -105,65 +114,73 @@ nothing from the step itself but its start, is compared with the settling run ov
      - 99.9
      - settling run
    * - lock_ps, largest error over the last 20 cycles
-     - 11.95
-     - 2.26
-     - 10.83
+     - 11.66
+     - 1.89
+     - 10.26
      - settling run
    * - settle_ps, peak-to-peak over the last 20 cycles
      - 0.88
-     - 1.28
-     - 0.65
+     - 1.25
+     - 0.66
      - settling run
+   * - lock_m750_ps and settle_m750_ps, from the feedback 750 ps ahead (ps)
+     - 15.28, 1.54
+     - 7.73, 2.32
+     - 11.08, 0.83
+     - settling run from -750 ps
+   * - lock_p750_ps and settle_p750_ps, from the reference 750 ps ahead (ps)
+     - 8.78, 1.89
+     - 9.00, 2.63
+     - 9.64, 0.98
+     - settling run from +750 ps
    * - oscillator cycles in a feedback cycle
      - 32 to 32
      - 32 to 32
      - 32 to 32
      - transistor run
    * - vtune at the first measured reference edge (V)
-     - 1.713
+     - 1.712
      - 1.313
      - 1.691
      - transistor run
    * - vtune rise over the first three cycles (mV)
-     - 47.5
-     - 46.1
-     - 56.3
+     - 48.4
+     - 48.8
+     - 55.2
      - transistor run
    * - the same, predicted from the charge gain and the measured lead less the static offset (mV)
-     - 46.5
-     - 46.1
-     - 56.0
+     - 48.3
+     - 48.1
+     - 58.8
      - transistor run and filter values
    * - ratio of the two
-     - 1.021
-     - 1.000
-     - 1.005
+     - 1.003
+     - 1.015
+     - 0.939
      - transistor run
    * - detector gain, charge per lead (uA)
-     - 974
-     - 853
-     - 1107
+     - 987
+     - 904
+     - 1077
      - transistor run
    * - model error on the phase step, share of the step (%)
-     - 8.99
-     - 8.48
-     - 6.14
+     - 10.12
+     - 8.81
+     - 8.97
      - model against settling run
    * - power from both supplies (mW)
-     - 112.93
-     - 116.33
-     - 108.13
+     - 112.95
+     - 116.30
+     - 108.21
      - transistor run
 
-The lock transient at tt is ``doc/plots/lock_transient.png`` (the settling run at tt of the run of f413422,
-DIV1 extracted, plotted from its phase_error.csv; the whole transistor run is not drawn). Power at tt is
-112.93 mW, against 111.22 mW in the run of f641d85: the PFD's faster reset and precharge devices, the UP and DN
-shifters' cascode bias and assist, and the feedback converter's wider amplifier add about 1.7 mW. The measured
-vtune rise over the first three cycles agrees with the one predicted from the pump sweep's charge gain within
-2.1 % at every corner (ratio 1.000 to 1.021, against 1.059 and 1.058 at tt and slow in the run of f641d85); the cause of the
-change was not looked into. The charge per lead is still
-1.4 to 1.6 times the pump's DC current, because the UP and DN shifters stretch the UP/DN width difference
-("Detector gain and the shifters at slow" in the design notes).
+The lock transient at tt is ``doc/plots/lock_transient.png`` (the three settling runs at tt of the run of
+2fff8bd, DIV1 extracted, plotted from their phase error files; the whole transistor run is not drawn). Power at
+tt is 112.95 mW, against 112.93 mW in the run of f413422. The measured vtune rise over the first three cycles
+agrees with the one predicted from the pump sweep's charge gain within 6.1 % at every corner (ratio 0.939 to
+1.015, against 1.000 to 1.021 in the run of f413422); the change at fast, which came with the new PFD, was not
+looked into. The charge per lead is still 1.5 to 1.6 times the pump's DC current, because the UP and DN
+shifters stretch the UP/DN width difference ("Detector gain and the shifters at slow" in the design notes).
 
 The whole core on transistors over 0.6 us (``make loop-full``, started from the same vtune and 100 ps lead
 as the settling run) was run once at each corner, the three in parallel outside CI, on a copy of commit
@@ -272,7 +289,7 @@ target of the planted filter fault, so that the fault reruns a bench of about 50
 model bench. In the run of 543868d it gave 4.73 to 5.49 MHz and 55.2 deg at slow; with the narrow filter
 resistor planted, 7.61 MHz and 32.9 deg, so the fault fails the phase margin row as well as the bandwidth's.
 
-.. list-table:: Model bench (the run of f413422, model with parameters from the benches, DIV1 extracted)
+.. list-table:: Model bench (the run of 2fff8bd, model with parameters from the benches, DIV1 extracted)
    :header-rows: 1
 
    * - Figure
@@ -280,61 +297,61 @@ resistor planted, 7.61 MHz and 32.9 deg, so the fault fails the phase margin row
      - slow
      - fast
    * - loop bandwidth over the bands in use (MHz)
-     - 3.77 to 4.83
-     - 3.77 to 4.64
-     - 4.24 to 4.94
+     - 3.87 to 4.97
+     - 3.92 to 4.82
+     - 4.39 to 5.11
    * - closed-loop 3 dB bandwidth (MHz)
-     - 5.89 to 7.80
-     - 6.06 to 7.68
-     - 6.57 to 7.77
+     - 6.08 to 8.06
+     - 6.34 to 8.01
+     - 6.83 to 8.09
    * - smallest phase margin (deg)
-     - 59.9
-     - 58.4
+     - 59.7
+     - 58.0
      - 60.5
    * - random jitter at the I/Q output, 10 kHz to 100 MHz (ps)
-     - 0.112
-     - 0.144
-     - 0.090
+     - 0.111
+     - 0.140
+     - 0.089
    * - figure of merit, 10 log10(sigma^2 P / 1 mW) with P at tt (dB)
-     - -238.35
-     - -236.20
-     - -240.29
+     - -238.44
+     - -236.43
+     - -240.33
    * - of which the pump (fs)
      - 77
-     - 101
-     - 55
+     - 97
+     - 56
    * - of which the PFD (fs)
-     - 33
-     - 53
-     - 20
+     - 31
+     - 49
+     - 18
    * - of which the UP and DN shifters (fs)
-     - 21
-     - 34
-     - 13
+     - 23
+     - 35
+     - 14
    * - of which the oscillator (fs)
      - 53
-     - 49
-     - 55
+     - 48
+     - 54
    * - of which the oscillator's bias lines (fs)
      - 17
      - 19
      - 20
    * - of which the feedback chain (fs)
-     - 39
-     - 56
+     - 40
+     - 57
      - 29
    * - of which the filter resistor, reference and output buffers (fs)
      - 14, 11, 3
-     - 17, 18, 3
+     - 16, 19, 3
      - 11, 7, 3
    * - pump DC current and charge per lead (uA)
-     - 651, 962
-     - 579, 843
-     - 734, 1097
+     - 651, 993
+     - 579, 880
+     - 734, 1141
    * - pump on-time in lock, the longer of UP and DN (ps)
-     - 563
-     - 810
-     - 386
+     - 576
+     - 787
+     - 415
    * - filter R (kohm), C1 and C2 (pF), fitted
      - 3.01, 53.2, 3.60
      - 3.36, 58.5, 3.94
@@ -348,27 +365,28 @@ resistor planted, 7.61 MHz and 32.9 deg, so the fault fails the phase margin row
      - 0.66
      - 0.79
    * - enable to lock flag, both calibrations included (us)
-     - 15.23
-     - 15.25
-     - 15.22
+     - 15.34
+     - 15.37
+     - 15.30
    * - CPU seconds (in the loaded whole run)
-     - 1242
-     - 1427
-     - 1907
+     - 2259
+     - 2361
+     - 3085
 
 The figure of merit takes the jitter at each corner and the power at tt from both supplies and the logic,
 116.02 mW in ``model/power.json`` (the transistor loop run at tt, 112.93 mW, and the logic's 3.089 mW from its
-flow). With every inner node and the pulse ends counted it is -238.35, -236.20 and -240.29 dB at tt, slow and
-fast, against -233.11, -230.23 and -234.89 dB in the run of f641d85 before the PFD's, the shifters' and the
-converter's edges were made faster: the feedback chain fell from 117 to 171 fs to 29 to 56 fs, the PFD from 71
-to 133 fs to 20 to 53 fs, and the UP and DN shifters from 33 to 156 fs to 13 to 34 fs. The pump is now the
-largest share at every corner (55 to 101 fs), since UP and DN stay on for 386 to 810 ps in lock and its charge
-per lead is 1.46 to 1.49 times its DC current (model bench). The oscillator's bias lines, counted from .noise of the
+flow). With every inner node and the pulse ends counted it is -238.44, -236.43 and -240.33 dB at tt, slow and
+fast, against -238.35, -236.20 and -240.29 dB in the run of f413422, before the PFD's reset and hold were
+split, and -233.11, -230.23 and -234.89 dB in the run of f641d85, before the PFD's, the shifters' and the
+converter's edges were made faster. The PFD's share is 18 to 49 fs, against 20 to 53 fs in the run of
+f413422, since the ends of UP and DN now come from their output stages alone. The pump is the largest share at
+every corner (56 to 97 fs), since UP and DN stay on for 415 to 787 ps in lock and its charge per lead is 1.52
+to 1.55 times its DC current (model bench). The oscillator's bias lines, counted from .noise of the
 oscillator deck at its held points, add 17 to 20 fs after their filters. The model scales the PFD's pulse
 ends by the DC current over the charge gain; where the shifters stretch a width difference, that understates
 them.
 
-The phase noise by source at tt is ``doc/plots/phase_noise.png`` (the model bench at tt of the run of f413422,
+The phase noise by source at tt is ``doc/plots/phase_noise.png`` (the model bench at tt of the run of 2fff8bd,
 model, DIV1 extracted, plotted from its phase_noise.csv).
 
 Divider and I/Q
@@ -487,7 +505,7 @@ band, with the tail-base filter as the trim leaves it. DIV1's output comes withi
 first count window (row unmute_start, at most half of that wait; unmute bench on commit 84d5beb, schematic,
 DIV1 extracted).
 
-.. list-table:: Oscillator and pump benches (the sign-off run, DIV1 extracted; the pump's rows from the run of f413422)
+.. list-table:: Oscillator and pump benches (the sign-off run, DIV1 extracted; the pump's rows from the run of 2fff8bd)
    :header-rows: 1
 
    * - Figure
@@ -531,9 +549,9 @@ DIV1 extracted).
      - 8.09
      - 6.64
    * - reference spur at the I/Q output (dBc)
-     - -67.9
+     - -67.7
      - -65.5
-     - -70.0
+     - -69.5
    * - dead zone (ps)
      - 0
      - 0
@@ -551,21 +569,29 @@ DIV1 extracted).
      - 0.992
      - 0.993
    * - phase offset at the PFD's inputs in the spur run, vtune at vmid (ps)
+     - 10.7
+     - 7.3
      - 11.0
-     - 7.5
-     - 11.7
    * - pump on-time in lock, the longer of UP and DN (ps)
-     - 570
-     - 815
-     - 392
+     - 583
+     - 792
+     - 422
    * - charge per lead over the pump's DC current, pump sweep at vmid
-     - 1.43
-     - 1.56
-     - 1.47
+     - 1.46
+     - 1.67
+     - 1.51
    * - pump supply current (uA)
      - 1550
      - 1378
      - 1747
+   * - pump current into vtune at vmid with the feedback 900 ps ahead and 900 ps behind (uA)
+     - -198.9, +195.4
+     - -173.3, +201.8
+     - -218.1, +209.7
+   * - leads of 300 to 900 ps either way with the wrong sign or under 20 uA, of 10
+     - 0
+     - 0
+     - 0
 
 The tuning curves are ``doc/plots/vco_tuning.png`` (the vco bench at tt of the sign-off run, DIV1 extracted,
 plotted from its tuning.csv). The vco bench's slopes are taken across a quarter of the window either side of
@@ -576,11 +602,14 @@ no run separates the two. No
 row bounds the swing; the iq and chain benches, which the oscillator drives, meet theirs. The pump's sources
 were cut by a fifth (MN5 from 160 to 128 um, MP5 from 440 to 359 um), which took the pump current at tt from
 262 to 215 uA and the largest loop bandwidth at slow to 4.96 MHz. The pump is now three copies of that current
-path, 651 uA at tt, with the filter scaled to match. The on-time in lock (570, 815 and 392 ps in the run of
-f413422, 654, 850 and 507 ps before the PFD's and the shifters' faster edges) stands open in the design review
-table (RC-1, RS-1) and in ``signoff/pending``. The spur is met against the -45 dBc row at every corner and
-misses the -70 dBc aim at tt and slow (-67.9 and -65.5 dBc, against -73.5 and -66.2 in the sign-off run);
-the change at tt, which came with the faster PFD and shifters, was not analysed.
+path, 651 uA at tt, with the filter scaled to match. The on-time in lock (583, 792 and 422 ps in the run of
+2fff8bd, 570, 815 and 392 ps in that of f413422 before the PFD's reset and hold were split, and 654, 850 and
+507 ps before the PFD's and the shifters' faster edges) stands open in the design review table (RC-1, RS-1) and
+in ``signoff/pending``. The spur is met against the -45 dBc row at every corner and misses the -70 dBc aim at
+tt and slow (-67.7 and -65.5 dBc, against -73.5 and -66.2 in the sign-off run); the change at tt, which came
+with the faster PFD and shifters, was not analysed. The pump bench's sign sweep holds each lead from the
+leading input's first edge for 14 cycles and averages the current into vtune over the last 8; the current keeps
+the sign of the lead and stays above 98 uA from 300 to 900 ps either way at every corner.
 
 Lock and tuning windows
 -----------------------
@@ -623,7 +652,7 @@ the window at the slow supply and as far inside it at the fast one.
 lockwin's ref input is the buffered reference and its up and dn inputs are the PFD's outputs. vtwin's vmid
 port is not connected inside the cell.
 
-.. list-table:: Detector benches (schematic; lockwin's rows from the run of f413422, vtwin's from the sign-off run, whose mismatch samples are a new draw since the bias cell gained a device)
+.. list-table:: Detector benches (schematic; lockwin's rows from the run of 2fff8bd, vtwin's from the sign-off run, whose mismatch samples are a new draw since the bias cell gained a device)
    :header-rows: 1
 
    * - Figure
@@ -631,21 +660,21 @@ port is not connected inside the cell.
      - slow
      - fast
    * - window, shorter of UP and DN (ps)
-     - 784
-     - 1097
-     - 574
+     - 770
+     - 1079
+     - 563
    * - longest UP or DN pulse at the 41 ps static offset (ps)
-     - 511
-     - 721
-     - 366
+     - 516
+     - 702
+     - 382
    * - window less that pulse (ps)
-     - 273
-     - 377
-     - 207
+     - 254
+     - 378
+     - 181
    * - largest phase error of either sign not read as late (ps)
-     - 332
+     - 320
      - 467
-     - 262
+     - 242
    * - late read at the static offset
      - never
      - never
@@ -655,9 +684,9 @@ port is not connected inside the cell.
      - yes
      - yes
    * - lockwin supply current at 500 MHz (uA)
-     - 91
+     - 90
      - 81
-     - 97
+     - 98
    * - vtwin low threshold (V)
      - 0.599
      - 0.569
@@ -692,8 +721,9 @@ cnt_clk gives no edge reads as a count of 0, and only a search that keeps a stop
 per-cycle loop, whose pump is a fixed 260 uA (the chip's is 191 to 244 uA since the cut), the lock flag rises
 12.7 to 14.6 us after enable at tt, 14.6 to 15.3 us at slow and 12.7 to 15.3 us at fast over the three
 references, and 15.8 us in the case that passes a stopped code at fast (sign-off run). The row lock_time reads
-the model bench's figure instead. The bench's tables come from ``make tables`` on the circuits of e55236f (DIV1 extracted); the lock times
-above are those of the sign-off run named, on the tables of the commit it ran.
+the model bench's figure instead. The bench's tables come from ``make tables`` on the circuits of e55236f
+(DIV1 extracted), their detector lines from ``make tables-windows`` on those of 71a424f; the lock times above
+are those of the sign-off run named, on the tables of the commit it ran.
 
 The logic goes through the stock OpenROAD flow scripts for ihp-sg13g2 (``make flow``, run by the command
 bench flow; settings in ``flow/config.mk``, constraints in ``flow/pll_ctrl.sdc``). Yosys reads the
@@ -1105,6 +1135,7 @@ found with the first option set. On 2727e5c, with the new shifter in all sixteen
 fast only, and the PFD's reset buffer MN14 saw 1.69 and 1.79 V on its gate at tt and fast (design notes, "The
 PFD's reset node and the static controls' shifter"). Not run: the DAC's end codes, vtune at the window ends,
 the muted oscillator and the start-up of the whole core, so the table holds for the locked state only. The
+PFD of 71a424f, with its reset and hold split, came after these runs, and ``make soa`` was not run on it. The
 bias cell's own start-up is in the bias bench (below).
 
 .. list-table:: What is over a rating in the whole core, 3 ns run (operating point in parentheses), make soa on e55236f
@@ -1227,12 +1258,12 @@ CPU time
 
 Each bench prints its CPU seconds (user and system time of its ngspice runs, and of the tools that the logic
 and flow benches run), and ``make cpu-table`` sums them over a whole run, fault reruns included. The table
-below is that sum for the synthesiser's configuration in the ``.ci/run`` made on a clean clone of f413422,
-alone on the machine (40.5 minutes of wall time; the drawn divider's configuration beside it took 416 more
+below is that sum for the synthesiser's configuration in the ``.ci/run`` made on a clean clone of 2fff8bd,
+alone on the machine (80.6 minutes of wall time; the drawn divider's configuration beside it took 905 more
 CPU-seconds). User time grows with the machine's load: signoff keeps eight bench jobs going and several
 benches run up to four decks each. The flow runs once, its row of the logic's power judged at tt alone.
 
-.. list-table:: CPU seconds of the run of f413422
+.. list-table:: CPU seconds of the run of 2fff8bd
    :header-rows: 1
 
    * - Group
@@ -1243,107 +1274,110 @@ benches run up to four decks each. The flow runs once, its row of the logic's po
      - Total
    * - fault lockwin_window_short
      - lockwin
-     - 15
-     - 16
-     - 15
-     - 46
+     - 21
+     - 20
+     - 27
+     - 68
    * - fault logic_trim_compare
      - logic
-     - 10
+     - 17
      -
      -
-     - 10
+     - 17
    * - fault lpf_resistor_narrow
      - dynamics
      -
-     - 411
+     - 601
      -
-     - 411
+     - 601
    * - sign-off
      - chain
-     - 119
-     - 138
-     - 157
-     - 414
+     - 175
+     - 200
+     - 222
+     - 597
    * - sign-off
      - divider
-     - 174
-     - 337
-     - 313
-     - 823
+     - 346
+     - 690
+     - 624
+     - 1659
    * - sign-off
      - dynamics
      -
-     - 488
+     - 759
      -
-     - 488
+     - 759
    * - sign-off
      - flow
-     - 437
+     - 598
      -
      -
-     - 437
+     - 598
    * - sign-off
      - iq
-     - 2031
-     - 182
-     - 124
-     - 2336
+     - 4073
+     - 451
+     - 288
+     - 4811
    * - sign-off
      - lockwin
-     - 55
-     - 62
-     - 58
-     - 175
+     - 76
+     - 84
+     - 74
+     - 234
    * - sign-off
      - logic
-     - 11
+     - 17
      -
      -
-     - 11
+     - 17
    * - sign-off
      - loop
-     - 1189
-     - 1265
-     - 1428
-     - 3882
+     - 3262
+     - 3252
+     - 3542
+     - 10055
    * - sign-off
      - model
-     - 1242
-     - 1427
-     - 1907
-     - 4576
+     - 2259
+     - 2361
+     - 3085
+     - 7705
    * - sign-off
      - pump
-     - 109
-     - 115
-     - 159
-     - 382
+     - 705
+     - 701
+     - 718
+     - 2124
    * - sign-off
      - unmute
-     - 196
-     - 219
-     - 347
-     - 761
-   * - sign-off
-     - vco
-     - 293
-     - 350
-     - 517
+     - 297
+     - 324
+     - 538
      - 1159
    * - sign-off
+     - vco
+     - 618
+     - 727
+     - 1101
+     - 2446
+   * - sign-off
      - vtwin
-     - 25
-     - 25
-     - 23
-     - 73
+     - 27
+     - 30
+     - 28
+     - 84
 
-Sum: 15987 CPU-seconds, 266.4 CPU-minutes.
+Sum: 32934 CPU-seconds, 548.9 CPU-minutes.
 
-The drawn divider's configuration took 416 CPU-seconds more, so the whole run came to 16,403 CPU-seconds,
-273 CPU-minutes, against 306 in the run of f641d85, 408 in that of 543868d and the 240 that the project holds
-it to. ``.ci/run`` took 40.5 minutes of wall time (spec group 35.1 minutes, fault group 4.9), against 46 minutes
-in the run of f641d85 and the specification's 30-minute aim. The spec group ends with the loop and model
-benches, which signoff starts after the rows that the specification names first (vco, divider, the 20 iq
-samples). ``signoff/pending`` lists the aim (ci_time), and "Sign-off run time" in the design notes gives the
-analysis.
+The drawn divider's configuration took 905 CPU-seconds more, so the whole run came to 33,839 CPU-seconds, 564
+CPU-minutes, against 273 in the run of f413422 and the 240 that the project holds it to. The benches whose
+circuits and runs are unchanged since f413422 took about twice their CPU-seconds of that run (iq 4,811
+against 2,336, vco 2,446 against 1,159, divider 1,659 against 823), so this machine ran them at about half the
+speed. The rows added with the PFD's range account for 5,324 CPU-seconds: the pump bench's sign sweep (1,359)
+and the loop bench's two settling runs from 750 ps either way (3,965). ``.ci/run`` took 80.6 minutes of wall
+time (spec group 72.3 minutes, fault group 7.2), against 40.5 minutes in the run of f413422 and the
+specification's 30-minute aim. The spec group ends with the loop and model benches, which signoff starts after
+the rows that the specification names first (vco, divider, the 20 iq samples). ``signoff/pending`` lists the
+aim (ci_time), and "Sign-off run time" in the design notes gives the analysis.

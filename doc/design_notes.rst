@@ -72,11 +72,9 @@ bench, schematic).
   gated by the reset now sits in series with each precharge PMOS, so the reset switches the precharge off.
 - A 2 um disarm NMOS lengthened the pulse, since the reset line is driven by the long-channel delay stage. At
   1 um, with a 0.5 um reset-gated precharge, the on-time at tt is 637 ps against 702 ps (scratch deck).
-- The drawn PFD keeps the right sign of UP less DN from -800 to +800 ps of phase error at slow, where the flops
-  held it over about 600 ps either way. In 600 ns runs with a behavioural oscillator at slow it locked from
-  0.1 V off with either output set at power-up, and from 1 V below the lock point, and still slipped cycles
-  after 600 ns from 1 V above it, where the flops slipped from both sides. The transistor loop's acquisition
-  from power-up was not run.
+- Held in a steady state at slow, this PFD kept the sign of the pump current only to about 0.5 ns of lead
+  either way, and the loop could settle half a period off ("Phase detector range at slow"). The present PFD
+  keeps the sign from -900 to +900 ps at tt, slow and fast (pump bench, row detector_sign).
 - Its fb input is 4.0 to 5.0 fF against 2.6 to 2.8 fF for the flop (small-signal at tt), which raised the
   chain's share at slow from 98 to about 102 fs.
 
@@ -1257,6 +1255,16 @@ of it; placing the held pairs without the ramps moves the lock-point gains by up
 ten-cycle transistor run and the 600 ns settling run are most of it, and the settling run's last 20 cycles
 still drift at 600 ns.
 
+The rows of the PFD's range ("Phase detector range at slow") add two more 600 ns settling runs a corner to
+the loop bench and a sign sweep of ten 31 ns runs a corner to the pump bench: 3,965 and 1,359 CPU-seconds in
+the whole ``.ci/run`` of 2fff8bd, which took 80.6 minutes and 564 CPU-minutes. The benches unchanged since the
+run of f413422 took about twice their CPU-seconds there, so that machine ran at about half the speed; the
+added runs are about a sixth of the run's CPU time. The settling runs' step ceiling (5 ps) and matrix solver
+are not what costs: at a 10 ps ceiling a settling run took 457 CPU-seconds for its first 508 ns, against 546
+to 559 for 600 ns at 5 ps (make sim at tt), and KLU took 43 and 84 CPU-seconds against SPARSE's 48 and 87 for
+40 ns of the settling deck and 3 ns of the whole core (scratch decks at tt). A settling run shorter than
+600 ns leaves the ones from 750 ps too close to the 5 ps settle limit at slow (about 4 ps at 500 ns).
+
 Start after mute
 ----------------
 
@@ -2049,3 +2057,119 @@ the largest share at every corner; its on-time in lock, 569.6, 814.7 and 391.6 p
 bench on e55236f), and a charge per lead of 1.43, 1.56 and 1.47 times the DC current set it. The model scales
 the PFD's pulse ends by the DC current over the charge gain; where the shifter stretches a pulse's width
 difference (about 1.5 times at slow), that understates the PFD's ends.
+
+Phase detector range at slow
+----------------------------
+
+The close state lets go of hold at whatever phase the reference and feedback edges have, so the detector must
+push toward lock from up to half a period either way. At slow the PFD of 401d78c did not. Each half re-armed
+only once its input and the reset rst were both low, and rst followed the later output through the delay
+stage into C5 in both directions. At slow rst rose about 500 ps after the later output, UP and DN fell 150 ps
+later, rst fell 370 ps after that, and the precharge node was back 230 ps later, 1.41 ns after the later input
+edge (a deck of the PFD, the shifters and the pump at a lead of -450 ps, outside the project's benches). From
+about 0.5 ns of lead the leading input's next edge came before that and was lost. The detector then
+alternated between two pairings, whose net charge pointed away from lock and vanished near half a period, a
+second lock point with a restoring slope.
+
+.. list-table:: Pump current into vtune at vmid at slow, PFD of 401d78c (the pump bench's sign sweep, schematic)
+   :header-rows: 1
+
+   * - lead (ps)
+     - -900
+     - -750
+     - -600
+     - -450
+     - -300
+     - +300
+     - +450
+     - +600
+     - +750
+     - +900
+   * - current (uA)
+     - +17.5
+     - +40.3
+     - +64.1
+     - -126.3
+     - -99.6
+     - +92.1
+     - +122.2
+     - -50.0
+     - -22.3
+     - +5.1
+
+None of the benches had seen it. The pump sweep spanned 20 ps either side of the lock point, the settling run
+started 100 ps ahead, and the model's acquisition started with no phase error.
+
+The reset now ends as soon as both halves have reset, and a hold line keeps UP and DN high for the pulse that
+the shifters need. rst is a NOR of ub and db, so it rises once both halves are set and falls as soon as they
+have reset, and the halves re-arm 610 to 622, 440 to 448 and 320 ps after the later edge at slow, tt and fast
+(the same deck at leads of -800 and +800 ps). UP and DN are NANDs of ub or db and the hold line holdb, which
+falls with rst and rises when a stretch ends. The stretch is a ramp on an 11 fF MIM capacitor (C5), charged
+once rst falls, squared by an inverter, so both pulses end on one edge of holdb as they ended on rst before.
+At a 48 ps lead at slow the pulses into the shifters last 706 and 644 ps, against 726 and 664 ps before, so
+the shortest pulse stays above the one the shifters pass. holdb must fall before the reset pulls ub high, and
+leads it by 87, 59 and 42 ps or more at slow, tt and fast. The keepers take their drive from a small inverter on
+ub, since UP now outlasts ub: driven from UP, as before, they pulled an armed half's ub low during the stretch
+and set it with no edge. A faster release alone (rst driven by a NOR of rstb and rdb, with wider precharge
+devices) still left 1.18 ns at slow with a 110 ps longer pulse.
+
+The decks that start in lock force ub and db high at the operating point, both halves clear. Forcing the reset
+high, as the decks did before, now holds UP and DN high through the stretch at the start, and the lock window
+detector's sampling flip-flop then came up set, so late rose at the first reference edge.
+
+.. list-table:: PFD with the hold line (the whole .ci/run of 2fff8bd, schematic, DIV1 extracted; re-arm and hold figures from the deck above)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - leads of 300 to 900 ps either way with the wrong sign or under 20 uA (pump bench)
+     - 0
+     - 0
+     - 0
+   * - pump current at -900 and +900 ps (uA)
+     - -198.9, +195.4
+     - -173.3, +201.8
+     - -218.1, +209.7
+   * - half re-armed after the later edge, leads of -800 and +800 ps (ps)
+     - 440, 448
+     - 610, 622
+     - 320, 320
+   * - holdb's fall ahead of ub's reset (ps)
+     - 59 to 67
+     - 87 to 91
+     - 42 to 49
+   * - UP and DN at the pump in lock (ps)
+     - 583, 566
+     - 792, 779
+     - 422, 405
+   * - the same with the PFD of 401d78c (ps)
+     - 570, 553
+     - 815, 801
+     - 392, 375
+   * - lock window margin over the longest pulse in lock (ps)
+     - 254
+     - 378
+     - 181
+   * - lock_ps from the feedback and from the reference 750 ps ahead (ps)
+     - 15.3, 8.8
+     - 7.7, 9.0
+     - 11.1, 9.6
+   * - PFD share of the jitter (fs)
+     - 31
+     - 49
+     - 18
+   * - figure of merit at 116.02 mW (dB)
+     - -238.44
+     - -236.43
+     - -240.33
+   * - enable to lock flag, acquisition from half a period included (us)
+     - 15.34
+     - 15.37
+     - 15.30
+
+Every row of the pump, lock window, loop and model benches is met at every corner but the on-time row,
+which was open before. The PFD's share falls because the ends of UP and DN now come from their output stages
+alone, and the model counts the shared hold line as it counted the reset.
+

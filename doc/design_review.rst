@@ -515,3 +515,9 @@ call for and stand open in ``signoff/pending`` (iq_crossings).
        the impedance at vtune with the pump, vtwin and the oscillator's load, all run by the loop bench.
      - loop bench, rows model_agreement and correction_size
      - exists
+   * - RS-13
+     - At slow the PFD lost edges beyond about 0.5 ns of lead, so the loop could settle half a period off.
+     - serious
+     - The reset ends once both halves reset, and a hold line stretches UP and DN.
+     - row detector_sign; settling runs from 750 ps either way
+     - exists

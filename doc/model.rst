@@ -280,10 +280,12 @@ The loop's acquisition is added. It starts when the hold switch lets go, with vt
 the phase error stays within 100 ps of the offset. The close state lets go at whatever phase the two edges
 have, so the step model runs it from no phase error and from half a reference period either way, with each
 reference's lock point and Kvco, and the slowest is kept. The step model is linear in the phase error, which
-holds while the error stays within a reference period, so a start whose error reaches a whole period stops
-the model with an error instead of a lock time. The 100 ps window is tighter than the phase error that sets
-the lock window detector's late flag (222 to 467 ps over the corners, lockwin bench), so for these starts the
-acquisition time is an upper bound.
+holds while the error stays within the detector's range (the PFD re-arms 0.32 to 0.62 ns after the later
+edge, so it keeps its sign to 1.38 ns of lead at slow), and a start whose error reaches a whole period stops
+the model with an error instead of a lock time. The slowest start is half a period from the lock point, and
+its error peaks at 1.02 to 1.03 ns (model bench in the run of 2fff8bd). The 100 ps window is tighter than the
+phase error that sets the lock window detector's late flag (222 to 467 ps over the corners and both signs,
+lockwin bench in the same run), so for these starts the acquisition time is an upper bound.
 
 Results
 -------
